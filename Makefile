@@ -1,0 +1,44 @@
+PYTHON ?= python3
+CORNER ?= tt
+JOBS ?= 8
+
+.PHONY: setup loop test unit signoff behavioural cm-sweep sizing tuning plots clean
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+loop: setup
+	$(PYTHON) -m bench.loop --corner $(CORNER)
+	$(PYTHON) -m bench.plots lock build/loop/$(CORNER) --output build/loop/$(CORNER)/lock.png
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "signoff run $$config"; \
+		signoff run $$config -j $(JOBS) || exit 1; \
+	done
+
+behavioural:
+	mkdir -p build/behavioural
+	cd build/behavioural && ngspice -b ../../bench/behavioural/loop_behavioural.spice > loop_behavioural.log
+	$(PYTHON) -m bench.behavioural.settle bench/behavioural/loop_behavioural.txt
+
+cm-sweep:
+	$(PYTHON) -m bench.cm_sweep
+
+sizing:
+	$(PYTHON) sizing/gmid.py --corner $(CORNER)
+
+tuning:
+	$(PYTHON) -m bench.tuning
+
+plots: tuning
+	$(PYTHON) -m bench.plots tuning build/tuning/tuning_tt.txt
+	$(PYTHON) -m bench.plots lock build/loop/tt
+
+clean:
+	rm -rf build

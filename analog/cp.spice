@@ -1,0 +1,50 @@
+.subckt cp vdd vss up upb dn dnb ib en icp0 icp1 icp2 icp3 vcp
+
+* bias input and code dac, 1 ua a unit into the pmos reference
+XMNIB ib ib vss vss sg13_lv_nmos w=4u l=1u ng=2 $ 10 ua in, 2.5 ua/um
+XMNF sum ib vss vss sg13_lv_nmos w=3.6u l=1u ng=2 $ 10 units, scaled 0.9 for the drain at about 0.6 v
+XMNB0 d0 ib vss vss sg13_lv_nmos w=0.36u l=1u $ 1 unit
+XMNB1 d1 ib vss vss sg13_lv_nmos w=0.72u l=1u $ 2 units
+XMNB2 d2 ib vss vss sg13_lv_nmos w=1.44u l=1u $ 4 units
+XMNB3 d3 ib vss vss sg13_lv_nmos w=2.88u l=1u ng=2 $ 8 units
+XMNS0 sum icp0 d0 vss sg13_lv_nmos w=0.5u l=0.13u $ code switch
+XMNS1 sum icp1 d1 vss sg13_lv_nmos w=0.5u l=0.13u $ code switch
+XMNS2 sum icp2 d2 vss sg13_lv_nmos w=0.5u l=0.13u $ code switch
+XMNS3 sum icp3 d3 vss sg13_lv_nmos w=1u l=0.13u $ code switch
+XMNEN pref en sum vss sg13_lv_nmos w=2u l=0.13u $ enable, carries up to 25 ua
+
+* mirrors, 11 times the reference into both sources
+* The nmos side is cascoded because its output conductance alone gives over 10 %
+* across the compliance window; the pmos side has no room for a cascode at vcp 0.9 v.
+XMPREF pref pref vdd vdd sg13_lv_pmos w=40u l=1u ng=4 $ 10 to 25 ua
+XMPSRC ps pref vdd vdd sg13_lv_pmos w=440u l=1u ng=44 $ 11x at the same finger width, saturated at vcp 0.9 v and vdd 1.14 v
+XMPLEG nlt pref vdd vdd sg13_lv_pmos w=40u l=1u ng=4 $ reference copy for the nmos mirror
+XMNLS nlt nlt nleg vss sg13_lv_nmos w=8u l=1u ng=2 $ lifts the copy's drain so its vsd matches the reference
+XMPLCB ncb pref vdd vdd sg13_lv_pmos w=40u l=1u ng=4 $ reference copy for the cascode bias
+XMNCB ncb ncb vss vss sg13_lv_nmos w=2u l=1u $ sets about 0.15 v under the cascodes
+XMNRC nleg ncb nrs vss sg13_lv_nmos w=6u l=0.5u ng=2 $ reference cascode
+XMNREF nrs nleg vss vss sg13_lv_nmos w=8.12u l=1u ng=2 $ wide-swing mirror input, 1.5 % over 1/11 centres the mismatch at code 5
+XMNSNK nsc nleg vss vss sg13_lv_nmos w=88u l=1u ng=22 $ 11x at the same finger width
+XMNSC ns ncb nsc vss sg13_lv_nmos w=66u l=0.5u ng=22 $ 11x cascode, weak inversion for a low gate
+
+* steering switches
+XMNUP vcp up ns vss sg13_lv_nmos w=8u l=0.13u ng=4 $ keeps the sink saturated at vcp 0.3 v
+XMNUX vd upb ns vss sg13_lv_nmos w=8u l=0.13u ng=4 $ same as the vcp side
+XMPDN vcp dnb ps vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ about 55 mv at 275 ua and ss
+XMPDX vd dn ps vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ same as the vcp side
+
+* unity-gain amplifier holding the dummy node at vcp
+XMNTL tail ib vss vss sg13_lv_nmos w=8u l=1u ng=2 $ 20 ua
+XMNIP oa vcp tail vss sg13_lv_nmos w=10u l=0.5u ng=2 $ weak inversion for a low input range
+XMNIN vd vd tail vss sg13_lv_nmos w=10u l=0.5u ng=2 $ weak inversion for a low input range
+XMPLA oa oa vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ mirror load
+XMPLB vd oa vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ mirror load
+XCVD vd vss cap_cmim w=18u l=18u $ 0.49 pf, holds vd through unbalanced pulses
+
+* disable
+XMNENI enb en vss vss sg13_lv_nmos w=0.5u l=0.13u $ min size
+XMPENI enb en vdd vdd sg13_lv_pmos w=1u l=0.13u $ min size
+XMPOFF pref en vdd vdd sg13_lv_pmos w=1u l=0.13u $ pulls the pmos gates to vdd
+XMNOFF nleg enb vss vss sg13_lv_nmos w=1u l=0.13u $ pulls the nmos mirror gate to vss
+
+.ends cp

@@ -1,0 +1,28 @@
+.subckt varactor vdd vss tank_p tank_n vctrl
+
+* inversion-mode pmos, channel on vctrl; two halves with gate biases 0.35 v apart flatten kvco
+XMV1 vctrl gate_p0 vctrl well sg13_lv_pmos w=22u l=0.5u ng=4 $ steepest near vctrl 0.45 v
+XMV2 vctrl gate_n0 vctrl well sg13_lv_pmos w=22u l=0.5u ng=4 $ same, other side
+XMV3 vctrl gate_p1 vctrl well sg13_lv_pmos w=22u l=0.5u ng=4 $ steepest near vctrl 0.8 v
+XMV4 vctrl gate_n1 vctrl well sg13_lv_pmos w=22u l=0.5u ng=4 $ same, other side
+
+* coupling to the tank
+XCC1 tank_p gate_p0 cap_cmim w=22u l=22u $ 730 ff, 5 x half varactor maximum
+XCC2 tank_n gate_n0 cap_cmim w=22u l=22u
+XCC3 tank_p gate_p1 cap_cmim w=22u l=22u
+XCC4 tank_n gate_n1 cap_cmim w=22u l=22u
+
+* gate bias
+XRG1 gate_p0 vss vss rppd w=0.5u l=38u $ 20 kohm, under 1 % of tank loss
+XRG2 gate_n0 vss vss rppd w=0.5u l=38u
+XRG3 gate_p1 vgb vss rppd w=0.5u l=38u
+XRG4 gate_n1 vgb vss rppd w=0.5u l=38u
+XRD1 vdd vgb vss rppd w=0.5u l=115u $ 60 kohm
+XRD2 vgb vss vss rppd w=0.5u l=48u $ 25 kohm, vgb 0.35 v
+XCB vgb vss cap_cmim w=36u l=36u $ 1.9 pf, 10 mhz pole against supply ripple
+
+* filtered well
+XRW vdd well vss rppd w=0.5u l=38u $ 20 kohm, well leakage only
+XCW well vss cap_cmim w=26u l=26u $ 1 pf, 8 mhz pole
+
+.ends varactor

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked from the
+requirements and the plan alone. Each fault below was shown with a failing case. A second review of the plan
+added cases R1 to R5. Severity is high where a binding row fails, medium where a row fails only at a corner or
+with the allowed trim error, and low where no row fails.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - C3 of 1 pF above C2 of 0.8 pF loads the second pole, so the margin falls to 48 degrees and the
+       bandwidth reaches 6.85 MHz at 1.54 times the loop gain.
+     - high
+     - R1 9 kohm, C1 28 pF, C2 0.6 pF, R3 20 kohm, C3 0.2 pF, drawn in ``lf`` in rppd and cap_cmim.
+     - ``lf`` values; model filter-root test and model bench at 4.90, 5.00 and 5.10 GHz (pending).
+   * - DR2
+     - The loop-gain trim ignored Icp x R1 and was too coarse, so the bandwidth reached 6.5 to 7.2 MHz at ss and
+       2.0 to 2.4 MHz at ff.
+     - high
+     - Preset step made as a bias current through rppd, so the count difference measures KVCO x Ib x R. Four-bit
+       pump code of 11 uA steps from 110 uA, 1024-cycle counts.
+     - ``cp`` code range and ``preset`` step; model bench with the logic's rule and logic cases at both ends of
+       the KVCO range (pending).
+   * - DR3
+     - A 100 MHz band step against a band width of at most 120 MHz gives at most 17 % overlap and too little room
+       for drift.
+     - high
+     - About 70 MHz step, a band width of at least 140 MHz at the weakest corner, range about 4.66 to 5.34 GHz
+       at tt.
+     - ``vco`` bench at every corner (range_low, range_high, band_overlap); crossing runs outside CI (pending).
+   * - DR4
+     - With a current-controlled tail the oscillating tank's common mode stays flat or falls while the
+       replica's rises, so the trim walks to the end of its code.
+     - high
+     - Fixed top PMOS source and an NMOS foot driven by the CMFB amplifier, with a scaled foot under the
+       replica, so the tank follows the replica one for one.
+     - ``make cm-sweep`` at tt (slope and monotonicity over 32 codes); cmfb bench at every corner (pending).
+   * - DR5
+     - Three compare-with-target decisions always end on one side, leaving 10 MHz of range for 29 MHz of drift.
+     - medium
+     - After the successive approximation, count the two bracketing bands over 512 cycles and keep the nearer.
+     - Logic-bench sweep of the reference from 153.1 to 159.4 MHz (pending).
+   * - DR6
+     - A 64-cycle window with a tolerance of one count reads a loop railed 0.2 to 1 % off target as locked.
+     - high
+     - Accumulate the count difference from closing. Lock is the sum within one count for 16 windows, loss of
+       lock the sum reaching three.
+     - Logic-bench cases railed 0.2 % and 1 % off and a 10,000-window locked run (pending).
+   * - DR7
+     - The supply-ripple budget fills the 2 ps limit before the feedback path is counted.
+     - medium
+     - VCO pushing at most 24 MHz/V, output path 30 ps/V, feedback path and vctrl 0.2 ps each, with the loop's
+       transfer applied in the model.
+     - Model bench dj_pp_ps at every corner with pushing from transistor runs (pending).
+   * - DR8
+     - About 400 devices in the loop deck make the transistor run about 34 minutes a corner.
+     - low
+     - A current DAC for ``vset`` in place of a decoded string, lean cells, loop rows first, faults on short
+       benches, and the split run where a corner exceeds 30 minutes.
+     - Wall time printed by the loop bench and recorded in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A weak-inversion beta multiplier makes Icp x R1 proportional to absolute temperature. Trimmed at
+       -40 C and warmed to 105 C while locked, the loop gain rises 1.6 times and leaves the bandwidth window.
+     - medium
+     - ``ib_cp`` and ``ib_pre`` are a sum of a PTAT and a CTAT current, both defined across rppd, so their
+       product with rppd is flat over temperature.
+     - ``bias`` temperature sweep; model runs holding codes trimmed at one end of the range at the other (pending).
+   * - R2
+     - After one cycle slip and a proper recovery the accumulated sum reads 1 or 2 for ever, so lock is never
+       asserted again and loss of lock is never flagged.
+     - medium
+     - When the sum leaves one count after lock, set lol. Without auto-recalibrate, clear the sum and
+       requalify over 16 windows.
+     - Logic-bench case with one slip and recovery (pending, logic not built).
+   * - R3
+     - The varactors' source and drain add about 0.4 pF on vctrl, so C3 is in effect 0.6 pF and the margin
+       falls to about 47 degrees at 1.5 times the loop gain.
+     - medium
+     - The model adds the simulated vctrl node capacitance to C3 at each corner, and the drawn C3 and R3 are
+       reduced to restore the margin.
+     - Model bench (pending, model not built).
+   * - R4
+     - With ``sel_mid`` at vdd/2 a band calibrated at 1.14 V keeps only 16 to 25 MHz of room for 29 MHz of
+       drift.
+     - medium
+     - ``sel_mid`` at 0.526 x vdd, the centre of the compliance window, and the final two bands counted over
+       2048 cycles.
+     - ``preset`` level at sel_mid; a model run keeping the band across temperature and the logic's counts
+       (pending).
+   * - R5
+     - The gain trim multiplies the count difference by the code, while the pump current goes with code + 10,
+       so the weakest KVCO at -40 C lands at 0.58 of the nominal loop gain.
+     - medium
+     - The rule uses (code + 10) x difference, in the logic and in the model, and the logic bench checks the
+       resulting current.
+     - Loop bench trim rule; logic bench (pending).
