@@ -43,10 +43,8 @@ C3 ck270 0 50f
 * feedback divider, and a dummy load equal to its input gates
 Xtspc vtspc 0 div_in fb tspc16
 Cfb fb 0 7f
-XLN 0 dummy_out 0 0 sg13_lv_nmos w=0.5u l=0.13u
-XLN2 0 dummy_out 0 0 sg13_lv_nmos w=0.5u l=0.13u
-XLP vdd dummy_out vdd vdd sg13_lv_pmos w=1u l=0.13u
-XLP2 vdd dummy_out vdd vdd sg13_lv_pmos w=1u l=0.13u
+XLN 0 dummy_out 0 0 sg13_lv_nmos w=1u l=0.13u
+XLP vdd dummy_out vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 .options method=trap
 .tran {1/fclk/50} {periods/fclk} 0 {1/fclk/50}

@@ -27,10 +27,9 @@ COMMON_MODE_TIME = 20e-9
 
 # tt trim code from the 32-code sweep of the sensed tank common mode
 TT_CM_CODE = 16
-# the loop-gain trim keeps the pump code whose (code + 10) x count difference is nearest
-# this product, which is the one at tt with code 5
-GAIN_TARGET = 15 * 0.0
-ICP_NOMINAL = 5
+# the loop-gain trim keeps the pump code whose (code + 10) x frequency difference between the
+# preset's lo and hi levels is nearest this product, which is code 5 with the 118.7 MHz seen at tt
+GAIN_TARGET = 15 * 118.7e6
 
 
 def bits(value, width):
@@ -73,7 +72,8 @@ def oscillator_deck(corner, runs, name):
              "xbuf5 vdd 0 ib_buf5 qp qn dummy_out cml2cmos",
              "xdiv vdd 0 div_in fb_clk tspc16",
              "cload0 ck0 0 50f", "cload1 ck90 0 50f", "cload2 ck180 0 50f", "cload3 ck270 0 50f",
-             "cdummy dummy_out 0 2f",
+             "xloadn 0 dummy_out 0 0 sg13_lv_nmos w=1u l=0.13u",
+             "xloadp vdd dummy_out vdd vdd sg13_lv_pmos w=2u l=0.13u",
              "ikick 0 tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
              "vb0 b0 0 0", "vb1 b1 0 0", "vb2 b2 0 0",
              "vc0 c0 0 0", "vc1 c1 0 0", "vc2 c2 0 0", "vc3 c3 0 0", "vc4 c4 0 0",
@@ -148,7 +148,7 @@ def calibrate(corner):
         raise SystemExit(f"tuning slope is not negative at {corner.name}: {slope:g} Hz/V")
     vlock = low["vctrl_seen"] + (target - low["frequency"]) / slope
     spread = low["frequency"] - high["frequency"]
-    icp = ICP_NOMINAL if GAIN_TARGET <= 0 else min(range(16), key=lambda code: abs((code + 10) * spread - GAIN_TARGET))
+    icp = min(range(16), key=lambda code: abs((code + 10) * spread - GAIN_TARGET))
     return dict(band=band, cm=cm, icp=icp, vlock=float(np.clip(vlock, 0.25, 0.95)), kvco=slope, spread=spread)
 
 
@@ -171,6 +171,8 @@ def loop_deck(corner, codes, ref_delay, enable, stop, name):
              "cload0 ck0 0 50f", "cload1 ck90 0 50f", "cload2 ck180 0 50f", "cload3 ck270 0 50f",
              "ikick 0 xpll.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
              f".ic v(vctrl)={vlock} v(xpll.vcp)={vlock} v(xpll.xlf.n1)={vlock}",
+             "* the pfd's reset loop has a metastable operating point",
+             f".nodeset v(xpll.xpfd.upn)={vdd} v(xpll.xpfd.dnn)={vdd}",
              ".options method=trap",
              ".control",
              "save v(ref) v(fb_clk) i(vsupply) v(vctrl)",

@@ -36,24 +36,23 @@ def deck(header, cell):
                   f"Cdb{index} dnb{index} 0 40f $ pump switch gate estimate", ""]
     lines += [f".tran 4p {START + (MEASURED_CYCLE + 1) * PERIOD + 1e-9}", ".control", "run"]
 
-    # widths of the pulse that starts in the measured cycle, at half supply
+    # widths at half supply of the phases that steer current into vcp: up high and dnb low
     window = START + MEASURED_CYCLE * PERIOD - 1.5e-9
     for index, case in enumerate(CASES):
-        for name in ("up", "dn"):
-            node = f"{name}{index}"
+        for name, node, start, stop in (("up", f"up{index}", "rise", "fall"), ("dn", f"dnb{index}", "fall", "rise")):
             lines += [f"let {case}_{name}_ps = -1",
-                      f"meas tran rise_{node} when v({node})=0.5*vdd rise=1 from={window}",
-                      f"meas tran fall_{node} when v({node})=0.5*vdd fall=1 from={window}",
-                      f"if rise_{node} > 0",
-                      f"  let {case}_{name}_ps = (fall_{node} - rise_{node}) * 1e12",
+                      f"meas tran on_{name}{index} when v({node})=0.5*vdd {start}=1 from={window}",
+                      f"meas tran off_{name}{index} when v({node})=0.5*vdd {stop}=1 from={window}",
+                      f"if on_{name}{index} > 0",
+                      f"  let {case}_{name}_ps = (off_{name}{index} - on_{name}{index}) * 1e12",
                       "end",
                       f"echo \"{case}_{name}_ps = $&{case}_{name}_ps\""]
-    # alignment of the complements at half supply, aligned case
-    lines += [f"meas tran rise_upb when v(upb0)=0.5*vdd fall=1 from={window}",
-              f"meas tran rise_dnb when v(dnb0)=0.5*vdd fall=1 from={window}",
-              "let up_skew_ps = (rise_upb - rise_up0) * 1e12",
-              "let dn_skew_ps = (rise_dnb - rise_dn0) * 1e12",
-              "echo \"up_skew_ps = $&up_skew_ps\"", "echo \"dn_skew_ps = $&dn_skew_ps\"",
+    # make-before-break margins, aligned case: upb falls after up rises, dn rises after dnb falls
+    lines += [f"meas tran upb_fall when v(upb0)=0.5*vdd fall=1 from={window}",
+              f"meas tran dn_rise when v(dn0)=0.5*vdd rise=1 from={window}",
+              "let up_overlap_ps = (upb_fall - on_up0) * 1e12",
+              "let dn_overlap_ps = (dn_rise - on_dn0) * 1e12",
+              "echo \"up_overlap_ps = $&up_overlap_ps\"", "echo \"dn_overlap_ps = $&dn_overlap_ps\"",
               "meas tran ivdd avg i(Vdd) from={} to={}".format(START + PERIOD, START + 3 * PERIOD),
               "let pfd_uw = -ivdd * vdd * 1e6 / {}".format(len(CASES)),
               "echo \"pfd_uw = $&pfd_uw\"",

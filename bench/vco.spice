@@ -11,7 +11,7 @@ xbias vdd vss pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf
 rcp ib_cp 0 10k
 rpre ib_pre 0 10k
 
-* oscillator and common-mode loop, cm code 16
+* oscillator and common-mode loop at the tt trim code, 8
 xvco vdd vss tank_p tank_n vctrl b0 b1 b2 ib_vco vctl vrep vsense ib_div ip in qp qn lcvco
 xcoil tank_p tank_n vss coil
 xcmfb vdd vss ib_amp vrep vset vctl cmfb
@@ -19,8 +19,8 @@ xdac vdd vss ib_dac c0 c1 c2 c3 c4 vset vtarget cm_dac
 vc0 c0 0 0
 vc1 c1 0 0
 vc2 c2 0 0
-vc3 c3 0 0
-vc4 c4 0 {vdd}
+vc3 c3 0 {vdd}
+vc4 c4 0 0
 
 * band and tuning voltage
 vb0 b0 0 {vdd*(code-2*floor(code/2))}
@@ -47,7 +47,6 @@ ikick tank_p tank_n pulse(0 300u 100p 20p 20p 100p 1)
 
 .options method=trap
 .control
-set wr_singlescale
 let bands = 8
 let code = 0
 while code < bands

@@ -16,8 +16,9 @@ def main():
 
     # lo is vctrl 0.3 v (top of the band), hi is vctrl 0.9 v
     bands = {code: (values[f"f_b{code}_lo"], values[f"f_b{code}_hi"]) for code in range(BANDS)}
-    print(f"f_low_ghz = {bands[BANDS - 1][1] / 1e9:.4f}")
-    print(f"f_high_ghz = {bands[0][0] / 1e9:.4f}")
+    ends = [frequency for pair in bands.values() for frequency in pair]
+    print(f"f_low_ghz = {min(ends) / 1e9:.4f}")
+    print(f"f_high_ghz = {max(ends) / 1e9:.4f}")
     print(f"overlap_pct = {measure.overlap_pct(bands):.2f}")
     return 0
 

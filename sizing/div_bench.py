@@ -131,7 +131,14 @@ def tspc16_delay(corner, vdd, fin=2.5e9):
     params = dict(fin=fin, periods=120)
     t, (div_in, q1, q2, q3, q4, fb, itspc, ibuf) = run("tspc16_dev", corner, params, vdd=vdd)
     start = t[-1] / 3
-    return lag(rising(t, fb, vdd / 2, start), rising(t, div_in, vdd / 2, start), 1.0)
+    level = vdd / 2
+
+    # stage by stage, so that no delay wraps around a clock period
+    total = lag(rising(t, q1, level, start), rising(t, div_in, level, start), 1.0)
+    for clock, output in ((q1, q2), (q2, q3)):
+        total += lag(rising(t, output, level, start), rising(t, clock, level, start), 1.0)
+    total += lag(falling(t, q4, level, start), rising(t, q3, level, start), 1.0)
+    return total + lag(rising(t, fb, level, start), falling(t, q4, level, start), 1.0)
 
 
 def power_up(corner, trials, seed=1):

@@ -2,6 +2,7 @@
 """Loop filter: rppd values and impedance poles and zeros from an AC run, against hand values."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,8 @@ sys.path.insert(0, str(ROOT))
 from bench import ngspice  # noqa: E402
 
 R1, C1, C2, R3, C3 = 9e3, 28e-12, 0.6e-12, 20e3, 0.2e-12
+CELL = ROOT / "analog" / "lf.spice"
+RESISTOR = re.compile(r"^(XR[13]) \S+ \S+ \S+ rppd (w=\S+ l=\S+)", re.M)
 
 
 def hand_impedance(s):
@@ -52,17 +55,17 @@ def main():
     header = ngspice.header_file(folder, arguments.corner)
     deck = "\n".join([
         "filter resistors at 0.6 v", f".include {header}",
-        "XR1 r1 0 0 rppd w=1u l=34.76u", "Vr1 p1 r1 dc 0", "Vs1 p1 0 dc 0.6",
-        "XR3 r3 0 0 rppd w=1u l=77.58u", "Vr3 p3 r3 dc 0", "Vs3 p3 0 dc 0.6",
+        *(f"{name} {name[1:].lower()} 0 0 rppd {size}\nV{name[1:]} p{name[2:]} {name[1:].lower()} dc 0\n"
+          f"Vs{name[2:]} p{name[2:]} 0 dc 0.6" for name, size in RESISTOR.findall(CELL.read_text())),
         ".control", "op",
-        "let r1_ohm = 0.6 / i(Vr1)", "let r3_ohm = 0.6 / i(Vr3)",
+        "let r1_ohm = 0.6 / i(VR1)", "let r3_ohm = 0.6 / i(VR3)",
         "echo \"r1_ohm = $&r1_ohm\"", "echo \"r3_ohm = $&r3_ohm\"",
         ".endc", ".end", ""])
     values = ngspice.values(ngspice.run(deck, folder, "lf_dc"))
 
     # impedance: a 1 A ac current into vcp, the 0.6 V bias through a large resistor
     deck = "\n".join([
-        "loop filter impedance", f".include {header}", f".include {ROOT / 'analog' / 'lf.spice'}",
+        "loop filter impedance", f".include {header}", f".include {CELL}",
         "Vb b 0 dc 0.6", "Rbig b vcp 1e12", "Iin 0 vcp dc 0 ac 1",
         "X0 vcp vctrl 0 lf",
         ".control", "ac dec 40 1k 10g", "wrdata z.dat v(vcp)", ".endc", ".end", ""])

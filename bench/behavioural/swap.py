@@ -35,12 +35,13 @@ xpfd vdd 0 ref fb up upb dn dnb pfd
 xcp vdd 0 up upb dn dnb ib_cp cp_en icp0 icp1 icp2 icp3 vcp cp
 xlf vcp vctrl 0 lf
 xosc vctrl fb 0 bvco_div vhigh={vdd} f0={f0} kvco={kvco} v0={v0} phase0={phase0} edge=20
-* ib loads so that the bias cell runs as in the loop
-.ic v(vctrl)={v0} v(vcp)={v0}
+.ic v(vctrl)={v0} v(vcp)={v0} v(xlf.n1)={v0}
+* the pfd's reset loop has a metastable operating point
+.nodeset v(xpfd.upn)={vdd} v(xpfd.dnn)={vdd}
 .options method=trap
 .control
 save v(ref) v(fb) v(vctrl)
-tran 2p {stop} 0 10p
+tran 4p {stop} 0 4p
 wrdata swap.txt v(ref) v(fb) v(vctrl)
 .endc
 .end

@@ -1,0 +1,109 @@
+Design notes
+============
+
+Each design failure met while the first closed loop was built is kept here with its cause and fix. Figures
+come from the schematic unless a note says otherwise, and name the deck or script that made them.
+
+Oscillator
+----------
+
+Replica and tank common mode apart by 40 mV
+   The core foot was drawn in 3 um fingers and the replica foot as one 3 um device of half a finger, so the
+   two feet ran at different current densities and the DC tank sat about 40 mV from ``vrep``. The finger widths
+   of the replica now match the core's.
+
+Tank common mode moves about twice as far as vset
+   ``bench/cm_sweep.py`` at tt showed the sensed tank common mode rising 1.8 to 2.5 times the ``vset`` step,
+   because the core foot's average voltage under a large swing moves more than the replica foot's for the
+   same ``vctl``. A filter capacitor on the foot and a lower current changed nothing. With the first
+   ``cm_dac`` (6 mV a code, centred 60 mV above ``vtarget``) the trim point fell at code 8 and the tank ran out
+   of top-source headroom above code 28, so the sweep was not monotonic there. The ``cm_dac`` resistors were
+   halved (3 mV a code) and its offset device ``XMOFF`` cut to 3.8 units, which centres the code range on the
+   trim point and keeps the tank within about 90 mV of ``vtarget`` over the 32 codes.
+
+Stack headroom at ss
+   At ss (1.14 V, 105 C) the DC stack from the foot to the top source sums to 1.147 V by
+   ``sizing/vco_headroom.py``, 7 mV over the supply, where the plan asks for 60 mV to spare. While the tank
+   oscillates the top node falls to 0.92 to 0.97 V and the top source keeps 0.17 to 0.22 V, and the vco
+   bench still swings 1.07 V peak-to-peak or more at ss. A wider PMOS pair or a top source at a lower current
+   density would restore the margin but moves the band plan, so this stays open in ``signoff/pending``.
+
+Divider chain
+-------------
+
+Divide-by-2 held in its balanced state
+   With 300 to 590 ohm loads the latch outputs stayed equal at every frequency, because at a 0.6 V clock
+   common mode the clock pair starves the latch and its hold gain stays below one. 1.1 kohm loads and a
+   16 um clock pair fixed it (``sizing/div_latch.py``), and the divider now starts with no kick.
+
+Quadrature error from unequal buffer inputs
+   A mirror-load converter connected straight to the divide-by-2 gave 0.5 to 1.5 degrees of I-to-Q error,
+   because its two inputs present unequal Miller capacitance and each divider pair drives two positive inputs
+   and one negative one. A pre-amplifier with equal resistor loads now comes first, and I to Q is within
+   0.06 degrees at the divider outputs and 0.2 degrees at the buffer outputs in the nominal run.
+
+Slow self-biased buffers
+   AC-coupled inverters biased at their own trip point took 100 to 150 ps an edge, so that approach was
+   dropped for the differential converter.
+
+Buffer supply pushing
+   Two inverters after the converter gave -162 ps/V. The converter now drives the output inverter directly,
+   with its inputs swapped to keep the polarity, which gives -32 ps/V at tt. At ss it is -61 ps/V, over the
+   30 ps/V budget of the output path, and the four-stage divide-by-16 pushes about 24 ps peak-to-peak for 20 mV
+   of ripple at ss, well over the feedback-path budget. A retiming flip-flop clocked by the first stage was
+   tried and lost its DC operating point at ff, so it is not in the cell. Both stay open until the model
+   bench weighs them against the 2 ps limit.
+
+Pump path
+---------
+
+PMOS down switch never fully on
+   A transmission gate straight off the NAND3 could not drive about 50 fF of pump switch gate, so ``dnb``
+   only fell to 0.55 V. The outputs are now buffered and the switches narrowed to 8 um NMOS and 16 um PMOS.
+
+Charge stolen from vcp in lock
+   At the start of a pulse the complement switched before the true output, so both switches of a pair were
+   off and the source node shared about 12 fC with ``vcp`` every cycle. The dummy-side signals are now gated
+   by a lighter-loaded copy of the same phase, and the up and down widths are balanced against the switch
+   thresholds. The net charge at zero phase error is now -1.4 fC at tt (``bench/cp_lock.py``), about 7 ps of
+   static offset.
+
+NMOS sink output conductance
+   A plain NMOS sink spread more than 10 % over 0.3 to 0.9 V even at 3 um length, so the sink is a wide-swing
+   cascode. A finger-width difference between reference and copy (about 40 %) and a drain-voltage difference
+   (about 3 %) followed and were removed by matching the finger ratio and by a diode that raises the copy's
+   drain.
+
+PFD metastable at DC
+   At ff the operating point put the reset loop at its midpoint and the outputs were wrong for about 6 ns.
+   Every deck that holds the PFD gives ``.nodeset`` on its ``upn`` and ``dnn`` nodes at vdd.
+
+Down pulse wide at ss
+   With aligned inputs the down pulse is 226 ps at ss against the 100 to 200 ps of the plan, because it was
+   widened to balance the charge and no reset resistor length brings ss under 200 ps while keeping ff at
+   100 ps or more. Open in ``signoff/pending``.
+
+Bias and references
+-------------------
+
+Comparator that always decided one way
+   At 1 mV the comparator gave the same decision every cycle, because the NAND latch loaded the StrongARM
+   outputs with a Miller capacitance that depends on the held state. Small inverters on both outputs and a
+   NOR latch removed the hysteresis.
+
+Bias outputs leaking in power-down
+   With the gate rails left floating in power-down, the outputs leaked up to 1.7 uA at ss. A ``pd`` inverter
+   and PMOS switches now pull both rails to vdd, and the outputs leak at most 1 nA.
+
+cm_dac step and offset off
+   The first DAC's step was 14 % high and its offset 6 mV high, because the unit sinks and the diode sat at
+   different drain-source voltages. The resistors and the offset device were recalibrated.
+
+Comparator offset
+   The first comparator sizing gave 15.2 mV of 3-sigma offset in 30 mismatch samples at tt. An 8 um / 0.5 um
+   input pair and longer latch devices bring it to 11.2 mV.
+
+Loop
+----
+
+LOOP_NOTES
