@@ -17,6 +17,8 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \

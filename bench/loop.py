@@ -26,7 +26,7 @@ FREQUENCY_TIME = 10e-9
 COMMON_MODE_TIME = 20e-9
 
 # tt trim code from the 32-code sweep of the sensed tank common mode
-TT_CM_CODE = 16
+TT_CM_CODE = 15
 # the loop-gain trim keeps the pump code whose (code + 10) x frequency difference between the
 # preset's lo and hi levels is nearest this product, which is code 5 with the 118.7 MHz seen at tt
 GAIN_TARGET = 15 * 118.7e6

@@ -69,18 +69,18 @@ def _init_folder():
     return folder
 
 
-def run(deck, folder, name="run", timeout=3600):
+def run(deck, folder, name="run"):
     """Run a deck text in folder; return its output, raising on any simulator error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.spice"
+    # not .spice, so that a deck never shadows a cell file that pll.spice includes by a relative path
+    path = folder / f"{name}.cir"
     path.write_text(deck)
     environment = dict(os.environ)
     if "SIGNOFF_HEADER" not in os.environ:
         environment["SPICE_USERINIT_DIR"] = str(_init_folder())
     environment.setdefault("PDK", "ihp-sg13g2")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
-                          text=True, timeout=timeout)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
     if done.returncode != 0 or ERROR.search(text):

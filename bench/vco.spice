@@ -11,14 +11,14 @@ xbias vdd vss pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf
 rcp ib_cp 0 10k
 rpre ib_pre 0 10k
 
-* oscillator and common-mode loop at the tt trim code, 8
+* oscillator and common-mode loop at the tt trim code, 15, from make cm-sweep
 xvco vdd vss tank_p tank_n vctrl b0 b1 b2 ib_vco vctl vrep vsense ib_div ip in qp qn lcvco
 xcoil tank_p tank_n vss coil
 xcmfb vdd vss ib_amp vrep vset vctl cmfb
 xdac vdd vss ib_dac c0 c1 c2 c3 c4 vset vtarget cm_dac
-vc0 c0 0 0
-vc1 c1 0 0
-vc2 c2 0 0
+vc0 c0 0 {vdd}
+vc1 c1 0 {vdd}
+vc2 c2 0 {vdd}
 vc3 c3 0 {vdd}
 vc4 c4 0 0
 

@@ -88,7 +88,8 @@ Second review
      - medium
      - ``ib_cp`` and ``ib_pre`` are a sum of a PTAT and a CTAT current, both defined across rppd, so their
        product with rppd is flat over temperature.
-     - ``bias`` temperature sweep; model runs holding codes trimmed at one end of the range at the other (pending).
+     - Row ``pump_bias_temperature`` of the bias bench at every corner (0.7 % at tt, 2.4 % at ss, 2.7 % at
+       ff over -40 to 105 C); model runs holding codes trimmed at one end of the range at the other (pending).
    * - R2
      - After one cycle slip and a proper recovery the accumulated sum reads 1 or 2 for ever, so lock is never
        asserted again and loss of lock is never flagged.
@@ -98,11 +99,13 @@ Second review
      - Logic-bench case with one slip and recovery (pending, logic not built).
    * - R3
      - The varactors' source and drain add about 0.4 pF on vctrl, so C3 is in effect 0.6 pF and the margin
-       falls to about 47 degrees at 1.5 times the loop gain.
+       falls to about 47 degrees at 1.5 times the loop gain. The case holds: ``sizing/vctrl_capacitance.py``
+       finds 105 to 587 fF on vctrl over 0.3 to 0.9 V at tt, about 0.4 pF at the tt lock point.
      - medium
      - The model adds the simulated vctrl node capacitance to C3 at each corner, and the drawn C3 and R3 are
        reduced to restore the margin.
-     - Model bench (pending, model not built).
+     - Model bench (pending, model not built). The drawn C3 and R3 are unchanged until the model shows the
+       margin.
    * - R4
      - With ``sel_mid`` at vdd/2 a band calibrated at 1.14 V keeps only 16 to 25 MHz of room for 29 MHz of
        drift.

@@ -15,7 +15,7 @@ FREF = 156.25e6
 HERE = Path(__file__).resolve().parent
 
 
-def deck(header, cells, vdd, f0, kvco, v0, step, icp, stop):
+def deck(header, cells, vdd, f0, kvco, v0, step, icp, stop, edge):
     period = 1 / FREF
     phase0 = 16.5
     first = (1 - phase0 / 32) * period
@@ -34,7 +34,7 @@ xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 
 xpfd vdd 0 ref fb up upb dn dnb pfd
 xcp vdd 0 up upb dn dnb ib_cp cp_en icp0 icp1 icp2 icp3 vcp cp
 xlf vcp vctrl 0 lf
-xosc vctrl fb 0 bvco_div vhigh={vdd} f0={f0} kvco={kvco} v0={v0} phase0={phase0} edge=20
+xosc vctrl fb 0 bvco_div vhigh={vdd} f0={f0} kvco={kvco} v0={v0} phase0={phase0} edge={edge}
 .ic v(vctrl)={v0} v(vcp)={v0} v(xlf.n1)={v0}
 * the pfd's reset loop has a metastable operating point
 .nodeset v(xpfd.upn)={vdd} v(xpfd.dnn)={vdd}
@@ -57,13 +57,14 @@ def main():
     parser.add_argument("--icp", type=int, default=5)
     parser.add_argument("--step", type=float, default=350e-12)
     parser.add_argument("--stop", type=float, default=1.2e-6)
+    parser.add_argument("--edge", type=float, default=20, help="sharpness of the divided clock's edges")
     args = parser.parse_args()
-    folder = ngspice.ROOT / "build" / "behavioural" / f"swap_{args.corner}"
+    folder = ngspice.ROOT / "build" / "behavioural" / f"swap_{args.corner}_edge{args.edge:g}"
     folder.mkdir(parents=True, exist_ok=True)
     header = ngspice.header_file(folder, args.corner)
     vdd = ngspice.CORNERS[args.corner]["vdd"]
     cells = "\n".join(f".include {ngspice.ROOT / 'analog' / name}.spice" for name in ("bias", "pfd", "cp", "lf"))
-    text = deck(header, cells, vdd, args.f0, args.kvco, args.v0, args.step, args.icp, args.stop)
+    text = deck(header, cells, vdd, args.f0, args.kvco, args.v0, args.step, args.icp, args.stop, args.edge)
     ngspice.run(text, folder, "swap")
     settle.report(folder / "swap.txt", vdd)
 

@@ -1,0 +1,78 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bench import loop, vco_post  # noqa: E402
+
+
+# wrdata tables repeat the time before every vector
+
+def test_waveforms_split_the_vectors(tmp_path):
+    t = np.linspace(0, 1e-9, 11)
+    first, second = np.sin(t * 1e9), 2 * t * 1e9 - 0.5
+    path = tmp_path / "table.txt"
+    np.savetxt(path, np.column_stack([t, first, t, second]))
+    time, (one, two) = loop.waveforms(path)
+    assert time == pytest.approx(t)
+    assert one == pytest.approx(first)
+    assert two == pytest.approx(second)
+
+
+def test_waveforms_reject_a_garbled_table(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("0 1 0 2\n1e-12 1 1e-12\n")
+    with pytest.raises(ValueError):
+        loop.waveforms(path)
+
+
+# range and overlap from the vco deck's log
+
+def band_log(tops, bottoms):
+    lines = []
+    for code, (top, bottom) in enumerate(zip(tops, bottoms)):
+        lines += [f"f_b{code}_lo = {top:.6e}", f"swing_b{code}_lo = 1.2", f"f_b{code}_hi = {bottom:.6e}"]
+    return "\n".join(lines) + "\n"
+
+
+def run_post(tmp_path, monkeypatch, capsys, text):
+    (tmp_path / "run.log").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    vco_post.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    return {name: float(value) for name, value in printed.items()}
+
+
+def test_range_and_overlap(tmp_path, monkeypatch, capsys):
+    # band n spans 5.3 - 0.07 n (top) to 5.13 - 0.07 n (bottom), so neighbours overlap 100 of 170 MHz
+    tops = [5.30e9 - 0.07e9 * code for code in range(8)]
+    bottoms = [top - 0.17e9 for top in tops]
+    figures = run_post(tmp_path, monkeypatch, capsys, band_log(tops, bottoms))
+    assert figures["f_high_ghz"] == pytest.approx(5.30)
+    assert figures["f_low_ghz"] == pytest.approx(4.64)
+    assert figures["overlap_pct"] == pytest.approx(100 * 0.10 / 0.17, abs=0.01)
+
+
+def test_range_takes_extremes_in_either_order(tmp_path, monkeypatch, capsys):
+    tops = [4.80e9 + 0.07e9 * code for code in range(8)]
+    bottoms = [top - 0.17e9 for top in tops]
+    bottoms[3] = 4.50e9
+    figures = run_post(tmp_path, monkeypatch, capsys, band_log(tops, bottoms))
+    assert figures["f_high_ghz"] == pytest.approx(5.29)
+    assert figures["f_low_ghz"] == pytest.approx(4.50)
+
+
+def test_missing_band_fails(tmp_path, monkeypatch, capsys):
+    tops = [5.30e9 - 0.07e9 * code for code in range(8)]
+    text = band_log(tops, [top - 0.17e9 for top in tops]).replace("f_b5_hi", "f_b5_xx")
+    with pytest.raises(ValueError):
+        run_post(tmp_path, monkeypatch, capsys, text)
+
+
+def test_garbled_band_fails(tmp_path, monkeypatch, capsys):
+    tops = [5.30e9 - 0.07e9 * code for code in range(8)]
+    text = band_log(tops, [top - 0.17e9 for top in tops]).replace("f_b2_lo = 5.160000e+09", "f_b2_lo = nan")
+    with pytest.raises(ValueError):
+        run_post(tmp_path, monkeypatch, capsys, text)
