@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: setup loop test unit signoff behavioural cm-sweep sizing tuning plots clean
+.PHONY: setup loop test unit signoff behavioural swap cm-sweep sizing tuning plots clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -27,10 +27,13 @@ signoff:
 behavioural:
 	mkdir -p build/behavioural
 	cd build/behavioural && ngspice -b ../../bench/behavioural/loop_behavioural.spice > loop_behavioural.log
-	$(PYTHON) -m bench.behavioural.settle bench/behavioural/loop_behavioural.txt
+	$(PYTHON) -m bench.behavioural.settle build/behavioural/loop_behavioural.txt
+
+swap:
+	$(PYTHON) -m bench.behavioural.swap --corner $(CORNER) --edge 150 --stop 0.8e-6
 
 cm-sweep:
-	$(PYTHON) -m bench.cm_sweep
+	$(PYTHON) bench/cm_sweep.py --corner $(CORNER)
 
 sizing:
 	$(PYTHON) sizing/gmid.py --corner $(CORNER)

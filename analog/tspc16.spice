@@ -46,7 +46,11 @@ XN44 q4 q3 n3a4 vss sg13_lv_nmos w=0.5u l=0.13u $ clock is half the stage before
 XN54 n3a4 n24 vss vss sg13_lv_nmos w=0.5u l=0.13u $ clock is half the stage before
 
 * output
-XNO out q4 vss vss sg13_lv_nmos w=0.5u l=0.13u $ 5 ff wire and one pfd gate
-XPO out q4 vdd vdd sg13_lv_pmos w=1u l=0.13u $ 5 ff wire and one pfd gate
+* a slow fb edge against a sharp reference becomes static phase offset at the pfd, so two tapered
+* inverters drive its 10 ff with an edge close to the reference's
+XNM mid q4 vss vss sg13_lv_nmos w=1.5u l=0.13u $ light load on q4
+XPM mid q4 vdd vdd sg13_lv_pmos w=3u l=0.13u $ 2x nmos
+XNO out mid vss vss sg13_lv_nmos w=5u l=0.13u ng=2 $ 6 ff wire and the pfd input inverter
+XPO out mid vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 $ 2x nmos
 
 .ends

@@ -21,6 +21,9 @@ STEP = 350e-12
 SETTLE = 1e-6
 MAX_STEP = 4e-12
 CALIBRATE_STEP = 4e-12
+PRERUNS = 3
+LOCK_TOLERANCE = 2e6
+
 # frequency settles within 2 ns of start-up, the sensed common mode within about 15 ns
 FREQUENCY_TIME = 10e-9
 COMMON_MODE_TIME = 20e-9
@@ -78,7 +81,9 @@ def oscillator_deck(corner, runs, name):
              "vb0 b0 0 0", "vb1 b1 0 0", "vb2 b2 0 0",
              "vc0 c0 0 0", "vc1 c1 0 0", "vc2 c2 0 0", "vc3 c3 0 0", "vc4 c4 0 0",
              "vlo sel_lo 0 0", "vmid sel_mid 0 0", "vhi sel_hi 0 0",
-             "rtune vtune vctrl 1", "vtune vtune 0 0.6",
+             # vctrl is reached through the loop filter, whose impedance at the second harmonic
+             # sets how far the varactors' ripple on vctrl moves the frequency
+             "rtune vtune vcp 1", "vtune vtune 0 0.6", "xlf vcp vctrl 0 lf",
              ".options method=trap",
              ".control"]
     for index, run in enumerate(runs):
@@ -89,7 +94,7 @@ def oscillator_deck(corner, runs, name):
         select = run.get("select")
         for source, which in (("vlo", "lo"), ("vmid", "mid"), ("vhi", "hi")):
             lines.append(f"alter {source} dc={vdd if select == which else 0}")
-        # a preset run leaves vctrl to the preset cell through a large resistor
+        # a preset run leaves vctrl to the preset cell, with the filter floating
         lines.append(f"alter rtune resistance={1e12 if select else 1}")
         lines.append(f"alter vtune dc={run.get('vctrl', 0.6)}")
         lines += [f"tran {CALIBRATE_STEP} {run_time(run)} 0 {CALIBRATE_STEP}",
@@ -104,8 +109,13 @@ def run_time(run):
 
 
 def waveforms(path):
-    """Time and the vectors of a wrdata file, which repeats the time before every vector."""
+    """Time and the vectors of a wrdata file, which repeats the time before every vector.
+
+    ngspice writes a breakpoint's time twice; the later point of such a pair is kept.
+    """
     table = measure.read_table(path)
+    keep = np.append(np.diff(table[:, 0]) != 0, True)
+    table = table[keep]
     return table[:, 0], table[:, 1::2].T
 
 
@@ -196,15 +206,25 @@ def main():
     for key, value in codes.items():
         print(f"{key} = {value:.6g}")
 
-    # pre-run with the pump off finds the feedback edges, so the reference can lead them by the step
+    # pre-runs with the pump off correct the lock voltage on the whole deck, whose oscillator runs
+    # faster than in the calibration deck at the same vctrl, then find the feedback edges, so that
+    # the reference can lead them by the step
     period = 1 / FREF
     start = 30e-9
-    ngspice.run(loop_deck(corner, codes, period / 2, 10.0, start + 2 * period, "prerun"), folder, "prerun")
-    t, (ref, fb, supply, vctrl) = waveforms(folder / "prerun.txt")
-    fb_edges = measure.crossings(t, fb, vdd / 2)
-    fb_edges = fb_edges[fb_edges > start]
-    if len(fb_edges) == 0:
-        raise SystemExit("no feedback edge after start-up in the pre-run")
+    for attempt in range(PRERUNS):
+        name = f"prerun{attempt}"
+        ngspice.run(loop_deck(corner, codes, period / 2, 10.0, start + 3 * period, name), folder, name)
+        t, (ref, fb, supply, vctrl) = waveforms(folder / f"{name}.txt")
+        fb_edges = measure.crossings(t, fb, vdd / 2)
+        fb_edges = fb_edges[fb_edges > start]
+        if len(fb_edges) < 3:
+            raise SystemExit("the divider gives fewer than three edges after start-up in the pre-run")
+        error = DIVIDE / np.mean(np.diff(fb_edges)) - DIVIDE * FREF
+        print(f"prerun{attempt}_vlock = {codes['vlock']:.5f}")
+        print(f"prerun{attempt}_error_mhz = {error / 1e6:.3f}")
+        if abs(error) < LOCK_TOLERANCE or attempt == PRERUNS - 1:
+            break
+        codes["vlock"] = float(np.clip(codes["vlock"] - error / codes["kvco"], 0.25, 0.95))
     first = fb_edges[0] - STEP
     ref_delay = first - np.floor((first - 1e-9) / period) * period
     enable = first - period / 2

@@ -69,7 +69,60 @@ LOOP_TABLE
 Oscillator
 ----------
 
-VCO_TABLE
+Band edges at vctrl 0.3 and 0.9 V, in GHz, from the vco bench (``signoff sim signoff/mobiq.toml vco``) at
+the tt trim code 15. The bench loads the divide-by-2 with all six buffers, 50 fF on each phase and the
+divide-by-16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - tt
+     - ss
+     - ff
+   * - 0
+     - 5.315 to 5.121
+     - 5.439 to 5.234
+     - 5.213 to 5.026
+   * - 1
+     - 5.233 to 5.046
+     - 5.342 to 5.145
+     - 5.144 to 4.963
+   * - 2
+     - 5.153 to 4.972
+     - 5.247 to 5.058
+     - 5.077 to 4.901
+   * - 3
+     - 5.077 to 4.903
+     - 5.157 to 4.975
+     - 5.012 to 4.842
+   * - 4
+     - 5.002 to 4.833
+     - 5.069 to 4.893
+     - 4.949 to 4.784
+   * - 5
+     - 4.932 to 4.769
+     - 4.986 to 4.817
+     - 4.889 to 4.729
+   * - 6
+     - 4.863 to 4.705
+     - 4.905 to 4.741
+     - 4.830 to 4.674
+   * - 7
+     - 4.797 to 4.644
+     - 4.828 to 4.670
+     - 4.774 to 4.622
+   * - least overlap
+     - 57.0 %
+     - 51.2 %
+     - 62.8 %
+
+The tank swings 1.20 to 1.38 V peak-to-peak differential at tt and 1.08 to 1.34 V at ss in the same runs.
+KVCO between the preset levels in band 3 is -334 MHz/V at tt, -332 MHz/V at ss and -335 MHz/V at ff (band 2),
+from the loop bench's calibration runs. The sensed tank common mode rises 7.2 mV a code (2.36 times the
+3.06 mV step of ``vset``) and monotonically over all 32 codes at tt (``make cm-sweep``), and code 15 leaves
+it 3.6 mV below ``vtarget``. The plan asks the stack from foot to top source to fit 1.14 V at ss with 60 mV to
+spare, and by ``sizing/vco_headroom.py`` it needs 1.147 V at DC, which stays open.
 
 Blocks
 ------

@@ -106,4 +106,34 @@ Comparator offset
 Loop
 ----
 
-LOOP_NOTES
+Behavioural loop started by a false divider edge
+   The first behavioural run (``bench/behavioural/loop_behavioural.spice``) slipped cycles and railed
+   ``vctrl`` at 1.1 V. The divided clock crossed mid-rail at time zero, so the PFD took it as a feedback edge
+   and the pump sourced current for a whole reference period before the first reference edge. The divided
+   clock now starts half a cycle in, low, and the reference leads its first edge by the step. The loop then
+   settles from 340 ps to 3 ps within 1 us.
+
+Static offset in the pump-path swap run
+   With the pump path on transistors and the oscillator behavioural (``bench/behavioural/swap.py``) the loop
+   settled to -33 ps at tt, over the 25 ps limit, where the pump bench had predicted about -7 ps. The
+   behavioural divided clock had edges of about 100 ps, against 20 ps for the reference, so the PFD's NAND
+   gates tripped on it well before the mid-rail crossing at which the error is read. With edges of about
+   15 ps (``--edge 150``) the same run settles to 10.8 ps over the last 16 cycles of 0.8 us. The transistor
+   divider drives the PFD from a CMOS inverter, so the full loop does not carry this offset.
+
+Deck that included itself
+   A bench deck written as ``bias.spice`` in its run folder made ngspice crash with no message, because
+   ``pll.spice`` includes the cells by relative paths and ngspice searches the working folder first, so the
+   deck included itself. Decks are now written with the suffix ``.cir``.
+
+Vector element lost in an echo
+   ``echo name = $&v(node)[1]`` printed the first element of the vector for every index, so a temperature
+   sweep read the same current at -40, 32.5 and 105 C. Each element is now taken with ``let`` before it is
+   printed, and the bias bench reads three different values.
+
+First full loop run stopped at one hour
+   The first all-transistor run at tt was ended by a one-hour limit in the project's ngspice runner, because
+   the 1 us run of about 370 devices takes longer than that at 4 ps steps. The runner no longer limits run
+   time, and the loop bench's own limit is signoff's ``minutes``.
+
+LOOP_RESULT_NOTE

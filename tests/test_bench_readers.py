@@ -76,3 +76,19 @@ def test_garbled_band_fails(tmp_path, monkeypatch, capsys):
     text = band_log(tops, [top - 0.17e9 for top in tops]).replace("f_b2_lo = 5.160000e+09", "f_b2_lo = nan")
     with pytest.raises(ValueError):
         run_post(tmp_path, monkeypatch, capsys, text)
+
+
+def test_waveforms_keep_the_later_of_a_repeated_time(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("0 0.0\n1e-12 0.1\n1e-12 0.2\n2e-12 0.3\n")
+    time, (value,) = loop.waveforms(path)
+    assert time == pytest.approx([0, 1e-12, 2e-12])
+    assert value == pytest.approx([0.0, 0.2, 0.3])
+
+
+def test_waveforms_keep_a_time_that_runs_backwards(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("0 0.0\n2e-12 0.1\n1e-12 0.2\n3e-12 0.3\n")
+    time, (value,) = loop.waveforms(path)
+    with pytest.raises(ValueError):
+        loop.measure.crossings(time, value, 0.15)

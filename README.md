@@ -18,7 +18,36 @@ ref ──► pfd ──► cp ──► lf ──vctrl──► lcvco ───
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic: no layout is drawn yet, and the loop model is not built yet, so no
+figure comes from the model or from an extracted layout. Runs are named by the command that made them.
+
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Phase error, largest over the last 16 reference cycles | at most 25 ps | LOOP_TT_ERR | LOOP_SS_ERR | LOOP_FF_ERR | loop bench |
+| Phase step the loop settles from | at least 300 ps | LOOP_TT_STEP | LOOP_SS_STEP | LOOP_FF_STEP | loop bench |
+| Supply power, locked | at most 35 mW at tt | LOOP_TT_PWR | LOOP_SS_PWR | LOOP_FF_PWR | loop bench |
+| Lowest frequency, lowest band, vctrl 0.9 V | at most 4.90 GHz | 4.645 GHz | 4.670 GHz | 4.622 GHz | vco bench |
+| Highest frequency, highest band, vctrl 0.3 V | at least 5.10 GHz | 5.315 GHz | 5.439 GHz | 5.213 GHz | vco bench |
+| Least overlap of neighbouring bands | at least 20 % | 57.0 % | 51.2 % | 62.8 % | vco bench |
+| Spread of ib_cp x rppd over -40 to 105 C | at most 10 % (own row) | 0.7 % | 2.4 % | 2.7 % | bias bench |
+| Sensed tank common mode against the setpoint code | monotonic, slope at least 0.5 | monotonic, slope 2.36, code 15 | monotonic, slope 2.06, code 7 | monotonic, slope 1.63, code 21 | `make cm-sweep CORNER=...` |
+
+The loop bench picks, at each corner, the band nearest 32 x 156.25 MHz at `sel_mid`, the common-mode code
+(from `make cm-sweep` at tt, from two codes at the other corners), the pump code by the (code + 10) rule and
+the lock voltage, then runs the whole transistor deck for 1 us from a 350 ps reference step.
+
+LOOP_CODES
+
+The loop bench's wall time at each corner, with the three corners side by side on eight cores, is
+LOOP_WALL. This is over the 30 minutes a corner that the specification allows before the split run takes the
+full run's place, so the full run is kept at tt, and the split run (behavioural oscillator and dividers for
+settling, ten transistor cycles for the count and sign) is the next step. The vco bench takes about 9 minutes
+a corner.
+
+Rows not met yet or not built yet are listed in `signoff/pending` with their reasons: the loop model
+(model agreement, bandwidth, phase margin, jitter estimate, supply-ripple jitter), the pump, cmfb and div2
+benches (reference spur, common-mode error after trim, quadrature), the control logic and its flow, and the
+drawn lcvco.
 
 ## Running it
 
@@ -34,7 +63,8 @@ The tests and the whole sign-off on each configuration in `signoff/`, as CI runs
 
     make test
 
-Other targets: `make behavioural` (the loop with behavioural blocks), `make cm-sweep` (the sensed tank
+Other targets: `make behavioural` (the loop with behavioural blocks), `make swap` (the pump path on
+transistors with the oscillator and dividers behavioural), `make cm-sweep` (the sensed tank
 common mode over all 32 setpoint codes at tt), `make tuning` and `make plots` (tuning curves and the
 datasheet plots), `make sizing` (gm/ID tables). The tools are ngspice 45, Python 3 with NumPy, SciPy and
 Matplotlib, and the PDK under `$PDK_ROOT`.
