@@ -231,16 +231,22 @@ def main():
     stop = first + SETTLE
 
     ngspice.run(loop_deck(corner, codes, ref_delay, enable, stop, "loop"), folder, "loop")
+    settled(folder, enable, vdd)
+    print(f"wall_s = {time.monotonic() - started:.0f}")
+
+
+def settled(folder, enable, vdd):
+    """Step, final phase error and locked power of a loop run, from its wrdata file."""
     t, (ref, fb, supply, vctrl) = waveforms(folder / "loop.txt")
     ref_edges = measure.crossings(t, ref, vdd / 2)
     fb_edges = measure.crossings(t, fb, vdd / 2)
     errors = measure.phase_errors(ref_edges[ref_edges > enable], fb_edges[fb_edges > enable])
     np.savetxt(folder / "phase_error.txt", errors, header="t_ref error")
-    tail = stop - 16 * period
+    # the run's last time point, not the asked stop time, which ngspice may round below
+    end = t[-1]
     print(f"step_ps = {errors[0, 1] * 1e12:.3f}")
     print(f"phase_error_ps = {measure.largest_error(errors, 16) * 1e12:.3f}")
-    print(f"power_mw = {-vdd * measure.mean(t, supply, tail, stop) * 1e3:.4f}")
-    print(f"wall_s = {time.monotonic() - started:.0f}")
+    print(f"power_mw = {-vdd * measure.mean(t, supply, end - 16 / FREF, end) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

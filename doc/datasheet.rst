@@ -64,13 +64,59 @@ The top level is ``pll`` in ``analog/pll.spice``.
 Closed loop
 -----------
 
-LOOP_TABLE
+The loop bench (``bench/loop.py``) in the CI run of ``signoff run signoff/mobiq.toml`` picks the band, the
+common-mode code, the pump code and the lock voltage at each corner, then runs the whole transistor deck
+for 1 us from a reference step at 4 ps steps (50 a VCO cycle).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Phase error, last 16 reference cycles
+     - at most 25
+     - 11.8 ps
+     - 22.2 ps
+     - 8.7 ps
+   * - Reference step
+     - at least 300
+     - 335.1 ps
+     - 339.3 ps
+     - 333.9 ps
+   * - Supply power, locked
+     - at most 35 at tt
+     - 8.92 mW
+     - 7.73 mW
+     - 9.98 mW
+   * - Band
+     - 
+     - 3
+     - 3
+     - 2
+   * - Common-mode code
+     - 
+     - 15
+     - 7
+     - 22
+   * - Pump code
+     - 
+     - 5
+     - 5
+     - 6
+   * - Wall time
+     - 
+     - 5101 s
+     - 4576 s
+     - 5106 s
 
 Oscillator
 ----------
 
-Band edges at vctrl 0.3 and 0.9 V, in GHz, from the vco bench (``signoff sim signoff/mobiq.toml vco``) at
-the tt trim code 15. The bench loads the divide-by-2 with all six buffers, 50 fF on each phase and the
+Band edges at vctrl 0.3 and 0.9 V, in GHz, from the vco bench in the CI run of ``signoff run signoff/mobiq.toml``
+at the tt trim code 15. The bench loads the divide-by-2 with all six buffers, 50 fF on each phase and the
 divide-by-16.
 
 .. list-table::
@@ -118,11 +164,12 @@ divide-by-16.
      - 62.8 %
 
 The tank swings 1.20 to 1.38 V peak-to-peak differential at tt and 1.08 to 1.34 V at ss in the same runs.
-KVCO between the preset levels in band 3 is -334 MHz/V at tt, -332 MHz/V at ss and -335 MHz/V at ff (band 2),
+KVCO between the preset levels in the chosen band is -330 MHz/V at tt, -331 MHz/V at ss, -329 MHz/V at ff,
 from the loop bench's calibration runs. The sensed tank common mode rises 7.2 mV a code (2.36 times the
 3.06 mV step of ``vset``) and monotonically over all 32 codes at tt (``make cm-sweep``), and code 15 leaves
-it 3.6 mV below ``vtarget``. The plan asks the stack from foot to top source to fit 1.14 V at ss with 60 mV to
-spare, and by ``sizing/vco_headroom.py`` it needs 1.147 V at DC, which stays open.
+it 3.6 mV below ``vtarget``. At ss the slope is 2.06 with code 7, and at ff 1.63 with code 21. The plan asks
+the stack from foot to top source to fit 1.14 V at ss with 60 mV to spare, and by ``sizing/vco_headroom.py``
+it needs 1.147 V at DC, which stays open.
 
 Blocks
 ------

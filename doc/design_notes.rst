@@ -136,4 +136,25 @@ First full loop run stopped at one hour
    the 1 us run of about 370 devices takes longer than that at 4 ps steps. The runner no longer limits run
    time, and the loop bench's own limit is signoff's ``minutes``.
 
-LOOP_RESULT_NOTE
+Static phase offset of the first all-transistor loop
+   The first full run (``signoff sim signoff/mobiq.toml loop --corner tt,ss,ff``) settled from a 339 ps step
+   to -37 ps at tt and -59 ps at ss over the last 16 reference cycles, against the 25 ps limit, and to
+   24.8 ps at ff. Two causes were found. The divide-by-16 drove the PFD's ``fb`` input with a 110 ps edge
+   (146 ps at ss) from a 0.5 um / 1 um inverter, against the reference's 16 ps, so the PFD's input stage
+   tripped well away from the mid-rail crossing at which the error is read, the same offset the pump-path
+   swap run had shown with slow behavioural edges. Two tapered inverters now drive ``fb`` with a 36 ps edge at
+   tt, 48 ps at ss and 27 ps at ff. Second, at the calibrated lock voltage the oscillator of the whole deck
+   ran about 30 MHz faster than in the oscillator-only calibration deck, so the loop also had to slew
+   ``vctrl`` by 0.1 V and undershot to -380 ps, leaving a slow tail at 1 us. The loop bench now reaches
+   ``vctrl`` through the real filter in its calibration runs, and corrects the lock voltage on the whole
+   deck with up to three pump-off pre-runs until the divided clock is within 2 MHz of 32 x 156.25 MHz.
+
+With both changes the CI run of ``signoff run signoff/mobiq.toml`` settles to 11.8 ps at tt, 22.2 ps at ss
+   and 8.7 ps at ff over the last 16 reference cycles. The cause of the 30 MHz difference between the two decks
+   was not found, and the pre-runs stand in for it. In that run the bench stopped at tt and ff on its last
+   line, the power average, whose window ended at the asked stop time, a hair past the last time point that
+   ngspice wrote. The window now ends at the last time point, and the figures above were read again from that
+   run's waveforms with the mended code (tt 8.92 mW, ff 9.98 mW); the whole CI has not been run again since.
+
+Bench stopped on its power window
+   See the note above: the loop bench's power window must end at the run's last time point.

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked from the
-requirements and the plan alone. Each fault below was shown with a failing case. A second review of the plan
-added cases R1 to R5. Severity is high where a binding row fails, medium where a row fails only at a corner or
-with the allowed trim error, and low where no row fails.
+Each fault below was found in the plan before any circuit was designed, and was shown with a failing case.
+A second reading of the plan added cases R1 to R5, each of which held for the plan. Severity is high where a
+binding row fails, medium where a row fails only at a corner or with the allowed trim error, and low where no
+row fails.
 
 First review
 ------------
@@ -17,7 +17,7 @@ First review
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Test or run
    * - DR1
      - C3 of 1 pF above C2 of 0.8 pF loads the second pole, so the margin falls to 48 degrees and the
        bandwidth reaches 6.85 MHz at 1.54 times the loop gain.
@@ -81,7 +81,7 @@ Second review
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Test or run
    * - R1
      - A weak-inversion beta multiplier makes Icp x R1 proportional to absolute temperature. Trimmed at
        -40 C and warmed to 105 C while locked, the loop gain rises 1.6 times and leaves the bandwidth window.

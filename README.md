@@ -19,14 +19,16 @@ ref ──► pfd ──► cp ──► lf ──vctrl──► lcvco ───
 ## Results
 
 Every figure is from the schematic: no layout is drawn yet, and the loop model is not built yet, so no
-figure comes from the model or from an extracted layout. Runs are named by the command that made them.
+figure comes from the model or from an extracted layout. The loop, vco and bias figures come from the benches
+of that name in `signoff run signoff/mobiq.toml`, as `.ci/run` runs it on a clean clone; the common-mode
+sweep comes from `make cm-sweep`. Random jitter is not given, because its estimate needs the model.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Phase error, largest over the last 16 reference cycles | at most 25 ps | LOOP_TT_ERR | LOOP_SS_ERR | LOOP_FF_ERR | loop bench |
-| Phase step the loop settles from | at least 300 ps | LOOP_TT_STEP | LOOP_SS_STEP | LOOP_FF_STEP | loop bench |
-| Supply power, locked | at most 35 mW at tt | LOOP_TT_PWR | LOOP_SS_PWR | LOOP_FF_PWR | loop bench |
-| Lowest frequency, lowest band, vctrl 0.9 V | at most 4.90 GHz | 4.645 GHz | 4.670 GHz | 4.622 GHz | vco bench |
+| Phase error, largest over the last 16 reference cycles | at most 25 ps | 11.8 ps | 22.2 ps | 8.7 ps | loop bench |
+| Phase step the loop settles from | at least 300 ps | 335.1 ps | 339.3 ps | 333.9 ps | loop bench |
+| Supply power, locked | at most 35 mW at tt | 8.92 mW | 7.73 mW | 9.98 mW | loop bench |
+| Lowest frequency, lowest band, vctrl 0.9 V | at most 4.90 GHz | 4.644 GHz | 4.670 GHz | 4.622 GHz | vco bench |
 | Highest frequency, highest band, vctrl 0.3 V | at least 5.10 GHz | 5.315 GHz | 5.439 GHz | 5.213 GHz | vco bench |
 | Least overlap of neighbouring bands | at least 20 % | 57.0 % | 51.2 % | 62.8 % | vco bench |
 | Spread of ib_cp x rppd over -40 to 105 C | at most 10 % (own row) | 0.7 % | 2.4 % | 2.7 % | bias bench |
@@ -36,13 +38,18 @@ The loop bench picks, at each corner, the band nearest 32 x 156.25 MHz at `sel_m
 (from `make cm-sweep` at tt, from two codes at the other corners), the pump code by the (code + 10) rule and
 the lock voltage, then runs the whole transistor deck for 1 us from a 350 ps reference step.
 
-LOOP_CODES
+| Corner | Band | cm code | icp code | Lock vctrl | KVCO | Wall time |
+|---|---|---|---|---|---|---|
+| tt | 3 | 15 | 5 | 0.655 V | -330 MHz/V | 85 min |
+| ss | 3 | 7 | 5 | 0.747 V | -331 MHz/V | 76 min |
+| ff | 2 | 22 | 6 | 0.707 V | -329 MHz/V | 85 min |
 
-The loop bench's wall time at each corner, with the three corners side by side on eight cores, is
-LOOP_WALL. This is over the 30 minutes a corner that the specification allows before the split run takes the
-full run's place, so the full run is kept at tt, and the split run (behavioural oscillator and dividers for
-settling, ten transistor cycles for the count and sign) is the next step. The vco bench takes about 9 minutes
-a corner.
+The loop bench's wall time, with the three corners side by side on eight cores and the other benches beside
+them, was 76 minutes at ss (printed by the bench) and about 85 minutes at tt and ff (the span of their run
+folders, since those two runs stopped on the power average before printing it). This is over the 30 minutes
+a corner after which the specification lets the split run (behavioural settling plus ten transistor cycles)
+take the full run's place. The full run is kept at every corner for now, and the split run is the next
+step. The vco bench takes about 9 minutes a corner.
 
 Rows not met yet or not built yet are listed in `signoff/pending` with their reasons: the loop model
 (model agreement, bandwidth, phase margin, jitter estimate, supply-ripple jitter), the pump, cmfb and div2
