@@ -43,18 +43,6 @@ def levels(prefix, value, width, vdd):
     return "\n".join(f"v{prefix}{index} {prefix}{index} 0 {vdd * bit}" for index, bit in enumerate(bits(value, width)))
 
 
-class Corner:
-    def __init__(self, name, vdd, folder):
-        self.name, self.vdd, self.folder = name, vdd, Path(folder)
-        self.header = ngspice.header_file(self.folder, name)
-        self.cells = ngspice.cells_file()
-        self.top = ngspice.ROOT / "analog" / "pll.spice"
-
-    def includes(self):
-        # the netlist under test comes first, since ngspice keeps a subcircuit's first definition
-        return f".include {self.header}\n.include {self.cells}\n.include {self.top}\n"
-
-
 def oscillator_deck(corner, runs, name):
     """One deck, one transient per run: band, cm code, vctrl source or preset select."""
     vdd = corner.vdd
@@ -62,22 +50,11 @@ def oscillator_deck(corner, runs, name):
              f"vsupply vdd 0 {vdd}",
              "vpd pd 0 0",
              "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
-             "xvco vdd 0 tank_p tank_n vctrl b0 b1 b2 ib_vco vctl vrep vsense ib_div ip in qp qn lcvco",
-             "xcoil tank_p tank_n 0 coil",
-             "xcmfb vdd 0 ib_amp vrep vset vctl cmfb",
-             "xdac vdd 0 ib_dac c0 c1 c2 c3 c4 vset vtarget cm_dac",
+             "xclk vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div",
+             "+ ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 fb_clk vsense vtarget clockgen",
              "xpreset vdd 0 ib_pre vctrl sel_lo sel_mid sel_hi preset",
-             "xbuf0 vdd 0 ib_buf0 ip in ck0 cml2cmos",
-             "xbuf1 vdd 0 ib_buf1 qp qn ck90 cml2cmos",
-             "xbuf2 vdd 0 ib_buf2 in ip ck180 cml2cmos",
-             "xbuf3 vdd 0 ib_buf3 qn qp ck270 cml2cmos",
-             "xbuf4 vdd 0 ib_buf4 ip in div_in cml2cmos",
-             "xbuf5 vdd 0 ib_buf5 qp qn dummy_out cml2cmos",
-             "xdiv vdd 0 div_in fb_clk tspc16",
              "cload0 ck0 0 50f", "cload1 ck90 0 50f", "cload2 ck180 0 50f", "cload3 ck270 0 50f",
-             "xloadn 0 dummy_out 0 0 sg13_lv_nmos w=1u l=0.13u",
-             "xloadp vdd dummy_out vdd vdd sg13_lv_pmos w=2u l=0.13u",
-             "ikick 0 tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
+             "ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
              "vb0 b0 0 0", "vb1 b1 0 0", "vb2 b2 0 0",
              "vc0 c0 0 0", "vc1 c1 0 0", "vc2 c2 0 0", "vc3 c3 0 0", "vc4 c4 0 0",
              "vlo sel_lo 0 0", "vmid sel_mid 0 0", "vhi sel_hi 0 0",
@@ -98,7 +75,7 @@ def oscillator_deck(corner, runs, name):
         lines.append(f"alter rtune resistance={1e12 if select else 1}")
         lines.append(f"alter vtune dc={run.get('vctrl', 0.6)}")
         lines += [f"tran {CALIBRATE_STEP} {run_time(run)} 0 {CALIBRATE_STEP}",
-                  f"wrdata {name}_{index}.txt v(tank_p) v(tank_n) v(vsense) v(vtarget) v(vctrl)",
+                  f"wrdata {name}_{index}.txt v(xclk.tank_p) v(xclk.tank_n) v(vsense) v(vtarget) v(vctrl)",
                   "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -179,7 +156,7 @@ def loop_deck(corner, codes, ref_delay, enable, stop, name):
              "xpll vdd 0 ref pd cp_en b0 b1 b2 icp0 icp1 icp2 icp3 c0 c1 c2 c3 c4 sel_lo sel_mid sel_hi",
              "+ ck0 ck90 ck180 ck270 fb_clk cm_hi vctrl pll",
              "cload0 ck0 0 50f", "cload1 ck90 0 50f", "cload2 ck180 0 50f", "cload3 ck270 0 50f",
-             "ikick 0 xpll.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
+             "ikick 0 xpll.xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
              f".ic v(vctrl)={vlock} v(xpll.vcp)={vlock} v(xpll.xlf.n1)={vlock}",
              "* the pfd's reset loop has a metastable operating point",
              f".nodeset v(xpll.xpfd.upn)={vdd} v(xpll.xpfd.dnn)={vdd}",
@@ -200,7 +177,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ngspice.ROOT / "build" / "loop" / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD") or ngspice.CORNERS[args.corner]["vdd"])
-    corner = Corner(args.corner, vdd, folder)
+    corner = ngspice.Corner(args.corner, vdd, folder)
 
     codes = calibrate(corner)
     for key, value in codes.items():

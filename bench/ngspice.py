@@ -60,6 +60,29 @@ def cells_file():
     return Path(given) if given else ROOT / "analog" / "pll.spice"
 
 
+class Corner:
+    """Where a bench runs and what it includes: the corner's header, the netlist under test, the top level."""
+
+    def __init__(self, name, vdd, folder):
+        self.name, self.vdd, self.folder = name, float(vdd), Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.header = header_file(self.folder, name)
+        self.cells = cells_file()
+        self.top = ROOT / "analog" / "pll.spice"
+
+    def includes(self):
+        # the netlist under test comes first, since ngspice keeps a subcircuit's first definition
+        return f".include {self.header}\n.include {self.cells}\n.include {self.top}\n"
+
+
+def corner_from_environment(bench, corner=None):
+    """The corner that signoff runs, or the named one in build/BENCH/CORNER outside signoff."""
+    name = corner or os.environ.get("SIGNOFF_CORNER", "tt")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / bench / name)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or CORNERS[name]["vdd"])
+    return Corner(name, vdd, folder)
+
+
 def _init_folder():
     folder = Path(tempfile.gettempdir()) / f"mobiq-spiceinit-{os.getuid()}"
     folder.mkdir(exist_ok=True)

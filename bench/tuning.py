@@ -14,7 +14,7 @@ POINTS = [0.2, 0.3, 0.45, 0.6, 0.75, 0.9, 1.0]
 def band_curve(corner_name, band, folder):
     folder = Path(folder) / f"band{band}"
     folder.mkdir(parents=True, exist_ok=True)
-    corner = loop.Corner(corner_name, ngspice.CORNERS[corner_name]["vdd"], folder)
+    corner = ngspice.Corner(corner_name, ngspice.CORNERS[corner_name]["vdd"], folder)
     code = loop.TT_CM_CODE
     runs = loop.oscillator_runs(corner, [dict(band=band, cm=code, vctrl=level) for level in POINTS], "tune")
     return [(band, run["vctrl"], run["frequency"]) for run in runs]
