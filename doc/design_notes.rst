@@ -150,11 +150,20 @@ Static phase offset of the first all-transistor loop
    deck with up to three pump-off pre-runs until the divided clock is within 2 MHz of 32 x 156.25 MHz.
 
 With both changes the CI run of ``signoff run signoff/mobiq.toml`` settles to 11.8 ps at tt, 22.2 ps at ss
-   and 8.7 ps at ff over the last 16 reference cycles. The cause of the 30 MHz difference between the two decks
-   was not found, and the pre-runs stand in for it. In that run the bench stopped at tt and ff on its last
+   and 8.7 ps at ff over the last 16 reference cycles. The 30 MHz difference between the two decks was the
+   oscillator still settling (see the note on oscillator drift below), and the pre-runs stood in for it. In that run the bench stopped at tt and ff on its last
    line, the power average, whose window ended at the asked stop time, a hair past the last time point that
    ngspice wrote. The window now ends at the last time point, and the figures above were read again from that
    run's waveforms with the mended code (tt 8.92 mW, ff 9.98 mW); the whole CI has not been run again since.
 
 Bench stopped on its power window
    See the note above: the loop bench's power window must end at the run's last time point.
+
+Oscillator drift read as a difference between decks
+   The whole deck seemed to run about 30 MHz faster than the oscillator-only calibration deck at the same
+   ``vctrl``. The oscillator deck at tt, band 3, run for 120 ns, showed the cause: the frequency rises from
+   4.976 GHz (0 to 5 ns) through 4.994 GHz (20 ns) and 5.002 GHz (40 ns) to 5.006 GHz (100 ns) while the
+   top-source gate, ``vctl``, the tank common mode and the swing settle together. The calibration deck read
+   the frequency at 4 to 10 ns and the vco bench at 6 to 11 ns, so both read it 20 to 30 MHz low, while the
+   whole deck's pre-runs ran for over 50 ns. The benches now read frequencies only once the drift over their
+   window is below 1 MHz, and print that drift.

@@ -40,16 +40,16 @@ the lock voltage, then runs the whole transistor deck for 1 us from a 350 ps ref
 
 | Corner | Band | cm code | icp code | Lock vctrl | KVCO | Wall time |
 |---|---|---|---|---|---|---|
-| tt | 3 | 15 | 5 | 0.655 V | -330 MHz/V | 85 min |
-| ss | 3 | 7 | 5 | 0.747 V | -331 MHz/V | 76 min |
-| ff | 2 | 22 | 6 | 0.707 V | -329 MHz/V | 85 min |
+| tt | 3 | 15 | 5 | 0.655 V | -330 MHz/V | 1661 s |
+| ss | 3 | 7 | 5 | 0.747 V | -331 MHz/V | 1587 s |
+| ff | 2 | 22 | 6 | 0.707 V | -329 MHz/V | 1668 s |
 
-The loop bench's wall time, with the three corners side by side on eight cores and the other benches beside
-them, was 76 minutes at ss (printed by the bench) and about 85 minutes at tt and ff (the span of their run
-folders, since those two runs stopped on the power average before printing it). This is over the 30 minutes
-a corner after which the specification lets the split run (behavioural settling plus ten transistor cycles)
-take the full run's place. The full run is kept at every corner for now, and the split run is the next
-step. The vco bench takes about 9 minutes a corner.
+The wall times are those that the loop bench printed in a clean-clone CI run of commit de384fd on eight
+cores with nothing else running (calibration, pre-runs and the 1 us run, one core a corner). That run took
+33 minutes in all and `signoff run` 28 of them. They stay under the 30 minutes a corner after which the
+specification lets a split run replace the whole transistor run, so the whole run is kept at every corner.
+Figures of 76 to 85 minutes given here before came from a run that shared the machine with other
+simulations.
 
 Rows not met yet or not built yet are listed in `signoff/pending` with their reasons: the loop model
 (model agreement, bandwidth, phase margin, jitter estimate, supply-ripple jitter), the pump, cmfb and div2
