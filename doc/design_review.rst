@@ -121,3 +121,104 @@ Second review
      - The rule uses (code + 10) x difference, in the logic and in the model, and the logic bench checks the
        resulting current.
      - Loop bench trim rule; logic bench (pending).
+
+Review of the first closed loop
+-------------------------------
+
+The first loop on transistors was read again, netlists and waveforms, with short single-block runs at one
+corner to show each case (schematic). The plan was changed as the fix column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LR1
+     - With ``en`` low the pump's mirrors were off, so enabling took about 100 ns and the first 85 ns raised
+       ``vctrl`` by 80 mV, a correction of the wrong sign.
+     - high
+     - ``en`` low steers both currents into the dummy branch with every mirror biased.
+     - Rows ``lock_count`` and ``lock_correction`` (loop bench); pump enable run at every corner.
+   * - LR2
+     - The oscillator settles for about 100 ns, and the benches read it at 4 to 11 ns, 20 to 30 MHz low.
+     - medium
+     - Shorter time constants on the oscillator's bias nodes; frequencies read only once settled.
+     - Drift printed by the vco bench and the loop bench's calibration.
+   * - LR3
+     - The VCO pushes 0.9 to 1.1 GHz/V at 20 MHz, because every bias of the oscillator follows ``vdd``.
+     - high
+     - References to ``vss`` through the bias current and rppd, filtered near 1 MHz; varactor well below
+       200 kHz; top-source gate decoupled to ``vdd`` and ``vctl`` to ``vss``.
+     - Own row on VCO pushing at every corner; row ``supply_dj`` from the model.
+   * - LR4
+     - The divider, buffers and tspc16 alone give 3.5 to 6.5 ps pp at ss with an ideal VCO.
+     - high
+     - Feedback edge retimed on ``div_in``; long or cascoded buffer tails; a regulated rail as a second step.
+     - Own rows on output-path pushing and retiming slack; row ``supply_dj``.
+   * - LR5
+     - Quadrature reaches 5.5 to 25 degrees under mismatch, from the buffers' small bias diodes.
+     - high
+     - Long, large bias and tail devices and a larger pre-amplifier pair in ``cml2cmos``.
+     - Row ``quadrature`` (div2 bench, ten fixed seeds).
+   * - LR6
+     - The zero-charge phase falls to -28 ps at 0.9 V at ss, so a lock point above about 0.78 V fails lock.
+     - medium
+     - Reset pulses of 80 to 130 ps, headroom for the PMOS source, charge balance at the switches.
+     - Own row on the worst zero-charge phase over 0.3 to 0.9 V (pump bench).
+   * - LR7
+     - The detector's gain is 1.24 to 1.37, so the bandwidth reaches 7.2 MHz at ss with the trim residual.
+     - medium
+     - Symmetric reset and output chains; the model and trim target take the measured charge slope.
+     - Own row on the detector's gain (pump bench); rows ``bandwidth`` and ``phase_margin``.
+   * - LR8
+     - The loop's wall time was read from a run that shared the machine; alone it is 26 to 28 minutes a
+       corner, so the split run is not needed.
+     - medium
+     - Whole transistor run kept at every corner, under 30 minutes with a successive-approximation band pick
+       and settled calibration.
+     - Wall time printed by the loop bench, recorded in the README.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - A single retiming flip-flop misses its 392 ps window somewhere between ss hot and ff cold, so the
+       feedback edge jumps by a period.
+     - high
+     - Retiming in a cascade, the last flip-flop clocked by ``div_in``, with 50 ps of slack.
+     - Own row on retiming slack, from a temperature sweep of tspc16 at each corner.
+   * - C2
+     - A regulator for the output stages has about 105 mV against a 120 mV dropout at ss.
+     - high
+     - The regulator is a second step, built only if the model needs it, at most 0.97 V and reviewed first.
+     - Row ``supply_dj`` decides whether the second step is needed.
+   * - C3
+     - The buffer's tail follows ``vdd`` through the pre-amplifier's common mode, 30 to 67 ps/V on its own.
+     - high
+     - Long or cascoded tails in ``cml2cmos``.
+     - Own row on output-path pushing at every corner.
+   * - C4
+     - A bias current through rppd still carries 2 to 3 % of the ripple, about 77 MHz/V through ``vset``.
+     - high
+     - ``vset``, ``vtarget`` and the varactor bias referred to ``vss`` and filtered near 1 MHz; trim steps
+       wait five time constants.
+     - cmfb bench's tank common-mode sensitivity to ``vdd``; row ``supply_dj``.
+   * - C5
+     - Phases that swing to a lower rail reach 1.2 V receivers 3.5 to 6.5 ps late on rising edges.
+     - medium
+     - Each phase loaded by a gate on its own 1.2 V supply, edges read at its threshold; no lower rail for
+       the phases unless the second step needs it.
+     - div2 bench loads and thresholds.
