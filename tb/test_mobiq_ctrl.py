@@ -1,0 +1,323 @@
+"""Self-checking cases of mobiq_ctrl closed around the plant."""
+
+import cocotb
+import numpy as np
+
+from harness import (AUTO_RECAL, BAND, BAND_FAIL, BAND_MANUAL, CM_FAIL, CM_MANUAL, CMCODE, CTRL, DONE,
+                     ENABLE, GAIN_FAIL, GAIN_TARGET, GAIN_WINDOW, ICP, ICP_MANUAL, ID, LOCK, LOL,
+                     PAIR_WINDOW, START, STATUS, TALLY, TIMEOUT, Harness, load_case)
+
+CORNERS = ("tt", "ss", "ff")
+SWEEP = np.round(np.arange(153.1e6, 159.4e6 + 1, 0.5e6), -3)
+COLD_START_LIMIT = 40000
+# the band search ends within about 7000 reference cycles with the default windows
+FAIL_CYCLES = 9000
+LOCK_WINDOW = 64
+FAILS = BAND_FAIL | CM_FAIL | GAIN_FAIL | TIMEOUT
+
+
+def tt_codes():
+    """Band, cm and pump codes that the calibration leaves at tt and 156.25 MHz."""
+    case = load_case("tt")
+    errors = [abs(case.vsense[code] - case.vtarget) for code in range(32)]
+    return case, int(np.argmin(errors))
+
+
+async def start(harness, control=0):
+    await harness.reset()
+    await harness.write(CTRL, ENABLE | START | control)
+    return harness.cycle
+
+
+async def manual_lock(dut, case_name, band=None, **plant_options):
+    """Locked at tt on the calibrated codes, for the lock-detect cases."""
+    case, cm_code = tt_codes()
+    harness = Harness(dut, case, **plant_options)
+    await harness.reset()
+    if band is None:
+        band = min(range(8), key=harness.band_error_hz)
+    await harness.write(BAND, band)
+    await harness.write(CMCODE, 0x40 | cm_code)
+    await harness.write(ICP, 0x20 | 5)
+    await harness.write(CTRL, ENABLE | START | BAND_MANUAL | CM_MANUAL | ICP_MANUAL)
+    locked = await harness.run(8000, until=lambda h: h.lock)
+    TALLY.check(case_name, "locks on the manual codes", locked is not None)
+    return harness
+
+
+def finish(case_name):
+    TALLY.cases.append(case_name)
+
+
+def check_calibration(harness, case_name):
+    """Band nearest the target at sel_mid, cm code nearest vtarget, pump code by the gain rule."""
+    case, controls = harness.case, harness.controls
+    nearest = harness.nearest_bands(2 * harness.count_step_hz(PAIR_WINDOW))
+    TALLY.check(case_name, "band is the nearest", controls.band in nearest,
+                f"band {controls.band}, nearest {sorted(nearest)}")
+    step = float(np.mean(np.diff(case.vsense)))
+    errors = np.abs(case.vsense - case.vtarget)
+    TALLY.check(case_name, "cm code is the nearest", errors[controls.cm_code] <= errors.min() + 0.35 * step,
+                f"code {controls.cm_code} leaves {errors[controls.cm_code] * 1e3:.1f} mV, best {errors.min() * 1e3:.1f} mV")
+    ratio = loop_gain_ratio(harness, controls.icp)
+    TALLY.check(case_name, "loop gain within 25 % of target", 0.75 <= ratio <= 1.25, f"ratio {ratio:.3f}")
+
+
+def loop_gain_ratio(harness, code):
+    """(code + 10) x the plant's true count difference over the target."""
+    oscillator, preset = harness.plant.oscillator, harness.case.preset
+    band = harness.controls.band
+    spread = oscillator.frequency(band, preset["lo"]) - oscillator.frequency(band, preset["hi"])
+    return (code + 10) * spread / harness.count_step_hz(GAIN_WINDOW) / GAIN_TARGET
+
+
+@cocotb.test()
+async def registers(dut):
+    case_name = "registers"
+    case, _ = tt_codes()
+    harness = Harness(dut, case)
+    await harness.reset()
+    TALLY.check(case_name, "ID", await harness.read(ID) == 0x51)
+    TALLY.check(case_name, "STATUS idle", await harness.read(STATUS) == 0)
+    TALLY.check(case_name, "CMCODE default", await harness.read(CMCODE) == 0x50)
+    TALLY.check(case_name, "pd high when disabled", harness.controls.pd == 1)
+    finish(case_name)
+
+
+async def cold_start(dut, corner):
+    case_name = f"cold_start_{corner}"
+    harness = Harness(dut, load_case(corner))
+    began = await start(harness)
+    locked = await harness.run(COLD_START_LIMIT, until=lambda h: h.lock)
+    status = await harness.read(STATUS)
+    TALLY.check(case_name, "locks", locked is not None)
+    TALLY.check(case_name, "no fail flag", status & FAILS == 0, f"STATUS {status:#04x}")
+    TALLY.check(case_name, "no lol", not status & LOL, f"STATUS {status:#04x}")
+    TALLY.check(case_name, "done", status & DONE, f"STATUS {status:#04x}")
+    check_calibration(harness, case_name)
+    if locked is not None:
+        TALLY.figures[f"{case_name}_us"] = harness.microseconds(locked - began)
+        dut._log.info(f"{case_name}: lock after {harness.microseconds(locked - began):.1f} us, band "
+                      f"{harness.controls.band}, cm {harness.controls.cm_code}, icp {harness.controls.icp}")
+    finish(case_name)
+
+
+@cocotb.test()
+async def cold_start_tt(dut):
+    await cold_start(dut, "tt")
+
+
+@cocotb.test()
+async def cold_start_ss(dut):
+    await cold_start(dut, "ss")
+
+
+@cocotb.test()
+async def cold_start_ff(dut):
+    await cold_start(dut, "ff")
+
+
+async def reference_sweep(dut, corner):
+    case_name = f"reference_sweep_{corner}"
+    case = load_case(corner)
+    for fref in SWEEP:
+        harness = Harness(dut, case, fref=fref)
+        await start(harness)
+        # the band is final once the gain trim moves the preset to sel_lo
+        picked = await harness.run(20000, until=lambda h: h.controls.sel_lo)
+        status = await harness.read(STATUS)
+        label = f"at {fref / 1e6:.1f} MHz"
+        TALLY.check(case_name, f"band search ends {label}", picked is not None)
+        TALLY.check(case_name, f"no band_fail {label}", not status & BAND_FAIL, f"STATUS {status:#04x}")
+        nearest = harness.nearest_bands(2 * harness.count_step_hz(PAIR_WINDOW))
+        TALLY.check(case_name, f"nearest band {label}", harness.controls.band in nearest,
+                    f"band {harness.controls.band}, nearest {sorted(nearest)}")
+    finish(case_name)
+
+
+@cocotb.test()
+async def reference_sweep_tt(dut):
+    await reference_sweep(dut, "tt")
+
+
+@cocotb.test()
+async def reference_sweep_ss(dut):
+    await reference_sweep(dut, "ss")
+
+
+@cocotb.test()
+async def reference_sweep_ff(dut):
+    await reference_sweep(dut, "ff")
+
+
+async def railed(dut, offset):
+    case_name = f"railed_{offset * 100:g}_pct"
+    case, cm_code = tt_codes()
+    harness = Harness(dut, case)
+    harness.plant.railed = offset
+    await harness.reset()
+    band = min(range(8), key=harness.band_error_hz)
+    await harness.write(BAND, band)
+    await harness.write(CMCODE, 0x40 | cm_code)
+    await harness.write(ICP, 0x20 | 5)
+    await harness.write(CTRL, ENABLE | START | BAND_MANUAL | CM_MANUAL | ICP_MANUAL)
+    seen = []
+    harness.watchers.append(lambda h: seen.append(1) if h.lock else None)
+    await harness.run(3000, until=lambda h: h.controls.cp_en)
+    await harness.run(300 * LOCK_WINDOW)
+    status = await harness.read(STATUS)
+    TALLY.check(case_name, "lock never asserted", not seen)
+    TALLY.check(case_name, "lock low", not status & LOCK, f"STATUS {status:#04x}")
+    TALLY.check(case_name, "lol high", status & LOL, f"STATUS {status:#04x}")
+    finish(case_name)
+
+
+@cocotb.test()
+async def railed_small(dut):
+    await railed(dut, 0.002)
+
+
+@cocotb.test()
+async def railed_large(dut):
+    await railed(dut, -0.01)
+
+
+async def slip(dut, auto):
+    case_name = "slip_recalibrate" if auto else "slip_requalify"
+    case, cm_code = tt_codes()
+    harness = Harness(dut, case)
+    await harness.reset()
+    await harness.write(ICP, 0x20 | 5)
+    await harness.write(CTRL, ENABLE | START | (AUTO_RECAL if auto else 0))
+    locked = await harness.run(COLD_START_LIMIT, until=lambda h: h.lock)
+    TALLY.check(case_name, "locks first", locked is not None)
+    await harness.run(20 * LOCK_WINDOW)
+
+    # the divider gains two edges, as after an upset
+    harness.plant.slip(2)
+    lost = await harness.run(4 * LOCK_WINDOW, until=lambda h: h.lol)
+    TALLY.check(case_name, "lol within four windows", lost is not None)
+    TALLY.check(case_name, "lock drops with lol", not harness.lock)
+    if auto:
+        restarted = await harness.run(100, until=lambda h: h.controls.sel_mid and not h.controls.cp_en)
+        TALLY.check(case_name, "recalibration restarts with the preset", restarted is not None)
+    relocked = await harness.run(COLD_START_LIMIT, until=lambda h: h.lock)
+    TALLY.check(case_name, "locks again", relocked is not None)
+    if relocked is not None and lost is not None and not auto:
+        windows = (relocked - lost) / LOCK_WINDOW
+        TALLY.check(case_name, "requalifies over 16 to 20 windows", 16 <= windows <= 20, f"{windows:.1f} windows")
+    status = await harness.read(STATUS)
+    TALLY.check(case_name, "lol sticky", status & LOL, f"STATUS {status:#04x}")
+    await harness.write(STATUS, LOL)
+    status = await harness.read(STATUS)
+    TALLY.check(case_name, "lol cleared by writing 1", not status & LOL and status & LOCK, f"STATUS {status:#04x}")
+    finish(case_name)
+
+
+@cocotb.test()
+async def slip_requalify(dut):
+    await slip(dut, auto=False)
+
+
+@cocotb.test()
+async def slip_recalibrate(dut):
+    await slip(dut, auto=True)
+
+
+@cocotb.test()
+async def locked_long(dut):
+    case_name = "locked_10000_windows"
+    harness = await manual_lock(dut, case_name)
+    dropped = []
+    harness.watchers.append(lambda h: dropped.append(h.cycle) if (h.lol or not h.lock) else None)
+    near = harness.near_edges
+    await harness.run(10000 * LOCK_WINDOW)
+    TALLY.check(case_name, "no lol and lock held", not dropped, f"first drop at cycle {dropped[:1]}")
+    # edges within 5 ps of the reference edge read either side of it
+    TALLY.check(case_name, "readings on both sides of the edge", harness.near_edges - near > 10000,
+                f"{harness.near_edges - near} edges near the reference edge")
+    finish(case_name)
+
+
+async def cannot_calibrate(dut, case_name, flag, fref=156.25e6, stuck=None):
+    case, _ = tt_codes()
+    harness = Harness(dut, case, fref=fref)
+    harness.plant.comparator_stuck = stuck
+    await start(harness)
+    locked = await harness.run(FAIL_CYCLES, until=lambda h: h.lock)
+    status = await harness.read(STATUS)
+    TALLY.check(case_name, "fail flag set", status & flag, f"STATUS {status:#04x}")
+    TALLY.check(case_name, "done without lock", status & DONE and not status & LOCK, f"STATUS {status:#04x}")
+    TALLY.check(case_name, "never locks", locked is None)
+    TALLY.check(case_name, "pump stays off", not harness.controls.cp_en)
+    finish(case_name)
+
+
+@cocotb.test()
+async def reference_too_low(dut):
+    await cannot_calibrate(dut, "reference_too_low", BAND_FAIL, fref=140e6)
+
+
+@cocotb.test()
+async def reference_too_high(dut):
+    await cannot_calibrate(dut, "reference_too_high", BAND_FAIL, fref=175e6)
+
+
+@cocotb.test()
+async def comparator_stuck_high(dut):
+    await cannot_calibrate(dut, "comparator_stuck_high", CM_FAIL, stuck=1)
+
+
+async def gain_trim(dut, kvco_scale, error_counts):
+    case_name = f"gain_trim_kvco_{kvco_scale:g}_error_{error_counts:+d}"
+    case, cm_code = tt_codes()
+    harness = Harness(dut, case, kvco_scale=kvco_scale)
+    # a count error at sel_lo, as the counts' quantisation could give
+    harness.plant.preset_error_hz["lo"] = error_counts * harness.count_step_hz(GAIN_WINDOW)
+    await harness.reset()
+    band = min(range(8), key=harness.band_error_hz)
+    await harness.write(BAND, band)
+    await harness.write(CMCODE, 0x40 | cm_code)
+    await harness.write(CTRL, ENABLE | START | BAND_MANUAL | CM_MANUAL)
+    closed = await harness.run(20000, until=lambda h: h.controls.cp_en)
+    status = await harness.read(STATUS)
+    TALLY.check(case_name, "trim ends and closes the loop", closed is not None)
+    TALLY.check(case_name, "no gain_fail", not status & GAIN_FAIL, f"STATUS {status:#04x}")
+
+    oscillator, preset = harness.plant.oscillator, case.preset
+    spread = (oscillator.frequency(band, preset["lo"]) - oscillator.frequency(band, preset["hi"])
+              + harness.plant.preset_error_hz["lo"]) / harness.count_step_hz(GAIN_WINDOW)
+    allowed = {min(range(16), key=lambda code: abs((code + 10) * difference - GAIN_TARGET))
+               for difference in (np.floor(spread - 1), np.floor(spread), np.ceil(spread), np.ceil(spread + 1))}
+    code = harness.controls.icp
+    TALLY.check(case_name, "pump code by the rule", code in allowed, f"code {code}, allowed {sorted(allowed)}")
+    ratio = loop_gain_ratio(harness, code)
+    TALLY.check(case_name, "loop gain within 25 % of target", 0.75 <= ratio <= 1.25, f"ratio {ratio:.3f}")
+    dut._log.info(f"{case_name}: icp code {code}, {harness.plant.pump_current(code) * 1e6:.0f} uA, "
+                  f"loop gain {ratio:.3f} of target")
+    finish(case_name)
+
+
+@cocotb.test()
+async def gain_trim_weak_plus(dut):
+    await gain_trim(dut, 0.7, +1)
+
+
+@cocotb.test()
+async def gain_trim_weak_minus(dut):
+    await gain_trim(dut, 0.7, -1)
+
+
+@cocotb.test()
+async def gain_trim_strong_plus(dut):
+    await gain_trim(dut, 1.4, +1)
+
+
+@cocotb.test()
+async def gain_trim_strong_minus(dut):
+    await gain_trim(dut, 1.4, -1)
+
+
+@cocotb.test()
+async def summary(dut):
+    TALLY.save()
