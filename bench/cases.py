@@ -181,6 +181,7 @@ def main():
     parser.add_argument("--corner", action="append", choices=sorted(ngspice.CORNERS))
     parser.add_argument("--output", default=str(ngspice.ROOT / "tests" / "cases"))
     args = parser.parse_args()
+    Path(args.output).mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(WORKERS) as pool:
         for corner_name in args.corner or ["tt", "ss", "ff"]:
             corner_case(corner_name, pool, args.output)

@@ -1,5 +1,6 @@
 """Logic bench: the cocotb cases of mobiq_ctrl on Verilator around the plant, and the Icarus reset test."""
 
+import argparse
 import json
 import os
 import re
@@ -16,7 +17,7 @@ class BenchError(RuntimeError):
     pass
 
 
-def cocotb_cases(folder):
+def cocotb_cases(folder, only=None):
     from cocotb_tools.runner import get_results, get_runner
 
     summary = folder / "summary.json"
@@ -26,6 +27,7 @@ def cocotb_cases(folder):
                  build_args=["--timing", "-Wno-fatal"], timescale=("1ps", "1ps"), always=True)
     path = os.pathsep.join([str(ROOT), str(TB), os.environ.get("PYTHONPATH", "")])
     results = runner.test(hdl_toplevel="tb_top", test_module="test_mobiq_ctrl", test_dir=TB,
+                          testcase=[*only, "summary"] if only else None,
                           build_dir=folder / "verilator", results_xml=str(folder / "results.xml"),
                           extra_env={"LOGIC_SUMMARY": str(summary), "PYTHONPATH": path})
     tests, crashed = get_results(results)
@@ -51,11 +53,14 @@ def reset_test(folder):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--only", nargs="*", help="run these cocotb tests alone, while working on them")
+    args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
         unknown = reset_test(folder)
-        found, tests, crashed = cocotb_cases(folder)
+        found, tests, crashed = cocotb_cases(folder, args.only)
     except (BenchError, subprocess.SubprocessError, OSError) as error:
         print(f"logic bench error: {error}", file=sys.stderr)
         return 1

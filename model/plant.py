@@ -165,6 +165,7 @@ class Plant:
         self.comparator_stuck = None
         self.railed = None
         self.preset_error_hz = {name: 0.0 for name in SELECTS}
+        self.extra_edges = 0
 
     @property
     def vctrl(self):
@@ -182,9 +183,9 @@ class Plant:
                 frequency += self.preset_error_hz[name]
         return frequency
 
-    def slip(self, cycles):
-        """The divider gains (or loses) whole output cycles, as after an upset."""
-        self.phase += cycles
+    def add_edges(self, count):
+        """The divider gives count extra edges, one a period in mid-period, as after an upset."""
+        self.extra_edges += count
 
     def _pump_runs(self, edges, current):
         """Runs of (substeps, current) over the period from the tri-state PFD, up while the reference leads."""
@@ -233,6 +234,9 @@ class Plant:
                 edges.append((n - self.phase) / rate)
                 n += 1
             self.phase += advance
+            if self.extra_edges and len(edges) < 2:
+                edges = sorted(edges + [0.5 * self.period])
+                self.extra_edges -= 1
             # keep the phase small; only its fraction sets the edge times
             whole = math.floor(self.phase)
             self.phase -= whole

@@ -150,7 +150,6 @@ module mobiq_ctrl (
   logic [7:0]  cm_wait;
   logic [6:0]  qualify_windows;
   logic [13:0] gain_target;
-  logic [13:0] band_limit;
 
   assign band_window     = 14'd64  << windows_reg[1:0];
   assign pair_window     = 14'd512 << windows_reg[3:2];
@@ -161,8 +160,6 @@ module mobiq_ctrl (
   assign preset_wait     = 14'd256 << icp_reg[5:4];
   // the target is set for the default 1024-cycle gain window and scales with it
   assign gain_target     = {8'd0, lockcfg_reg[5:0]} << (windows_reg[5:4] + 2'd1);
-  // half a band step, about 35 MHz of VCO, is 1/128 of the count
-  assign band_limit      = pair_window >> 7;
 
 
   // sequencer
@@ -173,7 +170,7 @@ module mobiq_ctrl (
   logic        cm_fine;
   logic [4:0]  cm_result;
   logic        pair_second;
-  logic [13:0] first_error;
+  logic [13:0] first_count;
   logic        gain_second;
   logic [13:0] count_lo;
   logic [13:0] difference;
@@ -186,7 +183,7 @@ module mobiq_ctrl (
   logic [6:0]  qualified;
   logic [8:0]  lock_windows;
 
-  logic [13:0] pair_error, gain_error;
+  logic [13:0] pair_error, first_error, band_step, nearer_error, gain_error;
   logic [4:0]  cm_decided;
   logic [2:0]  band_decided;
   logic [13:0] half_wait;
@@ -194,6 +191,9 @@ module mobiq_ctrl (
   logic        slip_wide, slip_lost;
 
   assign pair_error   = (count >= pair_window) ? count - pair_window : pair_window - count;
+  assign first_error  = (first_count >= pair_window) ? first_count - pair_window : pair_window - first_count;
+  assign band_step    = (first_count >= count) ? first_count - count : count - first_count;
+  assign nearer_error = (first_error <= pair_error) ? first_error : pair_error;
   assign gain_error   = (product >= gain_target) ? product - gain_target : gain_target - product;
   assign cm_decided   = cm_hi_q ? cm_code & ~(5'd1 << bit_index) : cm_code;
   assign band_decided = (count >= band_window) ? band : band & ~(3'd1 << bit_index);
@@ -211,7 +211,7 @@ module mobiq_ctrl (
       cm_fine      <= 1'b0;
       cm_result    <= '0;
       pair_second  <= 1'b0;
-      first_error  <= '0;
+      first_count  <= '0;
       gain_second  <= 1'b0;
       count_lo     <= '0;
       difference   <= '0;
@@ -360,20 +360,21 @@ module mobiq_ctrl (
             end
           end
 
-          // the two bands either side of the target, the nearer is kept
+          // the two bands either side of the target, the nearer is kept; the pair's own count
+          // difference is the band step, and one count is allowed for quantisation
           S_BAND_PAIR: begin
             if (timer == 14'(GUARD_CYCLES))
               count <= '0;
             if (timer == 14'(GUARD_CYCLES) + pair_window) begin
               timer <= '0;
               if (!pair_second) begin
-                first_error <= pair_error;
+                first_count <= count;
                 band        <= band + 3'd1;
                 pair_second <= 1'b1;
               end else begin
                 if (first_error <= pair_error)
                   band <= band - 3'd1;
-                if ((first_error <= pair_error ? first_error : pair_error) > band_limit) begin
+                if (nearer_error > (band_step >> 1) + 14'd1) begin
                   band_fail <= 1'b1;
                   state     <= S_STOP;
                 end else begin

@@ -193,8 +193,8 @@ async def slip(dut, auto):
     TALLY.check(case_name, "locks first", locked is not None)
     await harness.run(20 * LOCK_WINDOW)
 
-    # the divider gains two edges, as after an upset
-    harness.plant.slip(2)
+    # two extra divider edges, as after an upset
+    harness.plant.add_edges(2)
     lost = await harness.run(4 * LOCK_WINDOW, until=lambda h: h.lol)
     TALLY.check(case_name, "lol within four windows", lost is not None)
     TALLY.check(case_name, "lock drops with lol", not harness.lock)

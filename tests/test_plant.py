@@ -145,3 +145,13 @@ def test_missing_or_short_case_fails(tmp_path):
         plant.Case(tmp_path / "absent.toml")
     with pytest.raises(ValueError):
         plant.Case(write_case(tmp_path, bands=7))
+
+
+def test_extra_edges_reach_the_count(case):
+    model, counts = closed_loop(case, 3000)
+    controls = plant.Controls(pd=0, band=4, cp_en=1, icp=5)
+    model.add_edges(2)
+    counts = [len(model.step(controls)[0]) for _ in range(3000)]
+    # the loop may pull back one of the two while it realigns
+    assert sum(counts) in (3001, 3002)
+    assert sum(counts[-1000:]) == 1000
