@@ -166,6 +166,7 @@ class Plant:
         self.railed = None
         self.preset_error_hz = {name: 0.0 for name in SELECTS}
         self.extra_edges = 0
+        self.stopped = False
 
     @property
     def vctrl(self):
@@ -225,7 +226,7 @@ class Plant:
 
     def step(self, controls):
         edges = []
-        if not controls.pd:
+        if not controls.pd and not self.stopped:
             rate = self.vco_frequency(controls) / DIVIDE
             first = math.ceil(self.phase)
             advance = rate * self.period

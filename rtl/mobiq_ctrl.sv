@@ -41,6 +41,8 @@ module mobiq_ctrl (
   localparam int GUARD_CYCLES   = 16;    // band or preset change to first count
   localparam int BAND_START     = 3;
   localparam int LOCK_TIMEOUT   = 256;   // windows without lock before the time-out flag
+  // twice the longest step that the largest window fields allow
+  localparam int STEP_TIMEOUT   = 16383;
 
   typedef enum logic [3:0] {
     S_IDLE, S_START, S_CM, S_CM_HALF, S_PRESET, S_BAND_SA, S_BAND_PAIR, S_FINE,
@@ -182,6 +184,8 @@ module mobiq_ctrl (
   logic        window_good;
   logic [6:0]  qualified;
   logic [8:0]  lock_windows;
+  state_t      last_state;
+  logic [13:0] step_cycles;
 
   logic [13:0] pair_error, first_error, band_step, nearer_error, gain_error;
   logic [4:0]  cm_decided;
@@ -223,6 +227,8 @@ module mobiq_ctrl (
       window_good  <= 1'b0;
       qualified    <= '0;
       lock_windows <= '0;
+      last_state   <= S_IDLE;
+      step_cycles  <= '0;
       cm_hi_q      <= 1'b0;
       pd           <= 1'b1;
       cp_en        <= 1'b0;
@@ -241,8 +247,10 @@ module mobiq_ctrl (
       gain_fail    <= 1'b0;
       timeout      <= 1'b0;
     end else begin
-      cm_hi_q <= cm_hi;
-      timer   <= timer + 14'd1;
+      cm_hi_q     <= cm_hi;
+      timer       <= timer + 14'd1;
+      last_state  <= state;
+      step_cycles <= (state == last_state && step_cycles != 14'(STEP_TIMEOUT)) ? step_cycles + 14'd1 : '0;
       count   <= count + {12'd0, fb_delta};
       if (lol_clear)
         lol <= 1'b0;
@@ -270,6 +278,16 @@ module mobiq_ctrl (
         lock  <= 1'b0;
         busy  <= 1'b0;
         {sel_lo, sel_mid, sel_hi} <= 3'b000;
+      end else if (step_cycles == 14'(STEP_TIMEOUT) && state != S_IDLE && state != S_LOCK && state != S_STOP) begin
+        // step watchdog, which the step's own flag and the time-out flag report
+        timeout <= 1'b1;
+        case (state)
+          S_CM, S_CM_HALF:                  cm_fail   <= 1'b1;
+          S_BAND_SA, S_BAND_PAIR:           band_fail <= 1'b1;
+          S_GAIN, S_GAIN_COUNT, S_GAIN_PICK: gain_fail <= 1'b1;
+          default: ;
+        endcase
+        state <= S_STOP;
       end else begin
         case (state)
           S_IDLE: ;

@@ -239,10 +239,11 @@ async def locked_long(dut):
     finish(case_name)
 
 
-async def cannot_calibrate(dut, case_name, flag, fref=156.25e6, stuck=None):
+async def cannot_calibrate(dut, case_name, flag, fref=156.25e6, stuck=None, stopped=False):
     case, _ = tt_codes()
     harness = Harness(dut, case, fref=fref)
     harness.plant.comparator_stuck = stuck
+    harness.plant.stopped = stopped
     await start(harness)
     locked = await harness.run(FAIL_CYCLES, until=lambda h: h.lock)
     status = await harness.read(STATUS)
@@ -266,6 +267,11 @@ async def reference_too_high(dut):
 @cocotb.test()
 async def comparator_stuck_high(dut):
     await cannot_calibrate(dut, "comparator_stuck_high", CM_FAIL, stuck=1)
+
+
+@cocotb.test()
+async def oscillator_stopped(dut):
+    await cannot_calibrate(dut, "oscillator_stopped", TIMEOUT, stopped=True)
 
 
 async def gain_trim(dut, kvco_scale, error_counts):
