@@ -46,9 +46,16 @@ def reset_test(folder):
         raise BenchError(f"iverilog failed: {build.stderr.strip()}")
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
     (folder / "reset.log").write_text(run.stdout + run.stderr)
-    found = re.findall(r"^unknown_outputs = (\d+)$", run.stdout, re.M)
-    if run.returncode != 0 or len(found) != 1:
-        raise BenchError(f"the reset test did not finish: {run.stdout[-400:]}{run.stderr[-400:]}")
+    if run.returncode != 0:
+        raise BenchError(f"vvp failed: {run.stderr[-400:]}")
+    return unknown_outputs(run.stdout)
+
+
+def unknown_outputs(text):
+    """The reset test's one count of unknown output bits; anything else is an error."""
+    found = re.findall(r"^unknown_outputs = (\d+)$", text, re.M)
+    if len(found) != 1 or "$finish" not in text:
+        raise BenchError(f"the reset test did not finish: {text[-400:]}")
     return int(found[0])
 
 
