@@ -161,8 +161,7 @@ module mobiq_ctrl (
   assign cm_wait         = 8'd32   << cmcode_reg[6:5];
   assign preset_wait     = 14'd256 << icp_reg[5:4];
   // the target is set for the default 1024-cycle gain window and scales with it
-  assign gain_target     = {8'd0, lockcfg_reg[5:0]} << (windows_reg[5:4] + 2'd1);
-
+  assign gain_target     = {8'd0, lockcfg_reg[5:0]} << ({1'b0, windows_reg[5:4]} + 3'd1);
 
   // sequencer
   state_t      state;
@@ -251,7 +250,7 @@ module mobiq_ctrl (
       timer       <= timer + 14'd1;
       last_state  <= state;
       step_cycles <= (state == last_state && step_cycles != 14'(STEP_TIMEOUT)) ? step_cycles + 14'd1 : '0;
-      count   <= count + {12'd0, fb_delta};
+      count       <= count + {12'd0, fb_delta};
       if (lol_clear)
         lol <= 1'b0;
 

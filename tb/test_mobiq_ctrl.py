@@ -4,8 +4,8 @@ import cocotb
 import numpy as np
 
 from harness import (AUTO_RECAL, BAND, BAND_FAIL, BAND_MANUAL, CM_FAIL, CM_MANUAL, CMCODE, CTRL, DONE,
-                     ENABLE, GAIN_FAIL, GAIN_TARGET, GAIN_WINDOW, ICP, ICP_MANUAL, ID, LOCK, LOL,
-                     PAIR_WINDOW, START, STATUS, TALLY, TIMEOUT, Harness, load_case)
+                     ENABLE, GAIN_FAIL, GAIN_TARGET, GAIN_WINDOW, ICP, ICP_MANUAL, ID, LOCK, LOCKCFG, LOL,
+                     PAIR_WINDOW, START, STATUS, TALLY, TIMEOUT, WINDOWS, Harness, load_case)
 
 CORNERS = ("tt", "ss", "ff")
 SWEEP = np.round(np.arange(153.1e6, 159.4e6 + 1, 0.5e6), -3)
@@ -115,6 +115,29 @@ async def cold_start_ss(dut):
 @cocotb.test()
 async def cold_start_ff(dut):
     await cold_start(dut, "ff")
+
+
+@cocotb.test()
+async def cold_start_short_windows(dut):
+    """Shortest count windows and preset wait, for the cold-start time they allow."""
+    case_name = "cold_start_short_windows"
+    harness = Harness(dut, load_case("tt"))
+    await harness.reset()
+    await harness.write(WINDOWS, 0x00)
+    await harness.write(LOCKCFG, 0x2E)
+    await harness.write(ICP, 0x05)
+    began = harness.cycle
+    await harness.write(CTRL, ENABLE | START)
+    locked = await harness.run(COLD_START_LIMIT, until=lambda h: h.lock)
+    status = await harness.read(STATUS)
+    TALLY.check(case_name, "locks", locked is not None)
+    TALLY.check(case_name, "no fail flag", status & FAILS == 0, f"STATUS {status:#04x}")
+    nearest = harness.nearest_bands(2 * harness.count_step_hz(512))
+    TALLY.check(case_name, "band is the nearest", harness.controls.band in nearest,
+                f"band {harness.controls.band}, nearest {sorted(nearest)}")
+    if locked is not None:
+        TALLY.figures[f"{case_name}_us"] = harness.microseconds(locked - began)
+    finish(case_name)
 
 
 async def reference_sweep(dut, corner):
