@@ -325,7 +325,8 @@ module mobiq_ctrl (
                   cm_fail <= 1'b1;
                   state   <= S_STOP;
                 end else if (cm_fine) begin
-                  cm_code <= cm_decided + 5'd1;
+                  // move to the other code of the pair, from the one that has settled
+                  cm_code <= cm_hi_q ? cm_decided : cm_decided + 5'd1;
                   state   <= S_CM_HALF;
                 end else begin
                   cm_code <= cm_decided;
@@ -335,13 +336,13 @@ module mobiq_ctrl (
             end
           end
 
-          // half-LSB step: one code up, read about 0.7 time constants of the vset filter
-          // later, near the half-way point, so that the nearer code is kept
+          // half-LSB step: the comparator is read about 0.7 time constants of the vset filter
+          // after moving between the two codes, near the half-way point in either direction,
+          // and the nearer code is kept
           S_CM_HALF: begin
             if (timer == half_wait) begin
-              if (cm_hi_q)
-                cm_code <= cm_result;
-              state <= S_GAIN;
+              cm_code <= cm_hi_q ? cm_result : cm_result + 5'd1;
+              state   <= S_GAIN;
             end
           end
 

@@ -8,7 +8,8 @@ from harness import (AUTO_RECAL, BAND, BAND_FAIL, BAND_MANUAL, CM_FAIL, CM_MANUA
                      PAIR_WINDOW, START, STATUS, TALLY, TIMEOUT, WINDOWS, Harness, load_case)
 
 CORNERS = ("tt", "ss", "ff")
-SWEEP = np.round(np.arange(153.1e6, 159.4e6 + 1, 0.5e6), -3)
+# 0.5 MHz steps from the bottom of the reference range, and its top
+SWEEP = [*np.round(np.arange(153.1e6, 159.4e6, 0.5e6), -3), 159.4e6]
 COLD_START_LIMIT = 40000
 # the band search ends within about 7000 reference cycles with the default windows
 FAIL_CYCLES = 9000
@@ -55,12 +56,18 @@ def check_calibration(harness, case_name):
     nearest = harness.nearest_bands(2 * harness.count_step_hz(PAIR_WINDOW))
     TALLY.check(case_name, "band is the nearest", controls.band in nearest,
                 f"band {controls.band}, nearest {sorted(nearest)}")
-    step = float(np.mean(np.diff(case.vsense)))
-    errors = np.abs(case.vsense - case.vtarget)
-    TALLY.check(case_name, "cm code is the nearest", errors[controls.cm_code] <= errors.min() + 0.35 * step,
-                f"code {controls.cm_code} leaves {errors[controls.cm_code] * 1e3:.1f} mV, best {errors.min() * 1e3:.1f} mV")
+    check_cm_code(harness, case_name, controls.cm_code)
     ratio = loop_gain_ratio(harness, controls.icp)
     TALLY.check(case_name, "loop gain within 25 % of target", 0.75 <= ratio <= 1.25, f"ratio {ratio:.3f}")
+
+
+def check_cm_code(harness, case_name, code, offset=0.0):
+    """The code nearest the comparator's threshold, unless the two nearest are within 0.15 LSB of a tie."""
+    case = harness.case
+    step = float(np.mean(np.diff(case.vsense)))
+    errors = np.abs(case.vsense - case.vtarget - offset)
+    TALLY.check(case_name, f"cm code is the nearest for {offset * 1e3:+.0f} mV", errors[code] <= errors.min() + 0.15 * step,
+                f"code {code} leaves {errors[code] * 1e3:.1f} mV, best {errors.min() * 1e3:.1f} mV")
 
 
 def loop_gain_ratio(harness, code):
@@ -115,6 +122,23 @@ async def cold_start_ss(dut):
 @cocotb.test()
 async def cold_start_ff(dut):
     await cold_start(dut, "ff")
+
+
+@cocotb.test()
+async def cm_trim_offsets(dut):
+    """Comparator thresholds moved in fractions of a code, so the half-LSB step rounds both ways."""
+    case_name = "cm_trim_offsets"
+    case, _ = tt_codes()
+    for offset in (-0.013, -0.006, 0.0, 0.004, 0.009, 0.016):
+        harness = Harness(dut, case, comparator_offset=offset)
+        await harness.reset()
+        await harness.write(BAND, min(range(8), key=harness.band_error_hz))
+        await harness.write(ICP, 0x20 | 5)
+        await harness.write(CTRL, ENABLE | START | BAND_MANUAL | ICP_MANUAL)
+        closed = await harness.run(6000, until=lambda h: h.controls.cp_en)
+        TALLY.check(case_name, f"trim ends for {offset * 1e3:+.0f} mV", closed is not None)
+        check_cm_code(harness, case_name, harness.controls.cm_code, offset)
+    finish(case_name)
 
 
 @cocotb.test()
