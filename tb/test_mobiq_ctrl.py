@@ -7,7 +7,6 @@ from harness import (AUTO_RECAL, BAND, BAND_FAIL, BAND_MANUAL, CM_FAIL, CM_MANUA
                      ENABLE, GAIN_FAIL, GAIN_TARGET, GAIN_WINDOW, ICP, ICP_MANUAL, ID, LOCK, LOCKCFG, LOL,
                      PAIR_WINDOW, START, STATUS, TALLY, TIMEOUT, WINDOWS, Harness, load_case)
 
-CORNERS = ("tt", "ss", "ff")
 # 0.5 MHz steps from the bottom of the reference range, and its top
 SWEEP = [*np.round(np.arange(153.1e6, 159.4e6, 0.5e6), -3), 159.4e6]
 COLD_START_LIMIT = 40000
@@ -18,7 +17,7 @@ FAILS = BAND_FAIL | CM_FAIL | GAIN_FAIL | TIMEOUT
 
 
 def tt_codes():
-    """Band, cm and pump codes that the calibration leaves at tt and 156.25 MHz."""
+    """The tt case and the cm code nearest its comparator threshold."""
     case = load_case("tt")
     errors = [abs(case.vsense[code] - case.vtarget) for code in range(32)]
     return case, int(np.argmin(errors))
@@ -30,14 +29,12 @@ async def start(harness, control=0):
     return harness.cycle
 
 
-async def manual_lock(dut, case_name, band=None, **plant_options):
+async def manual_lock(dut, case_name):
     """Locked at tt on the calibrated codes, for the lock-detect cases."""
     case, cm_code = tt_codes()
-    harness = Harness(dut, case, **plant_options)
+    harness = Harness(dut, case)
     await harness.reset()
-    if band is None:
-        band = min(range(8), key=harness.band_error_hz)
-    await harness.write(BAND, band)
+    await harness.write(BAND, min(range(8), key=harness.band_error_hz))
     await harness.write(CMCODE, 0x40 | cm_code)
     await harness.write(ICP, 0x20 | 5)
     await harness.write(CTRL, ENABLE | START | BAND_MANUAL | CM_MANUAL | ICP_MANUAL)
