@@ -38,6 +38,12 @@ def cocotb_cases(folder, only=None):
     return found, tests - 1, crashed
 
 
+def lint():
+    done = subprocess.run(["verilator", "--lint-only", "-Wall", str(RTL)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"verilator lint failed: {done.stderr.strip()[:800]}")
+
+
 def reset_test(folder):
     image = folder / "reset.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(RTL), str(TB / "reset_tb.sv")],
@@ -66,6 +72,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
+        lint()
         unknown = reset_test(folder)
         found, tests, crashed = cocotb_cases(folder, args.only)
     except (BenchError, subprocess.SubprocessError, OSError) as error:
