@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: setup loop test unit signoff behavioural swap cm-sweep sizing tuning plots clean
+.PHONY: setup loop test unit signoff behavioural swap cm-sweep sizing tuning plots logic plant-cases clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -44,6 +44,12 @@ tuning:
 plots: tuning
 	$(PYTHON) -m bench.plots tuning build/tuning/tuning_tt.txt
 	$(PYTHON) -m bench.plots lock build/loop/tt
+
+logic: setup
+	$(PYTHON) -m bench.logic
+
+plant-cases:
+	$(PYTHON) -m bench.cases
 
 clean:
 	rm -rf build
