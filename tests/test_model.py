@@ -1,0 +1,284 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import noise, ripple  # noqa: E402
+from model.loop import Filter, Loop  # noqa: E402
+from model.netlist import filter_from_netlist  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def plan_filter(**changes):
+    values = dict(r1=9e3, c1=28e-12, c2=0.6e-12, r3=20e3, c3=0.2e-12)
+    values.update(changes)
+    return Filter(**values)
+
+
+# filter
+
+def test_plan_filter_roots_by_hand():
+    # zero 1 / (2 pi R1 C1); poles from s^2 C2 R1C1 R3C3 + s (C2 R1C1 + C2 R3C3 + C1 R3C3 + C3 R1C1) + C1 + C2 + C3,
+    # worked by hand: 1.4226e-19 / 1.2096e-27 and 4.8974e-19 / 1.2096e-27 rad/s
+    f = plan_filter()
+    assert f.zero_hz() == pytest.approx(631.57e3, rel=1e-4)
+    assert f.poles_hz() == pytest.approx([18.72e6, 64.44e6], rel=2e-3)
+
+
+def test_vctrl_capacitance_loads_c3():
+    plain, loaded = plan_filter(), plan_filter(c_vctrl=0.45e-12)
+    assert loaded.c3_total == pytest.approx(0.65e-12)
+    assert loaded.poles_hz()[0] < 0.8 * plain.poles_hz()[0]
+
+
+def test_netlist_filter_matches_the_drawn_cell():
+    f = filter_from_netlist(ROOT / "analog" / "lf.spice", "tt")
+    assert f.r1 == pytest.approx(9.0e3, rel=0.01)
+    assert f.c1 == pytest.approx(28e-12, rel=0.01)
+    assert f.c2 == pytest.approx(0.6e-12, rel=0.01)
+    assert f.r3 == pytest.approx(20e3, rel=0.01)
+    assert f.c3 == pytest.approx(0.2e-12, rel=0.01)
+
+
+def test_netlist_corner_moves_the_values():
+    typical = filter_from_netlist(ROOT / "analog" / "lf.spice", "tt")
+    slow = filter_from_netlist(ROOT / "analog" / "lf.spice", "ss")
+    assert slow.r1 / typical.r1 == pytest.approx(286 / 260 * (1 + 170e-6 * 78 + 0.4e-6 * 78 ** 2), rel=0.01)
+    assert slow.c1 / typical.c1 == pytest.approx(1.1, rel=1e-3)
+
+
+def test_netlist_slip_moves_the_filter(tmp_path):
+    text = (ROOT / "analog" / "lf.spice").read_text().replace("w=19.95u l=19.95u", "w=1.995u l=1.995u")
+    path = tmp_path / "lf.spice"
+    path.write_text(text)
+    assert filter_from_netlist(path, "tt").c2 == pytest.approx(6.3e-15, rel=0.05)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("XR3 vcp vctrl vss rppd w=1u l=77.58u", "XR3 vcp vctrl vss rppd w=1u"),
+    lambda text: text.replace("l=34.76u", "l=3x4.76u"),
+    lambda text: text.replace(".ends lf", ""),
+    lambda text: text.replace(".subckt lf", ".subckt lfx"),
+    lambda text: text.replace("XR3 vcp vctrl", "XR3 vcp n1"),
+])
+def test_netlist_garbled_fails(tmp_path, edit):
+    path = tmp_path / "lf.spice"
+    path.write_text(edit((ROOT / "analog" / "lf.spice").read_text()))
+    with pytest.raises(ValueError):
+        filter_from_netlist(path, "tt")
+
+
+def test_netlist_missing_fails(tmp_path):
+    with pytest.raises(ValueError):
+        filter_from_netlist(tmp_path / "none.spice", "tt")
+    with pytest.raises(ValueError):
+        filter_from_netlist(ROOT / "analog" / "lf.spice", "nokit")
+
+
+# loop
+
+def second_order(zeta, natural_hz):
+    # C2 and C3 negligible, no sampling delay: G = wn^2 (1 + s tau) / s^2 with tau = 2 zeta / wn
+    wn = 2 * np.pi * natural_hz
+    c1 = 100e-12
+    tau = 2 * zeta / wn
+    f = Filter(tau / c1, c1, 1e-19, 1e-3, 1e-19)
+    icp = 100e-6
+    kvco = wn ** 2 * c1 * 32 / icp
+    return Loop(icp, 1.0, kvco, f, fref=1e15), wn, tau
+
+
+def test_second_order_bandwidth_and_margin():
+    loop, wn, tau = second_order(0.707, 1e6)
+    zeta = 0.707
+    b = 1 + 2 * zeta ** 2
+    assert loop.bandwidth_hz() == pytest.approx(wn * np.sqrt(b + np.sqrt(b ** 2 + 1)) / (2 * np.pi), rel=1e-3)
+    crossover = np.sqrt((wn ** 4 * tau ** 2 + np.sqrt(wn ** 8 * tau ** 4 + 4 * wn ** 4)) / 2)
+    assert loop.crossover_hz() == pytest.approx(crossover / (2 * np.pi), rel=1e-3)
+    assert loop.phase_margin_deg() == pytest.approx(np.degrees(np.arctan(crossover * tau)), abs=0.05)
+
+
+def test_plan_loop_figures():
+    loop = Loop(165e-6, 1.0, 330e6, plan_filter())
+    assert loop.crossover_hz() == pytest.approx(2.43e6, rel=0.01)
+    assert loop.phase_margin_deg() == pytest.approx(63.1, abs=0.3)
+    assert loop.bandwidth_hz() == pytest.approx(3.73e6, rel=0.01)
+
+
+def test_delay_costs_margin():
+    # half a reference period at the crossover, in degrees
+    slow = Loop(165e-6, 1.0, 330e6, plan_filter())
+    fast = Loop(165e-6, 1.0, 330e6, plan_filter(), fref=1e15)
+    assert fast.phase_margin_deg() - slow.phase_margin_deg() == pytest.approx(180 * 2.43e6 / 156.25e6, rel=0.02)
+
+
+def test_loop_rejects_bad_inputs():
+    with pytest.raises(ValueError):
+        Loop(165e-6, 1.0, -330e6, plan_filter())
+    with pytest.raises(ValueError):
+        Loop(float("nan"), 1.0, 330e6, plan_filter())
+    with pytest.raises(ValueError):
+        Loop(165e-6, 1.0, 330e6, "filter")
+    with pytest.raises(ValueError):
+        plan_filter(c3=0)
+
+
+# step response
+
+def test_first_two_cycles_by_hand():
+    # with C2 and C3 negligible, vctrl = i R1 + q / C1, and the feedback edge moves by
+    # k = KVCO / (N fref) times the integral of vctrl; each pulse's width is a quadratic's root
+    icp, kvco, r1, c1, step = 165e-6, 330e6, 9e3, 28e-12, 350e-12
+    loop = Loop(icp, 1.0, kvco, Filter(r1, c1, 1e-17, 1.0, 1e-18))
+    period = 1 / 156.25e6
+    k = kvco / (32 * 156.25e6)
+    a = k * icp / (2 * c1)
+
+    def root(b, c):
+        return (-b + np.sqrt(b ** 2 + 4 * a * c)) / (2 * a)
+
+    width = root(1 + k * icp * r1, step)
+    charge = icp * width
+    moved = (width - step) - k * charge / c1 * (period - width)
+    second = root(1 + k * icp * r1 + k * charge / c1, step + moved)
+    errors = loop.phase_error(3e-9 + np.arange(2) * period, step)
+    assert errors[0] == pytest.approx(width, rel=1e-3)
+    assert errors[1] == pytest.approx(second, rel=1e-3)
+    assert second < width < step
+
+
+def test_step_settles_and_matches_a_fine_simulation():
+    loop = Loop(165e-6, 1.0, 330e6, plan_filter())
+    period = 1 / 156.25e6
+    times = 3.2e-9 + np.arange(160) * period
+    errors = loop.phase_error(times, 350e-12)
+    # worked on a 0.2 ps Euler simulation of the same pulses
+    assert errors[:6] * 1e12 == pytest.approx([350.0, 337.2, 313.8, 286.0, 256.8, 227.6], abs=0.5)
+    assert abs(errors[-1]) < 2e-12
+    assert np.min(errors) < 0
+
+
+def test_step_sign_follows_the_step():
+    loop = Loop(165e-6, 1.0, 330e6, plan_filter())
+    times = 3.2e-9 + np.arange(20) / 156.25e6
+    assert loop.phase_error(times, -200e-12) == pytest.approx(-loop.phase_error(times, 200e-12), abs=2e-12)
+
+
+def test_step_on_a_subset_of_edges():
+    loop = Loop(165e-6, 1.0, 330e6, plan_filter())
+    times = 3.2e-9 + np.arange(40) / 156.25e6
+    every = loop.phase_error(times, 350e-12)
+    assert loop.phase_error(times[5::7], 350e-12) == pytest.approx(every[5::7], abs=1e-16)
+
+
+def test_step_rejects_bad_times():
+    loop = Loop(165e-6, 1.0, 330e6, plan_filter())
+    with pytest.raises(ValueError):
+        loop.phase_error([], 350e-12)
+    with pytest.raises(ValueError):
+        loop.phase_error([1e-9, 4e-9], 350e-12)
+    with pytest.raises(ValueError):
+        loop.phase_error([3e-9, 2e-9], 350e-12)
+    with pytest.raises(ValueError):
+        loop.phase_error([3e-9], 4e-9)
+
+
+# noise
+
+def test_flat_spectrum_integral():
+    # -100 dBc/Hz from 10 kHz to 40 MHz at 5 GHz: sqrt(2e-10 x 39.99e6) rad, over 2 pi 5 GHz
+    frequency = np.logspace(3, 9, 61)
+    timing = noise.timing_from_dbc(np.full(frequency.size, -100.0), 5e9)
+    expected = np.sqrt(2e-10 * (40e6 - 10e3)) / (2 * np.pi * 5e9)
+    assert noise.rms_jitter(frequency, timing) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(2.847e-12, rel=1e-3)
+
+
+def test_power_law_integral():
+    # 1e-20 (1 MHz / f)^2 s^2/Hz integrates to 1e-8 (1 / 10 kHz - 1 / 40 MHz)
+    frequency = np.logspace(3, 9, 13)
+    psd = 1e-20 * (1e6 / frequency) ** 2
+    assert noise.integrate(frequency, psd) == pytest.approx(1e-8 * (1 / 1e4 - 1 / 40e6), rel=1e-9)
+    psd = 1e-20 * (1e6 / frequency)
+    assert noise.integrate(frequency, psd) == pytest.approx(1e-14 * np.log(4000), rel=1e-9)
+
+
+def test_spectrum_that_does_not_cover_the_band_fails():
+    frequency = np.logspace(5, 9, 20)
+    with pytest.raises(ValueError):
+        noise.integrate(frequency, np.ones(20))
+    with pytest.raises(ValueError):
+        noise.integrate(np.logspace(3, 9, 5), [1, 1, np.nan, 1, 1])
+    with pytest.raises(ValueError):
+        noise.integrate(np.logspace(3, 9, 5), [1, 1, 0, 1, 1])
+
+
+def test_reference_assumption():
+    assert noise.reference_dbc(np.array([1e4]))[0] == pytest.approx(-134.865, abs=0.002)
+    assert noise.reference_dbc(np.array([1e8]))[0] == pytest.approx(-149.986, abs=0.002)
+
+
+def test_pump_noise_referred_to_timing():
+    loop = Loop(165e-6, 1.0, 330e6, plan_filter())
+    # 1 pA/sqrt(Hz) against 165 uA a cycle of 6.4 ns
+    assert noise.pump_input_timing(1e-24, loop) == pytest.approx((1e-12 / (165e-6 * 156.25e6)) ** 2)
+
+
+def test_tank_rejects_flicker_with_a_symmetric_sensitivity():
+    theta = np.linspace(0, 2 * np.pi, 32, endpoint=False)
+    frequency = np.array([1e4, 1e6])
+    white = np.full(32, 1e-22)
+    excess = np.full((32, 2), 1e-20)
+    symmetric = noise.tank_timing(frequency, 1e12 * np.sin(theta), white, excess, 5e9)
+    # white: mean(sin^2) = 1/2 of 1e24 x 1e-22
+    expected = 50 / (2 * np.pi * frequency) ** 2 / (2 * np.pi * 5e9) ** 2
+    assert symmetric == pytest.approx(expected, rel=1e-9)
+    shifted = noise.tank_timing(frequency, 1e12 * (np.sin(theta) + 0.1), white, excess, 5e9)
+    # white (0.5 + 0.01) x 100, flicker (0.1 x 1e12 x 1e-10)^2
+    assert shifted / symmetric == pytest.approx([151 / 50, 51 / 50 + 100 / 50 * (1e4 / 1e6) ** 0], rel=1e-9)
+
+
+# supply ripple
+
+class Flat:
+    """A loop stand-in with a given closed-loop response at every frequency."""
+
+    def __init__(self, h):
+        self.h, self.kvco = h, 300e6
+
+    def closed_loop(self, frequency):
+        return self.h
+
+
+def test_two_tones_add_as_phasors():
+    loop = Flat(0.0)
+    omega = 2 * np.pi * 20e6
+    # a pushing of -j w f0 x 75 ps/V displaces the edges by +75 ps/V, in phase with the output path
+    in_phase = -1j * omega * 5e9 * 75e-12
+    found = ripple.paths(loop, 5e9, in_phase, 100e-12, 0.0)
+    total, alone = ripple.peak_to_peak(found)
+    assert alone["output"] == pytest.approx(2e-12)
+    assert alone["vco"] == pytest.approx(1.5e-12)
+    assert total == pytest.approx(3.5e-12)
+    assert ripple.peak_to_peak(ripple.paths(loop, 5e9, -in_phase, 100e-12, 0.0))[0] == pytest.approx(0.5e-12)
+    assert ripple.peak_to_peak(ripple.paths(loop, 5e9, 1j * in_phase, 100e-12, 0.0))[0] == pytest.approx(2.5e-12)
+
+
+def test_feedback_path_through_h_and_vco_through_error():
+    found = ripple.paths(Flat(0.1), 5e9, 2 * np.pi * 20e6 * 5e9 * 1e-12j, 0.0, 1e-9)
+    total, alone = ripple.peak_to_peak(found)
+    assert alone["feedback"] == pytest.approx(0.1 * 1e-9 * 20e-3)
+    assert alone["vco"] == pytest.approx(0.9 * 1e-12 * 20e-3)
+    assert ripple.shares(found)["feedback"] == pytest.approx(100 * 2 / 2.018, rel=1e-3)
+
+
+def test_ripple_rejects_garbage():
+    with pytest.raises((ValueError, TypeError)):
+        ripple.paths(Flat(0.0), 5e9, complex("nan"), 0.0, 0.0)
+    with pytest.raises((ValueError, TypeError)):
+        ripple.paths(Flat(0.0), 5e9, "fast", 0.0, 0.0)
+    with pytest.raises(ValueError):
+        ripple.shares({"vco": 0j})
