@@ -282,3 +282,61 @@ def test_ripple_rejects_garbage():
         ripple.paths(Flat(0.0), 5e9, "fast", 0.0, 0.0)
     with pytest.raises(ValueError):
         ripple.shares({"vco": 0j})
+
+
+# bench helpers
+
+def test_sine_phasor_against_the_ripple():
+    from bench.model import sine_phasor
+    t = np.linspace(0, 200e-9, 4001)
+    omega = 2 * np.pi * 20e6
+    wave = 0.3 + 1e4 * t + 2e-3 * np.sin(omega * t) + 1e-3 * np.cos(omega * t)
+    assert sine_phasor(t, wave, 20e6) == pytest.approx(2e-3 + 1e-3j, abs=1e-7)
+    assert sine_phasor(t, -wave, 20e6) == pytest.approx(-2e-3 - 1e-3j, abs=1e-7)
+    with pytest.raises(ValueError):
+        sine_phasor(t[:5], wave[:5], 20e6)
+
+
+def test_gain_code_rule():
+    from bench.model import GAIN_TARGET, gain_code
+    assert gain_code(GAIN_TARGET / 15) == 5
+    assert gain_code(GAIN_TARGET / 10) == 0
+    assert gain_code(GAIN_TARGET / 25) == 15
+    assert gain_code(GAIN_TARGET / 20.4) == 10
+    assert gain_code(GAIN_TARGET / 20.6) == 11
+    with pytest.raises(ValueError):
+        gain_code(-1e8)
+
+
+def test_lock_point_on_a_falling_curve():
+    from bench.model import lock_point
+    curve = [(0.78, 5.0e9 - 0.18 * 300e6 - 0.18 ** 2 * 1e8), (0.42, 5.0e9 + 0.18 * 300e6 - 0.18 ** 2 * 1e8),
+             (0.6, 5.0e9)]
+    # 1e8 x^2 + 3e8 x - 1e6 = 0 for x = vlock - 0.6
+    vlock, slope = lock_point(curve, 5.0e9 - 1e6)
+    assert vlock == pytest.approx(0.6 + (-3e8 + np.sqrt(9e16 + 4e14)) / 2e8, rel=1e-9)
+    assert slope == pytest.approx(-300e6 - 2 * 1e8 * (vlock - 0.6), rel=1e-6)
+    with pytest.raises(ValueError):
+        lock_point(curve, 6e9)
+    with pytest.raises(ValueError):
+        lock_point(curve[:2], 5e9)
+
+
+def test_impulse_sensitivity_of_known_phase_steps():
+    from bench import noise as noise_bench
+    frequency = 5e9
+    period = 1 / frequency
+    starts = 2e-9 + np.arange(6) * 10 * period + np.arange(6) / 6 * period
+    kicks = starts + noise_bench.KICK_EDGE + noise_bench.KICK_WIDTH / 2
+    steps = np.array([0.01, -0.02, 0.005, 0.0, 0.015, -0.01])
+    t = np.arange(0, 16e-9, 1e-12)
+    phase = 2 * np.pi * frequency * t + sum(step * (t > kick) for step, kick in zip(steps, kicks))
+    phases, sensitivity, found_period = noise_bench.impulse_sensitivity(t, np.sin(phase), starts)
+    assert found_period == pytest.approx(period, rel=1e-6)
+    # the kicks sit at phases 0.015 to 0.848 of a cycle from the rising crossing, each moved by the
+    # steps before it, so they come back in their own order
+    expected = 2 * np.pi * (np.arange(6) / 6 + 3e-12 / period) + np.concatenate([[0], np.cumsum(steps)[:-1]])
+    assert phases == pytest.approx(expected, abs=1e-3)
+    assert sensitivity == pytest.approx(steps / noise_bench.KICK_CHARGE, abs=1e-4 / noise_bench.KICK_CHARGE)
+    with pytest.raises(ValueError):
+        noise_bench.impulse_sensitivity(t[:3000], np.sin(phase[:3000]), starts)

@@ -1,0 +1,246 @@
+"""Model bench: block measurements at the corner, the logic's trims, then the loop model.
+
+Every figure is from the model, fed by transistor runs of the blocks at this corner.
+The jitter is an estimate from .noise and the impulse sensitivity function.
+"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from bench import measure, ngspice
+from bench import noise as noise_bench
+from model import noise, ripple
+from model.loop import Loop
+from model.netlist import filter_from_netlist
+
+FREF = 156.25e6
+DIVIDE = 32
+TARGETS = (4.90e9, 5.00e9, 5.10e9)
+TRIM_BAND = 3
+# the loop-gain trim's target for (code + 10) x the frequency difference between the preset's levels
+GAIN_TARGET = 15 * 118.7e6
+NOISE_FREQUENCIES = np.logspace(3, 9, 121)
+RIPPLE_STOP = 200e-9
+
+
+def bits(value, width, vdd, prefix):
+    return [f"v{prefix}{index} {prefix}{index} 0 {vdd * ((value >> index) & 1)}" for index in range(width)]
+
+
+def preset_levels(corner):
+    """vctrl that the preset drives at each select, unloaded but for the filter (DC)."""
+    vdd = corner.vdd
+    lines = ["preset levels", corner.includes(), f"vsupply vdd 0 {vdd}", "vpd pd 0 0",
+             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
+             "xpreset vdd 0 ib_pre vctrl sel_lo sel_mid sel_hi preset", "xlf vcp vctrl 0 lf",
+             "vlo sel_lo 0 0", "vmid sel_mid 0 0", "vhi sel_hi 0 0", ".control"]
+    for name in ("lo", "mid", "hi"):
+        lines += [f"alter v{name} dc={vdd}", "op", f"let level_{name} = v(vctrl)", f"echo \"level_{name} = $&level_{name}\"",
+                  f"alter v{name} dc=0"]
+    lines += [".endc", ".end"]
+    found = measure.read_values(ngspice.run("\n".join(lines) + "\n", corner.folder / "preset", "preset"),
+                                ["level_lo", "level_mid", "level_hi"])
+    levels = {name: found[f"level_{name}"] for name in ("lo", "mid", "hi")}
+    if not 0.2 < levels["lo"] < levels["mid"] < levels["hi"] < vdd - 0.2:
+        raise SystemExit(f"preset levels out of order at {corner.name}: {levels}")
+    return levels
+
+
+def vctrl_coupling(corner, code, vlock):
+    """Ripple reaching vctrl from vdd (V/V phasor at 20 MHz), pump enabled and idle, varactors on vctrl."""
+    vdd = corner.vdd
+    amplitude = ripple.RIPPLE_VPP / 2
+    lines = ["supply ripple onto vctrl", corner.includes(),
+             f"vsupply vdd 0 sin({vdd} {amplitude} {ripple.RIPPLE_HZ})", "vpd pd 0 0",
+             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
+             "vref ref 0 0", "vfb fb 0 0", f"ven en 0 {vdd}",
+             "xpfd vdd 0 ref fb up upb dn dnb pfd",
+             f".nodeset v(xpfd.upn)={vdd} v(xpfd.dnn)={vdd}",
+             *bits(code, 4, vdd, "icp"),
+             "xcp vdd 0 up upb dn dnb ib_cp en icp0 icp1 icp2 icp3 vcp cp",
+             "xlf vcp vctrl 0 lf",
+             "xpreset vdd 0 ib_pre vctrl sel_lo sel_mid sel_hi preset",
+             "vlo sel_lo 0 0", "vmid sel_mid 0 0", "vhi sel_hi 0 0",
+             # the tank sits at its common mode, referred to vss, while the varactors load vctrl
+             "xvar vdd 0 tank_p tank_n vctrl varactor", "rtp tank_p tcm 1k", "rtn tank_n tcm 1k", "vtcm tcm 0 0.5",
+             f".ic v(vctrl)={vlock} v(vcp)={vlock} v(xlf.n1)={vlock}",
+             ".options method=trap", ".control", f"tran 0.1n {RIPPLE_STOP} 0 0.1n",
+             "wrdata coupling.txt v(vctrl)", ".endc", ".end"]
+    folder = corner.folder / "coupling"
+    ngspice.run("\n".join(lines) + "\n", folder, "coupling")
+    table = measure.read_table(folder / "coupling.txt")
+    t, v = table[:, 0], table[:, 1]
+    late = t > RIPPLE_STOP / 2
+    return sine_phasor(t[late], v[late], ripple.RIPPLE_HZ) / amplitude
+
+
+def sine_phasor(t, v, frequency):
+    """Complex amplitude of the sine at frequency (cos + j sin against sin), beside a quadratic trend."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.size < 20:
+        raise ValueError("too few points to fit a sine")
+    omega = 2 * np.pi * frequency
+    x = t - t[0]
+    columns = np.column_stack([np.sin(omega * t), np.cos(omega * t), np.ones_like(t), x, x ** 2])
+    sine, cosine = np.linalg.lstsq(columns, v, rcond=None)[0][:2]
+    # a sin(wt) + b cos(wt) is Im{(a + j b) e^(jwt)} against the ripple's sin(wt)
+    return complex(sine, cosine)
+
+
+def gain_code(spread):
+    """The logic's loop-gain trim: the pump code whose (code + 10) x spread is nearest the target."""
+    if not np.isfinite(spread) or spread <= 0:
+        raise ValueError(f"frequency difference between the preset's levels must be positive, got {spread!r}")
+    return min(range(16), key=lambda code: abs((code + 10) * spread - GAIN_TARGET))
+
+
+def lock_point(curve, target):
+    """vctrl for target on a band curve of (vctrl, frequency) points, and the slope there (Hz/V)."""
+    points = sorted(curve)
+    if len(points) < 3:
+        raise ValueError("a band curve needs three points")
+    volts = np.array([p[0] for p in points])
+    hertz = np.array([p[1] for p in points])
+    fit = np.polyfit(volts, hertz, 2)
+    roots = np.roots(fit - np.array([0, 0, target]))
+    roots = roots[np.isreal(roots)].real
+    # the pump holds vctrl between 0.3 and 0.9 V
+    inside = roots[(roots >= 0.3) & (roots <= 0.9)]
+    if inside.size != 1:
+        raise ValueError(f"target {target:g} Hz is not on the band curve {points}")
+    return float(inside[0]), float(np.polyval(np.polyder(fit), inside[0]))
+
+
+def measure_band(corner, cm, band, volts, curves):
+    """Add the settled frequencies of band at volts to curves[band], keyed by the asked vctrl."""
+    from bench import oscillator
+
+    known = curves.setdefault(band, {})
+    missing = [value for value in volts if value not in known]
+    if not missing:
+        return
+    found = oscillator.tuning(corner, band, cm, missing)
+    if len(found) != len(missing):
+        raise ValueError(f"tuning gave {len(found)} points for {len(missing)} asked")
+    for value, (_, frequency) in zip(missing, found):
+        if not np.isfinite(frequency) or frequency <= 0:
+            raise ValueError(f"band {band} at {value:.3f} V gave frequency {frequency!r}")
+        known[value] = float(frequency)
+
+
+def choose_band(corner, cm, levels, target, curves):
+    """Nearest band at sel_mid, as the band search leaves it; curves holds every band measured so far."""
+
+    def mid(band):
+        measure_band(corner, cm, band, [levels["mid"]], curves)
+        return curves[band][levels["mid"]]
+
+    band = TRIM_BAND
+    while True:
+        here = mid(band)
+        # bank code 0 is the highest band
+        neighbour = band - 1 if target > here else band + 1
+        if not 0 <= neighbour <= 7:
+            return band
+        if abs(mid(neighbour) - target) < abs(here - target):
+            band = neighbour
+        else:
+            return band
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    args = parser.parse_args()
+    corner = ngspice.corner_from_environment("model", args.corner)
+    temp = ngspice.CORNERS[corner.name]["temp"]
+
+    from bench import oscillator, paths, pump
+
+    # trims and the band curve at each target
+    cm = oscillator.trim_code(corner)
+    levels = preset_levels(corner)
+    curves = {}
+    points = {}
+    for target in TARGETS:
+        band = choose_band(corner, cm, levels, target, curves)
+        measure_band(corner, cm, band, [levels["lo"], levels["hi"]], curves)
+        curve = [(volts, curves[band][volts]) for volts in (levels["lo"], levels["mid"], levels["hi"])]
+        spread = curve[0][1] - curve[2][1]
+        vlock, slope = lock_point(curve, target)
+        points[target] = dict(band=band, code=gain_code(spread), spread=spread, vlock=vlock, kvco=abs(slope))
+    print(f"cm_code = {cm}")
+    for name, level in levels.items():
+        print(f"preset_{name}_v = {level:.4f}")
+
+    # the loop at each target
+    pumps = {}
+    loops = {}
+    for target in TARGETS:
+        point = points[target]
+        if point["code"] not in pumps:
+            pumps[point["code"]] = pump.characterise(corner, point["code"])
+        measured = pumps[point["code"]]
+        c_vctrl = oscillator.vctrl_capacitance(corner, point["band"], cm, point["vlock"])
+        loop = Loop(measured["icp"], measured["detector_gain"], point["kvco"],
+                    filter_from_netlist(corner.cells, corner.name, c_vctrl), DIVIDE, FREF)
+        loops[target] = loop
+        label = f"{target / 1e9:.2f}ghz"
+        print(f"band_{label} = {point['band']}")
+        print(f"icp_code_{label} = {point['code']}")
+        print(f"vlock_{label}_v = {point['vlock']:.4f}")
+        print(f"kvco_{label}_mhz_per_v = {point['kvco'] / 1e6:.2f}")
+        print(f"icp_{label}_ua = {measured['icp'] * 1e6:.2f}")
+        print(f"detector_gain_{label} = {measured['detector_gain']:.4f}")
+        print(f"c_vctrl_{label}_ff = {c_vctrl * 1e15:.1f}")
+        print(f"bandwidth_mhz = {loop.bandwidth_hz() / 1e6:.3f}")
+        print(f"phase_margin_deg = {loop.phase_margin_deg():.2f}")
+
+    # supply ripple at the middle target
+    middle = TARGETS[1]
+    point, loop = points[middle], loops[middle]
+    pushing = oscillator.vco_pushing(corner, point["band"], cm, point["vlock"])
+    coupling = vctrl_coupling(corner, point["code"], point["vlock"])
+    displacements = ripple.paths(loop, middle, pushing, paths.output_pushing(corner), paths.feedback_pushing(corner),
+                                 coupling, -point["kvco"])
+    total, alone = ripple.peak_to_peak(displacements)
+    share = ripple.shares(displacements)
+    for name in displacements:
+        print(f"dj_{name}_pp_ps = {alone[name] * 1e12:.3f}")
+        print(f"dj_{name}_share_pct = {share[name]:.1f}")
+    print(f"dj_pp_ps = {total * 1e12:.3f}")
+
+    # random jitter estimate at the middle target
+    oscillator_noise = noise_bench.oscillator_run(corner, point["band"], cm, point["vlock"], middle)
+    carrier = oscillator_noise["carrier"]
+    bias_sensitivity = np.interp(oscillator_noise["bias_phases"], oscillator_noise["phases"],
+                                 oscillator_noise["sensitivity"], period=2 * np.pi)
+    frequency, white, excess = noise_bench.core_noise(corner, point["band"], cm, point["vlock"],
+                                                      oscillator_noise["bias"], carrier)
+    # both tank nodes' noise is in the differential current, so one sensitivity serves
+    tank = noise.tank_timing(NOISE_FREQUENCIES, bias_sensitivity, white,
+                             np.array([np.interp(NOISE_FREQUENCIES, frequency, row) for row in excess]), carrier)
+    slow_frequency, slow_spectra = noise_bench.slow_node_noise(corner, point["band"], cm, point["vlock"])
+    frequency_noise = {name: oscillator_noise["slow"][name] ** 2 * np.interp(NOISE_FREQUENCIES, slow_frequency, psd)
+                       for name, psd in slow_spectra.items()}
+    pump_frequency, pump_psd = noise_bench.pump_noise(corner, point["code"], point["vlock"])
+    sources, jitter, total = noise.budget(loop, NOISE_FREQUENCIES, carrier, frequency_noise, tank,
+                                          np.interp(NOISE_FREQUENCIES, pump_frequency, pump_psd), temp)
+    for name, hz_per_volt in oscillator_noise["slow"].items():
+        print(f"sensitivity_{name}_mhz_per_v = {hz_per_volt / 1e6:.3f}")
+    for name, value in jitter.items():
+        print(f"jitter_{name}_ps = {value * 1e12:.4f}")
+    print(f"jitter_rms_ps = {total * 1e12:.4f}")
+    used = os.times()
+    print(f"cpu_s = {used.user + used.system + used.children_user + used.children_system:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,269 @@
+"""Noise sources of the loop, measured on transistors for the model's jitter estimate.
+
+Devices are silent in a transient, so the tank's phase noise comes from its impulse
+sensitivity (small charge kicks in one oscillator transient) and from .noise of the
+core forced to the cycle's bias points. The slow bias nodes reach the tank through
+their frequency sensitivity, fitted in the same transient, times their .noise spectra.
+"""
+
+import numpy as np
+
+from bench import measure, ngspice
+
+STEP = 4e-12
+SINE_START = 30e-9
+SINE_WINDOW = 80e-9
+KICK_START = 120e-9
+KICKS = 24
+KICK_SPACING = 10
+KICK_CURRENT = 2.5e-3
+KICK_WIDTH = 4e-12
+KICK_EDGE = 1e-12
+KICK_CHARGE = KICK_CURRENT * (KICK_WIDTH + KICK_EDGE)
+BIAS_POINTS = 12
+NOISE_SWEEP = "dec 5 1k 10g"
+
+# slow bias nodes, each driven by a sine current that moves it by a few mV, at its own
+# whole number of cycles in the window so that the fits separate them
+SLOW_NODES = {
+    "vset": ("xclk.vset", 1e-6, 1),
+    "vctl": ("xclk.vctl", 0.3e-6, 2),
+    "top_gate": ("xclk.xvco.vbp", 2e-6, 3),
+    "varactor_bias": ("xclk.xvco.xvar.vgb", 2e-6, 4),
+    "varactor_well": ("xclk.xvco.xvar.well", 2e-6, 5),
+}
+
+# core nodes forced for .noise, as named in the oscillator deck and in the core deck
+CORE_NODES = {"tank_p": "xclk.tank_p", "tank_n": "xclk.tank_n", "top": "xclk.xvco.xcore.top",
+              "foot": "xclk.xvco.xcore.foot", "vbp": "xclk.xvco.vbp", "vctl": "xclk.vctl"}
+
+# the pump conducts on both sides only during the detector's reset pulse each cycle
+RESET_PULSE = 130e-12
+FREF = 156.25e6
+
+
+def _bits(value, width, vdd, prefix):
+    return [f"v{prefix}{index} {prefix}{index} 0 {vdd * ((value >> index) & 1)}" for index in range(width)]
+
+
+def _oscillator(corner, band, cm, vctrl):
+    vdd = corner.vdd
+    return [corner.includes(),
+            f"vsupply vdd 0 {vdd}", "vpd pd 0 0",
+            "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
+            "xclk vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div",
+            "+ ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 fb_clk vsense vtarget clockgen",
+            "xpreset vdd 0 ib_pre vctrl sel_lo sel_mid sel_hi preset",
+            "vlo sel_lo 0 0", "vmid sel_mid 0 0", "vhi sel_hi 0 0",
+            "cload0 ck0 0 50f", "cload1 ck90 0 50f", "cload2 ck180 0 50f", "cload3 ck270 0 50f",
+            *_bits(band, 3, vdd, "b"), *_bits(cm, 5, vdd, "c"),
+            f"vtune vtune 0 dc {vctrl} ac 1", "rtune vtune vcp 1", "xlf vcp vctrl 0 lf"]
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {value:.6e}" for t, value in points) + ")"
+
+
+def kick_deck(corner, band, cm, vctrl, period):
+    """Sine currents into the slow nodes, then charge kicks across the tank."""
+    points = [(0.0, 0.0)]
+    starts = []
+    for index in range(KICKS):
+        start = KICK_START + index * KICK_SPACING * period + index / KICKS * period
+        starts.append(start)
+        points += [(start, 0.0), (start + KICK_EDGE, KICK_CURRENT), (start + KICK_EDGE + KICK_WIDTH, KICK_CURRENT),
+                   (start + 2 * KICK_EDGE + KICK_WIDTH, 0.0)]
+    lines = ["oscillator impulse sensitivity and slow-node sensitivity", *_oscillator(corner, band, cm, vctrl),
+             "ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
+             # a current from tank_n into tank_p kicks the differential charge
+             f"iisf xclk.tank_n xclk.tank_p {_pwl(points)}"]
+    for index, (node, current, cycles) in enumerate(SLOW_NODES.values()):
+        frequency = cycles / SINE_WINDOW
+        lines.append(f"islow{index} 0 {node} sin(0 {current:.3e} {frequency:.6e} {SINE_START:.6e} 0 0 {cycles})")
+    stop = starts[-1] + KICK_SPACING * period
+    probes = [f"v({node})" for node in CORE_NODES.values()] + [f"v({node})" for node, _, _ in SLOW_NODES.values()]
+    lines += [".options method=trap", ".control", f"save {' '.join(probes)}",
+              f"tran {STEP} {stop} 0 {STEP}", f"wrdata kicks.txt {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", np.array(starts), stop
+
+
+def _edge_fit(edges, groups):
+    """An intercept per group of edge indices, one period and one drift term, by least squares."""
+    rows, times = [], []
+    origin = groups[0][-1]
+    for group, indices in enumerate(groups):
+        for index in indices:
+            row = np.zeros(len(groups) + 2)
+            row[group], row[-2], row[-1] = 1.0, index - origin, (index - origin) ** 2
+            rows.append(row)
+            times.append(edges[index] - edges[origin])
+    solution = np.linalg.lstsq(np.array(rows), np.array(times), rcond=None)[0]
+    return solution[:-2], solution[-2]
+
+
+def impulse_sensitivity(t, differential, starts):
+    """Phase of each kick (rad from the rising zero crossing) and phase shift per charge (rad/C)."""
+    edges = measure.crossings(t, differential, 0.0)
+    phases, sensitivity = [], []
+    for start in starts:
+        kick = start + KICK_EDGE + KICK_WIDTH / 2
+        before = np.nonzero(edges < start)[0][-6:]
+        after = np.nonzero(edges > kick)[0][3:9]
+        if before.size < 6 or after.size < 6:
+            raise ValueError(f"too few edges around the kick at {start:g} s")
+        (early, late), period = _edge_fit(edges, [before, after])
+        phases.append(2 * np.pi * ((kick - edges[before[-1]]) / period % 1))
+        # later edges are a phase lag
+        sensitivity.append(-2 * np.pi * (late - early) / period / KICK_CHARGE)
+    order = np.argsort(phases)
+    return np.array(phases)[order], np.array(sensitivity)[order], period
+
+
+def slow_sensitivity(t, differential, nodes):
+    """Hz per V of each slow node, from the phasors at the drive frequencies of all of them."""
+    edges = measure.crossings(t, differential, 0.0)
+    edges = edges[(edges >= SINE_START) & (edges <= SINE_START + SINE_WINDOW)]
+    if edges.size < 100:
+        raise ValueError("too few cycles in the slow nodes' window")
+    centres = 0.5 * (edges[1:] + edges[:-1])
+    frequency = 1 / np.diff(edges)
+    voltages = np.array([[measure.mean(t, node, first, last) for first, last in zip(edges[:-1], edges[1:])]
+                         for node in nodes])
+
+    # phasor of each trace at each drive frequency, beside a cubic for the oscillator's own drift
+    x = (centres - centres[0]) / SINE_WINDOW
+    drives = [cycles / SINE_WINDOW for _, _, cycles in SLOW_NODES.values()]
+    columns = [x ** power for power in range(4)]
+    for drive in drives:
+        columns += [np.cos(2 * np.pi * drive * centres), np.sin(2 * np.pi * drive * centres)]
+    basis = np.column_stack(columns)
+
+    def phasors(trace):
+        solution = np.linalg.lstsq(basis, trace, rcond=None)[0][4:]
+        return solution[0::2] + 1j * solution[1::2]
+
+    hertz = phasors(frequency)
+    volts = np.array([phasors(trace) for trace in voltages]).T
+    own = np.abs(np.diag(volts))
+    if np.any(own < 1e-3):
+        raise ValueError(f"a slow node moved less than 1 mV at its drive: {own}")
+    matrix = np.vstack([volts.real, volts.imag])
+    solution = np.linalg.lstsq(matrix, np.concatenate([hertz.real, hertz.imag]), rcond=None)[0]
+    return solution, own
+
+
+def oscillator_run(corner, band, cm, vctrl, target):
+    """Impulse sensitivity, bias points over a cycle and slow-node sensitivities, from one transient."""
+    period = 1 / target
+    folder = corner.folder / "noise"
+    deck, starts, stop = kick_deck(corner, band, cm, vctrl, period)
+    ngspice.run(deck, folder, "kicks")
+    table = measure.read_table(folder / "kicks.txt")
+    keep = np.append(np.diff(table[:, 0]) != 0, True)
+    table = table[keep]
+    t, columns = table[:, 0], table[:, 1::2].T
+    core = dict(zip(CORE_NODES, columns[:len(CORE_NODES)]))
+    slow = columns[len(CORE_NODES):]
+    differential = core["tank_p"] - core["tank_n"]
+
+    phases, sensitivity, period = impulse_sensitivity(t, differential, starts)
+
+    # bias points over the last clean cycle before the first kick
+    edges = measure.crossings(t, differential, 0.0)
+    edges = edges[edges < starts[0]]
+    if edges.size < 2:
+        raise ValueError("no whole cycle before the first kick")
+    times = edges[-2] + np.arange(BIAS_POINTS) / BIAS_POINTS * (edges[-1] - edges[-2])
+    bias = {name: np.interp(times, t, wave) for name, wave in core.items()}
+
+    hz_per_volt, swing = slow_sensitivity(t, differential, slow)
+    return dict(phases=phases, sensitivity=sensitivity, carrier=1 / period, bias=bias,
+                bias_phases=2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS,
+                slow=dict(zip(SLOW_NODES, hz_per_volt)), slow_swing=dict(zip(SLOW_NODES, swing)))
+
+
+def _spectra(folder, name, count):
+    spectra = []
+    for index in range(count):
+        table = measure.read_table(folder / f"{name}_{index}.txt")
+        spectra.append(table[:, 1] ** 2)
+    return table[:, 0], np.array(spectra)
+
+
+def core_noise(corner, band, cm, vctrl, bias, carrier):
+    """Differential noise current of the tank at each bias point (A^2/Hz), the core forced there.
+
+    Returns the frequencies, the white level at the carrier and the excess above it.
+    The coil is run on its own and counted at the carrier only, because at low
+    frequencies its series resistance sits across the two forced nodes, a noise current
+    that the oscillating tank would shunt through the inductor.
+    """
+    folder = corner.folder / "noise"
+    vdd = corner.vdd
+    lines = ["tank noise current at the cycle's bias points", corner.includes(),
+             f"vsupply vdd 0 {vdd}", "iib vdd ib 10u",
+             "xcore vdd 0 tank_p tank_n vctl ib vbp vco_core",
+             "xvar vdd 0 tank_p tank_n vctrl varactor",
+             "xbank 0 tank_p tank_n b0 b1 b2 cap_bank",
+             "xsense 0 tank_p tank_n vsense cm_sense",
+             *_bits(band, 3, vdd, "b"), f"vtune vctrl 0 {vctrl}",
+             "vtp ftp 0 0 ac 1", "vmp ftp tank_p 0", "vtn ftn 0 0", "vmn ftn tank_n 0",
+             "vtop xcore.top 0 0", "vfoot xcore.foot 0 0", "vbias vbp 0 0", "vcmfb vctl 0 0",
+             # half the difference of the two currents: the noise that moves the differential charge
+             "hp sense mid vmp 0.5", "hn mid 0 vmn -0.5",
+             ".control"]
+    sources = dict(tank_p="vtp", tank_n="vtn", top="vtop", foot="vfoot", vbp="vbias", vctl="vcmfb")
+    for index in range(BIAS_POINTS):
+        for name, source in sources.items():
+            lines.append(f"alter {source} dc={bias[name][index]:.6f}")
+        lines += [f"noise v(sense) vtp {NOISE_SWEEP}", f"setplot noise{2 * index + 1}",
+                  f"wrdata core_{index}.txt onoise_spectrum"]
+    lines += [".endc", ".end"]
+    ngspice.run("\n".join(lines) + "\n", folder, "core_noise")
+    frequency, spectra = _spectra(folder, "core", BIAS_POINTS)
+
+    lines = ["coil noise current", corner.includes(), "xcoil tank_p tank_n 0 coil",
+             "vtp ftp 0 0 ac 1", "vmp ftp tank_p 0", "vtn ftn 0 0", "vmn ftn tank_n 0",
+             "hp sense mid vmp 0.5", "hn mid 0 vmn -0.5",
+             ".control", f"noise v(sense) vtp {NOISE_SWEEP}", "setplot noise1", "wrdata coil_0.txt onoise_spectrum",
+             ".endc", ".end"]
+    ngspice.run("\n".join(lines) + "\n", folder, "coil_noise")
+    coil_frequency, coil = _spectra(folder, "coil", 1)
+
+    def at_carrier(x, y):
+        return np.exp(np.interp(np.log(carrier), np.log(x), np.log(y)))
+
+    white = np.array([at_carrier(frequency, row) for row in spectra])
+    excess = spectra - white[:, None]
+    return frequency, white + at_carrier(coil_frequency, coil[0]), excess
+
+
+def slow_node_noise(corner, band, cm, vctrl):
+    """Voltage noise of each slow node (V^2/Hz) at the oscillator's DC operating point."""
+    folder = corner.folder / "noise"
+    lines = ["slow bias node noise", *_oscillator(corner, band, cm, vctrl), ".control"]
+    for index, (node, _, _) in enumerate(SLOW_NODES.values()):
+        lines += [f"noise v({node}) vtune {NOISE_SWEEP}", f"setplot noise{2 * index + 1}",
+                  f"wrdata slow_{index}.txt onoise_spectrum"]
+    lines += [".endc", ".end"]
+    ngspice.run("\n".join(lines) + "\n", folder, "slow_noise")
+    frequency, spectra = _spectra(folder, "slow", len(SLOW_NODES))
+    return frequency, dict(zip(SLOW_NODES, spectra))
+
+
+def pump_noise(corner, code, vcp):
+    """Output current noise of the pump (A^2/Hz), both sources on, averaged over the reset pulse's duty."""
+    folder = corner.folder / "noise"
+    vdd = corner.vdd
+    lines = ["pump output current noise", corner.includes(),
+             f"vsupply vdd 0 {vdd}", "vpd pd 0 0",
+             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
+             f"vup up 0 {vdd}", "vupb upb 0 0", f"vdn dn 0 {vdd}", "vdnb dnb 0 0", f"ven en 0 {vdd}",
+             *_bits(code, 4, vdd, "icp"),
+             "xcp vdd 0 up upb dn dnb ib_cp en icp0 icp1 icp2 icp3 vcp cp",
+             f"vhold hold 0 {vcp} ac 1", "vmeas vcp hold 0", "hsense sense 0 vmeas 1",
+             ".control", f"noise v(sense) vhold {NOISE_SWEEP}", "setplot noise1",
+             "wrdata pump_0.txt onoise_spectrum", ".endc", ".end"]
+    ngspice.run("\n".join(lines) + "\n", folder, "pump_noise")
+    frequency, spectra = _spectra(folder, "pump", 1)
+    return frequency, spectra[0] * RESET_PULSE * FREF
