@@ -8,13 +8,16 @@ import argparse
 import os
 import sys
 
-import numpy as np
+# one thread a bench, as for ngspice
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-from bench import measure, ngspice
-from bench import noise as noise_bench
-from model import noise, ripple
-from model.loop import Loop
-from model.netlist import filter_from_netlist
+import numpy as np  # noqa: E402
+
+from bench import measure, ngspice  # noqa: E402
+from bench import noise as noise_bench  # noqa: E402
+from model import noise, ripple  # noqa: E402
+from model.loop import Loop  # noqa: E402
+from model.netlist import filter_from_netlist  # noqa: E402
 
 FREF = 156.25e6
 DIVIDE = 32

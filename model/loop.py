@@ -1,7 +1,6 @@
 """Phase-domain model of the charge-pump loop."""
 
 import numpy as np
-from scipy.linalg import expm
 from scipy.optimize import brentq
 
 
@@ -10,6 +9,24 @@ def _positive(value, name):
     if not np.isfinite(number) or number <= 0:
         raise ValueError(f"{name} must be positive and finite, got {value!r}")
     return number
+
+
+def expm(matrix):
+    """Matrix exponential by scaling, Taylor series and squaring.
+
+    scipy.linalg.expm goes through threaded LAPACK, which on a busy machine takes
+    milliseconds for a 5 x 5 matrix; the step response needs thousands of them.
+    """
+    norm = np.max(np.sum(np.abs(matrix), axis=1))
+    squarings = max(0, int(np.ceil(np.log2(norm))) + 1) if norm > 0 else 0
+    scaled = matrix / 2.0 ** squarings
+    result = term = np.eye(matrix.shape[0])
+    for order in range(1, 14):
+        term = term @ scaled / order
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
 
 
 class Filter:

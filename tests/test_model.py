@@ -340,3 +340,14 @@ def test_impulse_sensitivity_of_known_phase_steps():
     assert sensitivity == pytest.approx(steps / noise_bench.KICK_CHARGE, abs=1e-4 / noise_bench.KICK_CHARGE)
     with pytest.raises(ValueError):
         noise_bench.impulse_sensitivity(t[:3000], np.sin(phase[:3000]), starts)
+
+
+def test_matrix_exponential():
+    from scipy.linalg import expm as reference
+    from model.loop import expm
+    loop = Loop(165e-6, 1.0, 330e6, plan_filter())
+    a, b = loop._state_matrices()
+    block = np.zeros((5, 5))
+    block[:4, :4], block[:4, 4] = a, b * 165e-6
+    for duration in (1e-12, 3e-10, 6.4e-9, 1e-6):
+        assert expm(block * duration) == pytest.approx(reference(block * duration), rel=1e-9, abs=1e-12)
