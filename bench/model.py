@@ -154,6 +154,55 @@ def choose_band(corner, cm, levels, target, curves):
             return band
 
 
+def lock_points(corner, cm, levels, targets, curves, held=None):
+    """Band, pump code, lock voltage and tuning slope at each target.
+
+    The band and the pump code come from the logic's rules at this corner, or from held
+    (target to dict of band and code) when they were trimmed elsewhere.
+    """
+    points = {}
+    for target in targets:
+        band = held[target]["band"] if held else choose_band(corner, cm, levels, target, curves)
+        measure_band(corner, cm, band, [levels["lo"], levels["mid"], levels["hi"]], curves)
+        curve = [(volts, curves[band][volts]) for volts in (levels["lo"], levels["mid"], levels["hi"])]
+        spread = curve[0][1] - curve[2][1]
+        code = held[target]["code"] if held else gain_code(spread)
+        vlock, slope = lock_point(curve, target)
+        points[target] = dict(band=band, code=code, spread=spread, vlock=vlock, kvco=abs(slope))
+    return points
+
+
+def loops(corner, cm, points, temp=None):
+    """The loop model at each lock point, with the pump measured at its code."""
+    from bench import oscillator, pump
+
+    pumps, found = {}, {}
+    for target, point in points.items():
+        if point["code"] not in pumps:
+            pumps[point["code"]] = pump.characterise(corner, point["code"])
+        measured = pumps[point["code"]]
+        c_vctrl = oscillator.vctrl_capacitance(corner, point["band"], cm, point["vlock"])
+        point.update(icp=measured["icp"], detector_gain=measured["detector_gain"], c_vctrl=c_vctrl)
+        found[target] = Loop(measured["icp"], measured["detector_gain"], point["kvco"],
+                             filter_from_netlist(corner.cells, corner.name, c_vctrl, temp), DIVIDE, FREF)
+    return found
+
+
+def print_loops(points, found):
+    for target, loop in found.items():
+        point = points[target]
+        label = f"{target / 1e9:.2f}ghz"
+        print(f"band_{label} = {point['band']}")
+        print(f"icp_code_{label} = {point['code']}")
+        print(f"vlock_{label}_v = {point['vlock']:.4f}")
+        print(f"kvco_{label}_mhz_per_v = {point['kvco'] / 1e6:.2f}")
+        print(f"icp_{label}_ua = {point['icp'] * 1e6:.2f}")
+        print(f"detector_gain_{label} = {point['detector_gain']:.4f}")
+        print(f"c_vctrl_{label}_ff = {point['c_vctrl'] * 1e15:.1f}")
+        print(f"bandwidth_mhz = {loop.bandwidth_hz() / 1e6:.3f}")
+        print(f"phase_margin_deg = {loop.phase_margin_deg():.2f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -161,50 +210,21 @@ def main():
     corner = ngspice.corner_from_environment("model", args.corner)
     temp = ngspice.CORNERS[corner.name]["temp"]
 
-    from bench import oscillator, paths, pump
+    from bench import oscillator, paths
 
-    # trims and the band curve at each target
+    # trims, band curves and the loop at each target
     cm = oscillator.trim_code(corner)
     levels = preset_levels(corner)
-    curves = {}
-    points = {}
-    for target in TARGETS:
-        band = choose_band(corner, cm, levels, target, curves)
-        measure_band(corner, cm, band, [levels["lo"], levels["hi"]], curves)
-        curve = [(volts, curves[band][volts]) for volts in (levels["lo"], levels["mid"], levels["hi"])]
-        spread = curve[0][1] - curve[2][1]
-        vlock, slope = lock_point(curve, target)
-        points[target] = dict(band=band, code=gain_code(spread), spread=spread, vlock=vlock, kvco=abs(slope))
     print(f"cm_code = {cm}")
     for name, level in levels.items():
         print(f"preset_{name}_v = {level:.4f}")
-
-    # the loop at each target
-    pumps = {}
-    loops = {}
-    for target in TARGETS:
-        point = points[target]
-        if point["code"] not in pumps:
-            pumps[point["code"]] = pump.characterise(corner, point["code"])
-        measured = pumps[point["code"]]
-        c_vctrl = oscillator.vctrl_capacitance(corner, point["band"], cm, point["vlock"])
-        loop = Loop(measured["icp"], measured["detector_gain"], point["kvco"],
-                    filter_from_netlist(corner.cells, corner.name, c_vctrl), DIVIDE, FREF)
-        loops[target] = loop
-        label = f"{target / 1e9:.2f}ghz"
-        print(f"band_{label} = {point['band']}")
-        print(f"icp_code_{label} = {point['code']}")
-        print(f"vlock_{label}_v = {point['vlock']:.4f}")
-        print(f"kvco_{label}_mhz_per_v = {point['kvco'] / 1e6:.2f}")
-        print(f"icp_{label}_ua = {measured['icp'] * 1e6:.2f}")
-        print(f"detector_gain_{label} = {measured['detector_gain']:.4f}")
-        print(f"c_vctrl_{label}_ff = {c_vctrl * 1e15:.1f}")
-        print(f"bandwidth_mhz = {loop.bandwidth_hz() / 1e6:.3f}")
-        print(f"phase_margin_deg = {loop.phase_margin_deg():.2f}")
+    points = lock_points(corner, cm, levels, TARGETS, {})
+    found = loops(corner, cm, points)
+    print_loops(points, found)
 
     # supply ripple at the middle target
     middle = TARGETS[1]
-    point, loop = points[middle], loops[middle]
+    point, loop = points[middle], found[middle]
     pushing = oscillator.vco_pushing(corner, point["band"], cm, point["vlock"])
     coupling = vctrl_coupling(corner, point["code"], point["vlock"])
     displacements = ripple.paths(loop, middle, pushing, paths.output_pushing(corner), paths.feedback_pushing(corner),

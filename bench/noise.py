@@ -120,7 +120,12 @@ def impulse_sensitivity(t, differential, starts):
 
 
 def slow_sensitivity(t, differential, nodes):
-    """Hz per V of each slow node, from the phasors at the drive frequencies of all of them."""
+    """Hz per V of each slow node: the frequency's phasor at its drive over its own voltage's.
+
+    This is the node's whole effect, through whatever other node it moves (vset reaches
+    the tank only through vctl). A node's .noise spectrum also holds the noise of the
+    nodes before it, so the sum over nodes counts some noise twice, on the safe side.
+    """
     edges = measure.crossings(t, differential, 0.0)
     edges = edges[(edges >= SINE_START) & (edges <= SINE_START + SINE_WINDOW)]
     if edges.size < 100:
@@ -130,7 +135,7 @@ def slow_sensitivity(t, differential, nodes):
     voltages = np.array([[measure.mean(t, node, first, last) for first, last in zip(edges[:-1], edges[1:])]
                          for node in nodes])
 
-    # phasor of each trace at each drive frequency, beside a cubic for the oscillator's own drift
+    # phasors at every drive frequency, beside a cubic for the oscillator's own drift
     x = (centres - centres[0]) / SINE_WINDOW
     drives = [cycles / SINE_WINDOW for _, _, cycles in SLOW_NODES.values()]
     columns = [x ** power for power in range(4)]
@@ -143,13 +148,10 @@ def slow_sensitivity(t, differential, nodes):
         return solution[0::2] + 1j * solution[1::2]
 
     hertz = phasors(frequency)
-    volts = np.array([phasors(trace) for trace in voltages]).T
-    own = np.abs(np.diag(volts))
-    if np.any(own < 1e-3):
-        raise ValueError(f"a slow node moved less than 1 mV at its drive: {own}")
-    matrix = np.vstack([volts.real, volts.imag])
-    solution = np.linalg.lstsq(matrix, np.concatenate([hertz.real, hertz.imag]), rcond=None)[0]
-    return solution, own
+    own = np.array([phasors(trace)[index] for index, trace in enumerate(voltages)])
+    if np.any(np.abs(own) < 1e-3):
+        raise ValueError(f"a slow node moved less than 1 mV at its drive: {np.abs(own)}")
+    return np.abs(hertz / own), np.abs(own)
 
 
 def oscillator_run(corner, band, cm, vctrl, target):

@@ -94,14 +94,22 @@ def cmim_farad(w, l, cap="typ"):
     return CMIM_SCALE[cap] * (CMIM_AREA * 1e-12 * w_um * l_um + CMIM_PERIMETER * 1e-6 * 2 * (w_um + l_um))
 
 
-def filter_from_netlist(path, corner="tt", c_vctrl=0.0):
-    """Filter of the lf subcircuit as drawn in the netlist at path, at the named corner."""
+def filter_from_netlist(path, corner="tt", c_vctrl=0.0, temp=None):
+    """Filter of the lf subcircuit as drawn in the netlist at path, at the named corner (or temp in C)."""
     from bench.ngspice import CORNERS
 
     if corner not in CORNERS:
         raise ValueError(f"unknown corner {corner!r}")
     settings = CORNERS[corner]
-    ports, body = subcircuit(expanded(path), "lf")
+    # the includes are read only when the file itself does not hold lf, since a flattened
+    # netlist may keep include lines whose files are not beside it
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    if not re.search(r"^\s*\.subckt\s+lf\s", text, re.M | re.I):
+        text = expanded(path)
+    ports, body = subcircuit(text, "lf")
     if len(ports) != 3:
         raise ValueError(f"lf has ports {ports}, expected vcp vctrl vss")
     pump, vctrl, ground = ports
@@ -119,7 +127,7 @@ def filter_from_netlist(path, corner="tt", c_vctrl=0.0):
             raise ValueError(f"lf element without w and l: {line}")
         w, l = parameters["w"], parameters["l"]
         if model == "rppd":
-            resistors.append((set(nodes[:2]), rppd_ohm(w, l, settings["res"], settings["temp"])))
+            resistors.append((set(nodes[:2]), rppd_ohm(w, l, settings["res"], settings["temp"] if temp is None else temp)))
         else:
             capacitors.append((set(nodes[:2]), cmim_farad(w, l, settings["cap"])))
 

@@ -17,7 +17,8 @@ def paths(loop, carrier, vco_pushing, output_pushing, feedback_pushing, vctrl_co
           frequency=RIPPLE_HZ, vpp=RIPPLE_VPP):
     """Output edge displacement (s, phasor against the ripple's sine) by path.
 
-    vco_pushing: Hz/V of tank frequency. output_pushing and feedback_pushing: s/V of
+    Every phasor P stands for the response Im{P A exp(j w t)} to a ripple A sin(w t),
+    so a real P is in phase with the ripple. vco_pushing: Hz/V of tank frequency. output_pushing and feedback_pushing: s/V of
     delay. vctrl_coupling: V/V of ripple reaching vctrl, turned into frequency by the
     signed tuning slope kvco_signed (Hz/V).
     """

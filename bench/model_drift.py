@@ -1,0 +1,55 @@
+"""Codes trimmed at one temperature and held at another, through the loop model.
+
+The logic trims the common-mode code, the band and the pump code once, at start-up. This
+run trims them at --trim-temp and then measures the blocks at --hold-temp with the codes
+held: the band must still reach each target inside the pump's window, and the loop's
+bandwidth and margin follow from the held pump code.
+"""
+
+import argparse
+import os
+import sys
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+from bench import model, ngspice  # noqa: E402
+
+
+def corner_at(name, temp, folder):
+    corner = ngspice.Corner(name, ngspice.CORNERS[name]["vdd"], folder)
+    corner.header = ngspice.header_file(corner.folder, name, temp=temp)
+    return corner
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--trim-temp", type=float, required=True)
+    parser.add_argument("--hold-temp", type=float, required=True)
+    args = parser.parse_args()
+    from bench import oscillator
+
+    base = ngspice.ROOT / "build" / "model_drift" / f"{args.corner}_{args.trim_temp:g}_to_{args.hold_temp:g}"
+    trim = corner_at(args.corner, args.trim_temp, base / "trim")
+    cm = oscillator.trim_code(trim)
+    levels = model.preset_levels(trim)
+    held = model.lock_points(trim, cm, levels, model.TARGETS, {})
+    print(f"trim_temp_c = {args.trim_temp:g}")
+    print(f"cm_code = {cm}")
+
+    hold = corner_at(args.corner, args.hold_temp, base / "hold")
+    print(f"hold_temp_c = {args.hold_temp:g}")
+    levels = model.preset_levels(hold)
+    try:
+        points = model.lock_points(hold, cm, levels, model.TARGETS, {}, held)
+    except ValueError as error:
+        # the band kept from the trim no longer reaches a target inside the window
+        print(f"band lost at {args.hold_temp:g} C: {error}")
+        return 1
+    found = model.loops(hold, cm, points, args.hold_temp)
+    model.print_loops(points, found)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
