@@ -351,3 +351,21 @@ def test_matrix_exponential():
     block[:4, :4], block[:4, 4] = a, b * 165e-6
     for duration in (1e-12, 3e-10, 6.4e-9, 1e-6):
         assert expm(block * duration) == pytest.approx(reference(block * duration), rel=1e-9, abs=1e-12)
+
+
+def test_slow_sensitivity_of_known_nodes():
+    from bench import noise as noise_bench
+    drives = [cycles / noise_bench.SINE_WINDOW for _, _, cycles in noise_bench.SLOW_NODES.values()]
+    t = np.arange(0, noise_bench.SINE_START + noise_bench.SINE_WINDOW + 1e-9, 2e-12)
+    nodes = np.array([3e-3 * np.sin(2 * np.pi * drive * t) for drive in drives])
+    # the second node also follows half of the first, so the first's whole effect includes it
+    nodes[1] += 0.5 * nodes[0]
+    hertz_per_volt = np.array([-200e6, 1e9, 50e6, -300e6, 10e6])
+    frequency = 5e9 + 1e12 * t + hertz_per_volt @ nodes
+    phase = 2 * np.pi * np.concatenate([[0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(t))])
+    found, own = noise_bench.slow_sensitivity(t, np.sin(phase), nodes)
+    expected = np.abs(hertz_per_volt)
+    expected[0] = abs(-200e6 + 0.5 * 1e9)
+    assert found == pytest.approx(expected, rel=0.02)
+    with pytest.raises(ValueError):
+        noise_bench.slow_sensitivity(t, np.sin(phase), nodes * 0.1)
