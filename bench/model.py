@@ -15,6 +15,7 @@ import numpy as np  # noqa: E402
 
 from bench import measure, ngspice  # noqa: E402
 from bench import noise as noise_bench  # noqa: E402
+from bench.loop import GAIN_TARGET  # noqa: E402
 from model import noise, ripple  # noqa: E402
 from model.loop import Loop  # noqa: E402
 from model.netlist import filter_from_netlist  # noqa: E402
@@ -23,8 +24,6 @@ FREF = 156.25e6
 DIVIDE = 32
 TARGETS = (4.90e9, 5.00e9, 5.10e9)
 TRIM_BAND = 3
-# the loop-gain trim's target for (code + 10) x the frequency difference between the preset's levels
-GAIN_TARGET = 15 * 118.7e6
 NOISE_FREQUENCIES = np.logspace(3, 9, 121)
 RIPPLE_STOP = 200e-9
 
