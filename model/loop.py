@@ -5,7 +5,10 @@ from scipy.optimize import brentq
 
 
 def _positive(value, name):
-    number = float(value)
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not a number: {value!r}") from error
     if not np.isfinite(number) or number <= 0:
         raise ValueError(f"{name} must be positive and finite, got {value!r}")
     return number
