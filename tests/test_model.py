@@ -369,3 +369,52 @@ def test_slow_sensitivity_of_known_nodes():
     assert found == pytest.approx(expected, rel=0.02)
     with pytest.raises(ValueError):
         noise_bench.slow_sensitivity(t, np.sin(phase), nodes * 0.1)
+
+
+class FakeOscillator:
+    """Band curves falling 300 MHz/V, bands 70 MHz apart, band 0 highest."""
+
+    def __init__(self):
+        self.asked = []
+
+    def tuning(self, corner, band, cm, points):
+        self.asked.append((band, tuple(points)))
+        return [(volts, 5.2e9 - 70e6 * band - 300e6 * (volts - 0.6) - 50e6 * (volts - 0.6) ** 2) for volts in points]
+
+
+@pytest.fixture
+def fake_oscillator(monkeypatch):
+    import types
+    import bench
+    fake = FakeOscillator()
+    module = types.ModuleType("bench.oscillator")
+    module.tuning = fake.tuning
+    monkeypatch.setitem(sys.modules, "bench.oscillator", module)
+    monkeypatch.setattr(bench, "oscillator", module, raising=False)
+    return fake
+
+
+@pytest.mark.parametrize("target, band", [(4.98e9, 3), (5.10e9, 1), (5.09e9, 2), (4.60e9, 7), (5.40e9, 0)])
+def test_band_choice_is_the_nearest_at_mid(fake_oscillator, target, band):
+    from bench.model import choose_band
+    levels = dict(lo=0.42, mid=0.6, hi=0.78)
+    assert choose_band(None, 15, levels, target, {}) == band
+
+
+def test_lock_points_apply_the_trim_and_reuse_runs(fake_oscillator):
+    from bench.model import GAIN_TARGET, lock_points
+    levels = dict(lo=0.42, mid=0.6, hi=0.78)
+    curves = {}
+    points = lock_points(None, 15, levels, [4.98e9, 5.0e9], curves)
+    spread = 300e6 * 0.36
+    assert points[4.98e9]["band"] == 3 and points[5.0e9]["band"] == 3
+    assert points[4.98e9]["spread"] == pytest.approx(spread)
+    assert points[4.98e9]["code"] == min(range(16), key=lambda code: abs((code + 10) * spread - GAIN_TARGET))
+    assert points[5.0e9]["kvco"] == pytest.approx(300e6 + 100e6 * (points[5.0e9]["vlock"] - 0.6), rel=1e-6)
+    # each band's level is run once, whatever the number of targets in it
+    asked = [(band, volts) for band, values in fake_oscillator.asked for volts in values]
+    assert len(asked) == len(set(asked))
+    held = {5.0e9: dict(band=2, code=9)}
+    moved = lock_points(None, 15, levels, [5.0e9], curves, held)
+    assert moved[5.0e9]["band"] == 2 and moved[5.0e9]["code"] == 9
+    assert moved[5.0e9]["vlock"] > 0.6
