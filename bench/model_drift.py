@@ -40,15 +40,20 @@ def main():
     hold = corner_at(args.corner, args.hold_temp, base / "hold")
     print(f"hold_temp_c = {args.hold_temp:g}")
     levels = model.preset_levels(hold)
-    try:
-        points = model.lock_points(hold, cm, levels, model.TARGETS, {}, held)
-    except ValueError as error:
-        # the band kept from the trim no longer reaches a target inside the window
-        print(f"band lost at {args.hold_temp:g} C: {error}")
-        return 1
+    curves, points, lost = {}, {}, 0
+    for target in model.TARGETS:
+        label = f"{target / 1e9:.2f}ghz"
+        try:
+            points.update(model.lock_points(hold, cm, levels, [target], curves, held))
+            print(f"band_lost_{label} = 0")
+        except ValueError as error:
+            # the band kept from the trim no longer reaches this target inside the pump's window
+            print(f"band_lost_{label} = 1")
+            print(f"  {error}")
+            lost += 1
     found = model.loops(hold, cm, points, args.hold_temp)
     model.print_loops(points, found)
-    return 0
+    return 1 if lost else 0
 
 
 if __name__ == "__main__":
