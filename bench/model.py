@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 
 from bench import measure, ngspice  # noqa: E402
 from bench import noise as noise_bench  # noqa: E402
-from bench.loop import GAIN_TARGET  # noqa: E402
+from bench.loop import GAIN_TARGET, levels as code_sources  # noqa: E402
 from model import noise, ripple  # noqa: E402
 from model.loop import Loop  # noqa: E402
 from model.netlist import filter_from_netlist  # noqa: E402
@@ -26,10 +26,6 @@ TARGETS = (4.90e9, 5.00e9, 5.10e9)
 TRIM_BAND = 3
 NOISE_FREQUENCIES = np.logspace(3, 9, 121)
 RIPPLE_STOP = 200e-9
-
-
-def bits(value, width, vdd, prefix):
-    return [f"v{prefix}{index} {prefix}{index} 0 {vdd * ((value >> index) & 1)}" for index in range(width)]
 
 
 def preset_levels(corner):
@@ -61,7 +57,7 @@ def vctrl_coupling(corner, code, vlock):
              "vref ref 0 0", "vfb fb 0 0", f"ven en 0 {vdd}",
              "xpfd vdd 0 ref fb up upb dn dnb pfd",
              f".nodeset v(xpfd.upn)={vdd} v(xpfd.dnn)={vdd}",
-             *bits(code, 4, vdd, "icp"),
+             code_sources("icp", code, 4, vdd),
              "xcp vdd 0 up upb dn dnb ib_cp en icp0 icp1 icp2 icp3 vcp cp",
              "xlf vcp vctrl 0 lf",
              "xpreset vdd 0 ib_pre vctrl sel_lo sel_mid sel_hi preset",

@@ -9,6 +9,7 @@ their frequency sensitivity, fitted in the same transient, times their .noise sp
 import numpy as np
 
 from bench import measure, ngspice
+from bench.loop import levels as code_sources
 
 STEP = 4e-12
 SINE_START = 30e-9
@@ -42,10 +43,6 @@ RESET_PULSE = 130e-12
 FREF = 156.25e6
 
 
-def _bits(value, width, vdd, prefix):
-    return [f"v{prefix}{index} {prefix}{index} 0 {vdd * ((value >> index) & 1)}" for index in range(width)]
-
-
 def _oscillator(corner, band, cm, vctrl):
     vdd = corner.vdd
     return [corner.includes(),
@@ -56,7 +53,7 @@ def _oscillator(corner, band, cm, vctrl):
             "xpreset vdd 0 ib_pre vctrl sel_lo sel_mid sel_hi preset",
             "vlo sel_lo 0 0", "vmid sel_mid 0 0", "vhi sel_hi 0 0",
             "cload0 ck0 0 50f", "cload1 ck90 0 50f", "cload2 ck180 0 50f", "cload3 ck270 0 50f",
-            *_bits(band, 3, vdd, "b"), *_bits(cm, 5, vdd, "c"),
+            code_sources("b", band, 3, vdd), code_sources("c", cm, 5, vdd),
             f"vtune vtune 0 dc {vctrl} ac 1", "rtune vtune vcp 1", "xlf vcp vctrl 0 lf"]
 
 
@@ -208,7 +205,7 @@ def core_noise(corner, band, cm, vctrl, bias, carrier):
              "xvar vdd 0 tank_p tank_n vctrl varactor",
              "xbank 0 tank_p tank_n b0 b1 b2 cap_bank",
              "xsense 0 tank_p tank_n vsense cm_sense",
-             *_bits(band, 3, vdd, "b"), f"vtune vctrl 0 {vctrl}",
+             code_sources("b", band, 3, vdd), f"vtune vctrl 0 {vctrl}",
              "vtp ftp 0 0 ac 1", "vmp ftp tank_p 0", "vtn ftn 0 0", "vmn ftn tank_n 0",
              "vtop xcore.top 0 0", "vfoot xcore.foot 0 0", "vbias vbp 0 0", "vcmfb vctl 0 0",
              # half the difference of the two currents: the noise that moves the differential charge
@@ -261,7 +258,7 @@ def pump_noise(corner, code, vcp):
              f"vsupply vdd 0 {vdd}", "vpd pd 0 0",
              "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
              f"vup up 0 {vdd}", "vupb upb 0 0", f"vdn dn 0 {vdd}", "vdnb dnb 0 0", f"ven en 0 {vdd}",
-             *_bits(code, 4, vdd, "icp"),
+             code_sources("icp", code, 4, vdd),
              "xcp vdd 0 up upb dn dnb ib_cp en icp0 icp1 icp2 icp3 vcp cp",
              f"vhold hold 0 {vcp} ac 1", "vmeas vcp hold 0", "hsense sense 0 vmeas 1",
              ".control", f"noise v(sense) vhold {NOISE_SWEEP}", "setplot noise1",
