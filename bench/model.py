@@ -43,7 +43,7 @@ def preset_levels(corner):
                                 ["level_lo", "level_mid", "level_hi"])
     levels = {name: found[f"level_{name}"] for name in ("lo", "mid", "hi")}
     if not 0.2 < levels["lo"] < levels["mid"] < levels["hi"] < vdd - 0.2:
-        raise SystemExit(f"preset levels out of order at {corner.name}: {levels}")
+        raise ValueError(f"preset levels out of order at {corner.name}: {levels}")
     return levels
 
 
