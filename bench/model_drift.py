@@ -36,6 +36,11 @@ def main():
     held = model.lock_points(trim, cm, levels, model.TARGETS, {})
     print(f"trim_temp_c = {args.trim_temp:g}")
     print(f"cm_code = {cm}")
+    for target, point in held.items():
+        label = f"{target / 1e9:.2f}ghz"
+        print(f"trim_band_{label} = {point['band']}")
+        print(f"trim_icp_code_{label} = {point['code']}")
+        print(f"trim_vlock_{label}_v = {point['vlock']:.4f}")
 
     hold = corner_at(args.corner, args.hold_temp, base / "hold")
     print(f"hold_temp_c = {args.hold_temp:g}")
