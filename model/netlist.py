@@ -1,5 +1,6 @@
 """The loop filter's component values, read from the lf subcircuit of a netlist."""
 
+import os
 import re
 from pathlib import Path
 
@@ -94,10 +95,16 @@ def cmim_farad(w, l, cap="typ"):
     return CMIM_SCALE[cap] * (CMIM_AREA * 1e-12 * w_um * l_um + CMIM_PERIMETER * 1e-6 * 2 * (w_um + l_um))
 
 
-def filter_from_netlist(path, corner="tt", c_vctrl=0.0, temp=None):
-    """Filter of the lf subcircuit as drawn in the netlist at path, at the named corner (or temp in C)."""
+def filter_from_netlist(path, corner=None, c_vctrl=0.0, temp=None):
+    """Filter of the lf subcircuit as drawn in the netlist at path.
+
+    The sheet resistance and capacitance are the named corner's, by default the corner
+    that signoff runs, else typical; temp in C overrides the corner's temperature.
+    """
     from bench.ngspice import CORNERS
 
+    if corner is None:
+        corner = os.environ.get("SIGNOFF_CORNER", "tt")
     if corner not in CORNERS:
         raise ValueError(f"unknown corner {corner!r}")
     settings = CORNERS[corner]

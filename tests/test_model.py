@@ -418,3 +418,9 @@ def test_lock_points_apply_the_trim_and_reuse_runs(fake_oscillator):
     moved = lock_points(None, 15, levels, [5.0e9], curves, held)
     assert moved[5.0e9]["band"] == 2 and moved[5.0e9]["code"] == 9
     assert moved[5.0e9]["vlock"] > 0.6
+
+
+def test_netlist_corner_from_the_environment(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    fast = filter_from_netlist(ROOT / "analog" / "lf.spice")
+    assert fast.c1 == pytest.approx(0.9 * filter_from_netlist(ROOT / "analog" / "lf.spice", "tt").c1, rel=1e-6)
