@@ -38,8 +38,6 @@ SLOW_NODES = {
 CORE_NODES = {"tank_p": "xclk.tank_p", "tank_n": "xclk.tank_n", "top": "xclk.xvco.xcore.top",
               "foot": "xclk.xvco.xcore.foot", "vbp": "xclk.xvco.vbp", "vctl": "xclk.vctl"}
 
-# the pump conducts on both sides only during the detector's reset pulse each cycle
-RESET_PULSE = 130e-12
 FREF = 156.25e6
 
 
@@ -250,8 +248,45 @@ def slow_node_noise(corner, band, cm, vctrl):
     return frequency, dict(zip(SLOW_NODES, spectra))
 
 
+def reset_pulse(corner, code, vcp):
+    """Longer of the up and down pulses (s) in lock, the detector driving the pump and filter."""
+    vdd = corner.vdd
+    period = 1 / FREF
+    edge = 20e-12
+    lines = ["detector reset pulse in lock", corner.includes(),
+             f"vsupply vdd 0 {vdd}", "vpd pd 0 0",
+             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
+             f"vref refsrc 0 pulse(0 {vdd} 1n {edge} {edge} {period / 2 - edge} {period})", "rref refsrc ref 100",
+             f"vfb fbsrc 0 pulse(0 {vdd} 1n {edge} {edge} {period / 2 - edge} {period})", "rfb fbsrc fb 100",
+             "xpfd vdd 0 ref fb up upb dn dnb pfd", f".nodeset v(xpfd.upn)={vdd} v(xpfd.dnn)={vdd}",
+             f"ven en 0 {vdd}", code_sources("icp", code, 4, vdd),
+             "xcp vdd 0 up upb dn dnb ib_cp en icp0 icp1 icp2 icp3 vcp cp", "xlf vcp vctrl 0 lf",
+             f".ic v(vcp)={vcp} v(vctrl)={vcp} v(xlf.n1)={vcp}",
+             ".options method=trap", ".control", f"tran 5p {1e-9 + 2.5 * period} 0 5p",
+             "wrdata pulse.txt v(up) v(dn)", ".endc", ".end"]
+    folder = corner.folder / "noise"
+    ngspice.run("\n".join(lines) + "\n", folder, "pulse")
+    table = measure.read_table(folder / "pulse.txt")
+    keep = np.append(np.diff(table[:, 0]) != 0, True)
+    t, up, dn = table[keep, 0], table[keep, 1], table[keep, 3]
+    widths = []
+    for wave in (up, dn):
+        rising = measure.crossings(t, wave, vdd / 2, 1)
+        falling = measure.crossings(t, wave, vdd / 2, -1)
+        # the second cycle's pulse
+        start = 1e-9 + period - period / 4
+        rise = rising[rising > start]
+        if rise.size == 0:
+            raise ValueError("no detector pulse in the second cycle")
+        fall = falling[falling > rise[0]]
+        if fall.size == 0 or fall[0] - rise[0] > period / 2:
+            raise ValueError("the detector pulse does not end within half a period")
+        widths.append(fall[0] - rise[0])
+    return max(widths)
+
+
 def pump_noise(corner, code, vcp):
-    """Output current noise of the pump (A^2/Hz), both sources on, averaged over the reset pulse's duty."""
+    """Output current noise of the pump (A^2/Hz), both sources on, times the reset pulse's duty."""
     folder = corner.folder / "noise"
     vdd = corner.vdd
     lines = ["pump output current noise", corner.includes(),
@@ -265,4 +300,4 @@ def pump_noise(corner, code, vcp):
              "wrdata pump_0.txt onoise_spectrum", ".endc", ".end"]
     ngspice.run("\n".join(lines) + "\n", folder, "pump_noise")
     frequency, spectra = _spectra(folder, "pump", 1)
-    return frequency, spectra[0] * RESET_PULSE * FREF
+    return frequency, spectra[0] * reset_pulse(corner, code, vcp) * FREF
