@@ -9,6 +9,7 @@ their frequency sensitivity, fitted in the same transient, times their .noise sp
 import numpy as np
 
 from bench import measure, ngspice
+from model.netlist import expanded, subcircuit
 from bench.loop import levels as code_sources
 
 STEP = 4e-12
@@ -53,6 +54,27 @@ def _oscillator(corner, band, cm, vctrl):
             "cload0 ck0 0 50f", "cload1 ck90 0 50f", "cload2 ck180 0 50f", "cload3 ck270 0 50f",
             code_sources("b", band, 3, vdd), code_sources("c", cm, 5, vdd),
             f"vtune vtune 0 dc {vctrl} ac 1", "rtune vtune vcp 1", "xlf vcp vctrl 0 lf"]
+
+
+# inner nodes that the decks reach by name, and the subcircuit that must hold each
+INNER_NODES = {"clockgen": ("vset", "vctl", "tank_p", "tank_n"), "lcvco": ("vbp",),
+               "vco_core": ("top", "foot"), "varactor": ("vgb", "well")}
+
+
+def check_inner_nodes(corner):
+    """Raise unless the netlist under test still has the inner nodes these decks probe.
+
+    ngspice takes a misspelt inner node as a new, unconnected one without a word.
+    """
+    text = corner.cells.read_text()
+    if not all(f".subckt {name}" in text.lower() for name in INNER_NODES):
+        text = expanded(corner.cells) + "\n" + expanded(corner.top)
+    for name, nodes in INNER_NODES.items():
+        ports, body = subcircuit(text, name)
+        present = set(ports) | {token for line in body for token in line.split()[1:]}
+        missing = [node for node in nodes if node not in present]
+        if missing:
+            raise ValueError(f"subcircuit {name} has no node {', '.join(missing)}")
 
 
 def _pwl(points):
@@ -151,6 +173,7 @@ def slow_sensitivity(t, differential, nodes):
 
 def oscillator_run(corner, band, cm, vctrl, target):
     """Impulse sensitivity, bias points over a cycle and slow-node sensitivities, from one transient."""
+    check_inner_nodes(corner)
     period = 1 / target
     folder = corner.folder / "noise"
     deck, starts, stop = kick_deck(corner, band, cm, vctrl, period)

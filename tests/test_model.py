@@ -424,3 +424,20 @@ def test_netlist_corner_from_the_environment(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "ff")
     fast = filter_from_netlist(ROOT / "analog" / "lf.spice")
     assert fast.c1 == pytest.approx(0.9 * filter_from_netlist(ROOT / "analog" / "lf.spice", "tt").c1, rel=1e-6)
+
+
+def test_inner_nodes_of_the_noise_decks(tmp_path):
+    from bench import noise as noise_bench
+
+    class Cells:
+        cells = ROOT / "analog" / "pll.spice"
+        top = ROOT / "analog" / "pll.spice"
+
+    noise_bench.check_inner_nodes(Cells)
+    import shutil
+    shutil.copytree(ROOT / "analog", tmp_path, dirs_exist_ok=True)
+    varactor = tmp_path / "varactor.spice"
+    varactor.write_text(varactor.read_text().replace(" vgb ", " vgbias "))
+    Cells.cells = Cells.top = tmp_path / "pll.spice"
+    with pytest.raises(ValueError, match="vgb"):
+        noise_bench.check_inner_nodes(Cells)
