@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: setup loop test unit signoff behavioural swap cm-sweep sizing tuning plots logic plant-cases clean
+.PHONY: setup loop test unit signoff behavioural swap cm-sweep sizing tuning plots logic plant-cases model model-r1 model-r4 clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -50,6 +50,21 @@ logic: setup
 
 plant-cases:
 	$(PYTHON) -m bench.cases
+
+model:
+	$(PYTHON) -m bench.model --corner $(CORNER)
+
+model-r1:
+	mkdir -p build/model_drift
+	-$(PYTHON) -m bench.model_drift --corner $(CORNER) --trim-temp -40 --hold-temp 105 > build/model_drift/r1_$(CORNER)_trim_cold_hold_hot.txt 2>&1
+	-$(PYTHON) -m bench.model_drift --corner $(CORNER) --trim-temp 105 --hold-temp -40 > build/model_drift/r1_$(CORNER)_trim_hot_hold_cold.txt 2>&1
+	cat build/model_drift/r1_$(CORNER)_*.txt
+
+model-r4:
+	mkdir -p build/model_drift
+	-$(PYTHON) -m bench.model_drift --corner $(CORNER) --trim-temp 27 --hold-temp -40 > build/model_drift/r4_$(CORNER)_hold_cold.txt 2>&1
+	-$(PYTHON) -m bench.model_drift --corner $(CORNER) --trim-temp 27 --hold-temp 105 > build/model_drift/r4_$(CORNER)_hold_hot.txt 2>&1
+	cat build/model_drift/r4_$(CORNER)_*.txt
 
 clean:
 	rm -rf build

@@ -1,0 +1,65 @@
+"""Codes trimmed at one temperature and held at another, through the loop model.
+
+The logic trims the common-mode code, the band and the pump code once, at start-up. This
+run trims them at --trim-temp and then measures the blocks at --hold-temp with the codes
+held: the band must still reach each target inside the pump's window, and the loop's
+bandwidth and margin follow from the held pump code.
+"""
+
+import argparse
+import os
+import sys
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+from bench import model, ngspice  # noqa: E402
+
+
+def corner_at(name, temp, folder):
+    corner = ngspice.Corner(name, ngspice.CORNERS[name]["vdd"], folder)
+    corner.header = ngspice.header_file(corner.folder, name, temp=temp)
+    return corner
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--trim-temp", type=float, required=True)
+    parser.add_argument("--hold-temp", type=float, required=True)
+    args = parser.parse_args()
+    from bench import oscillator
+
+    base = ngspice.ROOT / "build" / "model_drift" / f"{args.corner}_{args.trim_temp:g}_to_{args.hold_temp:g}"
+    trim = corner_at(args.corner, args.trim_temp, base / "trim")
+    cm = oscillator.trim_code(trim)
+    levels = model.preset_levels(trim)
+    held = model.lock_points(trim, cm, levels, model.TARGETS, {})
+    print(f"trim_temp_c = {args.trim_temp:g}")
+    print(f"cm_code = {cm}")
+    for target, point in held.items():
+        label = f"{target / 1e9:.2f}ghz"
+        print(f"trim_band_{label} = {point['band']}")
+        print(f"trim_icp_code_{label} = {point['code']}")
+        print(f"trim_vlock_{label}_v = {point['vlock']:.4f}")
+
+    hold = corner_at(args.corner, args.hold_temp, base / "hold")
+    print(f"hold_temp_c = {args.hold_temp:g}")
+    levels = model.preset_levels(hold)
+    curves, points, lost = {}, {}, 0
+    for target in model.TARGETS:
+        label = f"{target / 1e9:.2f}ghz"
+        try:
+            points.update(model.lock_points(hold, cm, levels, [target], curves, held))
+            print(f"band_lost_{label} = 0")
+        except ValueError as error:
+            # the band kept from the trim no longer reaches this target inside the pump's window
+            print(f"band_lost_{label} = 1")
+            print(f"  {error}")
+            lost += 1
+    found = model.loops(hold, cm, points, args.hold_temp)
+    model.print_loops(points, found)
+    return 1 if lost else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
