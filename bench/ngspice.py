@@ -24,9 +24,16 @@ class SimulationError(RuntimeError):
     pass
 
 
-def corner_header(name, temp=None, vdd=None):
-    """Model cards, temperature and vdd for a corner, as signoff writes them."""
+def corner_header(name, temp=None, vdd=None, **settings):
+    """Model cards, temperature and vdd for a corner, as signoff writes them.
+
+    settings replace the corner's own process, res, cap or hbt, for the crossings of the corners.
+    """
     corner = dict(CORNERS[name])
+    unknown = set(settings) - {"process", "res", "cap", "hbt"}
+    if unknown:
+        raise ValueError(f"unknown corner settings {sorted(unknown)}")
+    corner.update(settings)
     if temp is not None:
         corner["temp"] = temp
     if vdd is not None:
