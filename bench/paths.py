@@ -1,0 +1,224 @@
+"""Supply pushing of the output and feedback paths, and the retiming window of tspc16."""
+
+import os
+import sys
+
+import numpy as np
+
+from bench import measure, ngspice
+
+RIPPLE_HZ = 20e6
+RIPPLE_V = 0.01
+RIPPLE_START = 10e-9
+FIT_START = 15e-9
+
+# tank-like clock for the divider: common mode near vtarget, amplitude as the vco bench sees it
+CLOCK_HZ = 5e9
+CLOCK_CM = 0.55
+CLOCK_AMPLITUDE = {"tt": 0.3, "ss": 0.2, "ff": 0.3}
+CLOCK_SOURCE = 100
+
+# cml-like drive for the feedback buffer: the divider's swing, load resistance and edges
+CML_HZ = 2.5e9
+CML_SWING = 0.45
+CML_SOURCE = 1100
+CML_EDGE = 30e-12
+
+BUFFERS = (("ib_buf0", "ip", "in", "ck0"), ("ib_buf1", "qp", "qn", "ck90"), ("ib_buf2", "in", "ip", "ck180"),
+           ("ib_buf3", "qn", "qp", "ck270"), ("ib_buf4", "ip", "in", "div_in"), ("ib_buf5", "qp", "qn", "dummy_out"))
+PHASES = ("ck0", "ck90", "ck180", "ck270")
+
+
+def ripple_phasor(edges, period, start, frequency=RIPPLE_HZ, amplitude=RIPPLE_V, origin=RIPPLE_START):
+    """Delay phasor in s/V of a train of edges against the ripple amplitude * sin(w (t - origin)).
+
+    Each edge's deviation from a grid of the given period is fitted by a quadratic trend plus the
+    ripple's cosine and sine, so that d(t) = Im(phasor * amplitude * exp(j w (t - origin))).
+    """
+    edges = np.asarray(measure._vector(edges, "edges", minimum=2))
+    period = measure._number(period, "period")
+    amplitude = measure._number(amplitude, "amplitude")
+    if period <= 0 or amplitude <= 0:
+        raise ValueError("period and amplitude must be positive")
+    measure._increasing(edges, "edges")
+    edges = edges[edges >= start]
+    cycles = (edges[-1] - edges[0]) * frequency if edges.size else 0.0
+    if edges.size < 12 or cycles < 1.0:
+        raise ValueError(f"{edges.size} edges over {cycles:.2f} ripple periods, need 12 over at least one")
+    steps = np.round((edges - edges[0]) / period)
+    if np.any(np.diff(steps) != 1):
+        raise ValueError("edges are missing or doubled against the period")
+
+    deviation = edges - edges[0] - steps * period
+    phase = 2 * np.pi * frequency * (edges - origin)
+    span = (edges - edges[0]) / (edges[-1] - edges[0])
+    basis = np.column_stack([np.ones_like(span), span, span ** 2, np.cos(phase), np.sin(phase)])
+    fit, *_ = np.linalg.lstsq(basis, deviation, rcond=None)
+    return complex(fit[4], fit[3]) / amplitude
+
+
+def retime_slack(t, clock, data, first, second, level, settle=0.2):
+    """Setup and hold slack in s of one tspc flip-flop, the worst over every data change.
+
+    setup: from the first latch node settling (to settle x swing from its rail) to the next clock rise.
+    hold: from the second node's evaluation after the clock rise before the change to the data change.
+    """
+    t, clock = measure._waveform(t, clock)
+    data = measure._vector(data, "data", length=t.size)
+    first = measure._vector(first, "first", length=t.size)
+    second = measure._vector(second, "second", length=t.size)
+    level = measure._number(level, "level")
+    rail = 2 * level
+    clock_edges = measure.crossings(t, clock, level, 1)
+    changes = np.sort(np.concatenate([measure.crossings(t, data, level, 1), measure.crossings(t, data, level, -1)]))
+
+    # a dip of the data while its own flip-flop evaluates is no change, so a change must hold a quarter period
+    if clock_edges.size < 3:
+        raise ValueError(f"{clock_edges.size} clock edges, need at least 3")
+    quarter = np.median(np.diff(clock_edges)) / 4
+    changes = np.array([change for change in changes if change + quarter < t[-1]
+                        and np.all((np.interp(np.linspace(change, change + quarter, 9)[1:], t, data) > level)
+                                   == (np.interp(change + quarter, t, data) > level))])
+    changes = changes[(changes > clock_edges[0]) & (changes < clock_edges[-1])] if changes.size else changes
+    if changes.size < 2:
+        raise ValueError(f"{changes.size} data changes between clock edges, need at least 2")
+
+    # evaluation time of the second node, from each clock rise to its settling low
+    half = np.median(np.diff(clock_edges)) / 2
+    falls = measure.crossings(t, second, settle * rail, -1)
+    evaluations = []
+    for edge in clock_edges:
+        following = falls[(falls > edge) & (falls < edge + half)]
+        if following.size:
+            evaluations.append(following[0] - edge)
+    if not evaluations:
+        raise ValueError("the second node never evaluates after a clock rise")
+    evaluation = max(evaluations)
+
+    setups, holds = [], []
+    for change in changes:
+        before = clock_edges[clock_edges < change][-1]
+        after = clock_edges[clock_edges > change][0]
+        rising = np.interp(change + 1e-15, t, data) > level
+        # the first node inverts the data
+        target = settle * rail if rising else (1 - settle) * rail
+        settled = measure.crossings(t, first, target, -1 if rising else 1)
+        settled = settled[settled > change]
+        if settled.size == 0 or settled[0] > after + (after - before):
+            raise ValueError(f"the first node never settles after the data change at {change:g} s")
+        setups.append(after - settled[0])
+        holds.append(change - before - evaluation)
+    return float(min(setups)), float(min(holds))
+
+
+def _clock(corner):
+    vdd = corner.vdd
+    amplitude = CLOCK_AMPLITUDE.get(corner.name, 0.3)
+    return [f"vclkp sp 0 sin({CLOCK_CM} {amplitude} {CLOCK_HZ} 0 0 0)",
+            f"vclkn sn 0 sin({CLOCK_CM} {amplitude} {CLOCK_HZ} 0 0 180)",
+            f"rclkp sp clkp {CLOCK_SOURCE}", f"rclkn sn clkn {CLOCK_SOURCE}",
+            f"vrx vrx 0 {vdd}"]
+
+
+def _bias(supply):
+    return [f"vpd pd 0 0",
+            f"xbias {supply} 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 "
+            "ib_buf5 bias"]
+
+
+def receiver(node, supply="vrx"):
+    """The serializer's input: a gate on its own supply, with the rest of the 50 fF as wire."""
+    return [f"xrxn{node} rx{node} {node} 0 0 sg13_lv_nmos w=1u l=0.13u",
+            f"xrxp{node} rx{node} {node} {supply} {supply} sg13_lv_pmos w=2u l=0.13u",
+            f"crx{node} rx{node} 0 5f",
+            f"cw{node} {node} 0 45f"]
+
+
+def output_deck(corner, stop):
+    vdd = corner.vdd
+    lines = ["output path pushing", corner.includes(),
+             f"vsupply vdd 0 sin({vdd} {RIPPLE_V} {RIPPLE_HZ} {RIPPLE_START} 0 0)"]
+    lines += _clock(corner) + _bias("vdd")
+    lines.append("xdiv vdd 0 clkp clkn ib_div ip in qp qn div2")
+    lines += [f"xbuf{index} vdd 0 {ib} {p} {n} {out} cml2cmos" for index, (ib, p, n, out) in enumerate(BUFFERS)]
+    lines += ["xtspc vdd 0 div_in fb_clk tspc16", "cwfb fb_clk 0 6f",
+              "xloadn 0 dummy_out 0 0 sg13_lv_nmos w=1u l=0.13u",
+              "xloadp vdd dummy_out vdd vdd sg13_lv_pmos w=2u l=0.13u"]
+    for node in ("ip", "in", "qp", "qn"):
+        lines.append(f"cw_{node} {node} 0 4f")
+    for phase in PHASES:
+        lines += receiver(phase)
+    step = 1 / CLOCK_HZ / 50
+    lines += [".options method=trap", ".control", f"tran {step} {stop} 0 {step}",
+              "wrdata output.txt v(clkp) v(clkn) " + " ".join(f"v({phase})" for phase in PHASES),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def feedback_deck(corner, stop):
+    vdd = corner.vdd
+    low, high = vdd - 0.3 - CML_SWING / 2, vdd - 0.3 + CML_SWING / 2
+    period = 1 / CML_HZ
+    pulse = f"{CML_EDGE} {CML_EDGE} {period / 2 - CML_EDGE} {period}"
+    lines = ["feedback path pushing", corner.includes(),
+             f"vsupply vdd 0 sin({vdd} {RIPPLE_V} {RIPPLE_HZ} {RIPPLE_START} 0 0)",
+             f"vquiet vquiet 0 {vdd}",
+             f"vcmlp sp 0 pulse({low} {high} 0 {pulse})", f"vcmln sn 0 pulse({high} {low} 0 {pulse})",
+             f"rcmlp sp ip {CML_SOURCE}", f"rcmln sn in {CML_SOURCE}", "cw_ip ip 0 4f", "cw_in in 0 4f"]
+    lines += _bias("vdd")
+    lines += ["xbuf4 vdd 0 ib_buf4 ip in div_in cml2cmos", "cw_div div_in 0 3f",
+              "xtspc vdd 0 div_in fb_clk tspc16", "cw_fb fb_clk 0 6f",
+              "xpfdn 0 fb_clk 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+              "xpfdp vquiet fb_clk vquiet vquiet sg13_lv_pmos w=1u l=0.13u"]
+    step = period / 100
+    lines += [".options method=trap", ".control", f"tran {step} {stop} 0 {step}",
+              "wrdata feedback.txt v(ip) v(in) v(fb_clk)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _waveforms(path):
+    table = measure.read_table(path)
+    keep = np.append(np.diff(table[:, 0]) != 0, True)
+    table = table[keep]
+    return table[:, 0], table[:, 1::2].T
+
+
+def output_path(corner):
+    """Delay phasor (s/V) of each output phase's rising edge at the receiver's threshold."""
+    folder = corner.folder / "output_path"
+    stop = FIT_START + 2 / RIPPLE_HZ
+    ngspice.run(output_deck(corner, stop), folder, "output")
+    t, (clkp, clkn, *phases) = _waveforms(folder / "output.txt")
+    return {name: ripple_phasor(measure.crossings(t, wave, corner.vdd / 2, 1), 2 / CLOCK_HZ, FIT_START)
+            for name, wave in zip(PHASES, phases)}
+
+
+def output_pushing(corner):
+    """The output phases' delay response to 20 MHz on their supply, s/V, the largest of the four."""
+    return max(output_path(corner).values(), key=abs)
+
+
+def feedback_pushing(corner):
+    """The feedback edge's delay response at fb_clk to 20 MHz on the buffer's and tspc16's supply, s/V."""
+    folder = corner.folder / "feedback_path"
+    stop = FIT_START + 3 / RIPPLE_HZ
+    ngspice.run(feedback_deck(corner, stop), folder, "feedback")
+    t, (ip, inn, fb) = _waveforms(folder / "feedback.txt")
+    return ripple_phasor(measure.crossings(t, fb, corner.vdd / 2, 1), 16 / CML_HZ, FIT_START)
+
+
+def main():
+    corner = ngspice.corner_from_environment("paths")
+    phases = output_path(corner)
+    for name, phasor in phases.items():
+        print(f"{name}_pushing_ps_per_v = {abs(phasor) * 1e12:.3f}")
+        print(f"{name}_pushing_deg = {np.degrees(np.angle(phasor)):.1f}")
+    worst = max(phases.values(), key=abs)
+    print(f"output_pushing_ps_per_v = {abs(worst) * 1e12:.3f}")
+    feedback = feedback_pushing(corner)
+    print(f"feedback_pushing_ps_per_v = {abs(feedback) * 1e12:.3f}")
+    print(f"feedback_pushing_deg = {np.degrees(np.angle(feedback)):.1f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
