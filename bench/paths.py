@@ -18,12 +18,6 @@ CLOCK_CM = 0.55
 CLOCK_AMPLITUDE = {"tt": 0.3, "ss": 0.2, "ff": 0.3}
 CLOCK_SOURCE = 100
 
-# cml-like drive for the feedback buffer: the divider's swing, load resistance and edges
-CML_HZ = 2.5e9
-CML_SWING = 0.45
-CML_SOURCE = 1100
-CML_EDGE = 30e-12
-
 BUFFERS = (("ib_buf0", "ip", "in", "ck0"), ("ib_buf1", "qp", "qn", "ck90"), ("ib_buf2", "in", "ip", "ck180"),
            ("ib_buf3", "qn", "qp", "ck270"), ("ib_buf4", "ip", "in", "div_in"), ("ib_buf5", "qp", "qn", "dummy_out"))
 PHASES = ("ck0", "ck90", "ck180", "ck270")
@@ -72,13 +66,20 @@ def retime_slack(t, clock, data, first, second, level, settle=0.2):
     clock_edges = measure.crossings(t, clock, level, 1)
     changes = np.sort(np.concatenate([measure.crossings(t, data, level, 1), measure.crossings(t, data, level, -1)]))
 
-    # a dip of the data while its own flip-flop evaluates is no change, so a change must hold a quarter period
+    # a dip of the data while its own flip-flop evaluates is no change, so the data must hold a quarter
+    # period on each side of a change
     if clock_edges.size < 3:
         raise ValueError(f"{clock_edges.size} clock edges, need at least 3")
     quarter = np.median(np.diff(clock_edges)) / 4
-    changes = np.array([change for change in changes if change + quarter < t[-1]
-                        and np.all((np.interp(np.linspace(change, change + quarter, 9)[1:], t, data) > level)
-                                   == (np.interp(change + quarter, t, data) > level))])
+
+    def lasting(change):
+        if change - quarter < t[0] or change + quarter > t[-1]:
+            return False
+        before = np.interp(np.linspace(change - quarter, change, 9)[:-1], t, data) > level
+        after = np.interp(np.linspace(change, change + quarter, 9)[1:], t, data) > level
+        return bool(np.all(before == before[0]) and np.all(after == after[0]) and before[0] != after[0])
+
+    changes = np.array([change for change in changes if lasting(change)])
     changes = changes[(changes > clock_edges[0]) & (changes < clock_edges[-1])] if changes.size else changes
     if changes.size < 2:
         raise ValueError(f"{changes.size} data changes between clock edges, need at least 2")
@@ -111,6 +112,10 @@ def retime_slack(t, clock, data, first, second, level, settle=0.2):
     return float(min(setups)), float(min(holds))
 
 
+def _supply(vdd):
+    return [f"vsupply vdd 0 sin({vdd} {RIPPLE_V} {RIPPLE_HZ} {RIPPLE_START} 0 0)"]
+
+
 def _clock(corner):
     vdd = corner.vdd
     amplitude = CLOCK_AMPLITUDE.get(corner.name, 0.3)
@@ -137,7 +142,7 @@ def receiver(node, supply="vrx"):
 def output_deck(corner, stop):
     vdd = corner.vdd
     lines = ["output path pushing", corner.includes(),
-             f"vsupply vdd 0 sin({vdd} {RIPPLE_V} {RIPPLE_HZ} {RIPPLE_START} 0 0)"]
+             *_supply(vdd)]
     lines += _clock(corner) + _bias("vdd")
     lines.append("xdiv vdd 0 clkp clkn ib_div ip in qp qn div2")
     lines += [f"xbuf{index} vdd 0 {ib} {p} {n} {out} cml2cmos" for index, (ib, p, n, out) in enumerate(BUFFERS)]
@@ -156,23 +161,26 @@ def output_deck(corner, stop):
 
 
 def feedback_deck(corner, stop):
+    """The divider and its bias on a quiet supply drive the feedback buffer, whose bias, buffer and tspc16 ripple."""
     vdd = corner.vdd
-    low, high = vdd - 0.3 - CML_SWING / 2, vdd - 0.3 + CML_SWING / 2
-    period = 1 / CML_HZ
-    pulse = f"{CML_EDGE} {CML_EDGE} {period / 2 - CML_EDGE} {period}"
-    lines = ["feedback path pushing", corner.includes(),
-             f"vsupply vdd 0 sin({vdd} {RIPPLE_V} {RIPPLE_HZ} {RIPPLE_START} 0 0)",
-             f"vquiet vquiet 0 {vdd}",
-             f"vcmlp sp 0 pulse({low} {high} 0 {pulse})", f"vcmln sn 0 pulse({high} {low} 0 {pulse})",
-             f"rcmlp sp ip {CML_SOURCE}", f"rcmln sn in {CML_SOURCE}", "cw_ip ip 0 4f", "cw_in in 0 4f"]
-    lines += _bias("vdd")
-    lines += ["xbuf4 vdd 0 ib_buf4 ip in div_in cml2cmos", "cw_div div_in 0 3f",
-              "xtspc vdd 0 div_in fb_clk tspc16", "cw_fb fb_clk 0 6f",
+    lines = ["feedback path pushing", corner.includes(), *_supply(vdd), f"vquiet quiet 0 {vdd}"]
+    lines += _clock(corner) + _bias("vdd")
+    lines += ["xbiasq quiet 0 pd qib_cp qib_pre qib_amp qib_dac qib_vco ib_div qib_buf0 qib_buf1 qib_buf2 qib_buf3 "
+              "qib_buf4 qib_buf5 bias",
+              "xdiv quiet 0 clkp clkn ib_div ip in qp qn div2"]
+    for index, (ib, p, n, out) in enumerate(BUFFERS):
+        if out == "div_in":
+            lines.append(f"xbuf{index} vdd 0 {ib} {p} {n} {out} cml2cmos")
+        else:
+            lines += [f"xbuf{index} quiet 0 q{ib} {p} {n} {out} cml2cmos", f"cl{out} {out} 0 50f"]
+    lines += ["xtspc vdd 0 div_in fb_clk tspc16", "cw_fb fb_clk 0 6f", "cw_div div_in 0 3f",
               "xpfdn 0 fb_clk 0 0 sg13_lv_nmos w=0.5u l=0.13u",
-              "xpfdp vquiet fb_clk vquiet vquiet sg13_lv_pmos w=1u l=0.13u"]
-    step = period / 100
+              "xpfdp vdd fb_clk vdd vdd sg13_lv_pmos w=1u l=0.13u"]
+    for node in ("ip", "in", "qp", "qn"):
+        lines.append(f"cw_{node} {node} 0 4f")
+    step = 1 / CLOCK_HZ / 50
     lines += [".options method=trap", ".control", f"tran {step} {stop} 0 {step}",
-              "wrdata feedback.txt v(ip) v(in) v(fb_clk)", ".endc", ".end"]
+              "wrdata feedback.txt v(clkp) v(clkn) v(fb_clk)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -203,8 +211,8 @@ def feedback_pushing(corner):
     folder = corner.folder / "feedback_path"
     stop = FIT_START + 3 / RIPPLE_HZ
     ngspice.run(feedback_deck(corner, stop), folder, "feedback")
-    t, (ip, inn, fb) = _waveforms(folder / "feedback.txt")
-    return ripple_phasor(measure.crossings(t, fb, corner.vdd / 2, 1), 16 / CML_HZ, FIT_START)
+    t, (clkp, clkn, fb) = _waveforms(folder / "feedback.txt")
+    return ripple_phasor(measure.crossings(t, fb, corner.vdd / 2, 1), 32 / CLOCK_HZ, FIT_START)
 
 
 def main():

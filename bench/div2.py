@@ -1,0 +1,88 @@
+"""Quadrature of the four output phases, from the oscillator through clockgen into the serializer's gates."""
+
+import sys
+
+import numpy as np
+
+from bench import measure, ngspice
+from bench.paths import PHASES, receiver
+
+BAND = 3
+CM_CODE = 15
+VCTRL = 0.6
+STEP = 4e-12
+STOP = 40e-9
+WINDOW = 10e-9
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def deck(corner):
+    vdd = corner.vdd
+    lines = ["div2 quadrature", corner.includes(),
+             f"vsupply vdd 0 {vdd}",
+             # the serializer's gates sit on their own supply, with its own decoupling
+             f"vrx rxsource 0 {vdd}", "rrx rxsource vrx 1", "crx vrx 0 2p",
+             "vpd pd 0 0",
+             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
+             "xclk vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div",
+             "+ ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 fb_clk vsense vtarget clockgen",
+             f"vtune vtune 0 {VCTRL}", "rtune vtune vctrl 1k",
+             "cw_fb fb_clk 0 6f",
+             "xpfdn 0 fb_clk 0 0 sg13_lv_nmos w=0.5u l=0.13u",
+             "xpfdp vdd fb_clk vdd vdd sg13_lv_pmos w=1u l=0.13u",
+             "ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)"]
+    lines += [f"vb{index} b{index} 0 {vdd * bit}" for index, bit in enumerate(bits(BAND, 3))]
+    lines += [f"vc{index} c{index} 0 {vdd * bit}" for index, bit in enumerate(bits(CM_CODE, 5))]
+    for phase in PHASES:
+        lines += receiver(phase)
+    lines += [".options method=trap", ".control",
+              "save " + " ".join(f"v({phase})" for phase in PHASES),
+              f"tran {STEP} {STOP} 0 {STEP}",
+              "wrdata div2.txt " + " ".join(f"v({phase})" for phase in PHASES),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def quadrature(edges):
+    """Spacing errors in degrees of four rising-edge trains, ck0 to ck90, ..., ck270 to the next ck0.
+
+    Each cycle is timed against its own ck0 period, so a drifting frequency does no harm.
+    """
+    if len(edges) != 4:
+        raise ValueError(f"four edge trains needed, got {len(edges)}")
+    trains = [np.asarray(measure._vector(train, f"phase {index}", minimum=2)) for index, train in enumerate(edges)]
+    first = trains[0]
+    positions = [[] for _ in range(4)]
+    for start, stop in zip(first[:-1], first[1:]):
+        period = stop - start
+        inside = [train[(train >= start) & (train < stop)] for train in trains[1:]]
+        if any(found.size != 1 for found in inside):
+            continue
+        for index, found in enumerate(inside, start=1):
+            positions[index].append((found[0] - start) / period * 360)
+    if len(positions[1]) < 3:
+        raise ValueError(f"{len(positions[1])} whole cycles with one edge of every phase, need at least 3")
+    mean = [0.0] + [float(np.mean(values)) for values in positions[1:]] + [360.0]
+    return [mean[index + 1] - mean[index] - 90 for index in range(4)]
+
+
+def main():
+    corner = ngspice.corner_from_environment("div2")
+    ngspice.run(deck(corner), corner.folder, "div2")
+    table = measure.read_table(corner.folder / "div2.txt")
+    keep = np.append(np.diff(table[:, 0]) != 0, True)
+    table = table[keep]
+    t, waves = table[:, 0], table[:, 1::2].T
+    late = t > t[-1] - WINDOW
+    edges = [measure.crossings(t[late], wave[late], corner.vdd / 2, 1) for wave in waves]
+    spacing = quadrature(edges)
+    for name, error in zip(("ck0_ck90", "ck90_ck180", "ck180_ck270", "ck270_ck0"), spacing):
+        print(f"{name}_deg = {error:.3f}")
+    print(f"quad_error_deg = {max(abs(error) for error in spacing):.3f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,174 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bench import div2, paths, tspc16  # noqa: E402
+
+RIPPLE = 20e6
+AMPLITUDE = 0.01
+ORIGIN = 10e-9
+
+
+# delay phasor against the supply ripple
+
+def edge_train(phasor, period=400e-12, start=12e-9, count=400, trend=2e-12):
+    k = np.arange(count)
+    ideal = start + k * period
+    span = (ideal - ideal[0]) / (ideal[-1] - ideal[0])
+    wobble = np.imag(phasor * AMPLITUDE * np.exp(2j * np.pi * RIPPLE * (ideal - ORIGIN)))
+    return ideal + trend * span ** 2 + wobble, period
+
+
+@pytest.mark.parametrize("phasor", [30e-12 * np.exp(1j * np.pi / 3), 120e-12 * np.exp(-2j * np.pi / 3), -75e-12])
+def test_ripple_phasor_recovers_magnitude_and_phase(phasor):
+    edges, period = edge_train(phasor)
+    found = paths.ripple_phasor(edges, period, 12e-9, RIPPLE, AMPLITUDE, ORIGIN)
+    assert abs(found) == pytest.approx(abs(phasor), rel=2e-3)
+    assert np.angle(found / phasor) == pytest.approx(0.0, abs=2e-3)
+
+
+def test_ripple_phasor_ignores_edges_before_start():
+    edges, period = edge_train(50e-12)
+    early = np.concatenate([[edges[0] - 3 * period + 7e-12], edges])
+    found = paths.ripple_phasor(early, period, edges[0] - 1e-12, RIPPLE, AMPLITUDE, ORIGIN)
+    assert found == pytest.approx(50e-12, rel=2e-3, abs=1e-14)
+
+
+def test_ripple_phasor_rejects_a_missing_edge():
+    edges, period = edge_train(50e-12)
+    with pytest.raises(ValueError):
+        paths.ripple_phasor(np.delete(edges, 100), period, 0.0, RIPPLE, AMPLITUDE, ORIGIN)
+
+
+def test_ripple_phasor_rejects_short_or_garbled_input():
+    edges, period = edge_train(50e-12, count=40)
+    with pytest.raises(ValueError):
+        paths.ripple_phasor(edges, period, 0.0, RIPPLE, AMPLITUDE, ORIGIN)
+    with pytest.raises(ValueError):
+        paths.ripple_phasor([1e-9, np.nan, 2e-9], period, 0.0)
+    with pytest.raises(ValueError):
+        paths.ripple_phasor([], period, 0.0)
+    with pytest.raises(ValueError):
+        paths.ripple_phasor(edge_train(50e-12)[0], -period, 0.0)
+
+
+# retiming window of a tspc flip-flop
+
+PERIOD = 400e-12
+RAIL = 1.2
+
+
+def flop_waves(changes):
+    """Clock rising at k x PERIOD + 100 ps; each change (index, delay, rising) moves the data after that rise."""
+    clock_times, clock_levels = [0.0], [0.0]
+    second_times, second_levels = [0.0], [RAIL]
+    for k in range(12):
+        rise = 100e-12 + k * PERIOD
+        clock_times += [rise - 10e-12, rise + 10e-12, rise + PERIOD / 2 - 10e-12, rise + PERIOD / 2 + 10e-12]
+        clock_levels += [0.0, RAIL, RAIL, 0.0]
+        # evaluates 21 ps after the rise to 20 % of the rail, precharges in the low phase
+        second_times += [rise + 5e-12, rise + 25e-12, rise + PERIOD / 2, rise + PERIOD / 2 + 20e-12]
+        second_levels += [RAIL, 0.0, 0.0, RAIL]
+    data_times, data_levels = [0.0], [0.0]
+    first_times, first_levels = [0.0], [RAIL]
+    level = 0.0
+    for index, delay, rising in sorted(changes):
+        change = 100e-12 + index * PERIOD + delay
+        data_times += [change - 5e-12, change + 5e-12]
+        data_levels += [level, RAIL if rising else 0.0]
+        level = RAIL if rising else 0.0
+        if rising:
+            # falls at once, reaching 20 % of the rail 34 ps after the change
+            first_times += [change + 10e-12, change + 40e-12]
+            first_levels += [RAIL, 0.0]
+        else:
+            # rises once the clock falls, reaching 80 % 40 ps after the fall
+            fall = 100e-12 + index * PERIOD + PERIOD / 2
+            first_times += [fall, fall + 50e-12]
+            first_levels += [0.0, RAIL]
+    t = np.arange(0.0, 12 * PERIOD, 0.5e-12)
+    return (t, np.interp(t, clock_times, clock_levels), np.interp(t, data_times, data_levels),
+            np.interp(t, first_times, first_levels), np.interp(t, second_times, second_levels))
+
+
+def expected(changes):
+    setups, holds = [], []
+    for index, delay, rising in changes:
+        settled = delay + 34e-12 if rising else PERIOD / 2 + 40e-12
+        setups.append(PERIOD - settled)
+        holds.append(delay - 21e-12)
+    return min(setups), min(holds)
+
+
+@pytest.mark.parametrize("changes", [[(2, 150e-12, True), (6, 100e-12, False)],
+                                     [(2, 100e-12, True), (6, 150e-12, False)],
+                                     [(2, 90e-12, True), (6, 170e-12, False), (9, 120e-12, True)]])
+def test_retime_slack_takes_the_worst_change(changes):
+    t, clock, data, first, second = flop_waves(changes)
+    setup, hold = paths.retime_slack(t, clock, data, first, second, RAIL / 2)
+    want_setup, want_hold = expected(changes)
+    assert setup == pytest.approx(want_setup, abs=0.5e-12)
+    assert hold == pytest.approx(want_hold, abs=0.5e-12)
+
+
+def test_retime_slack_ignores_a_dip_while_the_data_flop_evaluates():
+    changes = [(2, 150e-12, True), (6, 100e-12, False)]
+    t, clock, data, first, second = flop_waves(changes)
+    dip = (t > 100e-12 + 4 * PERIOD + 60e-12) & (t < 100e-12 + 4 * PERIOD + 90e-12)
+    data = np.where(dip, 0.3, data)
+    assert paths.retime_slack(t, clock, data, first, second, RAIL / 2) == pytest.approx(expected(changes), abs=0.5e-12)
+
+
+def test_retime_slack_fails_without_changes_or_settling():
+    t, clock, data, first, second = flop_waves([(2, 150e-12, True), (6, 100e-12, False)])
+    with pytest.raises(ValueError):
+        paths.retime_slack(t, clock, np.zeros_like(t), first, second, RAIL / 2)
+    with pytest.raises(ValueError):
+        paths.retime_slack(t, clock, data, np.full_like(t, RAIL), second, RAIL / 2)
+    with pytest.raises(ValueError):
+        paths.retime_slack(t, clock, data, first, np.full_like(t, RAIL), RAIL / 2)
+    with pytest.raises(ValueError):
+        paths.retime_slack(t, clock, data[:-1], first, second, RAIL / 2)
+
+
+# quadrature of four edge trains
+
+def trains(offsets, cycles=30, drift=0.0):
+    periods = 400e-12 * (1 + drift * np.arange(cycles) / cycles)
+    starts = np.concatenate([[1e-9], 1e-9 + np.cumsum(periods[:-1])])
+    return [starts + (90 * index + offset) / 360 * periods for index, offset in enumerate([0.0, *offsets])]
+
+
+@pytest.mark.parametrize("offsets", [(1.5, -0.5, 0.7), (-0.7, 0.5, -1.5)])
+def test_quadrature_spacing(offsets):
+    a, b, c = offsets
+    spacing = div2.quadrature(trains(offsets))
+    assert spacing == pytest.approx([a, b - a, c - b, -c], abs=1e-6)
+
+
+def test_quadrature_follows_a_drifting_period():
+    spacing = div2.quadrature(trains((2.0, 0.0, 0.0), drift=0.01))
+    assert spacing == pytest.approx([2.0, -2.0, 0.0, 0.0], abs=0.02)
+
+
+def test_quadrature_rejects_missing_phases():
+    edges = trains((0.0, 0.0, 0.0))
+    with pytest.raises(ValueError):
+        div2.quadrature(edges[:3])
+    with pytest.raises(ValueError):
+        div2.quadrature([edges[0], edges[1][:1], edges[2], edges[3]])
+    with pytest.raises(ValueError):
+        div2.quadrature([edges[0], [], edges[2], edges[3]])
+
+
+# feedback edge
+
+def test_rise_time_of_linear_edges():
+    t = np.linspace(0, 4e-9, 40001)
+    v = np.clip((t % 1e-9 - 0.3e-9) / 50e-12, 0, 1) * RAIL * (t % 1e-9 < 0.8e-9)
+    assert tspc16.rise_time(t, v, RAIL, 0.0) == pytest.approx(30e-12, abs=0.2e-12)
+    with pytest.raises(ValueError):
+        tspc16.rise_time(t, np.zeros_like(t), RAIL, 0.0)
