@@ -33,7 +33,10 @@ def deck(corner):
              "cw_fb fb_clk 0 6f",
              "xpfdn 0 fb_clk 0 0 sg13_lv_nmos w=0.5u l=0.13u",
              "xpfdp vdd fb_clk vdd vdd sg13_lv_pmos w=1u l=0.13u",
-             "ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)"]
+             "ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
+             # a balanced tank leaves the divider's latches, the buffers and tspc16's dynamic nodes at
+             # mid-rail, where some mismatch samples found no operating point, so the latches start decided
+             f".nodeset v(xclk.ip)={vdd - 0.15} v(xclk.in)={vdd - 0.6} v(xclk.qp)={vdd - 0.15} v(xclk.qn)={vdd - 0.6}"]
     lines += [f"vb{index} b{index} 0 {vdd * bit}" for index, bit in enumerate(bits(BAND, 3))]
     lines += [f"vc{index} c{index} 0 {vdd * bit}" for index, bit in enumerate(bits(CM_CODE, 5))]
     for phase in PHASES:
