@@ -1,6 +1,5 @@
 """Supply pushing of the output and feedback paths, and the retiming window of tspc16."""
 
-import os
 import sys
 
 import numpy as np
