@@ -106,6 +106,8 @@ def main():
     body, devices = cell(arguments.cell)
     nominal, current = delay(header, body, vdd)
     print(f"delay {nominal * 1e12:.2f} ps, supply current {current * 1e3:.3f} mA")
+    # these differences are of a picosecond or two, about the time-step noise of one run, so they rank
+    # variants only roughly; the path pushing bench gives the supply figure
     up, _ = delay(header, body, vdd, ib=10.1e-6)
     print(f"delay per 1 % of ib {(up - nominal) * 1e12:+.3f} ps")
     high, _ = delay(header, body, vdd + 0.02)
