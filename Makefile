@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: setup loop test unit signoff behavioural swap cm-sweep sizing tuning plots logic plant-cases model model-r1 model-r4 clean
+.PHONY: setup loop test unit signoff behavioural swap cm-sweep sizing tuning plots logic plant-cases model model-r1 model-r4 quadrature paths retime buffer-match crossings clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -65,6 +65,21 @@ model-r4:
 	-$(PYTHON) -m bench.model_drift --corner $(CORNER) --trim-temp 27 --hold-temp -40 > build/model_drift/r4_$(CORNER)_hold_cold.txt 2>&1
 	-$(PYTHON) -m bench.model_drift --corner $(CORNER) --trim-temp 27 --hold-temp 105 > build/model_drift/r4_$(CORNER)_hold_hot.txt 2>&1
 	cat build/model_drift/r4_$(CORNER)_*.txt
+
+quadrature:
+	signoff sim signoff/mobiq.toml div2 --corner tt --samples 10 -j 2
+
+paths:
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m bench.paths
+
+retime:
+	for corner in tt ss ff; do SIGNOFF_CORNER=$$corner $(PYTHON) -m bench.tspc16 || exit 1; done
+
+buffer-match:
+	$(PYTHON) sizing/div_match.py --corner $(CORNER)
+
+crossings:
+	$(PYTHON) -m bench.crossings bias pump cmfb tspc16 vco --jobs $(JOBS)
 
 clean:
 	rm -rf build
