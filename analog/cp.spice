@@ -11,7 +11,7 @@ XMNS0 sum icp0 d0 vss sg13_lv_nmos w=0.5u l=0.13u $ code switch
 XMNS1 sum icp1 d1 vss sg13_lv_nmos w=0.5u l=0.13u $ code switch
 XMNS2 sum icp2 d2 vss sg13_lv_nmos w=0.5u l=0.13u $ code switch
 XMNS3 sum icp3 d3 vss sg13_lv_nmos w=1u l=0.13u $ code switch
-XMNEN pref en sum vss sg13_lv_nmos w=2u l=0.13u $ enable, carries up to 25 ua
+XMNEN pref vdd sum vss sg13_lv_nmos w=2u l=0.13u $ always on, keeps the dac's drain voltage
 
 * mirrors, 11 times the reference into both sources
 * The nmos side is cascoded because its output conductance alone gives over 10 %
@@ -28,10 +28,17 @@ XMNSNK nsc nleg vss vss sg13_lv_nmos w=88u l=1u ng=22 $ 11x at the same finger w
 XMNSC ns ncb nsc vss sg13_lv_nmos w=66u l=0.5u ng=22 $ 11x cascode, weak inversion for a low gate
 
 * steering switches
-XMNUP vcp up ns vss sg13_lv_nmos w=8u l=0.13u ng=4 $ keeps the sink saturated at vcp 0.3 v
+* The enable devices sit between the switches and vcp, so that en low sends every pulse
+* into the dummy node while the mirrors stay biased, and enabling only moves the small
+* node between them from vd to vcp.
+XMNUP xup up ns vss sg13_lv_nmos w=8u l=0.13u ng=4 $ keeps the sink saturated at vcp 0.3 v
 XMNUX vd upb ns vss sg13_lv_nmos w=8u l=0.13u ng=4 $ same as the vcp side
-XMPDN vcp dnb ps vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ about 55 mv at 275 ua and ss
+XMNUE vcp en xup vss sg13_lv_nmos w=16u l=0.13u ng=4 $ about 20 mv at 275 ua and ss
+XMNUD vd enb xup vss sg13_lv_nmos w=2u l=0.13u $ idle path while disabled
+XMPDN xdn dnb ps vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ about 55 mv at 275 ua and ss
 XMPDX vd dn ps vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ same as the vcp side
+XMPDE vcp enb xdn vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ as wide as xmnue, so that their channel charges cancel at enable
+XMPDD vd en xdn vdd sg13_lv_pmos w=4u l=0.13u $ idle path while disabled
 
 * unity-gain amplifier holding the dummy node at vcp
 XMNTL tail ib vss vss sg13_lv_nmos w=8u l=1u ng=2 $ 20 ua
@@ -41,10 +48,8 @@ XMPLA oa oa vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ mirror load
 XMPLB vd oa vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ mirror load
 XCVD vd vss cap_cmim w=18u l=18u $ 0.49 pf, holds vd through unbalanced pulses
 
-* disable
-XMNENI enb en vss vss sg13_lv_nmos w=0.5u l=0.13u $ min size
-XMPENI enb en vdd vdd sg13_lv_pmos w=1u l=0.13u $ min size
-XMPOFF pref en vdd vdd sg13_lv_pmos w=1u l=0.13u $ pulls the pmos gates to vdd
-XMNOFF nleg enb vss vss sg13_lv_nmos w=1u l=0.13u $ pulls the nmos mirror gate to vss
+* enable inverter
+XMNENI enb en vss vss sg13_lv_nmos w=1u l=0.13u $ drives 30 fF of enable gates
+XMPENI enb en vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives 30 fF of enable gates
 
 .ends cp

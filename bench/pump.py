@@ -1,0 +1,322 @@
+"""Phase detector, pump and filter at lock: zero-charge phase, detector gain, enable and reference spur."""
+
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from bench import measure, ngspice
+from bench.loop import oscillator_runs, waveforms
+
+FREF = 156.25e6
+PERIOD = 1 / FREF
+EDGE = 20e-12
+START = 1e-9
+MAX_STEP = 10e-12
+
+CODE = 5
+WINDOW = (0.3, 0.45, 0.6, 0.75, 0.9)
+LOCK_VCTRL = 0.6
+LEADS = (-30e-12, -10e-12, 10e-12, 30e-12)
+
+# charge is averaged over the cycles after the first two, which carry the start-up
+CHARGE_CYCLES = 4
+LOCK_CYCLES = 20
+RIPPLE_CYCLES = 16
+
+ENABLE_AT = 20e-9
+ENABLE_SETTLE = 10e-9
+ENABLE_STOP = 45e-9
+
+# the oscillator at band 3 and the tt trim code
+BAND = 3
+CM_CODE = 15
+
+
+# measurements
+
+def _pairs(xs, ys, minimum=2):
+    xs = np.asarray(xs, dtype=float)
+    ys = np.asarray(ys, dtype=float)
+    if xs.ndim != 1 or xs.shape != ys.shape or xs.size < minimum:
+        raise ValueError(f"need at least {minimum} matched points, got {xs.shape} and {ys.shape}")
+    if not (np.all(np.isfinite(xs)) and np.all(np.isfinite(ys))):
+        raise ValueError("points hold non-finite values")
+    order = np.argsort(xs)
+    xs, ys = xs[order], ys[order]
+    if np.any(np.diff(xs) <= 0):
+        raise ValueError("points repeat an abscissa")
+    return xs, ys
+
+
+def charge_slope(leads, charges):
+    """Least-squares slope of net charge into the filter against the reference lead (C/s)."""
+    leads, charges = _pairs(leads, charges)
+    return float(np.polyfit(leads, charges, 1)[0])
+
+
+def zero_charge_phase(leads, charges):
+    """Reference lead at which the net charge into the filter crosses zero.
+
+    The crossing is interpolated between the pair of leads that brackets it, and
+    extrapolated from the least-squares line when no pair does.
+    """
+    leads, charges = _pairs(leads, charges)
+    slope = charge_slope(leads, charges)
+    if slope >= 0:
+        raise ValueError("net charge does not fall as the reference leads")
+    for index in range(leads.size - 1):
+        low, high = charges[index], charges[index + 1]
+        if low == 0:
+            return float(leads[index])
+        if low > 0 > high:
+            return float(leads[index] + low / (low - high) * (leads[index + 1] - leads[index]))
+    if charges[-1] == 0:
+        return float(leads[-1])
+    intercept = np.mean(charges) - slope * np.mean(leads)
+    return float(-intercept / slope)
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("no finite values to pick the worst from")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def tone_amplitude(t, v, frequency, start, stop, step=1e-12):
+    """Peak amplitude of the component at frequency over [start, stop], a linear trend removed."""
+    t, v = measure._waveform(t, v)
+    cycles = (stop - start) * frequency
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise ValueError(f"window holds {cycles:g} cycles, not a whole number")
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} is not inside {t[0]:g} to {t[-1]:g}")
+    grid = np.arange(start, stop, step)
+    samples = np.interp(grid, t, v)
+    samples = samples - np.polyval(np.polyfit(grid - start, samples, 1), grid - start)
+    return float(2 * abs(np.mean(samples * np.exp(-2j * np.pi * frequency * grid))))
+
+
+def spur_dbc(kvco, amplitude, fref=FREF):
+    """Sideband of a sine on vctrl at fref, narrow-band FM, against the carrier."""
+    deviation = abs(kvco) * amplitude
+    if not math.isfinite(deviation) or deviation <= 0:
+        raise ValueError(f"no spur from kvco {kvco!r} and amplitude {amplitude!r}")
+    return 20 * math.log10(deviation / (2 * fref))
+
+
+def tuning_slope(vctrl, frequency, at):
+    """df/dvctrl at a point, from the neighbouring runs of a tuning curve."""
+    vctrl, frequency = _pairs(vctrl, frequency)
+    slopes = np.gradient(frequency, vctrl)
+    if np.any(slopes >= 0):
+        raise ValueError("tuning curve does not fall with vctrl everywhere")
+    return float(np.interp(at, vctrl, slopes))
+
+
+# decks
+
+def includes(corner):
+    return (f".include {Path(corner.header).resolve()}\n.include {Path(corner.cells).resolve()}\n"
+            f".include {Path(corner.top).resolve()}\n")
+
+
+def bias_line(name, ib_cp):
+    # the unused outputs run into ground
+    return (f"x{name} vdd 0 pd {ib_cp} 0 0 0 0 0 0 0 0 0 0 0 bias")
+
+
+def code_sources(code, vdd):
+    return [f"vicp{bit} icp{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(4)]
+
+
+def current_deck(corner, code):
+    """Sink and source currents against vcp, switches held in place."""
+    vdd = corner.vdd
+    lines = ["pump currents", includes(corner), f"vsupply vdd 0 {vdd}", "vpd pd 0 0", "ven en 0 " + str(vdd),
+             *code_sources(code, vdd), "vhold hold 0 0.6",
+             bias_line("bsink", "ibsink"), bias_line("bsource", "ibsource"),
+             "xsink vdd 0 vdd 0 0 vdd ibsink en icp0 icp1 icp2 icp3 pumpsink cp",
+             "xsource vdd 0 0 vdd vdd 0 ibsource en icp0 icp1 icp2 icp3 pumpsource cp",
+             "vsink pumpsink hold 0", "vsource pumpsource hold 0",
+             ".control", f"dc vhold {WINDOW[0]} {WINDOW[-1]} 0.05",
+             "wrdata currents.txt i(vsink) i(vsource)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def currents(corner, folder, code):
+    """vcp, sink and source currents (A, both positive) over the window."""
+    ngspice.run(current_deck(corner, code), folder, "currents")
+    table = measure.read_table(folder / "currents.txt")
+    vcp, sink, source = table[:, 0], -table[:, 1], table[:, 3]
+    if np.any(sink <= 0) or np.any(source <= 0):
+        raise ValueError("pump current of the wrong sign")
+    return vcp, sink, source
+
+
+def lock_deck(corner, cases, code, cycles, name):
+    """One pfd, pump, filter and bias an instance; ref leads fb by each case's lead."""
+    vdd = corner.vdd
+    lines = [f"pump at lock {name}", includes(corner), f"vsupply vdd 0 {vdd}", "vpd pd 0 0", f"ven en 0 {vdd}",
+             *code_sources(code, vdd), ""]
+    for index, case in enumerate(cases):
+        lead = case["lead"]
+        ref_at = START + max(-lead, 0.0)
+        fb_at = START + max(lead, 0.0)
+        vctrl = case["vctrl"]
+        lines += [f"vr{index} rs{index} 0 pulse(0 {vdd} {ref_at} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
+                  f"rr{index} rs{index} ref{index} 100",
+                  f"vf{index} fs{index} 0 pulse(0 {vdd} {fb_at} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
+                  f"rf{index} fs{index} fb{index} 100",
+                  f"xp{index} vdd 0 ref{index} fb{index} up{index} upb{index} dn{index} dnb{index} pfd",
+                  f".nodeset v(xp{index}.upn)={vdd} v(xp{index}.dnn)={vdd}",
+                  bias_line(f"b{index}", f"ib{index}"),
+                  f"xc{index} vdd 0 up{index} upb{index} dn{index} dnb{index} ib{index} en icp0 icp1 icp2 icp3"
+                  f" pump{index} cp",
+                  f"vq{index} pump{index} vcp{index} 0",
+                  f"xf{index} vcp{index} vctrl{index} 0 lf",
+                  f".ic v(vcp{index})={vctrl} v(xf{index}.n1)={vctrl} v(vctrl{index})={vctrl}", ""]
+    stop = START + (cycles - 0.5) * PERIOD
+    begin = START + 1.5 * PERIOD
+    lines += [".options method=trap", ".control", f"tran 2p {stop} 0 {MAX_STEP}"]
+    for index in range(len(cases)):
+        lines += [f"meas tran q{index} integ i(vq{index}) from={begin} to={stop}",
+                  f"echo \"case{index}_fc = $&q{index}\""]
+    lines += [f"wrdata {name}.txt " + " ".join(f"v(vctrl{index})" for index in range(len(cases))),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", (stop - begin) / PERIOD
+
+
+def lock_runs(corner, folder, cases, code, cycles, name):
+    """Net charge into the filter a reference cycle for each case, and the vctrl waveforms."""
+    text, counted = lock_deck(corner, cases, code, cycles, name)
+    log = ngspice.run(text, folder, name)
+    names = [f"case{index}_fc" for index in range(len(cases))]
+    # guard each measure: a failed one keeps its old value, or prints nothing
+    found = measure.read_values(log, names)
+    charges = [found[key] / counted for key in names]
+    t, vectors = waveforms(folder / f"{name}.txt")
+    return charges, t, vectors
+
+
+def offsets(corner, folder, code, points):
+    """Zero-charge phase and charge slope at each vctrl point."""
+    cases = [dict(vctrl=vctrl, lead=lead) for vctrl in points for lead in LEADS]
+    charges, _, _ = lock_runs(corner, folder, cases, code, CHARGE_CYCLES, "offset")
+    results = []
+    for index, vctrl in enumerate(points):
+        part = charges[index * len(LEADS):(index + 1) * len(LEADS)]
+        results.append(dict(vctrl=vctrl, charges=part, offset=zero_charge_phase(LEADS, part),
+                            slope=charge_slope(LEADS, part)))
+    return results
+
+
+def enable_deck(corner):
+    vdd = corner.vdd
+    lines = ["pump enable", includes(corner), f"vsupply vdd 0 {vdd}", "vpd pd 0 0",
+             *code_sources(CODE, vdd),
+             f"vens ens 0 pulse(0 {vdd} {ENABLE_AT - 50e-12} 100p 100p 1 2)", "ren ens en 100",
+             "vref ref 0 0", "vfb fb 0 0",
+             "xp vdd 0 ref fb up upb dn dnb pfd",
+             f".nodeset v(xp.upn)={vdd} v(xp.dnn)={vdd}",
+             bias_line("b", "ib"),
+             "xc vdd 0 up upb dn dnb ib en icp0 icp1 icp2 icp3 vcp cp",
+             "xf vcp vctrl 0 lf",
+             f".ic v(vcp)={LOCK_VCTRL} v(xf.n1)={LOCK_VCTRL} v(vctrl)={LOCK_VCTRL}",
+             ".options method=trap", ".control",
+             "save v(en) v(vcp) v(xc.vd) v(vctrl) @n.xc.xmpsrc.nsg13_lv_pmos[ids] @n.xc.xmnsnk.nsg13_lv_nmos[ids]",
+             f"tran 10p {ENABLE_STOP} 0 50p",
+             "wrdata enable.txt v(en) v(vcp) v(xc.vd) v(vctrl) @n.xc.xmpsrc.nsg13_lv_pmos[ids]"
+             " @n.xc.xmnsnk.nsg13_lv_nmos[ids]",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def enable(corner, folder):
+    """Dummy-node error, current error and vctrl kick after en rises, idle phase detector."""
+    ngspice.run(enable_deck(corner), folder, "enable")
+    t, (en, vcp, vd, vctrl, source, sink) = waveforms(folder / "enable.txt")
+    rise = measure.crossings(t, en, corner.vdd / 2)
+    if rise.size != 1:
+        raise ValueError(f"en crosses half supply {rise.size} times")
+    after = t >= rise[0] + ENABLE_SETTLE
+    error = np.max(np.abs(vd[after] - vcp[after]))
+    currents_pct = [np.max(np.abs(wave[after] / wave[-1] - 1)) * 100 for wave in (source, sink)]
+    before = np.interp(rise[0], t, vctrl)
+    kick = worst_signed(vctrl[t >= rise[0]] - before)
+    return dict(enable_error_mv=error * 1e3, enable_current_pct=max(currents_pct), enable_kick_mv=kick * 1e3)
+
+
+def kvco_curve(corner, points):
+    runs = oscillator_runs(corner, [dict(band=BAND, cm=CM_CODE, vctrl=vctrl) for vctrl in points], "tuning")
+    return [run["frequency"] for run in runs]
+
+
+# interfaces
+
+def characterise(corner, code):
+    """Icp at vcp 0.6 V, detector gain and zero-charge phase there, for the loop model."""
+    folder = Path(corner.folder) / "pump"
+    folder.mkdir(parents=True, exist_ok=True)
+    vcp, sink, source = currents(corner, folder, code)
+    icp = 0.5 * float(np.interp(LOCK_VCTRL, vcp, sink) + np.interp(LOCK_VCTRL, vcp, source))
+    found, = offsets(corner, folder, code, [LOCK_VCTRL])
+    return dict(icp=icp, detector_gain=-found["slope"] / icp, offset_s=found["offset"])
+
+
+def main():
+    started = time.monotonic()
+    corner = ngspice.corner_from_environment("pump")
+    folder = corner.folder
+
+    vcp, sink, source = currents(corner, folder, CODE)
+    icp = 0.5 * (np.interp(WINDOW, vcp, sink) + np.interp(WINDOW, vcp, source))
+    print(f"icp_ua = {np.interp(LOCK_VCTRL, WINDOW, icp) * 1e6:.2f}")
+    mismatch = (np.interp(WINDOW, vcp, sink) - np.interp(WINDOW, vcp, source)) / icp * 100
+    print(f"mismatch_pct = {worst_signed(mismatch):.2f}")
+
+    points = offsets(corner, folder, CODE, WINDOW)
+    gains = []
+    for point, current in zip(points, icp):
+        gain = -point["slope"] / current
+        gains.append(gain)
+        label = f"{point['vctrl'] * 1e3:.0f}mv"
+        print(f"offset_{label}_ps = {point['offset'] * 1e12:.2f}")
+        print(f"gain_{label} = {gain:.4f}")
+    print(f"offset_ps = {worst_signed([point['offset'] for point in points]) * 1e12:.2f}")
+    print(f"detector_gain = {gains[WINDOW.index(LOCK_VCTRL)]:.4f}")
+    print(f"detector_gain_worst = {1 + worst_signed(np.array(gains) - 1):.4f}")
+
+    for key, value in enable(corner, folder).items():
+        print(f"{key} = {value:.3f}")
+
+    # at lock, each point sits at its own zero-charge phase
+    cases = [dict(vctrl=point["vctrl"], lead=point["offset"]) for point in points]
+    _, t, vectors = lock_runs(corner, folder, cases, CODE, LOCK_CYCLES, "lock")
+    stop = START + (LOCK_CYCLES - 0.5) * PERIOD
+    begin = stop - RIPPLE_CYCLES * PERIOD
+    frequencies = kvco_curve(corner, WINDOW)
+    spurs = []
+    for point, vctrl, frequency in zip(points, vectors, frequencies):
+        label = f"{point['vctrl'] * 1e3:.0f}mv"
+        kvco = tuning_slope(WINDOW, frequencies, point["vctrl"])
+        ripple = tone_amplitude(t, vctrl, FREF, begin, stop)
+        spurs.append(spur_dbc(kvco, ripple))
+        print(f"f_{label}_ghz = {frequency / 1e9:.5f}")
+        print(f"kvco_{label}_mhz_per_v = {kvco / 1e6:.1f}")
+        print(f"ripple_{label}_uv = {ripple * 1e6:.3f}")
+        print(f"spur_{label}_dbc = {spurs[-1]:.2f}")
+    print(f"ref_spur_dbc = {max(spurs):.2f}")
+    print(f"wall_s = {time.monotonic() - started:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as error:
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
