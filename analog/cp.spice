@@ -28,17 +28,30 @@ XMNSNK nsc nleg vss vss sg13_lv_nmos w=88u l=1u ng=22 $ 11x at the same finger w
 XMNSC ns ncb nsc vss sg13_lv_nmos w=66u l=0.5u ng=22 $ 11x cascode, weak inversion for a low gate
 
 * steering switches
-* The enable devices sit between the switches and vcp, so that en low sends every pulse
-* into the dummy node while the mirrors stay biased, and enabling only moves the small
-* node between them from vd to vcp.
+* en reaches vcp through pass gates between the switches and vcp, so that en low
+* sends every pulse into the dummy node while the mirrors stay biased. The dummy
+* paths carry always-on copies of the same pass gates; ns and ps then see the same
+* impedance whichever way the current goes, and do not move as it is steered.
 XMNUP xup up ns vss sg13_lv_nmos w=8u l=0.13u ng=4 $ keeps the sink saturated at vcp 0.3 v
-XMNUX vd upb ns vss sg13_lv_nmos w=8u l=0.13u ng=4 $ same as the vcp side
-XMNUE vcp en xup vss sg13_lv_nmos w=16u l=0.13u ng=4 $ about 20 mv at 275 ua and ss
-XMNUD vd enb xup vss sg13_lv_nmos w=2u l=0.13u $ idle path while disabled
+XMNUX xupd upb ns vss sg13_lv_nmos w=8u l=0.13u ng=4 $ same as the vcp side
 XMPDN xdn dnb ps vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ about 55 mv at 275 ua and ss
-XMPDX vd dn ps vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ same as the vcp side
-XMPDE vcp enb xdn vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ as wide as xmnue, so that their channel charges cancel at enable
-XMPDD vd en xdn vdd sg13_lv_pmos w=4u l=0.13u $ idle path while disabled
+XMPDX xdnd dn ps vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ same as the vcp side
+
+* enable pass gates, nmos for the low end of the window and pmos for the high end
+XMNUE vcp en xup vss sg13_lv_nmos w=16u l=0.13u ng=4 $ low end
+XMPUE vcp enb xup vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ high end; as wide as the nmos, so that their channel charges cancel at enable
+XMNDE vcp en xdn vss sg13_lv_nmos w=16u l=0.13u ng=4 $ low end
+XMPDE vcp enb xdn vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ high end
+XMNUF vd vdd xupd vss sg13_lv_nmos w=16u l=0.13u ng=4 $ always on, copy of xmnue
+XMPUF vd vss xupd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ always on, copy of xmpue
+XMNDF vd vdd xdnd vss sg13_lv_nmos w=16u l=0.13u ng=4 $ always on, copy of xmnde
+XMPDF vd vss xdnd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ always on, copy of xmpde
+
+* idle paths while disabled
+XMNUD vd enb xup vss sg13_lv_nmos w=2u l=0.13u $ low end
+XMPUD vd en xup vdd sg13_lv_pmos w=2u l=0.13u $ high end
+XMNDD vd enb xdn vss sg13_lv_nmos w=2u l=0.13u $ low end
+XMPDD vd en xdn vdd sg13_lv_pmos w=2u l=0.13u $ high end
 
 * unity-gain amplifier holding the dummy node at vcp
 XMNTL tail ib vss vss sg13_lv_nmos w=8u l=1u ng=2 $ 20 ua
@@ -49,7 +62,7 @@ XMPLB vd oa vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ mirror load
 XCVD vd vss cap_cmim w=18u l=18u $ 0.49 pf, holds vd through unbalanced pulses
 
 * enable inverter
-XMNENI enb en vss vss sg13_lv_nmos w=1u l=0.13u $ drives 30 fF of enable gates
-XMPENI enb en vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives 30 fF of enable gates
+XMNENI enb en vss vss sg13_lv_nmos w=1u l=0.13u $ drives 60 ff of enable gates
+XMPENI enb en vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives 60 ff of enable gates
 
 .ends cp
