@@ -54,11 +54,13 @@ XMNDD vd enb xdn vss sg13_lv_nmos w=2u l=0.13u $ low end
 XMPDD vd en xdn vdd sg13_lv_pmos w=2u l=0.13u $ high end
 
 * unity-gain amplifier holding the dummy node at vcp
-XMNTL tail ib vss vss sg13_lv_nmos w=8u l=1u ng=2 $ 20 ua
-XMNIP oa vcp tail vss sg13_lv_nmos w=10u l=0.5u ng=2 $ weak inversion for a low input range
-XMNIN vd vd tail vss sg13_lv_nmos w=10u l=0.5u ng=2 $ weak inversion for a low input range
-XMPLA oa oa vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ mirror load
-XMPLB vd oa vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ mirror load
+* Its output takes the up/down mismatch current (up to 3 % of Icp at the window's
+* ends), so the tail runs at 80 ua to keep vd within a few mv of vcp.
+XMNTL tail ib vss vss sg13_lv_nmos w=32u l=1u ng=8 $ 80 ua
+XMNIP oa vcp tail vss sg13_lv_nmos w=40u l=0.5u ng=8 $ weak inversion for a low input range
+XMNIN vd vd tail vss sg13_lv_nmos w=40u l=0.5u ng=8 $ weak inversion for a low input range
+XMPLA oa oa vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 $ mirror load
+XMPLB vd oa vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 $ mirror load
 XCVD vd vss cap_cmim w=18u l=18u $ 0.49 pf, holds vd through unbalanced pulses
 
 * enable inverter

@@ -97,7 +97,11 @@ def tone_amplitude(t, v, frequency, start, stop, step=1e-12):
         raise ValueError(f"window {start:g} to {stop:g} is not inside {t[0]:g} to {t[-1]:g}")
     grid = np.arange(start, stop, step)
     samples = np.interp(grid, t, v)
-    samples = samples - np.polyval(np.polyfit(grid - start, samples, 1), grid - start)
+    # the drift comes from the first and last cycles' means, which a periodic ripple leaves alone
+    period = 1 / frequency
+    first = np.mean(samples[grid < start + period])
+    last = np.mean(samples[grid >= stop - period])
+    samples = samples - (first + (last - first) * (grid - start - period / 2) / (stop - start - period))
     return float(2 * abs(np.mean(samples * np.exp(-2j * np.pi * frequency * grid))))
 
 
