@@ -54,8 +54,9 @@ XMNDD vd enb xdn vss sg13_lv_nmos w=2u l=0.13u $ low end
 XMPDD vd en xdn vdd sg13_lv_pmos w=2u l=0.13u $ high end
 
 * unity-gain amplifier holding the dummy node at vcp
-* Its output takes the up/down mismatch current (up to 3 % of Icp at the window's
-* ends), so the tail runs at 80 ua to keep vd within a few mv of vcp.
+* Its output takes the up/down mismatch current (about 3 % of Icp at the window's
+* ends at ss), so the tail runs at 80 ua: vd then stays within about 30 mv of vcp
+* at ss, against 50 mv at 20 ua.
 XMNTL tail ib vss vss sg13_lv_nmos w=32u l=1u ng=8 $ 80 ua
 XMNIP oa vcp tail vss sg13_lv_nmos w=40u l=0.5u ng=8 $ weak inversion for a low input range
 XMNIN vd vd tail vss sg13_lv_nmos w=40u l=0.5u ng=8 $ weak inversion for a low input range

@@ -84,7 +84,7 @@ XMPUA upa upn vdd vdd sg13_lv_pmos w=2u l=0.13u $ first buffer stage
 XMNUB upx upa vss vss sg13_lv_nmos w=2u l=0.13u $ second stage
 XMPUB upx upa vdd vdd sg13_lv_pmos w=4u l=0.13u $ second stage
 XMNUO up upx vss vss sg13_lv_nmos w=4u l=0.13u $ about 20 ff of pump switch gate, fast fall
-XMPUO up upx vdd vdd sg13_lv_pmos w=4u l=0.13u $ slower rise, narrows up to match dnb
+XMPUO up upx vdd vdd sg13_lv_pmos w=3.5u l=0.13u $ slower rise, narrows up to centre the zero-charge phase over the window
 XMNUE upc upx vss vss sg13_lv_nmos w=2u l=0.13u $ lighter-loaded copy of up, leads it
 XMPUE upc upx vdd vdd sg13_lv_pmos w=4u l=0.13u $ lighter-loaded copy of up, leads it
 XMNUC upb upc nub vss sg13_lv_nmos w=2u l=0.13u $ 2-stack, about 20 ff of pump switch gate

@@ -14,6 +14,7 @@ FREF = 156.25e6
 PERIOD = 1 / FREF
 EDGE = 20e-12
 START = 1e-9
+# 50 ps moved the zero-charge phase by 2 ps and the ripple by 2x against 5 ps; 10 ps is within 0.3 ps
 MAX_STEP = 10e-12
 
 CODE = 5
