@@ -8,7 +8,9 @@ XC1C n1 vss cap_cmim w=68.26u l=68.26u $ 7 pf
 XC1D n1 vss cap_cmim w=68.26u l=68.26u $ 7 pf
 
 * c2
-XC2 vcp vss cap_cmim w=19.95u l=19.95u $ 0.6 pf
+* the pump's enable pass gates put about 0.16 pf more on vcp (pump output, schematic, tt),
+* so c2 is drawn that much smaller to keep 0.6 pf in all
+XC2 vcp vss cap_cmim w=17.32u l=17.32u $ 0.45 pf
 
 * r3 and c3
 XR3 vcp vctrl vss rppd w=1u l=77.58u $ 20 kohm, as r1

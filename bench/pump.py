@@ -263,14 +263,36 @@ def kvco_curve(corner, points):
 
 # interfaces
 
+def capacitance_deck(corner, code):
+    vdd = corner.vdd
+    lines = ["pump output capacitance", includes(corner), f"vsupply vdd 0 {vdd}", "vpd pd 0 0", f"ven en 0 {vdd}",
+             *code_sources(code, vdd), f"vhold hold 0 dc {LOCK_VCTRL} ac 1", "vsense hold vcp 0", bias_line("b", "ib"),
+             "xc vdd 0 0 vdd 0 vdd ib en icp0 icp1 icp2 icp3 vcp cp",
+             ".control", "ac lin 1 10meg 10meg", "let c_vcp = imag(i(vsense)) / (2 * pi * 10e6)",
+             "echo \"c_vcp = $&c_vcp\"", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def output_capacitance(corner, folder, code):
+    """Small-signal capacitance of the idle, enabled pump on vcp at 10 MHz (F)."""
+    found = measure.read_values(ngspice.run(capacitance_deck(corner, code), folder, "capacitance"), "c_vcp")
+    if not 0 < found["c_vcp"] < 10e-12:
+        raise ValueError(f"pump output capacitance out of range: {found['c_vcp']!r}")
+    return found["c_vcp"]
+
+
 def characterise(corner, code):
-    """Icp at vcp 0.6 V, detector gain and zero-charge phase there, for the loop model."""
+    """Icp at vcp 0.6 V, detector gain and zero-charge phase there, for the loop model.
+
+    c_vcp, the pump's own capacitance on vcp, lies across C2 as well.
+    """
     folder = Path(corner.folder) / "pump"
     folder.mkdir(parents=True, exist_ok=True)
     vcp, sink, source = currents(corner, folder, code)
     icp = 0.5 * float(np.interp(LOCK_VCTRL, vcp, sink) + np.interp(LOCK_VCTRL, vcp, source))
     found, = offsets(corner, folder, code, [LOCK_VCTRL])
-    return dict(icp=icp, detector_gain=-found["slope"] / icp, offset_s=found["offset"])
+    return dict(icp=icp, detector_gain=-found["slope"] / icp, offset_s=found["offset"],
+                c_vcp=output_capacitance(corner, folder, code))
 
 
 def main():
@@ -283,6 +305,7 @@ def main():
     print(f"icp_ua = {np.interp(LOCK_VCTRL, WINDOW, icp) * 1e6:.2f}")
     mismatch = (np.interp(WINDOW, vcp, sink) - np.interp(WINDOW, vcp, source)) / icp * 100
     print(f"mismatch_pct = {worst_signed(mismatch):.2f}")
+    print(f"c_vcp_ff = {output_capacitance(corner, folder, CODE) * 1e15:.1f}")
 
     points = offsets(corner, folder, CODE, WINDOW)
     gains = []
