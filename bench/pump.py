@@ -107,7 +107,10 @@ def tone_amplitude(t, v, frequency, start, stop, step=1e-12):
 
 
 def spur_dbc(kvco, amplitude, fref=FREF):
-    """Sideband of a sine on vctrl at fref, narrow-band FM, against the carrier."""
+    """Sideband of a sine on vctrl at fref, narrow-band FM, against the carrier.
+
+    This is the spur at the oscillator; the divided outputs carry it 6 dB lower.
+    """
     deviation = abs(kvco) * amplitude
     if not math.isfinite(deviation) or deviation <= 0:
         raise ValueError(f"no spur from kvco {kvco!r} and amplitude {amplitude!r}")
@@ -322,7 +325,8 @@ def main():
     for key, value in enable(corner, folder).items():
         print(f"{key} = {value:.3f}")
 
-    # at lock, each point sits at its own zero-charge phase
+    # at lock, each point sits at its own zero-charge phase; the varactors are left off
+    # vctrl, which can only raise the ripple
     cases = [dict(vctrl=point["vctrl"], lead=point["offset"]) for point in points]
     _, t, vectors = lock_runs(corner, folder, cases, CODE, LOCK_CYCLES, "lock")
     stop = START + (LOCK_CYCLES - 0.5) * PERIOD
