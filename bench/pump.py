@@ -1,5 +1,6 @@
 """Phase detector, pump and filter at lock: zero-charge phase, detector gain, enable and reference spur."""
 
+import argparse
 import math
 import sys
 import time
@@ -299,8 +300,11 @@ def characterise(corner, code):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="corner outside signoff (default tt)")
+    arguments = parser.parse_args()
     started = time.monotonic()
-    corner = ngspice.corner_from_environment("pump")
+    corner = ngspice.corner_from_environment("pump", arguments.corner)
     folder = corner.folder
 
     vcp, sink, source = currents(corner, folder, CODE)
