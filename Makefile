@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: setup loop test unit signoff behavioural swap cm-sweep sizing tuning plots logic plant-cases model model-r1 model-r4 quadrature paths retime buffer-match crossings clean
+.PHONY: setup loop test unit signoff behavioural swap cm-sweep sizing tuning plots logic plant-cases model model-r1 model-r4 quadrature paths retime buffer-match crossings pump clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -80,6 +80,9 @@ buffer-match:
 
 crossings:
 	$(PYTHON) -m bench.crossings bias pump cmfb tspc16 vco --jobs $(JOBS)
+
+pump: setup
+	$(PYTHON) -m bench.pump --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ XMNS0 sum icp0 d0 vss sg13_lv_nmos w=0.5u l=0.13u $ code switch
 XMNS1 sum icp1 d1 vss sg13_lv_nmos w=0.5u l=0.13u $ code switch
 XMNS2 sum icp2 d2 vss sg13_lv_nmos w=0.5u l=0.13u $ code switch
 XMNS3 sum icp3 d3 vss sg13_lv_nmos w=1u l=0.13u $ code switch
-XMNEN pref en sum vss sg13_lv_nmos w=2u l=0.13u $ enable, carries up to 25 ua
+XMNEN pref vdd sum vss sg13_lv_nmos w=2u l=0.13u $ always on, keeps the dac's drain voltage
 
 * mirrors, 11 times the reference into both sources
 * The nmos side is cascoded because its output conductance alone gives over 10 %
@@ -28,23 +28,44 @@ XMNSNK nsc nleg vss vss sg13_lv_nmos w=88u l=1u ng=22 $ 11x at the same finger w
 XMNSC ns ncb nsc vss sg13_lv_nmos w=66u l=0.5u ng=22 $ 11x cascode, weak inversion for a low gate
 
 * steering switches
-XMNUP vcp up ns vss sg13_lv_nmos w=8u l=0.13u ng=4 $ keeps the sink saturated at vcp 0.3 v
-XMNUX vd upb ns vss sg13_lv_nmos w=8u l=0.13u ng=4 $ same as the vcp side
-XMPDN vcp dnb ps vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ about 55 mv at 275 ua and ss
-XMPDX vd dn ps vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ same as the vcp side
+* en reaches vcp through pass gates between the switches and vcp, so that en low
+* sends every pulse into the dummy node while the mirrors stay biased. The dummy
+* paths carry always-on copies of the same pass gates; ns and ps then see the same
+* impedance whichever way the current goes, and do not move as it is steered.
+XMNUP xup up ns vss sg13_lv_nmos w=8u l=0.13u ng=4 $ keeps the sink saturated at vcp 0.3 v
+XMNUX xupd upb ns vss sg13_lv_nmos w=8u l=0.13u ng=4 $ same as the vcp side
+XMPDN xdn dnb ps vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ about 55 mv at 275 ua and ss
+XMPDX xdnd dn ps vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ same as the vcp side
+
+* enable pass gates, nmos for the low end of the window and pmos for the high end
+XMNUE vcp en xup vss sg13_lv_nmos w=16u l=0.13u ng=4 $ low end
+XMPUE vcp enb xup vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ high end; as wide as the nmos, so that their channel charges cancel at enable
+XMNDE vcp en xdn vss sg13_lv_nmos w=16u l=0.13u ng=4 $ low end
+XMPDE vcp enb xdn vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ high end
+XMNUF vd vdd xupd vss sg13_lv_nmos w=16u l=0.13u ng=4 $ always on, copy of xmnue
+XMPUF vd vss xupd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ always on, copy of xmpue
+XMNDF vd vdd xdnd vss sg13_lv_nmos w=16u l=0.13u ng=4 $ always on, copy of xmnde
+XMPDF vd vss xdnd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ always on, copy of xmpde
+
+* idle paths while disabled
+XMNUD vd enb xup vss sg13_lv_nmos w=2u l=0.13u $ low end
+XMPUD vd en xup vdd sg13_lv_pmos w=2u l=0.13u $ high end
+XMNDD vd enb xdn vss sg13_lv_nmos w=2u l=0.13u $ low end
+XMPDD vd en xdn vdd sg13_lv_pmos w=2u l=0.13u $ high end
 
 * unity-gain amplifier holding the dummy node at vcp
-XMNTL tail ib vss vss sg13_lv_nmos w=8u l=1u ng=2 $ 20 ua
-XMNIP oa vcp tail vss sg13_lv_nmos w=10u l=0.5u ng=2 $ weak inversion for a low input range
-XMNIN vd vd tail vss sg13_lv_nmos w=10u l=0.5u ng=2 $ weak inversion for a low input range
-XMPLA oa oa vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ mirror load
-XMPLB vd oa vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ mirror load
+* Its output takes the up/down mismatch current (about 3 % of Icp at the window's
+* ends at ss), so the tail runs at 80 ua: vd then stays within about 30 mv of vcp
+* at ss, against 50 mv at 20 ua.
+XMNTL tail ib vss vss sg13_lv_nmos w=32u l=1u ng=8 $ 80 ua
+XMNIP oa vcp tail vss sg13_lv_nmos w=40u l=0.5u ng=8 $ weak inversion for a low input range
+XMNIN vd vd tail vss sg13_lv_nmos w=40u l=0.5u ng=8 $ weak inversion for a low input range
+XMPLA oa oa vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 $ mirror load
+XMPLB vd oa vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 $ mirror load
 XCVD vd vss cap_cmim w=18u l=18u $ 0.49 pf, holds vd through unbalanced pulses
 
-* disable
-XMNENI enb en vss vss sg13_lv_nmos w=0.5u l=0.13u $ min size
-XMPENI enb en vdd vdd sg13_lv_pmos w=1u l=0.13u $ min size
-XMPOFF pref en vdd vdd sg13_lv_pmos w=1u l=0.13u $ pulls the pmos gates to vdd
-XMNOFF nleg enb vss vss sg13_lv_nmos w=1u l=0.13u $ pulls the nmos mirror gate to vss
+* enable inverter
+XMNENI enb en vss vss sg13_lv_nmos w=1u l=0.13u $ drives 60 ff of enable gates
+XMPENI enb en vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives 60 ff of enable gates
 
 .ends cp

@@ -17,7 +17,7 @@ from bench import measure, ngspice  # noqa: E402
 from bench import noise as noise_bench  # noqa: E402
 from bench.loop import GAIN_TARGET, levels as code_sources  # noqa: E402
 from model import noise, ripple  # noqa: E402
-from model.loop import Loop  # noqa: E402
+from model.loop import Filter, Loop  # noqa: E402
 from model.netlist import filter_from_netlist  # noqa: E402
 
 FREF = 156.25e6
@@ -178,8 +178,10 @@ def loops(corner, cm, points, temp=None):
         measured = pumps[point["code"]]
         c_vctrl = oscillator.vctrl_capacitance(corner, point["band"], cm, point["vlock"])
         point.update(icp=measured["icp"], detector_gain=measured["detector_gain"], c_vctrl=c_vctrl)
-        found[target] = Loop(measured["icp"], measured["detector_gain"], point["kvco"],
-                             filter_from_netlist(corner.cells, corner.name, c_vctrl, temp), DIVIDE, FREF)
+        drawn = filter_from_netlist(corner.cells, corner.name, c_vctrl, temp)
+        # the pump's own output capacitance sits on vcp beside C2
+        loaded = Filter(drawn.r1, drawn.c1, drawn.c2 + measured["c_vcp"], drawn.r3, drawn.c3, c_vctrl)
+        found[target] = Loop(measured["icp"], measured["detector_gain"], point["kvco"], loaded, DIVIDE, FREF)
     return found
 
 

@@ -95,7 +95,10 @@ def _init_folder():
     folder.mkdir(exist_ok=True)
     osdi = sorted((KIT / "osdi").glob("*.osdi"))
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"] + [f"osdi {path}" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    # written aside and renamed, so that a run starting at the same moment never reads half a file
+    staged = folder / f".spiceinit.{os.getpid()}"
+    staged.write_text("\n".join(lines) + "\n")
+    staged.replace(folder / ".spiceinit")
     return folder
 
 
