@@ -37,7 +37,8 @@ XODC2 ib_dac xctat vdd vdd sg13_lv_pmos w=9.4u l=2u $ ctat share
 
 * plain outputs, 2 x core
 XOAMP ib_amp pgate vdd vdd sg13_lv_pmos w=20u l=2u ng=2 $ 10 ua
-XOVCO ib_vco pgate vdd vdd sg13_lv_pmos w=20u l=2u ng=2 $ 10 ua
+XOVC1 ib_vco pgate vdd vdd sg13_lv_pmos w=11u l=2u $ ptat share, vco current and varactor bias flat
+XOVC2 ib_vco xctat vdd vdd sg13_lv_pmos w=9.4u l=2u $ ctat share
 XODIV ib_div pgate vdd vdd sg13_lv_pmos w=20u l=2u ng=2 $ 10 ua
 XOB0 ib_buf0 pgate vdd vdd sg13_lv_pmos w=20u l=2u ng=2 $ 10 ua
 XOB1 ib_buf1 pgate vdd vdd sg13_lv_pmos w=20u l=2u ng=2 $ 10 ua

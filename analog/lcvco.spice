@@ -7,7 +7,7 @@
 
 .subckt lcvco vdd vss tank_p tank_n vctrl b0 b1 b2 ib_vco vctl vrep vsense ib_div ip in qp qn
 xcore vdd vss tank_p tank_n vctl ib_vco vbp vco_core
-xvar vdd vss tank_p tank_n vctrl varactor
+xvar vdd vss tank_p tank_n vctrl vbp varactor
 xbank vss tank_p tank_n b0 b1 b2 cap_bank
 xrep vdd vss vbp vctl vrep replica
 xsense vss tank_p tank_n vsense cm_sense

@@ -1,4 +1,4 @@
-.subckt varactor vdd vss tank_p tank_n vctrl
+.subckt varactor vdd vss tank_p tank_n vctrl vbp
 
 * inversion-mode pmos, channel on vctrl; two halves with gate biases 0.35 v apart flatten kvco
 XMV1 vctrl gate_p0 vctrl well sg13_lv_pmos w=22u l=0.5u ng=4 $ steepest near vctrl 0.45 v
@@ -17,12 +17,12 @@ XRG1 gate_p0 vss vss rppd w=0.5u l=38u $ 20 kohm, under 1 % of tank loss
 XRG2 gate_n0 vss vss rppd w=0.5u l=38u
 XRG3 gate_p1 vgb vss rppd w=0.5u l=38u
 XRG4 gate_n1 vgb vss rppd w=0.5u l=38u
-XRD1 vdd vgb vss rppd w=0.5u l=115u $ 60 kohm
-XRD2 vgb vss vss rppd w=0.5u l=48u $ 25 kohm, vgb 0.35 v
-XCB vgb vss cap_cmim w=36u l=36u $ 1.9 pf, 10 mhz pole against supply ripple
+XMG vgb vbp vdd vdd sg13_lv_pmos w=10u l=1u $ top-source finger, 10 ua of the flat vco current
+XRD vgb vss vss rppd w=1u l=134.6u $ 35 kohm to vss, vgb 0.35 v
+XCB vgb vss cap_cmim w=55u l=55u $ 4.5 pf, 1 mhz pole against supply ripple
 
 * filtered well
-XRW vdd well vss rppd w=0.5u l=38u $ 20 kohm, well leakage only
-XCW well vss cap_cmim w=26u l=26u $ 1 pf, 8 mhz pole
+XRW vdd well vss rppd w=0.5u l=385u $ 200 kohm, well leakage only
+XCW well vss cap_cmim w=58u l=58u $ 5 pf, 160 khz pole
 
 .ends varactor

@@ -1,80 +1,66 @@
-vco tuning range, every band at vctrl 0.3 and 0.9 v
+vco tuning range, every band at vctrl 0.3 and 0.9 v, read once settled
 .include ../analog/pll.spice
 
-.param code=0 vc=0.3
+.param code=0
 
 * supplies and bias
 vdd vdd 0 {vdd}
-vss vss 0 0
 vpd pd 0 0
-xbias vdd vss pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias
+xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias
 rcp ib_cp 0 10k
 rpre ib_pre 0 10k
 
-* oscillator and common-mode loop at the tt trim code, 15, from make cm-sweep
-xvco vdd vss tank_p tank_n vctrl b0 b1 b2 ib_vco vctl vrep vsense ib_div ip in qp qn lcvco
-xcoil tank_p tank_n vss coil
-xcmfb vdd vss ib_amp vrep vset vctl cmfb
-xdac vdd vss ib_dac c0 c1 c2 c3 c4 vset vtarget cm_dac
-vc0 c0 0 {vdd}
-vc1 c1 0 {vdd}
-vc2 c2 0 {vdd}
-vc3 c3 0 {vdd}
-vc4 c4 0 0
-
-* band and tuning voltage
-vb0 b0 0 {vdd*(code-2*floor(code/2))}
-vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vb2 b2 0 {vdd*floor(code/4)}
-vctrl vctrl 0 {vc}
-
-* output buffers with their loads
-xbuf0 vdd vss ib_buf0 ip in ck0 cml2cmos
-xbuf1 vdd vss ib_buf1 qp qn ck90 cml2cmos
-xbuf2 vdd vss ib_buf2 in ip ck180 cml2cmos
-xbuf3 vdd vss ib_buf3 qn qp ck270 cml2cmos
-xbuf4 vdd vss ib_buf4 ip in div_in cml2cmos
-xbuf5 vdd vss ib_buf5 qp qn dummy_out cml2cmos
-xdiv vdd vss div_in fb_clk tspc16
+* oscillator, common-mode loop, buffers and divider at the tt trim code
+xclk vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div
++ ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 fb_clk vsense vtarget clockgen
 cl0 ck0 0 50f
 cl1 ck90 0 50f
 cl2 ck180 0 50f
 cl3 ck270 0 50f
-cldummy dummy_out 0 3f
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 0
+vc4 c4 0 {vdd}
 
-* start-up kick, 30 fc across the tank
-ikick tank_p tank_n pulse(0 300u 100p 20p 20p 100p 1)
+* band, and vctrl stepped from 0.3 to 0.9 v once the first reading is taken
+vb0 b0 0 {vdd*(code-2*floor(code/2))}
+vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vb2 b2 0 {vdd*floor(code/4)}
+vctrl vctrl 0 pwl(0 0.3 38.5n 0.3 38.7n 0.9 1 0.9)
 
+* start-up kick, 10 fc into one side
+ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)
+
+* the oscillator is within 1 mhz 30 ns after start-up and 12 ns after the vctrl step;
+* each window counts 28 cycles, and its halves give the drift
 .options method=trap
 .control
 let bands = 8
 let code = 0
 while code < bands
   alterparam code = $&code
-  alterparam vc = 0.3
   reset
-  tran 4p 11n 0 4p
-  let vd = v(tank_p) - v(tank_n)
-  meas tran ta when vd=0 rise=1 td=6n
-  meas tran tb when vd=0 rise=21 td=6n
-  meas tran dmax max vd from=6n to=11n
-  meas tran dmin min vd from=6n to=11n
-  let f = 20/(tb - ta)
+  tran 4p 58.5n 0 4p
+  let vd = v(xclk.tank_p) - v(xclk.tank_n)
+  meas tran ta when vd=0 rise=1 td=32n
+  meas tran tm when vd=0 rise=15 td=32n
+  meas tran tb when vd=0 rise=29 td=32n
+  meas tran dmax max vd from=32n to=38n
+  meas tran dmin min vd from=32n to=38n
+  let f = 28/(tb - ta)
+  let drift = 14/(tb - tm) - 14/(tm - ta)
   let swing = dmax - dmin
   echo f_b{$&code}_lo = $&f
+  echo drift_b{$&code}_lo = $&drift
   echo swing_b{$&code}_lo = $&swing
-  alterparam vc = 0.9
-  reset
-  tran 4p 11n 0 4p
-  let vd = v(tank_p) - v(tank_n)
-  meas tran ta when vd=0 rise=1 td=6n
-  meas tran tb when vd=0 rise=21 td=6n
-  meas tran dmax max vd from=6n to=11n
-  meas tran dmin min vd from=6n to=11n
-  let f = 20/(tb - ta)
-  let swing = dmax - dmin
+  meas tran tc when vd=0 rise=1 td=52n
+  meas tran tn when vd=0 rise=15 td=52n
+  meas tran tq when vd=0 rise=29 td=52n
+  let f = 28/(tq - tc)
+  let drift = 14/(tq - tn) - 14/(tn - tc)
   echo f_b{$&code}_hi = $&f
-  echo swing_b{$&code}_hi = $&swing
+  echo drift_b{$&code}_hi = $&drift
   let code = code + 1
 end
 .endc

@@ -9,7 +9,7 @@ from bench import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "dev" / "vco" / "sizing"
-TARGET = {"tt": 0.60, "ss": 0.57, "ff": 0.63}
+TARGET = {"tt": 0.557, "ss": 0.557, "ff": 0.557}
 
 DECK = """headroom
 .include {header}
@@ -26,8 +26,8 @@ xamp vdd 0 iba vrep vset vctl cmfb
 
 * foot copy at the amplifier's highest output, 1.2 ma forced
 vgf gf 0 {{vdd-0.15}}
-ifoot vdd df 1.2m
-XMF df gf 0 0 sg13_lv_nmos w=24u l=0.13u ng=16
+ifoot vdd df 1.28m
+XMF df gf 0 0 sg13_lv_nmos w=48u l=0.13u ng=32
 .control
 save all @n.xcore.xmt.nsg13_lv_pmos[vdss]
 op

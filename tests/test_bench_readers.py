@@ -30,10 +30,13 @@ def test_waveforms_reject_a_garbled_table(tmp_path):
 
 # range and overlap from the vco deck's log
 
-def band_log(tops, bottoms):
+def band_log(tops, bottoms, drifts=None):
+    drifts = drifts or [0.0] * 16
     lines = []
     for code, (top, bottom) in enumerate(zip(tops, bottoms)):
-        lines += [f"f_b{code}_lo = {top:.6e}", f"swing_b{code}_lo = 1.2", f"f_b{code}_hi = {bottom:.6e}"]
+        lines += [f"f_b{code}_lo = {top:.6e}", f"drift_b{code}_lo = {drifts[2 * code]:.6e}",
+                  f"swing_b{code}_lo = 1.2", f"f_b{code}_hi = {bottom:.6e}",
+                  f"drift_b{code}_hi = {drifts[2 * code + 1]:.6e}"]
     return "\n".join(lines) + "\n"
 
 
@@ -62,6 +65,40 @@ def test_range_takes_extremes_in_either_order(tmp_path, monkeypatch, capsys):
     figures = run_post(tmp_path, monkeypatch, capsys, band_log(tops, bottoms))
     assert figures["f_high_ghz"] == pytest.approx(5.29)
     assert figures["f_low_ghz"] == pytest.approx(4.50)
+
+
+def test_drift_is_the_largest_magnitude(tmp_path, monkeypatch, capsys):
+    tops = [5.30e9 - 0.07e9 * code for code in range(8)]
+    bottoms = [top - 0.17e9 for top in tops]
+    drifts = [0.0] * 16
+    drifts[3], drifts[12] = 0.4e6, -0.9e6
+    figures = run_post(tmp_path, monkeypatch, capsys, band_log(tops, bottoms, drifts))
+    assert figures["drift_mhz"] == pytest.approx(0.9)
+    drifts[3], drifts[12] = 0.9e6, -0.4e6
+    figures = run_post(tmp_path, monkeypatch, capsys, band_log(tops, bottoms, drifts))
+    assert figures["drift_mhz"] == pytest.approx(0.9)
+
+
+def test_missing_drift_fails(tmp_path, monkeypatch, capsys):
+    tops = [5.30e9 - 0.07e9 * code for code in range(8)]
+    text = band_log(tops, [top - 0.17e9 for top in tops]).replace("drift_b6_hi", "drift_b6_xx")
+    with pytest.raises(ValueError):
+        run_post(tmp_path, monkeypatch, capsys, text)
+
+
+def test_failed_measure_fails(tmp_path, monkeypatch, capsys):
+    tops = [5.30e9 - 0.07e9 * code for code in range(8)]
+    text = band_log(tops, [top - 0.17e9 for top in tops]) + "meas tran tq failed!\n"
+    with pytest.raises(ValueError):
+        run_post(tmp_path, monkeypatch, capsys, text)
+
+
+def test_implausible_frequency_fails(tmp_path, monkeypatch, capsys):
+    tops = [5.30e9 - 0.07e9 * code for code in range(8)]
+    bottoms = [top - 0.17e9 for top in tops]
+    bottoms[4] = 2.5e3
+    with pytest.raises(ValueError):
+        run_post(tmp_path, monkeypatch, capsys, band_log(tops, bottoms))
 
 
 def test_missing_band_fails(tmp_path, monkeypatch, capsys):

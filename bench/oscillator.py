@@ -1,0 +1,262 @@
+"""The whole clockgen at one corner: tuning, common-mode trim, vctrl capacitance and supply pushing."""
+
+from pathlib import Path
+
+import numpy as np
+
+from bench import measure, ngspice
+
+STEP = 4e-12
+FREF = 156.25e6
+BAND = 3
+
+# the oscillator comes within 1 MHz of its final frequency by SETTLE, and the
+# sensed common mode within 2 mV by COMMON_MODE
+SETTLE = 40e-9
+READ = 8e-9
+COMMON_MODE = 30e-9
+
+# supply ripple of the specification's binding case
+RIPPLE_HZ = 20e6
+RIPPLE_VPP = 0.02
+RIPPLE_PERIODS = 2
+
+# trim steps start from the operating point at the new code, which is the vset filter settled;
+# the half-LSB step is read this long after moving up one code, where vset has gone half-way
+VSET_TAU = 160e-9
+HALF_STEP = 0.7 * VSET_TAU
+
+VECTORS = "v(xclk.tank_p) v(xclk.tank_n) v(vsense) v(vtarget) v(xclk.vctl) v(xclk.vset) v(cm_hi) i(vtune)"
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def deck(corner, runs, name, ripple_start=None, direct=False):
+    """One transient a run, each from the operating point at its band, cm code and vctrl.
+
+    vctrl is reached through the loop filter, as in the loop, unless direct, where
+    the source drives vctrl itself so that its current is the varactors' charge.
+    A run may step vctrl (vctrl_step at step_time) or the cm code (cm_next, from 0 s).
+    """
+    vdd = corner.vdd
+    supply = f"vsupply vdd 0 {vdd}"
+    if ripple_start is not None:
+        supply = f"vsupply vdd 0 dc {vdd} sin({vdd} {RIPPLE_VPP / 2} {RIPPLE_HZ} {ripple_start})"
+    lines = [f"clockgen {name}", corner.includes(), supply,
+             "vpd pd 0 0",
+             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
+             "rcp ib_cp 0 10k", "rpre ib_pre 0 10k",
+             "xclk vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div",
+             "+ ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 fb_clk vsense vtarget clockgen",
+             "xcmp vdd 0 ref vsense vtarget cm_hi cm_cmp",
+             f"vref refsrc 0 pulse(0 {vdd} {0.5 / FREF} 20p 20p {0.5 / FREF - 20e-12} {1 / FREF})",
+             "rref refsrc ref 100",
+             "cload0 ck0 0 50f", "cload1 ck90 0 50f", "cload2 ck180 0 50f", "cload3 ck270 0 50f",
+             "ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
+             "vb0 b0 0 0", "vb1 b1 0 0", "vb2 b2 0 0"]
+    lines += [f"vc{bit} c{bit} 0 pulse(0 0 0 20e-12 20e-12 1 2)" for bit in range(5)]
+    if direct:
+        lines += ["vtune vctrl 0 pwl(0 0.6 1 0.6)"]
+    else:
+        lines += ["vtune vtune 0 pwl(0 0.6 1 0.6)", "rtune vtune vcp 1", "xlf vcp vctrl 0 lf"]
+    lines += [".options method=trap", ".control"]
+    for index, run in enumerate(runs):
+        lines += [f"alter vb{bit} dc={vdd * level}" for bit, level in enumerate(bits(run["band"], 3))]
+        after = bits(run.get("cm_next", run["cm"]), 5)
+        for bit, level in enumerate(bits(run["cm"], 5)):
+            lines.append(f"alter @vc{bit}[pulse] = [ {vdd * level} {vdd * after[bit]} 0 20e-12 20e-12 1 2 ]")
+        level = run["vctrl"]
+        later = level + run.get("vctrl_step", 0.0)
+        when = run.get("step_time", 1.0)
+        lines.append(f"alter @vtune[pwl] = [ 0 {level} {when} {level} {when + 0.2e-9} {later} 1 {later} ]")
+        lines += [f"tran {STEP} {run['stop']} 0 {STEP}",
+                  f"wrdata {name}_{index}.txt {VECTORS}",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def waveforms(path):
+    """Time and vectors of a wrdata file; of a breakpoint's repeated time the later point is kept."""
+    table = measure.read_table(path)
+    if table.shape[1] % 2:
+        raise ValueError(f"{path} does not hold time and value pairs")
+    keep = np.append(np.diff(table[:, 0]) != 0, True)
+    table = table[keep]
+    return table[:, 0], table[:, 1::2].T
+
+
+def simulate(corner, runs, name, **options):
+    folder = Path(corner.folder) / name
+    ngspice.run(deck(corner, runs, name, **options), folder, name)
+    results = []
+    for index in range(len(runs)):
+        t, (tank_p, tank_n, vsense, vtarget, vctl, vset, cm_hi, current) = waveforms(folder / f"{name}_{index}.txt")
+        results.append(dict(t=t, tank_p=tank_p, tank_n=tank_n, vsense=vsense, vtarget=vtarget,
+                            vctl=vctl, vset=vset, cm_hi=cm_hi, current=current))
+    return results
+
+
+def settled_frequency(t, differential, start, stop):
+    """Mean frequency over the window, and its drift: second half's frequency less the first half's."""
+    edges = measure.crossings(t, differential, 0.0, 1)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 7:
+        raise ValueError(f"{edges.size} rising crossings between {start:g} and {stop:g} s, need at least 7")
+    middle = edges[edges.size // 2]
+    first, second = edges[edges <= middle], edges[edges >= middle]
+    mean = (edges.size - 1) / (edges[-1] - edges[0])
+    drift = (second.size - 1) / (second[-1] - second[0]) - (first.size - 1) / (first[-1] - first[0])
+    return mean, drift
+
+
+def ripple_phasor(times, values, start, amplitude, delay, frequency=RIPPLE_HZ, periods=RIPPLE_PERIODS):
+    """Response of values to amplitude sin(2 pi frequency (t - delay)), as a complex phasor.
+
+    Fitted over whole ripple periods from start beside a quadratic trend; the phasor P
+    means a response of |P| amplitude sin(2 pi frequency (t - delay) + arg P).
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape or times.ndim != 1:
+        raise ValueError("times and values must be vectors of one length")
+    amplitude = float(amplitude)
+    if not amplitude > 0:
+        raise ValueError(f"ripple amplitude must be positive, got {amplitude!r}")
+    stop = start + periods / frequency
+    inside = (times >= start) & (times <= stop)
+    if np.count_nonzero(inside) < 20 or times[inside][-1] < stop - 0.05 / frequency:
+        raise ValueError(f"too few points between {start:g} and {stop:g} s for the ripple fit")
+    t, v = times[inside], values[inside]
+    if not np.all(np.isfinite(v)):
+        raise ValueError("values hold non-finite points")
+    x = (t - 0.5 * (start + stop)) * frequency
+    angle = 2 * np.pi * frequency * (t - delay)
+    basis = np.column_stack([np.ones_like(x), x, x * x, np.sin(angle), np.cos(angle)])
+    coefficients = np.linalg.lstsq(basis, v, rcond=None)[0]
+    return complex(coefficients[3], coefficients[4]) / amplitude
+
+
+def cycle_frequency(t, differential):
+    """Frequency of each oscillator cycle, at the cycle's middle."""
+    edges = measure.crossings(t, differential, 0.0, 1)
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} rising crossings, need at least 3")
+    return 0.5 * (edges[1:] + edges[:-1]), 1 / np.diff(edges)
+
+
+def cycle_mean(t, values, edges):
+    """Mean of values over each cycle between successive edges, at the cycle's middle."""
+    t, values = np.asarray(t, dtype=float), np.asarray(values, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(t))])
+    at_edges = np.interp(edges, t, area)
+    return 0.5 * (edges[1:] + edges[:-1]), np.diff(at_edges) / np.diff(edges)
+
+
+def step_charge(t, current, edges, step_time, settle, cycles):
+    """Charge delivered by a source across a step: whole cycles before step_time and after step_time + settle.
+
+    A straight line through the charge before the step takes out any steady current.
+    """
+    t, current = np.asarray(t, dtype=float), np.asarray(current, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    before = edges[edges <= step_time][-(cycles + 1):]
+    after = edges[edges >= step_time + settle][:cycles + 1]
+    if before.size < cycles + 1 or after.size < cycles + 1:
+        raise ValueError(f"need {cycles} whole cycles either side of the step")
+    middles_before, mean_before = cycle_mean(t, np.concatenate([[0.0], np.cumsum(
+        0.5 * (current[1:] + current[:-1]) * np.diff(t))]), before)
+    middles_after, mean_after = cycle_mean(t, np.concatenate([[0.0], np.cumsum(
+        0.5 * (current[1:] + current[:-1]) * np.diff(t))]), after)
+    line = np.polyfit(middles_before, mean_before, 1)
+    return float(np.mean(mean_after - np.polyval(line, middles_after)))
+
+
+# functions of the model and loop benches
+
+def tuning(corner, band, cm, points):
+    """Settled frequency of the whole clockgen at each vctrl, through the loop filter."""
+    runs = [dict(band=band, cm=cm, vctrl=float(level), stop=SETTLE + READ) for level in points]
+    found = []
+    for run, wave in zip(runs, simulate(corner, runs, f"tuning_b{band}")):
+        frequency, drift = settled_frequency(wave["t"], wave["tank_p"] - wave["tank_n"], SETTLE, SETTLE + READ)
+        if abs(drift) > 1e6:
+            raise ValueError(f"oscillator still drifts {drift / 1e6:.2f} MHz at vctrl {run['vctrl']} V")
+        found.append((run["vctrl"], frequency))
+    return found
+
+
+def decision(wave, start):
+    """Comparator's decision at the last reference rise after start: 1 when the sensed tank is above vtarget."""
+    t, cm_hi = wave["t"], wave["cm_hi"]
+    rises = np.arange(np.ceil(start * FREF - 0.5) + 0.5, t[-1] * FREF) / FREF
+    if rises.size < 2:
+        raise ValueError(f"no reference rise between {start:g} s and the run's end")
+    # the latch holds its decision from shortly after a rise to the next rise
+    level = np.interp(rises[-1] - 0.5e-9, t, cm_hi)
+    vdd = np.max(cm_hi) if np.max(cm_hi) > 0.5 else None
+    if vdd is None and level > 0.1:
+        raise ValueError("cm_hi is neither high nor low")
+    return int(level > 0.5 * (vdd or 1.0))
+
+
+def trim_search(corner, name="trim"):
+    """The logic's trim at band 3: five successive-approximation steps, then the half-LSB step.
+
+    Returns the code left and the steps as (code, decision) pairs.
+    """
+    code, steps = 16, []
+    for index in range(4, -1, -1):
+        run = dict(band=BAND, cm=code, vctrl=0.526 * corner.vdd, stop=COMMON_MODE)
+        high = decision(simulate(corner, [run], f"{name}{4 - index}")[0], COMMON_MODE - 2 / FREF)
+        steps.append((code, high))
+        if high:
+            code &= ~(1 << index)
+        if index:
+            code |= 1 << (index - 1)
+    if code in (0, 31):
+        raise ValueError(f"the trim search ends at code {code}, the end of its range")
+    run = dict(band=BAND, cm=code, cm_next=code + 1, vctrl=0.526 * corner.vdd, stop=HALF_STEP)
+    high = decision(simulate(corner, [run], f"{name}_half")[0], HALF_STEP - 2 / FREF)
+    steps.append((code + 1, high))
+    return (code if high else code + 1), steps
+
+
+def trim_code(corner):
+    return trim_search(corner)[0]
+
+
+def vctrl_capacitance(corner, band, cm, vctrl, step=0.01):
+    """Small-signal capacitance on vctrl while oscillating, from the charge of a small vctrl step."""
+    when = SETTLE
+    run = dict(band=band, cm=cm, vctrl=vctrl - step / 2, vctrl_step=step, step_time=when, stop=when + 6e-9)
+    wave = simulate(corner, [run], "vctrl_capacitance", direct=True)[0]
+    edges = measure.crossings(wave["t"], wave["tank_p"] - wave["tank_n"], 0.0, 1)
+    # the source's current flows out of vctrl
+    charge = -step_charge(wave["t"], wave["current"], edges, when, 1e-9, 20)
+    capacitance = charge / step
+    if not 0 < capacitance < 10e-12:
+        raise ValueError(f"vctrl capacitance {capacitance:g} F is not plausible")
+    return capacitance
+
+
+def pushing_run(corner, band, cm, vctrl):
+    """Tank frequency and common mode against 20 mVpp at 20 MHz on vdd, once settled."""
+    start = SETTLE
+    run = dict(band=band, cm=cm, vctrl=vctrl, stop=start + (RIPPLE_PERIODS + 0.1) / RIPPLE_HZ)
+    wave = simulate(corner, [run], "pushing", ripple_start=start)[0]
+    t, differential = wave["t"], wave["tank_p"] - wave["tank_n"]
+    middles, frequencies = cycle_frequency(t, differential)
+    edges = measure.crossings(t, differential, 0.0, 1)
+    centres, common = cycle_mean(t, 0.5 * (wave["tank_p"] + wave["tank_n"]), edges)
+    amplitude = RIPPLE_VPP / 2
+    return dict(pushing=ripple_phasor(middles, frequencies, start, amplitude, start),
+                common_mode=ripple_phasor(centres, common, start, amplitude, start),
+                frequency=float(np.mean(frequencies[middles > start])))
+
+
+def vco_pushing(corner, band, cm, vctrl):
+    return pushing_run(corner, band, cm, vctrl)["pushing"]

@@ -1,0 +1,127 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bench import oscillator  # noqa: E402
+
+
+def chirp(f0, slope, stop, points=200000):
+    """Tank-like differential sine whose frequency rises linearly, f0 + slope t."""
+    t = np.linspace(0, stop, points)
+    return t, np.sin(2 * np.pi * (f0 * t + 0.5 * slope * t * t))
+
+
+# settled frequency and drift
+
+def test_settled_frequency_of_a_steady_sine():
+    t, v = chirp(5e9, 0.0, 20e-9)
+    mean, drift = oscillator.settled_frequency(t, v, 5e-9, 15e-9)
+    assert mean == pytest.approx(5e9, rel=1e-5)
+    assert abs(drift) < 2e4
+
+
+@pytest.mark.parametrize("slope", [1e15, -1e15])
+def test_drift_has_the_sign_of_the_change(slope):
+    # 1 MHz/ns: halves 5 ns apart differ by 5 MHz
+    t, v = chirp(5e9, slope, 20e-9)
+    mean, drift = oscillator.settled_frequency(t, v, 5e-9, 15e-9)
+    assert mean == pytest.approx(5e9 + slope * 10e-9, rel=5e-5)
+    assert drift == pytest.approx(slope * 5e-9, rel=0.05)
+
+
+def test_settled_frequency_needs_cycles():
+    t, v = chirp(5e9, 0.0, 20e-9)
+    with pytest.raises(ValueError):
+        oscillator.settled_frequency(t, v, 5e-9, 5.5e-9)
+    with pytest.raises(ValueError):
+        oscillator.settled_frequency(t, np.zeros_like(t) + 0.3, 5e-9, 15e-9)
+
+
+# ripple phasor
+
+@pytest.mark.parametrize("phase", [0.0, 60.0, -120.0])
+def test_ripple_phasor_magnitude_and_phase(phase):
+    amplitude, delay = 0.01, 40e-9
+    t = np.linspace(40e-9, 150e-9, 3000)
+    trend = 5e9 + 2e15 * (t - 40e-9) - 1e22 * (t - 40e-9) ** 2
+    response = 300e6 * amplitude * np.sin(2 * np.pi * 20e6 * (t - delay) + np.radians(phase))
+    found = oscillator.ripple_phasor(t, trend + response, delay, amplitude, delay)
+    assert abs(found) == pytest.approx(300e6, rel=1e-3)
+    assert np.degrees(np.angle(found)) == pytest.approx(phase, abs=0.1)
+
+
+def test_ripple_phasor_sign_of_an_inverted_response():
+    t = np.linspace(0, 100e-9, 2000)
+    ripple = 0.01 * np.sin(2 * np.pi * 20e6 * t)
+    found = oscillator.ripple_phasor(t, -0.5 * ripple, 0.0, 0.01, 0.0)
+    assert found.real == pytest.approx(-0.5, abs=1e-6)
+    assert abs(found.imag) < 1e-6
+
+
+def test_ripple_phasor_rejects_short_or_bad_input():
+    t = np.linspace(0, 60e-9, 2000)
+    with pytest.raises(ValueError):
+        oscillator.ripple_phasor(t, np.sin(t), 0.0, 0.01, 0.0)
+    t = np.linspace(0, 110e-9, 2000)
+    with pytest.raises(ValueError):
+        oscillator.ripple_phasor(t, np.full_like(t, np.nan), 0.0, 0.01, 0.0)
+    with pytest.raises(ValueError):
+        oscillator.ripple_phasor(t, np.sin(t), 0.0, 0.0, 0.0)
+    with pytest.raises(ValueError):
+        oscillator.ripple_phasor(t, np.sin(t)[:-1], 0.0, 0.01, 0.0)
+
+
+# cycle means and the charge of a step
+
+def test_cycle_mean_removes_the_oscillation():
+    t = np.linspace(0, 10e-9, 50001)
+    edges = np.arange(0, 10.01e-9, 0.2e-9)
+    middles, means = oscillator.cycle_mean(t, 0.6 + 0.3 * np.sin(2 * np.pi * 5e9 * t), edges)
+    assert middles == pytest.approx(edges[:-1] + 0.1e-9)
+    assert means == pytest.approx(0.6, abs=1e-6)
+
+
+def test_step_charge_of_a_capacitor_under_ripple():
+    # 0.5 pF charged by 10 mV at 20 ns, with a 10 ghz ripple current and 1 ua of leakage
+    t = np.linspace(0, 40e-9, 400001)
+    charge = 0.5e-12 * 0.01 * np.clip((t - 20e-9) / 0.2e-9, 0, 1)
+    current = np.gradient(charge, t) + 1e-3 * np.sin(2 * np.pi * 10e9 * t) + 1e-6
+    edges = np.arange(0, 40e-9, 0.2e-9)
+    found = oscillator.step_charge(t, current, edges, 20e-9, 1e-9, 20)
+    assert found == pytest.approx(5e-15, rel=0.02)
+    assert oscillator.step_charge(t, -current, edges, 20e-9, 1e-9, 20) == pytest.approx(-5e-15, rel=0.02)
+
+
+def test_step_charge_needs_whole_cycles():
+    t = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(ValueError):
+        oscillator.step_charge(t, np.zeros_like(t), np.arange(0, 10e-9, 0.2e-9), 9e-9, 1e-9, 20)
+
+
+# comparator decision
+
+def comparator(levels, vdd=1.2, stop=40e-9):
+    """cm_hi holding each level from 0.3 ns after a reference rise to the next rise."""
+    t = np.linspace(0, stop, 40001)
+    rises = (np.arange(len(levels)) + 0.5) / oscillator.FREF
+    value = np.zeros_like(t)
+    for rise, level in zip(rises, levels):
+        value[t > rise + 0.3e-9] = vdd * level
+    return dict(t=t, cm_hi=value)
+
+
+def test_decision_takes_the_last_rise():
+    assert oscillator.decision(comparator([0, 0, 0, 1, 1, 1, 1]), 20e-9) == 1
+    assert oscillator.decision(comparator([1, 1, 1, 0, 0, 0, 0]), 20e-9) == 0
+
+
+def test_decision_rejects_a_short_run_or_a_middle_level():
+    with pytest.raises(ValueError):
+        oscillator.decision(comparator([1, 1, 1, 1, 1, 1, 1]), 39e-9)
+    wave = comparator([0, 0, 0, 0, 0, 0, 0])
+    wave["cm_hi"] = wave["cm_hi"] + 0.3
+    with pytest.raises(ValueError):
+        oscillator.decision(wave, 20e-9)
