@@ -2,27 +2,36 @@
 
 * unit sinks of ib / 80, l = 8u for a monotonic carry under mismatch
 XMN0 ib ib vss vss sg13_lv_nmos w=40u l=8u ng=80 $ 80 units, 10 ua, temperature flat
-XMR pref ib vss vss sg13_lv_nmos w=40u l=8u ng=80 $ 80 units into the reference diode
+XRF ib ibf vss rppd w=0.5u l=192u $ 100 kohm
+XCF ibf vss cap_cmim w=45u l=45u $ 3 pf, 530 khz against the bias output's supply ripple
+XMR pref ibf vss vss sg13_lv_nmos w=40u l=8u ng=80 $ 80 units into the reference diode
 
 * reference current into rppd to vss, so the levels follow vss and not vdd
 XPR pref pref vdd vdd sg13_lv_pmos w=8u l=2u $ 10 ua
-XPT vtarget pref vdd vdd sg13_lv_pmos w=8u l=2u $ 1:1 into vtarget
-XPS vset pref vdd vdd sg13_lv_pmos w=8u l=2u $ 1:1 into vset
+XPT traw pref vdd vdd sg13_lv_pmos w=8u l=2u $ 1:1 into vtarget
+XPS sraw pref vdd vdd sg13_lv_pmos w=8u l=2u $ 1:1 into vset
 
-* target, 0.52 v at tt; ib x rppd holds it over corners since ib goes as 1 / rppd
-XRT vtarget vss vss rppd w=1u l=200u $ 52 kohm
-XCT vtarget vss cap_cmim w=45u l=45u $ 3 pf, 1 mhz pole against the mirror's supply ripple
+* two rc sections: the pmos drains' junctions to vdd put about 1 % of the ripple on the first
+* node, and the second section takes it out; a step settles to 1 % in 650 ns and is half-way at 115 ns
+
+* target, 0.55 v at tt; ib x rppd holds it over corners since ib goes as 1 / rppd
+XRT traw vss vss rppd w=1u l=200u $ 52 kohm
+XCT1 traw vss cap_cmim w=26u l=26u $ 1 pf
+XRT2 traw vtarget vss rppd w=1u l=200u $ 52 kohm, no dc current
+XCT2 vtarget vss cap_cmim w=26u l=26u $ 1 pf
 
 * setpoint, same level plus the code current
-XRS vset vss vss rppd w=1u l=200u $ 52 kohm
-XCS vset vss cap_cmim w=45u l=45u $ 3 pf, matches the target filter; trim steps wait 5 x 160 ns
+XRS sraw vss vss rppd w=1u l=200u $ 52 kohm, 6.9 mv a unit
+XCS1 sraw vss cap_cmim w=26u l=26u $ 1 pf, matches the target filter
+XRS2 sraw vset vss rppd w=1u l=200u $ 52 kohm, no dc current
+XCS2 vset vss cap_cmim w=26u l=26u $ 1 pf
 
 * binary-weighted code sinks
-XMB0 s0 ib vss vss sg13_lv_nmos w=0.5u l=8u $ 1 unit
-XMB1 s1 ib vss vss sg13_lv_nmos w=1u l=8u ng=2 $ 2 units
-XMB2 s2 ib vss vss sg13_lv_nmos w=2u l=8u ng=4 $ 4 units
-XMB3 s3 ib vss vss sg13_lv_nmos w=4u l=8u ng=8 $ 8 units
-XMB4 s4 ib vss vss sg13_lv_nmos w=8u l=8u ng=16 $ 16 units
+XMB0 s0 ibf vss vss sg13_lv_nmos w=0.5u l=8u $ 1 unit
+XMB1 s1 ibf vss vss sg13_lv_nmos w=1u l=8u ng=2 $ 2 units
+XMB2 s2 ibf vss vss sg13_lv_nmos w=2u l=8u ng=4 $ 4 units
+XMB3 s3 ibf vss vss sg13_lv_nmos w=4u l=8u ng=8 $ 8 units
+XMB4 s4 ibf vss vss sg13_lv_nmos w=8u l=8u ng=16 $ 16 units
 XSW0 sum c0 s0 vss sg13_lv_nmos w=0.5u l=0.13u $ drop under 10 mv
 XSW1 sum c1 s1 vss sg13_lv_nmos w=0.5u l=0.13u $ drop under 10 mv
 XSW2 sum c2 s2 vss sg13_lv_nmos w=0.5u l=0.13u $ drop under 10 mv
@@ -30,12 +39,11 @@ XSW3 sum c3 s3 vss sg13_lv_nmos w=1u l=0.13u $ drop under 10 mv
 XSW4 sum c4 s4 vss sg13_lv_nmos w=2u l=0.13u $ drop under 10 mv
 
 * offset units move the code range; the cmfb bench gives the offset to centre
-XMOFF sum ib vss vss sg13_lv_nmos w=5u l=8u ng=10 $ 10 units
+XMOFF sum ibf vss vss sg13_lv_nmos w=4.5u l=8u ng=9 $ 9 units, trim near code 16 at tt
 
-* fold into vset at half scale, less the 8-unit centre
-* the tank moves about twice as far as vset, so a 3.3 mv step gives the plan's 6 to 7 mv lsb
-XMP0 sum sum vdd vdd sg13_lv_pmos w=8u l=2u $ (code + 10) units
-XMP1 vset sum vdd vdd sg13_lv_pmos w=4u l=2u $ 1:2 into vset, 3.3 mv a code
-XMC vset ib vss vss sg13_lv_nmos w=4u l=8u ng=8 $ 8 units, centres the code
+* fold into vset, less the 16-unit centre; the tank follows vset one for one
+XMP0 sum sum vdd vdd sg13_lv_pmos w=8u l=2u $ (code + 9) units
+XMP1 sraw sum vdd vdd sg13_lv_pmos w=8u l=2u $ 1:1 into vset, 6.9 mv a code
+XMC sraw ibf vss vss sg13_lv_nmos w=8u l=8u ng=16 $ 16 units, centres the code
 
 .ends cm_dac

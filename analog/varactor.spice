@@ -1,4 +1,4 @@
-.subckt varactor vdd vss tank_p tank_n vctrl vbp
+.subckt varactor vdd vss tank_p tank_n vctrl vbr
 
 * inversion-mode pmos, channel on vctrl; two halves with gate biases 0.35 v apart flatten kvco
 XMV1 vctrl gate_p0 vctrl well sg13_lv_pmos w=22u l=0.5u ng=4 $ steepest near vctrl 0.45 v
@@ -17,7 +17,7 @@ XRG1 gate_p0 vss vss rppd w=0.5u l=38u $ 20 kohm, under 1 % of tank loss
 XRG2 gate_n0 vss vss rppd w=0.5u l=38u
 XRG3 gate_p1 vgb vss rppd w=0.5u l=38u
 XRG4 gate_n1 vgb vss rppd w=0.5u l=38u
-XMG vgb vbp vdd vdd sg13_lv_pmos w=10u l=1u $ top-source finger, 10 ua of the flat vco current
+XMG vgb vbr vdd vdd sg13_lv_pmos w=10u l=1u $ top-source finger, 10 ua of the flat vco current
 XRD vgb vss vss rppd w=1u l=134.6u $ 35 kohm to vss, vgb 0.35 v
 XCB vgb vss cap_cmim w=55u l=55u $ 4.5 pf, 1 mhz pole against supply ripple
 

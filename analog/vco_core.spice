@@ -1,13 +1,23 @@
-.subckt vco_core vdd vss tank_p tank_n vctl ib vbp
+.subckt vco_core vdd vss tank_p tank_n vctl ib vbp vbr vcas
 
 * bias reference
 XMB1 ib ib vss vss sg13_lv_nmos w=2u l=4u $ takes ib_vco, 10 ua, long for output resistance
-XMB2 vbp ib vss vss sg13_lv_nmos w=32u l=4u ng=16 $ 160 ua, so that vbp settles in 10 ns against its decoupling
+XRF ib ibf vss rppd w=0.5u l=192u $ 100 kohm
+XCF ibf vss cap_cmim w=45u l=45u $ 3 pf, 530 khz; the bias output carries about 70 %/v of supply ripple at 20 mhz
+XMB2 vbp ibf vss vss sg13_lv_nmos w=32u l=4u ng=16 $ 160 ua, so that vbp settles in 10 ns against its decoupling
 XMB3 vbp vbp vdd vdd sg13_lv_pmos w=160u l=1u ng=16 $ 16 top-source fingers
+
+* replica and varactor bias, apart from vbp
+* the top source's drain overlap (about 0.5 pf) pulls vbp 3 % off vdd at 20 mhz, which would
+* ripple the replica's current by about 50 %/v and, through the amplifier, vctl
+XMB4 vcas ibf vss vss sg13_lv_nmos w=8u l=4u ng=4 $ 40 ua
+XMB5 vcas vcas vdd vdd sg13_lv_pmos w=12u l=2u ng=4 $ vsg 0.75 v leaves the replica's top source 0.25 v
+XMB6 vbr ibf vss vss sg13_lv_nmos w=8u l=4u ng=4 $ 40 ua, so that vbr follows vdd within 0.3 % at 20 mhz
+XMB7 vbr vbr vdd vdd sg13_lv_pmos w=40u l=1u ng=4 $ four top-source fingers
 
 * top source, decoupled to vdd so that its source-gate voltage holds under supply ripple
 XMT top vbp vdd vdd sg13_lv_pmos w=1280u l=1u ng=128 $ 8 x mb3, 1.28 ma; l 1 um for output resistance
-XCT vbp vdd cap_cmim w=58u l=58u $ 5 pf against the drain sinks' capacitance to vss
+XCT vbp vdd cap_cmim w=58u l=58u $ 5 pf against the top source's drain overlap to the quiet top node
 
 * cross-coupled pairs
 XMP1 tank_p tank_n top top sg13_lv_pmos w=320u l=0.13u ng=32 $ 1.9 ua/um, gm/id 17, vsg 0.45 v at ss

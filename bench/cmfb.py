@@ -1,13 +1,12 @@
 """Common-mode trim of the whole clockgen at band 3, and its response to supply ripple.
 
-The code sweep reads the cm_dac at every code from operating points, and the
-oscillating tank at five codes across the range; the tank follows vset through
-a continuous loop, so a monotonic vset and a positive slope between those five
-codes stand for a sweep of all 32 oscillating.
+The code sweep reads vset at every code from operating points of the bias and
+cm_dac, and the oscillating tank at five codes across the range. The tank follows
+vset through a continuous loop, so a monotonic vset and a slope of at least 0.5
+between those five codes stand for a sweep of all 32 codes oscillating.
 """
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -18,21 +17,20 @@ SLOPE_MIN = 0.5
 
 
 def dac_levels(corner):
-    """vset and vtarget at every code, from operating points of the whole deck."""
-    runs = [dict(band=oscillator.BAND, cm=code, vctrl=0.526 * corner.vdd) for code in range(32)]
-    text = oscillator.deck(corner, [dict(run, stop=1e-12) for run in runs], "dac")
-    lines = text.splitlines()
-    control = lines.index(".control")
-    body = [".control"]
-    for index, run in enumerate(runs):
-        bits = oscillator.bits(run["cm"], 5)
-        body += [f"alter @vc{bit}[pulse] = [ {corner.vdd * level} {corner.vdd * level} 0 20e-12 20e-12 1 2 ]"
-                 for bit, level in enumerate(bits)]
-        body += ["op", f"echo vset_{index} = $&v(xclk.vset)", f"echo vtarget_{index} = $&v(vtarget)"]
-    text = "\n".join(lines[:control] + body + [".endc", ".end"]) + "\n"
-    found = ngspice.values(ngspice.run(text, corner.folder / "dac", "dac"))
-    names = [f"{kind}_{code}" for code in range(32) for kind in ("vset", "vtarget")]
-    missing = [name for name in names if name not in found]
+    """vset and vtarget at every code, from operating points of the bias and cm_dac."""
+    vdd = corner.vdd
+    lines = ["cm_dac codes", corner.includes(), f"vsupply vdd 0 {vdd}", "vpd pd 0 0",
+             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
+             "rcp ib_cp 0 10k", "rpre ib_pre 0 10k",
+             "xdac vdd 0 ib_dac c0 c1 c2 c3 c4 vset vtarget cm_dac"]
+    lines += [f"vc{bit} c{bit} 0 0" for bit in range(5)]
+    lines.append(".control")
+    for code in range(32):
+        lines += [f"alter vc{bit} dc={vdd * level}" for bit, level in enumerate(oscillator.bits(code, 5))]
+        lines += ["op", f"echo vset_{code} = $&v(vset)", f"echo vtarget_{code} = $&v(vtarget)"]
+    lines += [".endc", ".end"]
+    found = ngspice.values(ngspice.run("\n".join(lines) + "\n", corner.folder / "dac", "dac"))
+    missing = [f"{kind}_{code}" for code in range(32) for kind in ("vset", "vtarget") if f"{kind}_{code}" not in found]
     if missing:
         raise ValueError(f"operating points missing {missing[:3]}")
     return np.array([found[f"vset_{code}"] for code in range(32)]), np.array([found[f"vtarget_{code}"] for code in range(32)])
@@ -57,8 +55,7 @@ def main():
     print(f"vset_step_mv = {np.mean(step) * 1e3:.3f}")
     print(f"vset_step_min_mv = {np.min(step) * 1e3:.3f}")
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        levels = list(pool.map(lambda code: sensed(corner, code), SWEEP))
+    levels = [sensed(corner, code) for code in SWEEP]
     sense = np.array([level[0] for level in levels])
     slopes = np.diff(sense) / np.diff(vset[list(SWEEP)])
     for code, (level, target) in zip(SWEEP, levels):

@@ -21,10 +21,10 @@ RIPPLE_HZ = 20e6
 RIPPLE_VPP = 0.02
 RIPPLE_PERIODS = 2
 
-# trim steps start from the operating point at the new code, which is the vset filter settled;
-# the half-LSB step is read this long after moving up one code, where vset has gone half-way
-VSET_TAU = 160e-9
-HALF_STEP = 0.7 * VSET_TAU
+# trim steps start from the operating point at the new code, that is with the vset filter
+# settled, where the logic waits 128 reference cycles (820 ns, 1 % takes 650 ns); the half-LSB
+# step is read 18 cycles after moving up one code, as the logic does, where vset is half-way
+HALF_STEP = 18 / FREF
 
 VECTORS = "v(xclk.tank_p) v(xclk.tank_n) v(vsense) v(vtarget) v(xclk.vctl) v(xclk.vset) v(cm_hi) i(vtune)"
 
@@ -185,7 +185,7 @@ def tuning(corner, band, cm, points):
         frequency, drift = settled_frequency(wave["t"], wave["tank_p"] - wave["tank_n"], SETTLE, SETTLE + READ)
         if abs(drift) > 1e6:
             raise ValueError(f"oscillator still drifts {drift / 1e6:.2f} MHz at vctrl {run['vctrl']} V")
-        found.append((run["vctrl"], frequency))
+        found.append((run["vctrl"], float(frequency)))
     return found
 
 

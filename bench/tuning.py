@@ -6,24 +6,22 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import loop, ngspice
+from bench import ngspice, oscillator
 
 POINTS = [0.2, 0.3, 0.45, 0.6, 0.75, 0.9, 1.0]
+TT_CM_CODE = 16
 
 
 def band_curve(corner_name, band, folder):
     folder = Path(folder) / f"band{band}"
-    folder.mkdir(parents=True, exist_ok=True)
     corner = ngspice.Corner(corner_name, ngspice.CORNERS[corner_name]["vdd"], folder)
-    code = loop.TT_CM_CODE
-    runs = loop.oscillator_runs(corner, [dict(band=band, cm=code, vctrl=level) for level in POINTS], "tune")
-    return [(band, run["vctrl"], run["frequency"]) for run in runs]
+    return [(band, vctrl, frequency) for vctrl, frequency in oscillator.tuning(corner, band, TT_CM_CODE, POINTS)]
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--jobs", type=int, default=8)
+    parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
     folder = ngspice.ROOT / "build" / "tuning"
     folder.mkdir(parents=True, exist_ok=True)
