@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from bench import cmfb, ngspice  # noqa: E402
+from bench import cmfb, ngspice, oscillator  # noqa: E402
 
 CODES = 32
 
@@ -23,7 +23,7 @@ def main():
     corner = ngspice.Corner(args.corner, ngspice.CORNERS[args.corner]["vdd"], out)
 
     vset, vtarget = cmfb.dac_levels(corner)
-    sensed = np.array([cmfb.sensed(corner, code)[0] for code in range(CODES)])
+    sensed = np.array([oscillator.common_mode(corner, code)["vsense"] for code in range(CODES)])
 
     table = np.column_stack([np.arange(CODES), vset, vtarget, sensed])
     path = out / f"cm_sweep_{args.corner}.txt"

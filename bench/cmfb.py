@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from bench import measure, ngspice, oscillator
+from bench import ngspice, oscillator
 
 SWEEP = (0, 8, 16, 24, 31)
 SLOPE_MIN = 0.5
@@ -36,16 +36,6 @@ def dac_levels(corner):
     return np.array([found[f"vset_{code}"] for code in range(32)]), np.array([found[f"vtarget_{code}"] for code in range(32)])
 
 
-def sensed(corner, code):
-    """Settled sensed common mode and vtarget at a code, oscillating."""
-    stop = oscillator.COMMON_MODE
-    run = dict(band=oscillator.BAND, cm=code, vctrl=0.526 * corner.vdd, stop=stop)
-    wave = oscillator.simulate(corner, [run], f"sweep{code}")[0]
-    start = stop - 5e-9
-    return (measure.mean(wave["t"], wave["vsense"], start, stop),
-            measure.mean(wave["t"], wave["vtarget"], start, stop))
-
-
 def main():
     corner = ngspice.corner_from_environment("cmfb")
     vset, vtarget = dac_levels(corner)
@@ -55,20 +45,20 @@ def main():
     print(f"vset_step_mv = {np.mean(step) * 1e3:.3f}")
     print(f"vset_step_min_mv = {np.min(step) * 1e3:.3f}")
 
-    levels = [sensed(corner, code) for code in SWEEP]
-    sense = np.array([level[0] for level in levels])
+    runs = {}
+    sense = np.array([oscillator.common_mode(corner, code, runs)["vsense"] for code in SWEEP])
     slopes = np.diff(sense) / np.diff(vset[list(SWEEP)])
-    for code, (level, target) in zip(SWEEP, levels):
+    for code, level in zip(SWEEP, sense):
         print(f"vsense_{code}_mv = {level * 1e3:.2f}")
     print(f"cm_slope_min = {np.min(slopes):.3f}")
 
-    code, steps = oscillator.trim_search(corner)
+    code, steps = oscillator.trim_search(corner, runs)
     for index, (trial, high) in enumerate(steps):
         print(f"trim_step{index}_code = {trial}")
         print(f"trim_step{index}_cm_hi = {high}")
     print(f"trim_code = {code}")
-    level, target = sensed(corner, code)
-    print(f"cm_error_mv = {abs(level - target) * 1e3:.2f}")
+    final = oscillator.common_mode(corner, code, runs)
+    print(f"cm_error_mv = {abs(final['vsense'] - final['vtarget']) * 1e3:.2f}")
 
     ripple = oscillator.pushing_run(corner, oscillator.BAND, code, 0.526 * corner.vdd)
     print(f"cm_vdd_sensitivity = {abs(ripple['common_mode']):.4f}")

@@ -189,29 +189,45 @@ def tuning(corner, band, cm, points):
     return found
 
 
-def decision(wave, start):
+def decision(wave, start, vdd):
     """Comparator's decision at the last reference rise after start: 1 when the sensed tank is above vtarget."""
     t, cm_hi = wave["t"], wave["cm_hi"]
     rises = np.arange(np.ceil(start * FREF - 0.5) + 0.5, t[-1] * FREF) / FREF
     if rises.size < 2:
-        raise ValueError(f"no reference rise between {start:g} s and the run's end")
-    # the latch holds its decision from shortly after a rise to the next rise
+        raise ValueError(f"no two reference rises between {start:g} s and the run's end")
+    # the latch holds each decision from shortly after its rise to the next rise
     level = np.interp(rises[-1] - 0.5e-9, t, cm_hi)
-    vdd = np.max(cm_hi) if np.max(cm_hi) > 0.5 else None
-    if vdd is None and level > 0.1:
-        raise ValueError("cm_hi is neither high nor low")
-    return int(level > 0.5 * (vdd or 1.0))
+    if 0.2 * vdd < level < 0.8 * vdd:
+        raise ValueError(f"cm_hi at {level:.3f} V is neither high nor low")
+    return int(level > 0.5 * vdd)
 
 
-def trim_search(corner, name="trim"):
+def common_mode(corner, code, runs=None):
+    """Settled sensed common mode, vtarget and comparator decision at a code, oscillating at band 3.
+
+    Results are kept in runs, a dict by code, so that one bench run never simulates a code twice.
+    """
+    if runs is not None and code in runs:
+        return runs[code]
+    stop = COMMON_MODE
+    run = dict(band=BAND, cm=code, vctrl=0.526 * corner.vdd, stop=stop)
+    wave = simulate(corner, [run], f"cm{code}")[0]
+    found = dict(vsense=measure.mean(wave["t"], wave["vsense"], stop - 5e-9, stop),
+                 vtarget=measure.mean(wave["t"], wave["vtarget"], stop - 5e-9, stop),
+                 high=decision(wave, stop - 2 / FREF, corner.vdd))
+    if runs is not None:
+        runs[code] = found
+    return found
+
+
+def trim_search(corner, runs=None):
     """The logic's trim at band 3: five successive-approximation steps, then the half-LSB step.
 
     Returns the code left and the steps as (code, decision) pairs.
     """
     code, steps = 16, []
     for index in range(4, -1, -1):
-        run = dict(band=BAND, cm=code, vctrl=0.526 * corner.vdd, stop=COMMON_MODE)
-        high = decision(simulate(corner, [run], f"{name}{4 - index}")[0], COMMON_MODE - 2 / FREF)
+        high = common_mode(corner, code, runs)["high"]
         steps.append((code, high))
         if high:
             code &= ~(1 << index)
@@ -220,7 +236,7 @@ def trim_search(corner, name="trim"):
     if code in (0, 31):
         raise ValueError(f"the trim search ends at code {code}, the end of its range")
     run = dict(band=BAND, cm=code, cm_next=code + 1, vctrl=0.526 * corner.vdd, stop=HALF_STEP)
-    high = decision(simulate(corner, [run], f"{name}_half")[0], HALF_STEP - 2 / FREF)
+    high = decision(simulate(corner, [run], "trim_half")[0], HALF_STEP - 2 / FREF, corner.vdd)
     steps.append((code + 1, high))
     return (code if high else code + 1), steps
 

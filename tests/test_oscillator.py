@@ -114,14 +114,14 @@ def comparator(levels, vdd=1.2, stop=40e-9):
 
 
 def test_decision_takes_the_last_rise():
-    assert oscillator.decision(comparator([0, 0, 0, 1, 1, 1, 1]), 20e-9) == 1
-    assert oscillator.decision(comparator([1, 1, 1, 0, 0, 0, 0]), 20e-9) == 0
+    assert oscillator.decision(comparator([0, 0, 0, 1, 1, 1, 1]), 20e-9, 1.2) == 1
+    assert oscillator.decision(comparator([1, 1, 1, 0, 0, 0, 0]), 20e-9, 1.2) == 0
 
 
 def test_decision_rejects_a_short_run_or_a_middle_level():
     with pytest.raises(ValueError):
-        oscillator.decision(comparator([1, 1, 1, 1, 1, 1, 1]), 39e-9)
+        oscillator.decision(comparator([1, 1, 1, 1, 1, 1, 1]), 39e-9, 1.2)
     wave = comparator([0, 0, 0, 0, 0, 0, 0])
-    wave["cm_hi"] = wave["cm_hi"] + 0.3
+    wave["cm_hi"] = wave["cm_hi"] + 0.6
     with pytest.raises(ValueError):
-        oscillator.decision(wave, 20e-9)
+        oscillator.decision(wave, 20e-9, 1.2)
