@@ -13,13 +13,15 @@ XCC3 tank_p gate_p1 cap_cmim w=22u l=22u
 XCC4 tank_n gate_n1 cap_cmim w=22u l=22u
 
 * gate bias
-XRG1 gate_p0 vss vss rppd w=0.5u l=38u $ 20 kohm, under 1 % of tank loss
-XRG2 gate_n0 vss vss rppd w=0.5u l=38u
-XRG3 gate_p1 vgb vss rppd w=0.5u l=38u
-XRG4 gate_n1 vgb vss rppd w=0.5u l=38u
-XMG vgb vbr vdd vdd sg13_lv_pmos w=10u l=1u $ top-source finger, 10 ua of the flat vco current
-XRD vgb vss vss rppd w=1u l=134.6u $ 35 kohm to vss, vgb 0.35 v
-XCB vgb vss cap_cmim w=55u l=55u $ 4.5 pf, 1 mhz pole against supply ripple
+XRG1 gate_p0 vss vss rppd w=0.5u l=19u $ 10 kohm, 2 % of tank loss; the gates recover from start-up in 12 ns
+XRG2 gate_n0 vss vss rppd w=0.5u l=19u
+XRG3 gate_p1 vgb vss rppd w=0.5u l=19u
+XRG4 gate_n1 vgb vss rppd w=0.5u l=19u
+* vgb takes the gates' charge when the tank's common mode drops at start-up, so it is kept
+* at 8.75 kohm and 2 mhz rather than a slower, higher-impedance filter
+XMG vgb vbr vdd vdd sg13_lv_pmos w=40u l=1u ng=4 $ four top-source fingers, 40 ua of the flat vco current
+XRD vgb vss vss rppd w=1u l=33.65u $ 8.75 kohm to vss, vgb 0.35 v
+XCB vgb vss cap_cmim w=77.5u l=77.5u $ 9 pf, 2 mhz pole against supply ripple
 
 * filtered well
 XRW vdd well vss rppd w=0.5u l=385u $ 200 kohm, well leakage only
