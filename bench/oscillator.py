@@ -10,8 +10,7 @@ STEP = 4e-12
 FREF = 156.25e6
 BAND = 3
 
-# the oscillator comes within 1 MHz of its final frequency by SETTLE, and the
-# sensed common mode within 2 mV by COMMON_MODE
+# reading times after start-up; tuning refuses a window whose halves differ by over 1 MHz
 SETTLE = 40e-9
 READ = 8e-9
 COMMON_MODE = 30e-9

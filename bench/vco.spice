@@ -10,7 +10,7 @@ xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 
 rcp ib_cp 0 10k
 rpre ib_pre 0 10k
 
-* oscillator, common-mode loop, buffers and divider at the tt trim code
+* oscillator, common-mode loop, buffers and divider at code 16, the tt trim within a code
 xclk vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div
 + ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 fb_clk vsense vtarget clockgen
 cl0 ck0 0 50f
@@ -32,8 +32,8 @@ vctrl vctrl 0 pwl(0 0.3 38.5n 0.3 38.7n 0.9 1 0.9)
 * start-up kick, 10 fc into one side
 ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)
 
-* the oscillator is within 1 mhz 30 ns after start-up and 12 ns after the vctrl step;
-* each window counts 28 cycles, and its halves give the drift
+* readings start 32 ns after start-up and 13.5 ns after the vctrl step; each window
+* counts 28 cycles, and the difference of its halves is the drift
 .options method=trap
 .control
 let bands = 8
