@@ -21,7 +21,7 @@ XRT2 traw vtarget vss rppd w=1u l=200u $ 52 kohm, no dc current
 XCT2 vtarget vss cap_cmim w=26u l=26u $ 1 pf
 
 * setpoint, same level plus the code current
-XRS sraw vss vss rppd w=1u l=200u $ 52 kohm, 6.9 mv a unit
+XRS sraw vss vss rppd w=1u l=200u $ 52 kohm
 XCS1 sraw vss cap_cmim w=26u l=26u $ 1 pf, matches the target filter
 XRS2 sraw vset vss rppd w=1u l=200u $ 52 kohm, no dc current
 XCS2 vset vss cap_cmim w=26u l=26u $ 1 pf
@@ -39,11 +39,12 @@ XSW3 sum c3 s3 vss sg13_lv_nmos w=1u l=0.13u $ drop under 10 mv
 XSW4 sum c4 s4 vss sg13_lv_nmos w=2u l=0.13u $ drop under 10 mv
 
 * offset units move the code range; the cmfb bench gives the offset to centre
-XMOFF sum ibf vss vss sg13_lv_nmos w=4.5u l=8u ng=9 $ 9 units, trim near code 16 at tt
+XMOFF sum ibf vss vss sg13_lv_nmos w=6u l=8u ng=12 $ 12 units, trim near code 17 at tt and ss
 
-* fold into vset, less the 16-unit centre; the tank follows vset one for one
-XMP0 sum sum vdd vdd sg13_lv_pmos w=8u l=2u $ (code + 9) units
-XMP1 sraw sum vdd vdd sg13_lv_pmos w=8u l=2u $ 1:1 into vset, 6.9 mv a code
-XMC sraw ibf vss vss sg13_lv_nmos w=8u l=8u ng=16 $ 16 units, centres the code
+* fold into vset at 3:4, less the 12-unit centre; the tank follows vset about one for one
+* near the trim, but at ss it flattens to under half of vset above +50 mv
+XMP0 sum sum vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ (code + 12) units
+XMP1 sraw sum vdd vdd sg13_lv_pmos w=6u l=2u ng=3 $ 3:4 into vset, 5.2 mv a code
+XMC sraw ibf vss vss sg13_lv_nmos w=6u l=8u ng=12 $ 12 units, centres the code
 
 .ends cm_dac
