@@ -9,7 +9,7 @@ from bench import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "dev" / "vco" / "sizing"
-TARGET = {"tt": 0.557, "ss": 0.557, "ff": 0.557}
+TARGET = {"tt": 0.557, "ss": 0.567, "ff": 0.545}
 
 DECK = """headroom
 .include {header}
