@@ -11,9 +11,14 @@ FREF = 156.25e6
 BAND = 3
 
 # reading times after start-up; tuning refuses a window whose halves differ by over 1 MHz
-SETTLE = 40e-9
+# the frequency settles with the tank common mode, in about 20 ns steps, and is within about
+# 0.8 MHz of its final value 56 ns after start-up at tt (schematic)
+SETTLE = 56e-9
 READ = 8e-9
 COMMON_MODE = 30e-9
+
+# the ripple's fit takes out the rest of the settling with its quadratic trend
+RIPPLE_START = 40e-9
 
 # supply ripple of the specification's binding case
 RIPPLE_HZ = 20e6
@@ -260,7 +265,7 @@ def vctrl_capacitance(corner, band, cm, vctrl, step=0.01):
 
 def pushing_run(corner, band, cm, vctrl):
     """Tank frequency and common mode against 20 mVpp at 20 MHz on vdd, once settled."""
-    start = SETTLE
+    start = RIPPLE_START
     run = dict(band=band, cm=cm, vctrl=vctrl, stop=start + (RIPPLE_PERIODS + 0.1) / RIPPLE_HZ)
     wave = simulate(corner, [run], "pushing", ripple_start=start)[0]
     t, differential = wave["t"], wave["tank_p"] - wave["tank_n"]

@@ -27,13 +27,14 @@ vc4 c4 0 {vdd}
 vb0 b0 0 {vdd*(code-2*floor(code/2))}
 vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vb2 b2 0 {vdd*floor(code/4)}
-vctrl vctrl 0 pwl(0 0.3 38.5n 0.3 38.7n 0.9 1 0.9)
+vctrl vctrl 0 pwl(0 0.3 62.5n 0.3 62.7n 0.9 1 0.9)
 
 * start-up kick, 10 fc into one side
 ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)
 
-* readings start 32 ns after start-up and 13.5 ns after the vctrl step; each window
-* counts 28 cycles, and the difference of its halves is the drift
+* readings start 56 ns after start-up, where the tank common mode has settled and the
+* frequency is within about 0.8 mhz of its final value at tt (schematic), and 13.5 ns after
+* the vctrl step; each window counts 28 cycles, and the difference of its halves is the drift
 .options method=trap
 .control
 let bands = 8
@@ -41,22 +42,22 @@ let code = 0
 while code < bands
   alterparam code = $&code
   reset
-  tran 4p 58.5n 0 4p
+  tran 4p 82.5n 0 4p
   let vd = v(xclk.tank_p) - v(xclk.tank_n)
-  meas tran ta when vd=0 rise=1 td=32n
-  meas tran tm when vd=0 rise=15 td=32n
-  meas tran tb when vd=0 rise=29 td=32n
-  meas tran dmax max vd from=32n to=38n
-  meas tran dmin min vd from=32n to=38n
+  meas tran ta when vd=0 rise=1 td=56n
+  meas tran tm when vd=0 rise=15 td=56n
+  meas tran tb when vd=0 rise=29 td=56n
+  meas tran dmax max vd from=56n to=62n
+  meas tran dmin min vd from=56n to=62n
   let f = 28/(tb - ta)
   let drift = 14/(tb - tm) - 14/(tm - ta)
   let swing = dmax - dmin
   echo f_b{$&code}_lo = $&f
   echo drift_b{$&code}_lo = $&drift
   echo swing_b{$&code}_lo = $&swing
-  meas tran tc when vd=0 rise=1 td=52n
-  meas tran tn when vd=0 rise=15 td=52n
-  meas tran tq when vd=0 rise=29 td=52n
+  meas tran tc when vd=0 rise=1 td=76n
+  meas tran tn when vd=0 rise=15 td=76n
+  meas tran tq when vd=0 rise=29 td=76n
   let f = 28/(tq - tc)
   let drift = 14/(tq - tn) - 14/(tn - tc)
   echo f_b{$&code}_hi = $&f
