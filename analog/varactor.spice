@@ -1,4 +1,4 @@
-.subckt varactor vdd vss tank_p tank_n vctrl
+.subckt varactor vdd vss tank_p tank_n vctrl vbr
 
 * inversion-mode pmos, channel on vctrl; two halves with gate biases 0.35 v apart flatten kvco
 XMV1 vctrl gate_p0 vctrl well sg13_lv_pmos w=22u l=0.5u ng=4 $ steepest near vctrl 0.45 v
@@ -13,16 +13,18 @@ XCC3 tank_p gate_p1 cap_cmim w=22u l=22u
 XCC4 tank_n gate_n1 cap_cmim w=22u l=22u
 
 * gate bias
-XRG1 gate_p0 vss vss rppd w=0.5u l=38u $ 20 kohm, under 1 % of tank loss
-XRG2 gate_n0 vss vss rppd w=0.5u l=38u
-XRG3 gate_p1 vgb vss rppd w=0.5u l=38u
-XRG4 gate_n1 vgb vss rppd w=0.5u l=38u
-XRD1 vdd vgb vss rppd w=0.5u l=115u $ 60 kohm
-XRD2 vgb vss vss rppd w=0.5u l=48u $ 25 kohm, vgb 0.35 v
-XCB vgb vss cap_cmim w=36u l=36u $ 1.9 pf, 10 mhz pole against supply ripple
+XRG1 gate_p0 vss vss rppd w=0.5u l=19u $ 10 kohm, 2 % of tank loss; the gates recover from start-up in 12 ns
+XRG2 gate_n0 vss vss rppd w=0.5u l=19u
+XRG3 gate_p1 vgb vss rppd w=0.5u l=19u
+XRG4 gate_n1 vgb vss rppd w=0.5u l=19u
+* vgb takes the gates' charge when the tank's common mode drops at start-up, so it is kept
+* at 8.75 kohm and 2 mhz rather than a slower, higher-impedance filter
+XMG vgb vbr vdd vdd sg13_lv_pmos w=40u l=1u ng=4 $ four top-source fingers, 40 ua of the flat vco current
+XRD vgb vss vss rppd w=1u l=33.65u $ 8.75 kohm to vss, vgb 0.35 v
+XCB vgb vss cap_cmim w=77.5u l=77.5u $ 9 pf, 2 mhz pole against supply ripple
 
 * filtered well
-XRW vdd well vss rppd w=0.5u l=38u $ 20 kohm, well leakage only
-XCW well vss cap_cmim w=26u l=26u $ 1 pf, 8 mhz pole
+XRW vdd well vss rppd w=0.5u l=385u $ 200 kohm, well leakage only
+XCW well vss cap_cmim w=58u l=58u $ 5 pf, 160 khz pole
 
 .ends varactor

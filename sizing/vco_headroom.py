@@ -9,7 +9,7 @@ from bench import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "dev" / "vco" / "sizing"
-TARGET = {"tt": 0.60, "ss": 0.57, "ff": 0.63}
+TARGET = {"tt": 0.557, "ss": 0.567, "ff": 0.545}
 
 DECK = """headroom
 .include {header}
@@ -20,14 +20,14 @@ vdd vdd 0 {{vdd}}
 iv vdd ib 10u
 ia vdd iba 10u
 vset vset 0 {vset}
-xcore vdd 0 tank tank vctl ib vbp vco_core
-xrep vdd 0 vbp vctl vrep replica
+xcore vdd 0 tank tank vctl ib vbp vbr vcas vco_core
+xrep vdd 0 vbr vcas vctl vrep replica
 xamp vdd 0 iba vrep vset vctl cmfb
 
 * foot copy at the amplifier's highest output, 1.2 ma forced
 vgf gf 0 {{vdd-0.15}}
-ifoot vdd df 1.2m
-XMF df gf 0 0 sg13_lv_nmos w=24u l=0.13u ng=16
+ifoot vdd df 1.28m
+XMF df gf 0 0 sg13_lv_nmos w=48u l=0.13u ng=32
 .control
 save all @n.xcore.xmt.nsg13_lv_pmos[vdss]
 op
