@@ -25,8 +25,8 @@ xbuf5 vdd vss ib_buf5 qp qn dummy_out cml2cmos
 xdiv vdd vss div_in fb_clk tspc16
 
 * the dummy buffer sees the gate load of a tspc16 input
-xloadn vss dummy_out vss vss sg13_lv_nmos w=1u l=0.13u $ tspc16 input nmos gates
-xloadp vdd dummy_out vdd vdd sg13_lv_pmos w=2u l=0.13u $ tspc16 input pmos gates
+xloadn vss dummy_out vss vss sg13_lv_nmos w=4.5u l=0.13u $ the nmos gates on tspc16 in, stage 1 and the last retiming stage
+xloadp vdd dummy_out vdd vdd sg13_lv_pmos w=4.5u l=0.13u $ the pmos gates on tspc16 in
 
 * wire load estimates
 cw_ip ip vss 4f $ wire load estimate, divider to three buffers
