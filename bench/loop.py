@@ -1,12 +1,14 @@
 """Closed loop on transistors from a reference phase step.
 
-The corner's band, common-mode code, pump code and lock voltage are found first
-by short oscillator runs; the whole deck then starts from that vctrl with the
-reference advanced by the step, and settles.
+The corner's codes and lock voltage come from one oscillator run that is stopped,
+read and re-coded from Python each time the frequency has settled. The whole deck
+then starts at that vctrl with the pump off, and once its oscillator has settled the
+reference is moved to lead the feedback by the step and the pump is enabled.
 """
 
 import argparse
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -20,19 +22,27 @@ DIVIDE = 32
 STEP = 350e-12
 SETTLE = 1e-6
 MAX_STEP = 4e-12
-CALIBRATE_STEP = 4e-12
-PRERUNS = 3
-LOCK_TOLERANCE = 2e6
+LOCK_CYCLES = 16
+FIRST_CYCLES = 10
 
-# frequency settles within 2 ns of start-up, the sensed common mode within about 15 ns
-FREQUENCY_TIME = 10e-9
-COMMON_MODE_TIME = 20e-9
+# settling is judged on the tank frequency over the last WINDOW, checked every CHECK
+WINDOW = 10e-9
+CHECK = 5e-9
+# half-window to half-window drift; the 30 ns tail seen at tt then has under 1 MHz to go
+DRIFT_LIMIT = 0.15e6
+LONGEST = 300e-9
 
 # tt trim code from the 32-code sweep of the sensed tank common mode
 TT_CM_CODE = 15
 # the loop-gain trim keeps the pump code whose (code + 10) x frequency difference between the
 # preset's lo and hi levels is nearest this product, which is code 5 with the 118.7 MHz seen at tt
 GAIN_TARGET = 15 * 118.7e6
+
+# 4 to 10 ns reads of a free-running oscillator, kept for the tuning sweep
+FREQUENCY_TIME = 10e-9
+COMMON_MODE_TIME = 20e-9
+
+PFD_NODESET = "* the pfd's reset loop has a metastable operating point"
 
 
 def bits(value, width):
@@ -42,6 +52,533 @@ def bits(value, width):
 def levels(prefix, value, width, vdd):
     return "\n".join(f"v{prefix}{index} {prefix}{index} 0 {vdd * bit}" for index, bit in enumerate(bits(value, width)))
 
+
+def waveforms(path):
+    """Time and the vectors of a wrdata file, which repeats the time before every vector.
+
+    ngspice writes a breakpoint's time twice; the later point of such a pair is kept.
+    """
+    table = measure.read_table(path)
+    keep = np.append(np.diff(table[:, 0]) != 0, True)
+    table = table[keep]
+    return table[:, 0], table[:, 1::2].T
+
+
+class Session:
+    """ngspice in pipe mode on one deck, stopped, read and altered from Python."""
+
+    MARK = "@@ready@@"
+
+    def __init__(self, deck, folder, name):
+        self.folder, self.name = Path(folder), name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / f"{name}.cir").write_text(deck)
+        environment = dict(os.environ)
+        if "SIGNOFF_HEADER" not in os.environ:
+            environment["SPICE_USERINIT_DIR"] = str(ngspice._init_folder())
+        environment.setdefault("PDK", "ihp-sg13g2")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.cir"], cwd=self.folder, env=environment,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True)
+        self.log = []
+        self.running = False
+        self.time = 0.0
+        self("echo loaded")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is None:
+            self.close()
+        else:
+            self.process.kill()
+            self.process.wait()
+            self._write_log()
+
+    def _write_log(self):
+        (self.folder / f"{self.name}.log").write_text("".join(self.log))
+
+    def __call__(self, command):
+        self.process.stdin.write(f"{command}\necho {self.MARK}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log += lines
+                self._write_log()
+                raise ngspice.SimulationError(f"ngspice ended during '{command}' in {self.folder}")
+            if line.strip() == self.MARK:
+                break
+            lines.append(line)
+        text = "".join(lines)
+        self.log.append(text)
+        if ngspice.ERROR.search(text):
+            self._write_log()
+            bad = [line for line in lines if ngspice.ERROR.search(line)][:3]
+            raise ngspice.SimulationError(f"ngspice failed on {self.name} in {self.folder}: {bad}")
+        return text
+
+    def run_to(self, stop, tran):
+        """Simulate on to time stop, starting the transient given by tran the first time."""
+        self(f"stop when time = {stop:.6e}")
+        self("resume" if self.running else tran)
+        self.running = True
+        self.time = stop
+
+    def table(self, vectors, name=None):
+        path = self.folder / f"{name or self.name}.txt"
+        self(f"wrdata {path.name} {' '.join(vectors)}")
+        t, columns = waveforms(path)
+        if abs(t[-1] - self.time) > 1e-12:
+            raise ngspice.SimulationError(f"{self.name} ended at {t[-1]:g} s, not at the stop at {self.time:g} s")
+        return t, columns
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        self.log.append(self.process.stdout.read())
+        code = self.process.wait()
+        self._write_log()
+        if code != 0:
+            raise ngspice.SimulationError(f"ngspice on {self.name} exited with {code}")
+
+
+def reading(t, tank_p, tank_n, stop, window=WINDOW):
+    """Tank frequency over the window ending at stop, and its drift from the first half to the second."""
+    t, difference = np.asarray(t, dtype=float), np.asarray(tank_p, dtype=float) - np.asarray(tank_n, dtype=float)
+    # ngspice prints its stop time to ten digits
+    if t.size == 0 or t[0] > stop - window + 1e-12 or t[-1] < stop - 1e-12:
+        raise ValueError(f"the waveform does not cover {stop - window:g} to {stop:g} s")
+    halves = []
+    for start, end in ((stop - window, stop - window / 2), (stop - window / 2, stop)):
+        inside = (t >= start) & (t <= end)
+        halves.append(measure.frequency(t[inside], difference[inside], 0.0))
+    inside = (t >= stop - window) & (t <= stop)
+    return measure.frequency(t[inside], difference[inside], 0.0), halves[1] - halves[0]
+
+
+def settle(session, start, tran, vectors, read):
+    """Run on from start until the tank has settled; return the stop time and read's result there.
+
+    read(t, columns, stop) returns a dict holding frequency and drift.
+    """
+    stop = start + WINDOW
+    while True:
+        session.run_to(stop, tran)
+        t, columns = session.table(vectors)
+        result = read(t, columns, t[-1])
+        if abs(result["drift"]) <= DRIFT_LIMIT:
+            return stop, result
+        if stop - start >= LONGEST:
+            raise ngspice.SimulationError(
+                f"{session.name}: tank still drifting {result['drift'] / 1e6:.2f} MHz over {WINDOW * 1e9:g} ns "
+                f"at {stop * 1e9:.0f} ns")
+        stop += CHECK
+
+
+def band_search(frequency_at, target):
+    """The band the logic's search leaves: a 3-bit successive approximation, then the nearer of the
+    two bands that bracket the target. Band 0 is the highest. Returns the band and every reading."""
+    found = {}
+    code = 0
+    for bit in (4, 2, 1):
+        trial = code | bit
+        found[trial] = measure._number(frequency_at(trial), f"band {trial} frequency")
+        if found[trial] > target:
+            code = trial
+    pair = [code, code + 1] if code < 7 else [code]
+    for band in pair:
+        if band not in found:
+            found[band] = measure._number(frequency_at(band), f"band {band} frequency")
+    return min(pair, key=lambda band: abs(found[band] - target)), found
+
+
+def lock_point(points, target, lowest=0.25, highest=0.95):
+    """vctrl for the target frequency and the slope there, from (vctrl, frequency) readings of one band.
+
+    Three readings give a quadratic, two a line; beyond the readings the end slope extrapolates.
+    """
+    try:
+        v, f = np.array(sorted((float(a), float(b)) for a, b in points)).T
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"readings must be (vctrl, frequency) pairs: {points!r}") from error
+    if v.size < 2 or v.size > 3 or not np.all(np.isfinite(v)) or not np.all(np.isfinite(f)):
+        raise ValueError(f"need two or three finite readings, got {points!r}")
+    if np.any(np.diff(v) <= 0):
+        raise ValueError(f"readings repeat a vctrl: {points!r}")
+    curve = np.poly1d(np.polyfit(v, f, v.size - 1))
+    slope = curve.deriv()
+    if slope(v[0]) >= 0 or slope(v[-1]) >= 0:
+        raise ValueError(f"tuning slope is not negative over {v[0]:.3f} to {v[-1]:.3f} V")
+
+    if f[-1] <= target <= f[0]:
+        low, high = v[0], v[-1]
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            low, high = (middle, high) if curve(middle) > target else (low, middle)
+        vlock = 0.5 * (low + high)
+    else:
+        end = v[0] if target > f[0] else v[-1]
+        vlock = end + (target - curve(end)) / slope(end)
+    vlock = float(np.clip(vlock, lowest, highest))
+    inside = float(np.clip(vlock, v[0], v[-1]))
+    frequency = float(curve(inside) + slope(inside) * (vlock - inside))
+    return vlock, float(slope(inside)), frequency
+
+
+def pump_code(spread):
+    return min(range(16), key=lambda code: abs((code + 10) * spread - GAIN_TARGET))
+
+
+# calibration
+
+def calibration_deck(corner, band, cm, vtune, select=None, analysis=()):
+    """The clockgen with the bias and preset; vctrl forced to vtune, or left to the preset."""
+    vdd = corner.vdd
+    forced = 1e12 if select else 1
+    lines = [f"oscillator calibration at {corner.name}", corner.includes(),
+             f"vsupply vdd 0 {vdd}",
+             "vpd pd 0 0",
+             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
+             "xclk vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div",
+             "+ ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 fb_clk vsense vtarget clockgen",
+             "xpreset vdd 0 ib_pre vctrl sel_lo sel_mid sel_hi preset",
+             "cload0 ck0 0 50f", "cload1 ck90 0 50f", "cload2 ck180 0 50f", "cload3 ck270 0 50f",
+             "ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
+             levels("b", band, 3, vdd),
+             levels("c", cm, 5, vdd),
+             f"vlo sel_lo 0 {vdd if select == 'lo' else 0}",
+             f"vmid sel_mid 0 {vdd if select == 'mid' else 0}",
+             f"vhi sel_hi 0 {vdd if select == 'hi' else 0}",
+             # both ends of the filter's r3 are held at vtune, so a new level settles in about a
+             # nanosecond and c1 never loads vctrl; 1 kohm leaves the varactors' ripple at twice
+             # the tank frequency to c3 and the varactors, as in the loop
+             f"vtune vtune 0 {vtune}",
+             f"rtune vtune vcp {forced}",
+             f"rforce vtune vctrl {1e3 if not select else 1e12}",
+             "xlf vcp vctrl 0 lf",
+             ".options method=trap",
+             ".control", *analysis, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def preset_levels(corner):
+    """The preset's lo, mid and hi levels on vctrl, at the operating point."""
+    analysis = []
+    for select in ("lo", "mid", "hi"):
+        analysis += [f"alter v{select} dc={corner.vdd}", "op", f"let level_{select} = v(vctrl)",
+                     f"print level_{select}", f"alter v{select} dc=0"]
+    text = ngspice.run(calibration_deck(corner, 3, TT_CM_CODE, 0.6, "lo", analysis), corner.folder, "preset")
+    found = measure.read_values(text, [f"level_{select}" for select in ("lo", "mid", "hi")])
+    return {select: found[f"level_{select}"] for select in ("lo", "mid", "hi")}
+
+
+class Oscillator:
+    """The calibration run: each reading alters the codes or vctrl and runs on until settled."""
+
+    VECTORS = ["v(xclk.tank_p)", "v(xclk.tank_n)", "v(vctrl)", "v(vsense)", "v(vtarget)"]
+
+    def __init__(self, session, corner, band, cm, vtune):
+        self.session, self.corner = session, corner
+        self.state = dict(band=band, cm=cm, vtune=vtune)
+        self.readings = []
+        self.tran = f"tran {MAX_STEP} {LONGEST * 12} 0 {MAX_STEP}"
+
+    def read(self, band, cm, vtune):
+        vdd = self.corner.vdd
+        if band != self.state["band"]:
+            for bit, level in enumerate(bits(band, 3)):
+                self.session(f"alter vb{bit} dc={vdd * level}")
+        if cm != self.state["cm"]:
+            for bit, level in enumerate(bits(cm, 5)):
+                self.session(f"alter vc{bit} dc={vdd * level}")
+        if vtune != self.state["vtune"]:
+            self.session(f"alter vtune dc={vtune}")
+        self.state = dict(band=band, cm=cm, vtune=vtune)
+
+        def read(t, columns, stop):
+            tank_p, tank_n, vctrl, vsense, vtarget = columns
+            frequency, drift = reading(t, tank_p, tank_n, stop)
+            return dict(frequency=frequency, drift=drift,
+                        vctrl=measure.mean(t, vctrl, stop - WINDOW, stop),
+                        cm_error=measure.mean(t, vsense - vtarget, stop - WINDOW, stop))
+
+        start = self.session.time
+        stop, result = settle(self.session, start, self.tran, self.VECTORS, read)
+        result.update(band=band, cm=cm, vtune=vtune, settled_ns=(stop - start) * 1e9)
+        self.readings.append(result)
+        return result
+
+
+def calibrate(corner):
+    """Codes and lock voltage for 32 x fref, as the start-up sequence leaves them."""
+    target = DIVIDE * FREF
+    preset = preset_levels(corner)
+    mid = preset["mid"]
+    first = dict(band=4, cm=TT_CM_CODE) if corner.name == "tt" else dict(band=3, cm=8)
+    deck = calibration_deck(corner, first["band"], first["cm"], mid)
+
+    with Session(deck, corner.folder, "calibrate") as session:
+        oscillator = Oscillator(session, corner, first["band"], first["cm"], mid)
+
+        # common-mode code at band 3 from two settled codes; tt keeps its swept code
+        cm = TT_CM_CODE
+        if corner.name != "tt":
+            low = oscillator.read(3, 8, mid)
+            high = oscillator.read(3, 24, mid)
+            slope = (high["cm_error"] - low["cm_error"]) / 16
+            if slope <= 0:
+                raise ngspice.SimulationError(f"sensed common mode does not rise with the code at {corner.name}")
+            cm = int(np.clip(round(8 - low["cm_error"] / slope), 0, 31))
+
+        band, found = band_search(lambda code: oscillator.read(code, cm, mid)["frequency"], target)
+        middle = next(item for item in reversed(oscillator.readings)
+                      if (item["band"], item["cm"], item["vtune"]) == (band, cm, mid))
+        low = oscillator.read(band, cm, preset["lo"])
+        high = oscillator.read(band, cm, preset["hi"])
+
+    points = [(item["vctrl"], item["frequency"]) for item in (low, middle, high)]
+    vlock, kvco_lock, frequency = lock_point(points, target)
+    spread = low["frequency"] - high["frequency"]
+    return dict(band=band, cm=cm, icp=pump_code(spread), vlock=vlock, kvco=(high["frequency"] - low["frequency"]) /
+                (high["vctrl"] - low["vctrl"]), kvco_lock=kvco_lock, spread=spread, calibrated_hz=frequency,
+                readings=oscillator.readings, end_ns=session.time * 1e9)
+
+
+# closed loop
+
+def loop_deck(corner, codes, tstop):
+    """The whole deck with the pump off; the reference, its extra edge and the enable are moved later."""
+    vdd = corner.vdd
+    period = 1 / FREF
+    vlock = codes["vlock"]
+    lines = [f"closed loop at {corner.name}", corner.includes(),
+             f"vsupply vdd 0 {vdd}",
+             "vpd pd 0 0",
+             f"vref refsrc extra pulse(0 {vdd} 1n 20p 20p {period / 2 - 20e-12} {period})",
+             "vextra extra 0 pulse(0 0 1 20p 20p 500p 2)",
+             "rref refsrc ref 100",
+             f"ven cp_en 0 pulse(0 {vdd} 1 20p 20p 1 2)",
+             levels("b", codes["band"], 3, vdd),
+             levels("icp", codes["icp"], 4, vdd),
+             levels("c", codes["cm"], 5, vdd),
+             "vlo sel_lo 0 0", "vmid sel_mid 0 0", "vhi sel_hi 0 0",
+             "xpll vdd 0 ref pd cp_en b0 b1 b2 icp0 icp1 icp2 icp3 c0 c1 c2 c3 c4 sel_lo sel_mid sel_hi",
+             "+ ck0 ck90 ck180 ck270 fb_clk cm_hi vctrl pll",
+             "cload0 ck0 0 50f", "cload1 ck90 0 50f", "cload2 ck180 0 50f", "cload3 ck270 0 50f",
+             "ikick 0 xpll.xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
+             f".ic v(vctrl)={vlock} v(xpll.vcp)={vlock} v(xpll.xlf.n1)={vlock}",
+             PFD_NODESET,
+             f".nodeset v(xpll.xpfd.upn)={vdd} v(xpll.xpfd.dnn)={vdd}",
+             ".options method=trap",
+             ".control",
+             "save v(ref) v(fb_clk) i(vsupply) v(vctrl) v(xpll.xclk.tank_p) v(xpll.xclk.tank_n)",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n", f"tran {MAX_STEP} {tstop} 0 {MAX_STEP}"
+
+
+def next_edge(fb_edges, after, period_fb):
+    """The first feedback edge after time after, run on from the last one seen at period_fb."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    past = fb_edges[fb_edges <= after]
+    if past.size == 0:
+        raise ValueError(f"no feedback edge before {after:g} s")
+    return float(past[-1] + (np.floor((after - past[-1]) / period_fb) + 1) * period_fb)
+
+
+def phase_step(edge, period_fb, step=STEP, period=1 / FREF):
+    """Where the reference moves to after the feedback edge at edge, and when the pump is enabled.
+
+    The move is made a quarter period after that edge, with the new reference low until its first
+    edge one feedback period later, less the step. An extra reference edge just after the move
+    leaves the detector waiting for that feedback edge whatever state the pump-off run left it in,
+    so one reference and feedback pair passes before the pump is enabled half a period ahead of
+    the next reference edge.
+    """
+    return dict(move=edge + period / 4, reference=edge + period_fb - step,
+                enable=edge + 2 * period_fb - step - period / 2)
+
+
+def closed_loop(corner, codes, name="loop"):
+    """Pump-off start-up to settling, the phase step, then SETTLE with the pump on."""
+    vdd = corner.vdd
+    period = 1 / FREF
+    deck, tran = loop_deck(corner, codes, LONGEST + 4 * period + SETTLE)
+    checks = ["v(xpll.xclk.tank_p)", "v(xpll.xclk.tank_n)", "v(fb_clk)"]
+    started = time.monotonic()
+
+    def read(t, columns, stop):
+        frequency, drift = reading(t, columns[0], columns[1], stop)
+        return dict(frequency=frequency, drift=drift, fb_edges=measure.crossings(t, columns[2], vdd / 2))
+
+    with Session(deck, corner.folder, name) as session:
+        settled, prerun = settle(session, 0.0, tran, checks, read)
+        period_fb = DIVIDE / prerun["frequency"]
+        expected = next_edge(prerun["fb_edges"], settled, period_fb)
+
+        session.run_to(phase_step(expected, period_fb)["move"], tran)
+        t, (tank_p, tank_n, fb) = session.table(checks)
+        edge = measure.crossings(t, fb, vdd / 2)[-1]
+        if abs(edge - expected) > 20e-12:
+            raise ngspice.SimulationError(f"feedback edge at {edge:.4e} s, {expected:.4e} s expected")
+        plan = phase_step(edge, period_fb)
+        session(f"alter @vref[pulse] = [ 0 {vdd} {plan['reference']:.6e} 20p 20p {period / 2 - 20e-12:.6e} {period:.6e} ]")
+        session(f"alter @vextra[pulse] = [ 0 {vdd} {session.time + 200e-12:.6e} 20p 20p 500p 2 ]")
+        session(f"alter @ven[pulse] = [ 0 {vdd} {plan['enable']:.6e} 20p 20p 1 2 ]")
+        prerun_s = time.monotonic() - started
+
+        session.run_to(plan["enable"] + SETTLE, tran)
+        session.table(["v(ref)", "v(fb_clk)", "i(vsupply)", "v(vctrl)"], name)
+    return dict(prerun, settled=settled, enable=plan["enable"], prerun_s=prerun_s)
+
+
+# figures
+
+def phase_error_table(path, vdd, after=None):
+    """Phase error rows (t_ref, fb - ref) of a wrdata file whose first two vectors are ref and fb."""
+    t, vectors = waveforms(path)
+    if len(vectors) < 2:
+        raise ValueError(f"{path} holds fewer than two vectors")
+    ref_edges = measure.crossings(t, vectors[0], vdd / 2)
+    fb_edges = measure.crossings(t, vectors[1], vdd / 2)
+    if after is not None:
+        ref_edges, fb_edges = ref_edges[ref_edges > after], fb_edges[fb_edges > after]
+    return measure.phase_errors(ref_edges, fb_edges), (ref_edges, fb_edges)
+
+
+def report_settling(errors):
+    print(f"step_ps = {errors[0, 1] * 1e12:.3f}")
+    print(f"phase_error_ps = {measure.largest_error(errors, LOCK_CYCLES) * 1e12:.3f}")
+
+
+def feedback_count(ref_edges, fb_edges, enable, cycles=FIRST_CYCLES):
+    """Feedback edges in the first cycles reference cycles after enable, each cycle centred on its
+    reference edge, so that a loop that slips no cycle counts exactly cycles."""
+    ref = measure._vector(ref_edges, "ref_edges", minimum=2)
+    fb = measure._vector(fb_edges, "fb_edges", minimum=1)
+    measure._increasing(ref, "ref_edges")
+    measure._increasing(fb, "fb_edges")
+    cycles = measure._count(cycles, "cycles", 1)
+    ref = ref[ref > measure._number(enable, "enable")]
+    if ref.size < cycles + 1:
+        raise ValueError(f"{ref.size} reference edges after enabling, need {cycles + 1}")
+    half = 0.5 * np.median(np.diff(ref[:cycles + 1]))
+    return int(np.count_nonzero((fb >= ref[0] - half) & (fb < ref[cycles] - half)))
+
+
+def _after(errors, enable, last=LOCK_CYCLES):
+    try:
+        rows = np.asarray(errors, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError("errors is not numeric") from error
+    if rows.ndim != 2 or rows.shape[1] != 2:
+        raise ValueError(f"errors must be (t_ref, error) rows, got shape {rows.shape}")
+    if not np.all(np.isfinite(rows)):
+        raise ValueError("errors hold non-finite values")
+    measure._increasing(rows[:, 0], "reference times")
+    rows = rows[rows[:, 0] > measure._number(enable, "enable")]
+    if rows.shape[0] < last:
+        raise ValueError(f"{rows.shape[0]} reference edges after enabling, need at least {last}")
+    return rows
+
+
+def locked_offset(errors, enable, last=LOCK_CYCLES):
+    """Mean phase error over the last reference cycles, the loop's own locked phase."""
+    rows = _after(errors, enable, last)
+    return float(np.mean(rows[-last:, 1]))
+
+
+def correction_pct(errors, enable, cycles=FIRST_CYCLES, last=LOCK_CYCLES):
+    """Share of the offset from the locked phase at the first reference edge after enable that
+    the next cycles reference cycles remove; negative when the offset grows."""
+    rows = _after(errors, enable, max(last, cycles + 1))
+    period = np.median(np.diff(rows[:, 0]))
+    if abs(rows[cycles, 0] - rows[0, 0] - cycles * period) > period / 2:
+        raise ValueError(f"reference edges missing from the first {cycles} cycles")
+    locked = float(np.mean(rows[-last:, 1]))
+    start, end = rows[0, 1] - locked, rows[cycles, 1] - locked
+    if start == 0:
+        raise ValueError("no offset from the locked phase at enabling")
+    return float((start - end) / start * 100)
+
+
+def model_error_pct(errors, enable, phase_error, last=LOCK_CYCLES):
+    """Largest difference between the run's phase error, less its locked offset, and the model's
+    phase_error(times after enable, step) at the same reference edges, as a share of the step."""
+    rows = _after(errors, enable, last)
+    measured = rows[:, 1] - np.mean(rows[-last:, 1])
+    step = measured[0]
+    if step == 0:
+        raise ValueError("no step in the run")
+    times = rows[:, 0] - measure._number(enable, "enable")
+    model = measure._vector(phase_error(times, step), "model phase error", length=times.size)
+    return float(np.max(np.abs(measured - model)) / abs(step) * 100)
+
+
+def model_response(corner, codes):
+    """The loop model's phase_error(times, step) from the blocks measured at this corner."""
+    import model
+    from bench import oscillator, pump
+    from model.loop import Filter, Loop
+
+    charge = pump.characterise(corner, codes["icp"])
+    capacitance = oscillator.vctrl_capacitance(corner, codes["band"], codes["cm"], codes["vlock"])
+    lf = model.filter_from_netlist(corner.cells)
+    lf = Filter(lf.r1, lf.c1, lf.c2, lf.r3, lf.c3, c_vctrl=capacitance)
+    return Loop(charge["icp"], charge["detector_gain"], abs(codes["kvco_lock"]), lf).phase_error
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--no-model", action="store_true", help="stop before the model comparison")
+    args = parser.parse_args()
+    started = time.monotonic()
+    corner = ngspice.corner_from_environment("loop", args.corner)
+    vdd = corner.vdd
+
+    codes = calibrate(corner)
+    for index, item in enumerate(codes["readings"]):
+        print(f"reading{index}: band {item['band']} cm {item['cm']} vtune {item['vtune']:.4f} V, "
+              f"vctrl {item['vctrl']:.4f} V, {item['frequency'] / 1e6:.2f} MHz, "
+              f"drift {item['drift'] / 1e6:+.3f} MHz, settled after {item['settled_ns']:.0f} ns")
+    for key in ("band", "cm", "icp", "vlock", "kvco", "kvco_lock", "spread", "calibrated_hz", "end_ns"):
+        print(f"{key} = {codes[key]:.6g}")
+    print(f"calibration_drift_mhz = {max(abs(item['drift']) for item in codes['readings']) / 1e6:.3f}")
+    print(f"calibration_s = {time.monotonic() - started:.0f}")
+
+    run = closed_loop(corner, codes)
+    print(f"prerun_settled_ns = {run['settled'] * 1e9:.1f}")
+    print(f"prerun_drift_mhz = {run['drift'] / 1e6:.3f}")
+    print(f"prerun_frequency_error_mhz = {(run['frequency'] - codes['calibrated_hz']) / 1e6:.3f}")
+    print(f"enable_ns = {run['enable'] * 1e9:.3f}")
+
+    errors, (ref_edges, fb_edges) = phase_error_table(corner.folder / "loop.txt", vdd, run["enable"])
+    np.savetxt(corner.folder / "phase_error.txt", errors, header="t_ref error")
+    report_settling(errors)
+    t, (ref, fb, supply, vctrl) = waveforms(corner.folder / "loop.txt")
+    # the run's last time point, not the asked stop time, which ngspice may round below
+    end = t[-1]
+    print(f"power_mw = {-vdd * measure.mean(t, supply, end - LOCK_CYCLES / FREF, end) * 1e3:.4f}")
+    print(f"fb_edges = {feedback_count(ref_edges, fb_edges, run['enable'])}")
+    print(f"locked_offset_ps = {locked_offset(errors, run['enable']) * 1e12:.3f}")
+    print(f"correction_pct = {correction_pct(errors, run['enable']):.2f}")
+    print(f"loop_s = {time.monotonic() - started:.0f}")
+
+    if not args.no_model:
+        try:
+            phase_error = model_response(corner, codes)
+        except ModuleNotFoundError as error:
+            # the figure is left out, so that its row fails, and the run's other figures stand
+            print(f"loop: no model_error_pct, {error}", file=sys.stderr)
+        else:
+            print(f"model_error_pct = {model_error_pct(errors, run['enable'], phase_error):.2f}")
+    print(f"wall_s = {time.monotonic() - started:.0f}")
+
+
+# the tuning sweep's oscillator runs
 
 def oscillator_deck(corner, runs, name):
     """One deck, one transient per run: band, cm code, vctrl source or preset select."""
@@ -58,8 +595,6 @@ def oscillator_deck(corner, runs, name):
              "vb0 b0 0 0", "vb1 b1 0 0", "vb2 b2 0 0",
              "vc0 c0 0 0", "vc1 c1 0 0", "vc2 c2 0 0", "vc3 c3 0 0", "vc4 c4 0 0",
              "vlo sel_lo 0 0", "vmid sel_mid 0 0", "vhi sel_hi 0 0",
-             # vctrl is reached through the loop filter, whose impedance at the second harmonic
-             # sets how far the varactors' ripple on vctrl moves the frequency
              "rtune vtune vcp 1", "vtune vtune 0 0.6", "xlf vcp vctrl 0 lf",
              ".options method=trap",
              ".control"]
@@ -71,29 +606,14 @@ def oscillator_deck(corner, runs, name):
         select = run.get("select")
         for source, which in (("vlo", "lo"), ("vmid", "mid"), ("vhi", "hi")):
             lines.append(f"alter {source} dc={vdd if select == which else 0}")
-        # a preset run leaves vctrl to the preset cell, with the filter floating
         lines.append(f"alter rtune resistance={1e12 if select else 1}")
         lines.append(f"alter vtune dc={run.get('vctrl', 0.6)}")
-        lines += [f"tran {CALIBRATE_STEP} {run_time(run)} 0 {CALIBRATE_STEP}",
+        stop = COMMON_MODE_TIME if run.get("common_mode") else FREQUENCY_TIME
+        lines += [f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
                   f"wrdata {name}_{index}.txt v(xclk.tank_p) v(xclk.tank_n) v(vsense) v(vtarget) v(vctrl)",
                   "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def run_time(run):
-    return COMMON_MODE_TIME if run.get("common_mode") else FREQUENCY_TIME
-
-
-def waveforms(path):
-    """Time and the vectors of a wrdata file, which repeats the time before every vector.
-
-    ngspice writes a breakpoint's time twice; the later point of such a pair is kept.
-    """
-    table = measure.read_table(path)
-    keep = np.append(np.diff(table[:, 0]) != 0, True)
-    table = table[keep]
-    return table[:, 0], table[:, 1::2].T
 
 
 def oscillator_runs(corner, runs, name):
@@ -101,7 +621,7 @@ def oscillator_runs(corner, runs, name):
     results = []
     for index, run in enumerate(runs):
         t, (tank_p, tank_n, vsense, vtarget, vctrl) = waveforms(corner.folder / f"{name}_{index}.txt")
-        stop = run_time(run)
+        stop = COMMON_MODE_TIME if run.get("common_mode") else FREQUENCY_TIME
         late = t > 4e-9
         frequency = measure.frequency(t[late], (tank_p - tank_n)[late], 0.0)
         cm_error = measure.mean(t, vsense - vtarget, 0.6 * stop, stop)
@@ -110,121 +630,8 @@ def oscillator_runs(corner, runs, name):
     return results
 
 
-def calibrate(corner):
-    """Codes and lock voltage for 32 x fref, as the start-up sequence leaves them."""
-    target = DIVIDE * FREF
-    mid = 0.526 * corner.vdd
-
-    if corner.name == "tt":
-        cm = TT_CM_CODE
-    else:
-        pair = oscillator_runs(corner, [dict(band=3, cm=8, vctrl=mid, common_mode=True),
-                                         dict(band=3, cm=24, vctrl=mid, common_mode=True)], "cm")
-        slope = (pair[1]["cm_error"] - pair[0]["cm_error"]) / 16
-        if slope <= 0:
-            raise SystemExit(f"sensed common mode does not rise with the code at {corner.name}")
-        cm = int(np.clip(round(8 - pair[0]["cm_error"] / slope), 0, 31))
-
-    bands = oscillator_runs(corner, [dict(band=band, cm=cm, vctrl=mid) for band in range(8)], "band")
-    band = min(bands, key=lambda run: abs(run["frequency"] - target))["band"]
-
-    ends = oscillator_runs(corner, [dict(band=band, cm=cm, select="lo"), dict(band=band, cm=cm, select="hi")], "gain")
-    low, high = ends
-    slope = (high["frequency"] - low["frequency"]) / (high["vctrl_seen"] - low["vctrl_seen"])
-    if slope >= 0:
-        raise SystemExit(f"tuning slope is not negative at {corner.name}: {slope:g} Hz/V")
-    vlock = low["vctrl_seen"] + (target - low["frequency"]) / slope
-    spread = low["frequency"] - high["frequency"]
-    icp = min(range(16), key=lambda code: abs((code + 10) * spread - GAIN_TARGET))
-    return dict(band=band, cm=cm, icp=icp, vlock=float(np.clip(vlock, 0.25, 0.95)), kvco=slope, spread=spread)
-
-
-def loop_deck(corner, codes, ref_delay, enable, stop, name):
-    vdd = corner.vdd
-    period = 1 / FREF
-    vlock = codes["vlock"]
-    lines = [f"closed loop {name}", corner.includes(),
-             f"vsupply vdd 0 {vdd}",
-             "vpd pd 0 0",
-             f"vref refsrc 0 pulse(0 {vdd} {ref_delay} 20p 20p {period / 2 - 20e-12} {period})",
-             "rref refsrc ref 100",
-             f"ven cp_en 0 pulse(0 {vdd} {enable} 20p 20p 1 2)",
-             levels("b", codes["band"], 3, vdd),
-             levels("icp", codes["icp"], 4, vdd),
-             levels("c", codes["cm"], 5, vdd),
-             "vlo sel_lo 0 0", "vmid sel_mid 0 0", "vhi sel_hi 0 0",
-             "xpll vdd 0 ref pd cp_en b0 b1 b2 icp0 icp1 icp2 icp3 c0 c1 c2 c3 c4 sel_lo sel_mid sel_hi",
-             "+ ck0 ck90 ck180 ck270 fb_clk cm_hi vctrl pll",
-             "cload0 ck0 0 50f", "cload1 ck90 0 50f", "cload2 ck180 0 50f", "cload3 ck270 0 50f",
-             "ikick 0 xpll.xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
-             f".ic v(vctrl)={vlock} v(xpll.vcp)={vlock} v(xpll.xlf.n1)={vlock}",
-             "* the pfd's reset loop has a metastable operating point",
-             f".nodeset v(xpll.xpfd.upn)={vdd} v(xpll.xpfd.dnn)={vdd}",
-             ".options method=trap",
-             ".control",
-             "save v(ref) v(fb_clk) i(vsupply) v(vctrl)",
-             f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
-             f"wrdata {name}.txt v(ref) v(fb_clk) i(vsupply) v(vctrl)",
-             ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    args = parser.parse_args()
-    started = time.monotonic()
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ngspice.ROOT / "build" / "loop" / args.corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or ngspice.CORNERS[args.corner]["vdd"])
-    corner = ngspice.Corner(args.corner, vdd, folder)
-
-    codes = calibrate(corner)
-    for key, value in codes.items():
-        print(f"{key} = {value:.6g}")
-
-    # pre-runs with the pump off correct the lock voltage on the whole deck, whose oscillator runs
-    # faster than in the calibration deck at the same vctrl, then find the feedback edges, so that
-    # the reference can lead them by the step
-    period = 1 / FREF
-    start = 30e-9
-    for attempt in range(PRERUNS):
-        name = f"prerun{attempt}"
-        ngspice.run(loop_deck(corner, codes, period / 2, 10.0, start + 3 * period, name), folder, name)
-        t, (ref, fb, supply, vctrl) = waveforms(folder / f"{name}.txt")
-        fb_edges = measure.crossings(t, fb, vdd / 2)
-        fb_edges = fb_edges[fb_edges > start]
-        if len(fb_edges) < 3:
-            raise SystemExit("the divider gives fewer than three edges after start-up in the pre-run")
-        error = DIVIDE / np.mean(np.diff(fb_edges)) - DIVIDE * FREF
-        print(f"prerun{attempt}_vlock = {codes['vlock']:.5f}")
-        print(f"prerun{attempt}_error_mhz = {error / 1e6:.3f}")
-        if abs(error) < LOCK_TOLERANCE or attempt == PRERUNS - 1:
-            break
-        codes["vlock"] = float(np.clip(codes["vlock"] - error / codes["kvco"], 0.25, 0.95))
-    first = fb_edges[0] - STEP
-    ref_delay = first - np.floor((first - 1e-9) / period) * period
-    enable = first - period / 2
-    stop = first + SETTLE
-
-    ngspice.run(loop_deck(corner, codes, ref_delay, enable, stop, "loop"), folder, "loop")
-    settled(folder, enable, vdd)
-    print(f"wall_s = {time.monotonic() - started:.0f}")
-
-
-def settled(folder, enable, vdd):
-    """Step, final phase error and locked power of a loop run, from its wrdata file."""
-    t, (ref, fb, supply, vctrl) = waveforms(folder / "loop.txt")
-    ref_edges = measure.crossings(t, ref, vdd / 2)
-    fb_edges = measure.crossings(t, fb, vdd / 2)
-    errors = measure.phase_errors(ref_edges[ref_edges > enable], fb_edges[fb_edges > enable])
-    np.savetxt(folder / "phase_error.txt", errors, header="t_ref error")
-    # the run's last time point, not the asked stop time, which ngspice may round below
-    end = t[-1]
-    print(f"step_ps = {errors[0, 1] * 1e12:.3f}")
-    print(f"phase_error_ps = {measure.largest_error(errors, 16) * 1e12:.3f}")
-    print(f"power_mw = {-vdd * measure.mean(t, supply, end - 16 / FREF, end) * 1e3:.4f}")
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, ValueError) as error:
+        sys.exit(f"loop: {error}")

@@ -2,17 +2,9 @@
 
 import argparse
 
-from bench import measure
+from bench import loop
 
 VDD = 1.2
-
-
-def report(path, vdd):
-    table = measure.read_table(path)
-    t, ref, fb = table[:, 0], table[:, 1], table[:, 3]
-    errors = measure.phase_errors(measure.crossings(t, ref, vdd / 2), measure.crossings(t, fb, vdd / 2))
-    print(f"step_ps = {errors[0, 1] * 1e12:.3f}")
-    print(f"phase_error_ps = {measure.largest_error(errors, 16) * 1e12:.3f}")
 
 
 def main():
@@ -20,7 +12,8 @@ def main():
     parser.add_argument("table")
     parser.add_argument("--vdd", type=float, default=VDD)
     args = parser.parse_args()
-    report(args.table, args.vdd)
+    errors, _ = loop.phase_error_table(args.table, args.vdd)
+    loop.report_settling(errors)
 
 
 if __name__ == "__main__":

@@ -8,8 +8,7 @@ frequency f0 at v0 and its gain kvco at the corner.
 import argparse
 from pathlib import Path
 
-from bench import ngspice
-from bench.behavioural import settle
+from bench import loop, ngspice
 
 FREF = 156.25e6
 HERE = Path(__file__).resolve().parent
@@ -66,7 +65,8 @@ def main():
     cells = "\n".join(f".include {ngspice.ROOT / 'analog' / name}.spice" for name in ("bias", "pfd", "cp", "lf"))
     text = deck(header, cells, vdd, args.f0, args.kvco, args.v0, args.step, args.icp, args.stop, args.edge)
     ngspice.run(text, folder, "swap")
-    settle.report(folder / "swap.txt", vdd)
+    errors, _ = loop.phase_error_table(folder / "swap.txt", vdd)
+    loop.report_settling(errors)
 
 
 if __name__ == "__main__":

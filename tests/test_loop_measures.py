@@ -1,0 +1,328 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bench import loop, ngspice  # noqa: E402
+
+PERIOD = 1 / 156.25e6
+ENABLE = 100e-9
+
+
+# tank frequency and drift
+
+def tank(first, second, stop=20e-9, split=15e-9, step=2e-12):
+    t = np.arange(0, stop + step / 2, step)
+    frequency = np.where(t < split, first, second)
+    phase = 2 * np.pi * np.concatenate([[0], np.cumsum(frequency[:-1] * step)])
+    return t, 0.3 * np.sin(phase), -0.3 * np.sin(phase)
+
+
+def test_reading_gives_frequency_and_rising_drift():
+    t, p, n = tank(5.000e9, 5.002e9)
+    frequency, drift = loop.reading(t, p, n, 20e-9)
+    assert frequency == pytest.approx(5.001e9, abs=0.1e6)
+    assert drift == pytest.approx(2e6, abs=0.1e6)
+
+
+def test_reading_gives_falling_drift():
+    t, p, n = tank(5.002e9, 5.000e9)
+    assert loop.reading(t, p, n, 20e-9)[1] == pytest.approx(-2e6, abs=0.1e6)
+
+
+def test_settled_tank_has_no_drift():
+    t, p, n = tank(4.97e9, 4.97e9)
+    frequency, drift = loop.reading(t, p, n, 20e-9)
+    assert frequency == pytest.approx(4.97e9, rel=1e-5)
+    assert abs(drift) < 0.05e6
+
+
+def test_reading_outside_the_waveform_fails():
+    t, p, n = tank(5e9, 5e9)
+    with pytest.raises(ValueError):
+        loop.reading(t, p, n, 25e-9)
+    with pytest.raises(ValueError):
+        loop.reading(t[:10], p[:10], n[:10], 20e-9)
+
+
+# band search
+
+def bands(top=5.3e9, step=0.07e9):
+    calls = []
+
+    def frequency_at(band):
+        calls.append(band)
+        return top - step * band
+    return frequency_at, calls
+
+
+def test_band_search_picks_the_nearer_bracketing_band():
+    frequency_at, calls = bands()
+    band, found = loop.band_search(frequency_at, 5.00e9)
+    assert band == 4
+    assert calls == [4, 6, 5]
+    assert found[5] == pytest.approx(4.95e9)
+
+
+def test_band_search_nearer_from_the_other_side():
+    frequency_at, calls = bands()
+    band, _ = loop.band_search(frequency_at, 4.97e9)
+    assert band == 5
+    assert len(calls) == 3
+
+
+def test_band_search_reads_band_zero_when_it_is_not_a_trial():
+    frequency_at, calls = bands()
+    band, _ = loop.band_search(frequency_at, 5.28e9)
+    assert band == 0
+    assert calls == [4, 2, 1, 0]
+
+
+def test_band_search_stops_at_the_lowest_band():
+    frequency_at, calls = bands()
+    band, _ = loop.band_search(frequency_at, 4.0e9)
+    assert band == 7
+    assert calls == [4, 6, 7]
+
+
+def test_band_search_rejects_a_garbled_reading():
+    with pytest.raises(ValueError):
+        loop.band_search(lambda band: float("nan"), 5e9)
+
+
+# lock point
+
+def curve(v):
+    return 5.2e9 - 3.3e8 * (v - 0.4) - 1e8 * (v - 0.4) ** 2
+
+
+def test_lock_point_on_a_quadratic():
+    points = [(v, curve(v)) for v in (0.81, 0.45, 0.63)]
+    vlock, slope, frequency = loop.lock_point(points, 5.1e9)
+    expected = 0.4 + (-3.3e8 + np.sqrt(3.3e8 ** 2 + 4 * 1e8 * 1e8)) / (2 * 1e8)
+    assert vlock == pytest.approx(expected, abs=1e-6)
+    assert slope == pytest.approx(-3.3e8 - 2e8 * (expected - 0.4), rel=1e-4)
+    assert frequency == pytest.approx(5.1e9, abs=1e3)
+
+
+def test_lock_point_on_a_line_and_beyond_it():
+    vlock, slope, frequency = loop.lock_point([(0.4, 5.1e9), (0.8, 4.98e9)], 5.0e9)
+    assert slope == pytest.approx(-3e8)
+    assert vlock == pytest.approx(0.4 + 0.1 / 0.3)
+    vlock, _, frequency = loop.lock_point([(0.4, 5.1e9), (0.6, 5.04e9)], 5.0e9)
+    assert vlock == pytest.approx(0.6 + 0.04 / 0.3)
+    assert frequency == pytest.approx(5.0e9)
+
+
+def test_lock_point_clips_to_the_window():
+    vlock, _, frequency = loop.lock_point([(0.4, 5.1e9), (0.8, 4.98e9)], 4.7e9)
+    assert vlock == 0.95
+    assert frequency == pytest.approx(4.98e9 - 3e8 * 0.15)
+
+
+def test_lock_point_rejects_a_rising_curve_and_garbled_readings():
+    with pytest.raises(ValueError):
+        loop.lock_point([(0.4, 4.9e9), (0.8, 5.1e9)], 5e9)
+    with pytest.raises(ValueError):
+        loop.lock_point([(0.4, 5.1e9), (0.4, 4.9e9)], 5e9)
+    with pytest.raises(ValueError):
+        loop.lock_point([(0.4, float("nan")), (0.8, 4.9e9)], 5e9)
+    with pytest.raises(ValueError):
+        loop.lock_point([(0.4, 5.1e9)], 5e9)
+
+
+# phase step placement
+
+def test_next_edge_runs_on_from_the_last_edge():
+    edges = 1e-9 + 6.4e-9 * np.arange(3)
+    assert loop.next_edge(edges, 20e-9, 6.4e-9) == pytest.approx(1e-9 + 3 * 6.4e-9)
+    assert loop.next_edge(edges, 13.0e-9, 6.4e-9) == pytest.approx(1e-9 + 2 * 6.4e-9)
+    with pytest.raises(ValueError):
+        loop.next_edge(edges, 0.5e-9, 6.4e-9)
+
+
+def test_phase_step_orders_move_reference_and_enable():
+    edge, period_fb = 80e-9, PERIOD + 2e-12
+    plan = loop.phase_step(edge, period_fb)
+    assert plan["reference"] == pytest.approx(edge + period_fb - loop.STEP)
+    # the pump comes on between the first pair and the next reference edge, half a period ahead of it
+    assert edge < plan["move"] < plan["reference"] < edge + period_fb < plan["enable"]
+    assert plan["reference"] + PERIOD - plan["enable"] == pytest.approx(PERIOD / 2, abs=3e-12)
+
+
+# first ten cycles
+
+def edges_after(error, cycles=40):
+    ref = ENABLE + PERIOD / 2 + PERIOD * np.arange(cycles)
+    return ref, ref + error(np.arange(cycles))
+
+
+def test_feedback_count_without_a_slip():
+    ref, fb = edges_after(lambda k: 350e-12 * np.exp(-k / 8))
+    assert loop.feedback_count(ref, fb, ENABLE) == 10
+
+
+def test_feedback_count_sees_a_slip_either_way():
+    ref, _ = edges_after(lambda k: 0 * k)
+    fast = ENABLE + PERIOD * 10 / 11 * np.arange(1, 40)
+    slow = ENABLE + PERIOD * 10 / 9 * np.arange(1, 40)
+    assert loop.feedback_count(ref, fast, ENABLE) == 11
+    assert loop.feedback_count(ref, slow, ENABLE) == 9
+
+
+def test_feedback_count_needs_ten_cycles_and_ordered_edges():
+    ref, fb = edges_after(lambda k: 0 * k + 100e-12, cycles=10)
+    with pytest.raises(ValueError):
+        loop.feedback_count(ref, fb, ENABLE)
+    ref, fb = edges_after(lambda k: 0 * k + 100e-12)
+    with pytest.raises(ValueError):
+        loop.feedback_count(ref, fb[::-1], ENABLE)
+
+
+def rows(error, cycles=60, locked=10e-12):
+    t = ENABLE + PERIOD / 2 + PERIOD * np.arange(cycles)
+    errors = np.column_stack([t, locked + error(np.arange(cycles))])
+    before = np.array([[ENABLE - PERIOD / 2, 999e-12]])
+    return np.vstack([before, errors])
+
+
+def test_correction_of_half_the_offset():
+    # 350 ps falls to 175 ps after ten cycles and settles on the locked 10 ps
+    errors = rows(lambda k: np.where(k < 30, 350e-12 * 0.5 ** (k / 10), 0))
+    assert loop.correction_pct(errors, ENABLE) == pytest.approx(50.0, abs=1e-6)
+    assert loop.locked_offset(errors, ENABLE) == pytest.approx(10e-12)
+
+
+def test_correction_of_the_wrong_sign_is_negative():
+    errors = rows(lambda k: np.where(k <= 10, 350e-12 + 5e-12 * k, 0))
+    assert loop.correction_pct(errors, ENABLE) == pytest.approx(-50 / 350 * 100)
+
+
+def test_correction_of_a_negative_step():
+    errors = rows(lambda k: np.where(k <= 10, -300e-12 + 24e-12 * k, 0))
+    assert loop.correction_pct(errors, ENABLE) == pytest.approx(80.0)
+
+
+def test_correction_fails_on_missing_cycles_or_garbled_rows():
+    errors = rows(lambda k: np.where(k < 30, 350e-12 * 0.9 ** k, 0))
+    with pytest.raises(ValueError):
+        loop.correction_pct(np.delete(errors, 5, axis=0), ENABLE)
+    garbled = errors.copy()
+    garbled[20, 1] = np.nan
+    with pytest.raises(ValueError):
+        loop.correction_pct(garbled, ENABLE)
+    with pytest.raises(ValueError):
+        loop.correction_pct(errors[:12], ENABLE)
+    with pytest.raises(ValueError):
+        loop.correction_pct(errors[:, 1], ENABLE)
+    with pytest.raises(ValueError):
+        loop.correction_pct(rows(lambda k: 0 * k), ENABLE)
+
+
+# model agreement
+
+def response(times, step):
+    # the error holds the step up to the first reference edge, half a period after enabling
+    since = times - PERIOD / 2
+    return step * np.exp(-since / 100e-9) * np.cos(since / 80e-9)
+
+
+def test_model_error_is_zero_for_the_same_response():
+    seen = {}
+
+    def model(times, step):
+        seen.update(times=times, step=step)
+        return response(times, step)
+    errors = rows(lambda k: response(PERIOD / 2 + PERIOD * k, 350e-12), cycles=160)
+    assert loop.model_error_pct(errors, ENABLE, model) == pytest.approx(0, abs=0.01)
+    assert seen["step"] == pytest.approx(350e-12)
+    assert seen["times"][0] == pytest.approx(PERIOD / 2)
+
+
+def test_model_error_takes_the_largest_difference_in_either_order():
+    def deviated(early, late):
+        def model(times, step):
+            values = response(times, step)
+            values[3] += early * step
+            values[40] += late * step
+            return values
+        return model
+    errors = rows(lambda k: response(PERIOD / 2 + PERIOD * k, 350e-12), cycles=160)
+    assert loop.model_error_pct(errors, ENABLE, deviated(0.05, -0.12)) == pytest.approx(12, abs=0.01)
+    assert loop.model_error_pct(errors, ENABLE, deviated(-0.12, 0.05)) == pytest.approx(12, abs=0.01)
+    assert loop.model_error_pct(errors, ENABLE, deviated(0.3, 0.0)) == pytest.approx(30, abs=0.01)
+
+
+def test_model_of_the_wrong_sign_differs_by_twice_the_step():
+    errors = rows(lambda k: response(PERIOD / 2 + PERIOD * k, 350e-12), cycles=160)
+    assert loop.model_error_pct(errors, ENABLE, lambda times, step: -response(times, step)) == \
+        pytest.approx(200, abs=0.01)
+
+
+def test_model_error_fails_on_a_garbled_model():
+    errors = rows(lambda k: response(PERIOD / 2 + PERIOD * k, 350e-12), cycles=160)
+    with pytest.raises(ValueError):
+        loop.model_error_pct(errors, ENABLE, lambda times, step: response(times, step)[:-1])
+    with pytest.raises(ValueError):
+        loop.model_error_pct(errors, ENABLE, lambda times, step: response(times, step) * np.nan)
+    with pytest.raises(ValueError):
+        loop.model_error_pct(errors[:10], ENABLE, response)
+
+
+# phase error table shared with the behavioural runs
+
+def square(t, edges, vdd, width=1e-9, rise=20e-12):
+    corners = np.sort(np.concatenate([edges, edges + rise, edges + width, edges + width + rise]))
+    levels = np.tile([0, vdd, vdd, 0], len(edges))
+    return np.interp(t, corners, levels)
+
+
+def test_phase_error_table_from_wrdata(tmp_path):
+    t = np.arange(0, 40e-9, 5e-12)
+    ref = 2e-9 + PERIOD * np.arange(6)
+    fb = ref + np.array([350, 300, 200, 100, 40, 10]) * 1e-12
+    columns = [t, square(t, ref, 1.2), t, square(t, fb, 1.2), t, 0.6 + 0 * t]
+    path = tmp_path / "run.txt"
+    np.savetxt(path, np.column_stack(columns))
+    errors, (ref_edges, fb_edges) = loop.phase_error_table(path, 1.2)
+    assert errors[:, 1] == pytest.approx([350e-12, 300e-12, 200e-12, 100e-12, 40e-12, 10e-12], abs=0.1e-12)
+    errors, _ = loop.phase_error_table(path, 1.2, after=ref[2] - 1e-9)
+    assert errors[0, 1] == pytest.approx(200e-12, abs=0.1e-12)
+
+
+def test_phase_error_table_needs_two_vectors(tmp_path):
+    path = tmp_path / "run.txt"
+    t = np.arange(0, 1e-9, 1e-12)
+    np.savetxt(path, np.column_stack([t, t]))
+    with pytest.raises(ValueError):
+        loop.phase_error_table(path, 1.2)
+
+
+# ngspice stopped and resumed
+
+DECK = """session test
+vref a 0 pulse(0 1 1n 20p 20p 2n 5n)
+r1 a b 100
+c1 b 0 10f
+.end
+"""
+
+
+def test_session_moves_an_edge_between_stops(tmp_path):
+    with loop.Session(DECK, tmp_path, "rc") as session:
+        session.run_to(10e-9, "tran 1p 30n 0 1p")
+        t, (a,) = session.table(["v(a)"])
+        assert t[-1] == pytest.approx(10e-9)
+        session("alter @vref[pulse] = [ 0 1 12.5n 20p 20p 2n 5n ]")
+        session.run_to(20e-9, "tran 1p 30n 0 1p")
+        t, (a,) = session.table(["v(a)"])
+    edges = loop.measure.crossings(t, a, 0.5)
+    assert edges[edges > 10e-9] == pytest.approx([12.51e-9, 17.51e-9], abs=2e-12)
+
+
+def test_session_fails_on_an_ngspice_error(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        with loop.Session(DECK, tmp_path, "rc") as session:
+            session("nonsense 3")
