@@ -25,10 +25,11 @@ MAX_STEP = 4e-12
 LOCK_CYCLES = 16
 FIRST_CYCLES = 10
 
-# settling is judged on the tank frequency over the last WINDOW, checked every CHECK
-WINDOW = 10e-9
-CHECK = 5e-9
-# half-window to half-window drift; the 30 ns tail seen at tt then has under 1 MHz to go
+# settling is judged on the tank frequency over the last two reference periods, checked every
+# period, since in the whole deck the reference modulates the tank at its own frequency
+WINDOW = 2 / FREF
+CHECK = 1 / FREF
+# drift from one period to the next; the 30 ns tail seen at tt then has under 1 MHz to go
 DRIFT_LIMIT = 0.15e6
 LONGEST = 300e-9
 
@@ -121,8 +122,13 @@ class Session:
         return text
 
     def run_to(self, stop, tran):
-        """Simulate on to time stop, starting the transient given by tran the first time."""
-        self(f"stop when time = {stop:.6e}")
+        """Simulate on to the first time point past stop, starting the transient given by tran the first time.
+
+        'stop when time = X' can miss X when no time point lands on it exactly, so the run stops on
+        the first point past X, and every older stop is deleted first since it would hold again.
+        """
+        self("delete all")
+        self(f"stop when time > {stop:.9e}")
         self("resume" if self.running else tran)
         self.running = True
         self.time = stop
@@ -131,8 +137,9 @@ class Session:
         path = self.folder / f"{name or self.name}.txt"
         self(f"wrdata {path.name} {' '.join(vectors)}")
         t, columns = waveforms(path)
-        if abs(t[-1] - self.time) > 1e-12:
+        if not self.time <= t[-1] < self.time + 2 * MAX_STEP:
             raise ngspice.SimulationError(f"{self.name} ended at {t[-1]:g} s, not at the stop at {self.time:g} s")
+        self.time = t[-1]
         return t, columns
 
     def close(self):
@@ -148,8 +155,7 @@ class Session:
 def reading(t, tank_p, tank_n, stop, window=WINDOW):
     """Tank frequency over the window ending at stop, and its drift from the first half to the second."""
     t, difference = np.asarray(t, dtype=float), np.asarray(tank_p, dtype=float) - np.asarray(tank_n, dtype=float)
-    # ngspice prints its stop time to ten digits
-    if t.size == 0 or t[0] > stop - window + 1e-12 or t[-1] < stop - 1e-12:
+    if t.size == 0 or t[0] > stop - window or t[-1] < stop:
         raise ValueError(f"the waveform does not cover {stop - window:g} to {stop:g} s")
     halves = []
     for start, end in ((stop - window, stop - window / 2), (stop - window / 2, stop)):
@@ -339,7 +345,12 @@ def calibrate(corner):
         low = oscillator.read(band, cm, preset["lo"])
         high = oscillator.read(band, cm, preset["hi"])
 
-    points = [(item["vctrl"], item["frequency"]) for item in (low, middle, high)]
+        # the quadratic through lo, mid and hi misses the curve by a few MHz, so the lock point is
+        # read once and found again with that reading in place of mid
+        guess = lock_point([(item["vctrl"], item["frequency"]) for item in (low, middle, high)], target)[0]
+        near = oscillator.read(band, cm, round(guess, 5))
+
+    points = [(item["vctrl"], item["frequency"]) for item in (low, near, high)]
     vlock, kvco_lock, frequency = lock_point(points, target)
     spread = low["frequency"] - high["frequency"]
     return dict(band=band, cm=cm, icp=pump_code(spread), vlock=vlock, kvco=(high["frequency"] - low["frequency"]) /

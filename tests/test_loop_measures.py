@@ -22,19 +22,19 @@ def tank(first, second, stop=20e-9, split=15e-9, step=2e-12):
 
 def test_reading_gives_frequency_and_rising_drift():
     t, p, n = tank(5.000e9, 5.002e9)
-    frequency, drift = loop.reading(t, p, n, 20e-9)
+    frequency, drift = loop.reading(t, p, n, 20e-9, window=10e-9)
     assert frequency == pytest.approx(5.001e9, abs=0.1e6)
     assert drift == pytest.approx(2e6, abs=0.1e6)
 
 
 def test_reading_gives_falling_drift():
     t, p, n = tank(5.002e9, 5.000e9)
-    assert loop.reading(t, p, n, 20e-9)[1] == pytest.approx(-2e6, abs=0.1e6)
+    assert loop.reading(t, p, n, 20e-9, window=10e-9)[1] == pytest.approx(-2e6, abs=0.1e6)
 
 
 def test_settled_tank_has_no_drift():
     t, p, n = tank(4.97e9, 4.97e9)
-    frequency, drift = loop.reading(t, p, n, 20e-9)
+    frequency, drift = loop.reading(t, p, n, 20e-9, window=10e-9)
     assert frequency == pytest.approx(4.97e9, rel=1e-5)
     assert abs(drift) < 0.05e6
 
@@ -42,9 +42,9 @@ def test_settled_tank_has_no_drift():
 def test_reading_outside_the_waveform_fails():
     t, p, n = tank(5e9, 5e9)
     with pytest.raises(ValueError):
-        loop.reading(t, p, n, 25e-9)
+        loop.reading(t, p, n, 25e-9, window=10e-9)
     with pytest.raises(ValueError):
-        loop.reading(t[:10], p[:10], n[:10], 20e-9)
+        loop.reading(t[:10], p[:10], n[:10], 20e-9, window=10e-9)
 
 
 # band search
