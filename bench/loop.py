@@ -43,9 +43,6 @@ GAIN_TARGET = 15 * 118.7e6
 FREQUENCY_TIME = 10e-9
 COMMON_MODE_TIME = 20e-9
 
-PFD_NODESET = "* the pfd's reset loop has a metastable operating point"
-
-
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
@@ -381,7 +378,7 @@ def loop_deck(corner, codes, tstop):
              "cload0 ck0 0 50f", "cload1 ck90 0 50f", "cload2 ck180 0 50f", "cload3 ck270 0 50f",
              "ikick 0 xpll.xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
              f".ic v(vctrl)={vlock} v(xpll.vcp)={vlock} v(xpll.xlf.n1)={vlock}",
-             PFD_NODESET,
+             "* the pfd's reset loop has a metastable operating point",
              f".nodeset v(xpll.xpfd.upn)={vdd} v(xpll.xpfd.dnn)={vdd}",
              ".options method=trap",
              ".control",

@@ -326,3 +326,59 @@ def test_session_fails_on_an_ngspice_error(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         with loop.Session(DECK, tmp_path, "rc") as session:
             session("nonsense 3")
+
+
+# model wiring
+
+def test_model_response_passes_the_measured_blocks(monkeypatch, tmp_path):
+    import types
+    seen = {}
+
+    class Filter:
+        def __init__(self, r1, c1, c2, r3, c3, c_vctrl=0.0):
+            self.r1, self.c1, self.c2, self.r3, self.c3, self.c_vctrl = r1, c1, c2, r3, c3, c_vctrl
+
+    class Loop:
+        def __init__(self, icp, detector_gain, kvco, filter, divide=32, fref=156.25e6):
+            seen.update(icp=icp, detector_gain=detector_gain, kvco=kvco, filter=filter)
+
+        def phase_error(self, times, step):
+            return np.zeros_like(times)
+
+    def characterise(corner, code):
+        seen["code"] = code
+        return dict(icp=120e-6, detector_gain=1.3, offset_s=-5e-12)
+
+    def vctrl_capacitance(corner, band, cm, vctrl):
+        seen["point"] = (band, cm, vctrl)
+        return 0.9e-12
+
+    def filter_from_netlist(path):
+        seen["netlist"] = path
+        return Filter(9e3, 28e-12, 0.6e-12, 20e3, 0.2e-12)
+
+    model = types.ModuleType("model")
+    model.filter_from_netlist = filter_from_netlist
+    model.loop = types.ModuleType("model.loop")
+    model.loop.Filter, model.loop.Loop = Filter, Loop
+    pump = types.ModuleType("bench.pump")
+    pump.characterise = characterise
+    oscillator = types.ModuleType("bench.oscillator")
+    oscillator.vctrl_capacitance = vctrl_capacitance
+    for name, module in (("model", model), ("model.loop", model.loop), ("bench.pump", pump),
+                         ("bench.oscillator", oscillator)):
+        monkeypatch.setitem(sys.modules, name, module)
+    import bench
+    monkeypatch.setattr(bench, "pump", pump, raising=False)
+    monkeypatch.setattr(bench, "oscillator", oscillator, raising=False)
+
+    corner = ngspice.Corner("tt", 1.2, tmp_path)
+    codes = dict(band=3, cm=15, icp=5, vlock=0.68, kvco_lock=-332e6)
+    phase_error = loop.model_response(corner, codes)
+    assert phase_error(np.ones(3), 350e-12) == pytest.approx(np.zeros(3))
+    assert seen["code"] == 5
+    assert seen["point"] == (3, 15, 0.68)
+    assert seen["netlist"] == corner.cells
+    assert seen["icp"] == 120e-6 and seen["detector_gain"] == 1.3
+    assert seen["kvco"] == pytest.approx(332e6)
+    assert seen["filter"].c_vctrl == 0.9e-12 and seen["filter"].r3 == 20e3 and seen["filter"].c1 == 28e-12
