@@ -8,6 +8,7 @@ reference is moved to lead the feedback by the step and the pump is enabled.
 
 import argparse
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -352,7 +353,7 @@ def calibrate(corner):
     spread = low["frequency"] - high["frequency"]
     return dict(band=band, cm=cm, icp=pump_code(spread), vlock=vlock, kvco=(high["frequency"] - low["frequency"]) /
                 (high["vctrl"] - low["vctrl"]), kvco_lock=kvco_lock, spread=spread, calibrated_hz=frequency,
-                readings=oscillator.readings, end_ns=session.time * 1e9)
+                readings=oscillator.readings, calibration_ns=session.time * 1e9)
 
 
 # closed loop
@@ -552,7 +553,7 @@ def main():
         print(f"reading{index}: band {item['band']} cm {item['cm']} vtune {item['vtune']:.4f} V, "
               f"vctrl {item['vctrl']:.4f} V, {item['frequency'] / 1e6:.2f} MHz, "
               f"drift {item['drift'] / 1e6:+.3f} MHz, settled after {item['settled_ns']:.0f} ns")
-    for key in ("band", "cm", "icp", "vlock", "kvco", "kvco_lock", "spread", "calibrated_hz", "end_ns"):
+    for key in ("band", "cm", "icp", "vlock", "kvco", "kvco_lock", "spread", "calibrated_hz", "calibration_ns"):
         print(f"{key} = {codes[key]:.6g}")
     print(f"calibration_drift_mhz = {max(abs(item['drift']) for item in codes['readings']) / 1e6:.3f}")
     print(f"calibration_s = {time.monotonic() - started:.0f}")
@@ -584,6 +585,9 @@ def main():
         else:
             print(f"model_error_pct = {model_error_pct(errors, run['enable'], phase_error):.2f}")
     print(f"wall_s = {time.monotonic() - started:.0f}")
+    # ngspice's own time as well, since the wall time stretches when other runs share the machine
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(item.ru_utime + item.ru_stime for item in usage):.0f}")
 
 
 # the tuning sweep's oscillator runs
