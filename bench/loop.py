@@ -34,8 +34,12 @@ CHECK = 1 / FREF
 DRIFT_LIMIT = 0.15e6
 LONGEST = 300e-9
 
-# tt trim code from the 32-code sweep of the sensed tank common mode
+# tt trim code from the 32-code sweep of the sensed tank common mode, and the 7.2 mV a code that
+# the sweep found, for the first step of the two-reading trim at the other corners
 TT_CM_CODE = 15
+CM_SLOPE = 7.2e-3
+# the sensed common mode settles more slowly than the frequency after a code change
+CM_DRIFT_LIMIT = 0.3e-3
 # the loop-gain trim keeps the pump code whose (code + 10) x frequency difference between the
 # preset's lo and hi levels is nearest this product, which is code 5 with the 118.7 MHz seen at tt
 GAIN_TARGET = 15 * 118.7e6
@@ -163,17 +167,17 @@ def reading(t, tank_p, tank_n, stop, window=WINDOW):
     return measure.frequency(t[inside], difference[inside], 0.0), halves[1] - halves[0]
 
 
-def settle(session, start, tran, vectors, read):
+def settle(session, start, tran, vectors, read, settled=lambda result: abs(result["drift"]) <= DRIFT_LIMIT):
     """Run on from start until the tank has settled; return the stop time and read's result there.
 
-    read(t, columns, stop) returns a dict holding frequency and drift.
+    read(t, columns, stop) returns a dict holding frequency and drift, which settled judges.
     """
     stop = start + WINDOW
     while True:
         session.run_to(stop, tran)
         t, columns = session.table(vectors)
         result = read(t, columns, t[-1])
-        if abs(result["drift"]) <= DRIFT_LIMIT:
+        if settled(result):
             return stop, result
         if stop - start >= LONGEST:
             raise ngspice.SimulationError(
@@ -230,6 +234,23 @@ def lock_point(points, target, lowest=0.25, highest=0.95):
     inside = float(np.clip(vlock, v[0], v[-1]))
     frequency = float(curve(inside) + slope(inside) * (vlock - inside))
     return vlock, float(slope(inside)), frequency
+
+
+def common_mode_code(readings, slope=CM_SLOPE):
+    """The code that brings the sensed common mode to its target: from one reading and the given
+    slope, or from the slope between two readings."""
+    if len(readings) == 2:
+        (first, second) = readings
+        if first["cm"] == second["cm"]:
+            raise ValueError("two common-mode readings at one code")
+        slope = (second["cm_error"] - first["cm_error"]) / (second["cm"] - first["cm"])
+        if not slope > 0:
+            raise ValueError(f"sensed common mode does not rise with the code: {slope * 1e3:.2f} mV a code")
+    elif len(readings) != 1:
+        raise ValueError(f"need one or two readings, got {len(readings)}")
+    last = readings[-1]
+    code = last["cm"] - measure._number(last["cm_error"], "cm_error") / slope
+    return int(np.clip(round(code), 0, 31))
 
 
 def pump_code(spread):
@@ -290,7 +311,7 @@ class Oscillator:
         self.readings = []
         self.tran = f"tran {MAX_STEP} {LONGEST * 12} 0 {MAX_STEP}"
 
-    def read(self, band, cm, vtune):
+    def read(self, band, cm, vtune, common_mode=False):
         vdd = self.corner.vdd
         if band != self.state["band"]:
             for bit, level in enumerate(bits(band, 3)):
@@ -305,12 +326,18 @@ class Oscillator:
         def read(t, columns, stop):
             tank_p, tank_n, vctrl, vsense, vtarget = columns
             frequency, drift = reading(t, tank_p, tank_n, stop)
-            return dict(frequency=frequency, drift=drift,
+            middle = stop - WINDOW / 2
+            halves = [measure.mean(t, vsense - vtarget, stop - WINDOW, middle),
+                      measure.mean(t, vsense - vtarget, middle, stop)]
+            return dict(frequency=frequency, drift=drift, cm_drift=halves[1] - halves[0],
                         vctrl=measure.mean(t, vctrl, stop - WINDOW, stop),
                         cm_error=measure.mean(t, vsense - vtarget, stop - WINDOW, stop))
 
+        def settled(result):
+            return abs(result["drift"]) <= DRIFT_LIMIT and (not common_mode or abs(result["cm_drift"]) <= CM_DRIFT_LIMIT)
+
         start = self.session.time
-        stop, result = settle(self.session, start, self.tran, self.VECTORS, read)
+        stop, result = settle(self.session, start, self.tran, self.VECTORS, read, settled)
         result.update(band=band, cm=cm, vtune=vtune, settled_ns=(stop - start) * 1e9)
         self.readings.append(result)
         return result
@@ -321,21 +348,20 @@ def calibrate(corner):
     target = DIVIDE * FREF
     preset = preset_levels(corner)
     mid = preset["mid"]
-    first = dict(band=4, cm=TT_CM_CODE) if corner.name == "tt" else dict(band=3, cm=8)
-    deck = calibration_deck(corner, first["band"], first["cm"], mid)
+    first = 4 if corner.name == "tt" else 3
+    deck = calibration_deck(corner, first, TT_CM_CODE, mid)
 
     with Session(deck, corner.folder, "calibrate") as session:
-        oscillator = Oscillator(session, corner, first["band"], first["cm"], mid)
+        oscillator = Oscillator(session, corner, first, TT_CM_CODE, mid)
 
-        # common-mode code at band 3 from two settled codes; tt keeps its swept code
+        # common-mode code at band 3, tt keeping its swept code. The second reading is taken at the
+        # code that the sweep's slope predicts, because every code step costs a slow settling.
         cm = TT_CM_CODE
         if corner.name != "tt":
-            low = oscillator.read(3, 8, mid)
-            high = oscillator.read(3, 24, mid)
-            slope = (high["cm_error"] - low["cm_error"]) / 16
-            if slope <= 0:
-                raise ngspice.SimulationError(f"sensed common mode does not rise with the code at {corner.name}")
-            cm = int(np.clip(round(8 - low["cm_error"] / slope), 0, 31))
+            cm = common_mode_code([oscillator.read(3, TT_CM_CODE, mid, common_mode=True)])
+            if cm != TT_CM_CODE:
+                readings = [oscillator.readings[-1], oscillator.read(3, cm, mid, common_mode=True)]
+                cm = common_mode_code(readings)
 
         band, found = band_search(lambda code: oscillator.read(code, cm, mid)["frequency"], target)
         middle = next(item for item in reversed(oscillator.readings)

@@ -382,3 +382,28 @@ def test_model_response_passes_the_measured_blocks(monkeypatch, tmp_path):
     assert seen["icp"] == 120e-6 and seen["detector_gain"] == 1.3
     assert seen["kvco"] == pytest.approx(332e6)
     assert seen["filter"].c_vctrl == 0.9e-12 and seen["filter"].r3 == 20e3 and seen["filter"].c1 == 28e-12
+
+
+# common-mode trim
+
+def test_common_mode_code_from_one_reading():
+    # 36 mV high at code 15 is five codes at 7.2 mV a code
+    assert loop.common_mode_code([dict(cm=15, cm_error=36e-3)]) == 10
+    assert loop.common_mode_code([dict(cm=15, cm_error=-36e-3)]) == 20
+
+
+def test_common_mode_code_from_two_readings_in_either_order():
+    low, high = dict(cm=10, cm_error=-20e-3), dict(cm=15, cm_error=30e-3)
+    assert loop.common_mode_code([high, low]) == 12
+    assert loop.common_mode_code([low, high]) == 12
+
+
+def test_common_mode_code_rejects_a_falling_or_garbled_sense():
+    with pytest.raises(ValueError):
+        loop.common_mode_code([dict(cm=10, cm_error=20e-3), dict(cm=15, cm_error=-30e-3)])
+    with pytest.raises(ValueError):
+        loop.common_mode_code([dict(cm=15, cm_error=float("nan"))])
+    with pytest.raises(ValueError):
+        loop.common_mode_code([dict(cm=15, cm_error=1e-3), dict(cm=15, cm_error=2e-3)])
+    with pytest.raises(ValueError):
+        loop.common_mode_code([])
