@@ -135,6 +135,12 @@ class Session:
         self.running = True
         self.time = stop
 
+    def restart(self):
+        """Drop the transient so far; the next run_to starts a new one from its operating point."""
+        self("destroy all")
+        self.running = False
+        self.time = 0.0
+
     def table(self, vectors, name=None):
         path = self.folder / f"{name or self.name}.txt"
         self(f"wrdata {path.name} {' '.join(vectors)}")
@@ -319,6 +325,9 @@ class Oscillator:
         if cm != self.state["cm"]:
             for bit, level in enumerate(bits(cm, 5)):
                 self.session(f"alter vc{bit} dc={vdd * level}")
+            # vset's filter takes hundreds of nanoseconds to follow a new code, so the oscillator
+            # starts again from an operating point with that code
+            self.session.restart()
         if vtune != self.state["vtune"]:
             self.session(f"alter vtune dc={vtune}")
         self.state = dict(band=band, cm=cm, vtune=vtune)
@@ -379,7 +388,8 @@ def calibrate(corner):
     spread = low["frequency"] - high["frequency"]
     return dict(band=band, cm=cm, icp=pump_code(spread), vlock=vlock, kvco=(high["frequency"] - low["frequency"]) /
                 (high["vctrl"] - low["vctrl"]), kvco_lock=kvco_lock, spread=spread, calibrated_hz=frequency,
-                readings=oscillator.readings, calibration_ns=session.time * 1e9)
+                readings=oscillator.readings,
+                calibration_ns=sum(item["settled_ns"] for item in oscillator.readings))
 
 
 # closed loop

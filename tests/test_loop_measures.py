@@ -407,3 +407,14 @@ def test_common_mode_code_rejects_a_falling_or_garbled_sense():
         loop.common_mode_code([dict(cm=15, cm_error=1e-3), dict(cm=15, cm_error=2e-3)])
     with pytest.raises(ValueError):
         loop.common_mode_code([])
+
+
+def test_session_restart_starts_a_new_transient(tmp_path):
+    with loop.Session(DECK, tmp_path, "rc") as session:
+        session.run_to(10e-9, "tran 1p 30n 0 1p")
+        session.restart()
+        session("alter @vref[pulse] = [ 0 1 0.5n 20p 20p 2n 5n ]")
+        session.run_to(3e-9, "tran 1p 30n 0 1p")
+        t, (a,) = session.table(["v(a)"])
+    assert t[0] == 0 and t[-1] == pytest.approx(3e-9, abs=2e-12)
+    assert loop.measure.crossings(t, a, 0.5) == pytest.approx([0.51e-9], abs=2e-12)
