@@ -34,10 +34,10 @@ CHECK = 1 / FREF
 DRIFT_LIMIT = 0.15e6
 LONGEST = 300e-9
 
-# tt trim code from the 32-code sweep of the sensed tank common mode, and the 7.2 mV a code that
+# tt trim code that the cmfb bench's search leaves, and the 4.2 mV a code that
 # the sweep found, for the first step of the two-reading trim at the other corners
-TT_CM_CODE = 15
-CM_SLOPE = 7.2e-3
+TT_CM_CODE = 17
+CM_SLOPE = 4.2e-3
 # the sensed common mode settles more slowly than the frequency after a code change
 CM_DRIFT_LIMIT = 0.3e-3
 # the loop-gain trim keeps the pump code whose (code + 10) x frequency difference between the
@@ -564,14 +564,15 @@ def model_error_pct(errors, enable, phase_error, last=LOCK_CYCLES):
 
 def model_response(corner, codes):
     """The loop model's phase_error(times, step) from the blocks measured at this corner."""
-    import model
     from bench import oscillator, pump
     from model.loop import Filter, Loop
+    from model.netlist import filter_from_netlist
 
     charge = pump.characterise(corner, codes["icp"])
     capacitance = oscillator.vctrl_capacitance(corner, codes["band"], codes["cm"], codes["vlock"])
-    lf = model.filter_from_netlist(corner.cells)
-    lf = Filter(lf.r1, lf.c1, lf.c2, lf.r3, lf.c3, c_vctrl=capacitance)
+    lf = filter_from_netlist(corner.cells, corner.name)
+    # the pump's own output capacitance sits on vcp beside C2
+    lf = Filter(lf.r1, lf.c1, lf.c2 + charge["c_vcp"], lf.r3, lf.c3, c_vctrl=capacitance)
     return Loop(charge["icp"], charge["detector_gain"], abs(codes["kvco_lock"]), lf).phase_error
 
 

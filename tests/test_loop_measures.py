@@ -347,25 +347,27 @@ def test_model_response_passes_the_measured_blocks(monkeypatch, tmp_path):
 
     def characterise(corner, code):
         seen["code"] = code
-        return dict(icp=120e-6, detector_gain=1.3, offset_s=-5e-12)
+        return dict(icp=120e-6, detector_gain=1.3, offset_s=-5e-12, c_vcp=0.15e-12)
 
     def vctrl_capacitance(corner, band, cm, vctrl):
         seen["point"] = (band, cm, vctrl)
         return 0.9e-12
 
-    def filter_from_netlist(path):
+    def filter_from_netlist(path, corner=None):
         seen["netlist"] = path
+        seen["corner"] = corner
         return Filter(9e3, 28e-12, 0.6e-12, 20e3, 0.2e-12)
 
     model = types.ModuleType("model")
-    model.filter_from_netlist = filter_from_netlist
     model.loop = types.ModuleType("model.loop")
     model.loop.Filter, model.loop.Loop = Filter, Loop
+    model.netlist = types.ModuleType("model.netlist")
+    model.netlist.filter_from_netlist = filter_from_netlist
     pump = types.ModuleType("bench.pump")
     pump.characterise = characterise
     oscillator = types.ModuleType("bench.oscillator")
     oscillator.vctrl_capacitance = vctrl_capacitance
-    for name, module in (("model", model), ("model.loop", model.loop), ("bench.pump", pump),
+    for name, module in (("model", model), ("model.loop", model.loop), ("model.netlist", model.netlist), ("bench.pump", pump),
                          ("bench.oscillator", oscillator)):
         monkeypatch.setitem(sys.modules, name, module)
     import bench
@@ -381,7 +383,9 @@ def test_model_response_passes_the_measured_blocks(monkeypatch, tmp_path):
     assert seen["netlist"] == corner.cells
     assert seen["icp"] == 120e-6 and seen["detector_gain"] == 1.3
     assert seen["kvco"] == pytest.approx(332e6)
+    assert seen["corner"] == "tt"
     assert seen["filter"].c_vctrl == 0.9e-12 and seen["filter"].r3 == 20e3 and seen["filter"].c1 == 28e-12
+    assert seen["filter"].c2 == pytest.approx(0.75e-12)
 
 
 # common-mode trim
