@@ -167,3 +167,151 @@ Oscillator drift read as a difference between decks
    the frequency at 4 to 10 ns and the vco bench at 6 to 11 ns, so both read it 20 to 30 MHz low, while the
    whole deck's pre-runs ran for over 50 ns. The benches now read frequencies only once the drift over their
    window is below 1 MHz, and print that drift.
+
+Repairs after the first loop
+----------------------------
+
+The notes below were met while the cases of the first loop's review were mended. Figures are from the
+schematic and name the bench that made them; the attempts at a missed limit are listed in order.
+
+Oscillator references still pushing the VCO
+   With ``vset``, ``vtarget`` and the varactor gate bias referred to ``vss`` and filtered, and the top-source
+   gate and ``vctl`` decoupled, the VCO still pushed 366 MHz/V at tt (20 mVpp at 20 MHz on ``vdd``, band 3,
+   ``vctrl`` 0.6 V through ``lf``). The replica followed ``vdd`` through its PMOS pair, and the amplifier's
+   PMOS mirror tracked ``vdd`` only to within 4 %, so 0.037 V/V reached ``vctl``. The attempts, each in the
+   same pushing run at tt:
+
+   1. References to ``vss``, gate and ``vctl`` decoupled, top source 1 um long: 366 MHz/V.
+   2. Replica without its PMOS pair: 142 MHz/V.
+   3. Filters on the bias current inputs of ``vco_core``, ``cm_dac`` and ``cmfb``: 154 MHz/V.
+   4. Replica top source cascoded, 160 uA reference diode: 120 MHz/V.
+   5. Two-section reference filters: 123 MHz/V.
+   6. Amplifier as a PMOS pair over an NMOS mirror: 103 MHz/V.
+   7. Cascode and replica bias diodes at 40 uA, DAC re-centred: 95.7 MHz/V.
+   8. A slower common-mode loop (10 pF on ``vctl``): 71 MHz/V.
+   9. A 1 MHz common-mode loop with ``vrep`` filtered: 60.5 MHz/V, but start-up settling got worse, so it
+      was reverted.
+
+   The cmfb bench reads 98.8, 91.5 and 117.1 MHz/V at tt, ss and ff with the design as it stands, against
+   the specification's budget of 24 MHz/V for the VCO. Holding paths ideally in the design of attempt 7
+   shows the shares: the top-source gate about 33 MHz/V, ``vctl`` (which moves 0.023 V/V, worth about
+   4.6 GHz per volt on ``vctl`` at 20 MHz) most of the rest, the references nothing, and with all of these
+   held 19.8 MHz/V is left to the top source's output conductance and drain capacitance. Its gds/ID is about
+   30 %/V at 0.22 V across it, and its 0.5 pF drain overlap keeps its gate 2 to 3 % off ``vdd`` whatever the
+   decoupling. The plan's second step, a regulated core rail, is an architecture change that needs its own
+   review before it is drawn, so the row stays open.
+
+Oscillator settling
+   The tank common mode drops about 45 mV at start-up and the varactor gates and their bias recover slowly.
+   A faster varactor gate bias (40 uA into 8.75 kohm with 9 pF) helps, but an 80 ns run at tt (band 3,
+   code 17) still gave 5.0100 GHz at 20 ns, 5.0125 at 40, 5.0131 at 50 and 5.0139 GHz at 75 ns, so the
+   oscillator comes within 1 MHz of its final frequency at about 50 ns. The vco and cmfb benches read from
+   56 ns, and the loop bench reads a frequency only once it moves less than 0.15 MHz from one reference period
+   to the next.
+
+Common-mode slope low at ss
+   With a 6.9 mV ``vset`` step the sensed tank common mode rose only 0.479 of the step between codes 24 and
+   31 at ss (cmfb bench). A 5.2 mV step, a range of about -82 to +75 mV around ``vtarget``, gives 0.539.
+
+Comparator offset in the trim
+   At code 16 the comparator reads low with the tank 5 mV above ``vtarget``, a systematic offset of about
+   +5 to +15 mV, which is most of the 10 to 20 mV of ``cm_error`` that the cmfb bench reads after trim.
+
+Quadrature under mismatch
+   The review's run gave 5.5 to 25 degrees with the first buffer. The attempts, in the div2 bench at tt with
+   ten fixed seeds unless a seed is named:
+
+   1. Long bias and tails (L of 2 to 4 um) and a cascoded 4 um / 0.25 um pair: 3.3 to 24.0 degrees over nine
+      seeds.
+   2. The same with an extra inverter on the converter output: 8.4 to 17.8 degrees over seeds 1 to 4.
+   3. A larger converter pair with the extra inverter: 5.8 to 14.4 degrees over three seeds.
+   4. AC coupling added to the cascoded design: 4.76 to 8.54 degrees, but the larger input pair stops the
+      divider at a 0.2 V clock at ss and the 4 um tail leaves the converter's tail 0.05 to 0.08 V.
+   5. A self-biased AC-coupled inverter in place of the converter: 6.35 degrees at seed 8.
+   6. The converter at 0.25 um does not switch at 2.5 GHz; the output inverter at 0.18 um gives 17.4
+      degrees and a half-size mirror 19.2 degrees at seed 8.
+   7. AC coupling on the first cut's sizes, with long bias and tails: 2.62 to 6.20 degrees (the design as it
+      stands).
+
+   Switching mismatch off group by group (seed 8, attempt 4, 8.54 degrees in full) left 0.70 degrees with
+   none in the buffers, 2.26 with the converter alone, 1.67 with the pre-amplifier alone and 4.46 with the
+   output inverter alone. The kit draws a length error of about 2 nm (sigma) a device that does not shrink
+   with area, about 1.5 % of drive at 0.13 um however wide, and it acts on a converter node that moves about
+   8 mV/ps. A converter with fast rail-to-rail edges is a topology change, so the row stays open.
+
+Output path pushing
+   The first buffer with the retimed tspc16 gave 140.4 ps/V at tt (paths bench). The cascoded AC-coupled
+   buffer gave 121.0 at tt and 63.7 ps/V at ff but fails at ss, as above. The design as it stands gives
+   137.5, 129.6 and 97.2 ps/V at tt, ss and ff, of which the buffers are about 106, div2 about 32 and the
+   bias about 6 ps/V at tt. CMOS stages on the raw supply cannot reach the 30 ps/V budget; a regulated rail
+   for them is the plan's second step and needs its own review.
+
+Retiming flip-flop output dip
+   In the retimed tspc16 the second retiming stage dipped to 0.4 V on each rise of its clock, because its
+   output stack was stronger than the stage discharging its internal node. A wider pull-down and a narrower
+   output stack fixed it. The ss hot end then had 65 ps of slack, and a wider first stage and second
+   retiming stage brought it to 92 ps (tspc16 bench).
+
+Operating points of the divider chain
+   The tspc16 bench lost its operating point at ss and -40 C, and now ramps its supply. Mismatch sample 7 of
+   the div2 bench hung in the fallback operating-point search with the retimed tspc16, and a ``.nodeset`` on
+   the divider's latch outputs fixed it. The div2 bench also stopped on too small a time step on the
+   receivers' supply, which a 1 ohm and 2 pF decoupling removed.
+
+Pump enable
+   With ``en`` low the first pump pulled its mirror gates to the rails, so 10 ns after ``en`` its currents
+   were still 98.8 % (tt) and 94.9 % (ss) away from their settled values. The mirrors now stay biased, and
+   ``en`` drives pass gates between the switches and ``vcp`` while idle devices hold each switch's node at
+   the dummy node. Series enable devices on the ``vcp`` side alone moved the large source and sink nodes at
+   every steer, and the zero-charge phase at ss went to -16, -27 and -45 ps, so the dummy paths carry
+   always-on copies of the same pass gates. A PMOS enable device twice as wide as the NMOS one kicked
+   ``vctrl`` by -7.7 mV; equal widths give under 1.1 mV. The pump bench reads the dummy node within 3.9 to
+   7.9 mV of ``vcp`` 10 ns after ``en`` at the three corners.
+
+Dummy node off vcp at the window's ends
+   The up and down mismatch current (3 to 5 %) flows through the dummy amplifier's output, so ``vd`` sat
+   up to 50 mV from ``vcp`` at the ends of the window at ss. A four times larger tail (80 uA) brings it to
+   about 30 mV. The pass gates added about 0.16 pF on ``vcp``, so C2 is drawn 0.45 pF to keep about 0.6 pF.
+
+Static offset and the detector's gain
+   The attempts at pulses of 80 to 130 ps and a gain of 1 within 5 %, in the pump bench and
+   ``bench/pfd_dev.py`` at ss unless named:
+
+   1. Reset request split into two stacks in opposite order, stronger output NANDs, faster reset delay: ff
+      pulses 93 to 96 ps, ss still 160 to 180 ps, and the offset at ss -29, -45 and -68 ps. Reverted.
+   2. Output chains of three inverters, or a pass gate and two inverters: ``dnb`` stayed above 0.25 V at ss.
+      Reverted.
+   3. Up gating from ``upa`` and down gating from ``dnn``: ``upb`` never fell below 0.6 V, offset -71.9 ps at
+      0.9 V. Reverted.
+   4. Sharper final drivers and equal first stages: gain 1.45 and offset -22 ps at ss, 0.6 V. Reverted.
+   5. The up driver's PMOS narrowed from 4 to 3.5 um, which centres the zero-charge phase over the window:
+      worst -9.39 ps at tt, +8.35 at ss and -13.44 ps at ff (the design as it stands).
+
+   The detector's gain stays at 1.17 to 1.35. The ratio of gate delays from ss to ff is about 1.75, so
+   pulses of 80 to 130 ps at every corner need at least about 35 ps of RC and at most 90 ps of gate delay at
+   ss, which the present chains cannot pass. A two-stage dummy amplifier and faster balanced output chains
+   are the next step.
+
+Loop bench calibration
+   The bench now drives ngspice through a pipe, stops the run, reads the waveform and changes sources before
+   it goes on. A ``stop when time = X`` never fired when no time point landed on X, and the run carried on;
+   it stops on the first point past X. Windows of 5 ns gave false settled readings in the whole deck,
+   because the reference modulates the tank at its own frequency, so readings span whole reference periods.
+   A code change in a running oscillator took about 190 ns at ss to settle through the ``vset`` filter, so
+   the oscillator restarts for each common-mode code. A quadratic through the lo, mid and hi readings missed
+   the tuning curve by 2.7 MHz; one more reading at the first lock estimate brings the whole deck within
+   0.6 MHz of the calibration (-0.547 MHz at tt).
+
+Model noise inputs
+   SciPy's matrix exponential ran on threaded OpenBLAS and took 8 s a call on a loaded machine; the model has
+   its own series form and runs BLAS on one thread. The coil's 3.4 ohm series resistor sits between the two
+   forced tank nodes in ``.noise`` and read as flicker, so the coil is run alone and counted at the carrier
+   only. Step drives on the slow bias nodes were confounded by the oscillator still settling; the
+   sensitivities come from sine drives at whole cycles with a drift term.
+
+Control logic
+   The half-LSB step of the common-mode trim first read a code that had already settled, and at ss kept
+   code 6 (6.8 mV off) over code 7 (1.8 mV); the step now moves between the two codes from the settled one
+   and reads the comparator after about 0.7 time constants. The gain target's shift field wrapped at the
+   largest window and was widened. The plant's first slip added whole cycles to the phase, which the divider
+   count never saw; a slip is now a burst of extra divider edges.
