@@ -352,6 +352,21 @@ class Oscillator:
         return result
 
 
+def trim_common_mode(oscillator, corner, mid):
+    """Common-mode code at band 3, tt keeping its swept code.
+
+    The second reading is taken at the code that the sweep's slope predicts, because every code step
+    costs a slow settling.
+    """
+    if corner.name == "tt":
+        return TT_CM_CODE
+    cm = common_mode_code([oscillator.read(3, TT_CM_CODE, mid, common_mode=True)])
+    if cm != TT_CM_CODE:
+        readings = [oscillator.readings[-1], oscillator.read(3, cm, mid, common_mode=True)]
+        cm = common_mode_code(readings)
+    return cm
+
+
 def calibrate(corner):
     """Codes and lock voltage for 32 x fref, as the start-up sequence leaves them."""
     target = DIVIDE * FREF
@@ -363,14 +378,7 @@ def calibrate(corner):
     with Session(deck, corner.folder, "calibrate") as session:
         oscillator = Oscillator(session, corner, first, TT_CM_CODE, mid)
 
-        # common-mode code at band 3, tt keeping its swept code. The second reading is taken at the
-        # code that the sweep's slope predicts, because every code step costs a slow settling.
-        cm = TT_CM_CODE
-        if corner.name != "tt":
-            cm = common_mode_code([oscillator.read(3, TT_CM_CODE, mid, common_mode=True)])
-            if cm != TT_CM_CODE:
-                readings = [oscillator.readings[-1], oscillator.read(3, cm, mid, common_mode=True)]
-                cm = common_mode_code(readings)
+        cm = trim_common_mode(oscillator, corner, mid)
 
         band, found = band_search(lambda code: oscillator.read(code, cm, mid)["frequency"], target)
         middle = next(item for item in reversed(oscillator.readings)

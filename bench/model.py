@@ -15,6 +15,7 @@ import numpy as np  # noqa: E402
 
 from bench import measure, ngspice  # noqa: E402
 from bench import noise as noise_bench  # noqa: E402
+from bench import loop as loop_bench  # noqa: E402
 from bench.loop import GAIN_TARGET, levels as code_sources  # noqa: E402
 from model import noise, ripple  # noqa: E402
 from model.loop import Filter, Loop  # noqa: E402
@@ -88,6 +89,10 @@ def sine_phasor(t, v, frequency):
     return complex(sine, cosine)
 
 
+class Curves(dict):
+    """Band curves by band, each a dict of vctrl to frequency."""
+
+
 def gain_code(spread):
     """The logic's loop-gain trim: the pump code whose (code + 10) x spread is nearest the target."""
     if not np.isfinite(spread) or spread <= 0:
@@ -113,14 +118,19 @@ def lock_point(curve, target):
 
 
 def measure_band(corner, cm, band, volts, curves):
-    """Add the settled frequencies of band at volts to curves[band], keyed by the asked vctrl."""
+    """Add the settled frequencies of band at volts to curves[band], keyed by the asked vctrl.
+
+    curves may carry a reader (curves.reader, a callable of band, cm and volts) that reads them in a
+    running oscillator; otherwise each point is a run of its own.
+    """
     from bench import oscillator
 
     known = curves.setdefault(band, {})
     missing = [value for value in volts if value not in known]
     if not missing:
         return
-    found = oscillator.tuning(corner, band, cm, missing)
+    reader = getattr(curves, "reader", None) or (lambda band, cm, volts: oscillator.tuning(corner, band, cm, volts))
+    found = reader(band, cm, missing)
     if len(found) != len(missing):
         raise ValueError(f"tuning gave {len(found)} points for {len(missing)} asked")
     for value, (_, frequency) in zip(missing, found):
@@ -209,13 +219,20 @@ def main():
 
     from bench import oscillator, paths
 
-    # trims, band curves and the loop at each target
-    cm = oscillator.trim_code(corner)
+    # trims and band curves, read in one running oscillator as the loop bench's calibration reads them
     levels = preset_levels(corner)
+    deck = loop_bench.calibration_deck(corner, TRIM_BAND, loop_bench.TT_CM_CODE, levels["mid"])
+    with loop_bench.Session(deck, corner.folder / "tuning", "tuning") as session:
+        reader = loop_bench.Oscillator(session, corner, TRIM_BAND, loop_bench.TT_CM_CODE, levels["mid"])
+        cm = loop_bench.trim_common_mode(reader, corner, levels["mid"])
+        curves = Curves()
+        curves.reader = lambda band, code, volts: [(value, reader.read(band, code, value)["frequency"])
+                                                   for value in volts]
+        points = lock_points(corner, cm, levels, TARGETS, curves)
     print(f"cm_code = {cm}")
     for name, level in levels.items():
         print(f"preset_{name}_v = {level:.4f}")
-    points = lock_points(corner, cm, levels, TARGETS, {})
+    print(f"tuning_ns = {sum(item['settled_ns'] for item in reader.readings):.1f}")
     found = loops(corner, cm, points)
     print_loops(points, found)
 

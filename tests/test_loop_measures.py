@@ -392,8 +392,8 @@ def test_model_response_passes_the_measured_blocks(monkeypatch, tmp_path):
 
 def test_common_mode_code_from_one_reading():
     # 36 mV high at code 15 is five codes at 7.2 mV a code
-    assert loop.common_mode_code([dict(cm=15, cm_error=36e-3)]) == 10
-    assert loop.common_mode_code([dict(cm=15, cm_error=-36e-3)]) == 20
+    assert loop.common_mode_code([dict(cm=15, cm_error=36e-3)], slope=7.2e-3) == 10
+    assert loop.common_mode_code([dict(cm=15, cm_error=-36e-3)], slope=7.2e-3) == 20
 
 
 def test_common_mode_code_from_two_readings_in_either_order():
