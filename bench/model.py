@@ -241,8 +241,11 @@ def main():
     point, loop = points[middle], found[middle]
     pushing = oscillator.vco_pushing(corner, point["band"], cm, point["vlock"])
     coupling = vctrl_coupling(corner, point["code"], point["vlock"])
-    displacements = ripple.paths(loop, middle, pushing, paths.output_pushing(corner), paths.feedback_pushing(corner),
-                                 coupling, -point["kvco"])
+    output, feedback = paths.output_pushing(corner), paths.feedback_pushing(corner)
+    print(f"vco_pushing_mhz_v = {abs(pushing) / 1e6:.2f}")
+    print(f"output_pushing_ps_per_v = {abs(output) * 1e12:.3f}")
+    print(f"feedback_pushing_ps_per_v = {abs(feedback) * 1e12:.3f}")
+    displacements = ripple.paths(loop, middle, pushing, output, feedback, coupling, -point["kvco"])
     total, alone = ripple.peak_to_peak(displacements)
     share = ripple.shares(displacements)
     for name in displacements:
