@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import cm_sweep, loop, measure, ngspice
+from bench import cmfb, loop, measure, ngspice, oscillator
 
 VCTRL = (0.3, 0.6, 0.9)
 BANDS = 8
@@ -128,6 +128,7 @@ def write_case(path, corner_name, commit, common_mode, trim, preset, curves):
     lines += [f"  {numbers(kvco_at_points(row), '{:.6e}')}," for row in curves]
     lines += ["]", "",
               "[common_mode]",
+              "# sensed oscillating at codes 0, 8, 16, 24 and 31, interpolated over vset between them",
               "band = 3",
               f"vtarget = {np.mean(vtarget):.5f}",
               f"code = {numbers(codes, '{:d}')}",
@@ -140,14 +141,14 @@ def corner_case(corner_name, pool, output):
     folder = ngspice.ROOT / "build" / "cases" / corner_name
     commit = source_commit()
 
-    halves = [list(range(0, CODES, 2)), list(range(1, CODES, 2))]
-    found = {}
-    for job in [pool.submit(cm_sweep.simulate, half, folder / f"cm{index}", corner_name)
-                for index, half in enumerate(halves)]:
-        found.update(job.result())
+    # vset at every code from operating points, the sensed tank at the cmfb bench's swept codes
+    # oscillating, and the sensed tank between them interpolated over vset
+    corner = ngspice.Corner(corner_name, ngspice.CORNERS[corner_name]["vdd"], folder / "common_mode")
+    vset, vtarget = cmfb.dac_levels(corner)
+    jobs = {code: pool.submit(oscillator.common_mode, corner, code) for code in cmfb.SWEEP}
+    swept = np.array([jobs[code].result()["vsense"] for code in cmfb.SWEEP])
     codes = list(range(CODES))
-    vsense = np.array([found[f"vsense_{code}"] for code in codes])
-    vtarget = np.array([found[f"vtarget_{code}"] for code in codes])
+    vsense = np.interp(vset, vset[list(cmfb.SWEEP)], swept)
     trim = int(np.argmin(np.abs(vsense - vtarget)))
 
     preset_job = pool.submit(preset_levels, corner_name, folder)
