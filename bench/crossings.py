@@ -45,6 +45,8 @@ def environment(crossing, folder, header):
                SIGNOFF_TEMP=str(settings["temp"]), SIGNOFF_RES=settings["res"], SIGNOFF_CAP=settings["cap"],
                SIGNOFF_HBT=settings["hbt"], SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_SEED="1")
     env.pop("SIGNOFF_NETLIST", None)
+    # with a header given, the benches leave the kit's OSDI models to the caller, as under signoff
+    env["SPICE_USERINIT_DIR"] = str(ngspice._init_folder())
     return env
 
 
