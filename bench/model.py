@@ -64,7 +64,9 @@ def vctrl_coupling(corner, code, vlock):
              "xpreset vdd 0 ib_pre vctrl sel_lo sel_mid sel_hi preset",
              "vlo sel_lo 0 0", "vmid sel_mid 0 0", "vhi sel_hi 0 0",
              # the tank sits at its common mode, referred to vss, while the varactors load vctrl
-             "xvar vdd 0 tank_p tank_n vctrl varactor", "rtp tank_p tcm 1k", "rtn tank_n tcm 1k", "vtcm tcm 0 0.5",
+             "xvar vdd 0 tank_p tank_n vctrl vbr varactor", "rtp tank_p tcm 1k", "rtn tank_n tcm 1k", "vtcm tcm 0 0.5",
+             # the varactor gate bias's reference, a pmos diode at 40 uA as in vco_core
+             "xmbr vbr vbr vdd vdd sg13_lv_pmos w=40u l=1u ng=4", "ibr vbr 0 40u",
              f".ic v(vctrl)={vlock} v(vcp)={vlock} v(xlf.n1)={vlock}",
              ".options method=trap", ".control", f"tran 0.1n {RIPPLE_STOP} 0 0.1n",
              "wrdata coupling.txt v(vctrl)", ".endc", ".end"]

@@ -222,8 +222,8 @@ def core_noise(corner, band, cm, vctrl, bias, carrier):
     vdd = corner.vdd
     lines = ["tank noise current at the cycle's bias points", corner.includes(),
              f"vsupply vdd 0 {vdd}", "iib vdd ib 10u",
-             "xcore vdd 0 tank_p tank_n vctl ib vbp vco_core",
-             "xvar vdd 0 tank_p tank_n vctrl varactor",
+             "xcore vdd 0 tank_p tank_n vctl ib vbp vbr vcas vco_core",
+             "xvar vdd 0 tank_p tank_n vctrl vbr varactor",
              "xbank 0 tank_p tank_n b0 b1 b2 cap_bank",
              "xsense 0 tank_p tank_n vsense cm_sense",
              code_sources("b", band, 3, vdd), f"vtune vctrl 0 {vctrl}",
