@@ -96,9 +96,9 @@ def _init_folder():
     osdi = sorted((KIT / "osdi").glob("*.osdi"))
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"] + [f"osdi {path}" for path in osdi]
     # written aside and renamed, so that a run starting at the same moment never reads half a file
-    staged = folder / f".spiceinit.{os.getpid()}"
-    staged.write_text("\n".join(lines) + "\n")
-    staged.replace(folder / ".spiceinit")
+    with tempfile.NamedTemporaryFile("w", dir=folder, prefix=".spiceinit.", delete=False) as staged:
+        staged.write("\n".join(lines) + "\n")
+    Path(staged.name).replace(folder / ".spiceinit")
     return folder
 
 
