@@ -171,6 +171,67 @@ it 3.6 mV below ``vtarget``. At ss the slope is 2.06 with code 7, and at ff 1.63
 the stack from foot to top source to fit 1.14 V at ss with 60 mV to spare, and by ``sizing/vco_headroom.py``
 it needs 1.147 V at DC, which stays open.
 
+Control logic
+-------------
+
+``rtl/mobiq_ctrl.sv`` runs on ``clk_ref`` with an asynchronous active-low reset. A Gray-coded count of
+``fb_clk`` crosses into that domain through a two-stage synchroniser. After reset and a 1 us bias and VCO
+start it trims the common mode at band 3, searches the band with ``vctrl`` at ``sel_mid``, trims the common
+mode again in the chosen band, trims the loop gain, closes the loop and watches lock. Each step has a
+watchdog and a fail flag.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Fields (reset value)
+   * - 0
+     - CTRL
+     - [0] enable, [1] start (write 1, reads 0), [2] auto-recalibrate, [3] manual band, [4] manual cm code,
+       [5] manual icp code (all 0)
+   * - 1
+     - BAND
+     - [2:0] band in use; a write sets the manual band (3)
+   * - 2
+     - CMCODE
+     - [4:0] cm code in use; a write sets the manual code (16). [6:5] trim step wait, 32 << field reference
+       cycles (2, so 128)
+   * - 3
+     - ICP
+     - [3:0] pump code in use; a write sets the manual code (5). [5:4] preset settling wait, 256 << field
+       cycles (2, so 1024)
+   * - 4
+     - STATUS
+     - busy, done, lock, lol (cleared by writing 1), band_fail, cm_fail, gain_fail, timeout (bits 0 to 7)
+   * - 5
+     - LOCKCFG
+     - [5:0] loop-gain target in eighths of a count at a 1024-cycle window, scaled with the window (46, so
+       368); [7:6] windows to qualify lock, 4 << field (2, so 16)
+   * - 6
+     - WINDOWS
+     - [1:0] band search count, 64 << field (256); [3:2] bracketing count, 512 << field (2048); [5:4] gain
+       count, 256 << field (1024); [7:6] lock window, 16 << field (64)
+   * - 7
+     - ID
+     - 0x51
+
+The common-mode trim is a 5-step successive approximation on ``cm_hi`` with a final half-LSB step, each
+step waiting 128 reference cycles, five time constants of the ``vset`` filter. The band search is a 3-bit
+successive approximation over 256 cycles, and the two bands that bracket the target are then counted over
+2048 cycles each and the nearer is kept. band_fail is set when the kept band's count misses the target by
+more than half the step that the two counts measure, plus one count. The loop-gain trim counts at
+``sel_lo`` and ``sel_hi`` over 1024 cycles each and keeps the ``icp`` code whose (code + 10) x difference is
+nearest the target. Lock is the accumulated difference of ``fb_clk`` and reference counts staying within one
+count for 16 windows of 64 cycles. Once locked, the sum leaving one count sets ``lol``; before lock, the sum
+reaching three sets it. With auto-recalibrate the sequence then restarts at the band search, and without it
+the sum is cleared and lock requalifies.
+
+The logic bench (``bench/logic.py``, cocotb on Verilator around the cycle plant ``model/plant.py``) runs 22
+cases with 221 checks and no failure, and the Icarus reset test finds no unknown output
+(``signoff sim signoff/mobiq.toml logic --corner tt``). Cold start to lock takes 87.1 us in the plant with
+the default windows, and 28.1 us with the shortest, against the 20 us stretch row.
+
 Blocks
 ------
 
