@@ -21,7 +21,8 @@ from bench import measure, ngspice
 FREF = 156.25e6
 DIVIDE = 32
 STEP = 350e-12
-SETTLE = 1e-6
+# the loop comes within 2 ps of its locked phase about 750 ns after enabling (loop bench, tt and ss)
+SETTLE = 0.8e-6
 MAX_STEP = 4e-12
 LOCK_CYCLES = 16
 FIRST_CYCLES = 10
