@@ -12,7 +12,8 @@ PLAUSIBLE = (3e9, 7e9)
 
 
 def figures(text):
-    if re.search(r"^\s*Error\b|\bfailed\b", text, re.M):
+    # gmin stepping that fails before source stepping finds the operating point is only a warning
+    if re.search(r"^\s*Error\b|^(?!.*stepping failed).*\bfailed\b", text, re.M):
         raise ValueError("the vco deck reports an error or a failed measure")
     names = [f"{kind}_b{code}_{end}" for kind in ("f", "drift") for code in range(BANDS) for end in ("lo", "hi")]
     values = measure.read_values(text, names)

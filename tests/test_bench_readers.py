@@ -86,6 +86,12 @@ def test_missing_drift_fails(tmp_path, monkeypatch, capsys):
         run_post(tmp_path, monkeypatch, capsys, text)
 
 
+def test_operating_point_stepping_warning_is_read_past(tmp_path, monkeypatch, capsys):
+    tops = [5.3e9 - 0.07e9 * code for code in range(8)]
+    text = "Warning: Dynamic gmin stepping failed\n" + band_log(tops, [top - 0.17e9 for top in tops])
+    assert vco_post.figures(text)["f_high_ghz"] == pytest.approx(5.3)
+
+
 def test_failed_measure_fails(tmp_path, monkeypatch, capsys):
     tops = [5.30e9 - 0.07e9 * code for code in range(8)]
     text = band_log(tops, [top - 0.17e9 for top in tops]) + "meas tran tq failed!\n"
