@@ -18,43 +18,64 @@ ref ──► pfd ──► cp ──► lf ──vctrl──► lcvco ───
 
 ## Results
 
-Every figure is from the schematic: no layout is drawn yet, and the loop model is not built yet, so no
-figure comes from the model or from an extracted layout. The loop, vco and bias figures come from the benches
-of that name in `signoff run signoff/mobiq.toml`, as `.ci/run` runs it on a clean clone; the common-mode
-sweep comes from `make cm-sweep`. Random jitter is not given, because its estimate needs the model.
+Every figure is from the schematic (no layout is drawn yet) or from the loop model fed by schematic runs,
+as the source column says. Random jitter is always an estimate. The runs are named below the table.
 
-| Figure | Limit | tt | ss | ff | Run |
+| Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Phase error, largest over the last 16 reference cycles | at most 25 ps | 11.8 ps | 22.2 ps | 8.7 ps | loop bench |
-| Phase step the loop settles from | at least 300 ps | 335.1 ps | 339.3 ps | 333.9 ps | loop bench |
-| Supply power, locked | at most 35 mW at tt | 8.92 mW | 7.73 mW | 9.98 mW | loop bench |
-| Lowest frequency, lowest band, vctrl 0.9 V | at most 4.90 GHz | 4.644 GHz | 4.670 GHz | 4.622 GHz | vco bench |
-| Highest frequency, highest band, vctrl 0.3 V | at least 5.10 GHz | 5.315 GHz | 5.439 GHz | 5.213 GHz | vco bench |
-| Least overlap of neighbouring bands | at least 20 % | 57.0 % | 51.2 % | 62.8 % | vco bench |
-| Spread of ib_cp x rppd over -40 to 105 C | at most 10 % (own row) | 0.7 % | 2.4 % | 2.7 % | bias bench |
-| Sensed tank common mode against the setpoint code | monotonic, slope at least 0.5 | monotonic, slope 2.36, code 15 | monotonic, slope 2.06, code 7 | monotonic, slope 1.63, code 21 | `make cm-sweep CORNER=...` |
+| Phase error, largest over the last 16 reference cycles | at most 25 ps | 1.62 ps | 0.94 ps | 1.44 ps | schematic, loop bench (A) |
+| Phase step the loop settles from | at least 300 ps | 339.2 ps | 340.1 ps | 338.9 ps | schematic, loop bench (A) |
+| Feedback edges in the first ten cycles after enabling | exactly 10 | 10 | 10 | 10 | schematic, loop bench (A) |
+| Share of the phase offset removed in those ten cycles | at least 20 % | 61.1 % | 53.1 % | 59.7 % | schematic, loop bench (A) |
+| Model against transistors, largest difference over the step response | at most 20 % | 13.6 % | 19.9 % | 14.3 % | model and schematic, loop bench (A) |
+| Supply power, locked | at most 35 mW at tt | 10.7 mW | 8.58 mW | 12.4 mW | schematic, loop bench (A) |
+| Lowest frequency, lowest band, vctrl 0.9 V | at most 4.90 GHz | 4.658 GHz | 4.675 GHz | 4.612 GHz | schematic, vco bench (B) |
+| Highest frequency, highest band, vctrl 0.3 V | at least 5.10 GHz | 5.334 GHz | 5.446 GHz | 5.195 GHz | schematic, vco bench (B) |
+| Least overlap of neighbouring bands | at least 20 % | 57.1 % | 50.2 % | 63.5 % | schematic, vco bench (B) |
+| Frequency drift across a reading window (own row) | at most 1 MHz | 0.22 MHz | 0.22 MHz | 0.16 MHz | schematic, vco bench (B) |
+| Divide-by-2 input common mode after trim | at most 25 mV | 12.6 mV | 10.2 mV | 19.8 mV | schematic, cmfb bench (B, C) |
+| Sensed common mode per volt of vset, least (own row) | at least 0.5 | 0.80 | 0.54 | 0.91 | schematic, cmfb bench (B, C) |
+| VCO pushing, 20 mVpp at 20 MHz (own row) | at most 24 MHz/V | 99.6 MHz/V | 91.5 MHz/V | 117.1 MHz/V | schematic, cmfb bench (B, C), not met |
+| Tank common mode per volt of vdd at 20 MHz | | 0.158 V/V | 0.212 V/V | 0.162 V/V | schematic, cmfb bench (B, C) |
+| Quadrature error, ten fixed mismatch seeds | at most 2 deg | 2.62 to 6.20 deg | | | schematic, div2 bench (C), not met |
+| Output-path pushing (own row) | at most 30 ps/V | 137.5 ps/V | 129.6 ps/V | 97.2 ps/V | schematic, paths functions (C), not met |
+| Retiming slack of tspc16, -40 to 105 C (own row) | at least 50 ps | 87.7 ps | 92.1 ps | 64.4 ps | schematic, tspc16 bench (C) |
+| Reference spur | at most -42 dBc at ss | -85.5 dBc | -86.1 dBc | -84.5 dBc | schematic, pump bench (B, C) |
+| Zero-charge phase, worst over vctrl 0.3 to 0.9 V (own row) | within 10 ps | -9.39 ps | 8.35 ps | -13.44 ps | schematic, pump bench (C), not met at ff |
+| Phase detector gain, worst over the window (own row) | 0.95 to 1.05 | 1.233 | 1.347 | 1.168 | schematic, pump bench (C), not met |
+| Dummy node from vcp 10 ns after enabling (own row) | at most 20 mV | 6.04 mV | 3.85 mV | 7.89 mV | schematic, pump bench (B, C) |
+| Spread of ib_cp x rppd over -40 to 105 C (own row) | at most 10 % | 0.68 % | 2.4 % | 2.7 % | schematic, bias bench (B, earlier runs) |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 22, 0 | | | RTL, logic bench (B) |
+| Cold start to lock (stretch row) | at most 20 us | 87.1 us | | | cycle plant, logic bench (B), not met |
 
-The loop bench picks, at each corner, the band nearest 32 x 156.25 MHz at `sel_mid`, the common-mode code
-(from `make cm-sweep` at tt, from two codes at the other corners), the pump code by the (code + 10) rule and
-the lock voltage, then runs the whole transistor deck for 1 us from a 350 ps reference step.
+The bandwidth, phase margin, random jitter estimate and supply-ripple jitter rows come from the model bench,
+which measures every block at its corner and runs the loop model; it had not finished a corner on a shared
+machine before this table was written, so its figures are given by the CI run and stand in
+`signoff/pending` until they are read there.
 
-| Corner | Band | cm code | icp code | Lock vctrl | KVCO | Wall time |
+Runs: (A) `python3 -m bench.loop --corner tt|ss|ff` on commit 4e10b0d, three corners side by side with
+other simulations on eight cores, 1 us after enabling (the bench now runs 0.8 us, by which time these runs
+were within 2 ps of their locked phase). (B) `signoff sim signoff/mobiq.toml BENCH --corner C` on this
+session's commits. (C) runs of the same benches while the blocks were repaired, on the same circuits.
+
+| Corner | Band | cm code | icp code | Lock vctrl | KVCO at lock | Loop bench wall time |
 |---|---|---|---|---|---|---|
-| tt | 3 | 15 | 5 | 0.655 V | -330 MHz/V | 1661 s |
-| ss | 3 | 7 | 5 | 0.747 V | -331 MHz/V | 1587 s |
-| ff | 2 | 22 | 6 | 0.707 V | -329 MHz/V | 1668 s |
+| tt | 3 | 17 | 5 | 0.639 V | -330 MHz/V | 3357 s |
+| ss | 4 | 22 | 5 | 0.585 V | -318 MHz/V | 3401 s |
+| ff | 1 | 14 | 5 | 0.708 V | -322 MHz/V | 3492 s |
 
-The wall times are those that the loop bench printed in a clean-clone CI run of commit de384fd on eight
-cores with nothing else running (calibration, pre-runs and the 1 us run, one core a corner). That run took
-33 minutes in all and `signoff run` 28 of them. They stay under the 30 minutes a corner after which the
-specification lets a split run replace the whole transistor run, so the whole run is kept at every corner.
-Figures of 76 to 85 minutes given here before came from a run that shared the machine with other
-simulations.
+The loop bench picks the band by a 3-bit successive approximation and the bracketing pair, the
+common-mode code, the pump code by the (code + 10) rule and the lock voltage in one running oscillator,
+reading a frequency only once it moves less than 0.15 MHz a reference period. It then starts the whole
+transistor deck with the pump off, moves the reference to lead the feedback edge by 350 ps once the
+oscillator has settled, enables the pump and runs on. Its wall times above were taken beside eight other
+simulations on eight cores and are over the 30 minutes a corner that the whole run must keep; a clean
+run's figures go into this README when CI gives them.
 
-Rows not met yet or not built yet are listed in `signoff/pending` with their reasons: the loop model
-(model agreement, bandwidth, phase margin, jitter estimate, supply-ripple jitter), the pump, cmfb and div2
-benches (reference spur, common-mode error after trim, quadrature), the control logic and its flow, and the
-drawn lcvco.
+Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons and best
+figures: among them VCO and output-path pushing (whose fix, a regulated rail, is the plan's second step
+and needs its own review), quadrature, the phase detector's gain and offset at ff, the logic's flow and
+the drawn lcvco.
 
 ## Running it
 
@@ -70,19 +91,23 @@ The tests and the whole sign-off on each configuration in `signoff/`, as CI runs
 
     make test
 
-Other targets: `make behavioural` (the loop with behavioural blocks), `make swap` (the pump path on
-transistors with the oscillator and dividers behavioural), `make cm-sweep` (the sensed tank
-common mode over all 32 setpoint codes at tt), `make tuning` and `make plots` (tuning curves and the
-datasheet plots), `make sizing` (gm/ID tables). The tools are ngspice 45, Python 3 with NumPy, SciPy and
-Matplotlib, and the PDK under `$PDK_ROOT`.
+Other targets: `make model` (the model bench at `CORNER`), `make pump`, `make paths` and `make retime`
+(block benches outside signoff), `make quadrature` (the div2 bench with ten mismatch seeds), `make logic`
+(the logic bench), `make plant-cases` (the plant's inputs in `tests/cases/` from transistor runs),
+`make model-r1` and `make model-r4` (codes held across temperature), `make crossings` (each block's bench at
+the crossings of the corners), `make behavioural` and `make swap` (the loop with behavioural blocks),
+`make cm-sweep`, `make tuning`, `make plots` and `make sizing`. The tools are ngspice 45, Python 3 with
+NumPy, SciPy, Matplotlib and cocotb, Verilator and Icarus Verilog, and the PDK under `$PDK_ROOT`.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
-| analog/ | one subcircuit a file; `pll.spice` is the top level |
+| analog/ | one subcircuit a file; `pll.spice` is the top level and `clockgen.spice` the oscillator, its common-mode loop, buffers and divider |
 | bench/ | ngspice decks and the command benches' scripts; `behavioural/` holds the behavioural blocks |
 | sizing/ | gm/ID and delay sweeps of `sg13_lv` devices |
+| model/ | the phase-domain loop and noise model and the logic bench's cycle plant |
+| rtl/, tb/ | the control logic and its cocotb and Icarus benches |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| tests/ | pytest for the measurement code; `faults/` holds the planted faults |
+| tests/ | pytest for the measurement code; `cases/` holds the plant's generated inputs, `faults/` the planted faults |
 | doc/ | datasheet, design review, design notes and plots |
