@@ -9,9 +9,8 @@ reference is 153.1 to 159.4 MHz (156.25 MHz nominal). A replica half-circuit sca
 setpoint ``vset`` by the CMFB amplifier, whose output also drives the core's foot, and a clocked comparator
 tells the logic whether the sensed tank common mode is above ``vtarget``.
 
-Every figure below is from the schematic (no layout is drawn yet) and names the run that made it. No figure
-comes from the model, which is not built yet. Random jitter and phase noise are not given, because the model
-that estimates them is not built.
+Every figure below is from the schematic (no layout is drawn yet) or from the loop model fed by schematic
+runs, and names the run that made it. Random jitter is always an estimate from the model.
 
 Top-level ports
 ---------------
@@ -64,9 +63,12 @@ The top level is ``pll`` in ``analog/pll.spice``.
 Closed loop
 -----------
 
-The loop bench (``bench/loop.py``) in the CI run of ``signoff run signoff/mobiq.toml`` picks the band, the
-common-mode code, the pump code and the lock voltage at each corner, then runs the whole transistor deck
-for 1 us from a reference step at 4 ps steps (50 a VCO cycle).
+The loop bench (``bench/loop.py``) picks the band, the common-mode code, the pump code and the lock voltage
+at each corner in one running oscillator, starts the whole transistor deck with the pump off, moves the
+reference to lead the settled feedback edge by the step, enables the pump and runs on at 4 ps steps (50 a
+VCO cycle). The figures below are from ``python3 -m bench.loop`` at each corner on commit 4e10b0d, with
+1 us after enabling (schematic). The loop model's phase-error trajectory for the same step, from the pump,
+oscillator and filter measured at the corner, is compared with the transistors'.
 
 .. list-table::
    :header-rows: 1
@@ -77,99 +79,150 @@ for 1 us from a reference step at 4 ps steps (50 a VCO cycle).
      - ss
      - ff
    * - Phase error, last 16 reference cycles
-     - at most 25
-     - 11.8 ps
-     - 22.2 ps
-     - 8.7 ps
+     - at most 25 ps
+     - 1.62 ps
+     - 0.94 ps
+     - 1.44 ps
    * - Reference step
-     - at least 300
-     - 335.1 ps
-     - 339.3 ps
-     - 333.9 ps
+     - at least 300 ps
+     - 339.2 ps
+     - 340.1 ps
+     - 338.9 ps
+   * - Feedback edges in the first ten cycles
+     - exactly 10
+     - 10
+     - 10
+     - 10
+   * - Phase offset removed in the first ten cycles
+     - at least 20 %
+     - 61.1 %
+     - 53.1 %
+     - 59.7 %
+   * - Model against transistors, step response
+     - at most 20 %
+     - 13.6 %
+     - 19.9 %
+     - 14.3 %
+   * - Locked phase offset
+     -
+     - 1.56 ps
+     - -0.11 ps
+     - 1.24 ps
    * - Supply power, locked
-     - at most 35 at tt
-     - 8.92 mW
-     - 7.73 mW
-     - 9.98 mW
-   * - Band
-     - 
-     - 3
-     - 3
-     - 2
-   * - Common-mode code
-     - 
-     - 15
-     - 7
-     - 22
-   * - Pump code
-     - 
-     - 5
-     - 5
-     - 6
-   * - Wall time
-     - 
-     - 5101 s
-     - 4576 s
-     - 5106 s
+     - at most 35 mW at tt
+     - 10.7 mW
+     - 8.58 mW
+     - 12.4 mW
+   * - Band, common-mode code, pump code
+     -
+     - 3, 17, 5
+     - 4, 22, 5
+     - 1, 14, 5
+   * - Lock vctrl, KVCO at lock
+     -
+     - 0.639 V, -330 MHz/V
+     - 0.585 V, -318 MHz/V
+     - 0.708 V, -322 MHz/V
+
+The pump's enable now steers both currents into the dummy branch with every mirror biased, so the first
+correction after enabling has the right sign at every corner. The bench now runs 0.8 us after enabling,
+by which time the runs above were within 2 ps of their locked phase.
 
 Oscillator
 ----------
 
-Band edges at vctrl 0.3 and 0.9 V, in GHz, from the vco bench in the CI run of ``signoff run signoff/mobiq.toml``
-at the tt trim code 15. The bench loads the divide-by-2 with all six buffers, 50 fF on each phase and the
-divide-by-16.
+The vco bench reads every band at ``vctrl`` 0.3 and 0.9 V once the oscillator has settled (from 56 ns, and
+13.5 ns after the step to 0.9 V), with all six buffers, 50 fF on each phase and the divide-by-16 as load
+(``signoff sim signoff/mobiq.toml vco`` at each corner, schematic).
 
 .. list-table::
    :header-rows: 1
 
-   * - Band
+   * - Figure
+     - Limit
      - tt
      - ss
      - ff
-   * - 0
-     - 5.315 to 5.121
-     - 5.439 to 5.234
-     - 5.213 to 5.026
-   * - 1
-     - 5.233 to 5.046
-     - 5.342 to 5.145
-     - 5.144 to 4.963
-   * - 2
-     - 5.153 to 4.972
-     - 5.247 to 5.058
-     - 5.077 to 4.901
-   * - 3
-     - 5.077 to 4.903
-     - 5.157 to 4.975
-     - 5.012 to 4.842
-   * - 4
-     - 5.002 to 4.833
-     - 5.069 to 4.893
-     - 4.949 to 4.784
-   * - 5
-     - 4.932 to 4.769
-     - 4.986 to 4.817
-     - 4.889 to 4.729
-   * - 6
-     - 4.863 to 4.705
-     - 4.905 to 4.741
-     - 4.830 to 4.674
-   * - 7
-     - 4.797 to 4.644
-     - 4.828 to 4.670
-     - 4.774 to 4.622
-   * - least overlap
-     - 57.0 %
-     - 51.2 %
-     - 62.8 %
+   * - Lowest frequency, band 7 at 0.9 V
+     - at most 4.90 GHz
+     - 4.658 GHz
+     - 4.675 GHz
+     - 4.612 GHz
+   * - Highest frequency, band 0 at 0.3 V
+     - at least 5.10 GHz
+     - 5.334 GHz
+     - 5.446 GHz
+     - 5.195 GHz
+   * - Least overlap of neighbouring bands
+     - at least 20 %
+     - 57.1 %
+     - 50.2 %
+     - 63.5 %
+   * - Largest drift across a reading window
+     - at most 1 MHz
+     - 0.22 MHz
+     - 0.22 MHz
+     - 0.16 MHz
 
-The tank swings 1.20 to 1.38 V peak-to-peak differential at tt and 1.08 to 1.34 V at ss in the same runs.
-KVCO between the preset levels in the chosen band is -330 MHz/V at tt, -331 MHz/V at ss, -329 MHz/V at ff,
-from the loop bench's calibration runs. The sensed tank common mode rises 7.2 mV a code (2.36 times the
-3.06 mV step of ``vset``) and monotonically over all 32 codes at tt (``make cm-sweep``), and code 15 leaves
-it 3.6 mV below ``vtarget``. At ss the slope is 2.06 with code 7, and at ff 1.63 with code 21. The plan asks
-the stack from foot to top source to fit 1.14 V at ss with 60 mV to spare, and by ``sizing/vco_headroom.py``
-it needs 1.147 V at DC, which stays open.
+``vtarget`` and ``vset`` are the bias's temperature-flat current through rppd to ``vss``, each filtered by
+two RC sections, and ``vset`` rises 5.2 mV a code. The cmfb bench senses the oscillating tank at codes 0, 8,
+16, 24 and 31, then runs the logic's trim search through the comparator. The sensed common mode rises at
+least 0.80, 0.54 and 0.91 of the ``vset`` step at tt, ss and ff, and the trim leaves 12.6, 10.2 and 19.8 mV
+from ``vtarget`` at codes 17, 19 and 15, most of it the comparator's systematic offset. With 20 mVpp at
+20 MHz on ``vdd`` the VCO pushes 99.6, 91.5 and 117.1 MHz/V, against the 24 MHz/V of the plan's budget, and
+the tank common mode moves 0.16 to 0.21 V per volt. The stack from foot to top source needs 1.133 V at ss
+by ``sizing/vco_headroom.py``, 7 mV under the supply, where the plan keeps 60 mV.
+
+Output and feedback paths
+-------------------------
+
+tspc16 is retimed in a cascade back onto its input, so the feedback edge comes one clock-to-Q after a
+``div_in`` edge. Its least setup or hold slack from -40 to 105 C is 87.7, 92.1 and 64.4 ps at tt, ss and
+ff, and its first stage divides 3.1 GHz at every corner (tspc16 bench). The buffers have long bias and tail
+devices and an AC-coupled converter input. Under the kit's mismatch, ten fixed seeds at tt give 2.62 to
+6.20 degrees of quadrature error at the serializer gates' threshold (div2 bench), against 2 degrees. The
+output path pushes 137.5, 129.6 and 97.2 ps/V and the feedback edge 338, 494 and 226 ps/V at tt, ss and ff
+(``bench.paths``, schematic).
+
+Pump path
+---------
+
+The pump bench runs the PFD, pump and filter at lock over ``vctrl`` 0.3 to 0.9 V, the pump enable with the
+PFD idle, and the spur with KVCO from a short oscillator run (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Zero-charge phase, worst over the window
+     - within 10 ps
+     - -9.39 ps
+     - 8.35 ps
+     - -13.44 ps
+   * - Detector gain, worst over the window
+     - 0.95 to 1.05
+     - 1.233
+     - 1.347
+     - 1.168
+   * - Dummy node from vcp 10 ns after enabling
+     - at most 20 mV
+     - 6.04 mV
+     - 3.85 mV
+     - 7.89 mV
+   * - Pump current at code 5
+     -
+     - 161.3 uA
+     - 142.7 uA
+     - 184.7 uA
+   * - Reference spur
+     - at most -42 dBc at ss
+     - -85.5 dBc
+     - -86.1 dBc
+     - -84.5 dBc
 
 Control logic
 -------------
