@@ -288,8 +288,10 @@ the default windows, and 28.1 us with the shortest, against the 20 us stretch ro
 Blocks
 ------
 
-The block figures come from each cell's own testbench in ``bench/`` and sizing scripts in ``sizing/``, run
-once at each corner outside CI.
+The block figures below come from each cell's own testbench in ``bench/`` and sizing scripts in
+``sizing/``, run once at each corner outside CI on the first cut of the cells. The pump, PFD, cm_dac and
+buffer rows describe cells that have since been repaired and no longer hold; the sections above give their
+present figures, and the bias, preset, comparator and divide-by-2 rows still stand.
 
 .. list-table::
    :header-rows: 1
