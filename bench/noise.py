@@ -29,10 +29,10 @@ NOISE_SWEEP = "dec 5 1k 10g"
 # whole number of cycles in the window so that the fits separate them
 SLOW_NODES = {
     "vset": ("xclk.vset", 1e-6, 1),
-    "vctl": ("xclk.vctl", 0.3e-6, 2),
-    "top_gate": ("xclk.xvco.vbp", 2e-6, 3),
-    "varactor_bias": ("xclk.xvco.xvar.vgb", 2e-6, 4),
-    "varactor_well": ("xclk.xvco.xvar.well", 2e-6, 5),
+    "vctl": ("xclk.vctl", 4.5e-6, 2),
+    "top_gate": ("xclk.xvco.vbp", 20e-6, 3),
+    "varactor_bias": ("xclk.xvco.xvar.vgb", 10e-6, 4),
+    "varactor_well": ("xclk.xvco.xvar.well", 8e-6, 5),
 }
 
 # core nodes forced for .noise, as named in the oscillator deck and in the core deck
