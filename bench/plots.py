@@ -32,7 +32,7 @@ def lock(folder, output):
     bottom.plot((t[keep] - start) * 1e9, vctrl[keep], linewidth=0.6)
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time after pump enable (ns)")
-    top.set_title("closed loop on transistors, tt, 350 ps reference step (schematic)")
+    top.set_title("closed loop on transistors, tt, 350 ps reference step (schematic)", fontsize=10)
     footer(figure, "loop bench at tt")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(output, dpi=90)
