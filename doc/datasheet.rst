@@ -364,3 +364,11 @@ present figures, and the bias, preset, comparator and divide-by-2 rows still sta
 
 The cm_dac step was halved to 3 mV after these runs, and the comparator's 3-sigma offset is 11.2 mV in 30
 mismatch samples at tt (``sizing/bias_cmp_offset.py``).
+
+Plots
+-----
+
+``doc/lock_tt.png`` shows the phase error and ``vctrl`` of the closed loop on transistors at tt after the
+pump is enabled, from the loop bench's run at tt on commit 4e10b0d (schematic, 1 us after enabling).
+``doc/tuning_tt.png`` shows the tuning curves of the first oscillator at tt, from the first loop's landing;
+it has not been redrawn for the repaired oscillator. Both are drawn by ``bench/plots.py``.

@@ -315,3 +315,15 @@ Control logic
    and reads the comparator after about 0.7 time constants. The gain target's shift field wrapped at the
    largest window and was widened. The plant's first slip added whole cycles to the phase, which the divider
    count never saw; a slip is now a burst of extra divider edges.
+
+Benches on the merged cells
+   The vco bench's reader took ngspice's warning that gmin stepping had failed, on the way to an operating
+   point that source stepping then found, for a failed measure, and gave no figure at ff. It now fails only
+   on errors and failed measures. The model bench's noise and coupling decks still instantiated
+   ``vco_core`` and ``varactor`` with their old ports and stopped; they now pass the new bias nodes. The
+   slow bias nodes, decoupled and filtered by the repairs, moved less than 1 mV under the noise run's sine
+   drives (0.2 mV on ``vctl``), so the fit refused them; the drives are now 4.5 to 20 uA, a few mV on
+   each node. The model bench first read every band curve point in a run of its own, each waiting for the
+   oscillator to settle, and had not finished a corner after 30 minutes on a loaded machine; it now reads
+   them in one running oscillator, as the loop bench's calibration does. Two benches starting together
+   could read half of the shared ``.spiceinit``, so it is written aside and renamed.
