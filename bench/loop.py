@@ -21,8 +21,9 @@ from bench import measure, ngspice
 FREF = 156.25e6
 DIVIDE = 32
 STEP = 350e-12
-# the loop comes within 2 ps of its locked phase about 750 ns after enabling (loop bench, tt and ss)
-SETTLE = 0.8e-6
+# at 0.8 us the ss loop is still 2.6 ps from its locked phase, which the model comparison takes as its
+# offset, so the run goes on to 1 us
+SETTLE = 1e-6
 MAX_STEP = 4e-12
 LOCK_CYCLES = 16
 FIRST_CYCLES = 10
