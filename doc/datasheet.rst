@@ -125,8 +125,7 @@ oscillator and filter measured at the corner, is compared with the transistors'.
      - 0.708 V, -322 MHz/V
 
 The pump's enable now steers both currents into the dummy branch with every mirror biased, so the first
-correction after enabling has the right sign at every corner. The bench now runs 0.8 us after enabling,
-by which time the runs above were within 2 ps of their locked phase.
+correction after enabling has the right sign at every corner.
 
 Oscillator
 ----------

@@ -327,3 +327,10 @@ Benches on the merged cells
    oscillator to settle, and had not finished a corner after 30 minutes on a loaded machine; it now reads
    them in one running oscillator, as the loop bench's calibration does. Two benches starting together
    could read half of the shared ``.spiceinit``, so it is written aside and renamed.
+
+Shorter loop run and the model comparison
+   To save CI time the loop bench ran 0.8 us after enabling instead of 1 us. In the clean-clone CI run of
+   commit bff3ecb the phase error still met its row at every corner (1.31, 4.02 ps at tt and ss), but at ss
+   the loop was 2.7 ps from its final phase at the end of the run, and the model comparison, which removes
+   the run's own locked offset, read 20.39 % against 20 %. With 1 us the same circuits give 19.93 % at ss
+   (loop bench on commit 4e10b0d), so the run is back to 1 us.

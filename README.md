@@ -54,8 +54,7 @@ machine before this table was written, so its figures are given by the CI run an
 `signoff/pending` until they are read there.
 
 Runs: (A) `python3 -m bench.loop --corner tt|ss|ff` on commit 4e10b0d, three corners side by side with
-other simulations on eight cores, 1 us after enabling (the bench now runs 0.8 us, by which time these runs
-were within 2 ps of their locked phase). (B) `signoff sim signoff/mobiq.toml BENCH --corner C` on this
+other simulations on eight cores, 1 us after enabling. (B) `signoff sim signoff/mobiq.toml BENCH --corner C` on this
 session's commits. (C) runs of the same benches while the blocks were repaired, on the same circuits.
 
 | Corner | Band | cm code | icp code | Lock vctrl | KVCO at lock | Loop bench wall time |
