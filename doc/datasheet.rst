@@ -178,8 +178,9 @@ Output and feedback paths
 tspc16 is retimed in a cascade back onto its input, so the feedback edge comes one clock-to-Q after a
 ``div_in`` edge. Its least setup or hold slack from -40 to 105 C is 87.7, 92.1 and 64.4 ps at tt, ss and
 ff, and its first stage divides 3.1 GHz at every corner (tspc16 bench). The buffers have long bias and tail
-devices and an AC-coupled converter input. Under the kit's mismatch, ten fixed seeds at tt give 2.62 to
-6.20 degrees of quadrature error at the serializer gates' threshold (div2 bench), against 2 degrees. The
+devices and an AC-coupled converter input. Under the kit's mismatch, fixed seeds 1 to 10 but 7 at tt give
+1.38 to 7.98 degrees of quadrature error at the serializer gates' threshold (div2 bench in the clean-clone
+CI run of commit bff3ecb), against 2 degrees, and seed 7 hangs in its operating-point search. The
 output path pushes 137.5, 129.6 and 97.2 ps/V and the feedback edge 338, 494 and 226 ps/V at tt, ss and ff
 (``bench.paths``, schematic).
 

@@ -37,7 +37,7 @@ as the source column says. Random jitter is always an estimate. The runs are nam
 | Sensed common mode per volt of vset, least (own row) | at least 0.5 | 0.80 | 0.54 | 0.91 | schematic, cmfb bench (B, C) |
 | VCO pushing, 20 mVpp at 20 MHz (own row) | at most 24 MHz/V | 99.6 MHz/V | 91.5 MHz/V | 117.1 MHz/V | schematic, cmfb bench (B, C), not met |
 | Tank common mode per volt of vdd at 20 MHz | | 0.158 V/V | 0.212 V/V | 0.162 V/V | schematic, cmfb bench (B, C) |
-| Quadrature error, ten fixed mismatch seeds | at most 2 deg | 2.62 to 6.20 deg | | | schematic, div2 bench (C), not met |
+| Quadrature error, fixed mismatch seeds | at most 2 deg | 1.38 to 7.98 deg, seed 7 hangs | | | schematic, div2 bench (D), not met |
 | Output-path pushing (own row) | at most 30 ps/V | 137.5 ps/V | 129.6 ps/V | 97.2 ps/V | schematic, paths functions (C), not met |
 | Retiming slack of tspc16, -40 to 105 C (own row) | at least 50 ps | 87.7 ps | 92.1 ps | 64.4 ps | schematic, tspc16 bench (C) |
 | Reference spur | at most -42 dBc at ss | -85.5 dBc | -86.1 dBc | -84.5 dBc | schematic, pump bench (B, C) |
@@ -56,6 +56,7 @@ machine before this table was written, so its figures are given by the CI run an
 Runs: (A) `python3 -m bench.loop --corner tt|ss|ff` on commit 4e10b0d, three corners side by side with
 other simulations on eight cores, 1 us after enabling. (B) `signoff sim signoff/mobiq.toml BENCH --corner C` on this
 session's commits. (C) runs of the same benches while the blocks were repaired, on the same circuits.
+(D) the clean-clone CI run of commit bff3ecb.
 
 | Corner | Band | cm code | icp code | Lock vctrl | KVCO at lock | Loop bench wall time |
 |---|---|---|---|---|---|---|
