@@ -48,10 +48,13 @@ as the source column says. Random jitter is always an estimate. The runs are nam
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 22, 0 | | | RTL, logic bench (B) |
 | Cold start to lock (stretch row) | at most 20 us | 87.1 us | | | cycle plant, logic bench (B), not met |
 
-The bandwidth, phase margin, random jitter estimate and supply-ripple jitter rows come from the model bench,
-which measures every block at its corner and runs the loop model; it had not finished a corner on a shared
-machine before this table was written, so its figures are given by the CI run and stand in
-`signoff/pending` until they are read there.
+| Closed-loop bandwidth at 4.90, 5.00 and 5.10 GHz | 2.5 to 6 MHz | 4.91 to 5.06 MHz | 4.97 to 5.19 MHz | 4.69 to 5.42 MHz | model, model bench (D) |
+| Phase margin at 4.90, 5.00 and 5.10 GHz | at least 50 deg | 54.1 to 56.6 deg | 53.9 to 56.1 deg | 54.6 to 55.4 deg | model, model bench (D) |
+| Integrated random jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps at ss | 11.4 ps | 31.6 ps | 24.0 ps | model, model bench (D), not met |
+| Deterministic jitter, 20 mVpp at 20 MHz on vdd | at most 2 ps pp | 4.25 ps | 3.65 ps | 4.81 ps | model, model bench (D), not met |
+
+The jitter estimate is almost all the slow bias nodes' noise reaching the tank (vset 30.9 ps and vctl
+6.3 ps at ss), and the estimate counts nodes of one chain partly twice, so it errs high.
 
 Runs: (A) `python3 -m bench.loop --corner tt|ss|ff` on commit 4e10b0d, three corners side by side with
 other simulations on eight cores, 1 us after enabling. (B) `signoff sim signoff/mobiq.toml BENCH --corner C` on this
