@@ -47,7 +47,6 @@ as the source column says. Random jitter is always an estimate. The runs are nam
 | Spread of ib_cp x rppd over -40 to 105 C (own row) | at most 10 % | 0.68 % | 2.4 % | 2.7 % | schematic, bias bench (B, earlier runs) |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 22, 0 | | | RTL, logic bench (B) |
 | Cold start to lock (stretch row) | at most 20 us | 87.1 us | | | cycle plant, logic bench (B), not met |
-
 | Closed-loop bandwidth at 4.90, 5.00 and 5.10 GHz | 2.5 to 6 MHz | 4.91 to 5.06 MHz | 4.97 to 5.19 MHz | 4.69 to 5.42 MHz | model, model bench (D) |
 | Phase margin at 4.90, 5.00 and 5.10 GHz | at least 50 deg | 54.1 to 56.6 deg | 53.9 to 56.1 deg | 54.6 to 55.4 deg | model, model bench (D) |
 | Integrated random jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps at ss | 11.4 ps | 31.6 ps | 24.0 ps | model, model bench (D), not met |
