@@ -44,7 +44,7 @@ as the source column says. Random jitter is always an estimate. The runs are nam
 | Zero-charge phase, worst over vctrl 0.3 to 0.9 V (own row) | within 10 ps | -9.39 ps | 8.35 ps | -13.44 ps | schematic, pump bench (C), not met at ff |
 | Phase detector gain, worst over the window (own row) | 0.95 to 1.05 | 1.233 | 1.347 | 1.168 | schematic, pump bench (C), not met |
 | Dummy node from vcp 10 ns after enabling (own row) | at most 20 mV | 6.04 mV | 3.85 mV | 7.89 mV | schematic, pump bench (B, C) |
-| Spread of ib_cp x rppd over -40 to 105 C (own row) | at most 10 % | 0.68 % | 2.4 % | 2.7 % | schematic, bias bench (B, earlier runs) |
+| Spread of ib_cp x rppd over -40 to 105 C (own row) | at most 10 % | 0.68 % | 2.39 % | 2.71 % | schematic, bias bench (D) |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 22, 0 | | | RTL, logic bench (B) |
 | Cold start to lock (stretch row) | at most 20 us | 87.1 us | | | cycle plant, logic bench (B), not met |
 | Closed-loop bandwidth at 4.90, 5.00 and 5.10 GHz | 2.5 to 6 MHz | 4.91 to 5.06 MHz | 4.97 to 5.19 MHz | 4.69 to 5.42 MHz | model, model bench (D) |
