@@ -93,6 +93,15 @@ The tests and the whole sign-off on each configuration in `signoff/`, as CI runs
 
     make test
 
+A clean-clone run of `.ci/run` on commit bff3ecb (empty HOME, eight cores, started at 05:52 with nothing
+else running) spent 2883 s in the spec check, with the loop bench at 2490 to 2571 s a corner (0.8 us after
+enabling), and was still in the fault check (logic and varactor faults run, the filter fault at its last
+corner) after 80 minutes, when this was written. That is over the 40 minutes on eight cores and the 200
+CPU-minutes in all that CI must keep, and the loop bench is over its 30 minutes a corner; both are listed
+in `signoff/pending` (loop-time, ci-time). The spec check failed on model agreement at ss (20.39 %), because
+that commit ran the loop only 0.8 us after enabling; the bench is back to 1 us, where the same circuits give
+19.93 %, and the whole CI has not been run again since.
+
 Other targets: `make model` (the model bench at `CORNER`), `make pump`, `make paths` and `make retime`
 (block benches outside signoff), `make quadrature` (the div2 bench with ten mismatch seeds), `make logic`
 (the logic bench), `make plant-cases` (the plant's inputs in `tests/cases/` from transistor runs),
