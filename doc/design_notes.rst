@@ -334,3 +334,10 @@ Shorter loop run and the model comparison
    the loop was 2.7 ps from its final phase at the end of the run, and the model comparison, which removes
    the run's own locked offset, read 20.39 % against 20 %. With 1 us the same circuits give 19.93 % at ss
    (loop bench on commit 4e10b0d), so the run is back to 1 us.
+
+Quadrature seed 7 hangs again
+   In the clean-clone CI run of commit bff3ecb the div2 bench's mismatch seed 7 hung in the operating-point
+   search until signoff's limit ended it, while the other nine seeds gave 1.38 to 7.98 degrees. The
+   ``.nodeset`` on the divider's latches had fixed the same hang before the oscillator and buffer branches
+   were merged. The cause with the merged cells was not found; the sample stays a listed miss under
+   ``quadrature`` and costs CI its 30-minute limit.
