@@ -1,9 +1,12 @@
-"""Closed loop on transistors from a reference phase step.
+"""Closed loop from a reference phase step, as the split run.
 
 The corner's codes and lock voltage come from one oscillator run that is stopped,
 read and re-coded from Python each time the frequency has settled. The whole deck
 then starts at that vctrl with the pump off, and once its oscillator has settled the
-reference is moved to lead the feedback by the step and the pump is enabled.
+reference is moved to lead the feedback by the step and the pump is enabled. The whole
+deck runs for the first ten reference cycles after enabling; the settling run repeats
+the step with the oscillator and dividers behavioural, fitted to this corner's
+calibration, pre-run and feedback edges, and runs on until the loop has settled.
 """
 
 import argparse
@@ -27,6 +30,17 @@ SETTLE = 1e-6
 MAX_STEP = 4e-12
 LOCK_CYCLES = 16
 FIRST_CYCLES = 10
+# supply current is averaged over the whole deck's last cycles
+POWER_CYCLES = 8
+
+# the settling run: every block but the oscillator and dividers on transistors
+BEHAVIOURAL = Path(__file__).resolve().parent / "behavioural" / "blocks.spice"
+SETTLING_STEP = 10e-12
+# reference cycles before the step, for the detector to see pairs of edges with the pump off
+SETTLING_PRERUN = 3
+# bias outputs that only the clockgen uses, loaded as the mirrors' drains would be
+UNUSED_BIAS = ("ib_amp", "ib_dac", "ib_vco", "ib_div", "ib_buf0", "ib_buf1", "ib_buf2", "ib_buf3",
+               "ib_buf4", "ib_buf5")
 
 # settling is judged on the tank frequency over the last two reference periods, checked every
 # period, since in the whole deck the reference modulates the tank at its own frequency
@@ -74,8 +88,8 @@ class Session:
 
     MARK = "@@ready@@"
 
-    def __init__(self, deck, folder, name):
-        self.folder, self.name = Path(folder), name
+    def __init__(self, deck, folder, name, step=MAX_STEP):
+        self.folder, self.name, self.step = Path(folder), name, step
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / f"{name}.cir").write_text(deck)
         environment = dict(os.environ)
@@ -147,7 +161,7 @@ class Session:
         path = self.folder / f"{name or self.name}.txt"
         self(f"wrdata {path.name} {' '.join(vectors)}")
         t, columns = waveforms(path)
-        if not self.time <= t[-1] < self.time + 2 * MAX_STEP:
+        if not self.time <= t[-1] < self.time + 2 * self.step:
             raise ngspice.SimulationError(f"{self.name} ended at {t[-1]:g} s, not at the stop at {self.time:g} s")
         self.time = t[-1]
         return t, columns
@@ -398,6 +412,7 @@ def calibrate(corner):
     spread = low["frequency"] - high["frequency"]
     return dict(band=band, cm=cm, icp=pump_code(spread), vlock=vlock, kvco=(high["frequency"] - low["frequency"]) /
                 (high["vctrl"] - low["vctrl"]), kvco_lock=kvco_lock, spread=spread, calibrated_hz=frequency,
+                points=points,
                 readings=oscillator.readings,
                 calibration_ns=sum(item["settled_ns"] for item in oscillator.readings))
 
@@ -456,11 +471,27 @@ def phase_step(edge, period_fb, step=STEP, period=1 / FREF):
                 enable=edge + 2 * period_fb - step - period / 2)
 
 
-def closed_loop(corner, codes, name="loop"):
-    """Pump-off start-up to settling, the phase step, then SETTLE with the pump on."""
+def apply_step(session, tran, vdd, expected, period_fb, fb="v(fb_clk)"):
+    """Run on to the move after the feedback edge expected, then move the reference, add its extra
+    edge and set the enable, as phase_step plans them from the edge seen."""
+    period = 1 / FREF
+    session.run_to(phase_step(expected, period_fb)["move"], tran)
+    t, (wave,) = session.table([fb])
+    edge = measure.crossings(t, wave, vdd / 2)[-1]
+    if abs(edge - expected) > 20e-12:
+        raise ngspice.SimulationError(f"feedback edge at {edge:.4e} s, {expected:.4e} s expected")
+    plan = phase_step(edge, period_fb)
+    session(f"alter @vref[pulse] = [ 0 {vdd} {plan['reference']:.6e} 20p 20p {period / 2 - 20e-12:.6e} {period:.6e} ]")
+    session(f"alter @vextra[pulse] = [ 0 {vdd} {session.time + 200e-12:.6e} 20p 20p 500p 2 ]")
+    session(f"alter @ven[pulse] = [ 0 {vdd} {plan['enable']:.6e} 20p 20p 1 2 ]")
+    return plan
+
+
+def closed_loop(corner, codes, name="loop", after=SETTLE):
+    """The whole deck: pump-off start-up to settling, the phase step, then after with the pump on."""
     vdd = corner.vdd
     period = 1 / FREF
-    deck, tran = loop_deck(corner, codes, LONGEST + 4 * period + SETTLE)
+    deck, tran = loop_deck(corner, codes, LONGEST + 4 * period + after)
     checks = ["v(xpll.xclk.tank_p)", "v(xpll.xclk.tank_n)", "v(fb_clk)"]
     started = time.monotonic()
 
@@ -471,22 +502,114 @@ def closed_loop(corner, codes, name="loop"):
     with Session(deck, corner.folder, name) as session:
         settled, prerun = settle(session, 0.0, tran, checks, read)
         period_fb = DIVIDE / prerun["frequency"]
-        expected = next_edge(prerun["fb_edges"], settled, period_fb)
-
-        session.run_to(phase_step(expected, period_fb)["move"], tran)
-        t, (tank_p, tank_n, fb) = session.table(checks)
-        edge = measure.crossings(t, fb, vdd / 2)[-1]
-        if abs(edge - expected) > 20e-12:
-            raise ngspice.SimulationError(f"feedback edge at {edge:.4e} s, {expected:.4e} s expected")
-        plan = phase_step(edge, period_fb)
-        session(f"alter @vref[pulse] = [ 0 {vdd} {plan['reference']:.6e} 20p 20p {period / 2 - 20e-12:.6e} {period:.6e} ]")
-        session(f"alter @vextra[pulse] = [ 0 {vdd} {session.time + 200e-12:.6e} 20p 20p 500p 2 ]")
-        session(f"alter @ven[pulse] = [ 0 {vdd} {plan['enable']:.6e} 20p 20p 1 2 ]")
+        plan = apply_step(session, tran, vdd, next_edge(prerun["fb_edges"], settled, period_fb), period_fb)
         prerun_s = time.monotonic() - started
 
-        session.run_to(plan["enable"] + SETTLE, tran)
-        session.table(["v(ref)", "v(fb_clk)", "i(vsupply)", "v(vctrl)"], name)
+        session.run_to(plan["enable"] + after, tran)
+        session.table(["v(ref)", "v(fb_clk)", "i(vsupply)", "v(vctrl)"] + checks[:2], name)
     return dict(prerun, settled=settled, enable=plan["enable"], prerun_s=prerun_s)
+
+
+# the settling run
+
+def tuning_curve(points, vlock, frequency):
+    """The behavioural oscillator about vlock: the slope and bend of the quadratic through the
+    calibration's three (vctrl, frequency) readings, with the curve moved to pass through frequency."""
+    try:
+        v, f = np.array(sorted((float(a), float(b)) for a, b in points)).T
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"readings must be (vctrl, frequency) pairs: {points!r}") from error
+    if v.size != 3 or not np.all(np.isfinite(v)) or not np.all(np.isfinite(f)) or np.any(np.diff(v) <= 0):
+        raise ValueError(f"need three finite readings at different vctrl, got {points!r}")
+    vlock, frequency = measure._number(vlock, "vlock"), measure._number(frequency, "frequency")
+    if not v[0] <= vlock <= v[-1]:
+        raise ValueError(f"vlock {vlock:.3f} V lies outside the readings, {v[0]:.3f} to {v[-1]:.3f} V")
+    curve = np.poly1d(np.polyfit(v, f, 2))
+    return dict(f0=frequency, v0=vlock, kvco=float(curve.deriv()(vlock)), kvco2=float(curve.coeffs[0]),
+                lowest=float(v[0]), highest=float(v[-1]))
+
+
+def tuning_gain(t, tank_p, tank_n, vctrl, start, stop, period=1 / FREF, span=5e-3):
+    """Tank frequency against vctrl as the running loop moves it: the least-squares slope of each
+    period's mean frequency on the mean vctrl between the same tank edges, from start to stop."""
+    t, vctrl = measure._waveform(t, vctrl)
+    edges = measure.crossings(t, np.asarray(tank_p, dtype=float) - np.asarray(tank_n, dtype=float), 0.0)
+    start, stop = measure._number(start, "start"), measure._number(stop, "stop")
+    count = int(np.floor((stop - start) / period + 1e-9))
+    if count < 3:
+        raise ValueError(f"{count} periods between {start:g} and {stop:g} s, need at least 3")
+    frequencies, levels = [], []
+    for index in range(count):
+        inside = edges[(edges >= start + index * period) & (edges <= start + (index + 1) * period)]
+        if inside.size < 3:
+            raise ValueError(f"{inside.size} tank edges in period {index} from {start:g} s")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+        levels.append(measure.mean(t, vctrl, inside[0], inside[-1]))
+    if np.ptp(levels) < span:
+        raise ValueError(f"vctrl moves only {np.ptp(levels) * 1e3:.2f} mV, under {span * 1e3:g} mV")
+    return float(np.polyfit(levels, frequencies, 1)[0])
+
+
+def edge_sharpness(rise, frequency=FREF):
+    """The tanh sharpness that gives the behavioural feedback clock a 20 to 80 % rise time of rise."""
+    rise, frequency = measure._number(rise, "rise"), measure._number(frequency, "frequency")
+    if rise <= 0 or frequency <= 0:
+        raise ValueError(f"rise time {rise:g} s and frequency {frequency:g} Hz must be positive")
+    return 2 * np.arctanh(0.6) / (2 * np.pi * frequency * rise)
+
+
+def settling_deck(corner, codes, oscillator, tstop):
+    """Bias, detector, pump, filter and preset on transistors around the behavioural oscillator."""
+    vdd = corner.vdd
+    period = 1 / FREF
+    vlock = codes["vlock"]
+    lines = [f"settling run at {corner.name}", corner.includes(), f".include {BEHAVIOURAL}",
+             f"vsupply vdd 0 {vdd}",
+             "vpd pd 0 0",
+             f"vref refsrc extra pulse(0 {vdd} 1n 20p 20p {period / 2 - 20e-12} {period})",
+             "vextra extra 0 pulse(0 0 1 20p 20p 500p 2)",
+             "rref refsrc ref 100",
+             f"ven cp_en 0 pulse(0 {vdd} 1 20p 20p 1 2)",
+             levels("icp", codes["icp"], 4, vdd),
+             "vlo sel_lo 0 0", "vmid sel_mid 0 0", "vhi sel_hi 0 0",
+             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
+             *(f"r{name} {name} 0 10k" for name in UNUSED_BIAS),
+             "xpfd vdd 0 ref fb_clk up upb dn dnb pfd",
+             "xcp vdd 0 up upb dn dnb ib_cp cp_en icp0 icp1 icp2 icp3 vcp cp",
+             "xlf vcp vctrl 0 lf",
+             "xpreset vdd 0 ib_pre vctrl sel_lo sel_mid sel_hi preset",
+             f"xosc vctrl fb_src 0 bvco_div fnom={DIVIDE * FREF:.10g} f0={oscillator['f0']:.10g} "
+             f"kvco={oscillator['kvco']:.6g} kvco2={oscillator['kvco2']:.6g} v0={oscillator['v0']:.6g} "
+             f"n={DIVIDE} vhigh={vdd} edge={oscillator['edge']:.4g}",
+             "* the divider's output stage, and the varactors as the vco bench measures them on vctrl",
+             "rfb fb_src fb_clk 100",
+             f"cvaractor vctrl 0 {oscillator['capacitance']:.6g}",
+             "cw_fb fb_clk 0 6f", "cw_vctrl vctrl 0 10f", "cw_up up 0 2f", "cw_dn dn 0 2f",
+             f".ic v(vctrl)={vlock} v(vcp)={vlock} v(xlf.n1)={vlock}",
+             "* the pfd's reset loop has a metastable operating point",
+             f".nodeset v(xpfd.upn)={vdd} v(xpfd.dnn)={vdd}",
+             ".options method=trap",
+             ".control",
+             "save v(ref) v(fb_clk) v(vctrl)",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n", f"tran {SETTLING_STEP} {tstop} 0 {SETTLING_STEP}"
+
+
+def settling_run(corner, codes, oscillator, name="settling"):
+    """The same step as the whole deck's, from a pump-off pre-run of a few reference cycles, then SETTLE."""
+    vdd = corner.vdd
+    period = 1 / FREF
+    period_fb = DIVIDE / oscillator["f0"]
+    start = SETTLING_PRERUN * period
+    deck, tran = settling_deck(corner, codes, oscillator, start + 4 * period + SETTLE)
+    with Session(deck, corner.folder, name, step=SETTLING_STEP) as session:
+        session.run_to(start, tran)
+        t, (fb,) = session.table(["v(fb_clk)"])
+        expected = next_edge(measure.crossings(t, fb, vdd / 2), start, period_fb)
+        plan = apply_step(session, tran, vdd, expected, period_fb)
+        session.run_to(plan["enable"] + SETTLE, tran)
+        session.table(["v(ref)", "v(fb_clk)", "v(vctrl)"], name)
+    return plan
 
 
 # figures
@@ -545,18 +668,38 @@ def locked_offset(errors, enable, last=LOCK_CYCLES):
     return float(np.mean(rows[-last:, 1]))
 
 
-def correction_pct(errors, enable, cycles=FIRST_CYCLES, last=LOCK_CYCLES):
+def correction_pct(errors, enable, cycles=FIRST_CYCLES, last=LOCK_CYCLES, locked=None):
     """Share of the offset from the locked phase at the first reference edge after enable that
-    the next cycles reference cycles remove; negative when the offset grows."""
-    rows = _after(errors, enable, max(last, cycles + 1))
+    the next cycles reference cycles remove; negative when the offset grows.
+
+    The locked phase is the mean over the last reference cycles, unless given (from another run).
+    """
+    rows = _after(errors, enable, cycles + 1 if locked is not None else max(last, cycles + 1))
     period = np.median(np.diff(rows[:, 0]))
     if abs(rows[cycles, 0] - rows[0, 0] - cycles * period) > period / 2:
         raise ValueError(f"reference edges missing from the first {cycles} cycles")
-    locked = float(np.mean(rows[-last:, 1]))
+    locked = float(np.mean(rows[-last:, 1])) if locked is None else measure._number(locked, "locked")
     start, end = rows[0, 1] - locked, rows[cycles, 1] - locked
     if start == 0:
         raise ValueError("no offset from the locked phase at enabling")
     return float((start - end) / start * 100)
+
+
+def split_match_pct(first, second, enable_first, enable_second, locked, cycles=FIRST_CYCLES):
+    """Largest difference between two runs' phase errors over the first cycles reference cycles
+    after their own enables, less the locked phase, as a share of the first run's step there."""
+    locked = measure._number(locked, "locked")
+    runs = []
+    for errors, enable in ((first, enable_first), (second, enable_second)):
+        rows = _after(errors, enable, cycles + 1)[:cycles + 1]
+        period = np.median(np.diff(rows[:, 0]))
+        if abs(rows[-1, 0] - rows[0, 0] - cycles * period) > period / 2:
+            raise ValueError(f"reference edges missing from the first {cycles} cycles")
+        runs.append(rows[:, 1] - locked)
+    step = runs[0][0]
+    if step == 0:
+        raise ValueError("no step in the first run")
+    return float(np.max(np.abs(runs[0] - runs[1])) / abs(step) * 100)
 
 
 def model_error_pct(errors, enable, phase_error, last=LOCK_CYCLES):
@@ -572,14 +715,15 @@ def model_error_pct(errors, enable, phase_error, last=LOCK_CYCLES):
     return float(np.max(np.abs(measured - model)) / abs(step) * 100)
 
 
-def model_response(corner, codes):
+def model_response(corner, codes, capacitance=None):
     """The loop model's phase_error(times, step) from the blocks measured at this corner."""
     from bench import oscillator, pump
     from model.loop import Filter, Loop
     from model.netlist import filter_from_netlist
 
     charge = pump.characterise(corner, codes["icp"])
-    capacitance = oscillator.vctrl_capacitance(corner, codes["band"], codes["cm"], codes["vlock"])
+    if capacitance is None:
+        capacitance = oscillator.vctrl_capacitance(corner, codes["band"], codes["cm"], codes["vlock"])
     lf = filter_from_netlist(corner.cells, corner.name)
     # the pump's own output capacitance sits on vcp beside C2
     lf = Filter(lf.r1, lf.c1, lf.c2 + charge["c_vcp"], lf.r3, lf.c3, c_vctrl=capacitance)
@@ -594,6 +738,7 @@ def main():
     started = time.monotonic()
     corner = ngspice.corner_from_environment("loop", args.corner)
     vdd = corner.vdd
+    period = 1 / FREF
 
     codes = calibrate(corner)
     for index, item in enumerate(codes["readings"]):
@@ -605,32 +750,59 @@ def main():
     print(f"calibration_drift_mhz = {max(abs(item['drift']) for item in codes['readings']) / 1e6:.3f}")
     print(f"calibration_s = {time.monotonic() - started:.0f}")
 
-    run = closed_loop(corner, codes)
+    # the whole deck, for the first ten cycles after enabling
+    run = closed_loop(corner, codes, after=(FIRST_CYCLES + 1) * period)
     print(f"prerun_settled_ns = {run['settled'] * 1e9:.1f}")
     print(f"prerun_drift_mhz = {run['drift'] / 1e6:.3f}")
     print(f"prerun_frequency_error_mhz = {(run['frequency'] - codes['calibrated_hz']) / 1e6:.3f}")
     print(f"enable_ns = {run['enable'] * 1e9:.3f}")
-
-    errors, (ref_edges, fb_edges) = phase_error_table(corner.folder / "loop.txt", vdd, run["enable"])
-    np.savetxt(corner.folder / "phase_error.txt", errors, header="t_ref error")
-    report_settling(errors)
-    t, (ref, fb, supply, vctrl) = waveforms(corner.folder / "loop.txt")
+    whole, (ref_edges, fb_edges) = phase_error_table(corner.folder / "loop.txt", vdd, run["enable"])
+    np.savetxt(corner.folder / "phase_error_whole.txt", whole, header="t_ref error")
+    t, (ref, fb, supply, vctrl, tank_p, tank_n) = waveforms(corner.folder / "loop.txt")
     # the run's last time point, not the asked stop time, which ngspice may round below
     end = t[-1]
-    print(f"power_mw = {-vdd * measure.mean(t, supply, end - LOCK_CYCLES / FREF, end) * 1e3:.4f}")
+    print(f"power_mw = {-vdd * measure.mean(t, supply, end - POWER_CYCLES * period, end) * 1e3:.4f}")
     print(f"fb_edges = {feedback_count(ref_edges, fb_edges, run['enable'])}")
-    print(f"locked_offset_ps = {locked_offset(errors, run['enable']) * 1e12:.3f}")
-    print(f"correction_pct = {correction_pct(errors, run['enable']):.2f}")
+    rise = measure.rise_time(t, fb, 0.2 * vdd, 0.8 * vdd)
+    print(f"fb_rise_ps = {rise * 1e12:.2f}")
+    gain = tuning_gain(t, tank_p, tank_n, vctrl, run["enable"], run["enable"] + FIRST_CYCLES * period)
+    print(f"kvco_loop_mhz_per_v = {gain / 1e6:.2f}")
+    print(f"kvco_loop_ratio = {gain / codes['kvco_lock']:.4f}")
+    print(f"whole_s = {time.monotonic() - started:.0f}")
+
+    # the settling run, its oscillator and dividers fitted to this corner's runs
+    from bench import oscillator as oscillator_bench
+    capacitance = oscillator_bench.vctrl_capacitance(corner, codes["band"], codes["cm"], codes["vlock"])
+    # the tank follows a moving vctrl faster than the calibration's settled readings give, so the
+    # behavioural gain is the one read in the whole deck's ten cycles, and the calibration's curve
+    # gives only its bend
+    behavioural = tuning_curve(codes["points"], codes["vlock"], run["frequency"])
+    behavioural.update(kvco=gain, edge=edge_sharpness(rise), capacitance=capacitance)
+    print(f"vctrl_capacitance_ff = {capacitance * 1e15:.1f}")
+    print(f"behavioural_edge = {behavioural['edge']:.2f}")
+    plan = settling_run(corner, codes, behavioural)
+    errors, _ = phase_error_table(corner.folder / "settling.txt", vdd, plan["enable"])
+    np.savetxt(corner.folder / "phase_error.txt", errors, header="t_ref error")
+    t, (_, _, vctrl) = waveforms(corner.folder / "settling.txt")
+    if not behavioural["lowest"] <= np.min(vctrl) <= np.max(vctrl) <= behavioural["highest"]:
+        raise ValueError(f"vctrl left the calibrated curve: {np.min(vctrl):.3f} to {np.max(vctrl):.3f} V")
+    report_settling(errors)
+    locked = locked_offset(errors, plan["enable"])
+    print(f"locked_offset_ps = {locked * 1e12:.3f}")
+    print(f"correction_pct = {correction_pct(whole, run['enable'], locked=locked):.2f}")
+    print(f"split_match_pct = {split_match_pct(whole, errors, run['enable'], plan['enable'], locked):.2f}")
+    print("runs: fb_edges, correction_pct, power_mw and fb_rise_ps from the whole deck; step_ps, "
+          "phase_error_ps, locked_offset_ps and model_error_pct from the settling run")
     print(f"loop_s = {time.monotonic() - started:.0f}")
 
     if not args.no_model:
         try:
-            phase_error = model_response(corner, codes)
+            phase_error = model_response(corner, codes, capacitance)
         except ModuleNotFoundError as error:
             # the figure is left out, so that its row fails, and the run's other figures stand
             print(f"loop: no model_error_pct, {error}", file=sys.stderr)
         else:
-            print(f"model_error_pct = {model_error_pct(errors, run['enable'], phase_error):.2f}")
+            print(f"model_error_pct = {model_error_pct(errors, plan['enable'], phase_error):.2f}")
     print(f"wall_s = {time.monotonic() - started:.0f}")
     # ngspice's own time as well, since the wall time stretches when other runs share the machine
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]

@@ -72,6 +72,24 @@ def crossings(t, v, level, direction=1):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
+def rise_time(t, v, low, high):
+    """Median time from low to high over the rising edges that pass both levels."""
+    t, v = _waveform(t, v)
+    low, high = _number(low, "low"), _number(high, "high")
+    if not low < high:
+        raise ValueError(f"low level {low:g} is not below the high level {high:g}")
+    starts, ends = crossings(t, v, low, 1), crossings(t, v, high, 1)
+    times = []
+    for start in starts:
+        later = ends[ends > start]
+        # an edge that falls back under low before reaching high is not a whole edge
+        if later.size and not np.any((starts > start) & (starts < later[0])):
+            times.append(later[0] - start)
+    if not times:
+        raise ValueError(f"no rising edge passes from {low:g} to {high:g}")
+    return float(np.median(times))
+
+
 def frequency(t, v, level, skip=0):
     skip = _count(skip, "skip", 0)
     edges = crossings(t, v, level, 1)[skip:]

@@ -20,19 +20,24 @@ def footer(figure, run):
 
 def lock(folder, output):
     folder = Path(folder)
-    table = measure.read_table(folder / "loop.txt")
+    table = measure.read_table(folder / "settling.txt")
     errors = np.loadtxt(folder / "phase_error.txt")
-    t, vctrl = table[:, 0], table[:, 7]
+    whole = np.loadtxt(folder / "phase_error_whole.txt")
+    t, vctrl = table[:, 0], table[:, 5]
     start = errors[0, 0]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    top.plot((errors[:, 0] - start) * 1e9, errors[:, 1] * 1e12, ".-", markersize=3)
+    top.plot((errors[:, 0] - start) * 1e9, errors[:, 1] * 1e12, ".-", markersize=3,
+             label="settling run, oscillator and dividers behavioural")
+    top.plot((whole[:, 0] - whole[0, 0]) * 1e9, whole[:, 1] * 1e12, "x", markersize=4,
+             label="whole transistor deck, first ten cycles")
     top.axhspan(-25, 25, color="0.9")
     top.set_ylabel("phase error (ps)")
+    top.legend(fontsize=7)
     keep = t >= start
     bottom.plot((t[keep] - start) * 1e9, vctrl[keep], linewidth=0.6)
-    bottom.set_ylabel("vctrl (V)")
-    bottom.set_xlabel("time after pump enable (ns)")
-    top.set_title("closed loop on transistors, tt, 350 ps reference step (schematic)", fontsize=10)
+    bottom.set_ylabel("vctrl, settling run (V)")
+    bottom.set_xlabel("time after the first reference edge with the pump on (ns)")
+    top.set_title("split run at tt, 350 ps reference step (schematic)", fontsize=10)
     footer(figure, "loop bench at tt")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(output, dpi=90)

@@ -341,3 +341,35 @@ Quadrature seed 7 hangs again
    ``.nodeset`` on the divider's latches had fixed the same hang before the oscillator and buffer branches
    were merged. The cause with the merged cells was not found; the sample stays a listed miss under
    ``quadrature`` and costs CI its 30-minute limit.
+
+Split run
+   With the repairs' settling waits the whole transistor loop took 2490 to 2571 s a corner in the clean-clone
+   CI run of commit bff3ecb, over the 30 minutes a corner that it may take, so the loop bench now makes the
+   split run. The whole deck runs from its settled pre-run through the step and the first ten reference
+   cycles with the pump on (about 150 ns), and gives the feedback count, the correction and the power. The
+   settling run keeps the bias, detector, pump, filter and preset on transistors and replaces the
+   oscillator and dividers by a phase integrator and a ``tanh`` feedback clock, fitted at the corner to the
+   pre-run's frequency, the varactors' measured capacitance on ``vctrl`` and the feedback clock's 20 to 80 %
+   rise time in the whole deck. At 10 ps steps it ran 1 us in 208 s at tt with a 30 ps feedback edge, on a
+   machine shared with other runs; its first ten cycles came within 0.1 ps, and its locked phase within
+   0.33 ps, of the same run at 4 ps steps. The loop bench at tt then took 805 s of CPU in all (``signoff
+   sim``, shared machine), against about 2500 s for the whole run.
+
+Settling run slower than the whole deck
+   The first settling run at tt took its tuning gain from the calibration's quadratic (-330 MHz/V at the
+   lock point) and removed 53 % of the step in ten cycles, against 61 % in the whole deck; the two runs'
+   first ten cycles differed by 7.7 % of the step, and the model comparison read 22.19 % against 20 %. The
+   whole deck's tank, read cycle by cycle against the mean ``vctrl`` over the same cycles, moves
+   -384 MHz/V while the loop pulls ``vctrl`` 55 mV down, 16 % more than the settled readings give. The
+   behavioural oscillator now takes the gain read in the whole deck's ten cycles and only the bend of the
+   calibration's curve; the first ten cycles then agree within 1.7 ps (``split_match_pct`` 0.5 %) and the
+   model comparison reads 13.85 % at tt (the loop bench at tt by ``signoff sim``, schematic), against
+   13.55 % for the whole run of commit bff3ecb. Why the tank follows a moving
+   ``vctrl`` more strongly than a settled one is not found, and the model bench still uses the settled
+   gain.
+
+Feedback edge and the locked phase
+   A first settling run with a 30 ps feedback edge, against the 21 ps that the whole deck's divider gives,
+   locked at -4.75 ps instead of -0.45 ps at tt. The phase detector's zero-charge phase moves with the
+   feedback clock's slope, so the behavioural clock's sharpness is fitted to the edge measured in the whole
+   deck at the same corner.

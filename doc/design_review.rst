@@ -179,8 +179,11 @@ corner to show each case (schematic). The plan was changed as the fix column say
        corner, so the split run is not needed.
      - medium
      - Whole transistor run kept at every corner, under 30 minutes with a successive-approximation band pick
-       and settled calibration.
-     - Wall time printed by the loop bench, recorded in the README.
+       and settled calibration. The repairs' settling waits then took the whole run to 2490 to 2571 s a
+       corner (clean-clone CI of commit bff3ecb), so the split run replaces it: ten reference cycles of the
+       whole deck after enabling, and a settling run with the oscillator and dividers behavioural.
+     - Wall and CPU time printed by the loop bench and recorded in the README; ``split_match_pct`` compares
+       the two runs' first ten cycles.
 
 Review of the changed plan
 --------------------------

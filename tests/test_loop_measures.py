@@ -221,6 +221,111 @@ def test_correction_fails_on_missing_cycles_or_garbled_rows():
         loop.correction_pct(rows(lambda k: 0 * k), ENABLE)
 
 
+def test_correction_against_a_locked_phase_from_another_run():
+    # eleven rows are enough once the locked phase is given, and a wrong locked phase moves the share
+    errors = rows(lambda k: 350e-12 * 0.5 ** (k / 10), cycles=11, locked=0)
+    assert loop.correction_pct(errors, ENABLE, locked=0.0) == pytest.approx(50.0, abs=1e-6)
+    assert loop.correction_pct(errors, ENABLE, locked=175e-12) == pytest.approx(100.0, abs=1e-6)
+    with pytest.raises(ValueError):
+        loop.correction_pct(errors, ENABLE)
+    with pytest.raises(ValueError):
+        loop.correction_pct(errors, ENABLE, locked=float("nan"))
+    with pytest.raises(ValueError):
+        loop.correction_pct(errors[:10], ENABLE, locked=0.0)
+
+
+# the split run
+
+def test_split_match_of_equal_runs_is_zero_and_sees_the_largest_gap():
+    first = rows(lambda k: 350e-12 * 0.8 ** k, cycles=20)
+    assert loop.split_match_pct(first, first, ENABLE, ENABLE, 10e-12) == pytest.approx(0, abs=1e-9)
+    # the second run is 35 ps apart at cycle 4 alone, and enabled 1 us later
+    second = rows(lambda k: 350e-12 * 0.8 ** k + np.where(k == 4, 35e-12, 0), cycles=20)
+    second[:, 0] += 1e-6
+    assert loop.split_match_pct(first, second, ENABLE, ENABLE + 1e-6, 10e-12) == pytest.approx(10.0)
+    assert loop.split_match_pct(second, first, ENABLE + 1e-6, ENABLE, 10e-12) == pytest.approx(10.0)
+    # beyond the tenth cycle a gap does not count
+    late = rows(lambda k: 350e-12 * 0.8 ** k + np.where(k == 11, 100e-12, 0), cycles=20)
+    assert loop.split_match_pct(first, late, ENABLE, ENABLE, 10e-12) == pytest.approx(0, abs=1e-9)
+
+
+def test_split_match_fails_on_short_or_garbled_runs():
+    first = rows(lambda k: 350e-12 * 0.8 ** k, cycles=20)
+    with pytest.raises(ValueError):
+        loop.split_match_pct(first, first[:8], ENABLE, ENABLE, 0.0)
+    with pytest.raises(ValueError):
+        loop.split_match_pct(first, np.delete(first, 4, axis=0), ENABLE, ENABLE, 0.0)
+    with pytest.raises(ValueError):
+        loop.split_match_pct(first, first, ENABLE, ENABLE, "none")
+    with pytest.raises(ValueError):
+        loop.split_match_pct(rows(lambda k: 0 * k, locked=0), first, ENABLE, ENABLE, 0.0)
+
+
+def test_tuning_curve_about_the_lock_point():
+    # f = 5.2 GHz - 400 MHz/V (v - 0.3) + 150 MHz/V^2 (v - 0.3)^2, moved by 2 MHz at 0.6 V
+    def curve(v):
+        return 5.2e9 - 400e6 * (v - 0.3) + 150e6 * (v - 0.3) ** 2
+    points = [(0.9, curve(0.9)), (0.3, curve(0.3)), (0.55, curve(0.55))]
+    found = loop.tuning_curve(points, 0.6, curve(0.6) + 2e6)
+    assert found["kvco"] == pytest.approx(-400e6 + 2 * 150e6 * 0.3, rel=1e-6)
+    assert found["kvco2"] == pytest.approx(150e6, rel=1e-6)
+    assert found["f0"] == pytest.approx(curve(0.6) + 2e6)
+    assert (found["lowest"], found["highest"]) == (0.3, 0.9)
+
+
+def test_tuning_curve_rejects_bad_readings():
+    good = [(0.3, 5.2e9), (0.6, 5.1e9), (0.9, 5.0e9)]
+    for points in (good[:2], good + [(1.0, 4.9e9)], [(0.3, 5.2e9), (0.3, 5.1e9), (0.9, 5.0e9)],
+                   [(0.3, float("nan")), (0.6, 5.1e9), (0.9, 5.0e9)], "garbled"):
+        with pytest.raises(ValueError):
+            loop.tuning_curve(points, 0.6, 5.1e9)
+    with pytest.raises(ValueError):
+        loop.tuning_curve(good, 0.95, 5.1e9)
+
+
+def loop_tank(gain, stop=80e-9, step=2e-12):
+    # vctrl falls 60 mV with a 20 ns time constant and carries a 10 GHz ripple of 20 mV
+    t = np.arange(0, stop + step / 2, step)
+    mean = 0.64 - 0.06 * (1 - np.exp(-t / 20e-9))
+    frequency = 5e9 + gain * (mean - 0.64)
+    phase = 2 * np.pi * np.concatenate([[0], np.cumsum(frequency[:-1] * step)])
+    vctrl = mean + 0.02 * np.sin(2 * phase)
+    return t, 0.3 * np.sin(phase), -0.3 * np.sin(phase), vctrl
+
+
+def test_tuning_gain_of_a_moving_loop():
+    for gain in (-330e6, -400e6, 250e6):
+        t, p, n, vctrl = loop_tank(gain)
+        assert loop.tuning_gain(t, p, n, vctrl, 2e-9, 78e-9) == pytest.approx(gain, rel=0.01)
+    # the tank's sides swapped still read the same frequency
+    t, p, n, vctrl = loop_tank(-330e6)
+    assert loop.tuning_gain(t, n, p, vctrl, 2e-9, 78e-9) == pytest.approx(-330e6, rel=0.01)
+
+
+def test_tuning_gain_refuses_a_still_or_short_run():
+    t, p, n, vctrl = loop_tank(-330e6)
+    with pytest.raises(ValueError):
+        loop.tuning_gain(t, p, n, vctrl, 60e-9, 78e-9)
+    with pytest.raises(ValueError):
+        loop.tuning_gain(t, p, n, 0.6 + 0 * t, 2e-9, 78e-9)
+    with pytest.raises(ValueError):
+        loop.tuning_gain(t, p, n, vctrl[:-5], 2e-9, 78e-9)
+    with pytest.raises(ValueError):
+        loop.tuning_gain(t, 0 * t, 0 * t, vctrl, 2e-9, 78e-9)
+
+
+def test_edge_sharpness_gives_the_rise_time():
+    edge = loop.edge_sharpness(30e-12)
+    t = np.linspace(-100e-12, 100e-12, 200001)
+    v = 0.5 * (1 + np.tanh(edge * np.sin(2 * np.pi * 156.25e6 * t)))
+    assert np.interp(0.8, v, t) - np.interp(0.2, v, t) == pytest.approx(30e-12, rel=1e-3)
+    # twice the rise time, half the sharpness
+    assert loop.edge_sharpness(60e-12) == pytest.approx(edge / 2)
+    for bad in (0, -30e-12, "fast"):
+        with pytest.raises(ValueError):
+            loop.edge_sharpness(bad)
+
+
 # model agreement
 
 def response(times, step):

@@ -211,3 +211,30 @@ def test_read_values():
 def test_read_values_rejects(text):
     with pytest.raises(ValueError):
         measure.read_values(text, ["f_b3_lo", "tper"])
+
+
+# rise time
+
+def test_rise_time_of_ramps_and_not_of_falls():
+    # rises of 40 ps from 0 to 1 V and falls of 10 ps, every 200 ps
+    t = np.arange(0, 1e-9, 1e-13)
+    phase = np.mod(t, 200e-12)
+    v = np.clip(np.where(phase < 100e-12, phase / 40e-12, 1 - (phase - 100e-12) / 10e-12), 0, 1)
+    assert measure.rise_time(t, v, 0.2, 0.8) == pytest.approx(0.6 * 40e-12, rel=1e-3)
+    assert measure.rise_time(t, 1 - v, 0.2, 0.8) == pytest.approx(0.6 * 10e-12, rel=1e-3)
+
+
+def test_rise_time_skips_an_edge_that_falls_back():
+    t = np.linspace(0, 10, 1001)
+    v = np.interp(t, [0, 1, 2, 3, 4, 6, 10], [0, 0.5, 0.1, 0.1, 0.2, 0.8, 0.8])
+    assert measure.rise_time(t, v, 0.2, 0.8) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_rise_time_rejects_bad_levels_and_flat_waves():
+    t = np.linspace(0, 1, 101)
+    with pytest.raises(ValueError):
+        measure.rise_time(t, t, 0.8, 0.2)
+    with pytest.raises(ValueError):
+        measure.rise_time(t, 0.5 * np.ones_like(t), 0.2, 0.8)
+    with pytest.raises(ValueError):
+        measure.rise_time(t, t[:50], 0.2, 0.8)

@@ -3,10 +3,11 @@
 * oscillator, divide-by-2 and divide-by-16 in one
 * the excess phase (in vco cycles) is integrated apart from the nominal ramp, so that its
 * accuracy does not fall as the total phase grows
-.subckt bvco_div vctrl fb vss params: fnom=5e9 f0=5e9 kvco=-330e6 v0=0.6 n=32 vhigh=1.2 edge=20 phase0=0
+* kvco2 bends the tuning curve, in Hz/V^2 about v0
+.subckt bvco_div vctrl fb vss params: fnom=5e9 f0=5e9 kvco=-330e6 kvco2=0 v0=0.6 n=32 vhigh=1.2 edge=20 phase0=0
 cexcess excess vss 1
 rexcess excess vss 1e12
-bexcess vss excess i={f0 - fnom} + {kvco}*(v(vctrl) - {v0})
+bexcess vss excess i={f0 - fnom} + {kvco}*(v(vctrl) - {v0}) + {kvco2}*(v(vctrl) - {v0})*(v(vctrl) - {v0})
 bfb fb vss v={vhigh}/2*(1 + tanh({edge}*sin(2*pi*(({fnom}/{n})*time + (v(excess) + {phase0})/{n}))))
 .ic v(excess)=0
 .ends bvco_div
