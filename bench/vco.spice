@@ -1,8 +1,6 @@
 vco tuning range, every band at vctrl 0.3 and 0.9 v, read once settled
 .include ../analog/pll.spice
 
-.param code=0
-
 * supplies and bias
 vdd vdd 0 {vdd}
 vpd pd 0 0
@@ -23,46 +21,85 @@ vc2 c2 0 0
 vc3 c3 0 0
 vc4 c4 0 {vdd}
 
-* band, and vctrl stepped from 0.3 to 0.9 v once the first reading is taken
-vb0 b0 0 {vdd*(code-2*floor(code/2))}
-vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vb2 b2 0 {vdd*floor(code/4)}
-vctrl vctrl 0 pwl(0 0.3 62.5n 0.3 62.7n 0.9 1 0.9)
+* band and vctrl, switched by the control section while the oscillator runs
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vctrl vctrl 0 0.3
 
 * start-up kick, 10 fc into one side
 ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)
 
-* readings start 56 ns after start-up, where the tank common mode has settled and the
-* frequency is within about 0.8 mhz of its final value at tt (schematic), and 13.5 ns after
-* the vctrl step; each window counts 28 cycles, and the difference of its halves is the drift
+* one running oscillator for all sixteen readings
+* the bands are visited in gray order at 0.3 v and again at 0.9 v, so each change switches one bit,
+* and the vctrl step is made together with the return from band 4 to band 0, the slowest change.
+* a bit turned off waits longer, since its capacitor's floating node settles through 20 kohm.
+* spans are measured from trig to targ, because an absolute time past 100 ns keeps only 0.1 ps in
+* a measure's seven digits.
 .options method=trap
 .control
-let bands = 8
-let code = 0
-while code < bands
-  alterparam code = $&code
-  reset
-  tran 4p 82.5n 0 4p
+save v(xclk.tank_p) v(xclk.tank_n) v(vdd)
+compose order values 0 1 3 2 6 7 5 4 0 1 3 2 6 7 5 4
+compose settle values 56n 3n 4n 3n 5n 3n 5n 3n 16n 3n 4n 3n 5n 3n 5n 3n
+let readings = 16
+let k = 0
+let changed = 0
+while k lt readings
+  let code = order[k]
+
+  * wait, then time the last cycles before the window
+  let start = changed + settle[k]
+  let probe = start - 1.2n
+  stop when time > $&start
+  if k eq 0
+    tran 4p 400n 0 4p
+  else
+    resume
+  end
+  delete all
   let vd = v(xclk.tank_p) - v(xclk.tank_n)
-  meas tran ta when vd=0 rise=1 td=56n
-  meas tran tm when vd=0 rise=15 td=56n
-  meas tran tb when vd=0 rise=29 td=56n
-  meas tran dmax max vd from=56n to=62n
-  meas tran dmin min vd from=56n to=62n
-  let f = 28/(tb - ta)
-  let drift = 14/(tb - tm) - 14/(tm - ta)
-  let swing = dmax - dmin
-  echo f_b{$&code}_lo = $&f
-  echo drift_b{$&code}_lo = $&drift
-  echo swing_b{$&code}_lo = $&swing
-  meas tran tc when vd=0 rise=1 td=76n
-  meas tran tn when vd=0 rise=15 td=76n
-  meas tran tq when vd=0 rise=29 td=76n
-  let f = 28/(tq - tc)
-  let drift = 14/(tq - tn) - 14/(tn - tc)
-  echo f_b{$&code}_hi = $&f
-  echo drift_b{$&code}_hi = $&drift
-  let code = code + 1
+  meas tran before trig vd val=0 rise=1 td=$&probe targ vd val=0 rise=5 td=$&probe
+  let finish = start + 29.5 * before / 4
+
+  * reading window, stopped half a cycle after its 29th rising crossing is due
+  stop when time > $&finish
+  resume
+  delete all
+  let vd = v(xclk.tank_p) - v(xclk.tank_n)
+  meas tran first trig vd val=0 rise=1 td=$&start targ vd val=0 rise=15 td=$&start
+  meas tran second trig vd val=0 rise=15 td=$&start targ vd val=0 rise=29 td=$&start
+  let f = 28 / (first + second)
+  let drift = 14 / second - 14 / first
+  if k lt readings / 2
+    meas tran ta when vd=0 rise=1 td=$&start
+    meas tran tb when vd=0 rise=29 td=$&start
+    meas tran dmax max vd from=$&ta to=$&tb
+    meas tran dmin min vd from=$&ta to=$&tb
+    let swing = dmax - dmin
+    echo f_b{$&code}_lo = $&f
+    echo drift_b{$&code}_lo = $&drift
+    echo swing_b{$&code}_lo = $&swing
+  else
+    echo f_b{$&code}_hi = $&f
+    echo drift_b{$&code}_hi = $&drift
+  end
+
+  * next band, and vctrl to 0.9 v halfway
+  let k = k + 1
+  if k lt readings
+    let changed = time[length(time) - 1]
+    let high = v(vdd)[length(time) - 1]
+    let next = order[k]
+    let bit0 = high * (next - 2 * floor(next / 2))
+    let bit1 = high * (floor(next / 2) - 2 * floor(next / 4))
+    let bit2 = high * floor(next / 4)
+    alter vb0 dc = $&bit0
+    alter vb1 dc = $&bit1
+    alter vb2 dc = $&bit2
+    if k eq readings / 2
+      alter vctrl dc = 0.9
+    end
+  end
 end
 .endc
 .end

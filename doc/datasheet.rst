@@ -130,9 +130,12 @@ correction after enabling has the right sign at every corner.
 Oscillator
 ----------
 
-The vco bench reads every band at ``vctrl`` 0.3 and 0.9 V once the oscillator has settled (from 56 ns, and
-13.5 ns after the step to 0.9 V), with all six buffers, 50 fF on each phase and the divide-by-16 as load
-(``signoff sim signoff/mobiq.toml vco`` at each corner, schematic).
+The vco bench reads every band at ``vctrl`` 0.3 and 0.9 V once the oscillator has settled, with all six
+buffers, 50 fF on each phase and the divide-by-16 as load (``signoff sim signoff/mobiq.toml vco`` at each
+corner, schematic). The table comes from the earlier bench, which started the oscillator once for each
+band and read from 56 ns and 13.5 ns after the step to 0.9 V. The present bench reads all bands in one
+running oscillator, from 56 ns and 3 to 16 ns after each change, and gives 4.657 GHz, 5.334 GHz, 57.3 %
+and 0.34 MHz at tt; it has not been run at ss and ff yet.
 
 .. list-table::
    :header-rows: 1
