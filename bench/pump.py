@@ -25,8 +25,11 @@ LEADS = (-30e-12, -10e-12, 10e-12, 30e-12)
 
 # charge is averaged over the cycles after the first two, which carry the start-up
 CHARGE_CYCLES = 4
-LOCK_CYCLES = 20
-RIPPLE_CYCLES = 16
+
+# the ripple's tone comes within 0.5 % of its final value after about six cycles at tt, as it
+# does over 16 cycles from the fourth, so two cycles from the sixth are read
+LOCK_CYCLES = 8
+RIPPLE_CYCLES = 2
 
 ENABLE_AT = 20e-9
 ENABLE_SETTLE = 10e-9
@@ -191,7 +194,8 @@ def lock_deck(corner, cases, code, cycles, name):
                   f".ic v(vcp{index})={vctrl} v(xf{index}.n1)={vctrl} v(vctrl{index})={vctrl}", ""]
     stop = START + (cycles - 0.5) * PERIOD
     begin = START + 1.5 * PERIOD
-    lines += [".options method=trap", ".control", f"tran 2p {stop} 0 {MAX_STEP}"]
+    probes = [f"i(vq{index}) v(vctrl{index})" for index in range(len(cases))]
+    lines += [".options method=trap", ".control", "save " + " ".join(probes), f"tran 2p {stop} 0 {MAX_STEP}"]
     for index in range(len(cases)):
         lines += [f"meas tran q{index} integ i(vq{index}) from={begin} to={stop}",
                   f"echo \"case{index}_fc = $&q{index}\""]
