@@ -14,6 +14,12 @@ STEP = 4e-12
 STOP = 40e-9
 WINDOW = 10e-9
 
+# one state of tspc16, its nodes named in the cell
+TSPC_HIGH = ("n12", "n14", "n1a1", "n1a2", "n1a3", "n1a4", "n21", "n22", "n23", "n24", "n2a2", "q3",
+             "m11", "m13", "m1a1", "m1a2", "m1a3", "m22", "m23", "m2a3", "m3a1", "r1", "r3")
+TSPC_LOW = ("n11", "n13", "n2a1", "n2a3", "n2a4", "n3a1", "n3a2", "n3a3", "n3a4", "q1", "q2", "q4",
+            "m12", "m21", "m2a1", "m2a2", "m3a2", "m3a3", "mid", "r2")
+
 
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
@@ -36,7 +42,12 @@ def deck(corner):
              "ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
              # a balanced tank leaves the divider's latches, the buffers and tspc16's dynamic nodes at
              # mid-rail, where some mismatch samples found no operating point, so the latches start decided
-             f".nodeset v(xclk.ip)={vdd - 0.15} v(xclk.in)={vdd - 0.6} v(xclk.qp)={vdd - 0.15} v(xclk.qn)={vdd - 0.6}"]
+             f".nodeset v(xclk.ip)={vdd - 0.15} v(xclk.in)={vdd - 0.6} v(xclk.qp)={vdd - 0.15} v(xclk.qn)={vdd - 0.6}",
+             # tspc16's dynamic nodes float at DC, and mismatch sample 7 found no operating point
+             # through any stepping, so the operating point holds them in one state of the divider;
+             # they are released at the first time step
+             ".ic " + " ".join(f"v(xclk.xdiv.{node})={vdd}" for node in TSPC_HIGH),
+             ".ic " + " ".join(f"v(xclk.xdiv.{node})=0" for node in TSPC_LOW)]
     lines += [f"vb{index} b{index} 0 {vdd * bit}" for index, bit in enumerate(bits(BAND, 3))]
     lines += [f"vc{index} c{index} 0 {vdd * bit}" for index, bit in enumerate(bits(CM_CODE, 5))]
     for phase in PHASES:

@@ -339,5 +339,22 @@ Quadrature seed 7 hangs again
    In the clean-clone CI run of commit bff3ecb the div2 bench's mismatch seed 7 hung in the operating-point
    search until signoff's limit ended it, while the other nine seeds gave 1.38 to 7.98 degrees. The
    ``.nodeset`` on the divider's latches had fixed the same hang before the oscillator and buffer branches
-   were merged. The cause with the merged cells was not found; the sample stays a listed miss under
-   ``quadrature`` and costs CI its 30-minute limit.
+   were merged. The dynamic nodes of tspc16 float at DC, and with seed 7 plain iteration, both gmin
+   steppings and source stepping all failed, after which ngspice's transient operating point (100 ns steps
+   over 10 us) stalled on the running oscillator. Seed 1 needed source stepping too. An operating point
+   with 1 TOhm on every node converged and moved only tspc16's nodes, which confirmed the cause. The bench
+   now holds every inner node of tspc16 in one state of the divider by ``.ic`` for the operating point and
+   releases them at the first step. Seed 7 then finishes in 40 s and gives 3.81 degrees, and seeds 1 and 2
+   give 5.160 and 3.369 degrees as before (div2 bench at tt, seeds 3 to 6 and 8 to 10 not run).
+
+Readings late in a run
+   A measure keeps seven digits, so an absolute crossing time past 100 ns is known to 0.1 ps. A 28-cycle
+   window then reads the frequency to about 0.1 MHz and its drift to about 0.2 MHz, and readings after
+   100 ns in a long run came out with a drift of exactly zero. The vco bench measures each span from a
+   trigger to a target crossing, which keeps 1 fs.
+
+   The vco bench reads all sixteen settings in one running oscillator. After a band change the drift
+   falls below 0.35 MHz within 3 ns when bit 0 switches, 4 to 5 ns when bit 1 switches and 5 ns when bit 2
+   turns on. A bit that turns off is slower, because its capacitor's node floats on 20 kOhm (bit 2 still
+   drifted 5.7 MHz 3 ns after it), so the step to 0.9 V is made together with the one change that turns
+   bit 2 off, and the bench waits 16 ns there.

@@ -164,6 +164,21 @@ def test_quadrature_rejects_missing_phases():
         div2.quadrature([edges[0], [], edges[2], edges[3]])
 
 
+def test_quadrature_deck_holds_every_tspc16_node():
+    cell = (Path(div2.__file__).resolve().parent.parent / "analog" / "tspc16.spice").read_text()
+    nodes = set()
+    for line in cell.splitlines():
+        if line.startswith("X"):
+            nodes.update(line.split()[1:5])
+    inner = nodes - {"vdd", "vss", "in", "out"}
+    high, low = set(div2.TSPC_HIGH), set(div2.TSPC_LOW)
+    assert not high & low
+    assert high | low == inner
+    deck = div2.deck(type("Corner", (), {"vdd": 1.2, "includes": lambda self: ""})())
+    held = [line for line in deck.splitlines() if line.startswith(".ic ")]
+    assert sum(line.count("v(xclk.xdiv.") for line in held) == len(inner)
+
+
 # feedback edge
 
 def test_rise_time_of_linear_edges():
