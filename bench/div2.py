@@ -54,7 +54,9 @@ def deck(corner):
         lines += receiver(phase)
     lines += [".options method=trap", ".control",
               "save " + " ".join(f"v({phase})" for phase in PHASES),
-              f"tran {STEP} {STOP} 0 {STEP}",
+              # a run that ends on a multiple of its step can land 5e-24 s short of the end, where ngspice's
+              # last step fails (seed 6), so it runs half a step longer and is read up to STOP
+              f"tran {STEP} {STOP + STEP / 2} 0 {STEP}",
               "wrdata div2.txt " + " ".join(f"v({phase})" for phase in PHASES),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -83,16 +85,22 @@ def quadrature(edges):
     return [mean[index + 1] - mean[index] - 90 for index in range(4)]
 
 
+def late_edges(t, waves, threshold):
+    """Rising edges of each phase in the last WINDOW before STOP; a run that ends early fails."""
+    t = np.asarray(measure._vector(t, "time", minimum=2))
+    if t[-1] < STOP:
+        raise ValueError(f"the run ended at {t[-1]:g} s, before {STOP:g} s")
+    late = (t > STOP - WINDOW) & (t <= STOP)
+    return [measure.crossings(t[late], np.asarray(wave)[late], threshold, 1) for wave in waves]
+
+
 def main():
     corner = ngspice.corner_from_environment("div2")
     ngspice.run(deck(corner), corner.folder, "div2")
     table = measure.read_table(corner.folder / "div2.txt")
     keep = np.append(np.diff(table[:, 0]) != 0, True)
     table = table[keep]
-    t, waves = table[:, 0], table[:, 1::2].T
-    late = t > t[-1] - WINDOW
-    edges = [measure.crossings(t[late], wave[late], corner.vdd / 2, 1) for wave in waves]
-    spacing = quadrature(edges)
+    spacing = quadrature(late_edges(table[:, 0], table[:, 1::2].T, corner.vdd / 2))
     for name, error in zip(("ck0_ck90", "ck90_ck180", "ck180_ck270", "ck270_ck0"), spacing):
         print(f"{name}_deg = {error:.3f}")
     print(f"quad_error_deg = {max(abs(error) for error in spacing):.3f}")

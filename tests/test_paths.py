@@ -164,6 +164,31 @@ def test_quadrature_rejects_missing_phases():
         div2.quadrature([edges[0], [], edges[2], edges[3]])
 
 
+def square(t, period, delay):
+    return np.where(((t - delay) % period) < period / 2, 1.2, 0.0)
+
+
+def test_late_edges_keep_the_last_window_only():
+    t = np.arange(0, div2.STOP + div2.STEP / 2, 1e-12)
+    waves = [square(t, 400e-12, 100e-12 * index + 50e-12) for index in range(4)]
+    edges = div2.late_edges(t, waves, 0.6)
+    for index, found in enumerate(edges):
+        assert found.min() > div2.STOP - div2.WINDOW
+        assert found.max() <= div2.STOP
+        assert np.diff(found) == pytest.approx(400e-12, abs=2e-12)
+        phase = (found[0] - 100e-12 * index - 50e-12 + 200e-12) % 400e-12 - 200e-12
+        assert phase == pytest.approx(0, abs=2e-12)
+    assert div2.quadrature(edges) == pytest.approx([0, 0, 0, 0], abs=0.5)
+
+
+def test_late_edges_of_a_short_run_fail():
+    t = np.arange(0, div2.STOP - 1e-9, 1e-12)
+    with pytest.raises(ValueError):
+        div2.late_edges(t, [square(t, 400e-12, 0)] * 4, 0.6)
+    with pytest.raises(ValueError):
+        div2.late_edges([], [], 0.6)
+
+
 def test_quadrature_deck_holds_every_tspc16_node():
     cell = (Path(div2.__file__).resolve().parent.parent / "analog" / "tspc16.spice").read_text()
     nodes = set()
