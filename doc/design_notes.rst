@@ -347,6 +347,11 @@ Quadrature seed 7 hangs again
    releases them at the first step. Seed 7 then finishes in 40 s and gives 3.81 degrees, and seeds 1 and 2
    give 5.160 and 3.369 degrees as before (div2 bench at tt, seeds 3 to 6 and 8 to 10 not run).
 
+   With the nodes held, seed 6 then stopped on too small a time step at 40 ns, the last point of the run.
+   The run ended on an exact multiple of its 4 ps step, its time landed 5e-24 s short of the end, and that
+   last step failed. The run now goes half a step further and is read up to 40 ns, and seed 6 gives 7.978
+   degrees, as the bench without the held nodes did. Seed 8 gave 7.248 degrees in both.
+
 Readings late in a run
    A measure keeps seven digits, so an absolute crossing time past 100 ns is known to 0.1 ps. A 28-cycle
    window then reads the frequency to about 0.1 MHz and its drift to about 0.2 MHz, and readings after
