@@ -14,6 +14,12 @@ STEP = 4e-12
 STOP = 40e-9
 WINDOW = 10e-9
 
+# one state of tspc16, its nodes named in the cell
+TSPC_HIGH = ("n12", "n14", "n1a1", "n1a2", "n1a3", "n1a4", "n21", "n22", "n23", "n24", "n2a2", "q3",
+             "m11", "m13", "m1a1", "m1a2", "m1a3", "m22", "m23", "m2a3", "m3a1", "r1", "r3")
+TSPC_LOW = ("n11", "n13", "n2a1", "n2a3", "n2a4", "n3a1", "n3a2", "n3a3", "n3a4", "q1", "q2", "q4",
+            "m12", "m21", "m2a1", "m2a2", "m3a2", "m3a3", "mid", "r2")
+
 
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
@@ -36,14 +42,21 @@ def deck(corner):
              "ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
              # a balanced tank leaves the divider's latches, the buffers and tspc16's dynamic nodes at
              # mid-rail, where some mismatch samples found no operating point, so the latches start decided
-             f".nodeset v(xclk.ip)={vdd - 0.15} v(xclk.in)={vdd - 0.6} v(xclk.qp)={vdd - 0.15} v(xclk.qn)={vdd - 0.6}"]
+             f".nodeset v(xclk.ip)={vdd - 0.15} v(xclk.in)={vdd - 0.6} v(xclk.qp)={vdd - 0.15} v(xclk.qn)={vdd - 0.6}",
+             # tspc16's dynamic nodes float at DC, and mismatch sample 7 found no operating point
+             # through any stepping, so the operating point holds them in one state of the divider;
+             # they are released at the first time step
+             ".ic " + " ".join(f"v(xclk.xdiv.{node})={vdd}" for node in TSPC_HIGH),
+             ".ic " + " ".join(f"v(xclk.xdiv.{node})=0" for node in TSPC_LOW)]
     lines += [f"vb{index} b{index} 0 {vdd * bit}" for index, bit in enumerate(bits(BAND, 3))]
     lines += [f"vc{index} c{index} 0 {vdd * bit}" for index, bit in enumerate(bits(CM_CODE, 5))]
     for phase in PHASES:
         lines += receiver(phase)
     lines += [".options method=trap", ".control",
               "save " + " ".join(f"v({phase})" for phase in PHASES),
-              f"tran {STEP} {STOP} 0 {STEP}",
+              # a run that ends on a multiple of its step can land 5e-24 s short of the end, where ngspice's
+              # last step fails (seed 6), so it runs half a step longer and is read up to STOP
+              f"tran {STEP} {STOP + STEP / 2} 0 {STEP}",
               "wrdata div2.txt " + " ".join(f"v({phase})" for phase in PHASES),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -72,16 +85,22 @@ def quadrature(edges):
     return [mean[index + 1] - mean[index] - 90 for index in range(4)]
 
 
+def late_edges(t, waves, threshold):
+    """Rising edges of each phase in the last WINDOW before STOP; a run that ends early fails."""
+    t = np.asarray(measure._vector(t, "time", minimum=2))
+    if t[-1] < STOP:
+        raise ValueError(f"the run ended at {t[-1]:g} s, before {STOP:g} s")
+    late = (t > STOP - WINDOW) & (t <= STOP)
+    return [measure.crossings(t[late], np.asarray(wave)[late], threshold, 1) for wave in waves]
+
+
 def main():
     corner = ngspice.corner_from_environment("div2")
     ngspice.run(deck(corner), corner.folder, "div2")
     table = measure.read_table(corner.folder / "div2.txt")
     keep = np.append(np.diff(table[:, 0]) != 0, True)
     table = table[keep]
-    t, waves = table[:, 0], table[:, 1::2].T
-    late = t > t[-1] - WINDOW
-    edges = [measure.crossings(t[late], wave[late], corner.vdd / 2, 1) for wave in waves]
-    spacing = quadrature(edges)
+    spacing = quadrature(late_edges(table[:, 0], table[:, 1::2].T, corner.vdd / 2))
     for name, error in zip(("ck0_ck90", "ck90_ck180", "ck180_ck270", "ck270_ck0"), spacing):
         print(f"{name}_deg = {error:.3f}")
     print(f"quad_error_deg = {max(abs(error) for error in spacing):.3f}")

@@ -339,8 +339,30 @@ Quadrature seed 7 hangs again
    In the clean-clone CI run of commit bff3ecb the div2 bench's mismatch seed 7 hung in the operating-point
    search until signoff's limit ended it, while the other nine seeds gave 1.38 to 7.98 degrees. The
    ``.nodeset`` on the divider's latches had fixed the same hang before the oscillator and buffer branches
-   were merged. The cause with the merged cells was not found; the sample stays a listed miss under
-   ``quadrature`` and costs CI its 30-minute limit.
+   were merged. The dynamic nodes of tspc16 float at DC, and with seed 7 plain iteration, both gmin
+   steppings and source stepping all failed, after which ngspice's transient operating point (100 ns steps
+   over 10 us) stalled on the running oscillator. Seed 1 needed source stepping too. An operating point
+   with 1 TOhm on every node converged and moved only tspc16's nodes, which confirmed the cause. The bench
+   now holds every inner node of tspc16 in one state of the divider by ``.ic`` for the operating point and
+   releases them at the first step. Seed 7 then finishes in 40 s and gives 3.81 degrees, and seeds 1 and 2
+   give 5.160 and 3.369 degrees as before (div2 bench at tt, seeds 3 to 6 and 8 to 10 not run).
+
+   With the nodes held, seed 6 then stopped on too small a time step at 40 ns, the last point of the run.
+   The run ended on an exact multiple of its 4 ps step, its time landed 5e-24 s short of the end, and that
+   last step failed. The run now goes half a step further and is read up to 40 ns, and seed 6 gives 7.978
+   degrees, as the bench without the held nodes did. Seed 8 gave 7.248 degrees in both.
+
+Readings late in a run
+   A measure keeps seven digits, so an absolute crossing time past 100 ns is known to 0.1 ps. A 28-cycle
+   window then reads the frequency to about 0.1 MHz and its drift to about 0.2 MHz, and readings after
+   100 ns in a long run came out with a drift of exactly zero. The vco bench measures each span from a
+   trigger to a target crossing, which keeps 1 fs.
+
+   The vco bench reads all sixteen settings in one running oscillator. After a band change the drift
+   falls below 0.35 MHz within 3 ns when bit 0 switches, 4 to 5 ns when bit 1 switches and 5 ns when bit 2
+   turns on. A bit that turns off is slower, because its capacitor's node floats on 20 kOhm (bit 2 still
+   drifted 5.7 MHz 3 ns after it), so the step to 0.9 V is made together with the one change that turns
+   bit 2 off, and the bench waits 16 ns there.
 
 Split run
    With the repairs' settling waits the whole transistor loop took 2490 to 2571 s a corner in the clean-clone
@@ -373,3 +395,18 @@ Feedback edge and the locked phase
    locked at -4.75 ps instead of -0.45 ps at tt. The phase detector's zero-charge phase moves with the
    feedback clock's slope, so the behavioural clock's sharpness is fitted to the edge measured in the whole
    deck at the same corner.
+
+Model agreement at ss in the split run
+   The split run at ss reads 20.53 % against the model (the loop bench at ss by ``signoff sim``, schematic),
+   where the whole run of commit 4e10b0d read 19.93 %. The two runs' first ten cycles agree within 0.39 %
+   of the step, so the settling run stands in well; the difference lies in the run's tail, which at ss is
+   still 0.7 ps from settled over the last 16 cycles at 1 us. A settling run of 1.5 us at the same codes
+   read 20.06 % (0.81 ps locked phase, against 2.45 ps at 1 us), so a longer run does not reach the row
+   either, and the bench stays at 1 us. The largest difference lies in the first cycles, where the
+   transistors lag the model by about one reference cycle; the pump is enabled 3.2 ns ahead of the first
+   stepped reference edge, inside the 10 ns that the pump's enable is given to settle, which the model does
+   not include. That cause is not checked by a run yet, and the row stays pending with its figure.
+
+   Attempts on this row, in order: the whole run to 1 us (19.93 %, commit 4e10b0d), the whole run to
+   0.8 us (20.39 %, CI of commit bff3ecb), the split run to 1 us (20.53 %), and its settling run to 1.5 us
+   (20.06 %).
