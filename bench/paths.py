@@ -11,6 +11,11 @@ RIPPLE_V = 0.01
 RIPPLE_START = 10e-9
 FIT_START = 15e-9
 
+# ripple periods fitted; at tt (schematic) the worst output phase read 137.37 ps/V over 1.5 periods
+# against 137.65 over 2, and the feedback edge 337.83 over 2 against 337.68 over 3
+OUTPUT_PERIODS = 1.5
+FEEDBACK_PERIODS = 2
+
 # tank-like clock for the divider: common mode near vtarget, amplitude as the vco bench sees it
 CLOCK_HZ = 5e9
 CLOCK_CM = 0.55
@@ -153,8 +158,9 @@ def output_deck(corner, stop):
     for phase in PHASES:
         lines += receiver(phase)
     step = 1 / CLOCK_HZ / 50
-    lines += [".options method=trap", ".control", f"tran {step} {stop} 0 {step}",
-              "wrdata output.txt v(clkp) v(clkn) " + " ".join(f"v({phase})" for phase in PHASES),
+    vectors = "v(clkp) v(clkn) " + " ".join(f"v({phase})" for phase in PHASES)
+    lines += [".options method=trap", ".control", f"save {vectors}", f"tran {step} {stop} 0 {step}",
+              f"wrdata output.txt {vectors}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -178,7 +184,7 @@ def feedback_deck(corner, stop):
     for node in ("ip", "in", "qp", "qn"):
         lines.append(f"cw_{node} {node} 0 4f")
     step = 1 / CLOCK_HZ / 50
-    lines += [".options method=trap", ".control", f"tran {step} {stop} 0 {step}",
+    lines += [".options method=trap", ".control", "save v(clkp) v(clkn) v(fb_clk)", f"tran {step} {stop} 0 {step}",
               "wrdata feedback.txt v(clkp) v(clkn) v(fb_clk)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -193,7 +199,7 @@ def _waveforms(path):
 def output_path(corner):
     """Delay phasor (s/V) of each output phase's rising edge at the receiver's threshold."""
     folder = corner.folder / "output_path"
-    stop = FIT_START + 2 / RIPPLE_HZ
+    stop = FIT_START + OUTPUT_PERIODS / RIPPLE_HZ
     ngspice.run(output_deck(corner, stop), folder, "output")
     t, (clkp, clkn, *phases) = _waveforms(folder / "output.txt")
     return {name: ripple_phasor(measure.crossings(t, wave, corner.vdd / 2, 1), 2 / CLOCK_HZ, FIT_START)
@@ -208,7 +214,7 @@ def output_pushing(corner):
 def feedback_pushing(corner):
     """The feedback edge's delay response at fb_clk to 20 MHz on the buffer's and tspc16's supply, s/V."""
     folder = corner.folder / "feedback_path"
-    stop = FIT_START + 3 / RIPPLE_HZ
+    stop = FIT_START + FEEDBACK_PERIODS / RIPPLE_HZ
     ngspice.run(feedback_deck(corner, stop), folder, "feedback")
     t, (clkp, clkn, fb) = _waveforms(folder / "feedback.txt")
     return ripple_phasor(measure.crossings(t, fb, corner.vdd / 2, 1), 32 / CLOCK_HZ, FIT_START)
