@@ -45,7 +45,11 @@ def main():
     print(f"vset_step_mv = {np.mean(step) * 1e3:.3f}")
     print(f"vset_step_min_mv = {np.min(step) * 1e3:.3f}")
 
-    runs = {}
+    with oscillator.Runs() as runs:
+        return trim(corner, vset, runs)
+
+
+def trim(corner, vset, runs):
     sense = np.array([oscillator.common_mode(corner, code, runs)["vsense"] for code in SWEEP])
     slopes = np.diff(sense) / np.diff(vset[list(SWEEP)])
     for code, level in zip(SWEEP, sense):
@@ -60,7 +64,7 @@ def main():
     final = oscillator.common_mode(corner, code, runs)
     print(f"cm_error_mv = {abs(final['vsense'] - final['vtarget']) * 1e3:.2f}")
 
-    ripple = oscillator.pushing_run(corner, oscillator.BAND, code, 0.526 * corner.vdd)
+    ripple = oscillator.pushing_run(corner, oscillator.BAND, code, 0.526 * corner.vdd, runs)
     print(f"cm_vdd_sensitivity = {abs(ripple['common_mode']):.4f}")
     print(f"vco_pushing_mhz_v = {abs(ripple['pushing']) / 1e6:.2f}")
 

@@ -95,6 +95,53 @@ class Curves(dict):
     """Band curves by band, each a dict of vctrl to frequency."""
 
 
+class Tuner:
+    """Readings of the loop bench's calibration deck, each run on in one oscillator until settled."""
+
+    VECTORS = ["v(xclk.tank_p)", "v(xclk.tank_n)", "v(vctrl)", "v(vsense)", "v(vtarget)"]
+
+    def __init__(self, session, corner, band, cm, vtune):
+        self.session, self.corner = session, corner
+        self.state = dict(band=band, cm=cm, vtune=vtune)
+        self.readings = []
+
+    def read(self, band, cm, vtune, common_mode=False):
+        from bench import oscillator
+
+        vdd = self.corner.vdd
+        if band != self.state["band"]:
+            for bit, level in enumerate(oscillator.bits(band, 3)):
+                self.session(f"alter vb{bit} dc={vdd * level}")
+        if cm != self.state["cm"]:
+            for bit, level in enumerate(oscillator.bits(cm, 5)):
+                self.session(f"alter vc{bit} dc={vdd * level}")
+            # vset's filter takes hundreds of nanoseconds to follow a new code, so the oscillator
+            # starts again from an operating point with that code
+            self.session.restart()
+        if vtune != self.state["vtune"]:
+            self.session(f"alter vtune dc={vtune}")
+        self.state = dict(band=band, cm=cm, vtune=vtune)
+
+        def read(t, columns, stop):
+            tank_p, tank_n, vctrl, vsense, vtarget = columns
+            frequency, drift = oscillator.window_reading(t, tank_p, tank_n, stop)
+            middle = stop - oscillator.WINDOW / 2
+            error = vsense - vtarget
+            halves = [measure.mean(t, error, stop - oscillator.WINDOW, middle), measure.mean(t, error, middle, stop)]
+            return dict(frequency=frequency, drift=drift, cm_drift=halves[1] - halves[0],
+                        vctrl=measure.mean(t, vctrl, stop - oscillator.WINDOW, stop),
+                        cm_error=measure.mean(t, error, stop - oscillator.WINDOW, stop))
+
+        def settled(result):
+            return abs(result["drift"]) <= oscillator.DRIFT_LIMIT and (
+                not common_mode or abs(result["cm_drift"]) <= loop_bench.CM_DRIFT_LIMIT)
+
+        result = oscillator.settle(self.session, self.VECTORS, read, settled)
+        result.update(band=band, cm=cm, vtune=vtune)
+        self.readings.append(result)
+        return result
+
+
 def gain_code(spread):
     """The logic's loop-gain trim: the pump code whose (code + 10) x spread is nearest the target."""
     if not np.isfinite(spread) or spread <= 0:
@@ -167,10 +214,20 @@ def lock_points(corner, cm, levels, targets, curves, held=None):
     The band and the pump code come from the logic's rules at this corner, or from held
     (target to dict of band and code) when they were trimmed elsewhere.
     """
+    bands = {target: held[target]["band"] if held else choose_band(corner, cm, levels, target, curves)
+             for target in targets}
+
+    # every band's lo, then every band's hi in the reverse order, since a running oscillator
+    # settles faster after a band change than after a swing of vctrl
+    order = list(dict.fromkeys(bands[target] for target in reversed(list(targets))))
+    for band in order:
+        measure_band(corner, cm, band, [levels["mid"], levels["lo"]], curves)
+    for band in reversed(order):
+        measure_band(corner, cm, band, [levels["hi"]], curves)
+
     points = {}
     for target in targets:
-        band = held[target]["band"] if held else choose_band(corner, cm, levels, target, curves)
-        measure_band(corner, cm, band, [levels["lo"], levels["mid"], levels["hi"]], curves)
+        band = bands[target]
         curve = [(volts, curves[band][volts]) for volts in (levels["lo"], levels["mid"], levels["hi"])]
         spread = curve[0][1] - curve[2][1]
         code = held[target]["code"] if held else gain_code(spread)
@@ -184,11 +241,12 @@ def loops(corner, cm, points, temp=None):
     from bench import oscillator, pump
 
     pumps, found = {}, {}
-    for target, point in points.items():
+    capacitances = oscillator.vctrl_capacitances(corner, cm, [(point["band"], point["vlock"])
+                                                              for point in points.values()])
+    for (target, point), c_vctrl in zip(points.items(), capacitances):
         if point["code"] not in pumps:
             pumps[point["code"]] = pump.characterise(corner, point["code"])
         measured = pumps[point["code"]]
-        c_vctrl = oscillator.vctrl_capacitance(corner, point["band"], cm, point["vlock"])
         point.update(icp=measured["icp"], detector_gain=measured["detector_gain"], c_vctrl=c_vctrl)
         drawn = filter_from_netlist(corner.cells, corner.name, c_vctrl, temp)
         # the pump's own output capacitance sits on vcp beside C2
@@ -224,8 +282,9 @@ def main():
     # trims and band curves, read in one running oscillator as the loop bench's calibration reads them
     levels = preset_levels(corner)
     deck = loop_bench.calibration_deck(corner, TRIM_BAND, loop_bench.TT_CM_CODE, levels["mid"])
-    with loop_bench.Session(deck, corner.folder / "tuning", "tuning") as session:
-        reader = loop_bench.Oscillator(session, corner, TRIM_BAND, loop_bench.TT_CM_CODE, levels["mid"])
+    deck = deck.replace(".control\n", ".control\nsave " + " ".join(Tuner.VECTORS) + "\n", 1)
+    with oscillator.Session(deck, corner.folder / "tuning", "tuning") as session:
+        reader = Tuner(session, corner, TRIM_BAND, loop_bench.TT_CM_CODE, levels["mid"])
         cm = loop_bench.trim_common_mode(reader, corner, levels["mid"])
         curves = Curves()
         curves.reader = lambda band, code, volts: [(value, reader.read(band, code, value)["frequency"])

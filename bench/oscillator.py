@@ -1,5 +1,7 @@
 """The whole clockgen at one corner: tuning, common-mode trim, vctrl capacitance and supply pushing."""
 
+import os
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -37,13 +39,8 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def deck(corner, runs, name, ripple_start=None, direct=False):
-    """One transient a run, each from the operating point at its band, cm code and vctrl.
-
-    vctrl is reached through the loop filter, as in the loop, unless direct, where
-    the source drives vctrl itself so that its current is the varactors' charge.
-    A run may step vctrl (vctrl_step at step_time) or the cm code (cm_next, from 0 s).
-    """
+def netlist(corner, name, ripple_start=None, direct=False, clocked=True):
+    """The clockgen deck's elements, codes at zero, up to its options; the comparator's reference held low unless clocked."""
     vdd = corner.vdd
     supply = f"vsupply vdd 0 {vdd}"
     if ripple_start is not None:
@@ -55,7 +52,7 @@ def deck(corner, runs, name, ripple_start=None, direct=False):
              "xclk vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div",
              "+ ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 fb_clk vsense vtarget clockgen",
              "xcmp vdd 0 ref vsense vtarget cm_hi cm_cmp",
-             f"vref refsrc 0 pulse(0 {vdd} {0.5 / FREF} 20p 20p {0.5 / FREF - 20e-12} {1 / FREF})",
+             f"vref refsrc 0 pulse(0 {vdd if clocked else 0} {0.5 / FREF} 20p 20p {0.5 / FREF - 20e-12} {1 / FREF})",
              "rref refsrc ref 100",
              "cload0 ck0 0 50f", "cload1 ck90 0 50f", "cload2 ck180 0 50f", "cload3 ck270 0 50f",
              "ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
@@ -65,16 +62,20 @@ def deck(corner, runs, name, ripple_start=None, direct=False):
         lines += ["vtune vctrl 0 pwl(0 0.6 1 0.6)"]
     else:
         lines += ["vtune vtune 0 pwl(0 0.6 1 0.6)", "rtune vtune vcp 1", "xlf vcp vctrl 0 lf"]
-    lines += [".options method=trap", ".control"]
+    lines.append(".options method=trap")
+    return lines
+
+
+def deck(corner, runs, name, ripple_start=None, direct=False):
+    """One transient a run, each from the operating point at its band, cm code and vctrl.
+
+    vctrl is reached through the loop filter, as in the loop, unless direct, where
+    the source drives vctrl itself so that its current is the varactors' charge.
+    A run may step vctrl (vctrl_step at step_time) or the cm code (cm_next, from 0 s).
+    """
+    lines = netlist(corner, name, ripple_start, direct) + [".control", f"save {VECTORS}"]
     for index, run in enumerate(runs):
-        lines += [f"alter vb{bit} dc={vdd * level}" for bit, level in enumerate(bits(run["band"], 3))]
-        after = bits(run.get("cm_next", run["cm"]), 5)
-        for bit, level in enumerate(bits(run["cm"], 5)):
-            lines.append(f"alter @vc{bit}[pulse] = [ {vdd * level} {vdd * after[bit]} 0 20e-12 20e-12 1 2 ]")
-        level = run["vctrl"]
-        later = level + run.get("vctrl_step", 0.0)
-        when = run.get("step_time", 1.0)
-        lines.append(f"alter @vtune[pwl] = [ 0 {level} {when} {level} {when + 0.2e-9} {later} 1 {later} ]")
+        lines += controls(corner, run)
         lines += [f"tran {STEP} {run['stop']} 0 {STEP}",
                   f"wrdata {name}_{index}.txt {VECTORS}",
                   "destroy all"]
@@ -206,6 +207,56 @@ def decision(wave, start, vdd):
     return int(level > 0.5 * vdd)
 
 
+class Runs(dict):
+    """Common-mode readings by code, with the last code's oscillator kept running.
+
+    Each code runs in a session whose supply carries the pushing run's ripple from RIPPLE_START,
+    so the trimmed code's pushing run goes on from its common-mode reading when that code was
+    the last one read. Use it as a context manager, which ends the kept session.
+    """
+
+    def __init__(self):
+        super().__init__()
+        self.session, self.code = None, None
+
+    def keep(self, session, code):
+        self.drop()
+        self.session, self.code = session, code
+
+    def drop(self):
+        if self.session is not None:
+            self.session.close()
+        self.session, self.code = None, None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is None:
+            self.drop()
+        elif self.session is not None:
+            self.session.__exit__(kind, value, trace)
+
+
+def controls(corner, run):
+    """alter lines that set a run's band, cm code and vctrl in a deck of netlist()."""
+    vdd = corner.vdd
+    lines = [f"alter vb{bit} dc={vdd * level}" for bit, level in enumerate(bits(run["band"], 3))]
+    after = bits(run.get("cm_next", run["cm"]), 5)
+    for bit, level in enumerate(bits(run["cm"], 5)):
+        lines.append(f"alter @vc{bit}[pulse] = [ {vdd * level} {vdd * after[bit]} 0 20e-12 20e-12 1 2 ]")
+    level = run["vctrl"]
+    later = level + run.get("vctrl_step", 0.0)
+    when = run.get("step_time", 1.0)
+    lines.append(f"alter @vtune[pwl] = [ 0 {level} {when} {level} {when + 0.2e-9} {later} 1 {later} ]")
+    return lines
+
+
+def wave_of(t, columns):
+    names = ("tank_p", "tank_n", "vsense", "vtarget", "vctl", "vset", "cm_hi", "current")
+    return dict(t=t, **dict(zip(names, columns)))
+
+
 def common_mode(corner, code, runs=None):
     """Settled sensed common mode, vtarget and comparator decision at a code, oscillating at band 3.
 
@@ -215,7 +266,22 @@ def common_mode(corner, code, runs=None):
         return runs[code]
     stop = COMMON_MODE
     run = dict(band=BAND, cm=code, vctrl=0.526 * corner.vdd, stop=stop)
-    wave = simulate(corner, [run], f"cm{code}")[0]
+    if isinstance(runs, Runs):
+        runs.drop()
+        deck = netlist(corner, f"cm{code}", ripple_start=RIPPLE_START) + [".control", f"save {VECTORS}", ".endc",
+                                                                           ".end"]
+        session = Session("\n".join(deck) + "\n", corner.folder / f"cm{code}", f"cm{code}")
+        try:
+            for line in controls(corner, run):
+                session(line)
+            session.run_to(stop)
+            wave = wave_of(*session.table(VECTORS.split()))
+        except BaseException:
+            session.__exit__(RuntimeError, None, None)
+            raise
+        runs.keep(session, code)
+    else:
+        wave = simulate(corner, [run], f"cm{code}")[0]
     found = dict(vsense=measure.mean(wave["t"], wave["vsense"], stop - 5e-9, stop),
                  vtarget=measure.mean(wave["t"], wave["vtarget"], stop - 5e-9, stop),
                  high=decision(wave, stop - 2 / FREF, corner.vdd))
@@ -251,23 +317,71 @@ def trim_code(corner):
 
 def vctrl_capacitance(corner, band, cm, vctrl, step=0.01):
     """Small-signal capacitance on vctrl while oscillating, from the charge of a small vctrl step."""
-    when = SETTLE
-    run = dict(band=band, cm=cm, vctrl=vctrl - step / 2, vctrl_step=step, step_time=when, stop=when + 6e-9)
-    wave = simulate(corner, [run], "vctrl_capacitance", direct=True)[0]
-    edges = measure.crossings(wave["t"], wave["tank_p"] - wave["tank_n"], 0.0, 1)
-    # the source's current flows out of vctrl
-    charge = -step_charge(wave["t"], wave["current"], edges, when, 1e-9, 20)
-    capacitance = charge / step
-    if not 0 < capacitance < 10e-12:
-        raise ValueError(f"vctrl capacitance {capacitance:g} F is not plausible")
-    return capacitance
+    return vctrl_capacitances(corner, cm, [(band, vctrl)], step)[0]
 
 
-def pushing_run(corner, band, cm, vctrl):
-    """Tank frequency and common mode against 20 mVpp at 20 MHz on vdd, once settled."""
+def vctrl_capacitances(corner, cm, points, step=0.01):
+    """vctrl capacitance at each (band, vctrl) of points, read in turn in one running oscillator.
+
+    The first step comes SETTLE after start-up, each later one once the tank has settled at its
+    band and vctrl. The source drives vctrl itself, so that its current is the varactors' charge.
+    """
+    vdd = corner.vdd
+    lines = netlist(corner, "vctrl capacitance", direct=True) + [
+        ".control", f"save {VECTORS}", ".endc", ".end"]
+    tank = ["v(xclk.tank_p)", "v(xclk.tank_n)"]
+
+    def read(t, columns, stop):
+        frequency, drift = window_reading(t, columns[0], columns[1], stop)
+        return dict(frequency=frequency, drift=drift)
+
+    found = []
+    with Session("\n".join(lines) + "\n", corner.folder / "vctrl_capacitance", "capacitance") as session:
+        for bit, level in enumerate(bits(cm, 5)):
+            session(f"alter @vc{bit}[pulse] = [ {vdd * level} {vdd * level} 0 20e-12 20e-12 1 2 ]")
+        level = None
+        for band, vctrl in points:
+            for bit, value in enumerate(bits(band, 3)):
+                session(f"alter vb{bit} dc={vdd * value}")
+            low, high = vctrl - step / 2, vctrl + step / 2
+            if level is None:
+                when = SETTLE
+            else:
+                # a 1 ns ramp to the new level, then the usual settling judge
+                now = session.time
+                session(f"alter @vtune[pwl] = [ 0 {level} {now:.6e} {level} {now + 1e-9:.6e} {low} 1 {low} ]")
+                settle(session, tank, read)
+                when = session.time + 0.5e-9
+            session(f"alter @vtune[pwl] = [ 0 {low} {when:.6e} {low} {when + 0.2e-9:.6e} {high} 1 {high} ]")
+            session.run_to(when + 6e-9)
+            t, (tank_p, tank_n, current) = session.table(tank + ["i(vtune)"])
+            edges = measure.crossings(t, tank_p - tank_n, 0.0, 1)
+            # the source's current flows out of vctrl
+            charge = -step_charge(t, current, edges, when, 1e-9, 20)
+            capacitance = charge / step
+            if not 0 < capacitance < 10e-12:
+                raise ValueError(f"vctrl capacitance {capacitance:g} F at band {band}, {vctrl:.3f} V is not plausible")
+            found.append(capacitance)
+            level = high
+    return found
+
+
+def pushing_run(corner, band, cm, vctrl, runs=None):
+    """Tank frequency and common mode against 20 mVpp at 20 MHz on vdd, once settled.
+
+    When runs (a Runs) still holds this code's oscillator at band 3 and 0.526 vdd, it goes on
+    from there, which is the same transient as a run of its own.
+    """
     start = RIPPLE_START
-    run = dict(band=band, cm=cm, vctrl=vctrl, stop=start + (RIPPLE_PERIODS + 0.1) / RIPPLE_HZ)
-    wave = simulate(corner, [run], "pushing", ripple_start=start)[0]
+    stop = start + (RIPPLE_PERIODS + 0.1) / RIPPLE_HZ
+    run = dict(band=band, cm=cm, vctrl=vctrl, stop=stop)
+    if (isinstance(runs, Runs) and runs.code == cm and band == BAND and vctrl == 0.526 * corner.vdd
+            and runs.session.time < start):
+        runs.session.run_to(stop)
+        wave = wave_of(*runs.session.table(VECTORS.split()))
+        runs.drop()
+    else:
+        wave = simulate(corner, [run], "pushing", ripple_start=start)[0]
     t, differential = wave["t"], wave["tank_p"] - wave["tank_n"]
     middles, frequencies = cycle_frequency(t, differential)
     edges = measure.crossings(t, differential, 0.0, 1)
@@ -280,3 +394,158 @@ def pushing_run(corner, band, cm, vctrl):
 
 def vco_pushing(corner, band, cm, vctrl):
     return pushing_run(corner, band, cm, vctrl)["pushing"]
+
+
+
+# one running oscillator, stopped, read and altered from Python
+
+# a reading is judged settled when the two halves of its last two reference periods differ by
+# at most DRIFT_LIMIT, checked every period
+WINDOW = 2 / FREF
+CHECK = 1 / FREF
+DRIFT_LIMIT = 0.15e6
+LONGEST = 300e-9
+
+
+def read_wrdata(path, columns):
+    """Time and vectors of a wrdata file of columns vectors; of a repeated time the later point is kept."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    if table.shape[0] < 2 or table.shape[1] != 2 * columns or not np.all(np.isfinite(table)):
+        raise ValueError(f"{path} does not hold {columns} finite vectors")
+    keep = np.append(np.diff(table[:, 0]) != 0, True)
+    table = table[keep]
+    return table[:, 0], table[:, 1::2].T
+
+
+class Session:
+    """ngspice in pipe mode on one deck, run on to given times, read and altered between stops."""
+
+    MARK = "@@ready@@"
+
+    def __init__(self, deck, folder, name, step=STEP, longest=5e-6):
+        self.folder, self.name, self.step = Path(folder), name, step
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / f"{name}.cir").write_text(deck)
+        environment = dict(os.environ)
+        if "SIGNOFF_HEADER" not in os.environ:
+            environment["SPICE_USERINIT_DIR"] = str(ngspice._init_folder())
+        environment.setdefault("PDK", "ihp-sg13g2")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.cir"], cwd=self.folder, env=environment,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True)
+        self.tran = f"tran {step} {longest} 0 {step}"
+        self.log = []
+        self.running = False
+        self.time = 0.0
+        self("echo loaded")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is None:
+            self.close()
+        else:
+            self.process.kill()
+            self.process.wait()
+            self._write_log()
+
+    def _write_log(self):
+        (self.folder / f"{self.name}.log").write_text("".join(self.log))
+
+    def __call__(self, command):
+        self.process.stdin.write(f"{command}\necho {self.MARK}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log += lines
+                self._write_log()
+                raise ngspice.SimulationError(f"ngspice ended during '{command}' in {self.folder}")
+            if line.strip() == self.MARK:
+                break
+            lines.append(line)
+        text = "".join(lines)
+        self.log.append(text)
+        if ngspice.ERROR.search(text):
+            self._write_log()
+            bad = [line for line in lines if ngspice.ERROR.search(line)][:3]
+            raise ngspice.SimulationError(f"ngspice failed on {self.name} in {self.folder}: {bad}")
+        return text
+
+    def run_to(self, stop):
+        """Simulate on to the first time point past stop.
+
+        'stop when time = X' can miss X when no point lands on it, so the run stops on the first
+        point past it, and older stops are deleted first since they would hold again.
+        """
+        if stop <= self.time:
+            raise ValueError(f"stop at {stop:g} s is not after the session's time {self.time:g} s")
+        self("delete all")
+        self(f"stop when time > {stop:.9e}")
+        self("resume" if self.running else self.tran)
+        self.running = True
+        self.time = stop
+
+    def restart(self):
+        """Drop the transient so far; the next run_to starts a new one from its operating point."""
+        self("destroy all")
+        self.running = False
+        self.time = 0.0
+
+    def table(self, vectors):
+        path = self.folder / f"{self.name}.txt"
+        self(f"wrdata {path.name} {' '.join(vectors)}")
+        t, columns = read_wrdata(path, len(vectors))
+        if not self.time <= t[-1] < self.time + 2 * self.step:
+            raise ngspice.SimulationError(f"{self.name} ended at {t[-1]:g} s, not at the stop at {self.time:g} s")
+        self.time = t[-1]
+        return t, columns
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        self.log.append(self.process.stdout.read())
+        code = self.process.wait()
+        self._write_log()
+        if code != 0:
+            raise ngspice.SimulationError(f"ngspice on {self.name} exited with {code}")
+
+
+def window_reading(t, tank_p, tank_n, stop, window=WINDOW):
+    """Tank frequency over the window ending at stop, and its drift from the first half to the second."""
+    t = np.asarray(t, dtype=float)
+    difference = np.asarray(tank_p, dtype=float) - np.asarray(tank_n, dtype=float)
+    if t.size == 0 or t[0] > stop - window or t[-1] < stop:
+        raise ValueError(f"the waveform does not cover {stop - window:g} to {stop:g} s")
+    halves = []
+    for start, end in ((stop - window, stop - window / 2), (stop - window / 2, stop)):
+        inside = (t >= start) & (t <= end)
+        halves.append(measure.frequency(t[inside], difference[inside], 0.0))
+    inside = (t >= stop - window) & (t <= stop)
+    return measure.frequency(t[inside], difference[inside], 0.0), halves[1] - halves[0]
+
+
+def settle(session, vectors, read, settled=lambda result: abs(result["drift"]) <= DRIFT_LIMIT):
+    """Run on until settled(read(t, columns, stop)) holds, checked every CHECK from one WINDOW on.
+
+    Returns read's result there, with the time it took as settled_ns.
+    """
+    start = session.time
+    stop = start + WINDOW
+    while True:
+        session.run_to(stop)
+        t, columns = session.table(vectors)
+        result = read(t, columns, t[-1])
+        if settled(result):
+            result["settled_ns"] = (stop - start) * 1e9
+            return result
+        if stop - start >= LONGEST:
+            raise ngspice.SimulationError(
+                f"{session.name}: tank still drifting {result['drift'] / 1e6:.2f} MHz over {WINDOW * 1e9:g} ns "
+                f"at {stop * 1e9:.0f} ns")
+        stop += CHECK

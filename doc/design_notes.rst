@@ -341,3 +341,12 @@ Quadrature seed 7 hangs again
    ``.nodeset`` on the divider's latches had fixed the same hang before the oscillator and buffer branches
    were merged. The cause with the merged cells was not found; the sample stays a listed miss under
    ``quadrature`` and costs CI its 30-minute limit.
+
+Model and cmfb bench time
+   The model bench took 1475 CPU seconds at tt beside other runs, and the cmfb bench 697. The band curves
+   are now read every band's lo and then every band's hi, since the oscillator settles in 19 to 26 ns after a
+   band change and in 32 to 38 ns after a swing of vctrl, which cut the tuning run from 396.8 to 339.2 ns.
+   The three capacitance readings run on in one oscillator. The output path is fitted over 1.5 ripple periods
+   and the feedback edge over 2, which moved the figures by 0.2 % and 0.04 % at tt. The vco pushing run was
+   kept at two periods, since 1.5 periods read 94.26 MHz/V against 99.61 MHz/V. The cmfb bench's pushing
+   run goes on from the trimmed code's common-mode run when that code was the last one read.

@@ -420,6 +420,15 @@ def test_lock_points_apply_the_trim_and_reuse_runs(fake_oscillator):
     assert moved[5.0e9]["vlock"] > 0.6
 
 
+def test_lock_points_read_every_lo_then_every_hi(fake_oscillator):
+    from bench.model import lock_points
+    levels = dict(lo=0.42, mid=0.6, hi=0.78)
+    points = lock_points(None, 15, levels, [4.99e9, 5.06e9], {})
+    assert points[4.99e9]["band"] == 3 and points[5.06e9]["band"] == 2
+    asked = [(band, volts) for band, values in fake_oscillator.asked for volts in values]
+    assert asked == [(3, 0.6), (4, 0.6), (2, 0.6), (2, 0.42), (3, 0.42), (3, 0.78), (2, 0.78)]
+
+
 def test_netlist_corner_from_the_environment(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "ff")
     fast = filter_from_netlist(ROOT / "analog" / "lf.spice")

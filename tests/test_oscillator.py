@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import oscillator  # noqa: E402
+from bench import ngspice, oscillator  # noqa: E402
 
 
 def chirp(f0, slope, stop, points=200000):
@@ -125,3 +125,86 @@ def test_decision_rejects_a_short_run_or_a_middle_level():
     wave["cm_hi"] = wave["cm_hi"] + 0.6
     with pytest.raises(ValueError):
         oscillator.decision(wave, 20e-9, 1.2)
+
+
+# running-oscillator readings
+
+def test_read_wrdata_keeps_the_later_of_a_repeated_time(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" 0 1 0 5\n 1e-9 2 1e-9 6\n 1e-9 3 1e-9 7\n 2e-9 4 2e-9 8\n")
+    t, (first, second) = oscillator.read_wrdata(path, 2)
+    assert t.tolist() == [0, 1e-9, 2e-9]
+    assert first.tolist() == [1, 3, 4] and second.tolist() == [5, 7, 8]
+
+
+def test_read_wrdata_fails_on_missing_garbled_or_short_files(tmp_path):
+    with pytest.raises(ValueError):
+        oscillator.read_wrdata(tmp_path / "missing.txt", 1)
+    path = tmp_path / "run.txt"
+    path.write_text(" 0 1\n 1e-9 x\n")
+    with pytest.raises(ValueError):
+        oscillator.read_wrdata(path, 1)
+    path.write_text(" 0 1\n 1e-9 2\n")
+    with pytest.raises(ValueError):
+        oscillator.read_wrdata(path, 2)
+    path.write_text(" 0 1\n 1e-9 nan\n")
+    with pytest.raises(ValueError):
+        oscillator.read_wrdata(path, 1)
+
+
+@pytest.mark.parametrize("slope", [2e14, -2e14])
+def test_window_reading_frequency_and_drift(slope):
+    t, v = chirp(5e9, slope, 30e-9, 300000)
+    stop = 25e-9
+    frequency, drift = oscillator.window_reading(t, v, np.zeros_like(v), stop)
+    assert frequency == pytest.approx(5e9 + slope * (stop - oscillator.WINDOW / 2), rel=2e-5)
+    assert drift == pytest.approx(slope * oscillator.WINDOW / 2, rel=0.05)
+
+
+def test_window_reading_needs_the_whole_window():
+    t, v = chirp(5e9, 0.0, 10e-9)
+    with pytest.raises(ValueError):
+        oscillator.window_reading(t, v, np.zeros_like(v), 10e-9 + 1e-12)
+    with pytest.raises(ValueError):
+        oscillator.window_reading(t, v, np.zeros_like(v), oscillator.WINDOW / 2)
+
+
+class FakeSession:
+    """A tank whose frequency settles exponentially, f0 + step exp(-t / tau), plus a steady ramp."""
+
+    def __init__(self, step, tau, ramp=0.0):
+        self.time, self.step, self.tau, self.ramp, self.stops = 0.0, step, tau, ramp, []
+        self.name = "fake"
+
+    def run_to(self, stop):
+        self.stops.append(stop)
+        self.time = stop
+
+    def table(self, vectors):
+        t = np.arange(0, self.time + 1e-12, 2e-12)
+        phase = 5e9 * t + self.step * self.tau * (1 - np.exp(-t / self.tau)) + 0.5 * self.ramp * t * t
+        return t, [np.sin(2 * np.pi * phase), np.zeros_like(t)]
+
+
+def read_tank(t, columns, stop):
+    frequency, drift = oscillator.window_reading(t, columns[0], columns[1], stop)
+    return dict(frequency=frequency, drift=drift)
+
+
+def test_settle_stops_at_the_first_settled_check():
+    # a 20 MHz step decaying over 10 ns drifts 0.15 MHz between halves 6.4 ns apart after about 44 ns
+    session = FakeSession(20e6, 10e-9)
+    result = oscillator.settle(session, ["a", "b"], read_tank)
+    assert abs(result["drift"]) <= oscillator.DRIFT_LIMIT
+    assert session.stops[0] == pytest.approx(oscillator.WINDOW)
+    assert np.diff(session.stops) == pytest.approx(oscillator.CHECK)
+    assert 38e-9 < session.stops[-1] < 52e-9
+    assert result["settled_ns"] == pytest.approx(session.stops[-1] * 1e9)
+
+
+def test_settle_fails_when_the_tank_never_settles():
+    # 0.3 MHz between halves, for ever
+    session = FakeSession(0.0, 1e-9, 0.3e6 / (oscillator.WINDOW / 2))
+    with pytest.raises(ngspice.SimulationError):
+        oscillator.settle(session, ["a", "b"], read_tank)
+    assert session.stops[-1] == pytest.approx(oscillator.LONGEST, abs=oscillator.CHECK)
