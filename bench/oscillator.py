@@ -327,7 +327,9 @@ def vctrl_capacitances(corner, cm, points, step=0.01):
     band and vctrl. The source drives vctrl itself, so that its current is the varactors' charge.
     """
     vdd = corner.vdd
-    lines = netlist(corner, "vctrl capacitance", direct=True) + [
+    # the comparator's kickback at each reference edge moves a few tenths of a femtocoulomb through
+    # vctrl, against 2.5 fC for the step, so its reference is held low here
+    lines = netlist(corner, "vctrl capacitance", direct=True, clocked=False) + [
         ".control", f"save {VECTORS}", ".endc", ".end"]
     tank = ["v(xclk.tank_p)", "v(xclk.tank_n)"]
 

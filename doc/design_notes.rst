@@ -342,6 +342,15 @@ Quadrature seed 7 hangs again
    were merged. The cause with the merged cells was not found; the sample stays a listed miss under
    ``quadrature`` and costs CI its 30-minute limit.
 
+vctrl capacitance read through the comparator's kickback
+   The capacitance deck kept the comparator clocked, and each reference edge moved 0.2 to 0.5 fC through
+   vctrl, against the 2.5 fC of the 10 mV step. The reading then depended on where the step fell against the
+   reference: at band 2 and 0.5625 V it gave 217.7 fF with the step at 56 ns and 326.6 fF at 150 ns. With the
+   reference held low the same point gives 274.2 and 271.2 fF. The capacitance deck now holds the reference
+   low. At tt the model bench then reads 403.5, 332.5 and 273.2 fF at the three targets (320.8, 260.4 and
+   217.3 fF before), and the phase margin falls to 52.11 to 55.16 deg (54.06 to 56.59 deg before). ss and ff
+   were not rerun with it.
+
 Model and cmfb bench time
    The model bench took 1475 CPU seconds at tt beside other runs, and the cmfb bench 697. The band curves
    are now read every band's lo and then every band's hi, since the oscillator settles in 19 to 26 ns after a
