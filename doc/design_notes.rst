@@ -358,4 +358,7 @@ Model and cmfb bench time
    The three capacitance readings run on in one oscillator. The output path is fitted over 1.5 ripple periods
    and the feedback edge over 2, which moved the figures by 0.2 % and 0.04 % at tt. The vco pushing run was
    kept at two periods, since 1.5 periods read 94.26 MHz/V against 99.61 MHz/V. The cmfb bench's pushing
-   run goes on from the trimmed code's common-mode run when that code was the last one read.
+   run goes on from the trimmed code's common-mode run when that code was the last one read. With these
+   changes the model bench took 1033 and the cmfb bench 583 CPU seconds at tt, beside other runs, and every
+   cmfb figure was unchanged. Both stay above the 450 and 300 CPU seconds set for them, since the band curves
+   alone need 339 ns of the oscillator at about 1.2 CPU seconds a nanosecond.
