@@ -349,7 +349,8 @@ vctrl capacitance read through the comparator's kickback
    reference held low the same point gives 274.2 and 271.2 fF. The capacitance deck now holds the reference
    low. At tt the model bench then reads 403.5, 332.5 and 273.2 fF at the three targets (320.8, 260.4 and
    217.3 fF before), and the phase margin falls to 52.11 to 55.16 deg (54.06 to 56.59 deg before). At ss it
-   reads 334.3, 282.9 and 254.2 fF with 52.63 to 54.98 deg of margin. ff was not rerun with it.
+   reads 334.3, 282.9 and 254.2 fF with 52.63 to 54.98 deg of margin, and at ff 353.2, 405.8 and
+   325.7 fF with 52.34 to 53.36 deg.
 
 Model and cmfb bench time
    The model bench took 1475 CPU seconds at tt beside other runs, and the cmfb bench 697. The band curves
