@@ -410,3 +410,25 @@ Model agreement at ss in the split run
    Attempts on this row, in order: the whole run to 1 us (19.93 %, commit 4e10b0d), the whole run to
    0.8 us (20.39 %, CI of commit bff3ecb), the split run to 1 us (20.53 %), and its settling run to 1.5 us
    (20.06 %).
+
+vctrl capacitance read through the comparator's kickback
+   The capacitance deck kept the comparator clocked, and each reference edge moved 0.2 to 0.5 fC through
+   vctrl, against the 2.5 fC of the 10 mV step. The reading then depended on where the step fell against the
+   reference: at band 2 and 0.5625 V it gave 217.7 fF with the step at 56 ns and 326.6 fF at 150 ns. With the
+   reference held low the same point gives 274.2 and 271.2 fF. The capacitance deck now holds the reference
+   low. At tt the model bench then reads 403.5, 332.5 and 273.2 fF at the three targets (320.8, 260.4 and
+   217.3 fF before), and the phase margin falls to 52.11 to 55.16 deg (54.06 to 56.59 deg before). At ss it
+   reads 334.3, 282.9 and 254.2 fF with 52.63 to 54.98 deg of margin, and at ff 353.2, 405.8 and
+   325.7 fF with 52.34 to 53.36 deg.
+
+Model and cmfb bench time
+   The model bench took 1475 CPU seconds at tt beside other runs, and the cmfb bench 697. The band curves
+   are now read every band's lo and then every band's hi, since the oscillator settles in 19 to 26 ns after a
+   band change and in 32 to 38 ns after a swing of vctrl, which cut the tuning run from 396.8 to 339.2 ns.
+   The three capacitance readings run on in one oscillator. The output path is fitted over 1.5 ripple periods
+   and the feedback edge over 2, which moved the figures by 0.2 % and 0.04 % at tt. The vco pushing run was
+   kept at two periods, since 1.5 periods read 94.26 MHz/V against 99.61 MHz/V. The cmfb bench's pushing
+   run goes on from the trimmed code's common-mode run when that code was the last one read. With these
+   changes the model bench took 1033 and the cmfb bench 583 CPU seconds at tt, beside other runs, and every
+   cmfb figure was unchanged. Both stay above the 450 and 300 CPU seconds set for them, since the band curves
+   alone need 339 ns of the oscillator at about 1.2 CPU seconds a nanosecond.
