@@ -409,7 +409,9 @@ Model agreement at ss in the split run
 
    Attempts on this row, in order: the whole run to 1 us (19.93 %, commit 4e10b0d), the whole run to
    0.8 us (20.39 %, CI of commit bff3ecb), the split run to 1 us (20.53 %), and its settling run to 1.5 us
-   (20.06 %).
+   (20.06 %). Once the capacitance on ``vctrl`` was read with the comparator's reference held low (285 fF
+   at ss against 239 fF), the split run to 1 us read 20.87 %, and its first ten cycles matched the whole
+   deck's within 1.28 % of the step.
 
 vctrl capacitance read through the comparator's kickback
    The capacitance deck kept the comparator clocked, and each reference edge moved 0.2 to 0.5 fC through
