@@ -64,11 +64,19 @@ Closed loop
 -----------
 
 The loop bench (``bench/loop.py``) picks the band, the common-mode code, the pump code and the lock voltage
-at each corner in one running oscillator, starts the whole transistor deck with the pump off, moves the
-reference to lead the settled feedback edge by the step, enables the pump and runs on at 4 ps steps (50 a
-VCO cycle). The figures below are from ``python3 -m bench.loop`` at each corner on commit 4e10b0d, with
-1 us after enabling (schematic). The loop model's phase-error trajectory for the same step, from the pump,
-oscillator and filter measured at the corner, is compared with the transistors'.
+at each corner in one running oscillator, then makes the split run, since the whole transistor loop takes
+over 30 minutes a corner. The whole deck starts with the pump off at the lock voltage, and once its
+oscillator has settled the reference is moved to lead the feedback edge by the step and the pump is
+enabled. It runs on at 4 ps steps (50 a VCO cycle) for the first ten reference cycles, which give the
+feedback count, the correction and the power. The settling run repeats the step with the bias, detector,
+pump, filter and preset on transistors and the oscillator and dividers behavioural: a phase integrator
+with the tuning gain read in the whole deck's ten cycles and the bend of the calibration's curve, anchored
+at the whole deck's pre-run frequency, with the varactors' measured capacitance on ``vctrl`` and a feedback
+clock with the whole deck's 20 to 80 % rise time. It runs 1 us after enabling at 10 ps steps and gives the
+phase error, the step, the locked phase and the model comparison. The loop model's phase-error trajectory
+for the same step, from the pump, oscillator and filter measured at the corner, is compared with the
+settling run. The figures below are from the clean-clone CI run of commit 1c25c50 (schematic), and each
+names its run.
 
 .. list-table::
    :header-rows: 1
@@ -78,37 +86,42 @@ oscillator and filter measured at the corner, is compared with the transistors'.
      - tt
      - ss
      - ff
-   * - Phase error, last 16 reference cycles
+   * - Phase error, last 16 reference cycles (settling run)
      - at most 25 ps
-     - 1.62 ps
-     - 0.94 ps
-     - 1.44 ps
-   * - Reference step
+     - 0.578 ps
+     - 2.83 ps
+     - 0.786 ps
+   * - Reference step (settling run)
      - at least 300 ps
-     - 339.2 ps
-     - 340.1 ps
-     - 338.9 ps
-   * - Feedback edges in the first ten cycles
+     - 340.9 ps
+     - 341.5 ps
+     - 340.8 ps
+   * - Feedback edges in the first ten cycles (whole deck)
      - exactly 10
      - 10
      - 10
      - 10
-   * - Phase offset removed in the first ten cycles
+   * - Phase offset removed in the first ten cycles (whole deck)
      - at least 20 %
-     - 61.1 %
-     - 53.1 %
-     - 59.7 %
-   * - Model against transistors, step response
+     - 60.8 %
+     - 52.8 %
+     - 58.7 %
+   * - Model against transistors, step response (settling run)
      - at most 20 %
-     - 13.6 %
-     - 19.9 %
      - 14.3 %
-   * - Locked phase offset
+     - 20.9 %
+     - 10.5 %
+   * - Settling run against the whole deck, first ten cycles
      -
-     - 1.56 ps
-     - -0.11 ps
-     - 1.24 ps
-   * - Supply power, locked
+     - 1.87 %
+     - 1.28 %
+     - 2.74 %
+   * - Locked phase offset (settling run)
+     -
+     - -0.34 ps
+     - -2.44 ps
+     - -0.68 ps
+   * - Supply power, locked (whole deck)
      - at most 35 mW at tt
      - 10.7 mW
      - 8.58 mW
@@ -118,11 +131,26 @@ oscillator and filter measured at the corner, is compared with the transistors'.
      - 3, 17, 5
      - 4, 22, 5
      - 1, 14, 5
-   * - Lock vctrl, KVCO at lock
+   * - Lock vctrl, KVCO at lock from settled readings
      -
      - 0.639 V, -330 MHz/V
      - 0.585 V, -318 MHz/V
      - 0.708 V, -322 MHz/V
+   * - KVCO in the running loop (whole deck)
+     -
+     - -384 MHz/V
+     - -352 MHz/V
+     - -393 MHz/V
+   * - Feedback clock rise, 20 to 80 % (whole deck)
+     -
+     - 21.1 ps
+     - 28.9 ps
+     - 16.0 ps
+   * - Loop bench CPU time
+     - at most 30 minutes
+     - 791 s
+     - 864 s
+     - 890 s
 
 The pump's enable now steers both currents into the dummy branch with every mirror biased, so the first
 correction after enabling has the right sign at every corner.
@@ -132,10 +160,8 @@ Oscillator
 
 The vco bench reads every band at ``vctrl`` 0.3 and 0.9 V once the oscillator has settled, with all six
 buffers, 50 fF on each phase and the divide-by-16 as load (``signoff sim signoff/mobiq.toml vco`` at each
-corner, schematic). The table comes from the earlier bench, which started the oscillator once for each
-band and read from 56 ns and 13.5 ns after the step to 0.9 V. The present bench reads all bands in one
-running oscillator, from 56 ns and 3 to 16 ns after each change, and gives 4.657 GHz, 5.334 GHz, 57.3 %
-and 0.34 MHz at tt; it has not been run at ss and ff yet.
+corner, schematic). It reads all sixteen settings in one running oscillator, from 56 ns after start-up
+and 3 to 16 ns after each change. The table is from the clean-clone CI run of commit 1c25c50.
 
 .. list-table::
    :header-rows: 1
@@ -147,8 +173,8 @@ and 0.34 MHz at tt; it has not been run at ss and ff yet.
      - ff
    * - Lowest frequency, band 7 at 0.9 V
      - at most 4.90 GHz
-     - 4.658 GHz
-     - 4.675 GHz
+     - 4.657 GHz
+     - 4.674 GHz
      - 4.612 GHz
    * - Highest frequency, band 0 at 0.3 V
      - at least 5.10 GHz
@@ -157,22 +183,22 @@ and 0.34 MHz at tt; it has not been run at ss and ff yet.
      - 5.195 GHz
    * - Least overlap of neighbouring bands
      - at least 20 %
-     - 57.1 %
-     - 50.2 %
-     - 63.5 %
+     - 57.3 %
+     - 50.3 %
+     - 63.3 %
    * - Largest drift across a reading window
      - at most 1 MHz
-     - 0.22 MHz
-     - 0.22 MHz
-     - 0.16 MHz
+     - 0.34 MHz
+     - 0.49 MHz
+     - 0.30 MHz
 
 ``vtarget`` and ``vset`` are the bias's temperature-flat current through rppd to ``vss``, each filtered by
 two RC sections, and ``vset`` rises 5.2 mV a code. The cmfb bench senses the oscillating tank at codes 0, 8,
 16, 24 and 31, then runs the logic's trim search through the comparator. The sensed common mode rises at
 least 0.80, 0.54 and 0.91 of the ``vset`` step at tt, ss and ff, and the trim leaves 12.6, 10.2 and 19.8 mV
 from ``vtarget`` at codes 17, 19 and 15, most of it the comparator's systematic offset. With 20 mVpp at
-20 MHz on ``vdd`` the VCO pushes 99.6, 91.5 and 117.1 MHz/V, against the 24 MHz/V of the plan's budget, and
-the tank common mode moves 0.16 to 0.21 V per volt. The stack from foot to top source needs 1.133 V at ss
+20 MHz on ``vdd`` the VCO pushes 99.6, 91.6 and 117.6 MHz/V, against the 24 MHz/V of the plan's budget, and
+the tank common mode moves 0.16 to 0.21 V per volt (cmfb bench in the clean-clone CI run of commit 1c25c50). The stack from foot to top source needs 1.133 V at ss
 by ``sizing/vco_headroom.py``, 7 mV under the supply, where the plan keeps 60 mV.
 
 Output and feedback paths
@@ -181,17 +207,18 @@ Output and feedback paths
 tspc16 is retimed in a cascade back onto its input, so the feedback edge comes one clock-to-Q after a
 ``div_in`` edge. Its least setup or hold slack from -40 to 105 C is 87.7, 92.1 and 64.4 ps at tt, ss and
 ff, and its first stage divides 3.1 GHz at every corner (tspc16 bench). The buffers have long bias and tail
-devices and an AC-coupled converter input. Under the kit's mismatch, fixed seeds 1 to 10 but 7 at tt give
+devices and an AC-coupled converter input. Under the kit's mismatch, fixed seeds 1 to 10 at tt give
 1.38 to 7.98 degrees of quadrature error at the serializer gates' threshold (div2 bench in the clean-clone
-CI run of commit bff3ecb), against 2 degrees, and seed 7 hangs in its operating-point search. The
-output path pushes 137.5, 129.6 and 97.2 ps/V and the feedback edge 338, 494 and 226 ps/V at tt, ss and ff
-(``bench.paths``, schematic).
+CI run of commit 1c25c50), against 2 degrees. The output path pushes 137.4, 123.6 and 97.7 ps/V at tt, ss
+and ff (model bench in the same run), and the feedback edge 338, 494 and 226 ps/V (``bench.paths``, an
+earlier run on the same circuits, schematic).
 
 Pump path
 ---------
 
 The pump bench runs the PFD, pump and filter at lock over ``vctrl`` 0.3 to 0.9 V, the pump enable with the
-PFD idle, and the spur with KVCO from a short oscillator run (schematic).
+PFD idle, and the spur with KVCO from a short oscillator run (clean-clone CI run of commit 1c25c50,
+schematic). The lock runs are 8 reference cycles long, and the ripple is read over their last two.
 
 .. list-table::
    :header-rows: 1
@@ -224,8 +251,8 @@ PFD idle, and the spur with KVCO from a short oscillator run (schematic).
    * - Reference spur
      - at most -42 dBc at ss
      - -85.5 dBc
-     - -86.1 dBc
-     - -84.5 dBc
+     - -86.4 dBc
+     - -84.7 dBc
 
 Control logic
 -------------
@@ -371,7 +398,8 @@ mismatch samples at tt (``sizing/bias_cmp_offset.py``).
 Plots
 -----
 
-``doc/lock_tt.png`` shows the phase error and ``vctrl`` of the closed loop on transistors at tt after the
-pump is enabled, from the loop bench's run at tt on commit 4e10b0d (schematic, 1 us after enabling).
+``doc/lock_tt.png`` shows the split run at tt after the pump is enabled: the settling run's phase error and
+``vctrl`` over 1 us, and the whole transistor deck's phase error over its first ten cycles, from the loop
+bench in the clean-clone CI run of commit 1c25c50 (schematic).
 ``doc/tuning_tt.png`` shows the tuning curves of the first oscillator at tt, from the first loop's landing;
 it has not been redrawn for the repaired oscillator. Both are drawn by ``bench/plots.py``.

@@ -434,3 +434,12 @@ Model and cmfb bench time
    changes the model bench took 1033 and the cmfb bench 583 CPU seconds at tt, beside other runs, and every
    cmfb figure was unchanged. Both stay above the 450 and 300 CPU seconds set for them, since the band curves
    alone need 339 ns of the oscillator at about 1.2 CPU seconds a nanosecond.
+
+CI time after the split run
+   The clean-clone CI run of commit 1c25c50 passed in 4097 s and 233.7 CPU-minutes on eight cores, against
+   about 110 minutes and 480 CPU-minutes before. The loop bench fell from about 2500 to 791 to 890 s of CPU a
+   corner, the vco bench to about 200 s, the pump bench to about 260 s, and the div2 samples to about 45 s
+   each with seed 7 finishing. The model bench still takes 1030 to 1353 s a corner, since its band curves
+   alone need about 340 ns of the oscillator, and it runs six times with the filter fault. In the fault
+   check its third corner started only when the first had ended, so that check took 2459 s. Both limits on
+   CI stay missed, and the next cuts belong to the model bench.

@@ -23,56 +23,59 @@ as the source column says. Random jitter is always an estimate. The runs are nam
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Phase error, largest over the last 16 reference cycles | at most 25 ps | 1.62 ps | 0.94 ps | 1.44 ps | schematic, loop bench (A) |
-| Phase step the loop settles from | at least 300 ps | 339.2 ps | 340.1 ps | 338.9 ps | schematic, loop bench (A) |
-| Feedback edges in the first ten cycles after enabling | exactly 10 | 10 | 10 | 10 | schematic, loop bench (A) |
-| Share of the phase offset removed in those ten cycles | at least 20 % | 61.1 % | 53.1 % | 59.7 % | schematic, loop bench (A) |
-| Model against transistors, largest difference over the step response | at most 20 % | 13.6 % | 19.9 % | 14.3 % | model and schematic, loop bench (A) |
-| Supply power, locked | at most 35 mW at tt | 10.7 mW | 8.58 mW | 12.4 mW | schematic, loop bench (A) |
-| Lowest frequency, lowest band, vctrl 0.9 V | at most 4.90 GHz | 4.658 GHz | 4.675 GHz | 4.612 GHz | schematic, vco bench (B) |
-| Highest frequency, highest band, vctrl 0.3 V | at least 5.10 GHz | 5.334 GHz | 5.446 GHz | 5.195 GHz | schematic, vco bench (B) |
-| Least overlap of neighbouring bands | at least 20 % | 57.1 % | 50.2 % | 63.5 % | schematic, vco bench (B) |
-| Frequency drift across a reading window (own row) | at most 1 MHz | 0.22 MHz | 0.22 MHz | 0.16 MHz | schematic, vco bench (B) |
-| Divide-by-2 input common mode after trim | at most 25 mV | 12.6 mV | 10.2 mV | 19.8 mV | schematic, cmfb bench (B, C) |
-| Sensed common mode per volt of vset, least (own row) | at least 0.5 | 0.80 | 0.54 | 0.91 | schematic, cmfb bench (B, C) |
-| VCO pushing, 20 mVpp at 20 MHz (own row) | at most 24 MHz/V | 99.6 MHz/V | 91.5 MHz/V | 117.1 MHz/V | schematic, cmfb bench (B, C), not met |
-| Tank common mode per volt of vdd at 20 MHz | | 0.158 V/V | 0.212 V/V | 0.162 V/V | schematic, cmfb bench (B, C) |
-| Quadrature error, fixed mismatch seeds | at most 2 deg | 1.38 to 7.98 deg, seed 7 hangs | | | schematic, div2 bench (D), not met |
-| Output-path pushing (own row) | at most 30 ps/V | 137.5 ps/V | 129.6 ps/V | 97.2 ps/V | schematic, paths functions (C), not met |
-| Retiming slack of tspc16, -40 to 105 C (own row) | at least 50 ps | 87.7 ps | 92.1 ps | 64.4 ps | schematic, tspc16 bench (C) |
-| Reference spur | at most -42 dBc at ss | -85.5 dBc | -86.1 dBc | -84.5 dBc | schematic, pump bench (B, C) |
-| Zero-charge phase, worst over vctrl 0.3 to 0.9 V (own row) | within 10 ps | -9.39 ps | 8.35 ps | -13.44 ps | schematic, pump bench (C), not met at ff |
-| Phase detector gain, worst over the window (own row) | 0.95 to 1.05 | 1.233 | 1.347 | 1.168 | schematic, pump bench (C), not met |
-| Dummy node from vcp 10 ns after enabling (own row) | at most 20 mV | 6.04 mV | 3.85 mV | 7.89 mV | schematic, pump bench (B, C) |
-| Spread of ib_cp x rppd over -40 to 105 C (own row) | at most 10 % | 0.68 % | 2.39 % | 2.71 % | schematic, bias bench (D) |
-| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 22, 0 | | | RTL, logic bench (B) |
-| Cold start to lock (stretch row) | at most 20 us | 87.1 us | | | cycle plant, logic bench (B), not met |
-| Closed-loop bandwidth at 4.90, 5.00 and 5.10 GHz | 2.5 to 6 MHz | 4.91 to 5.06 MHz | 4.97 to 5.19 MHz | 4.69 to 5.42 MHz | model, model bench (D) |
-| Phase margin at 4.90, 5.00 and 5.10 GHz | at least 50 deg | 54.1 to 56.6 deg | 53.9 to 56.1 deg | 54.6 to 55.4 deg | model, model bench (D) |
-| Integrated random jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps at ss | 11.4 ps | 31.6 ps | 24.0 ps | model, model bench (D), not met |
-| Deterministic jitter, 20 mVpp at 20 MHz on vdd | at most 2 ps pp | 4.25 ps | 3.65 ps | 4.81 ps | model, model bench (D), not met |
+| Phase error, largest over the last 16 reference cycles | at most 25 ps | 0.578 ps | 2.83 ps | 0.786 ps | schematic, loop bench, settling run (E) |
+| Phase step the loop settles from | at least 300 ps | 340.9 ps | 341.5 ps | 340.8 ps | schematic, loop bench, settling run (E) |
+| Feedback edges in the first ten cycles after enabling | exactly 10 | 10 | 10 | 10 | schematic, loop bench, whole deck (E) |
+| Share of the phase offset removed in those ten cycles | at least 20 % | 60.8 % | 52.8 % | 58.7 % | schematic, loop bench, whole deck against the settling run's locked phase (E) |
+| Model against transistors, largest difference over the step response | at most 20 % | 14.3 % | 20.9 % | 10.5 % | model and schematic, loop bench, settling run (E), not met at ss |
+| Split run, settling run against the whole deck over the first ten cycles | | 1.87 % | 1.28 % | 2.74 % | schematic, loop bench (E) |
+| Supply power, locked | at most 35 mW at tt | 10.7 mW | 8.58 mW | 12.4 mW | schematic, loop bench, whole deck (E) |
+| Lowest frequency, lowest band, vctrl 0.9 V | at most 4.90 GHz | 4.657 GHz | 4.674 GHz | 4.612 GHz | schematic, vco bench (E) |
+| Highest frequency, highest band, vctrl 0.3 V | at least 5.10 GHz | 5.334 GHz | 5.446 GHz | 5.195 GHz | schematic, vco bench (E) |
+| Least overlap of neighbouring bands | at least 20 % | 57.3 % | 50.3 % | 63.3 % | schematic, vco bench (E) |
+| Frequency drift across a reading window (own row) | at most 1 MHz | 0.34 MHz | 0.49 MHz | 0.30 MHz | schematic, vco bench (E) |
+| Divide-by-2 input common mode after trim | at most 25 mV | 12.6 mV | 10.2 mV | 19.8 mV | schematic, cmfb bench (E) |
+| Sensed common mode per volt of vset, least (own row) | at least 0.5 | 0.80 | 0.54 | 0.91 | schematic, cmfb bench (E) |
+| VCO pushing, 20 mVpp at 20 MHz (own row) | at most 24 MHz/V | 99.6 MHz/V | 91.6 MHz/V | 117.6 MHz/V | schematic, cmfb bench (E), not met |
+| Quadrature error, fixed mismatch seeds 1 to 10 | at most 2 deg | 1.38 to 7.98 deg | | | schematic, div2 bench (E), not met |
+| Output-path pushing (own row) | at most 30 ps/V | 137.4 ps/V | 123.6 ps/V | 97.7 ps/V | schematic, model bench (E), not met |
+| Retiming slack of tspc16, -40 to 105 C (own row) | at least 50 ps | 87.7 ps | 92.1 ps | 64.4 ps | schematic, tspc16 bench (E) |
+| Reference spur | at most -42 dBc at ss | | -86.4 dBc | | schematic, pump bench (E) |
+| Zero-charge phase, worst over vctrl 0.3 to 0.9 V (own row) | within 10 ps | -9.39 ps | 8.35 ps | -13.44 ps | schematic, pump bench (E), not met at ff |
+| Phase detector gain, worst over the window (own row) | 0.95 to 1.05 | 1.233 | 1.347 | 1.168 | schematic, pump bench (E), not met |
+| Dummy node from vcp 10 ns after enabling (own row) | at most 20 mV | 6.04 mV | 3.85 mV | 7.89 mV | schematic, pump bench (E) |
+| Spread of ib_cp x rppd over -40 to 105 C (own row) | at most 10 % | 0.68 % | 2.39 % | 2.71 % | schematic, bias bench (E) |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 22, 0 | | | RTL, logic bench (E) |
+| Cold start to lock (stretch row) | at most 20 us | 87.1 us | | | cycle plant, logic bench (E), not met |
+| Closed-loop bandwidth at 4.90, 5.00 and 5.10 GHz | 2.5 to 6 MHz | 4.94 to 5.08 MHz | 5.00 to 5.16 MHz | 4.73 to 5.45 MHz | model, model bench (E) |
+| Phase margin at 4.90, 5.00 and 5.10 GHz | at least 50 deg | 52.1 to 55.2 deg | 52.6 to 55.0 deg | 52.3 to 53.4 deg | model, model bench (E) |
+| Integrated random jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps at ss | 11.6 ps | 31.8 ps | 24.2 ps | model, model bench (E), not met |
+| Deterministic jitter, 20 mVpp at 20 MHz on vdd | at most 2 ps pp | 4.19 ps | 3.58 ps | 4.72 ps | model, model bench (E), not met |
 
-The jitter estimate is almost all the slow bias nodes' noise reaching the tank (vset 30.9 ps and vctl
-6.3 ps at ss), and the estimate counts nodes of one chain partly twice, so it errs high.
+The jitter estimate is almost all the slow bias nodes' noise reaching the tank (vset and vctl), and the
+estimate counts nodes of one chain partly twice, so it errs high.
 
-Runs: (A) `python3 -m bench.loop --corner tt|ss|ff` on commit 4e10b0d, three corners side by side with
-other simulations on eight cores, 1 us after enabling. (B) `signoff sim signoff/mobiq.toml BENCH --corner C` on this
-session's commits. (C) runs of the same benches while the blocks were repaired, on the same circuits.
-(D) the clean-clone CI run of commit bff3ecb.
+Runs: (E) the clean-clone CI run of commit 1c25c50 (`.ci/run` with an empty HOME, eight cores, nothing else
+running). The loop bench makes the split run: "whole deck" figures come from the whole transistor deck's
+first ten reference cycles after enabling, "settling run" figures from the run with the oscillator and
+dividers behavioural and every other block on transistors.
 
-| Corner | Band | cm code | icp code | Lock vctrl | KVCO at lock | Loop bench wall time |
-|---|---|---|---|---|---|---|
-| tt | 3 | 17 | 5 | 0.639 V | -330 MHz/V | 3357 s |
-| ss | 4 | 22 | 5 | 0.585 V | -318 MHz/V | 3401 s |
-| ff | 1 | 14 | 5 | 0.708 V | -322 MHz/V | 3492 s |
+| Corner | Band | cm code | icp code | Lock vctrl | KVCO at lock, settled | KVCO in the running loop | Loop bench CPU time |
+|---|---|---|---|---|---|---|---|
+| tt | 3 | 17 | 5 | 0.639 V | -330 MHz/V | -384 MHz/V | 791 s |
+| ss | 4 | 22 | 5 | 0.585 V | -318 MHz/V | -352 MHz/V | 864 s |
+| ff | 1 | 14 | 5 | 0.708 V | -322 MHz/V | -393 MHz/V | 890 s |
 
 The loop bench picks the band by a 3-bit successive approximation and the bracketing pair, the
 common-mode code, the pump code by the (code + 10) rule and the lock voltage in one running oscillator,
-reading a frequency only once it moves less than 0.15 MHz a reference period. It then starts the whole
-transistor deck with the pump off, moves the reference to lead the feedback edge by 350 ps once the
-oscillator has settled, enables the pump and runs on. Its wall times above were taken beside eight other
-simulations on eight cores and are over the 30 minutes a corner that the whole run must keep; a clean
-run's figures go into this README when CI gives them.
+reading a frequency only once it moves less than 0.15 MHz a reference period. The whole transistor loop
+took 2490 to 2571 s a corner (clean-clone CI of commit bff3ecb), over the 30 minutes a corner that it may
+take, so the bench makes the split run. The whole deck starts with the pump off, moves the reference to
+lead the feedback edge by 350 ps once the oscillator has settled, enables the pump and runs the first ten
+reference cycles. The settling run repeats the step with the oscillator and dividers behavioural, fitted at
+the corner to the whole deck's pre-run frequency, its tuning gain over those ten cycles, its feedback edge
+and the varactors' measured capacitance on vctrl, and runs 1 us. The tank follows the running loop's vctrl
+with 11 to 22 % more gain than the calibration's settled readings give; the cause is not found.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons and best
 figures: among them VCO and output-path pushing (whose fix, a regulated rail, is the plan's second step
@@ -93,14 +96,14 @@ The tests and the whole sign-off on each configuration in `signoff/`, as CI runs
 
     make test
 
-A clean-clone run of `.ci/run` on commit bff3ecb (empty HOME, eight cores, started at 05:52 with nothing
-else running) spent 2883 s in the spec check, with the loop bench at 2490 to 2571 s a corner (0.8 us after
-enabling), and was still in the fault check (logic and varactor faults run, the filter fault at its last
-corner) after 80 minutes, when this was written. That is over the 40 minutes on eight cores and the 200
-CPU-minutes in all that CI must keep, and the loop bench is over its 30 minutes a corner; both are listed
-in `signoff/pending` (loop-time, ci-time). The spec check failed on model agreement at ss (20.39 %), because
-that commit ran the loop only 0.8 us after enabling; the bench is back to 1 us, where the same circuits give
-19.93 %, and the whole CI has not been run again since.
+A clean-clone run of `.ci/run` on commit 1c25c50 (empty HOME, eight cores, nothing else running) passed with
+SIGNOFF OPEN in 4097 s (68 minutes) and 233.7 CPU-minutes in all (13896 s user and 127 s system time by
+`/usr/bin/time -v`). The spec check took 1629 s and the fault check 2459 s. In the spec check the loop bench
+took 791, 864 and 890 s of CPU at tt, ss and ff and the model bench 1030, 1194 and 1079 s. The filter fault
+reruns the model bench at every corner (1135, 1353 and 1321 s), and its third corner only started when the
+first had ended, which sets most of the fault check's time. That is over the 40 minutes on eight cores and
+the 200 CPU-minutes that CI must keep, and is listed in `signoff/pending` (ci-time). The commits after
+1c25c50 change only documents and the open items, and CI has not been run on them.
 
 Other targets: `make model` (the model bench at `CORNER`), `make pump`, `make paths` and `make retime`
 (block benches outside signoff), `make quadrature` (the div2 bench with ten mismatch seeds), `make logic`
