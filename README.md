@@ -79,8 +79,8 @@ with 11 to 22 % more gain than the calibration's settled readings give; the caus
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons and best
 figures: among them VCO and output-path pushing (whose fix, a regulated rail, is the plan's second step
-and needs its own review), quadrature, the phase detector's gain and offset at ff, the logic's flow and
-the drawn lcvco.
+and needs its own review), quadrature, the phase detector's gain and offset at ff, the model's agreement
+with the split run at ss, the jitter estimate, CI's time, the logic's flow and the drawn lcvco.
 
 ## Running it
 
