@@ -419,18 +419,23 @@ def calibrate(corner):
 
 # closed loop
 
+def reference_sources(vdd):
+    """The reference, its extra edge and the pump enable, which apply_step moves later."""
+    period = 1 / FREF
+    return [f"vref refsrc extra pulse(0 {vdd} 1n 20p 20p {period / 2 - 20e-12} {period})",
+            "vextra extra 0 pulse(0 0 1 20p 20p 500p 2)",
+            "rref refsrc ref 100",
+            f"ven cp_en 0 pulse(0 {vdd} 1 20p 20p 1 2)"]
+
+
 def loop_deck(corner, codes, tstop):
     """The whole deck with the pump off; the reference, its extra edge and the enable are moved later."""
     vdd = corner.vdd
-    period = 1 / FREF
     vlock = codes["vlock"]
     lines = [f"closed loop at {corner.name}", corner.includes(),
              f"vsupply vdd 0 {vdd}",
              "vpd pd 0 0",
-             f"vref refsrc extra pulse(0 {vdd} 1n 20p 20p {period / 2 - 20e-12} {period})",
-             "vextra extra 0 pulse(0 0 1 20p 20p 500p 2)",
-             "rref refsrc ref 100",
-             f"ven cp_en 0 pulse(0 {vdd} 1 20p 20p 1 2)",
+             *reference_sources(vdd),
              levels("b", codes["band"], 3, vdd),
              levels("icp", codes["icp"], 4, vdd),
              levels("c", codes["cm"], 5, vdd),
@@ -561,15 +566,11 @@ def edge_sharpness(rise, frequency=FREF):
 def settling_deck(corner, codes, oscillator, tstop):
     """Bias, detector, pump, filter and preset on transistors around the behavioural oscillator."""
     vdd = corner.vdd
-    period = 1 / FREF
     vlock = codes["vlock"]
     lines = [f"settling run at {corner.name}", corner.includes(), f".include {BEHAVIOURAL}",
              f"vsupply vdd 0 {vdd}",
              "vpd pd 0 0",
-             f"vref refsrc extra pulse(0 {vdd} 1n 20p 20p {period / 2 - 20e-12} {period})",
-             "vextra extra 0 pulse(0 0 1 20p 20p 500p 2)",
-             "rref refsrc ref 100",
-             f"ven cp_en 0 pulse(0 {vdd} 1 20p 20p 1 2)",
+             *reference_sources(vdd),
              levels("icp", codes["icp"], 4, vdd),
              "vlo sel_lo 0 0", "vmid sel_mid 0 0", "vhi sel_hi 0 0",
              "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",

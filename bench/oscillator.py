@@ -1,12 +1,10 @@
 """The whole clockgen at one corner: tuning, common-mode trim, vctrl capacitance and supply pushing."""
 
-import os
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from bench import measure, ngspice
+from bench import loop, measure, ngspice
 
 STEP = 4e-12
 FREF = 156.25e6
@@ -398,15 +396,10 @@ def vco_pushing(corner, band, cm, vctrl):
     return pushing_run(corner, band, cm, vctrl)["pushing"]
 
 
-
 # one running oscillator, stopped, read and altered from Python
 
-# a reading is judged settled when the two halves of its last two reference periods differ by
-# at most DRIFT_LIMIT, checked every period
-WINDOW = 2 / FREF
-CHECK = 1 / FREF
-DRIFT_LIMIT = 0.15e6
-LONGEST = 300e-9
+# a reading is judged settled as in the loop bench's calibration
+WINDOW, CHECK, DRIFT_LIMIT, LONGEST = loop.WINDOW, loop.CHECK, loop.DRIFT_LIMIT, loop.LONGEST
 
 
 def read_wrdata(path, columns):
@@ -422,82 +415,17 @@ def read_wrdata(path, columns):
     return table[:, 0], table[:, 1::2].T
 
 
-class Session:
-    """ngspice in pipe mode on one deck, run on to given times, read and altered between stops."""
-
-    MARK = "@@ready@@"
+class Session(loop.Session):
+    """The loop bench's pipe session, run on to given times with its own transient."""
 
     def __init__(self, deck, folder, name, step=STEP, longest=5e-6):
-        self.folder, self.name, self.step = Path(folder), name, step
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / f"{name}.cir").write_text(deck)
-        environment = dict(os.environ)
-        if "SIGNOFF_HEADER" not in os.environ:
-            environment["SPICE_USERINIT_DIR"] = str(ngspice._init_folder())
-        environment.setdefault("PDK", "ihp-sg13g2")
-        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.cir"], cwd=self.folder, env=environment,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True)
+        super().__init__(deck, folder, name, step)
         self.tran = f"tran {step} {longest} 0 {step}"
-        self.log = []
-        self.running = False
-        self.time = 0.0
-        self("echo loaded")
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, kind, value, trace):
-        if kind is None:
-            self.close()
-        else:
-            self.process.kill()
-            self.process.wait()
-            self._write_log()
-
-    def _write_log(self):
-        (self.folder / f"{self.name}.log").write_text("".join(self.log))
-
-    def __call__(self, command):
-        self.process.stdin.write(f"{command}\necho {self.MARK}\n")
-        self.process.stdin.flush()
-        lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.log += lines
-                self._write_log()
-                raise ngspice.SimulationError(f"ngspice ended during '{command}' in {self.folder}")
-            if line.strip() == self.MARK:
-                break
-            lines.append(line)
-        text = "".join(lines)
-        self.log.append(text)
-        if ngspice.ERROR.search(text):
-            self._write_log()
-            bad = [line for line in lines if ngspice.ERROR.search(line)][:3]
-            raise ngspice.SimulationError(f"ngspice failed on {self.name} in {self.folder}: {bad}")
-        return text
 
     def run_to(self, stop):
-        """Simulate on to the first time point past stop.
-
-        'stop when time = X' can miss X when no point lands on it, so the run stops on the first
-        point past it, and older stops are deleted first since they would hold again.
-        """
         if stop <= self.time:
             raise ValueError(f"stop at {stop:g} s is not after the session's time {self.time:g} s")
-        self("delete all")
-        self(f"stop when time > {stop:.9e}")
-        self("resume" if self.running else self.tran)
-        self.running = True
-        self.time = stop
-
-    def restart(self):
-        """Drop the transient so far; the next run_to starts a new one from its operating point."""
-        self("destroy all")
-        self.running = False
-        self.time = 0.0
+        super().run_to(stop, self.tran)
 
     def table(self, vectors):
         path = self.folder / f"{self.name}.txt"
@@ -508,28 +436,8 @@ class Session:
         self.time = t[-1]
         return t, columns
 
-    def close(self):
-        self.process.stdin.write("quit\n")
-        self.process.stdin.close()
-        self.log.append(self.process.stdout.read())
-        code = self.process.wait()
-        self._write_log()
-        if code != 0:
-            raise ngspice.SimulationError(f"ngspice on {self.name} exited with {code}")
 
-
-def window_reading(t, tank_p, tank_n, stop, window=WINDOW):
-    """Tank frequency over the window ending at stop, and its drift from the first half to the second."""
-    t = np.asarray(t, dtype=float)
-    difference = np.asarray(tank_p, dtype=float) - np.asarray(tank_n, dtype=float)
-    if t.size == 0 or t[0] > stop - window or t[-1] < stop:
-        raise ValueError(f"the waveform does not cover {stop - window:g} to {stop:g} s")
-    halves = []
-    for start, end in ((stop - window, stop - window / 2), (stop - window / 2, stop)):
-        inside = (t >= start) & (t <= end)
-        halves.append(measure.frequency(t[inside], difference[inside], 0.0))
-    inside = (t >= stop - window) & (t <= stop)
-    return measure.frequency(t[inside], difference[inside], 0.0), halves[1] - halves[0]
+window_reading = loop.reading
 
 
 def settle(session, vectors, read, settled=lambda result: abs(result["drift"]) <= DRIFT_LIMIT):
