@@ -1,5 +1,7 @@
 * cml pre-amplifier, ac-coupled differential to single-ended converter, output inverter
-.subckt cml2cmos vdd vss ib inp inn out
+
+* the front: bias, pre-amplifier and ac coupling, all that the divider's outputs see of the buffer
+.subckt cml2cmos_front vdd vss ib inp inn g3 g4
 
 * bias
 * the mirror keeps the first cut's 1.3 ua/sq, since the converter's tail has no headroom to spare at ss
@@ -21,6 +23,10 @@ XRC1 x cm vss rppd w=0.5u l=38u $ 20 kohm, 160 mhz corner, so g3 and g4 follow v
 XRC2 y cm vss rppd w=0.5u l=38u $ 20 kohm
 XRG3 g3 cm vss rppd w=0.5u l=38u $ 20 kohm
 XRG4 g4 cm vss rppd w=0.5u l=38u $ 20 kohm
+.ends cml2cmos_front
+
+.subckt cml2cmos vdd vss ib inp inn out
+xfront vdd vss ib inp inn g3 g4 cml2cmos_front
 
 * differential to single-ended, w falls when inp rises
 XMT2 t2 ib vss vss sg13_lv_nmos w=360u l=1u ng=36 $ 450 ua, long so that its drain can follow vdd

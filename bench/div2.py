@@ -34,20 +34,21 @@ def deck(corner):
              "vpd pd 0 0",
              "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
              "xclk vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div",
-             "+ ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 fb_clk vsense vtarget clockgen",
+             "+ ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 div_in vsense vtarget clockgen",
+             "xdiv vdd 0 div_in fb_clk tspc16",
              f"vtune vtune 0 {VCTRL}", "rtune vtune vctrl 1k",
              "cw_fb fb_clk 0 6f",
              "xpfdn 0 fb_clk 0 0 sg13_lv_nmos w=0.5u l=0.13u",
              "xpfdp vdd fb_clk vdd vdd sg13_lv_pmos w=1u l=0.13u",
-             "ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
+             "ikick 0 xclk.xosc.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
              # a balanced tank leaves the divider's latches, the buffers and tspc16's dynamic nodes at
              # mid-rail, where some mismatch samples found no operating point, so the latches start decided
              f".nodeset v(xclk.ip)={vdd - 0.15} v(xclk.in)={vdd - 0.6} v(xclk.qp)={vdd - 0.15} v(xclk.qn)={vdd - 0.6}",
              # tspc16's dynamic nodes float at DC, and mismatch sample 7 found no operating point
              # through any stepping, so the operating point holds them in one state of the divider;
              # they are released at the first time step
-             ".ic " + " ".join(f"v(xclk.xdiv.{node})={vdd}" for node in TSPC_HIGH),
-             ".ic " + " ".join(f"v(xclk.xdiv.{node})=0" for node in TSPC_LOW)]
+             ".ic " + " ".join(f"v(xdiv.{node})={vdd}" for node in TSPC_HIGH),
+             ".ic " + " ".join(f"v(xdiv.{node})=0" for node in TSPC_LOW)]
     lines += [f"vb{index} b{index} 0 {vdd * bit}" for index, bit in enumerate(bits(BAND, 3))]
     lines += [f"vc{index} c{index} 0 {vdd * bit}" for index, bit in enumerate(bits(CM_CODE, 5))]
     for phase in PHASES:

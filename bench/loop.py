@@ -38,6 +38,10 @@ BEHAVIOURAL = Path(__file__).resolve().parent / "behavioural" / "blocks.spice"
 SETTLING_STEP = 10e-12
 # reference cycles before the step, for the detector to see pairs of edges with the pump off
 SETTLING_PRERUN = 3
+# the oscillator alone, for decks that read only the tank: with the buffers' fronts on the divider the tank
+# runs within 0.12 MHz of the whole clockgen's at tt, ss and ff, in about half the run time
+OSCILLATOR = ["xclk vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div ip in qp qn vsense vtarget oscillator",
+              "xfronts vdd 0 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ip in qp qn buffer_inputs"]
 # bias outputs that only the clockgen uses, loaded as the mirrors' drains would be
 UNUSED_BIAS = ("ib_amp", "ib_dac", "ib_vco", "ib_div", "ib_buf0", "ib_buf1", "ib_buf2", "ib_buf3",
                "ib_buf4", "ib_buf5")
@@ -276,6 +280,9 @@ def common_mode_code(readings, slope=CM_SLOPE):
 
 
 def pump_code(spread):
+    """The logic's loop-gain trim: the pump code whose (code + 10) x spread is nearest the target."""
+    if not np.isfinite(spread) or spread <= 0:
+        raise ValueError(f"frequency difference between the preset's levels must be positive, got {spread!r}")
     return min(range(16), key=lambda code: abs((code + 10) * spread - GAIN_TARGET))
 
 
@@ -289,10 +296,8 @@ def calibration_deck(corner, band, cm, vtune, select=None, analysis=()):
              f"vsupply vdd 0 {vdd}",
              "vpd pd 0 0",
              "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
-             "xclk vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div",
-             "+ ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 fb_clk vsense vtarget clockgen",
+             *OSCILLATOR,
              "xpreset vdd 0 ib_pre vctrl sel_lo sel_mid sel_hi preset",
-             "cload0 ck0 0 50f", "cload1 ck90 0 50f", "cload2 ck180 0 50f", "cload3 ck270 0 50f",
              "ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
              levels("b", band, 3, vdd),
              levels("c", cm, 5, vdd),
@@ -443,13 +448,13 @@ def loop_deck(corner, codes, tstop):
              "xpll vdd 0 ref pd cp_en b0 b1 b2 icp0 icp1 icp2 icp3 c0 c1 c2 c3 c4 sel_lo sel_mid sel_hi",
              "+ ck0 ck90 ck180 ck270 fb_clk cm_hi vctrl pll",
              "cload0 ck0 0 50f", "cload1 ck90 0 50f", "cload2 ck180 0 50f", "cload3 ck270 0 50f",
-             "ikick 0 xpll.xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
+             "ikick 0 xpll.xclk.xosc.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
              f".ic v(vctrl)={vlock} v(xpll.vcp)={vlock} v(xpll.xlf.n1)={vlock}",
              "* the pfd's reset loop has a metastable operating point",
              f".nodeset v(xpll.xpfd.upn)={vdd} v(xpll.xpfd.dnn)={vdd}",
              ".options method=trap",
              ".control",
-             "save v(ref) v(fb_clk) i(vsupply) v(vctrl) v(xpll.xclk.tank_p) v(xpll.xclk.tank_n)",
+             "save v(ref) v(fb_clk) i(vsupply) v(vctrl) v(xpll.xclk.xosc.tank_p) v(xpll.xclk.xosc.tank_n)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n", f"tran {MAX_STEP} {tstop} 0 {MAX_STEP}"
 
@@ -497,7 +502,7 @@ def closed_loop(corner, codes, name="loop", after=SETTLE):
     vdd = corner.vdd
     period = 1 / FREF
     deck, tran = loop_deck(corner, codes, LONGEST + 4 * period + after)
-    checks = ["v(xpll.xclk.tank_p)", "v(xpll.xclk.tank_n)", "v(fb_clk)"]
+    checks = ["v(xpll.xclk.xosc.tank_p)", "v(xpll.xclk.xosc.tank_n)", "v(fb_clk)"]
     started = time.monotonic()
 
     def read(t, columns, stop):
@@ -819,10 +824,8 @@ def oscillator_deck(corner, runs, name):
              f"vsupply vdd 0 {vdd}",
              "vpd pd 0 0",
              "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
-             "xclk vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div",
-             "+ ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 fb_clk vsense vtarget clockgen",
+             *OSCILLATOR,
              "xpreset vdd 0 ib_pre vctrl sel_lo sel_mid sel_hi preset",
-             "cload0 ck0 0 50f", "cload1 ck90 0 50f", "cload2 ck180 0 50f", "cload3 ck270 0 50f",
              "ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
              "vb0 b0 0 0", "vb1 b1 0 0", "vb2 b2 0 0",
              "vc0 c0 0 0", "vc1 c1 0 0", "vc2 c2 0 0", "vc3 c3 0 0", "vc4 c4 0 0",

@@ -7,6 +7,8 @@ The jitter is an estimate from .noise and the impulse sensitivity function.
 import argparse
 import os
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 # one thread a bench, as for ngspice
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -16,7 +18,7 @@ import numpy as np  # noqa: E402
 from bench import measure, ngspice  # noqa: E402
 from bench import noise as noise_bench  # noqa: E402
 from bench import loop as loop_bench  # noqa: E402
-from bench.loop import GAIN_TARGET, levels as code_sources  # noqa: E402
+from bench.loop import levels as code_sources, pump_code  # noqa: E402
 from model import noise, ripple  # noqa: E402
 from model.loop import Filter, Loop  # noqa: E402
 from model.netlist import filter_from_netlist  # noqa: E402
@@ -27,6 +29,8 @@ TARGETS = (4.90e9, 5.00e9, 5.10e9)
 TRIM_BAND = 3
 NOISE_FREQUENCIES = np.logspace(3, 9, 121)
 RIPPLE_STOP = 200e-9
+# parts run side by side: the two paths beside the tuning, then five parts at the lock point
+WORKERS = 4
 
 
 def preset_levels(corner):
@@ -93,60 +97,6 @@ def sine_phasor(t, v, frequency):
 
 class Curves(dict):
     """Band curves by band, each a dict of vctrl to frequency."""
-
-
-class Tuner:
-    """Readings of the loop bench's calibration deck, each run on in one oscillator until settled."""
-
-    VECTORS = ["v(xclk.tank_p)", "v(xclk.tank_n)", "v(vctrl)", "v(vsense)", "v(vtarget)"]
-
-    def __init__(self, session, corner, band, cm, vtune):
-        self.session, self.corner = session, corner
-        self.state = dict(band=band, cm=cm, vtune=vtune)
-        self.readings = []
-
-    def read(self, band, cm, vtune, common_mode=False):
-        from bench import oscillator
-
-        vdd = self.corner.vdd
-        if band != self.state["band"]:
-            for bit, level in enumerate(oscillator.bits(band, 3)):
-                self.session(f"alter vb{bit} dc={vdd * level}")
-        if cm != self.state["cm"]:
-            for bit, level in enumerate(oscillator.bits(cm, 5)):
-                self.session(f"alter vc{bit} dc={vdd * level}")
-            # vset's filter takes hundreds of nanoseconds to follow a new code, so the oscillator
-            # starts again from an operating point with that code
-            self.session.restart()
-        if vtune != self.state["vtune"]:
-            self.session(f"alter vtune dc={vtune}")
-        self.state = dict(band=band, cm=cm, vtune=vtune)
-
-        def read(t, columns, stop):
-            tank_p, tank_n, vctrl, vsense, vtarget = columns
-            frequency, drift = oscillator.window_reading(t, tank_p, tank_n, stop)
-            middle = stop - oscillator.WINDOW / 2
-            error = vsense - vtarget
-            halves = [measure.mean(t, error, stop - oscillator.WINDOW, middle), measure.mean(t, error, middle, stop)]
-            return dict(frequency=frequency, drift=drift, cm_drift=halves[1] - halves[0],
-                        vctrl=measure.mean(t, vctrl, stop - oscillator.WINDOW, stop),
-                        cm_error=measure.mean(t, error, stop - oscillator.WINDOW, stop))
-
-        def settled(result):
-            return abs(result["drift"]) <= oscillator.DRIFT_LIMIT and (
-                not common_mode or abs(result["cm_drift"]) <= loop_bench.CM_DRIFT_LIMIT)
-
-        result = oscillator.settle(self.session, self.VECTORS, read, settled)
-        result.update(band=band, cm=cm, vtune=vtune)
-        self.readings.append(result)
-        return result
-
-
-def gain_code(spread):
-    """The logic's loop-gain trim: the pump code whose (code + 10) x spread is nearest the target."""
-    if not np.isfinite(spread) or spread <= 0:
-        raise ValueError(f"frequency difference between the preset's levels must be positive, got {spread!r}")
-    return min(range(16), key=lambda code: abs((code + 10) * spread - GAIN_TARGET))
 
 
 def lock_point(curve, target):
@@ -230,22 +180,16 @@ def lock_points(corner, cm, levels, targets, curves, held=None):
         band = bands[target]
         curve = [(volts, curves[band][volts]) for volts in (levels["lo"], levels["mid"], levels["hi"])]
         spread = curve[0][1] - curve[2][1]
-        code = held[target]["code"] if held else gain_code(spread)
+        code = held[target]["code"] if held else pump_code(spread)
         vlock, slope = lock_point(curve, target)
         points[target] = dict(band=band, code=code, spread=spread, vlock=vlock, kvco=abs(slope))
     return points
 
 
-def loops(corner, cm, points, temp=None):
-    """The loop model at each lock point, with the pump measured at its code."""
-    from bench import oscillator, pump
-
-    pumps, found = {}, {}
-    capacitances = oscillator.vctrl_capacitances(corner, cm, [(point["band"], point["vlock"])
-                                                              for point in points.values()])
+def loops(corner, points, capacitances, pumps, temp=None):
+    """The loop model at each lock point, with its measured vctrl capacitance and the pump measured at its code."""
+    found = {}
     for (target, point), c_vctrl in zip(points.items(), capacitances):
-        if point["code"] not in pumps:
-            pumps[point["code"]] = pump.characterise(corner, point["code"])
         measured = pumps[point["code"]]
         point.update(icp=measured["icp"], detector_gain=measured["detector_gain"], c_vctrl=c_vctrl)
         drawn = filter_from_netlist(corner.cells, corner.name, c_vctrl, temp)
@@ -253,6 +197,39 @@ def loops(corner, cm, points, temp=None):
         loaded = Filter(drawn.r1, drawn.c1, drawn.c2 + measured["c_vcp"], drawn.r3, drawn.c3, c_vctrl)
         found[target] = Loop(measured["icp"], measured["detector_gain"], point["kvco"], loaded, DIVIDE, FREF)
     return found
+
+
+def pump_characterisations(corner, points):
+    """The pump measured at each code that the lock points use, one after another in the pump folder."""
+    from bench import pump
+
+    return {code: pump.characterise(corner, code) for code in sorted({item["code"] for item in points.values()})}
+
+
+def lock_places(points):
+    """(band, vlock) of each lock point, where the vctrl capacitance is read."""
+    return [(item["band"], item["vlock"]) for item in points.values()]
+
+
+def noise_sources(corner, band, cm, vlock, code, target):
+    """The oscillator's, slow nodes' and pump's noise at the lock point, as the budget takes them.
+
+    The runs are taken in turn, since they share the noise folder.
+    """
+    oscillator_noise = noise_bench.oscillator_run(corner, band, cm, vlock, target)
+    carrier = oscillator_noise["carrier"]
+    bias_sensitivity = np.interp(oscillator_noise["bias_phases"], oscillator_noise["phases"],
+                                 oscillator_noise["sensitivity"], period=2 * np.pi)
+    frequency, white, excess = noise_bench.core_noise(corner, band, cm, vlock, oscillator_noise["bias"], carrier)
+    # both tank nodes' noise is in the differential current, so one sensitivity serves
+    tank = noise.tank_timing(NOISE_FREQUENCIES, bias_sensitivity, white,
+                             np.array([np.interp(NOISE_FREQUENCIES, frequency, row) for row in excess]), carrier)
+    slow_frequency, slow_spectra = noise_bench.slow_node_noise(corner, band, cm, vlock)
+    frequency_noise = {name: oscillator_noise["slow"][name] ** 2 * np.interp(NOISE_FREQUENCIES, slow_frequency, psd)
+                       for name, psd in slow_spectra.items()}
+    pump_frequency, pump_psd = noise_bench.pump_noise(corner, code, vlock)
+    return dict(carrier=carrier, tank=tank, frequency_noise=frequency_noise, slow=oscillator_noise["slow"],
+                pump=np.interp(NOISE_FREQUENCIES, pump_frequency, pump_psd))
 
 
 def print_loops(points, found):
@@ -276,33 +253,49 @@ def main():
     args = parser.parse_args()
     corner = ngspice.corner_from_environment("model", args.corner)
     temp = ngspice.CORNERS[corner.name]["temp"]
+    began = time.monotonic()
 
     from bench import oscillator, paths
 
-    # trims and band curves, read in one running oscillator as the loop bench's calibration reads them
-    levels = preset_levels(corner)
-    deck = loop_bench.calibration_deck(corner, TRIM_BAND, loop_bench.TT_CM_CODE, levels["mid"])
-    deck = deck.replace(".control\n", ".control\nsave " + " ".join(Tuner.VECTORS) + "\n", 1)
-    with oscillator.Session(deck, corner.folder / "tuning", "tuning") as session:
-        reader = Tuner(session, corner, TRIM_BAND, loop_bench.TT_CM_CODE, levels["mid"])
-        cm = loop_bench.trim_common_mode(reader, corner, levels["mid"])
-        curves = Curves()
-        curves.reader = lambda band, code, volts: [(value, reader.read(band, code, value)["frequency"])
-                                                   for value in volts]
-        points = lock_points(corner, cm, levels, TARGETS, curves)
-    print(f"cm_code = {cm}")
-    for name, level in levels.items():
-        print(f"preset_{name}_v = {level:.4f}")
-    print(f"tuning_ns = {sum(item['settled_ns'] for item in reader.readings):.1f}")
-    found = loops(corner, cm, points)
-    print_loops(points, found)
+    # each part runs in its own folder, one ngspice run a worker; the output and feedback paths
+    # need nothing of the trims, so they run beside the tuning, and the parts at the lock point
+    # run beside each other once it is found
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        output = pool.submit(paths.output_pushing, corner)
+        feedback = pool.submit(paths.feedback_pushing, corner)
+
+        # trims and band curves, read in one running oscillator as the loop bench's calibration reads them
+        levels = preset_levels(corner)
+        deck = loop_bench.calibration_deck(corner, TRIM_BAND, loop_bench.TT_CM_CODE, levels["mid"])
+        deck = deck.replace(".control\n", ".control\nsave " + " ".join(loop_bench.Oscillator.VECTORS) + "\n", 1)
+        with loop_bench.Session(deck, corner.folder / "tuning", "tuning") as session:
+            reader = loop_bench.Oscillator(session, corner, TRIM_BAND, loop_bench.TT_CM_CODE, levels["mid"])
+            cm = loop_bench.trim_common_mode(reader, corner, levels["mid"])
+            curves = Curves()
+            curves.reader = lambda band, code, volts: [(value, reader.read(band, code, value)["frequency"])
+                                                       for value in volts]
+            points = lock_points(corner, cm, levels, TARGETS, curves)
+        print(f"cm_code = {cm}")
+        for name, level in levels.items():
+            print(f"preset_{name}_v = {level:.4f}")
+        print(f"tuning_ns = {sum(item['settled_ns'] for item in reader.readings):.1f}")
+
+        middle = TARGETS[1]
+        point = points[middle]
+        capacitances = pool.submit(oscillator.vctrl_capacitances, corner, cm, lock_places(points))
+        pumps = pool.submit(pump_characterisations, corner, points)
+        pushing = pool.submit(oscillator.vco_pushing, corner, point["band"], cm, point["vlock"])
+        coupling = pool.submit(vctrl_coupling, corner, point["code"], point["vlock"])
+        spectra = pool.submit(noise_sources, corner, point["band"], cm, point["vlock"], point["code"], middle)
+
+        found = loops(corner, points, capacitances.result(), pumps.result())
+        print_loops(points, found)
+        loop = found[middle]
+        pushing, coupling = pushing.result(), coupling.result()
+        output, feedback = output.result(), feedback.result()
+        spectra = spectra.result()
 
     # supply ripple at the middle target
-    middle = TARGETS[1]
-    point, loop = points[middle], found[middle]
-    pushing = oscillator.vco_pushing(corner, point["band"], cm, point["vlock"])
-    coupling = vctrl_coupling(corner, point["code"], point["vlock"])
-    output, feedback = paths.output_pushing(corner), paths.feedback_pushing(corner)
     print(f"vco_pushing_mhz_v = {abs(pushing) / 1e6:.2f}")
     print(f"output_pushing_ps_per_v = {abs(output) * 1e12:.3f}")
     print(f"feedback_pushing_ps_per_v = {abs(feedback) * 1e12:.3f}")
@@ -315,28 +308,16 @@ def main():
     print(f"dj_pp_ps = {total * 1e12:.3f}")
 
     # random jitter estimate at the middle target
-    oscillator_noise = noise_bench.oscillator_run(corner, point["band"], cm, point["vlock"], middle)
-    carrier = oscillator_noise["carrier"]
-    bias_sensitivity = np.interp(oscillator_noise["bias_phases"], oscillator_noise["phases"],
-                                 oscillator_noise["sensitivity"], period=2 * np.pi)
-    frequency, white, excess = noise_bench.core_noise(corner, point["band"], cm, point["vlock"],
-                                                      oscillator_noise["bias"], carrier)
-    # both tank nodes' noise is in the differential current, so one sensitivity serves
-    tank = noise.tank_timing(NOISE_FREQUENCIES, bias_sensitivity, white,
-                             np.array([np.interp(NOISE_FREQUENCIES, frequency, row) for row in excess]), carrier)
-    slow_frequency, slow_spectra = noise_bench.slow_node_noise(corner, point["band"], cm, point["vlock"])
-    frequency_noise = {name: oscillator_noise["slow"][name] ** 2 * np.interp(NOISE_FREQUENCIES, slow_frequency, psd)
-                       for name, psd in slow_spectra.items()}
-    pump_frequency, pump_psd = noise_bench.pump_noise(corner, point["code"], point["vlock"])
-    sources, jitter, total = noise.budget(loop, NOISE_FREQUENCIES, carrier, frequency_noise, tank,
-                                          np.interp(NOISE_FREQUENCIES, pump_frequency, pump_psd), temp)
-    for name, hz_per_volt in oscillator_noise["slow"].items():
+    sources, jitter, total = noise.budget(loop, NOISE_FREQUENCIES, spectra["carrier"], spectra["frequency_noise"],
+                                          spectra["tank"], spectra["pump"], temp)
+    for name, hz_per_volt in spectra["slow"].items():
         print(f"sensitivity_{name}_mhz_per_v = {hz_per_volt / 1e6:.3f}")
     for name, value in jitter.items():
         print(f"jitter_{name}_ps = {value * 1e12:.4f}")
     print(f"jitter_rms_ps = {total * 1e12:.4f}")
     used = os.times()
     print(f"cpu_s = {used.user + used.system + used.children_user + used.children_system:.0f}")
+    print(f"wall_s = {time.monotonic() - began:.0f}")
 
 
 if __name__ == "__main__":

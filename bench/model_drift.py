@@ -56,7 +56,8 @@ def main():
             print(f"band_lost_{label} = 1")
             print(f"  {error}")
             lost += 1
-    found = model.loops(hold, cm, points, args.hold_temp)
+    found = model.loops(hold, points, oscillator.vctrl_capacitances(hold, cm, model.lock_places(points)),
+                        model.pump_characterisations(hold, points), args.hold_temp)
     model.print_loops(points, found)
     return 1 if lost else 0
 

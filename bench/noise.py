@@ -10,7 +10,7 @@ import numpy as np
 
 from bench import measure, ngspice
 from model.netlist import expanded, subcircuit
-from bench.loop import levels as code_sources
+from bench.loop import OSCILLATOR, levels as code_sources
 
 STEP = 4e-12
 SINE_START = 30e-9
@@ -47,17 +47,15 @@ def _oscillator(corner, band, cm, vctrl):
     return [corner.includes(),
             f"vsupply vdd 0 {vdd}", "vpd pd 0 0",
             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
-            "xclk vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div",
-            "+ ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 fb_clk vsense vtarget clockgen",
+            *OSCILLATOR,
             "xpreset vdd 0 ib_pre vctrl sel_lo sel_mid sel_hi preset",
             "vlo sel_lo 0 0", "vmid sel_mid 0 0", "vhi sel_hi 0 0",
-            "cload0 ck0 0 50f", "cload1 ck90 0 50f", "cload2 ck180 0 50f", "cload3 ck270 0 50f",
             code_sources("b", band, 3, vdd), code_sources("c", cm, 5, vdd),
             f"vtune vtune 0 dc {vctrl} ac 1", "rtune vtune vcp 1", "xlf vcp vctrl 0 lf"]
 
 
 # inner nodes that the decks reach by name, and the subcircuit that must hold each
-INNER_NODES = {"clockgen": ("vset", "vctl", "tank_p", "tank_n"), "lcvco": ("vbp",),
+INNER_NODES = {"oscillator": ("vset", "vctl", "tank_p", "tank_n"), "lcvco": ("vbp",),
                "vco_core": ("top", "foot"), "varactor": ("vgb", "well")}
 
 

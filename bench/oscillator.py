@@ -47,12 +47,10 @@ def netlist(corner, name, ripple_start=None, direct=False, clocked=True):
              "vpd pd 0 0",
              "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
              "rcp ib_cp 0 10k", "rpre ib_pre 0 10k",
-             "xclk vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div",
-             "+ ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 fb_clk vsense vtarget clockgen",
+             *loop.OSCILLATOR,
              "xcmp vdd 0 ref vsense vtarget cm_hi cm_cmp",
              f"vref refsrc 0 pulse(0 {vdd if clocked else 0} {0.5 / FREF} 20p 20p {0.5 / FREF - 20e-12} {1 / FREF})",
              "rref refsrc ref 100",
-             "cload0 ck0 0 50f", "cload1 ck90 0 50f", "cload2 ck180 0 50f", "cload3 ck270 0 50f",
              "ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
              "vb0 b0 0 0", "vb1 b1 0 0", "vb2 b2 0 0"]
     lines += [f"vc{bit} c{bit} 0 pulse(0 0 0 20e-12 20e-12 1 2)" for bit in range(5)]
@@ -422,10 +420,10 @@ class Session(loop.Session):
         super().__init__(deck, folder, name, step)
         self.tran = f"tran {step} {longest} 0 {step}"
 
-    def run_to(self, stop):
+    def run_to(self, stop, tran=None):
         if stop <= self.time:
             raise ValueError(f"stop at {stop:g} s is not after the session's time {self.time:g} s")
-        super().run_to(stop, self.tran)
+        super().run_to(stop, tran or self.tran)
 
     def table(self, vectors):
         path = self.folder / f"{self.name}.txt"
@@ -441,21 +439,11 @@ window_reading = loop.reading
 
 
 def settle(session, vectors, read, settled=lambda result: abs(result["drift"]) <= DRIFT_LIMIT):
-    """Run on until settled(read(t, columns, stop)) holds, checked every CHECK from one WINDOW on.
+    """The loop bench's settle on the session's own transient.
 
     Returns read's result there, with the time it took as settled_ns.
     """
     start = session.time
-    stop = start + WINDOW
-    while True:
-        session.run_to(stop)
-        t, columns = session.table(vectors)
-        result = read(t, columns, t[-1])
-        if settled(result):
-            result["settled_ns"] = (stop - start) * 1e9
-            return result
-        if stop - start >= LONGEST:
-            raise ngspice.SimulationError(
-                f"{session.name}: tank still drifting {result['drift'] / 1e6:.2f} MHz over {WINDOW * 1e9:g} ns "
-                f"at {stop * 1e9:.0f} ns")
-        stop += CHECK
+    stop, result = loop.settle(session, start, session.tran, vectors, read, settled)
+    result["settled_ns"] = (stop - start) * 1e9
+    return result

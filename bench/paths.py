@@ -150,9 +150,9 @@ def output_deck(corner, stop):
     lines += _clock(corner) + _bias("vdd")
     lines.append("xdiv vdd 0 clkp clkn ib_div ip in qp qn div2")
     lines += [f"xbuf{index} vdd 0 {ib} {p} {n} {out} cml2cmos" for index, (ib, p, n, out) in enumerate(BUFFERS)]
-    lines += ["xtspc vdd 0 div_in fb_clk tspc16", "cwfb fb_clk 0 6f",
-              "xloadn 0 dummy_out 0 0 sg13_lv_nmos w=1u l=0.13u",
-              "xloadp vdd dummy_out vdd vdd sg13_lv_pmos w=2u l=0.13u"]
+    # the feedback and dummy buffers drive tspc16's input gates, as the dummy does in clockgen, since
+    # no edge of the feedback divider is read here
+    lines += ["xfbload vdd 0 div_in tspc16_gates", "cw_div div_in 0 3f", "xdummy vdd 0 dummy_out tspc16_gates"]
     for node in ("ip", "in", "qp", "qn"):
         lines.append(f"cw_{node} {node} 0 4f")
     for phase in PHASES:

@@ -8,13 +8,10 @@ xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 
 rcp ib_cp 0 10k
 rpre ib_pre 0 10k
 
-* oscillator, common-mode loop, buffers and divider at code 16, the tt trim within a code
-xclk vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div
-+ ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 fb_clk vsense vtarget clockgen
-cl0 ck0 0 50f
-cl1 ck90 0 50f
-cl2 ck180 0 50f
-cl3 ck270 0 50f
+* oscillator and common-mode loop at code 16, the tt trim within a code, with the buffers' fronts
+* as the divider's load (all that it sees of the buffers)
+xclk vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div ip in qp qn vsense vtarget oscillator
+xfronts vdd 0 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ip in qp qn buffer_inputs
 vc0 c0 0 0
 vc1 c1 0 0
 vc2 c2 0 0

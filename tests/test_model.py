@@ -297,15 +297,15 @@ def test_sine_phasor_against_the_ripple():
         sine_phasor(t[:5], wave[:5], 20e6)
 
 
-def test_gain_code_rule():
-    from bench.model import GAIN_TARGET, gain_code
-    assert gain_code(GAIN_TARGET / 15) == 5
-    assert gain_code(GAIN_TARGET / 10) == 0
-    assert gain_code(GAIN_TARGET / 25) == 15
-    assert gain_code(GAIN_TARGET / 20.4) == 10
-    assert gain_code(GAIN_TARGET / 20.6) == 11
+def test_pump_code_rule():
+    from bench.loop import GAIN_TARGET, pump_code
+    assert pump_code(GAIN_TARGET / 15) == 5
+    assert pump_code(GAIN_TARGET / 10) == 0
+    assert pump_code(GAIN_TARGET / 25) == 15
+    assert pump_code(GAIN_TARGET / 20.4) == 10
+    assert pump_code(GAIN_TARGET / 20.6) == 11
     with pytest.raises(ValueError):
-        gain_code(-1e8)
+        pump_code(-1e8)
 
 
 def test_lock_point_on_a_falling_curve():
@@ -402,7 +402,8 @@ def test_band_choice_is_the_nearest_at_mid(fake_oscillator, target, band):
 
 
 def test_lock_points_apply_the_trim_and_reuse_runs(fake_oscillator):
-    from bench.model import GAIN_TARGET, lock_points
+    from bench.loop import GAIN_TARGET
+    from bench.model import lock_points
     levels = dict(lo=0.42, mid=0.6, hi=0.78)
     curves = {}
     points = lock_points(None, 15, levels, [4.98e9, 5.0e9], curves)

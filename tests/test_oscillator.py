@@ -174,9 +174,9 @@ class FakeSession:
 
     def __init__(self, step, tau, ramp=0.0):
         self.time, self.step, self.tau, self.ramp, self.stops = 0.0, step, tau, ramp, []
-        self.name = "fake"
+        self.name, self.tran = "fake", "tran"
 
-    def run_to(self, stop):
+    def run_to(self, stop, tran=None):
         self.stops.append(stop)
         self.time = stop
 

@@ -201,7 +201,7 @@ def test_quadrature_deck_holds_every_tspc16_node():
     assert high | low == inner
     deck = div2.deck(type("Corner", (), {"vdd": 1.2, "includes": lambda self: ""})())
     held = [line for line in deck.splitlines() if line.startswith(".ic ")]
-    assert sum(line.count("v(xclk.xdiv.") for line in held) == len(inner)
+    assert sum(line.count("v(xdiv.") for line in held) == len(inner)
 
 
 # feedback edge

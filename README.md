@@ -117,7 +117,7 @@ NumPy, SciPy, Matplotlib and cocotb, Verilator and Icarus Verilog, and the PDK u
 
 | Folder | Content |
 |---|---|
-| analog/ | one subcircuit a file; `pll.spice` is the top level and `clockgen.spice` the oscillator, its common-mode loop, buffers and divider |
+| analog/ | one subcircuit a file; `pll.spice` is the top level and `clockgen.spice` the oscillator with its common-mode loop (`oscillator`) and the buffers; decks that read only the tank take `oscillator` with the buffers' fronts (`buffer_inputs`) as its load |
 | bench/ | ngspice decks and the command benches' scripts; `behavioural/` holds the behavioural blocks |
 | sizing/ | gm/ID and delay sweeps of `sg13_lv` devices |
 | model/ | the phase-domain loop and noise model and the logic bench's cycle plant |
