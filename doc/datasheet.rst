@@ -75,7 +75,7 @@ at the whole deck's pre-run frequency, with the varactors' measured capacitance 
 clock with the whole deck's 20 to 80 % rise time. It runs 1 us after enabling at 10 ps steps and gives the
 phase error, the step, the locked phase and the model comparison. The loop model's phase-error trajectory
 for the same step, from the pump, oscillator and filter measured at the corner, is compared with the
-settling run. The figures below are from the clean-clone CI run of commit 1c25c50 (schematic), and each
+settling run. The figures below are from the clean-clone CI run of commit 6fc974a (schematic), and each
 names its run.
 
 .. list-table::
@@ -88,14 +88,14 @@ names its run.
      - ff
    * - Phase error, last 16 reference cycles (settling run)
      - at most 25 ps
-     - 0.578 ps
-     - 2.83 ps
-     - 0.786 ps
+     - 0.589 ps
+     - 2.81 ps
+     - 0.783 ps
    * - Reference step (settling run)
      - at least 300 ps
-     - 340.9 ps
-     - 341.5 ps
-     - 340.8 ps
+     - 340.7 ps
+     - 341.6 ps
+     - 340.5 ps
    * - Feedback edges in the first ten cycles (whole deck)
      - exactly 10
      - 10
@@ -103,24 +103,24 @@ names its run.
      - 10
    * - Phase offset removed in the first ten cycles (whole deck)
      - at least 20 %
-     - 60.8 %
-     - 52.8 %
-     - 58.7 %
+     - 61.1 %
+     - 52.6 %
+     - 59.8 %
    * - Model against transistors, step response (settling run)
      - at most 20 %
-     - 14.3 %
+     - 13.8 %
      - 20.9 %
-     - 10.5 %
+     - 9.9 %
    * - Settling run against the whole deck, first ten cycles
      -
-     - 1.87 %
-     - 1.28 %
-     - 2.74 %
+     - 1.83 %
+     - 1.14 %
+     - 2.18 %
    * - Locked phase offset (settling run)
      -
      - -0.34 ps
-     - -2.44 ps
-     - -0.68 ps
+     - -2.42 ps
+     - -0.67 ps
    * - Supply power, locked (whole deck)
      - at most 35 mW at tt
      - 10.7 mW
@@ -135,7 +135,7 @@ names its run.
      -
      - 0.639 V, -330 MHz/V
      - 0.585 V, -318 MHz/V
-     - 0.708 V, -322 MHz/V
+     - 0.707 V, -322 MHz/V
    * - KVCO in the running loop (whole deck)
      -
      - -384 MHz/V
@@ -148,9 +148,9 @@ names its run.
      - 16.0 ps
    * - Loop bench CPU time
      - at most 30 minutes
-     - 791 s
-     - 864 s
-     - 890 s
+     - 700 s
+     - 709 s
+     - 754 s
 
 The pump's enable now steers both currents into the dummy branch with every mirror biased, so the first
 correction after enabling has the right sign at every corner.
@@ -158,10 +158,10 @@ correction after enabling has the right sign at every corner.
 Oscillator
 ----------
 
-The vco bench reads every band at ``vctrl`` 0.3 and 0.9 V once the oscillator has settled, with all six
-buffers, 50 fF on each phase and the divide-by-16 as load (``signoff sim signoff/mobiq.toml vco`` at each
+The vco bench reads every band at ``vctrl`` 0.3 and 0.9 V once the oscillator has settled, with the six
+buffers' fronts (bias, pre-amplifier and AC coupling) as the divider's load (``signoff sim signoff/mobiq.toml vco`` at each
 corner, schematic). It reads all sixteen settings in one running oscillator, from 56 ns after start-up
-and 3 to 16 ns after each change. The table is from the clean-clone CI run of commit 1c25c50.
+and 3 to 16 ns after each change. The table is from the clean-clone CI run of commit 6fc974a.
 
 .. list-table::
    :header-rows: 1
@@ -190,15 +190,15 @@ and 3 to 16 ns after each change. The table is from the clean-clone CI run of co
      - at most 1 MHz
      - 0.34 MHz
      - 0.49 MHz
-     - 0.30 MHz
+     - 0.33 MHz
 
 ``vtarget`` and ``vset`` are the bias's temperature-flat current through rppd to ``vss``, each filtered by
 two RC sections, and ``vset`` rises 5.2 mV a code. The cmfb bench senses the oscillating tank at codes 0, 8,
 16, 24 and 31, then runs the logic's trim search through the comparator. The sensed common mode rises at
 least 0.80, 0.54 and 0.91 of the ``vset`` step at tt, ss and ff, and the trim leaves 12.6, 10.2 and 19.8 mV
 from ``vtarget`` at codes 17, 19 and 15, most of it the comparator's systematic offset. With 20 mVpp at
-20 MHz on ``vdd`` the VCO pushes 99.6, 91.6 and 117.6 MHz/V, against the 24 MHz/V of the plan's budget, and
-the tank common mode moves 0.16 to 0.21 V per volt (cmfb bench in the clean-clone CI run of commit 1c25c50). The stack from foot to top source needs 1.133 V at ss
+20 MHz on ``vdd`` the VCO pushes 99.8, 91.8 and 117.4 MHz/V, against the 24 MHz/V of the plan's budget, and
+the tank common mode moves 0.16 to 0.21 V per volt (cmfb bench in the clean-clone CI run of commit 6fc974a). The stack from foot to top source needs 1.133 V at ss
 by ``sizing/vco_headroom.py``, 7 mV under the supply, where the plan keeps 60 mV.
 
 Output and feedback paths
@@ -209,7 +209,7 @@ tspc16 is retimed in a cascade back onto its input, so the feedback edge comes o
 ff, and its first stage divides 3.1 GHz at every corner (tspc16 bench). The buffers have long bias and tail
 devices and an AC-coupled converter input. Under the kit's mismatch, fixed seeds 1 to 10 at tt give
 1.38 to 7.98 degrees of quadrature error at the serializer gates' threshold (div2 bench in the clean-clone
-CI run of commit 1c25c50), against 2 degrees. The output path pushes 137.4, 123.6 and 97.7 ps/V at tt, ss
+CI run of commit 6fc974a), against 2 degrees. The output path pushes 137.4, 123.7 and 97.7 ps/V at tt, ss
 and ff (model bench in the same run), and the feedback edge 338, 494 and 226 ps/V (``bench.paths``, an
 earlier run on the same circuits, schematic).
 
@@ -217,7 +217,7 @@ Pump path
 ---------
 
 The pump bench runs the PFD, pump and filter at lock over ``vctrl`` 0.3 to 0.9 V, the pump enable with the
-PFD idle, and the spur with KVCO from a short oscillator run (clean-clone CI run of commit 1c25c50,
+PFD idle, and the spur with KVCO from a short oscillator run (clean-clone CI run of commit 6fc974a,
 schematic). The lock runs are 8 reference cycles long, and the ripple is read over their last two.
 
 .. list-table::
@@ -400,6 +400,6 @@ Plots
 
 ``doc/lock_tt.png`` shows the split run at tt after the pump is enabled: the settling run's phase error and
 ``vctrl`` over 1 us, and the whole transistor deck's phase error over its first ten cycles, from the loop
-bench in the clean-clone CI run of commit 1c25c50 (schematic).
+bench in the clean-clone CI run of commit 6fc974a (schematic).
 ``doc/tuning_tt.png`` shows the tuning curves of the first oscillator at tt, from the first loop's landing;
 it has not been redrawn for the repaired oscillator. Both are drawn by ``bench/plots.py``.

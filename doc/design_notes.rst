@@ -443,3 +443,33 @@ CI time after the split run
    alone need about 340 ns of the oscillator, and it runs six times with the filter fault. In the fault
    check its third corner started only when the first had ended, so that check took 2459 s. Both limits on
    CI stay missed, and the next cuts belong to the model bench.
+
+Decks that read only the tank
+   Every deck that reads only the tank simulated the whole clockgen: the six buffers and tspc16 on the
+   divider's outputs. In a 90 ns calibration deck at tt (schematic) tspc16 alone took 31 % of the run
+   (37.9 against 26.0 s), and the tank ran within 2 kHz of the same deck with tspc16 replaced by its input
+   gates (5003.140 and 5003.139 MHz from 60 to 75 ns). The buffers' converters and inverters took about
+   30 % of what was left (83.1 against 60.6 s at ff, five runs side by side), and with only their fronts
+   (bias, pre-amplifier and ac coupling) on the divider the tank ran within 0.12, 0.08 and 0.06 MHz of the
+   whole clockgen at tt, ss and ff, with the sensed common mode within 0.01 mV. So tspc16 now hangs on
+   ``div_in`` in ``pll.spice``, ``clockgen`` is ``oscillator`` (tank, divider and common-mode loop) with the
+   buffers, each buffer's front is its own subcircuit (``cml2cmos_front``), and the decks that read only
+   the tank take ``oscillator`` with the six fronts (``buffer_inputs``): the loop bench's calibration, the
+   model bench's tuning, capacitance, pushing and noise runs, the cmfb and vco benches and the pump bench's
+   KVCO runs. The whole loop deck and the div2 bench keep the whole clockgen and tspc16. The div2 bench read
+   the same quadrature to the last digit over seeds 1 to 10 (1.383 to 7.978 deg), so splitting cml2cmos
+   left its mismatch samples as they were. The model bench now also runs the output and feedback paths beside
+   its tuning, and its five runs at the lock point side by side, each in its own folder.
+
+   With these changes, runs at tt by ``signoff sim`` beside five other benches read: the model bench
+   776 CPU seconds (1030 in the CI run of commit 1c25c50), with lock voltages within 0.4 mV, KVCO within
+   0.11 MHz/V, margins within 0.02 deg, VCO pushing 98.89 MHz/V against 100.51 and the supply ripple's
+   jitter 4.098 ps against 4.169; the loop bench 722 s (791), with 0.589 ps of phase error (0.578) and
+   13.84 % against the model (14.29); the cmfb bench 344 s (554), with 12.62 mV after the trim (12.61) and
+   99.84 MHz/V of pushing (99.73); the vco bench 149 s (219), with the same range and overlap within 0.05 %.
+   The model bench at ss and ff read within the same margins, in 823 and 739 CPU seconds.
+
+   The clean-clone CI run of commit 6fc974a (empty HOME, eight cores, nothing else running) then passed in
+   1671 s and 162.4 CPU-minutes, against 4097 s and 233.7 CPU-minutes for commit 1c25c50, so both limits on
+   CI are met. The spec check took 955 s, the fault check 708 s; the model bench took 700 to 829 s of CPU a
+   corner and 340 to 544 s of wall time, and the loop bench, now the longest, 700 to 754 s of CPU.

@@ -23,48 +23,48 @@ as the source column says. Random jitter is always an estimate. The runs are nam
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Phase error, largest over the last 16 reference cycles | at most 25 ps | 0.578 ps | 2.83 ps | 0.786 ps | schematic, loop bench, settling run (E) |
-| Phase step the loop settles from | at least 300 ps | 340.9 ps | 341.5 ps | 340.8 ps | schematic, loop bench, settling run (E) |
-| Feedback edges in the first ten cycles after enabling | exactly 10 | 10 | 10 | 10 | schematic, loop bench, whole deck (E) |
-| Share of the phase offset removed in those ten cycles | at least 20 % | 60.8 % | 52.8 % | 58.7 % | schematic, loop bench, whole deck against the settling run's locked phase (E) |
-| Model against transistors, largest difference over the step response | at most 20 % | 14.3 % | 20.9 % | 10.5 % | model and schematic, loop bench, settling run (E), not met at ss |
-| Split run, settling run against the whole deck over the first ten cycles | | 1.87 % | 1.28 % | 2.74 % | schematic, loop bench (E) |
-| Supply power, locked | at most 35 mW at tt | 10.7 mW | 8.58 mW | 12.4 mW | schematic, loop bench, whole deck (E) |
-| Lowest frequency, lowest band, vctrl 0.9 V | at most 4.90 GHz | 4.657 GHz | 4.674 GHz | 4.612 GHz | schematic, vco bench (E) |
-| Highest frequency, highest band, vctrl 0.3 V | at least 5.10 GHz | 5.334 GHz | 5.446 GHz | 5.195 GHz | schematic, vco bench (E) |
-| Least overlap of neighbouring bands | at least 20 % | 57.3 % | 50.3 % | 63.3 % | schematic, vco bench (E) |
-| Frequency drift across a reading window (own row) | at most 1 MHz | 0.34 MHz | 0.49 MHz | 0.30 MHz | schematic, vco bench (E) |
-| Divide-by-2 input common mode after trim | at most 25 mV | 12.6 mV | 10.2 mV | 19.8 mV | schematic, cmfb bench (E) |
-| Sensed common mode per volt of vset, least (own row) | at least 0.5 | 0.80 | 0.54 | 0.91 | schematic, cmfb bench (E) |
-| VCO pushing, 20 mVpp at 20 MHz (own row) | at most 24 MHz/V | 99.6 MHz/V | 91.6 MHz/V | 117.6 MHz/V | schematic, cmfb bench (E), not met |
-| Quadrature error, fixed mismatch seeds 1 to 10 | at most 2 deg | 1.38 to 7.98 deg | | | schematic, div2 bench (E), not met |
-| Output-path pushing (own row) | at most 30 ps/V | 137.4 ps/V | 123.6 ps/V | 97.7 ps/V | schematic, model bench (E), not met |
-| Retiming slack of tspc16, -40 to 105 C (own row) | at least 50 ps | 87.7 ps | 92.1 ps | 64.4 ps | schematic, tspc16 bench (E) |
-| Reference spur | at most -42 dBc at ss | | -86.4 dBc | | schematic, pump bench (E) |
-| Zero-charge phase, worst over vctrl 0.3 to 0.9 V (own row) | within 10 ps | -9.39 ps | 8.35 ps | -13.44 ps | schematic, pump bench (E), not met at ff |
-| Phase detector gain, worst over the window (own row) | 0.95 to 1.05 | 1.233 | 1.347 | 1.168 | schematic, pump bench (E), not met |
-| Dummy node from vcp 10 ns after enabling (own row) | at most 20 mV | 6.04 mV | 3.85 mV | 7.89 mV | schematic, pump bench (E) |
-| Spread of ib_cp x rppd over -40 to 105 C (own row) | at most 10 % | 0.68 % | 2.39 % | 2.71 % | schematic, bias bench (E) |
-| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 22, 0 | | | RTL, logic bench (E) |
-| Cold start to lock (stretch row) | at most 20 us | 87.1 us | | | cycle plant, logic bench (E), not met |
-| Closed-loop bandwidth at 4.90, 5.00 and 5.10 GHz | 2.5 to 6 MHz | 4.94 to 5.08 MHz | 5.00 to 5.16 MHz | 4.73 to 5.45 MHz | model, model bench (E) |
-| Phase margin at 4.90, 5.00 and 5.10 GHz | at least 50 deg | 52.1 to 55.2 deg | 52.6 to 55.0 deg | 52.3 to 53.4 deg | model, model bench (E) |
-| Integrated random jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps at ss | 11.6 ps | 31.8 ps | 24.2 ps | model, model bench (E), not met |
-| Deterministic jitter, 20 mVpp at 20 MHz on vdd | at most 2 ps pp | 4.19 ps | 3.58 ps | 4.72 ps | model, model bench (E), not met |
+| Phase error, largest over the last 16 reference cycles | at most 25 ps | 0.589 ps | 2.81 ps | 0.783 ps | schematic, loop bench, settling run (F) |
+| Phase step the loop settles from | at least 300 ps | 340.7 ps | 341.6 ps | 340.5 ps | schematic, loop bench, settling run (F) |
+| Feedback edges in the first ten cycles after enabling | exactly 10 | 10 | 10 | 10 | schematic, loop bench, whole deck (F) |
+| Share of the phase offset removed in those ten cycles | at least 20 % | 61.1 % | 52.6 % | 59.8 % | schematic, loop bench, whole deck against the settling run's locked phase (F) |
+| Model against transistors, largest difference over the step response | at most 20 % | 13.8 % | 20.9 % | 9.9 % | model and schematic, loop bench, settling run (F), not met at ss |
+| Split run, settling run against the whole deck over the first ten cycles | | 1.83 % | 1.14 % | 2.18 % | schematic, loop bench (F) |
+| Supply power, locked | at most 35 mW at tt | 10.7 mW | 8.58 mW | 12.4 mW | schematic, loop bench, whole deck (F) |
+| Lowest frequency, lowest band, vctrl 0.9 V | at most 4.90 GHz | 4.657 GHz | 4.674 GHz | 4.612 GHz | schematic, vco bench (F) |
+| Highest frequency, highest band, vctrl 0.3 V | at least 5.10 GHz | 5.334 GHz | 5.446 GHz | 5.195 GHz | schematic, vco bench (F) |
+| Least overlap of neighbouring bands | at least 20 % | 57.3 % | 50.3 % | 63.3 % | schematic, vco bench (F) |
+| Frequency drift across a reading window (own row) | at most 1 MHz | 0.34 MHz | 0.49 MHz | 0.33 MHz | schematic, vco bench (F) |
+| Divide-by-2 input common mode after trim | at most 25 mV | 12.6 mV | 10.2 mV | 19.8 mV | schematic, cmfb bench (F) |
+| Sensed common mode per volt of vset, least (own row) | at least 0.5 | 0.80 | 0.54 | 0.91 | schematic, cmfb bench (F) |
+| VCO pushing, 20 mVpp at 20 MHz (own row) | at most 24 MHz/V | 99.8 MHz/V | 91.8 MHz/V | 117.4 MHz/V | schematic, cmfb bench (F), not met |
+| Quadrature error, fixed mismatch seeds 1 to 10 | at most 2 deg | 1.38 to 7.98 deg | | | schematic, div2 bench (F), not met |
+| Output-path pushing (own row) | at most 30 ps/V | 137.4 ps/V | 123.7 ps/V | 97.7 ps/V | schematic, model bench (F), not met |
+| Retiming slack of tspc16, -40 to 105 C (own row) | at least 50 ps | 87.7 ps | 92.1 ps | 64.4 ps | schematic, tspc16 bench (F) |
+| Reference spur | at most -42 dBc at ss | | -86.4 dBc | | schematic, pump bench (F) |
+| Zero-charge phase, worst over vctrl 0.3 to 0.9 V (own row) | within 10 ps | -9.39 ps | 8.35 ps | -13.44 ps | schematic, pump bench (F), not met at ff |
+| Phase detector gain, worst over the window (own row) | 0.95 to 1.05 | 1.233 | 1.347 | 1.168 | schematic, pump bench (F), not met |
+| Dummy node from vcp 10 ns after enabling (own row) | at most 20 mV | 6.04 mV | 3.85 mV | 7.89 mV | schematic, pump bench (F) |
+| Spread of ib_cp x rppd over -40 to 105 C (own row) | at most 10 % | 0.68 % | 2.39 % | 2.71 % | schematic, bias bench (F) |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 22, 0 | | | RTL, logic bench (F) |
+| Cold start to lock (stretch row) | at most 20 us | 87.1 us | | | cycle plant, logic bench (F), not met |
+| Closed-loop bandwidth at 4.90, 5.00 and 5.10 GHz | 2.5 to 6 MHz | 4.94 to 5.08 MHz | 4.99 to 5.16 MHz | 4.73 to 5.45 MHz | model, model bench (F) |
+| Phase margin at 4.90, 5.00 and 5.10 GHz | at least 50 deg | 52.1 to 55.2 deg | 52.6 to 55.0 deg | 52.3 to 53.3 deg | model, model bench (F) |
+| Integrated random jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps at ss | 11.7 ps | 31.8 ps | 24.3 ps | model, model bench (F), not met |
+| Deterministic jitter, 20 mVpp at 20 MHz on vdd | at most 2 ps pp | 4.10 ps | 3.59 ps | 4.72 ps | model, model bench (F), not met |
 
 The jitter estimate is almost all the slow bias nodes' noise reaching the tank (vset and vctl), and the
 estimate counts nodes of one chain partly twice, so it errs high.
 
-Runs: (E) the clean-clone CI run of commit 1c25c50 (`.ci/run` with an empty HOME, eight cores, nothing else
+Runs: (F) the clean-clone CI run of commit 6fc974a (`.ci/run` with an empty HOME, eight cores, nothing else
 running). The loop bench makes the split run: "whole deck" figures come from the whole transistor deck's
 first ten reference cycles after enabling, "settling run" figures from the run with the oscillator and
 dividers behavioural and every other block on transistors.
 
 | Corner | Band | cm code | icp code | Lock vctrl | KVCO at lock, settled | KVCO in the running loop | Loop bench CPU time |
 |---|---|---|---|---|---|---|---|
-| tt | 3 | 17 | 5 | 0.639 V | -330 MHz/V | -384 MHz/V | 791 s |
-| ss | 4 | 22 | 5 | 0.585 V | -318 MHz/V | -352 MHz/V | 864 s |
-| ff | 1 | 14 | 5 | 0.708 V | -322 MHz/V | -393 MHz/V | 890 s |
+| tt | 3 | 17 | 5 | 0.639 V | -330 MHz/V | -384 MHz/V | 700 s |
+| ss | 4 | 22 | 5 | 0.585 V | -318 MHz/V | -352 MHz/V | 709 s |
+| ff | 1 | 14 | 5 | 0.707 V | -322 MHz/V | -393 MHz/V | 754 s |
 
 The loop bench picks the band by a 3-bit successive approximation and the bracketing pair, the
 common-mode code, the pump code by the (code + 10) rule and the lock voltage in one running oscillator,
@@ -80,7 +80,7 @@ with 11 to 22 % more gain than the calibration's settled readings give; the caus
 Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons and best
 figures: among them VCO and output-path pushing (whose fix, a regulated rail, is the plan's second step
 and needs its own review), quadrature, the phase detector's gain and offset at ff, the model's agreement
-with the split run at ss, the jitter estimate, CI's time, the logic's flow and the drawn lcvco.
+with the split run at ss, the jitter estimate, the logic's flow and the drawn lcvco.
 
 ## Running it
 
@@ -96,14 +96,14 @@ The tests and the whole sign-off on each configuration in `signoff/`, as CI runs
 
     make test
 
-A clean-clone run of `.ci/run` on commit 1c25c50 (empty HOME, eight cores, nothing else running) passed with
-SIGNOFF OPEN in 4097 s (68 minutes) and 233.7 CPU-minutes in all (13896 s user and 127 s system time by
-`/usr/bin/time -v`). The spec check took 1629 s and the fault check 2459 s. In the spec check the loop bench
-took 791, 864 and 890 s of CPU at tt, ss and ff and the model bench 1030, 1194 and 1079 s. The filter fault
-reruns the model bench at every corner (1135, 1353 and 1321 s), and its third corner only started when the
-first had ended, which sets most of the fault check's time. That is over the 40 minutes on eight cores and
-the 200 CPU-minutes that CI must keep, and is listed in `signoff/pending` (ci-time). The commits after
-1c25c50 change only documents and the open items, and CI has not been run on them.
+A clean-clone run of `.ci/run` on commit 6fc974a (empty HOME, eight cores, nothing else running) passed with
+SIGNOFF OPEN in 1671 s (27.9 minutes) and 162.4 CPU-minutes in all (9676 s user and 67 s system time by
+`/usr/bin/time -v`), within the 40 minutes on eight cores and the 200 CPU-minutes that CI must keep. The
+spec check took 955 s and the fault check 708 s, and three of three faults were caught. In the spec check
+the loop bench took 700, 709 and 754 s of CPU at tt, ss and ff and the model bench 725, 795 and 700 s; the
+filter fault reruns the model bench at every corner (744, 829 and 700 s of CPU, 340, 458 and 366 s of wall
+time, since the bench runs its parts side by side). The commit after 6fc974a changes only documents, the
+open items and the lock plot, redrawn from this run.
 
 Other targets: `make model` (the model bench at `CORNER`), `make pump`, `make paths` and `make retime`
 (block benches outside signoff), `make quadrature` (the div2 bench with ten mismatch seeds), `make logic`
