@@ -446,9 +446,10 @@ CI time after the split run
 
 Decks that read only the tank
    Every deck that reads only the tank simulated the whole clockgen: the six buffers and tspc16 on the
-   divider's outputs. In a 90 ns calibration deck at tt (schematic) tspc16 alone took 31 % of the run
-   (37.9 against 26.0 s), and the tank ran within 2 kHz of the same deck with tspc16 replaced by its input
-   gates (5003.140 and 5003.139 MHz from 60 to 75 ns). The buffers' converters and inverters took about
+   divider's outputs. In the calibration deck at tt (schematic) tspc16 alone took 31 % of a 30 ns run
+   (37.9 against 26.0 s, three runs side by side) and 29 % of a 90 ns run (105.0 against 74.9 s), and the
+   tank ran within 2 kHz of the same deck with tspc16 replaced by its input gates (5003.140 and
+   5003.139 MHz from 60 to 75 ns). The buffers' converters and inverters took about
    30 % of what was left (83.1 against 60.6 s at ff, five runs side by side), and with only their fronts
    (bias, pre-amplifier and ac coupling) on the divider the tank ran within 0.12, 0.08 and 0.06 MHz of the
    whole clockgen at tt, ss and ff, with the sensed common mode within 0.01 mV. So tspc16 now hangs on
