@@ -1,6 +1,6 @@
 """Write the loop plant's inputs for the logic testbench at tt, ss and ff.
 
-Band curves come from the clockgen calibration deck, the sensed tank common mode
+Band curves come from the loop bench's calibration deck, the sensed tank common mode
 from the cm_dac sweep and the preset levels from an operating point of bias and preset.
 """
 

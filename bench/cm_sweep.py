@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sensed tank common mode at every cm_dac code, band 3, the whole clockgen oscillating."""
+"""Sensed tank common mode at every cm_dac code, band 3, the oscillator running (buffers' fronts as load)."""
 
 import argparse
 import sys

@@ -1,4 +1,6 @@
-"""Common-mode trim of the whole clockgen at band 3, and its response to supply ripple.
+"""Common-mode trim of the oscillator at band 3, and its response to supply ripple.
+
+The oscillator runs with the buffers' fronts on its divider, all that the divider sees of them.
 
 The code sweep reads vset at every code from operating points of the bias and
 cm_dac, and the oscillating tank at five codes across the range. The tank follows

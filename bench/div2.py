@@ -98,10 +98,8 @@ def late_edges(t, waves, threshold):
 def main():
     corner = ngspice.corner_from_environment("div2")
     ngspice.run(deck(corner), corner.folder, "div2")
-    table = measure.read_table(corner.folder / "div2.txt")
-    keep = np.append(np.diff(table[:, 0]) != 0, True)
-    table = table[keep]
-    spacing = quadrature(late_edges(table[:, 0], table[:, 1::2].T, corner.vdd / 2))
+    t, phases = measure.wrdata(corner.folder / "div2.txt", len(PHASES))
+    spacing = quadrature(late_edges(t, phases, corner.vdd / 2))
     for name, error in zip(("ck0_ck90", "ck90_ck180", "ck180_ck270", "ck270_ck0"), spacing):
         print(f"{name}_deg = {error:.3f}")
     print(f"quad_error_deg = {max(abs(error) for error in spacing):.3f}")

@@ -76,17 +76,6 @@ def levels(prefix, value, width, vdd):
     return "\n".join(f"v{prefix}{index} {prefix}{index} 0 {vdd * bit}" for index, bit in enumerate(bits(value, width)))
 
 
-def waveforms(path):
-    """Time and the vectors of a wrdata file, which repeats the time before every vector.
-
-    ngspice writes a breakpoint's time twice; the later point of such a pair is kept.
-    """
-    table = measure.read_table(path)
-    keep = np.append(np.diff(table[:, 0]) != 0, True)
-    table = table[keep]
-    return table[:, 0], table[:, 1::2].T
-
-
 class Session:
     """ngspice in pipe mode on one deck, stopped, read and altered from Python."""
 
@@ -164,7 +153,7 @@ class Session:
     def table(self, vectors, name=None):
         path = self.folder / f"{name or self.name}.txt"
         self(f"wrdata {path.name} {' '.join(vectors)}")
-        t, columns = waveforms(path)
+        t, columns = measure.wrdata(path, len(vectors))
         if not self.time <= t[-1] < self.time + 2 * self.step:
             raise ngspice.SimulationError(f"{self.name} ended at {t[-1]:g} s, not at the stop at {self.time:g} s")
         self.time = t[-1]
@@ -622,7 +611,7 @@ def settling_run(corner, codes, oscillator, name="settling"):
 
 def phase_error_table(path, vdd, after=None):
     """Phase error rows (t_ref, fb - ref) of a wrdata file whose first two vectors are ref and fb."""
-    t, vectors = waveforms(path)
+    t, vectors = measure.wrdata(path)
     if len(vectors) < 2:
         raise ValueError(f"{path} holds fewer than two vectors")
     ref_edges = measure.crossings(t, vectors[0], vdd / 2)
@@ -764,7 +753,7 @@ def main():
     print(f"enable_ns = {run['enable'] * 1e9:.3f}")
     whole, (ref_edges, fb_edges) = phase_error_table(corner.folder / "loop.txt", vdd, run["enable"])
     np.savetxt(corner.folder / "phase_error_whole.txt", whole, header="t_ref error")
-    t, (ref, fb, supply, vctrl, tank_p, tank_n) = waveforms(corner.folder / "loop.txt")
+    t, (ref, fb, supply, vctrl, tank_p, tank_n) = measure.wrdata(corner.folder / "loop.txt")
     # the run's last time point, not the asked stop time, which ngspice may round below
     end = t[-1]
     print(f"power_mw = {-vdd * measure.mean(t, supply, end - POWER_CYCLES * period, end) * 1e3:.4f}")
@@ -789,7 +778,7 @@ def main():
     plan = settling_run(corner, codes, behavioural)
     errors, _ = phase_error_table(corner.folder / "settling.txt", vdd, plan["enable"])
     np.savetxt(corner.folder / "phase_error.txt", errors, header="t_ref error")
-    t, (_, _, vctrl) = waveforms(corner.folder / "settling.txt")
+    t, (_, _, vctrl) = measure.wrdata(corner.folder / "settling.txt")
     if not behavioural["lowest"] <= np.min(vctrl) <= np.max(vctrl) <= behavioural["highest"]:
         raise ValueError(f"vctrl left the calibrated curve: {np.min(vctrl):.3f} to {np.max(vctrl):.3f} V")
     report_settling(errors)
@@ -855,7 +844,7 @@ def oscillator_runs(corner, runs, name):
     ngspice.run(oscillator_deck(corner, runs, name), corner.folder, name)
     results = []
     for index, run in enumerate(runs):
-        t, (tank_p, tank_n, vsense, vtarget, vctrl) = waveforms(corner.folder / f"{name}_{index}.txt")
+        t, (tank_p, tank_n, vsense, vtarget, vctrl) = measure.wrdata(corner.folder / f"{name}_{index}.txt")
         stop = COMMON_MODE_TIME if run.get("common_mode") else FREQUENCY_TIME
         late = t > 4e-9
         frequency = measure.frequency(t[late], (tank_p - tank_n)[late], 0.0)

@@ -190,6 +190,22 @@ def read_table(path):
     return np.array(rows)
 
 
+def wrdata(path, vectors=None):
+    """Time and vectors of an ngspice wrdata file, which repeats the time before every vector.
+
+    ngspice writes a breakpoint's time twice; the later point of such a pair is kept. vectors, when
+    given, is how many vectors the file must hold.
+    """
+    table = read_table(path)
+    if table.shape[1] % 2 or table.shape[0] < 2:
+        raise ValueError(f"{path} does not hold time and value pairs over two points or more")
+    if vectors is not None and table.shape[1] != 2 * vectors:
+        raise ValueError(f"{path} holds {table.shape[1] // 2} vectors, not {vectors}")
+    keep = np.append(np.diff(table[:, 0]) != 0, True)
+    table = table[keep]
+    return table[:, 0], table[:, 1::2].T
+
+
 def read_values(text, names):
     if not isinstance(text, str) or not text.strip():
         raise ValueError("no text to read values from")

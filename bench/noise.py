@@ -176,10 +176,7 @@ def oscillator_run(corner, band, cm, vctrl, target):
     folder = corner.folder / "noise"
     deck, starts, stop = kick_deck(corner, band, cm, vctrl, period)
     ngspice.run(deck, folder, "kicks")
-    table = measure.read_table(folder / "kicks.txt")
-    keep = np.append(np.diff(table[:, 0]) != 0, True)
-    table = table[keep]
-    t, columns = table[:, 0], table[:, 1::2].T
+    t, columns = measure.wrdata(folder / "kicks.txt", len(CORE_NODES) + len(SLOW_NODES))
     core = dict(zip(CORE_NODES, columns[:len(CORE_NODES)]))
     slow = columns[len(CORE_NODES):]
     differential = core["tank_p"] - core["tank_n"]
@@ -287,9 +284,7 @@ def reset_pulse(corner, code, vcp):
              "wrdata pulse.txt v(up) v(dn)", ".endc", ".end"]
     folder = corner.folder / "noise"
     ngspice.run("\n".join(lines) + "\n", folder, "pulse")
-    table = measure.read_table(folder / "pulse.txt")
-    keep = np.append(np.diff(table[:, 0]) != 0, True)
-    t, up, dn = table[keep, 0], table[keep, 1], table[keep, 3]
+    t, (up, dn) = measure.wrdata(folder / "pulse.txt", 2)
     widths = []
     for wave in (up, dn):
         rising = measure.crossings(t, wave, vdd / 2, 1)

@@ -1,4 +1,7 @@
-"""The whole clockgen at one corner: tuning, common-mode trim, vctrl capacitance and supply pushing."""
+"""The oscillator at one corner: tuning, common-mode trim, vctrl capacitance and supply pushing.
+
+Its decks take the oscillator alone with the buffers' fronts on its divider (loop.OSCILLATOR).
+"""
 
 from pathlib import Path
 
@@ -38,7 +41,7 @@ def bits(value, width):
 
 
 def netlist(corner, name, ripple_start=None, direct=False, clocked=True):
-    """The clockgen deck's elements, codes at zero, up to its options; the comparator's reference held low unless clocked."""
+    """The oscillator deck's elements, codes at zero, up to its options; the comparator's reference held low unless clocked."""
     vdd = corner.vdd
     supply = f"vsupply vdd 0 {vdd}"
     if ripple_start is not None:
@@ -79,22 +82,12 @@ def deck(corner, runs, name, ripple_start=None, direct=False):
     return "\n".join(lines) + "\n"
 
 
-def waveforms(path):
-    """Time and vectors of a wrdata file; of a breakpoint's repeated time the later point is kept."""
-    table = measure.read_table(path)
-    if table.shape[1] % 2:
-        raise ValueError(f"{path} does not hold time and value pairs")
-    keep = np.append(np.diff(table[:, 0]) != 0, True)
-    table = table[keep]
-    return table[:, 0], table[:, 1::2].T
-
-
 def simulate(corner, runs, name, **options):
     folder = Path(corner.folder) / name
     ngspice.run(deck(corner, runs, name, **options), folder, name)
     results = []
     for index in range(len(runs)):
-        t, (tank_p, tank_n, vsense, vtarget, vctl, vset, cm_hi, current) = waveforms(folder / f"{name}_{index}.txt")
+        t, (tank_p, tank_n, vsense, vtarget, vctl, vset, cm_hi, current) = measure.wrdata(folder / f"{name}_{index}.txt")
         results.append(dict(t=t, tank_p=tank_p, tank_n=tank_n, vsense=vsense, vtarget=vtarget,
                             vctl=vctl, vset=vset, cm_hi=cm_hi, current=current))
     return results
@@ -179,7 +172,7 @@ def step_charge(t, current, edges, step_time, settle, cycles):
 # functions of the model and loop benches
 
 def tuning(corner, band, cm, points):
-    """Settled frequency of the whole clockgen at each vctrl, through the loop filter."""
+    """Settled frequency of the oscillator at each vctrl, through the loop filter."""
     runs = [dict(band=band, cm=cm, vctrl=float(level), stop=SETTLE + READ) for level in points]
     found = []
     for run, wave in zip(runs, simulate(corner, runs, f"tuning_b{band}")):
@@ -400,19 +393,6 @@ def vco_pushing(corner, band, cm, vctrl):
 WINDOW, CHECK, DRIFT_LIMIT, LONGEST = loop.WINDOW, loop.CHECK, loop.DRIFT_LIMIT, loop.LONGEST
 
 
-def read_wrdata(path, columns):
-    """Time and vectors of a wrdata file of columns vectors; of a repeated time the later point is kept."""
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ValueError(f"cannot read {path}: {error}") from error
-    if table.shape[0] < 2 or table.shape[1] != 2 * columns or not np.all(np.isfinite(table)):
-        raise ValueError(f"{path} does not hold {columns} finite vectors")
-    keep = np.append(np.diff(table[:, 0]) != 0, True)
-    table = table[keep]
-    return table[:, 0], table[:, 1::2].T
-
-
 class Session(loop.Session):
     """The loop bench's pipe session, run on to given times with its own transient."""
 
@@ -424,15 +404,6 @@ class Session(loop.Session):
         if stop <= self.time:
             raise ValueError(f"stop at {stop:g} s is not after the session's time {self.time:g} s")
         super().run_to(stop, tran or self.tran)
-
-    def table(self, vectors):
-        path = self.folder / f"{self.name}.txt"
-        self(f"wrdata {path.name} {' '.join(vectors)}")
-        t, columns = read_wrdata(path, len(vectors))
-        if not self.time <= t[-1] < self.time + 2 * self.step:
-            raise ngspice.SimulationError(f"{self.name} ended at {t[-1]:g} s, not at the stop at {self.time:g} s")
-        self.time = t[-1]
-        return t, columns
 
 
 window_reading = loop.reading

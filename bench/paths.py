@@ -189,19 +189,12 @@ def feedback_deck(corner, stop):
     return "\n".join(lines) + "\n"
 
 
-def _waveforms(path):
-    table = measure.read_table(path)
-    keep = np.append(np.diff(table[:, 0]) != 0, True)
-    table = table[keep]
-    return table[:, 0], table[:, 1::2].T
-
-
 def output_path(corner):
     """Delay phasor (s/V) of each output phase's rising edge at the receiver's threshold."""
     folder = corner.folder / "output_path"
     stop = FIT_START + OUTPUT_PERIODS / RIPPLE_HZ
     ngspice.run(output_deck(corner, stop), folder, "output")
-    t, (clkp, clkn, *phases) = _waveforms(folder / "output.txt")
+    t, (clkp, clkn, *phases) = measure.wrdata(folder / "output.txt")
     return {name: ripple_phasor(measure.crossings(t, wave, corner.vdd / 2, 1), 2 / CLOCK_HZ, FIT_START)
             for name, wave in zip(PHASES, phases)}
 
@@ -216,7 +209,7 @@ def feedback_pushing(corner):
     folder = corner.folder / "feedback_path"
     stop = FIT_START + FEEDBACK_PERIODS / RIPPLE_HZ
     ngspice.run(feedback_deck(corner, stop), folder, "feedback")
-    t, (clkp, clkn, fb) = _waveforms(folder / "feedback.txt")
+    t, (clkp, clkn, fb) = measure.wrdata(folder / "feedback.txt")
     return ripple_phasor(measure.crossings(t, fb, corner.vdd / 2, 1), 32 / CLOCK_HZ, FIT_START)
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from bench import measure, ngspice
-from bench.loop import oscillator_runs, waveforms
+from bench.loop import oscillator_runs
 
 FREF = 156.25e6
 PERIOD = 1 / FREF
@@ -212,7 +212,7 @@ def lock_runs(corner, folder, cases, code, cycles, name):
     # guard each measure: a failed one keeps its old value, or prints nothing
     found = measure.read_values(log, names)
     charges = [found[key] / counted for key in names]
-    t, vectors = waveforms(folder / f"{name}.txt")
+    t, vectors = measure.wrdata(folder / f"{name}.txt")
     return charges, t, vectors
 
 
@@ -252,7 +252,7 @@ def enable_deck(corner):
 def enable(corner, folder):
     """Dummy-node error, current error and vctrl kick after en rises, idle phase detector."""
     ngspice.run(enable_deck(corner), folder, "enable")
-    t, (en, vcp, vd, vctrl, source, sink) = waveforms(folder / "enable.txt")
+    t, (en, vcp, vd, vctrl, source, sink) = measure.wrdata(folder / "enable.txt")
     rise = measure.crossings(t, en, corner.vdd / 2)
     if rise.size != 1:
         raise ValueError(f"en crosses half supply {rise.size} times")

@@ -52,10 +52,8 @@ def deck(corner, runs):
 
 
 def waveforms(path):
-    table = measure.read_table(path)
-    keep = np.append(np.diff(table[:, 0]) != 0, True)
-    table = table[keep]
-    return table[:, 0], dict(zip(NODES, table[:, 1::2].T))
+    t, columns = measure.wrdata(path, len(NODES))
+    return t, dict(zip(NODES, columns))
 
 
 def rise_time(t, v, vdd, start):

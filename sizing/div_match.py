@@ -80,10 +80,7 @@ wrdata match.txt v(inp) v(inn) v(out) i(Vdd)
 
 def delay(header, body, vdd, **options):
     ngspice.run(deck(header, body, vdd, **options), FOLDER, "match")
-    data = np.loadtxt(FOLDER / "match.txt")
-    keep = np.append(np.diff(data[:, 0]) != 0, True)
-    data = data[keep]
-    t, inp, inn, out, supply = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+    t, (inp, inn, out, supply) = measure.wrdata(FOLDER / "match.txt", 4)
     start = t[-1] / 2
     zero = measure.crossings(t, inp - inn, 0.0, 1)
     rise = measure.crossings(t, out, vdd / 2, 1)

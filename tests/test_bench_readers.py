@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import loop, vco_post  # noqa: E402
+from bench import measure, vco_post  # noqa: E402
 
 
 # wrdata tables repeat the time before every vector
@@ -15,7 +15,7 @@ def test_waveforms_split_the_vectors(tmp_path):
     first, second = np.sin(t * 1e9), 2 * t * 1e9 - 0.5
     path = tmp_path / "table.txt"
     np.savetxt(path, np.column_stack([t, first, t, second]))
-    time, (one, two) = loop.waveforms(path)
+    time, (one, two) = measure.wrdata(path)
     assert time == pytest.approx(t)
     assert one == pytest.approx(first)
     assert two == pytest.approx(second)
@@ -25,7 +25,7 @@ def test_waveforms_reject_a_garbled_table(tmp_path):
     path = tmp_path / "table.txt"
     path.write_text("0 1 0 2\n1e-12 1 1e-12\n")
     with pytest.raises(ValueError):
-        loop.waveforms(path)
+        measure.wrdata(path)
 
 
 # range and overlap from the vco deck's log
@@ -124,7 +124,7 @@ def test_garbled_band_fails(tmp_path, monkeypatch, capsys):
 def test_waveforms_keep_the_later_of_a_repeated_time(tmp_path):
     path = tmp_path / "table.txt"
     path.write_text("0 0.0\n1e-12 0.1\n1e-12 0.2\n2e-12 0.3\n")
-    time, (value,) = loop.waveforms(path)
+    time, (value,) = measure.wrdata(path)
     assert time == pytest.approx([0, 1e-12, 2e-12])
     assert value == pytest.approx([0.0, 0.2, 0.3])
 
@@ -132,6 +132,6 @@ def test_waveforms_keep_the_later_of_a_repeated_time(tmp_path):
 def test_waveforms_keep_a_time_that_runs_backwards(tmp_path):
     path = tmp_path / "table.txt"
     path.write_text("0 0.0\n2e-12 0.1\n1e-12 0.2\n3e-12 0.3\n")
-    time, (value,) = loop.waveforms(path)
+    time, (value,) = measure.wrdata(path)
     with pytest.raises(ValueError):
-        loop.measure.crossings(time, value, 0.15)
+        measure.crossings(time, value, 0.15)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import ngspice, oscillator  # noqa: E402
+from bench import measure, ngspice, oscillator  # noqa: E402
 
 
 def chirp(f0, slope, stop, points=200000):
@@ -129,27 +129,34 @@ def test_decision_rejects_a_short_run_or_a_middle_level():
 
 # running-oscillator readings
 
-def test_read_wrdata_keeps_the_later_of_a_repeated_time(tmp_path):
+def test_wrdata_keeps_the_later_of_a_repeated_time(tmp_path):
     path = tmp_path / "run.txt"
     path.write_text(" 0 1 0 5\n 1e-9 2 1e-9 6\n 1e-9 3 1e-9 7\n 2e-9 4 2e-9 8\n")
-    t, (first, second) = oscillator.read_wrdata(path, 2)
+    t, (first, second) = measure.wrdata(path, 2)
     assert t.tolist() == [0, 1e-9, 2e-9]
     assert first.tolist() == [1, 3, 4] and second.tolist() == [5, 7, 8]
 
 
-def test_read_wrdata_fails_on_missing_garbled_or_short_files(tmp_path):
+def test_wrdata_fails_on_missing_garbled_or_short_files(tmp_path):
     with pytest.raises(ValueError):
-        oscillator.read_wrdata(tmp_path / "missing.txt", 1)
+        measure.wrdata(tmp_path / "missing.txt", 1)
     path = tmp_path / "run.txt"
     path.write_text(" 0 1\n 1e-9 x\n")
     with pytest.raises(ValueError):
-        oscillator.read_wrdata(path, 1)
+        measure.wrdata(path, 1)
     path.write_text(" 0 1\n 1e-9 2\n")
     with pytest.raises(ValueError):
-        oscillator.read_wrdata(path, 2)
+        measure.wrdata(path, 2)
     path.write_text(" 0 1\n 1e-9 nan\n")
     with pytest.raises(ValueError):
-        oscillator.read_wrdata(path, 1)
+        measure.wrdata(path, 1)
+    # a time without its vector, and a single point
+    path.write_text(" 0 1 0\n 1e-9 2 1e-9\n")
+    with pytest.raises(ValueError):
+        measure.wrdata(path)
+    path.write_text(" 0 1\n")
+    with pytest.raises(ValueError):
+        measure.wrdata(path)
 
 
 @pytest.mark.parametrize("slope", [2e14, -2e14])
