@@ -462,7 +462,7 @@ Decks that read only the tank
    left its mismatch samples as they were. The model bench now also runs the output and feedback paths beside
    its tuning, and its five runs at the lock point side by side, each in its own folder.
 
-   With these changes, runs at tt by ``signoff sim`` beside five other benches read: the model bench
+   With these changes, runs at tt by ``signoff sim`` (schematic) beside five other benches read: the model bench
    776 CPU seconds (1030 in the CI run of commit 1c25c50), with lock voltages within 0.4 mV, KVCO within
    0.11 MHz/V, margins within 0.02 deg, VCO pushing 98.89 MHz/V against 100.51 and the supply ripple's
    jitter 4.098 ps against 4.169; the loop bench 722 s (791), with 0.589 ps of phase error (0.578) and
@@ -474,3 +474,5 @@ Decks that read only the tank
    1671 s and 162.4 CPU-minutes, against 4097 s and 233.7 CPU-minutes for commit 1c25c50, so both limits on
    CI are met. The spec check took 955 s, the fault check 708 s; the model bench took 700 to 829 s of CPU a
    corner and 340 to 544 s of wall time, and the loop bench, now the longest, 700 to 754 s of CPU.
+   The clean-clone CI run of commit 584a9bf, with one wrdata reader for every bench, passed in 1620 s and
+   161.6 CPU-minutes with the same value for every row at every corner.

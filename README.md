@@ -102,8 +102,12 @@ SIGNOFF OPEN in 1671 s (27.9 minutes) and 162.4 CPU-minutes in all (9676 s user 
 spec check took 955 s and the fault check 708 s, and three of three faults were caught. In the spec check
 the loop bench took 700, 709 and 754 s of CPU at tt, ss and ff and the model bench 725, 795 and 700 s; the
 filter fault reruns the model bench at every corner (744, 829 and 700 s of CPU, 340, 458 and 366 s of wall
-time, since the bench runs its parts side by side). The commit after 6fc974a changes only documents, the
-open items and the lock plot, redrawn from this run.
+time, since the bench runs its parts side by side). The lock plot is redrawn from this run.
+
+The clean-clone run of commit 584a9bf, which gives every bench one reader of ngspice's wrdata files, passed
+the same way in 1620 s (27.0 minutes) and 161.6 CPU-minutes (9630 s user and 65 s system time; spec check
+946 s, fault check 664 s), and printed the same value for every row at every corner as the run of 6fc974a.
+The commit after it changes only documents.
 
 Other targets: `make model` (the model bench at `CORNER`), `make pump`, `make paths` and `make retime`
 (block benches outside signoff), `make quadrature` (the div2 bench with ten mismatch seeds), `make logic`
