@@ -10,9 +10,9 @@
 .include tspc16.spice
 
 * the tank, its divide-by-2 and its common-mode loop
-.subckt oscillator vdd vss vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div ip in qp qn
+.subckt oscillator vdd vdd_div vss vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div ip in qp qn
 + vsense vtarget
-xvco vdd vss tank_p tank_n vctrl b0 b1 b2 ib_vco vctl vrep vsense ib_div ip in qp qn lcvco
+xvco vdd vdd_div vss tank_p tank_n vctrl b0 b1 b2 ib_vco vctl vrep vsense ib_div ip in qp qn lcvco
 xcoil tank_p tank_n vss coil
 xcmfb vdd vss ib_amp vrep vset vctl cmfb
 xdac vdd vss ib_dac c0 c1 c2 c3 c4 vset vtarget cm_dac
@@ -35,10 +35,10 @@ xfront4 vdd vss ib_buf4 ip in g34 g44 cml2cmos_front
 xfront5 vdd vss ib_buf5 qp qn g35 g45 cml2cmos_front
 .ends buffer_inputs
 
-.subckt clockgen vdd vss vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div
+.subckt clockgen vdd vdd_div vss vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div
 + ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 div_in vsense vtarget
 
-xosc vdd vss vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div ip in qp qn vsense vtarget oscillator
+xosc vdd vdd_div vss vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div ip in qp qn vsense vtarget oscillator
 
 * output phases, feedback and dummy buffers
 xbuf0 vdd vss ib_buf0 ip in ck0 cml2cmos

@@ -17,8 +17,8 @@ xcp vdd vss up upb dn dnb ib_cp cp_en icp0 icp1 icp2 icp3 vcp cp
 xlf vcp vctrl vss lf
 xpreset vdd vss ib_pre vctrl sel_lo sel_mid sel_hi preset
 
-* oscillator, buffers and feedback divider
-xclk vdd vss vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div
+* oscillator, buffers and feedback divider; the divide-by-2 takes vdd until the output rail is built
+xclk vdd vdd vss vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div
 + ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 div_in vsense vtarget clockgen
 xdiv vdd vss div_in fb_clk tspc16
 xcmp vdd vss ref vsense vtarget cm_hi cm_cmp

@@ -33,7 +33,7 @@ def deck(corner):
              f"vrx rxsource 0 {vdd}", "rrx rxsource vrx 1", "crx vrx 0 2p",
              "vpd pd 0 0",
              "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
-             "xclk vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div",
+             "xclk vdd vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div",
              "+ ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 div_in vsense vtarget clockgen",
              "xdiv vdd 0 div_in fb_clk tspc16",
              f"vtune vtune 0 {VCTRL}", "rtune vtune vctrl 1k",

@@ -40,7 +40,7 @@ SETTLING_STEP = 10e-12
 SETTLING_PRERUN = 3
 # the oscillator alone, for decks that read only the tank: with the buffers' fronts on the divider the tank
 # runs within 0.12 MHz of the whole clockgen's at tt, ss and ff, in about half the run time
-OSCILLATOR = ["xclk vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div ip in qp qn vsense vtarget oscillator",
+OSCILLATOR = ["xclk vdd vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div ip in qp qn vsense vtarget oscillator",
               "xfronts vdd 0 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ip in qp qn buffer_inputs"]
 # bias outputs that only the clockgen uses, loaded as the mirrors' drains would be
 UNUSED_BIAS = ("ib_amp", "ib_dac", "ib_vco", "ib_div", "ib_buf0", "ib_buf1", "ib_buf2", "ib_buf3",

@@ -10,7 +10,7 @@ rpre ib_pre 0 10k
 
 * oscillator and common-mode loop at code 16, the tt trim within a code, with the buffers' fronts
 * as the divider's load (all that it sees of the buffers)
-xclk vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div ip in qp qn vsense vtarget oscillator
+xclk vdd vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div ip in qp qn vsense vtarget oscillator
 xfronts vdd 0 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ip in qp qn buffer_inputs
 vc0 c0 0 0
 vc1 c1 0 0
