@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: setup loop test unit signoff behavioural swap cm-sweep sizing tuning plots logic plant-cases model model-r1 model-r4 quadrature paths retime buffer-match crossings pump clean
+.PHONY: setup loop test unit signoff behavioural swap cm-sweep sizing tuning plots logic plant-cases model loop-gain model-r1 model-r4 quadrature paths retime buffer-match crossings pump clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -53,6 +53,9 @@ plant-cases:
 
 model:
 	$(PYTHON) -m bench.model --corner $(CORNER)
+
+loop-gain:
+	$(PYTHON) -m bench.loop_gain --corner $(CORNER)
 
 model-r1:
 	mkdir -p build/model_drift

@@ -247,6 +247,38 @@ def print_loops(points, found):
         print(f"phase_margin_deg = {loop.phase_margin_deg():.2f}")
 
 
+def trimmed_points(corner):
+    """Preset levels, common-mode code and lock points, read in one running oscillator as the loop bench's calibration reads them."""
+    levels = preset_levels(corner)
+    deck = loop_bench.calibration_deck(corner, TRIM_BAND, loop_bench.TT_CM_CODE, levels["mid"])
+    deck = deck.replace(".control\n", ".control\nsave " + " ".join(loop_bench.Oscillator.VECTORS) + "\n", 1)
+    with loop_bench.Session(deck, corner.folder / "tuning", "tuning") as session:
+        reader = loop_bench.Oscillator(session, corner, TRIM_BAND, loop_bench.TT_CM_CODE, levels["mid"])
+        cm = loop_bench.trim_common_mode(reader, corner, levels["mid"])
+        curves = Curves()
+        curves.reader = lambda band, code, volts: [(value, reader.read(band, code, value)["frequency"])
+                                                   for value in volts]
+        points = lock_points(corner, cm, levels, TARGETS, curves)
+    print(f"cm_code = {cm}")
+    for name, level in levels.items():
+        print(f"preset_{name}_v = {level:.4f}")
+    print(f"tuning_ns = {sum(item['settled_ns'] for item in reader.readings):.1f}")
+    return cm, points
+
+
+def submit_loop_parts(pool, corner, cm, points):
+    """The vctrl capacitance at each lock point and the pump at each code, as futures."""
+    from bench import oscillator
+
+    return (pool.submit(oscillator.vctrl_capacitances, corner, cm, lock_places(points)),
+            pool.submit(pump_characterisations, corner, points))
+
+
+def cpu_seconds():
+    used = os.times()
+    return used.user + used.system + used.children_user + used.children_system
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -263,27 +295,11 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         output = pool.submit(paths.output_pushing, corner)
         feedback = pool.submit(paths.feedback_pushing, corner)
-
-        # trims and band curves, read in one running oscillator as the loop bench's calibration reads them
-        levels = preset_levels(corner)
-        deck = loop_bench.calibration_deck(corner, TRIM_BAND, loop_bench.TT_CM_CODE, levels["mid"])
-        deck = deck.replace(".control\n", ".control\nsave " + " ".join(loop_bench.Oscillator.VECTORS) + "\n", 1)
-        with loop_bench.Session(deck, corner.folder / "tuning", "tuning") as session:
-            reader = loop_bench.Oscillator(session, corner, TRIM_BAND, loop_bench.TT_CM_CODE, levels["mid"])
-            cm = loop_bench.trim_common_mode(reader, corner, levels["mid"])
-            curves = Curves()
-            curves.reader = lambda band, code, volts: [(value, reader.read(band, code, value)["frequency"])
-                                                       for value in volts]
-            points = lock_points(corner, cm, levels, TARGETS, curves)
-        print(f"cm_code = {cm}")
-        for name, level in levels.items():
-            print(f"preset_{name}_v = {level:.4f}")
-        print(f"tuning_ns = {sum(item['settled_ns'] for item in reader.readings):.1f}")
+        cm, points = trimmed_points(corner)
 
         middle = TARGETS[1]
         point = points[middle]
-        capacitances = pool.submit(oscillator.vctrl_capacitances, corner, cm, lock_places(points))
-        pumps = pool.submit(pump_characterisations, corner, points)
+        capacitances, pumps = submit_loop_parts(pool, corner, cm, points)
         pushing = pool.submit(oscillator.vco_pushing, corner, point["band"], cm, point["vlock"])
         coupling = pool.submit(vctrl_coupling, corner, point["code"], point["vlock"])
         spectra = pool.submit(noise_sources, corner, point["band"], cm, point["vlock"], point["code"], middle)
@@ -315,8 +331,7 @@ def main():
     for name, value in jitter.items():
         print(f"jitter_{name}_ps = {value * 1e12:.4f}")
     print(f"jitter_rms_ps = {total * 1e12:.4f}")
-    used = os.times()
-    print(f"cpu_s = {used.user + used.system + used.children_user + used.children_system:.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
     print(f"wall_s = {time.monotonic() - began:.0f}")
 
 
