@@ -225,3 +225,75 @@ Review of the changed plan
      - Each phase loaded by a gate on its own 1.2 V supply, edges read at its threshold; no lower rail for
        the phases unless the second step needs it.
      - div2 bench loads and thresholds.
+
+Review of the logic, model and corners
+--------------------------------------
+
+The landing of the first logic, model and corner work was read again (netlists, the model's noise code and the
+benches' decks) with short single-block runs at tt and ss (schematic, band 3 unless a case says otherwise).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - MR1
+     - Frequency noise was turned into timing noise as S_f / (f f0)^2, which is (2 pi)^2 too high, so the
+       slow bias nodes and the filter's resistors entered the jitter estimate 2 pi too high in rms.
+     - high
+     - S_x = S_f / (2 pi f f0)^2, since the timing error is the integral of the frequency error over f0.
+     - Model unit test with a sinusoidal FM tone of known rms timing error, Df / (sqrt(2) 2 pi f_m f0);
+       jitter row at ss.
+   * - MR2
+     - ``vset``'s 2.28 GHz/V at ss came from one 12.5 MHz cycle fitted beside a cubic drift while the
+       oscillator still settled (driven runs give 0.09 to 0.20 GHz/V). ``vctl``'s one reading was applied at
+       every offset, and ``vset``, which acts only through ``vctl``, was summed beside it.
+     - high
+     - Each slow node's sensitivity measured at DC and at four or more modulation frequencies from 2 to
+       40 MHz once the oscillator has settled, and interpolated; only the nodes acting on the tank directly
+       (``vctl``, the top source's gate, the varactors' gate bias and well) are summed, each with its whole
+       spectrum.
+     - Model bench's sensitivities beside a separate driven run at two frequencies at ss (design notes);
+       jitter row.
+   * - MR3
+     - The foot keeps about 0.21 V at 1.14 mA at ss, not the 35 mV of triode its comment gave, so it is a
+       transconductor and ``vctl`` carries noise and supply ripple into the core's current.
+     - medium
+     - Comment corrected now; the circuit waits for the supply-rejection step, which slows the common-mode
+       loop and decouples ``vctl`` to ``vss``.
+     - Jitter row; VCO pushing row.
+   * - MR4
+     - The output path was clocked by a 0.2 V sine on a fixed 0.55 V common mode, while at ss the tank gives
+       0.29 V on 0.567 V that follows ``vdd`` by 0.238 V/V, so ``output_pushing`` and ``supply_dj`` read
+       about 45 % low at ss.
+     - medium
+     - The path's clock takes the tank's amplitude and its common mode's measured response to ``vdd`` at
+       the corner.
+     - Output-path row beside a whole-oscillator run at ss (design notes).
+   * - MR5
+     - With the loop locked, two swallowed divider edges make it slew for 3.7 us with the feedback edge over
+       100 ps off for 116 cycles, yet the accumulated count stays within one cycle and neither ``lock``
+       falls nor ``lol`` rises. The cycle plant let ``vctrl`` run past the rails.
+     - high
+     - The PFD's ``late`` output (``up`` or ``dn`` sampled by the reference delayed by about 0.5 ns, held to
+       the next sample); lock needs no late cycle in its 16 qualifying windows and two late cycles in one
+       window raise ``lol``. The plant models ``late`` and clamps ``vctrl`` to the pump's compliance.
+     - Pump bench's window figures at every corner; logic-bench cases with one to three swallowed and added
+       divider edges, locked and during qualification.
+   * - MR6
+     - CI's time grows on a slower machine (289 CPU-minutes on one, 162 on another), and the filter fault
+       reran the whole model bench at every corner.
+     - medium
+     - Bandwidth and margin come from a short bench of their own, ``loop_gain``, which the filter fault
+       reruns; the noise and ripple runs stay in the model bench.
+     - CI's wall time and CPU total recorded in the README.
+   * - MR7
+     - A design note gave about 4.6 GHz/V on ``vctl`` at 20 MHz, where driven runs at band 3 give 1.33 GHz/V
+       at ss and 1.50 GHz/V at tt.
+     - low
+     - The note corrected, naming its deck, band and code.
+     - None beyond the note.
