@@ -29,7 +29,7 @@ TARGETS = (4.90e9, 5.00e9, 5.10e9)
 TRIM_BAND = 3
 NOISE_FREQUENCIES = np.logspace(3, 9, 121)
 RIPPLE_STOP = 200e-9
-# parts run side by side: the two paths beside the tuning, then five parts at the lock point
+# parts run side by side: the feedback path beside the tuning, then five parts at the lock point
 WORKERS = 4
 
 
@@ -289,18 +289,17 @@ def main():
 
     from bench import oscillator, paths
 
-    # each part runs in its own folder, one ngspice run a worker; the output and feedback paths
-    # need nothing of the trims, so they run beside the tuning, and the parts at the lock point
-    # run beside each other once it is found
+    # each part runs in its own folder, one ngspice run a worker; the feedback path needs nothing
+    # of the trims, so it runs beside the tuning, and the parts at the lock point run beside each
+    # other once it is found. The output path is read in the pushing run, clocked by the tank.
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        output = pool.submit(paths.output_pushing, corner)
         feedback = pool.submit(paths.feedback_pushing, corner)
         cm, points = trimmed_points(corner)
 
         middle = TARGETS[1]
         point = points[middle]
         capacitances, pumps = submit_loop_parts(pool, corner, cm, points)
-        pushing = pool.submit(oscillator.vco_pushing, corner, point["band"], cm, point["vlock"])
+        pushing = pool.submit(paths.output_path, corner, point["band"], cm, point["vlock"])
         coupling = pool.submit(vctrl_coupling, corner, point["code"], point["vlock"])
         spectra = pool.submit(noise_sources, corner, point["band"], cm, point["vlock"], point["code"], middle)
 
@@ -308,7 +307,8 @@ def main():
         print_loops(points, found)
         loop = found[middle]
         pushing, coupling = pushing.result(), coupling.result()
-        output, feedback = output.result(), feedback.result()
+        output, pushing = paths.output_pushing(pushing), pushing["pushing"]
+        feedback = feedback.result()
         spectra = spectra.result()
 
     # supply ripple at the middle target

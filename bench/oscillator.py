@@ -1,13 +1,14 @@
 """The oscillator at one corner: tuning, common-mode trim, vctrl capacitance and supply pushing.
 
-Its decks take the oscillator alone with the buffers' fronts on its divider (loop.OSCILLATOR).
+Its decks take the oscillator alone with the buffers' fronts on its divider (loop.OSCILLATOR), except
+a pushing run that reads the output phases, which takes the whole clockgen.
 """
 
 from pathlib import Path
 
 import numpy as np
 
-from bench import loop, measure, ngspice
+from bench import loop, measure, ngspice, paths
 
 STEP = 4e-12
 FREF = 156.25e6
@@ -34,27 +35,52 @@ RIPPLE_PERIODS = 2
 HALF_STEP = 18 / FREF
 
 VECTORS = "v(xclk.tank_p) v(xclk.tank_n) v(vsense) v(vtarget) v(xclk.vctl) v(xclk.vset) v(cm_hi) i(vtune)"
+NAMES = ("tank_p", "tank_n", "vsense", "vtarget", "vctl", "vset", "cm_hi", "current")
+
+# what hangs on div_in when the deck holds the whole clockgen
+FEEDBACK_LOADS = {"gates": ["xfbload vdd 0 div_in tspc16_gates"],
+                  "tspc16": ["xfb vdd 0 div_in fb_clk tspc16", "cw_fb fb_clk 0 6f"]}
+
+
+def vectors(clockgen=None):
+    """Saved vectors, with the four output phases when the deck holds clockgen."""
+    if clockgen is None:
+        return VECTORS
+    return VECTORS.replace("xclk.", "xclk.xosc.") + " " + " ".join(f"v({phase})" for phase in paths.PHASES)
 
 
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def netlist(corner, name, ripple_start=None, direct=False, clocked=True):
-    """The oscillator deck's elements, codes at zero, up to its options; the comparator's reference held low unless clocked."""
+def netlist(corner, name, ripple_start=None, direct=False, clocked=True, clockgen=None):
+    """The oscillator deck's elements, codes at zero, up to its options; the comparator's reference held low unless clocked.
+
+    With clockgen (a key of FEEDBACK_LOADS) the deck holds the whole clockgen, its phases on the
+    serializer's gates and div_in on tspc16's gates or on tspc16 itself.
+    """
     vdd = corner.vdd
     supply = f"vsupply vdd 0 {vdd}"
     if ripple_start is not None:
         supply = f"vsupply vdd 0 dc {vdd} sin({vdd} {RIPPLE_VPP / 2} {RIPPLE_HZ} {ripple_start})"
+    if clockgen is None:
+        core, tank = loop.OSCILLATOR, "xclk.tank_p"
+    else:
+        core = ["xclk vdd vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div ib_buf0 ib_buf1 ib_buf2 "
+                "ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 div_in vsense vtarget clockgen",
+                *FEEDBACK_LOADS[clockgen], f"vrx vrx 0 {vdd}"]
+        for phase in paths.PHASES:
+            core += paths.receiver(phase)
+        tank = "xclk.xosc.tank_p"
     lines = [f"clockgen {name}", corner.includes(), supply,
              "vpd pd 0 0",
              "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
              "rcp ib_cp 0 10k", "rpre ib_pre 0 10k",
-             *loop.OSCILLATOR,
+             *core,
              "xcmp vdd 0 ref vsense vtarget cm_hi cm_cmp",
              f"vref refsrc 0 pulse(0 {vdd if clocked else 0} {0.5 / FREF} 20p 20p {0.5 / FREF - 20e-12} {1 / FREF})",
              "rref refsrc ref 100",
-             "ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
+             f"ikick 0 {tank} pulse(0 200u 0.1n 10p 10p 50p 1)",
              "vb0 b0 0 0", "vb1 b1 0 0", "vb2 b2 0 0"]
     lines += [f"vc{bit} c{bit} 0 pulse(0 0 0 20e-12 20e-12 1 2)" for bit in range(5)]
     if direct:
@@ -65,18 +91,19 @@ def netlist(corner, name, ripple_start=None, direct=False, clocked=True):
     return lines
 
 
-def deck(corner, runs, name, ripple_start=None, direct=False):
+def deck(corner, runs, name, ripple_start=None, direct=False, clockgen=None):
     """One transient a run, each from the operating point at its band, cm code and vctrl.
 
     vctrl is reached through the loop filter, as in the loop, unless direct, where
     the source drives vctrl itself so that its current is the varactors' charge.
     A run may step vctrl (vctrl_step at step_time) or the cm code (cm_next, from 0 s).
     """
-    lines = netlist(corner, name, ripple_start, direct) + [".control", f"save {VECTORS}"]
+    saved = vectors(clockgen)
+    lines = netlist(corner, name, ripple_start, direct, clockgen=clockgen) + [".control", f"save {saved}"]
     for index, run in enumerate(runs):
         lines += controls(corner, run)
         lines += [f"tran {STEP} {run['stop']} 0 {STEP}",
-                  f"wrdata {name}_{index}.txt {VECTORS}",
+                  f"wrdata {name}_{index}.txt {saved}",
                   "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -85,12 +112,8 @@ def deck(corner, runs, name, ripple_start=None, direct=False):
 def simulate(corner, runs, name, **options):
     folder = Path(corner.folder) / name
     ngspice.run(deck(corner, runs, name, **options), folder, name)
-    results = []
-    for index in range(len(runs)):
-        t, (tank_p, tank_n, vsense, vtarget, vctl, vset, cm_hi, current) = measure.wrdata(folder / f"{name}_{index}.txt")
-        results.append(dict(t=t, tank_p=tank_p, tank_n=tank_n, vsense=vsense, vtarget=vtarget,
-                            vctl=vctl, vset=vset, cm_hi=cm_hi, current=current))
-    return results
+    count = len(vectors(options.get("clockgen")).split())
+    return [wave_of(*measure.wrdata(folder / f"{name}_{index}.txt", count)) for index in range(len(runs))]
 
 
 def settled_frequency(t, differential, start, stop):
@@ -242,7 +265,9 @@ def controls(corner, run):
 
 
 def wave_of(t, columns):
-    names = ("tank_p", "tank_n", "vsense", "vtarget", "vctl", "vset", "cm_hi", "current")
+    names = NAMES + paths.PHASES
+    if len(columns) not in (len(NAMES), len(names)):
+        raise ValueError(f"{len(columns)} columns, need {len(NAMES)} or {len(names)}")
     return dict(t=t, **dict(zip(names, columns)))
 
 
@@ -357,30 +382,56 @@ def vctrl_capacitances(corner, cm, points, step=0.01):
     return found
 
 
-def pushing_run(corner, band, cm, vctrl, runs=None):
+def pushing_run(corner, band, cm, vctrl, runs=None, clockgen=None):
     """Tank frequency and common mode against 20 mVpp at 20 MHz on vdd, once settled.
 
     When runs (a Runs) still holds this code's oscillator at band 3 and 0.526 vdd, it goes on
-    from there, which is the same transient as a run of its own.
+    from there, which is the same transient as a run of its own. With clockgen (see netlist) each
+    output phase's delay from the tank is read as well.
     """
     start = RIPPLE_START
     stop = start + (RIPPLE_PERIODS + 0.1) / RIPPLE_HZ
     run = dict(band=band, cm=cm, vctrl=vctrl, stop=stop)
-    if (isinstance(runs, Runs) and runs.code == cm and band == BAND and vctrl == 0.526 * corner.vdd
-            and runs.session.time < start):
+    if (clockgen is None and isinstance(runs, Runs) and runs.code == cm and band == BAND
+            and vctrl == 0.526 * corner.vdd and runs.session.time < start):
         runs.session.run_to(stop)
         wave = wave_of(*runs.session.table(VECTORS.split()))
         runs.drop()
     else:
-        wave = simulate(corner, [run], "pushing", ripple_start=start)[0]
+        wave = simulate(corner, [run], "pushing", ripple_start=start, clockgen=clockgen)[0]
     t, differential = wave["t"], wave["tank_p"] - wave["tank_n"]
     middles, frequencies = cycle_frequency(t, differential)
     edges = measure.crossings(t, differential, 0.0, 1)
     centres, common = cycle_mean(t, 0.5 * (wave["tank_p"] + wave["tank_n"]), edges)
     amplitude = RIPPLE_VPP / 2
-    return dict(pushing=ripple_phasor(middles, frequencies, start, amplitude, start),
-                common_mode=ripple_phasor(centres, common, start, amplitude, start),
-                frequency=float(np.mean(frequencies[middles > start])))
+    found = dict(pushing=ripple_phasor(middles, frequencies, start, amplitude, start),
+                 common_mode=ripple_phasor(centres, common, start, amplitude, start),
+                 frequency=float(np.mean(frequencies[middles > start])),
+                 mean_common_mode=float(np.mean(common[centres > start])),
+                 swing=tank_swing(t, wave["tank_p"], wave["tank_n"], start))
+    if clockgen is not None:
+        found["phases"] = {}
+        for name in paths.PHASES:
+            times, delays = paths.tank_delays(edges, measure.crossings(t, wave[name], corner.vdd / 2, 1))
+            found["phases"][name] = ripple_phasor(times, delays, start, amplitude, start)
+    return found
+
+
+def tank_swing(t, tank_p, tank_n, start):
+    """Mean single-ended amplitude of the tank after start, half the differential's peak to peak a cycle."""
+    t = np.asarray(t, dtype=float)
+    differential = np.asarray(tank_p, dtype=float) - np.asarray(tank_n, dtype=float)
+    if t.shape != differential.shape:
+        raise ValueError("time and tank vectors differ in length")
+    edges = measure.crossings(t, differential, 0.0, 1)
+    edges = edges[edges >= start]
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} tank cycles after {start:g} s, need at least 2")
+    swings = []
+    for first, second in zip(edges[:-1], edges[1:]):
+        inside = (t >= first) & (t < second)
+        swings.append(np.ptp(differential[inside]))
+    return float(np.mean(swings)) / 4
 
 
 def vco_pushing(corner, band, cm, vctrl):

@@ -1,5 +1,6 @@
 """Supply pushing of the output and feedback paths, and the retiming window of tspc16."""
 
+import argparse
 import sys
 
 import numpy as np
@@ -11,16 +12,18 @@ RIPPLE_V = 0.01
 RIPPLE_START = 10e-9
 FIT_START = 15e-9
 
-# ripple periods fitted; at tt (schematic) the worst output phase read 137.37 ps/V over 1.5 periods
-# against 137.65 over 2, and the feedback edge 337.83 over 2 against 337.68 over 3
-OUTPUT_PERIODS = 1.5
+# ripple periods fitted; at tt (schematic) the feedback edge read 337.83 ps/V over 2 against 337.68 over 3
 FEEDBACK_PERIODS = 2
 
-# tank-like clock for the divider: common mode near vtarget, amplitude as the vco bench sees it
+# tank-like clock for the feedback path's divider: common mode near vtarget, amplitude as the vco bench sees it
 CLOCK_HZ = 5e9
 CLOCK_CM = 0.55
 CLOCK_AMPLITUDE = {"tt": 0.3, "ss": 0.2, "ff": 0.3}
 CLOCK_SOURCE = 100
+
+# the model bench's lock points at 5.00 GHz (band_5.00ghz, cm_code, vlock_5.00ghz_v), schematic; newer
+# ones are passed with --band, --cm and --vctrl
+LOCK = {"tt": (3, 17, 0.6390), "ss": (4, 22, 0.5850), "ff": (1, 14, 0.7070)}
 
 BUFFERS = (("ib_buf0", "ip", "in", "ck0"), ("ib_buf1", "qp", "qn", "ck90"), ("ib_buf2", "in", "ip", "ck180"),
            ("ib_buf3", "qn", "qp", "ck270"), ("ib_buf4", "ip", "in", "div_in"), ("ib_buf5", "qp", "qn", "dummy_out"))
@@ -53,6 +56,36 @@ def ripple_phasor(edges, period, start, frequency=RIPPLE_HZ, amplitude=RIPPLE_V,
     basis = np.column_stack([np.ones_like(span), span, span ** 2, np.cos(phase), np.sin(phase)])
     fit, *_ = np.linalg.lstsq(basis, deviation, rcond=None)
     return complex(fit[4], fit[3]) / amplitude
+
+
+def tank_delays(tank_edges, edges, ratio=2):
+    """Delay in s of each output edge from the tank edge that clocks it, with the output edges' times.
+
+    Every edge is paired with the tank edge nearest to it less the train's mean lag, so that a delay
+    near a whole tank period never wraps. The delay is known modulo the tank period. Successive
+    output edges must take tank edges exactly ratio apart.
+    """
+    tank_edges = np.asarray(measure._vector(tank_edges, "tank edges", minimum=3))
+    edges = np.asarray(measure._vector(edges, "edges", minimum=2))
+    measure._increasing(tank_edges, "tank edges")
+    measure._increasing(edges, "edges")
+    period = float(np.median(np.diff(tank_edges)))
+    edges = edges[(edges > tank_edges[0] + period) & (edges < tank_edges[-1])]
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} output edges inside the tank's edges, need at least 2")
+
+    latest = tank_edges[np.searchsorted(tank_edges, edges) - 1]
+    turn = np.mean(np.exp(2j * np.pi * (edges - latest) / period))
+    if abs(turn) < 0.5:
+        raise ValueError("the output edges hold no steady lag behind the tank")
+    lag = (np.angle(turn) % (2 * np.pi)) / (2 * np.pi) * period
+
+    index = np.clip(np.searchsorted(tank_edges, edges - lag), 1, tank_edges.size - 1)
+    nearer = np.abs(tank_edges[index - 1] - (edges - lag)) < np.abs(tank_edges[index] - (edges - lag))
+    index = index - nearer
+    if np.any(np.diff(index) != ratio):
+        raise ValueError(f"output edges are missing or doubled against {ratio} tank periods")
+    return edges, edges - tank_edges[index]
 
 
 def retime_slack(t, clock, data, first, second, level, settle=0.2):
@@ -143,28 +176,6 @@ def receiver(node, supply="vrx"):
             f"cw{node} {node} 0 45f"]
 
 
-def output_deck(corner, stop):
-    vdd = corner.vdd
-    lines = ["output path pushing", corner.includes(),
-             *_supply(vdd)]
-    lines += _clock(corner) + _bias("vdd")
-    lines.append("xdiv vdd 0 clkp clkn ib_div ip in qp qn div2")
-    lines += [f"xbuf{index} vdd 0 {ib} {p} {n} {out} cml2cmos" for index, (ib, p, n, out) in enumerate(BUFFERS)]
-    # the feedback and dummy buffers drive tspc16's input gates, as the dummy does in clockgen, since
-    # no edge of the feedback divider is read here
-    lines += ["xfbload vdd 0 div_in tspc16_gates", "cw_div div_in 0 3f", "xdummy vdd 0 dummy_out tspc16_gates"]
-    for node in ("ip", "in", "qp", "qn"):
-        lines.append(f"cw_{node} {node} 0 4f")
-    for phase in PHASES:
-        lines += receiver(phase)
-    step = 1 / CLOCK_HZ / 50
-    vectors = "v(clkp) v(clkn) " + " ".join(f"v({phase})" for phase in PHASES)
-    lines += [".options method=trap", ".control", f"save {vectors}", f"tran {step} {stop} 0 {step}",
-              f"wrdata output.txt {vectors}",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
 def feedback_deck(corner, stop):
     """The divider and its bias on a quiet supply drive the feedback buffer, whose bias, buffer and tspc16 ripple."""
     vdd = corner.vdd
@@ -189,19 +200,16 @@ def feedback_deck(corner, stop):
     return "\n".join(lines) + "\n"
 
 
-def output_path(corner):
-    """Delay phasor (s/V) of each output phase's rising edge at the receiver's threshold."""
-    folder = corner.folder / "output_path"
-    stop = FIT_START + OUTPUT_PERIODS / RIPPLE_HZ
-    ngspice.run(output_deck(corner, stop), folder, "output")
-    t, (clkp, clkn, *phases) = measure.wrdata(folder / "output.txt")
-    return {name: ripple_phasor(measure.crossings(t, wave, corner.vdd / 2, 1), 2 / CLOCK_HZ, FIT_START)
-            for name, wave in zip(PHASES, phases)}
+def output_path(corner, band, cm, vctrl, clockgen="gates"):
+    """The oscillator's pushing run with the whole clockgen, its phases' delay phasors (s/V) from the tank among its figures."""
+    from bench import oscillator
+
+    return oscillator.pushing_run(corner, band, cm, vctrl, clockgen=clockgen)
 
 
-def output_pushing(corner):
-    """The output phases' delay response to 20 MHz on their supply, s/V, the largest of the four."""
-    return max(output_path(corner).values(), key=abs)
+def output_pushing(found):
+    """The largest of the output phases' delay phasors in a pushing run with clockgen, s/V."""
+    return max(found["phases"].values(), key=abs)
 
 
 def feedback_pushing(corner):
@@ -214,17 +222,36 @@ def feedback_pushing(corner):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--band", type=int)
+    parser.add_argument("--cm", type=int)
+    parser.add_argument("--vctrl", type=float)
+    parser.add_argument("--tspc16", action="store_true", help="tspc16 itself on div_in, not its input gates")
+    args = parser.parse_args()
     corner = ngspice.corner_from_environment("paths")
-    phases = output_path(corner)
-    for name, phasor in phases.items():
+    band, cm, vctrl = LOCK[corner.name]
+    band = band if args.band is None else args.band
+    cm = cm if args.cm is None else args.cm
+    vctrl = vctrl if args.vctrl is None else args.vctrl
+
+    found = output_path(corner, band, cm, vctrl, "tspc16" if args.tspc16 else "gates")
+    print(f"tank_swing_v = {found['swing']:.4f}")
+    print(f"tank_cm_v = {found['mean_common_mode']:.4f}")
+    print(f"tank_cm_response = {abs(found['common_mode']):.4f}")
+    print(f"tank_cm_response_deg = {np.degrees(np.angle(found['common_mode'])):.1f}")
+    print(f"vco_pushing_mhz_v = {abs(found['pushing']) / 1e6:.2f}")
+    for name, phasor in found["phases"].items():
         print(f"{name}_pushing_ps_per_v = {abs(phasor) * 1e12:.3f}")
         print(f"{name}_pushing_deg = {np.degrees(np.angle(phasor)):.1f}")
-    worst = max(phases.values(), key=abs)
-    print(f"output_pushing_ps_per_v = {abs(worst) * 1e12:.3f}")
+    print(f"output_pushing_ps_per_v = {abs(output_pushing(found)) * 1e12:.3f}")
     feedback = feedback_pushing(corner)
     print(f"feedback_pushing_ps_per_v = {abs(feedback) * 1e12:.3f}")
     print(f"feedback_pushing_deg = {np.degrees(np.angle(feedback)):.1f}")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, ValueError) as error:
+        print(f"paths bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

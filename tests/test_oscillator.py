@@ -215,3 +215,89 @@ def test_settle_fails_when_the_tank_never_settles():
     with pytest.raises(ngspice.SimulationError):
         oscillator.settle(session, ["a", "b"], read_tank)
     assert session.stops[-1] == pytest.approx(oscillator.LONGEST, abs=oscillator.CHECK)
+
+
+# output phases read against the tank's own edges
+
+class Corner:
+    name, vdd = "tt", 1.2
+
+    def includes(self):
+        return ""
+
+
+def test_tank_swing_of_a_differential_sine():
+    t = np.linspace(0, 20e-9, 200001)
+    swing = 0.29 * np.sin(2 * np.pi * 5e9 * t)
+    assert oscillator.tank_swing(t, 0.57 + swing, 0.57 - swing, 5e-9) == pytest.approx(0.29, rel=1e-3)
+    assert oscillator.tank_swing(t, 0.57 + swing, np.full_like(t, 0.57), 5e-9) == pytest.approx(0.145, rel=1e-3)
+    with pytest.raises(ValueError):
+        oscillator.tank_swing(t, swing, swing[:-1], 5e-9)
+    with pytest.raises(ValueError):
+        oscillator.tank_swing(t, np.zeros_like(t), np.zeros_like(t), 5e-9)
+
+
+def test_phase_deck_holds_clockgen_and_the_serializer_gates():
+    lines = oscillator.netlist(Corner(), "pushing", 40e-9, clockgen="gates")
+    assert any(line.startswith("xclk ") and line.endswith(" clockgen") for line in lines)
+    assert not any("buffer_inputs" in line for line in lines)
+    assert "xfbload vdd 0 div_in tspc16_gates" in lines
+    assert sum(line.startswith("xrxn") for line in lines) == 4
+    assert any(line.startswith("ikick 0 xclk.xosc.tank_p ") for line in lines)
+    assert "xfb vdd 0 div_in fb_clk tspc16" in oscillator.netlist(Corner(), "pushing", clockgen="tspc16")
+    saved = oscillator.vectors("gates").split()
+    assert saved[:2] == ["v(xclk.xosc.tank_p)", "v(xclk.xosc.tank_n)"] and saved[-4:] == ["v(ck0)", "v(ck90)",
+                                                                                          "v(ck180)", "v(ck270)"]
+    assert oscillator.vectors() == oscillator.VECTORS
+    with pytest.raises(ValueError):
+        oscillator.wave_of(np.zeros(3), np.zeros((9, 3)))
+
+
+def ramp_train(t, rises, width, vdd):
+    """0 to vdd square wave rising at each time of rises (20 ps ramps), high for width."""
+    times = np.column_stack([rises - 10e-12, rises + 10e-12, rises + width - 10e-12, rises + width + 10e-12]).ravel()
+    levels = np.tile([0.0, vdd, vdd, 0.0], rises.size)
+    return np.interp(t, times, levels)
+
+
+# (output phasor in s/V, lag behind its tank edge, which of every two tank edges); the delay is
+# read at the output edge's own time
+PHASE_CASES = {"ck0": (210e-12 * np.exp(3.1j), 187e-12, 0), "ck90": (150e-12 * np.exp(0.5j), 87e-12, 1),
+               "ck180": (-80e-12, 120e-12, 1), "ck270": (60e-12 * np.exp(-1.2j), 30e-12, 0)}
+
+
+def test_pushing_run_reads_each_phase_apart_from_the_tank(monkeypatch):
+    start, amplitude = oscillator.RIPPLE_START, oscillator.RIPPLE_VPP / 2
+    stop = start + (oscillator.RIPPLE_PERIODS + 0.1) / oscillator.RIPPLE_HZ
+    omega = 2 * np.pi * oscillator.RIPPLE_HZ
+    vco = 120e6 * np.exp(-0.7j)
+
+    def ripple(phasor, times):
+        return np.where(times > start, np.imag(phasor * amplitude * np.exp(1j * omega * (times - start))), 0.0)
+
+    t = np.arange(0, stop + 1e-12, 2e-12)
+    frequency = 5e9 + ripple(vco, t)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(t))])
+    tank_edges = np.interp(np.arange(1, np.floor(phase[-1])), phase, t)
+    swing = 0.29 * np.sin(2 * np.pi * phase)
+    wave = dict(t=t, tank_p=0.57 + swing, tank_n=0.57 - swing)
+    for name, (phasor, lag, which) in PHASE_CASES.items():
+        clocked = tank_edges[which::2]
+        rises = clocked + lag + ripple(phasor, clocked + lag)
+        wave[name] = ramp_train(t, rises[rises < stop - 0.5e-9], 200e-12, 1.2)
+
+    asked = {}
+
+    def simulate(corner, runs, name, **options):
+        asked.update(options)
+        return [wave]
+
+    monkeypatch.setattr(oscillator, "simulate", simulate)
+    found = oscillator.pushing_run(Corner(), 3, 17, 0.6, clockgen="gates")
+    assert asked["clockgen"] == "gates"
+    assert abs(found["pushing"] / vco - 1) < 1e-3
+    assert abs(found["common_mode"]) < 1e-3
+    assert found["swing"] == pytest.approx(0.29, rel=1e-3)
+    assert found["mean_common_mode"] == pytest.approx(0.57, abs=1e-4)
+    for name, (phasor, lag, which) in PHASE_CASES.items():
+        assert abs(found["phases"][name] / phasor - 1) < 1e-3, name

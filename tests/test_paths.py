@@ -55,6 +55,67 @@ def test_ripple_phasor_rejects_short_or_garbled_input():
         paths.ripple_phasor(edge_train(50e-12)[0], -period, 0.0)
 
 
+# delay from the tank's own edges
+
+TANK = 200e-12
+
+
+def tank_and_phase(lag, wobble=2e-12, count=600, skip=0, fm=5e-12):
+    """Tank edges whose period wanders, and an output edge every second tank edge, lag plus a slow wobble late."""
+    k = np.arange(count)
+    tank = 1e-9 + k * TANK + fm * np.sin(2 * np.pi * k / 250)
+    clocked = tank[skip::2]
+    delay = lag + wobble * np.sin(2 * np.pi * clocked / 50e-9)
+    return tank, clocked + delay, delay
+
+
+@pytest.mark.parametrize("lag", [35e-12, 120e-12, 199.5e-12, 270e-12])
+def test_tank_delays_follow_the_tank_not_a_grid(lag):
+    tank, edges, delay = tank_and_phase(lag)
+    times, found = paths.tank_delays(tank, edges)
+    inside = (edges > tank[0] + TANK) & (edges < tank[-1])
+    assert times == pytest.approx(edges[inside], abs=1e-18)
+    # known modulo the tank period: a lag over one period is taken from the next tank edge
+    index = 2 * np.arange(edges.size) + int(lag // TANK)
+    assert found == pytest.approx((edges - tank[index])[inside], abs=1e-16)
+    if lag < TANK:
+        assert found == pytest.approx(delay[inside], abs=1e-16)
+
+
+def test_tank_delays_keep_the_sign_of_a_later_edge():
+    tank, edges, delay = tank_and_phase(120e-12, wobble=0.0)
+    later = edges + 3e-12 * (np.arange(edges.size) > 100)
+    base = paths.tank_delays(tank, edges)[1]
+    moved = paths.tank_delays(tank, later)[1]
+    assert moved[150] - base[150] == pytest.approx(3e-12, abs=1e-16)
+    assert moved[50] - base[50] == pytest.approx(0, abs=1e-16)
+
+
+def test_tank_delays_reject_missing_doubled_or_garbled_edges():
+    tank, edges, _ = tank_and_phase(120e-12)
+    with pytest.raises(ValueError):
+        paths.tank_delays(tank, np.delete(edges, 40))
+    with pytest.raises(ValueError):
+        paths.tank_delays(tank, np.sort(np.append(edges, edges[40] + 100e-12)))
+    with pytest.raises(ValueError):
+        paths.tank_delays(tank, tank[5:-5] + 50e-12)
+    with pytest.raises(ValueError):
+        paths.tank_delays(tank, tank[::2] + np.random.default_rng(1).uniform(0, TANK, tank[::2].size))
+    with pytest.raises(ValueError):
+        paths.tank_delays(tank, [edges[0], np.nan, edges[2]])
+    with pytest.raises(ValueError):
+        paths.tank_delays(tank[:2], edges)
+    with pytest.raises(ValueError):
+        paths.tank_delays(tank, [])
+
+
+def test_output_pushing_takes_the_largest_phase_in_either_order():
+    small, large = 150e-12 * np.exp(0.3j), -210e-12
+    for order in ((small, large), (large, small)):
+        found = {"phases": dict(zip(("ck0", "ck90"), order))}
+        assert paths.output_pushing(found) == large
+
+
 # retiming window of a tspc flip-flop
 
 PERIOD = 400e-12
