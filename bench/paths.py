@@ -23,7 +23,7 @@ CLOCK_SOURCE = 100
 
 # the model bench's lock points at 5.00 GHz (band_5.00ghz, cm_code, vlock_5.00ghz_v), schematic; newer
 # ones are passed with --band, --cm and --vctrl
-LOCK = {"tt": (3, 17, 0.6390), "ss": (4, 22, 0.5850), "ff": (1, 14, 0.7070)}
+LOCK = {"tt": (3, 17, 0.6391), "ss": (4, 22, 0.5839), "ff": (1, 14, 0.7127)}
 
 BUFFERS = (("ib_buf0", "ip", "in", "ck0"), ("ib_buf1", "qp", "qn", "ck90"), ("ib_buf2", "in", "ip", "ck180"),
            ("ib_buf3", "qn", "qp", "ck270"), ("ib_buf4", "ip", "in", "div_in"), ("ib_buf5", "qp", "qn", "dummy_out"))
