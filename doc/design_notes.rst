@@ -476,3 +476,108 @@ Decks that read only the tank
    corner and 340 to 544 s of wall time, and the loop bench, now the longest, 700 to 754 s of CPU.
    The clean-clone CI run of commit 584a9bf, with one wrdata reader for every bench, passed in 1620 s and
    161.6 CPU-minutes with the same value for every row at every corner.
+
+Output path clocked by the tank
+-------------------------------
+
+Output path read with a clock unlike the tank's
+   The model bench clocked the divide-by-2 with a 0.2 V sine on a fixed 0.55 V common mode at ss and read
+   123.66 ps/V there (``output_path`` of commit f1a0d00 at ss, schematic). At the ss lock point the tank
+   swings 0.290 V on 0.568 V, and its common mode follows ``vdd`` by 0.246 V/V at 20 MHz, so the divider's
+   delay moves with the supply through its clock as well as through its own rail. With the tank's amplitude
+   and moving common mode a sine clock read 207.1 ps/V, against 210.6 to 221.5 ps/V in a whole-oscillator
+   run (design review, "MR4").
+
+   The path is now read in the oscillator's pushing run rather than behind a sine clock fitted to the tank,
+   because that run also carries the tank's waveform, its amplitude modulation and the divider's load on it,
+   and because the output path's planned rail is to be read in the same run (design review, "RR2"). The
+   deck holds the whole clockgen with the serializer's gates on the four phases and tspc16's input gates on
+   ``div_in``. Each phase's rising edge at half the supply is timed from the tank's rising crossing nearest
+   to it less the train's mean lag, so the tank's own movement, which the model carries as VCO pushing,
+   stays out of the figure. ``ck0`` and ``ck180`` lag that crossing by 187, 156 and 144 ps at ss, tt and ff
+   and ``ck90`` and ``ck270`` by 87, 56 and 44 ps (``make paths``, below). An edge may follow the falling
+   crossing instead, and the tank's movement over that half period is then counted in the output path as
+   well. By the model bench's VCO pushing it is at most 2.5 % of the figure (ff).
+
+   The pushing run took 124 CPU seconds at ss with the whole buffers and the gates, against 92 s with the
+   buffers' fronts (``oscillator.pushing_run`` at band 4, cm code 22 and 0.585 V, the two side by side,
+   working tree of branch paths before commit 621a6aa), and the sine-clocked run, which took 44 s at ss
+   beside another run (commit f1a0d00), is gone. ``make paths`` runs the
+   same deck at the model bench's 5.00 GHz lock point of its corner, which ``--band``, ``--cm`` and
+   ``--vctrl`` override, and ``--tspc16`` puts tspc16 itself on ``div_in``. The runs at the ss lock point
+   (band 4, cm code 22, ``vctrl`` 0.5839 V, schematic) read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Worst phase
+      * - model bench, ``signoff sim signoff/mobiq.toml model --corner ss``, commit 621a6aa
+        - 218.745 ps/V
+      * - ``make paths CORNER=ss``, commit d15d108
+        - 218.731 ps/V
+      * - whole oscillator (common-mode loop, whole clockgen and tspc16), ``python3 -m bench.paths --tspc16`` at ss, commit d15d108
+        - 218.723 ps/V
+      * - sine clock, ``output_path`` of commit f1a0d00 at ss
+        - 123.664 ps/V
+
+   The first three time the edges in the same way, so they compare the decks and not the timing code.
+   The corners read as follows (schematic). The tank's figures come from ``make paths`` at each corner
+   (commit d15d108) and the rest from the model bench by ``signoff sim`` at each corner (commit 621a6aa),
+   run one corner at a time on the shared machine.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - tank swing, single-ended
+        - 0.317 V
+        - 0.290 V
+        - 0.334 V
+      * - tank common mode
+        - 0.552 V
+        - 0.568 V
+        - 0.545 V
+      * - tank common mode per volt of ``vdd`` at 20 MHz
+        - 0.158
+        - 0.246
+        - 0.157
+      * - ``output_pushing_ps_per_v``
+        - 155.453
+        - 218.745
+        - 109.715
+      * - ``vco_pushing_mhz_v``
+        - 98.73
+        - 74.46
+        - 133.69
+      * - ``dj_pp_ps``
+        - 4.352
+        - 4.984
+        - 4.811
+      * - ``dj_vco_share_pct``
+        - 46.9
+        - 32.5
+        - 62.5
+      * - ``dj_output_share_pct``
+        - 44.0
+        - 57.3
+        - 30.6
+      * - ``dj_feedback_share_pct``
+        - 5.5
+        - 6.9
+        - 3.7
+      * - ``dj_vctrl_share_pct``
+        - 3.5
+        - 3.2
+        - 3.2
+      * - ``cpu_s``
+        - 597
+        - 769
+        - 613
+
+   The sine clock gave 137.4, 123.7 and 97.7 ps/V and 4.10, 3.59 and 4.72 ps pp in the clean-clone CI run
+   of commit 6fc974a. The output path is now the largest share at ss. The feedback path's deck keeps the
+   sine clock on a quiet divider, so the tank's moving common mode does not reach ``div_in`` there.
