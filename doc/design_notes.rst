@@ -502,10 +502,10 @@ Output path read with a clock unlike the tank's
    The pushing run took 124 CPU seconds at ss with the whole buffers and the gates, against 92 s with the
    buffers' fronts (``oscillator.pushing_run`` at band 4, cm code 22 and 0.585 V, the two side by side,
    working tree of branch paths before commit 621a6aa), and the sine-clocked run, which took 44 s at ss
-   beside another run (commit f1a0d00), is gone. ``make paths`` runs the
-   same deck at the model bench's 5.00 GHz lock point of its corner, which ``--band``, ``--cm`` and
-   ``--vctrl`` override, and ``--tspc16`` puts tspc16 itself on ``div_in``. The runs at the ss lock point
-   (band 4, cm code 22, ``vctrl`` 0.5839 V, schematic) read:
+   beside another run (commit f1a0d00), is gone. ``make paths`` runs the same deck at the model bench's
+   5.00 GHz lock point of its corner, which ``--band``, ``--cm`` and ``--vctrl`` override, and ``--tspc16``
+   puts tspc16 itself on ``div_in``. The runs at the ss lock point (band 4, cm code 22, ``vctrl``
+   0.5839 V, schematic) read:
 
    .. list-table::
       :header-rows: 1
