@@ -3,6 +3,7 @@ module mobiq_ctrl (
   input  logic       rst_n,
   input  logic       fb_clk,
   input  logic       cm_hi,
+  input  logic       late,
   input  logic [2:0] reg_addr,
   input  logic [7:0] reg_wdata,
   input  logic       reg_we,
@@ -181,6 +182,7 @@ module mobiq_ctrl (
   logic signed [7:0] slip;
   logic [8:0]  window_timer;
   logic        window_good;
+  logic        late_seen;
   logic [6:0]  qualified;
   logic [8:0]  lock_windows;
   state_t      last_state;
@@ -191,7 +193,7 @@ module mobiq_ctrl (
   logic [2:0]  band_decided;
   logic [13:0] half_wait;
   logic signed [7:0] slip_next;
-  logic        slip_wide, slip_lost;
+  logic        slip_wide, slip_lost, late_twice;
 
   assign pair_error   = (count >= pair_window) ? count - pair_window : pair_window - count;
   assign first_error  = (first_count >= pair_window) ? first_count - pair_window : pair_window - first_count;
@@ -204,6 +206,7 @@ module mobiq_ctrl (
   assign slip_next    = slip + $signed({6'd0, fb_delta}) - 8'sd1;
   assign slip_wide    = slip_next > 8'sd1 || slip_next < -8'sd1;
   assign slip_lost    = slip_next >= 8'sd3 || slip_next <= -8'sd3;
+  assign late_twice   = late && late_seen;
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
@@ -224,6 +227,7 @@ module mobiq_ctrl (
       slip         <= '0;
       window_timer <= '0;
       window_good  <= 1'b0;
+      late_seen    <= 1'b0;
       qualified    <= '0;
       lock_windows <= '0;
       last_state   <= S_IDLE;
@@ -480,21 +484,23 @@ module mobiq_ctrl (
               slip         <= '0;
               window_timer <= '0;
               window_good  <= 1'b1;
+              late_seen    <= 1'b0;
               qualified    <= '0;
               lock_windows <= '0;
               state        <= S_LOCK;
             end
           end
 
-          // lock detect on the divider slip accumulated since closing
+          // lock detect on the divider slip accumulated since closing and the pfd's late cycles
           S_LOCK: begin
             slip <= slip_next;
-            if ((lock && slip_wide) || (!lock && slip_lost)) begin
+            if ((lock && (slip_wide || late_twice)) || (!lock && slip_lost)) begin
               lol          <= 1'b1;
               lock         <= 1'b0;
               slip         <= '0;
               window_timer <= '0;
               window_good  <= 1'b1;
+              late_seen    <= 1'b0;
               qualified    <= '0;
               if (auto_recal) begin
                 cp_en <= 1'b0;
@@ -507,7 +513,8 @@ module mobiq_ctrl (
             end else if (window_timer == lock_window - 9'd1) begin
               window_timer <= '0;
               window_good  <= 1'b1;
-              if (window_good && !slip_wide) begin
+              late_seen    <= 1'b0;
+              if (window_good && !slip_wide && !late) begin
                 if (!lock && qualified + 7'd1 >= qualify_windows) begin
                   lock <= 1'b1;
                   busy <= 1'b0;
@@ -525,8 +532,10 @@ module mobiq_ctrl (
               end
             end else begin
               window_timer <= window_timer + 9'd1;
-              if (slip_wide)
+              if (slip_wide || late)
                 window_good <= 1'b0;
+              if (late)
+                late_seen <= 1'b1;
             end
           end
 

@@ -6,6 +6,7 @@ module reset_tb;
   logic       fb_clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       cm_hi = 1'b0;
+  logic       late = 1'b0;
   logic [2:0] reg_addr = '0;
   logic [7:0] reg_wdata = '0;
   logic       reg_we = 1'b0;
@@ -39,10 +40,12 @@ module reset_tb;
   initial begin
     // inputs are left unknown until reset, as after power-up
     cm_hi = 1'bx;
+    late = 1'bx;
     reg_we = 1'bx;
     #20 rst_n = 1'b0;
     #0.1 checking = 1'b1;
     cm_hi = 1'b0;
+    late = 1'b0;
     reg_we = 1'b0;
     #50 rst_n = 1'b1;
 
@@ -58,6 +61,7 @@ module reset_tb;
     @(negedge clk_ref) reg_we = 1'b0;
     repeat (3000) @(negedge clk_ref) begin
       cm_hi = $random(seed);
+      late = $random(seed);
       reg_addr = $random(seed);
     end
 
