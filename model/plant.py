@@ -21,6 +21,9 @@ R1, C1, C2, R3, C3 = 9e3, 28e-12, 0.6e-12, 20e3, 0.2e-12
 ICP_BASE, ICP_STEP = 110e-6, 11e-6
 VSET_POLE_HZ = 1e6
 SELECTS = ("lo", "mid", "hi")
+# the pump's window in the plan, held at every corner
+COMPLIANCE = (0.3, 0.9)
+LATE_WINDOW = 0.5e-9
 
 
 @dataclass
@@ -94,13 +97,17 @@ class Filter:
     States are (v1, vcp, vctrl). The pump current u is held over each of SUBSTEPS equal
     parts of a reference period, and runs of equal current are stepped exactly by
     matrix exponentials of the state augmented with the preset level and u.
+
+    The pump gives no current past the edge of its compliance, so the pump alone never
+    takes a node outside it. A node that is already outside, as at power-up, is free to return.
     """
 
     SUBSTEPS = 32
 
-    def __init__(self, period, preset_resistance, vdd):
+    def __init__(self, period, preset_resistance, vdd, compliance=COMPLIANCE):
         self.period = period
         self.vdd = vdd
+        self.compliance = compliance
         self.substep = period / self.SUBSTEPS
         self.steps = {None: self._steps(None)}
         for name, resistance in preset_resistance.items():
@@ -123,14 +130,20 @@ class Filter:
     def step(self, state, preset_name, preset_level, runs):
         """Advance by runs of (substeps, pump current out of vcp) covering the period."""
         powers = self.steps[preset_name]
-        v1, vcp, vctrl = state
+        low, high = self.compliance
+        nodes = tuple(state)
         for count, current in runs:
-            m = powers[count]
-            x = (v1, vcp, vctrl, preset_level, current)
-            v1, vcp, vctrl = (sum(row[column] * x[column] for column in range(5)) for row in m)
-            # the pump's output cannot leave the rails
-            vcp = min(max(vcp, 0.0), self.vdd)
-        return v1, vcp, vctrl
+            # pump current one substep at a time, so that it stops within a substep of the edge
+            pieces = [(count, 0.0)] if current == 0.0 else [(1, current)] * count
+            for length, level in pieces:
+                vcp = nodes[1]
+                if (level > 0 and vcp <= low) or (level < 0 and vcp >= high):
+                    level = 0.0
+                x = (*nodes, preset_level, level)
+                moved = [sum(row[column] * x[column] for column in range(5)) for row in powers[length]]
+                nodes = tuple(min(max(value, min(before, low)), max(before, high))
+                              for value, before in zip(moved, nodes))
+        return nodes
 
 
 class Plant:
@@ -138,7 +151,8 @@ class Plant:
 
     Phase is counted in divider cycles. Each call to step() advances one reference
     period and returns the divider's rising edges in that period, as times after the
-    reference edge, with the comparator's decision for the next edge.
+    reference edge, the comparator's decision for the next edge and the PFD's late flag
+    for the period.
     """
 
     def __init__(self, case, fref, kvco_scale=1.0, icp_scale=1.0, detector_gain=1.0, jitter=2e-12,
@@ -166,6 +180,7 @@ class Plant:
         self.railed = None
         self.preset_error_hz = {name: 0.0 for name in SELECTS}
         self.extra_edges = 0
+        self.swallowed_edges = 0
         self.stopped = False
 
     @property
@@ -187,6 +202,24 @@ class Plant:
     def add_edges(self, count):
         """The divider gives count extra edges, one a period in mid-period, as after an upset."""
         self.extra_edges += count
+
+    def swallow_edges(self, count):
+        """The divider loses its next count edges, one a period, and keeps its phase."""
+        self.swallowed_edges += count
+
+    def late(self, edges):
+        """The PFD's window decision: up or down still set LATE_WINDOW after the reference edge.
+
+        A feedback edge that lags by more than the window leaves up set. A leading edge has
+        set down before the reference, which resets it, so a leading cycle is never late.
+        Down is still set only when a second feedback edge follows inside the window.
+        """
+        state = 0 if self.pfd_state == -1 else 1
+        for edge in edges:
+            if edge > LATE_WINDOW:
+                break
+            state = 0 if state == 1 else -1
+        return int(state != 0)
 
     def _pump_runs(self, edges, current):
         """Runs of (substeps, current) over the period from the tri-state PFD, up while the reference leads."""
@@ -238,9 +271,14 @@ class Plant:
             if self.extra_edges and len(edges) < 2:
                 edges = sorted(edges + [0.5 * self.period])
                 self.extra_edges -= 1
+            if self.swallowed_edges and edges:
+                edges = edges[1:]
+                self.swallowed_edges -= 1
             # keep the phase small; only its fraction sets the edge times
             whole = math.floor(self.phase)
             self.phase -= whole
+
+        late = self.late(edges)
 
         # up pulls vctrl down, against the negative KVCO
         if controls.cp_en and not controls.pd:
@@ -266,7 +304,7 @@ class Plant:
             cm_hi = int(self.vsense > self.case.vtarget + self.comparator_offset)
 
         shown = [edge + self.random.gauss(0.0, self.jitter) for edge in edges] if self.jitter else edges
-        return shown, cm_hi
+        return shown, cm_hi, late
 
     def count_error_hz(self, counts, window):
         """VCO frequency that moves a divider count over window reference cycles by counts."""

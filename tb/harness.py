@@ -71,6 +71,11 @@ class Harness:
         self.decoded = {}
         self.near_edges = 0
         self.watchers = []
+        self.late_by_cycle = {}
+        # the plant's own record of the cycles handed to the RTL
+        self.edges_driven = 0
+        self.late_cycles = 0
+        self.last_late = None
 
     async def reset(self):
         dut = self.dut
@@ -87,11 +92,12 @@ class Harness:
         self._plant_step()
 
     def _plant_step(self):
-        edges, cm_hi = self.plant.step(self.controls)
+        edges, cm_hi, late = self.plant.step(self.controls)
         start = self.plant_cycle * self.period_ps
         for edge in edges:
             self.queue.append(start + edge * 1e12)
         self.cm_hi = cm_hi
+        self.late_by_cycle[self.plant_cycle] = late
         self.plant_cycle += 1
 
     def _drive(self):
@@ -111,7 +117,13 @@ class Harness:
         second = offsets[1] if len(offsets) == 2 else 0
         if len(offsets) == 2 and second - first <= FB_WIDTH_PS:
             raise RuntimeError("two divider edges closer than the pulse width")
-        self.dut.plant_drive.value = (self.cm_hi << 28) | (len(offsets) << 26) | (second << 13) | first
+        late = self.late_by_cycle.pop(self.cycle + 1)
+        self.edges_driven += len(offsets)
+        if late:
+            self.late_cycles += 1
+            self.last_late = self.cycle + 1
+        self.dut.plant_drive.value = ((late << 29) | (self.cm_hi << 28) | (len(offsets) << 26) | (second << 13)
+                                      | first)
 
     async def step(self):
         """One reference cycle: read the controller, step the plant, hand over the next cycle's edges."""

@@ -3,6 +3,7 @@
 module tb_top;
 
   localparam int FB_WIDTH = 100;
+  localparam int LATE_DELAY = 500;
 
   logic        clk_ref = 1'b0;
   logic        rst_n = 1'b0;
@@ -15,8 +16,9 @@ module tb_top;
   // reference period in ps, set before reset is released
   logic [15:0] ref_period = 16'd6400;
 
-  // plant side, written between reference edges: {cm_hi, edges[1:0], second[12:0], first[12:0]}
-  logic [28:0] plant_drive = '0;
+  // plant side, written between reference edges: {late, cm_hi, edges[1:0], second[12:0], first[12:0]}
+  logic [29:0] plant_drive = '0;
+  logic        late = 1'b0;
 
   logic        pd, cp_en, sel_lo, sel_mid, sel_hi, lock, lol;
   logic [2:0]  band;
@@ -27,7 +29,7 @@ module tb_top;
   assign controls = {lol, lock, sel_hi, sel_mid, sel_lo, icp, cm_code, band, cp_en, pd};
 
   mobiq_ctrl dut (
-    .clk_ref, .rst_n, .fb_clk, .cm_hi(plant_drive[28]),
+    .clk_ref, .rst_n, .fb_clk, .cm_hi(plant_drive[28]), .late,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .pd, .cp_en, .band, .cm_code, .icp, .sel_lo, .sel_mid, .sel_hi, .lock, .lol
   );
@@ -58,6 +60,17 @@ module tb_top;
           #(FB_WIDTH) fb_clk = 1'b0;
         end
       end
+    end
+  end
+
+  // the pfd's window decision, from its delayed reference to the next one
+  logic late_next;
+
+  initial begin
+    forever begin
+      @(posedge clk_ref);
+      late_next = plant_drive[29];
+      #(LATE_DELAY) late = late_next;
     end
   end
 

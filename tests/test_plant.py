@@ -100,6 +100,9 @@ def test_loop_locks_at_the_reference(case):
 def test_loop_with_the_wrong_sign_runs_away(case):
     model, counts = closed_loop(case, 3000, kvco_scale=-1.0)
     assert abs(sum(counts[-1000:]) - 1000) > 5
+    # and rests on the edge of the pump's compliance
+    assert model.vctrl == pytest.approx(plant.COMPLIANCE[0], abs=1e-3) or \
+        model.vctrl == pytest.approx(plant.COMPLIANCE[1], abs=1e-3)
 
 
 def test_sense_follows_the_vset_pole(case):
@@ -120,7 +123,7 @@ def test_comparator_decides_against_vtarget(case):
     for code in (13, 16):
         controls = plant.Controls(pd=0, cm_code=code)
         for _ in range(200):
-            _, decisions[code] = model.step(controls)
+            decisions[code] = model.step(controls)[1]
     # vsense crosses 0.55 V between codes 15 and 16
     assert decisions == {13: 0, 16: 1}
     model.comparator_stuck = 1
@@ -155,3 +158,86 @@ def test_extra_edges_reach_the_count(case):
     # the loop may pull back one of the two while it realigns
     assert sum(counts) in (3001, 3002)
     assert sum(counts[-1000:]) == 1000
+
+
+def step_at_phase_error(case, error):
+    """One period with the feedback edge error seconds after the reference (negative: ahead of it).
+
+    A leading edge arrived in the previous period and left down set, as it does in steady state.
+    """
+    model = plant.Plant(case, FREF, jitter=0)
+    model.nodes = (0.6, 0.6, 0.6)
+    controls = plant.Controls(pd=0, band=4, cp_en=1, icp=5)
+    rate = model.vco_frequency(controls) / plant.DIVIDE
+    edge = error if error >= 0 else 1 / FREF + error
+    model.phase = 1 - edge * rate
+    model.pfd_state = -1 if error < 0 else 0
+    edges, _, late = model.step(controls)
+    assert edges[0] == pytest.approx(edge, abs=1e-15)
+    return model, late
+
+
+@pytest.mark.parametrize("error, late", [(0.2e-9, 0), (0.499e-9, 0), (0.501e-9, 1), (2e-9, 1),
+                                         (-0.2e-9, 0), (-0.51e-9, 0), (-2e-9, 0)])
+def test_late_flags_only_a_lagging_edge_past_the_window(case, error, late):
+    model, flagged = step_at_phase_error(case, error)
+    assert flagged == late
+    # a leading edge leaves down set for the next reference edge to reset
+    assert model.pfd_state == (-1 if error < 0 else 0)
+
+
+def test_missing_or_doubled_edge_is_late(case):
+    model = plant.Plant(case, FREF, jitter=0)
+    period = 1 / FREF
+    assert model.late([]) == 1
+    model.pfd_state = -1
+    assert model.late([period - 0.3e-9]) == 0
+    # a second edge inside the window sets down again
+    assert model.late([0.1e-9, period - 0.3e-9]) == 1
+    model.pfd_state = 0
+    assert model.late([0.1e-9, 0.3e-9]) == 1
+
+
+def pumped(case, current, periods=3000):
+    model = plant.Plant(case, FREF, jitter=0)
+    nodes = (0.6, 0.6, 0.6)
+    seen = []
+    for _ in range(periods):
+        nodes = model.filter.step(nodes, None, 0.0, [(plant.Filter.SUBSTEPS, current)])
+        seen.append(nodes)
+    return np.array(seen)
+
+
+def test_pump_stops_at_the_low_edge_of_its_compliance(case):
+    # current out of vcp pulls every node down
+    seen = pumped(case, 200e-6)
+    low, high = plant.COMPLIANCE
+    assert seen.min() >= low
+    assert seen[-1] == pytest.approx([low] * 3, abs=1e-3)
+
+
+def test_pump_stops_at_the_high_edge_of_its_compliance(case):
+    seen = pumped(case, -200e-6)
+    low, high = plant.COMPLIANCE
+    assert seen.max() <= high
+    assert seen[-1] == pytest.approx([high] * 3, abs=1e-3)
+
+
+def test_node_outside_the_compliance_returns(case):
+    model = plant.Plant(case, FREF, jitter=0)
+    nodes = model.filter.step((0.0, 0.0, 0.0), None, 0.0, [(plant.Filter.SUBSTEPS, -200e-6)])
+    assert 0.0 < nodes[1] < plant.COMPLIANCE[1]
+
+
+def test_swallowed_edges_leave_the_count_and_are_late(case):
+    model, counts = closed_loop(case, 3000)
+    controls = plant.Controls(pd=0, band=4, cp_en=1, icp=5)
+    model.swallow_edges(2)
+    steps = [model.step(controls) for _ in range(3000)]
+    counts = [len(edges) for edges, _, _ in steps]
+    # the loop then slews with the feedback edge a period behind
+    assert counts[0] == 0
+    assert all(late for _, _, late in steps[:10])
+    assert sum(counts[-1000:]) == 1000
+    low, high = plant.COMPLIANCE
+    assert low <= model.vctrl <= high
