@@ -111,19 +111,18 @@ class Harness:
             if abs(offset) < 5 or abs(offset - self.period_ps) < 5:
                 self.near_edges += 1
             offsets.append(min(max(offset, 1), self.period_ps - FB_WIDTH_PS - 1))
-        if len(offsets) > 2:
+        if len(offsets) > 3:
             raise RuntimeError(f"{len(offsets)} divider edges in one reference cycle")
-        first = offsets[0] if offsets else 0
-        second = offsets[1] if len(offsets) == 2 else 0
-        if len(offsets) == 2 and second - first <= FB_WIDTH_PS:
+        if any(later - earlier <= FB_WIDTH_PS for earlier, later in zip(offsets, offsets[1:])):
             raise RuntimeError("two divider edges closer than the pulse width")
+        times = offsets + [0] * (3 - len(offsets))
         late = self.late_by_cycle.pop(self.cycle + 1)
         self.edges_driven += len(offsets)
         if late:
             self.late_cycles += 1
             self.last_late = self.cycle + 1
-        self.dut.plant_drive.value = ((late << 29) | (self.cm_hi << 28) | (len(offsets) << 26) | (second << 13)
-                                      | first)
+        self.dut.plant_drive.value = ((late << 42) | (self.cm_hi << 41) | (len(offsets) << 39) | (times[2] << 26)
+                                      | (times[1] << 13) | times[0])
 
     async def step(self):
         """One reference cycle: read the controller, step the plant, hand over the next cycle's edges."""

@@ -16,8 +16,9 @@ module tb_top;
   // reference period in ps, set before reset is released
   logic [15:0] ref_period = 16'd6400;
 
-  // plant side, written between reference edges: {late, cm_hi, edges[1:0], second[12:0], first[12:0]}
-  logic [29:0] plant_drive = '0;
+  // plant side, written between reference edges:
+  // {late, cm_hi, edges[1:0], third[12:0], second[12:0], first[12:0]}
+  logic [42:0] plant_drive = '0;
   logic        late = 1'b0;
 
   logic        pd, cp_en, sel_lo, sel_mid, sel_hi, lock, lol;
@@ -29,7 +30,7 @@ module tb_top;
   assign controls = {lol, lock, sel_hi, sel_mid, sel_lo, icp, cm_code, band, cp_en, pd};
 
   mobiq_ctrl dut (
-    .clk_ref, .rst_n, .fb_clk, .cm_hi(plant_drive[28]), .late,
+    .clk_ref, .rst_n, .fb_clk, .cm_hi(plant_drive[41]), .late,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .pd, .cp_en, .band, .cm_code, .icp, .sel_lo, .sel_mid, .sel_hi, .lock, .lol
   );
@@ -46,19 +47,23 @@ module tb_top;
 
   // divider edges of one reference cycle, at the times the plant gave after its rising edge
   logic [1:0]  edges;
-  logic [12:0] first, second;
+  logic [12:0] first, second, third;
 
   initial begin
     forever begin
       @(posedge clk_ref);
-      {edges, second, first} = plant_drive[27:0];
+      {edges, third, second, first} = plant_drive[40:0];
       if (edges != 2'd0) begin
         #(first) fb_clk = 1'b1;
         #(FB_WIDTH) fb_clk = 1'b0;
-        if (edges == 2'd2) begin
-          #(second - first - FB_WIDTH) fb_clk = 1'b1;
-          #(FB_WIDTH) fb_clk = 1'b0;
-        end
+      end
+      if (edges >= 2'd2) begin
+        #(second - first - FB_WIDTH) fb_clk = 1'b1;
+        #(FB_WIDTH) fb_clk = 1'b0;
+      end
+      if (edges == 2'd3) begin
+        #(third - second - FB_WIDTH) fb_clk = 1'b1;
+        #(FB_WIDTH) fb_clk = 1'b0;
       end
     end
   end
@@ -69,7 +74,7 @@ module tb_top;
   initial begin
     forever begin
       @(posedge clk_ref);
-      late_next = plant_drive[29];
+      late_next = plant_drive[42];
       #(LATE_DELAY) late = late_next;
     end
   end

@@ -283,6 +283,154 @@ async def locked_long(dut):
     finish(case_name)
 
 
+# lock-window cycle at which the disturbance is handed to the plant, two cycles ahead of the RTL
+LOCKED_TIMINGS = (0, 16, 32, 48, 60, 61, 62, 63)
+QUALIFYING_TIMINGS = (8, 63)
+QUALIFY_WINDOWS = 16
+
+
+def disturb(harness, kind, count):
+    if kind == "swallowed":
+        harness.plant.swallow_edges(count)
+    else:
+        harness.plant.add_edges(count)
+
+
+async def at_window_cycle(harness, timing):
+    await harness.run(2 * LOCK_WINDOW, until=lambda h: int(h.dut.dut.window_timer.value) == timing)
+
+
+async def disturbed_in_lock(dut, kind, count):
+    """Divider edges lost or added while locked: lol within two windows, with lock dropped, then
+    requalification over 16 windows from the plant's last late cycle."""
+    case_name = f"locked_{kind}_{count}"
+    harness = await manual_lock(dut, case_name)
+    for timing in LOCKED_TIMINGS:
+        label = f"at window cycle {timing}"
+        await harness.write(STATUS, LOL)
+        await harness.run(4 * LOCK_WINDOW)
+        TALLY.check(case_name, f"locked before the edges {label}", harness.lock and not harness.lol)
+        await at_window_cycle(harness, timing)
+        began, lates, edges = harness.cycle, harness.late_cycles, harness.edges_driven
+        disturb(harness, kind, count)
+        seen = []
+        harness.watchers.append(lambda h: seen.append((h.cycle, h.lock)) if h.lol and not seen else None)
+        await harness.run(2 * LOCK_WINDOW)
+        TALLY.check(case_name, f"lol within two windows {label}", seen)
+        TALLY.check(case_name, f"lock low with lol {label}", not seen or not seen[0][1])
+        relocked = await harness.run(40 * LOCK_WINDOW, until=lambda h: h.lock)
+        harness.watchers.pop()
+        TALLY.check(case_name, f"locks again {label}", relocked is not None)
+        if relocked is not None and seen:
+            quiet = (relocked - harness.last_late) / LOCK_WINDOW
+            TALLY.check(case_name, f"relocks 16 to 18 windows after the last late cycle {label}",
+                        QUALIFY_WINDOWS <= quiet <= QUALIFY_WINDOWS + 2, f"{quiet:.1f} windows")
+        dut._log.info(f"{case_name} {label}: lol at {seen[0][0] - began if seen else None}, "
+                      f"late cycles {harness.late_cycles - lates}, "
+                      f"edges less cycles {harness.edges_driven - edges - (harness.cycle - began)}")
+    finish(case_name)
+
+
+async def disturbed_in_qualification(dut, kind, count):
+    """Divider edges lost or added while lock qualifies: lock no sooner than 16 windows after the
+    plant's last late cycle and by 18; lol for three cycles, never for one."""
+    case_name = f"qualifying_{kind}_{count}"
+    case, cm_code = tt_codes()
+    for timing in QUALIFYING_TIMINGS:
+        label = f"at window cycle {timing}"
+        harness = Harness(dut, case)
+        await harness.reset()
+        await harness.write(BAND, min(range(8), key=harness.band_error_hz))
+        await harness.write(CMCODE, 0x40 | cm_code)
+        await harness.write(ICP, 0x20 | 5)
+        await harness.write(CTRL, ENABLE | START | BAND_MANUAL | CM_MANUAL | ICP_MANUAL)
+        closed = await harness.run(8000, until=lambda h: h.controls.cp_en)
+        TALLY.check(case_name, f"closes {label}", closed is not None)
+        await harness.run(6 * LOCK_WINDOW)
+        await at_window_cycle(harness, timing)
+        TALLY.check(case_name, f"not locked before the edges {label}", not harness.lock)
+        began, lates, edges = harness.cycle, harness.late_cycles, harness.edges_driven
+        disturb(harness, kind, count)
+        seen = []
+        harness.watchers.append(lambda h: seen.append(h.cycle) if h.lol and not seen else None)
+        locked = await harness.run((QUALIFY_WINDOWS + 20) * LOCK_WINDOW, until=lambda h: h.lock)
+        harness.watchers.pop()
+        TALLY.check(case_name, f"locks {label}", locked is not None)
+        if locked is not None:
+            quiet = (locked - harness.last_late) / LOCK_WINDOW if harness.last_late else float("inf")
+            TALLY.check(case_name, f"locks 16 to 18 windows after the last late cycle {label}",
+                        QUALIFY_WINDOWS <= quiet <= QUALIFY_WINDOWS + 2, f"{quiet:.1f} windows")
+        if count == 1:
+            TALLY.check(case_name, f"no lol {label}", not seen, f"lol at cycle {seen[:1]}")
+        elif count == 3:
+            TALLY.check(case_name, f"lol within two windows {label}", seen and seen[0] - began <= 2 * LOCK_WINDOW,
+                        f"lol at {seen[0] - began if seen else None} cycles")
+        dut._log.info(f"{case_name} {label}: lol at {seen[0] - began if seen else None}, "
+                      f"lock at {locked - began if locked else None}, late cycles {harness.late_cycles - lates}, "
+                      f"edges less cycles {harness.edges_driven - edges - (harness.cycle - began)}")
+    finish(case_name)
+
+
+@cocotb.test()
+async def locked_swallowed_1(dut):
+    await disturbed_in_lock(dut, "swallowed", 1)
+
+
+@cocotb.test()
+async def locked_swallowed_2(dut):
+    await disturbed_in_lock(dut, "swallowed", 2)
+
+
+@cocotb.test()
+async def locked_swallowed_3(dut):
+    await disturbed_in_lock(dut, "swallowed", 3)
+
+
+@cocotb.test()
+async def locked_added_1(dut):
+    await disturbed_in_lock(dut, "added", 1)
+
+
+@cocotb.test()
+async def locked_added_2(dut):
+    await disturbed_in_lock(dut, "added", 2)
+
+
+@cocotb.test()
+async def locked_added_3(dut):
+    await disturbed_in_lock(dut, "added", 3)
+
+
+@cocotb.test()
+async def qualifying_swallowed_1(dut):
+    await disturbed_in_qualification(dut, "swallowed", 1)
+
+
+@cocotb.test()
+async def qualifying_swallowed_2(dut):
+    await disturbed_in_qualification(dut, "swallowed", 2)
+
+
+@cocotb.test()
+async def qualifying_swallowed_3(dut):
+    await disturbed_in_qualification(dut, "swallowed", 3)
+
+
+@cocotb.test()
+async def qualifying_added_1(dut):
+    await disturbed_in_qualification(dut, "added", 1)
+
+
+@cocotb.test()
+async def qualifying_added_2(dut):
+    await disturbed_in_qualification(dut, "added", 2)
+
+
+@cocotb.test()
+async def qualifying_added_3(dut):
+    await disturbed_in_qualification(dut, "added", 3)
+
+
 async def cannot_calibrate(dut, case_name, flag, fref=156.25e6, stuck=None, stopped=False):
     case, _ = tt_codes()
     harness = Harness(dut, case, fref=fref)
