@@ -180,6 +180,7 @@ module mobiq_ctrl (
   logic [13:0] product;
   logic [13:0] best_error;
   logic signed [7:0] slip;
+  logic signed [7:0] drift;
   logic [8:0]  window_timer;
   logic        window_good;
   logic        late_seen;
@@ -192,8 +193,8 @@ module mobiq_ctrl (
   logic [4:0]  cm_decided;
   logic [2:0]  band_decided;
   logic [13:0] half_wait;
-  logic signed [7:0] slip_next;
-  logic        slip_wide, slip_lost, late_twice;
+  logic signed [7:0] slip_next, drift_next;
+  logic        drift_wide, slip_lost, late_twice;
 
   assign pair_error   = (count >= pair_window) ? count - pair_window : pair_window - count;
   assign first_error  = (first_count >= pair_window) ? first_count - pair_window : pair_window - first_count;
@@ -204,7 +205,8 @@ module mobiq_ctrl (
   assign band_decided = (count >= band_window) ? band : band & ~(3'd1 << bit_index);
   assign half_wait    = {6'd0, (cm_wait >> 3) + (cm_wait >> 6)};
   assign slip_next    = slip + $signed({6'd0, fb_delta}) - 8'sd1;
-  assign slip_wide    = slip_next > 8'sd1 || slip_next < -8'sd1;
+  assign drift_next   = drift + $signed({6'd0, fb_delta}) - 8'sd1;
+  assign drift_wide   = drift_next > 8'sd1 || drift_next < -8'sd1;
   assign slip_lost    = slip_next >= 8'sd3 || slip_next <= -8'sd3;
   assign late_twice   = late && late_seen;
 
@@ -225,6 +227,7 @@ module mobiq_ctrl (
       product      <= '0;
       best_error   <= '0;
       slip         <= '0;
+      drift        <= '0;
       window_timer <= '0;
       window_good  <= 1'b0;
       late_seen    <= 1'b0;
@@ -482,6 +485,7 @@ module mobiq_ctrl (
               {sel_lo, sel_mid, sel_hi} <= 3'b000;
               cp_en        <= 1'b1;
               slip         <= '0;
+              drift        <= '0;
               window_timer <= '0;
               window_good  <= 1'b1;
               late_seen    <= 1'b0;
@@ -491,13 +495,16 @@ module mobiq_ctrl (
             end
           end
 
-          // lock detect on the divider slip accumulated since closing and the pfd's late cycles
+          // lock detect on the divider slip and the pfd's late cycles
+          // slip counts from closing or the last lol, drift from the start of the qualifying windows
           S_LOCK: begin
-            slip <= slip_next;
-            if ((lock && (slip_wide || late_twice)) || (!lock && slip_lost)) begin
+            slip  <= slip_next;
+            drift <= drift_next;
+            if ((lock && (drift_wide || late_twice)) || (!lock && slip_lost)) begin
               lol          <= 1'b1;
               lock         <= 1'b0;
               slip         <= '0;
+              drift        <= '0;
               window_timer <= '0;
               window_good  <= 1'b1;
               late_seen    <= 1'b0;
@@ -514,7 +521,7 @@ module mobiq_ctrl (
               window_timer <= '0;
               window_good  <= 1'b1;
               late_seen    <= 1'b0;
-              if (window_good && !slip_wide && !late) begin
+              if (window_good && !drift_wide && !late) begin
                 if (!lock && qualified + 7'd1 >= qualify_windows) begin
                   lock <= 1'b1;
                   busy <= 1'b0;
@@ -524,6 +531,10 @@ module mobiq_ctrl (
                   qualified <= qualified + 7'd1;
               end else begin
                 qualified <= '0;
+                // re-centre for the next try, since a drift parked at two by an earlier slip
+                // would otherwise keep lock out for good
+                if (!lock)
+                  drift <= '0;
               end
               if (!lock) begin
                 lock_windows <= lock_windows + 9'd1;
@@ -532,7 +543,7 @@ module mobiq_ctrl (
               end
             end else begin
               window_timer <= window_timer + 9'd1;
-              if (slip_wide || late)
+              if (drift_wide || late)
                 window_good <= 1'b0;
               if (late)
                 late_seen <= 1'b1;

@@ -327,7 +327,8 @@ async def disturbed_in_lock(dut, kind, count):
                         QUALIFY_WINDOWS <= quiet <= QUALIFY_WINDOWS + 2, f"{quiet:.1f} windows")
         dut._log.info(f"{case_name} {label}: lol at {seen[0][0] - began if seen else None}, "
                       f"late cycles {harness.late_cycles - lates}, "
-                      f"edges less cycles {harness.edges_driven - edges - (harness.cycle - began)}")
+                      f"edges less cycles {harness.edges_driven - edges - (harness.cycle - began)}, "
+                      f"slip {dut.dut.slip.value.to_signed()}, drift {dut.dut.drift.value.to_signed()}")
     finish(case_name)
 
 
@@ -367,7 +368,8 @@ async def disturbed_in_qualification(dut, kind, count):
                         f"lol at {seen[0] - began if seen else None} cycles")
         dut._log.info(f"{case_name} {label}: lol at {seen[0] - began if seen else None}, "
                       f"lock at {locked - began if locked else None}, late cycles {harness.late_cycles - lates}, "
-                      f"edges less cycles {harness.edges_driven - edges - (harness.cycle - began)}")
+                      f"edges less cycles {harness.edges_driven - edges - (harness.cycle - began)}, "
+                      f"slip {dut.dut.slip.value.to_signed()}, drift {dut.dut.drift.value.to_signed()}")
     finish(case_name)
 
 
