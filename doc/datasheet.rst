@@ -266,6 +266,62 @@ watchdog and a fail flag.
 .. list-table::
    :header-rows: 1
 
+   * - Port
+     - Direction
+     - Width
+     - Meaning
+   * - clk_ref, rst_n
+     - in
+     - 1
+     - reference clock, asynchronous active-low reset
+   * - fb_clk
+     - in
+     - 1
+     - divider output
+   * - cm_hi
+     - in
+     - 1
+     - comparator decision (sensed tank above ``vtarget``), sampled on ``clk_ref``
+   * - late
+     - in
+     - 1
+     - the PFD's phase-window decision for the last reference cycle, sampled on ``clk_ref``
+   * - reg_addr, reg_wdata, reg_we
+     - in
+     - 3, 8, 1
+     - register write port on ``clk_ref``
+   * - reg_rdata
+     - out
+     - 8
+     - register read data
+   * - pd, cp_en
+     - out
+     - 1
+     - analog power-down, pump enable
+   * - band
+     - out
+     - 3
+     - bank code, 0 is the highest band
+   * - cm_code
+     - out
+     - 5
+     - common-mode setpoint code
+   * - icp
+     - out
+     - 4
+     - pump current code
+   * - sel_lo, sel_mid, sel_hi
+     - out
+     - 1
+     - ``vctrl`` preset
+   * - lock, lol
+     - out
+     - 1
+     - lock, sticky loss of lock
+
+.. list-table::
+   :header-rows: 1
+
    * - Address
      - Register
      - Fields (reset value)
@@ -305,15 +361,60 @@ successive approximation over 256 cycles, and the two bands that bracket the tar
 2048 cycles each and the nearer is kept. band_fail is set when the kept band's count misses the target by
 more than half the step that the two counts measure, plus one count. The loop-gain trim counts at
 ``sel_lo`` and ``sel_hi`` over 1024 cycles each and keeps the ``icp`` code whose (code + 10) x difference is
-nearest the target. Lock is the accumulated difference of ``fb_clk`` and reference counts staying within one
-count for 16 windows of 64 cycles. Once locked, the sum leaving one count sets ``lol``; before lock, the sum
-reaching three sets it. With auto-recalibrate the sequence then restarts at the band search, and without it
-the sum is cleared and lock requalifies.
+nearest the target.
 
-The logic bench (``bench/logic.py``, cocotb on Verilator around the cycle plant ``model/plant.py``) runs 22
-cases with 221 checks and no failure, and the Icarus reset test finds no unknown output
-(``signoff sim signoff/mobiq.toml logic --corner tt``). Cold start to lock takes 87.1 us in the plant with
-the default windows, and 28.1 us with the shortest, against the 20 us stretch row.
+Lock detect starts when the loop closes. Two sums of the difference of ``fb_clk`` and reference counts
+give the phase slip in divider cycles: the slip counts from closing or from the last ``lol``, and the drift
+from the start of the current run of qualifying windows. ``late`` marks each reference cycle in which the
+PFD still held ``up`` or ``dn`` 0.5 ns after the reference edge. Lock is the drift staying within one
+count with no late cycle for 16 windows of 64 cycles. A window that fails restarts qualification and, before
+lock, re-centres the drift. Once locked, the drift leaving one count or two late cycles in one window set
+``lol``. Before lock, the slip reaching three sets it. With auto-recalibrate the sequence then restarts at
+the band search, and without it both sums are cleared and lock requalifies over 16 windows.
+
+A feedback edge that lags the reference by more than the window is late. A leading feedback edge is never
+late, because the reference edge resets the PFD 80 to 130 ps after it arrives, so cycles that the loop
+regains with leading edges are seen by the count alone. The PFD changes ``late`` about 0.5 ns after the
+reference edge and holds it to the next one, so its hold time at the logic rests on the clock's insertion
+delay staying under that. No flow run has checked this yet.
+
+The logic bench (``bench/logic.py``, cocotb on Verilator around the cycle plant ``model/plant.py``) runs 34
+cases with 520 checks, and the Icarus reset test finds no unknown output (``signoff sim signoff/mobiq.toml
+logic --corner tt`` on commit 67572ca, RTL and cycle plant). Five checks in two cases fail, so the bench's
+failure count is 5 against 0. Cold start to lock takes 87.5 us in the plant with the default windows, and
+28.1 us with the shortest, against the 20 us stretch row.
+
+The plant models the PFD's window from its own edge times. In the lock-detect cases the divider loses or
+gains one, two or three edges in consecutive reference cycles, either 4 windows after lock, at eight
+positions in the lock window (cycles 0, 16, 32, 48 and 60 to 63), or 6 to 8 windows after closing, at
+window cycles 8 and 63. Locked, ``lol`` must rise within two windows with ``lock`` low, and lock must
+return 16 to 18 windows after the last late cycle. While qualifying, lock must assert 16 to 18 windows
+after the last late cycle, ``lol`` must stay low for one edge and must rise within two windows for three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+     - Plant and logic
+   * - locked_swallowed_1
+     - miss at 3 of 8 positions (16, 60, 63)
+     - one late cycle, and the loop regains the phase with leading edges while the drift stays within one count
+   * - locked_swallowed_2, locked_swallowed_3
+     - pass
+     - 54 late cycles, ``lol`` 5 or 6 cycles after the first lost edge
+   * - locked_added_1 to locked_added_3
+     - pass
+     - 39 late cycles, ``lol`` 6 cycles after the first added edge
+   * - qualifying_swallowed_1, qualifying_swallowed_2
+     - pass
+     - lock 1080 to 1144 cycles after the first lost edge, no ``lol``
+   * - qualifying_swallowed_3
+     - miss at both positions
+     - the loop regains one of the three cycles while it slews, so the slip reaches only two and ``lol`` stays low
+   * - qualifying_added_1 to qualifying_added_3
+     - pass
+     - lock 1144 to 1160 cycles after the first added edge, ``lol`` 8 cycles after the first of three
 
 Blocks
 ------

@@ -476,3 +476,47 @@ Decks that read only the tank
    corner and 340 to 544 s of wall time, and the loop bench, now the longest, 700 to 754 s of CPU.
    The clean-clone CI run of commit 584a9bf, with one wrdata reader for every bench, passed in 1620 s and
    161.6 CPU-minutes with the same value for every row at every corner.
+
+Lock detect by phase window
+---------------------------
+
+Figures in this section come from the logic bench (``signoff sim signoff/mobiq.toml logic --corner tt``,
+RTL and cycle plant, plant cases made from the cells of commit 6166a01).
+
+Two lost cycles never flagged
+   With the count alone, a locked loop whose divider lost two edges slewed for 3.7 us with the feedback
+   edge more than 100 ps off in 116 cycles, while the sum stayed within one count (design review, "MR5").
+   A locked loop whose edges sit on the reference edge dithers by one count, so the count cannot tell the
+   two apart. The logic now takes the PFD's ``late`` flag. A late cycle restarts qualification, and two
+   late cycles in one window set ``lol`` once locked. In the plant two or three lost edges give 54 late
+   cycles and ``lol`` 5 or 6 cycles later, at all eight positions in the window (commit 67572ca).
+
+Plant's vctrl past the rails
+   The plant clamped only ``vcp`` to the rails after each run of pump current, so ``vctrl`` and the
+   filter's other nodes kept following a pump that no longer drove anything and reached -0.41 and 1.76 V.
+   The pump now gives no current past the edge of its compliance (0.3 to 0.9 V, the plan's window, at
+   every corner), and is stepped one substep at a time while it drives. The real pump's current falls off
+   gradually outside that window, which the plant does not model.
+
+Three divider edges in one reference cycle
+   The first run of the new cases (working tree of branch ``logic`` at commit 23bb315) stopped two cases
+   with three divider edges in one reference cycle, which the testbench could not carry. An added edge can
+   meet two edges of a fast, jittered loop. The testbench now carries three. The logic's two-bit count of
+   edges a cycle holds three, but in silicon a Gray count that moves by more than one between samples can
+   be read inconsistently by the synchroniser. Simulation does not show this.
+
+Lock kept out by a sum parked at two
+   The same run then gave 41 failures (commit 729d3ee). After one added edge the loop never locked again
+   within 40 windows, and two added or three lost edges during qualification kept lock out for good. In
+   each case the sum, cleared at ``lol`` in the middle of the slew or counted from closing, came to rest at
+   one count off centre and its dither reached two, so no window qualified and the slip never reached
+   three. Qualification now runs on a drift that is cleared at the end of every failed window before lock,
+   while the slip since closing keeps the three-count rule. The same cases then gave 5 failures, and every
+   relock came 16 to 18 windows after the last late cycle (commit 67572ca).
+
+Misses left in the lock-detect cases
+   One lost edge while locked gives one late cycle, and the loop regains the phase with leading edges,
+   which are never late. The drift stays within one count at three of the eight positions (16, 60 and 63),
+   so ``lol`` stays low. Three lost edges during qualification leave a slip of two, not three, because the
+   loop regains one cycle while it slews, so ``lol`` stays low at both positions. Both cases stay in the
+   bench as misses.
