@@ -506,13 +506,14 @@ Three divider edges in one reference cycle
    be read inconsistently by the synchroniser. Simulation does not show this.
 
 Lock kept out by a sum parked at two
-   The same run then gave 41 failures (commit 729d3ee). After one added edge the loop never locked again
-   within 40 windows, and two added or three lost edges during qualification kept lock out for good. In
-   each case the sum, cleared at ``lol`` in the middle of the slew or counted from closing, came to rest at
-   one count off centre and its dither reached two, so no window qualified and the slip never reached
-   three. Qualification now runs on a drift that is cleared at the end of every failed window before lock,
-   while the slip since closing keeps the three-count rule. The same cases then gave 5 failures, and every
-   relock came 16 to 18 windows after the last late cycle (commit 67572ca).
+   The same run then gave 41 failures (commit 729d3ee). After one added edge, and at four positions after
+   three lost edges, the locked loop did not lock again within 40 windows, and two added or three lost edges
+   during qualification kept lock out for the 36 windows watched. In each case the sum, cleared at ``lol`` in
+   the middle of the slew or counted from closing, came to rest at one count off centre and its dither reached
+   two, so no window qualified and the slip never reached three. Qualification now runs on a drift that is
+   cleared at the end of every failed window before lock, while the slip since closing keeps the three-count
+   rule. The same cases then gave 5 failures, and every relock came 16 to 18 windows after the last late cycle
+   (commit 67572ca).
 
 Misses left in the lock-detect cases
    One lost edge while locked gives one late cycle, and the loop regains the phase with leading edges,

@@ -104,9 +104,8 @@ class Filter:
 
     SUBSTEPS = 32
 
-    def __init__(self, period, preset_resistance, vdd, compliance=COMPLIANCE):
+    def __init__(self, period, preset_resistance, compliance=COMPLIANCE):
         self.period = period
-        self.vdd = vdd
         self.compliance = compliance
         self.substep = period / self.SUBSTEPS
         self.steps = {None: self._steps(None)}
@@ -161,7 +160,7 @@ class Plant:
         self.fref = fref
         self.period = 1.0 / fref
         self.oscillator = Oscillator(case, kvco_scale)
-        self.filter = Filter(self.period, case.preset_resistance, case.vdd)
+        self.filter = Filter(self.period, case.preset_resistance)
         self.icp_scale = icp_scale
         self.detector_gain = detector_gain
         self.jitter = jitter
@@ -211,7 +210,8 @@ class Plant:
         """The PFD's window decision: up or down still set LATE_WINDOW after the reference edge.
 
         A feedback edge that lags by more than the window leaves up set. A leading edge has
-        set down before the reference, which resets it, so a leading cycle is never late.
+        set down before the reference edge, which resets the PFD 80 to 130 ps later, so a
+        leading cycle is never late.
         Down is still set only when a second feedback edge follows inside the window.
         """
         state = 0 if self.pfd_state == -1 else 1
