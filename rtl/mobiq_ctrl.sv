@@ -3,6 +3,7 @@ module mobiq_ctrl (
   input  logic       rst_n,
   input  logic       fb_clk,
   input  logic       cm_hi,
+  input  logic       late,
   input  logic [2:0] reg_addr,
   input  logic [7:0] reg_wdata,
   input  logic       reg_we,
@@ -179,8 +180,10 @@ module mobiq_ctrl (
   logic [13:0] product;
   logic [13:0] best_error;
   logic signed [7:0] slip;
+  logic signed [7:0] drift;
   logic [8:0]  window_timer;
   logic        window_good;
+  logic        late_seen;
   logic [6:0]  qualified;
   logic [8:0]  lock_windows;
   state_t      last_state;
@@ -190,8 +193,8 @@ module mobiq_ctrl (
   logic [4:0]  cm_decided;
   logic [2:0]  band_decided;
   logic [13:0] half_wait;
-  logic signed [7:0] slip_next;
-  logic        slip_wide, slip_lost;
+  logic signed [7:0] slip_next, drift_next;
+  logic        drift_wide, slip_lost, late_twice;
 
   assign pair_error   = (count >= pair_window) ? count - pair_window : pair_window - count;
   assign first_error  = (first_count >= pair_window) ? first_count - pair_window : pair_window - first_count;
@@ -202,8 +205,10 @@ module mobiq_ctrl (
   assign band_decided = (count >= band_window) ? band : band & ~(3'd1 << bit_index);
   assign half_wait    = {6'd0, (cm_wait >> 3) + (cm_wait >> 6)};
   assign slip_next    = slip + $signed({6'd0, fb_delta}) - 8'sd1;
-  assign slip_wide    = slip_next > 8'sd1 || slip_next < -8'sd1;
+  assign drift_next   = drift + $signed({6'd0, fb_delta}) - 8'sd1;
+  assign drift_wide   = drift_next > 8'sd1 || drift_next < -8'sd1;
   assign slip_lost    = slip_next >= 8'sd3 || slip_next <= -8'sd3;
+  assign late_twice   = late && late_seen;
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
@@ -222,8 +227,10 @@ module mobiq_ctrl (
       product      <= '0;
       best_error   <= '0;
       slip         <= '0;
+      drift        <= '0;
       window_timer <= '0;
       window_good  <= 1'b0;
+      late_seen    <= 1'b0;
       qualified    <= '0;
       lock_windows <= '0;
       last_state   <= S_IDLE;
@@ -478,23 +485,29 @@ module mobiq_ctrl (
               {sel_lo, sel_mid, sel_hi} <= 3'b000;
               cp_en        <= 1'b1;
               slip         <= '0;
+              drift        <= '0;
               window_timer <= '0;
               window_good  <= 1'b1;
+              late_seen    <= 1'b0;
               qualified    <= '0;
               lock_windows <= '0;
               state        <= S_LOCK;
             end
           end
 
-          // lock detect on the divider slip accumulated since closing
+          // lock detect on the divider slip and the pfd's late cycles
+          // slip counts from closing or the last lol, drift from the start of the qualifying windows
           S_LOCK: begin
-            slip <= slip_next;
-            if ((lock && slip_wide) || (!lock && slip_lost)) begin
+            slip  <= slip_next;
+            drift <= drift_next;
+            if ((lock && (drift_wide || late_twice)) || (!lock && slip_lost)) begin
               lol          <= 1'b1;
               lock         <= 1'b0;
               slip         <= '0;
+              drift        <= '0;
               window_timer <= '0;
               window_good  <= 1'b1;
+              late_seen    <= 1'b0;
               qualified    <= '0;
               if (auto_recal) begin
                 cp_en <= 1'b0;
@@ -507,7 +520,8 @@ module mobiq_ctrl (
             end else if (window_timer == lock_window - 9'd1) begin
               window_timer <= '0;
               window_good  <= 1'b1;
-              if (window_good && !slip_wide) begin
+              late_seen    <= 1'b0;
+              if (window_good && !drift_wide && !late) begin
                 if (!lock && qualified + 7'd1 >= qualify_windows) begin
                   lock <= 1'b1;
                   busy <= 1'b0;
@@ -517,6 +531,10 @@ module mobiq_ctrl (
                   qualified <= qualified + 7'd1;
               end else begin
                 qualified <= '0;
+                // re-centre for the next try, since a drift parked at two by an earlier slip
+                // would otherwise keep lock out for good
+                if (!lock)
+                  drift <= '0;
               end
               if (!lock) begin
                 lock_windows <= lock_windows + 9'd1;
@@ -525,8 +543,10 @@ module mobiq_ctrl (
               end
             end else begin
               window_timer <= window_timer + 9'd1;
-              if (slip_wide)
+              if (drift_wide || late)
                 window_good <= 1'b0;
+              if (late)
+                late_seen <= 1'b1;
             end
           end
 
