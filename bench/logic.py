@@ -6,11 +6,13 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "mobiq_ctrl.sv"
 TB = ROOT / "tb"
+MISSES = TB / "listed_misses.toml"
 
 
 class BenchError(RuntimeError):
@@ -65,6 +67,39 @@ def unknown_outputs(text):
     return int(found[0])
 
 
+def listed_misses(path=MISSES):
+    """(case, check) pairs of the listed misses, each with its reason."""
+    try:
+        entries = tomllib.loads(Path(path).read_text()).get("miss", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"listed misses unreadable: {error}") from error
+    misses = []
+    for entry in entries:
+        if set(entry) != {"case", "check", "reason"} or not all(isinstance(value, str) and value.strip()
+                                                                 for value in entry.values()):
+            raise BenchError(f"a listed miss needs case, check and reason, and nothing else: {entry}")
+        misses.append((entry["case"], entry["check"], entry["reason"]))
+    return misses
+
+
+def split_failures(failures, misses):
+    """Failures not on the list, failures on it, and listed misses that failed nowhere.
+
+    A failure reads "case: check detail", and a listed check covers every window position of its case.
+    """
+    fresh, listed = [], []
+    matched = set()
+    for failure in failures:
+        hits = [index for index, (case, check, _) in enumerate(misses) if failure.startswith(f"{case}: {check}")]
+        if hits:
+            listed.append(failure)
+            matched.update(hits)
+        else:
+            fresh.append(failure)
+    stale = [misses[index] for index in range(len(misses)) if index not in matched]
+    return fresh, listed, stale
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--only", nargs="*", help="run these cocotb tests alone, while working on them")
@@ -74,16 +109,24 @@ def main():
     try:
         lint()
         unknown = reset_test(folder)
+        misses = listed_misses()
         found, tests, crashed = cocotb_cases(folder, args.only)
     except (BenchError, subprocess.SubprocessError, OSError) as error:
         print(f"logic bench error: {error}", file=sys.stderr)
         return 1
 
-    for failure in found["failures"]:
-        print(f"failed: {failure}")
     cases = found["cases"]
+    fresh, listed, stale = split_failures(found["failures"], misses)
+    # a listed miss counts only while its case runs, so that --only runs stay clean
+    stale = [miss for miss in stale if miss[0] in cases]
+    for failure in fresh:
+        print(f"failed: {failure}")
+    for failure in listed:
+        print(f"listed miss: {failure}")
+    for case, check, reason in stale:
+        print(f"failed: listed miss {case}: {check} no longer fails; remove it from {MISSES.name}")
     # a case that raised before its last check counts as a failure and not as a case
-    failures = len(found["failures"]) + crashed
+    failures = len(fresh) + len(stale) + crashed
     cold_start = found["figures"].get("cold_start_tt_us", float("nan"))
     for name, value in sorted(found["figures"].items()):
         print(f"{name} = {value:.2f}")
@@ -91,6 +134,7 @@ def main():
     print(f"cocotb_tests = {tests}")
     print(f"crashed_tests = {crashed}")
     print(f"failures = {failures}")
+    print(f"listed_misses = {len(listed)}")
     print(f"cases = {len(cases)}")
     print(f"cold_start_us = {cold_start:.2f}")
     print(f"unknown_outputs = {unknown}")

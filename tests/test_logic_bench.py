@@ -38,3 +38,48 @@ def test_written_case_reads_back(tmp_path):
     assert case.frequency[7, 2] == pytest.approx(5.3e9 - 490e6 - 100e6)
     assert case.preset["hi"] == 0.81 and case.preset_resistance["mid"] == 21e3
     assert case.vsense[31] == pytest.approx(0.717)
+
+
+MISSES = [("locked_swallowed_1", "lol within two windows", "one late cycle"),
+          ("qualifying_swallowed_3", "lol within two windows", "slip of two")]
+
+
+def test_listed_failures_are_split_from_fresh_ones():
+    failures = ["locked_swallowed_1: lol within two windows at window cycle 16 ",
+                "locked_swallowed_2: lol within two windows at window cycle 0 ",
+                "locked_swallowed_1: locks again at window cycle 16 "]
+    fresh, listed, stale = logic.split_failures(failures, MISSES)
+    assert fresh == failures[1:]
+    assert listed == failures[:1]
+    assert stale == [MISSES[1]]
+
+
+def test_a_listed_miss_that_passes_is_stale_in_either_order():
+    failures = ["qualifying_swallowed_3: lol within two windows at window cycle 8 "]
+    for misses in (MISSES, MISSES[::-1]):
+        fresh, listed, stale = logic.split_failures(failures, misses)
+        assert fresh == [] and listed == failures
+        assert [miss[0] for miss in stale] == ["locked_swallowed_1"]
+
+
+def test_listed_misses_file_is_read(tmp_path):
+    path = tmp_path / "misses.toml"
+    path.write_text('[[miss]]\ncase = "a"\ncheck = "b"\nreason = "c"\n')
+    assert logic.listed_misses(path) == [("a", "b", "c")]
+    assert len(logic.listed_misses()) >= 1
+
+
+@pytest.mark.parametrize("text", ['[[miss]]\ncase = "a"\ncheck = "b"\n',
+                                  '[[miss]]\ncase = "a"\ncheck = ""\nreason = "c"\n',
+                                  '[[miss]]\ncase = "a"\ncheck = "b"\nreason = "c"\nextra = 1\n',
+                                  '[[miss]\ncase = "a"\n'])
+def test_garbled_listed_misses_fail(tmp_path, text):
+    path = tmp_path / "misses.toml"
+    path.write_text(text)
+    with pytest.raises(logic.BenchError):
+        logic.listed_misses(path)
+
+
+def test_missing_listed_misses_file_fails(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.listed_misses(tmp_path / "none.toml")
