@@ -71,9 +71,14 @@ def reference_dbc(frequency):
 
 
 def frequency_noise_to_timing(frequency, frequency_psd, carrier):
-    """Timing noise of an oscillator whose frequency carries noise of frequency_psd (Hz^2/Hz)."""
-    frequency = np.asarray(frequency, dtype=float)
-    return np.asarray(frequency_psd, dtype=float) / (frequency * carrier) ** 2
+    """Timing noise of an oscillator whose frequency carries noise of frequency_psd (Hz^2/Hz).
+
+    The timing error is the integral of the fractional frequency error, so S_x = S_f / (2 pi f f0)^2.
+    """
+    frequency, frequency_psd = _spectrum(frequency, frequency_psd)
+    if not (np.isfinite(carrier) and carrier > 0):
+        raise ValueError(f"carrier must be a positive frequency, not {carrier!r}")
+    return frequency_psd / (2 * np.pi * frequency * carrier) ** 2
 
 
 def tank_timing(frequency, sensitivity, white, excess, carrier):

@@ -227,6 +227,127 @@ def test_pump_noise_referred_to_timing():
     assert noise.pump_input_timing(1e-24, loop) == pytest.approx((1e-12 / (165e-6 * 156.25e6)) ** 2)
 
 
+def tone(centre, power, points=4001, width=0.02):
+    """A one-sided spectrum holding power in a narrow band at centre, on a floor far below it."""
+    frequency = np.logspace(3, 9, points)
+    inside = np.abs(np.log(frequency / centre)) < width
+    band = centre * (np.exp(width) - np.exp(-width))
+    return frequency, np.where(inside, power / band, power / band * 1e-12)
+
+
+def edge_timing_rms(t, phase, carrier):
+    """rms of the rising edges' times about a straight line through them."""
+    from bench.measure import crossings
+    edges = crossings(t, np.sin(phase), 0.0)
+    index = np.arange(edges.size)
+    residual = edges - np.polyval(np.polyfit(index, edges, 1), index)
+    return np.sqrt(np.mean(residual ** 2))
+
+
+def test_fm_tone_timing_from_its_edges_and_from_the_model():
+    carrier, deviation, modulation = 5e9, 2e6, 10e6
+    expected = deviation / (np.sqrt(2) * 2 * np.pi * modulation * carrier)
+    assert expected == pytest.approx(4.502e-12, rel=1e-3)
+
+    t = np.arange(0, 10 / modulation, 1e-12)
+    phase = 2 * np.pi * carrier * t + deviation / modulation * np.sin(2 * np.pi * modulation * t)
+    assert edge_timing_rms(t, phase, carrier) == pytest.approx(expected, rel=0.01)
+
+    frequency, frequency_psd = tone(modulation, deviation ** 2 / 2)
+    timing = noise.frequency_noise_to_timing(frequency, frequency_psd, carrier)
+    assert noise.rms_jitter(frequency, timing) == pytest.approx(expected, rel=0.01)
+    # the same tone at 2 MHz times more jitter, as the integral of the frequency error
+    frequency, frequency_psd = tone(2e6, deviation ** 2 / 2)
+    timing = noise.frequency_noise_to_timing(frequency, frequency_psd, carrier)
+    assert noise.rms_jitter(frequency, timing) == pytest.approx(5 * expected, rel=0.01)
+
+
+@pytest.mark.parametrize("frequency, psd, carrier", [
+    (np.logspace(3, 9, 5), [1, 1, np.nan, 1, 1], 5e9),
+    (np.logspace(3, 9, 5), [1, 1, 1, 1], 5e9),
+    (np.logspace(3, 9, 5), np.ones((5, 2)), 5e9),
+    (np.logspace(9, 3, 5), np.ones(5), 5e9),
+    ([1e3, 1e4, 1e4, 1e5, 1e6], np.ones(5), 5e9),
+    ([], [], 5e9),
+    (np.logspace(3, 9, 5), np.ones(5), 0.0),
+    (np.logspace(3, 9, 5), np.ones(5), float("nan")),
+])
+def test_frequency_noise_garbled_fails(frequency, psd, carrier):
+    with pytest.raises(ValueError):
+        noise.frequency_noise_to_timing(frequency, psd, carrier)
+
+
+def test_pm_tone_timing_from_dbc():
+    # a phase modulation of beta rad peak has L = beta^2 / 4 in its one sideband
+    carrier, beta, modulation = 5e9, 0.02, 5e6
+    expected = beta / (np.sqrt(2) * 2 * np.pi * carrier)
+    t = np.arange(0, 10 / modulation, 1e-12)
+    phase = 2 * np.pi * carrier * t + beta * np.sin(2 * np.pi * modulation * t)
+    assert edge_timing_rms(t, phase, carrier) == pytest.approx(expected, rel=0.01)
+    frequency, single_sideband = tone(modulation, beta ** 2 / 4)
+    timing = noise.timing_from_dbc(10 * np.log10(single_sideband), carrier)
+    assert noise.rms_jitter(frequency, timing) == pytest.approx(expected, rel=0.01)
+    assert noise.dbc_from_timing(timing, carrier) == pytest.approx(10 * np.log10(single_sideband))
+
+
+def test_tank_flicker_through_the_mean_sensitivity():
+    # a slow current acts through the cycle's mean sensitivity; the phase is the integral of
+    # sensitivity x current, taken here in the time domain along the unperturbed cycle
+    carrier, modulation, current = 5e9, 20e6, 14e-6
+    swing, mean = 1e12, 2e11
+    theta = np.linspace(0, 2 * np.pi, 50, endpoint=False)
+    sensitivity = swing * np.sin(theta) + mean
+    t = np.arange(0, 10 / modulation, 1e-12)
+    drive = (swing * np.sin(2 * np.pi * carrier * t) + mean) * current * np.cos(2 * np.pi * modulation * t)
+    shift = np.concatenate([[0], np.cumsum(0.5 * (drive[1:] + drive[:-1]) * np.diff(t))])
+    expected = mean * current / (np.sqrt(2) * 2 * np.pi * modulation * 2 * np.pi * carrier)
+    assert edge_timing_rms(t, 2 * np.pi * carrier * t + shift, carrier) == pytest.approx(expected, rel=0.02)
+
+    frequency, excess = tone(modulation, current ** 2 / 2)
+    timing = noise.tank_timing(frequency, sensitivity, np.full(50, 1e-40), np.tile(excess, (50, 1)), carrier)
+    assert noise.rms_jitter(frequency, timing) == pytest.approx(expected, rel=0.02)
+
+
+def test_tank_white_noise_as_accumulated_jitter():
+    # white current noise of one-sided density s_i makes a random walk of the edges; a one-sided
+    # c / f^2 timing spectrum gives a variance of 2 pi^2 c T over a span T
+    carrier, density, steps, span = 5e9, 1e-22, 20, 10
+    theta = 2 * np.pi * np.arange(steps) / steps
+    sensitivity = 1e12 * np.sin(theta) + 3e11 * np.cos(2 * theta)
+    frequency = np.logspace(3, 9, 61)
+    timing = noise.tank_timing(frequency, sensitivity, np.full(steps, density), np.zeros((steps, 61)), carrier)
+    c = timing[0] * frequency[0] ** 2
+    assert timing * frequency ** 2 == pytest.approx(c, rel=1e-9)
+
+    step = 1 / carrier / steps
+    windows = 8000
+    rng = np.random.default_rng(11)
+    current = rng.normal(0, np.sqrt(density / (2 * step)), (windows, span * steps))
+    shift = np.sum(np.tile(sensitivity, span) * current * step, axis=1)
+    measured = np.var(shift / (2 * np.pi * carrier))
+    assert measured == pytest.approx(2 * np.pi ** 2 * c * span / carrier, rel=0.05)
+
+
+def test_filter_noise_holds_the_equipartition_charge():
+    # the pump is open, so the charge on C1, C2 and C3 is fixed, and vctrl's whole noise is
+    # kT (1 / C3 - 1 / (C1 + C2 + C3))
+    f = plan_filter(c_vctrl=0.3e-12)
+    temp_c = 105.0
+    frequency = np.logspace(0, 12, 3001)
+    total = noise.integrate(frequency, noise.filter_noise_at_vctrl(f, frequency, temp_c), 1.0, 1e12)
+    kt = noise.BOLTZMANN * (temp_c + 273.15)
+    assert total == pytest.approx(kt * (1 / f.c3_total - 1 / (f.c1 + f.c2 + f.c3_total)), rel=0.01)
+
+
+def test_pump_noise_by_charge_balance():
+    # a slow current tone of amplitude I is balanced by pulses of net width I / (Kd Icp fref)
+    loop = Loop(165e-6, 1.2, 330e6, plan_filter())
+    current = 2e-9
+    frequency, psd = tone(100e3, current ** 2 / 2)
+    expected = current / (np.sqrt(2) * 1.2 * 165e-6 * 156.25e6)
+    assert noise.rms_jitter(frequency, noise.pump_input_timing(psd, loop)) == pytest.approx(expected, rel=0.01)
+
+
 def test_tank_rejects_flicker_with_a_symmetric_sensitivity():
     theta = np.linspace(0, 2 * np.pi, 32, endpoint=False)
     frequency = np.array([1e4, 1e6])
