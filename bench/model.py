@@ -225,11 +225,21 @@ def noise_sources(corner, band, cm, vlock, code, target):
     tank = noise.tank_timing(NOISE_FREQUENCIES, bias_sensitivity, white,
                              np.array([np.interp(NOISE_FREQUENCIES, frequency, row) for row in excess]), carrier)
     slow_frequency, slow_spectra = noise_bench.slow_node_noise(corner, band, cm, vlock)
-    frequency_noise = {name: oscillator_noise["slow"][name] ** 2 * np.interp(NOISE_FREQUENCIES, slow_frequency, psd)
-                       for name, psd in slow_spectra.items()}
+    frequency_noise = {}
+    for name, psd in slow_spectra.items():
+        measured = oscillator_noise["slow"][name]
+        hertz_per_volt = noise.sensitivity_curve(NOISE_FREQUENCIES, measured["frequency"], measured["hertz_per_volt"])
+        frequency_noise[name] = hertz_per_volt ** 2 * np.interp(NOISE_FREQUENCIES, slow_frequency, psd)
     pump_frequency, pump_psd = noise_bench.pump_noise(corner, code, vlock)
     return dict(carrier=carrier, tank=tank, frequency_noise=frequency_noise, slow=oscillator_noise["slow"],
-                pump=np.interp(NOISE_FREQUENCIES, pump_frequency, pump_psd))
+                swing=oscillator_noise["slow_swing"], pump=np.interp(NOISE_FREQUENCIES, pump_frequency, pump_psd))
+
+
+def print_sensitivities(slow, swing):
+    for name, measured in slow.items():
+        for frequency, hertz_per_volt in zip(measured["frequency"], measured["hertz_per_volt"]):
+            print(f"sensitivity_{name}_{frequency / 1e3:.0f}khz_mhz_per_v = {hertz_per_volt / 1e6:.2f}")
+        print(f"swing_{name}_least_tone_mv = {np.min(swing[name]) * 1e3:.2f}")
 
 
 def print_loops(points, found):
@@ -326,10 +336,10 @@ def main():
     # random jitter estimate at the middle target
     sources, jitter, total = noise.budget(loop, NOISE_FREQUENCIES, spectra["carrier"], spectra["frequency_noise"],
                                           spectra["tank"], spectra["pump"], temp)
-    for name, hz_per_volt in spectra["slow"].items():
-        print(f"sensitivity_{name}_mhz_per_v = {hz_per_volt / 1e6:.3f}")
+    print_sensitivities(spectra["slow"], spectra["swing"])
     for name, value in jitter.items():
         print(f"jitter_{name}_ps = {value * 1e12:.4f}")
+        print(f"jitter_{name}_share_pct = {100 * (value / total) ** 2:.1f}")
     print(f"jitter_rms_ps = {total * 1e12:.4f}")
     print(f"cpu_s = {cpu_seconds():.0f}")
     print(f"wall_s = {time.monotonic() - began:.0f}")

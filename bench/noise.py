@@ -3,7 +3,7 @@
 Devices are silent in a transient, so the tank's phase noise comes from its impulse
 sensitivity (small charge kicks in one oscillator transient) and from .noise of the
 core forced to the cycle's bias points. The slow bias nodes reach the tank through
-their frequency sensitivity, fitted in the same transient, times their .noise spectra.
+their frequency sensitivity, measured in the same transient, times their .noise spectra.
 """
 
 import numpy as np
@@ -13,9 +13,6 @@ from model.netlist import expanded, subcircuit
 from bench.loop import OSCILLATOR, levels as code_sources
 
 STEP = 4e-12
-SINE_START = 30e-9
-SINE_WINDOW = 80e-9
-KICK_START = SINE_START + SINE_WINDOW + 10e-9
 KICKS = 16
 KICK_SPACING = 9
 KICK_CURRENT = 2.5e-3
@@ -25,21 +22,43 @@ KICK_CHARGE = KICK_CURRENT * (KICK_WIDTH + KICK_EDGE)
 BIAS_POINTS = 12
 NOISE_SWEEP = "dec 5 1k 10g"
 
-# slow bias nodes, each driven by a sine current that moves it by a few mV, at its own
-# whole number of cycles in the window so that the fits separate them
-SLOW_NODES = {
-    "vset": ("xclk.vset", 1e-6, 1),
-    "vctl": ("xclk.vctl", 4.5e-6, 2),
-    "top_gate": ("xclk.xvco.vbp", 20e-6, 3),
-    "varactor_bias": ("xclk.xvco.xvar.vgb", 10e-6, 4),
-    "varactor_well": ("xclk.xvco.xvar.well", 8e-6, 5),
-}
+# slow bias nodes in the oscillator deck; vset reaches the tank only through vctl, so its
+# noise is already in vctl's spectrum and it is not summed
+SLOW_NODES = {"vset": "xclk.vset", "vctl": "xclk.vctl", "top_gate": "xclk.xvco.vbp",
+              "varactor_bias": "xclk.xvco.xvar.vgb", "varactor_well": "xclk.xvco.xvar.well"}
+SUMMED = ("vctl", "top_gate", "varactor_bias", "varactor_well")
+
+# kicks while the oscillator settles, then tones in whole cycles of the window, 2.5 MHz apart from
+# 2.5 to 40 MHz, none shared, so that one least-squares fit beside a linear drift separates every
+# node's own response. a quadratic drift is nearly collinear with the one-cycle tone.
+KICK_START = 25e-9
+TONE_START = 70e-9
+TONE_WINDOW = 400e-9
+TONE_RAMP = (10e-9, 10e-9)
+TONES = {"vctl": (1, 3, 8, 16), "top_gate": (2, 5, 10, 14), "varactor_bias": (4, 6, 11, 15),
+         "varactor_well": (7, 9, 12, 13)}
+# sixteen tones of 4 mV moved the oscillator's mean frequency by about 13 MHz at ss, so each is
+# kept at 2 mV to hold down the products that fall on other tones
+TONE_SWING = 2e-3
+
+# a node stepped alone in a settled oscillator, for its DC reading: the varactor gates follow the
+# tank's common mode through 10 kohm and the varactor bias recovers over about 100 ns, so the step
+# is held 240 ns and read over its last 20 ns
+STEP_START = 100e-9
+STEP_HOLD = 240e-9
+STEP_READ = 20e-9
+STEP_SWING = {"varactor_well": 40e-3, "varactor_bias": 10e-3, "top_gate": 10e-3, "vctl": 10e-3, "vset": 10e-3}
+STEP_PRECHARGE = 5e-9
 
 # core nodes forced for .noise, as named in the oscillator deck and in the core deck
 CORE_NODES = {"tank_p": "xclk.tank_p", "tank_n": "xclk.tank_n", "top": "xclk.xvco.xcore.top",
               "foot": "xclk.xvco.xcore.foot", "vbp": "xclk.xvco.vbp", "vctl": "xclk.vctl"}
 
 FREF = 156.25e6
+
+
+def tone_frequencies(name):
+    return np.array(TONES[name]) / TONE_WINDOW
 
 
 def _oscillator(corner, band, cm, vctrl):
@@ -79,27 +98,89 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {value:.6e}" for t, value in points) + ")"
 
 
-def kick_deck(corner, band, cm, vctrl, period):
-    """Sine currents into the slow nodes, then charge kicks across the tank."""
+def node_impedances(corner, band, cm, vctrl, names=SUMMED):
+    """Impedance of each named slow node to vss at the operating point: frequencies and |Z| (ohm)."""
+    folder = corner.folder / "noise"
+    lines = ["slow node impedance", *_oscillator(corner, band, cm, vctrl)]
+    lines += [f"iz{index} 0 {SLOW_NODES[name]} dc 0 ac 0" for index, name in enumerate(names)]
+    lines.append(".control")
+    for index, name in enumerate(names):
+        lines += [f"alter @iz{index}[acmag]=1", "ac dec 10 1k 100meg",
+                  f"wrdata impedance_{index}.txt v({SLOW_NODES[name]})", f"alter @iz{index}[acmag]=0"]
+    lines += [".endc", ".end"]
+    ngspice.run("\n".join(lines) + "\n", folder, "impedance")
+    found = {}
+    for index, name in enumerate(names):
+        table = measure.read_table(folder / f"impedance_{index}.txt")
+        if table.shape[1] != 3:
+            raise ValueError(f"impedance_{index}.txt holds {table.shape[1]} columns, not frequency, real and imaginary")
+        magnitude = np.hypot(table[:, 1], table[:, 2])
+        if not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0):
+            raise ValueError(f"node {name} has no finite impedance")
+        found[name] = (table[:, 0], magnitude)
+    return found
+
+
+def _at(impedance, frequency):
+    points, magnitude = impedance
+    return float(np.exp(np.interp(np.log(frequency), np.log(points), np.log(magnitude))))
+
+
+def step_drive(impedance, on, swing):
+    """PWL points of a current that steps a node by swing at on and holds it there.
+
+    A first pulse charges the node's capacitance, taken from its impedance at 40 MHz, so that a
+    node with a long time constant (the varactor well's is about 1 us) settles within the hold.
+    """
+    resistance = _at(impedance, impedance[0][0])
+    capacitance = 1 / (2 * np.pi * 40e6 * _at(impedance, 40e6))
+    hold = swing / resistance
+    tau = resistance * capacitance
+    pulse = hold / (1 - np.exp(-STEP_PRECHARGE / tau)) if tau > STEP_PRECHARGE else hold
+    return [(0.0, 0.0), (on, 0.0), (on + KICK_EDGE, pulse), (on + STEP_PRECHARGE, pulse),
+            (on + STEP_PRECHARGE + KICK_EDGE, hold)]
+
+
+def tone_drive(impedance, tones):
+    """PWL points of a node's tones, each sized to move it by TONE_SWING, ramped in and out.
+
+    Each tone starts as a cosine, which leaves no charge behind on a capacitive node.
+    """
+    rise, fall = TONE_RAMP
+    times = np.arange(TONE_START - rise, TONE_START + TONE_WINDOW + fall + 1e-13, 0.25e-9)
+    envelope = np.clip(np.minimum((times - TONE_START + rise) / rise,
+                                  (TONE_START + TONE_WINDOW + fall - times) / fall), 0, 1)
+    current = sum(TONE_SWING / _at(impedance, tone) * np.cos(2 * np.pi * tone * (times - TONE_START))
+                  for tone in tones)
+    return [(0.0, 0.0)] + list(zip(times, envelope * current))
+
+
+def schedule(period):
+    """Start of each kick and the run's end."""
+    kicks = KICK_START + np.arange(KICKS) * KICK_SPACING * period + np.arange(KICKS) / KICKS * period
+    if kicks[-1] + KICK_SPACING * period > TONE_START - TONE_RAMP[0]:
+        raise ValueError("the kicks run into the tones")
+    return kicks, TONE_START + TONE_WINDOW + TONE_RAMP[1]
+
+
+def sensitivity_deck(corner, band, cm, vctrl, period, impedances):
+    """Charge kicks across the tank, then tones into each summed slow node."""
+    kicks, stop = schedule(period)
     points = [(0.0, 0.0)]
-    starts = []
-    for index in range(KICKS):
-        start = KICK_START + index * KICK_SPACING * period + index / KICKS * period
-        starts.append(start)
+    for start in kicks:
         points += [(start, 0.0), (start + KICK_EDGE, KICK_CURRENT), (start + KICK_EDGE + KICK_WIDTH, KICK_CURRENT),
                    (start + 2 * KICK_EDGE + KICK_WIDTH, 0.0)]
-    lines = ["oscillator impulse sensitivity and slow-node sensitivity", *_oscillator(corner, band, cm, vctrl),
+    lines = ["oscillator slow-node sensitivity and impulse sensitivity", *_oscillator(corner, band, cm, vctrl),
              "ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
              # a current from tank_n into tank_p kicks the differential charge
              f"iisf xclk.tank_n xclk.tank_p {_pwl(points)}"]
-    for index, (node, current, cycles) in enumerate(SLOW_NODES.values()):
-        frequency = cycles / SINE_WINDOW
-        lines.append(f"islow{index} 0 {node} sin(0 {current:.3e} {frequency:.6e} {SINE_START:.6e} 0 0 {cycles})")
-    stop = starts[-1] + KICK_SPACING * period
-    probes = [f"v({node})" for node in CORE_NODES.values()] + [f"v({node})" for node, _, _ in SLOW_NODES.values()]
+    for name in SUMMED:
+        node = SLOW_NODES[name]
+        lines.append(f"itone_{name} 0 {node} {_pwl(tone_drive(impedances[name], tone_frequencies(name)))}")
+    probes = [f"v({node})" for node in CORE_NODES.values()] + [f"v({node})" for node in SLOW_NODES.values()]
     lines += [".options method=trap", ".control", f"save {' '.join(probes)}",
-              f"tran {STEP} {stop} 0 {STEP}", f"wrdata kicks.txt {' '.join(probes)}", ".endc", ".end"]
-    return "\n".join(lines) + "\n", np.array(starts), stop
+              f"tran {STEP} {stop} 0 {STEP}", f"wrdata sensitivity.txt {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", kicks
 
 
 def _edge_fit(edges, groups):
@@ -134,39 +215,52 @@ def impulse_sensitivity(t, differential, starts):
     return np.array(phases)[order], np.array(sensitivity)[order], period
 
 
-def slow_sensitivity(t, differential, nodes):
-    """Hz per V of each slow node: the frequency's phasor at its drive over its own voltage's.
+def cycle_means(t, v, edges):
+    """Mean of v over each cycle between successive edges."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))])
+    return np.diff(np.interp(edges, t, area)) / np.diff(edges)
 
-    This is the node's whole effect, through whatever other node it moves (vset reaches
-    the tank only through vctl). A node's .noise spectrum also holds the noise of the
-    nodes before it, so the sum over nodes counts some noise twice, on the safe side.
+
+def tone_phasors(centres, traces, start, window, tones):
+    """Phasor of each trace at each tone over whole cycles of the window, beside a linear drift."""
+    inside = (centres >= start) & (centres <= start + window)
+    if np.count_nonzero(inside) < 200:
+        raise ValueError("too few cycles in the tone window")
+    x = (centres[inside] - start) / window
+    columns = [np.ones_like(x), x]
+    for tone in tones:
+        columns += [np.cos(2 * np.pi * tone * window * x), np.sin(2 * np.pi * tone * window * x)]
+    solution = np.linalg.lstsq(np.column_stack(columns), np.array([trace[inside] for trace in traces]).T,
+                               rcond=None)[0][2:]
+    return (solution[0::2] + 1j * solution[1::2]).T
+
+
+def slow_sensitivity(t, differential, voltages):
+    """Each summed node's sensitivity (Hz/V) at its tones, and how far it moved.
+
+    A sensitivity is the frequency's phasor over the node's own at the node's own tone: the
+    node's whole effect, through whatever other node it moves.
     """
     edges = measure.crossings(t, differential, 0.0)
-    edges = edges[(edges >= SINE_START) & (edges <= SINE_START + SINE_WINDOW)]
     if edges.size < 100:
-        raise ValueError("too few cycles in the slow nodes' window")
+        raise ValueError("too few cycles in the sensitivity run")
     centres = 0.5 * (edges[1:] + edges[:-1])
     frequency = 1 / np.diff(edges)
-    voltages = np.array([[measure.mean(t, node, first, last) for first, last in zip(edges[:-1], edges[1:])]
-                         for node in nodes])
-
-    # phasors at every drive frequency, beside a cubic for the oscillator's own drift
-    x = (centres - centres[0]) / SINE_WINDOW
-    drives = [cycles / SINE_WINDOW for _, _, cycles in SLOW_NODES.values()]
-    columns = [x ** power for power in range(4)]
-    for drive in drives:
-        columns += [np.cos(2 * np.pi * drive * centres), np.sin(2 * np.pi * drive * centres)]
-    basis = np.column_stack(columns)
-
-    def phasors(trace):
-        solution = np.linalg.lstsq(basis, trace, rcond=None)[0][4:]
-        return solution[0::2] + 1j * solution[1::2]
-
-    hertz = phasors(frequency)
-    own = np.array([phasors(trace)[index] for index, trace in enumerate(voltages)])
-    if np.any(np.abs(own) < 1e-3):
-        raise ValueError(f"a slow node moved less than 1 mV at its drive: {np.abs(own)}")
-    return np.abs(hertz / own), np.abs(own)
+    means = [cycle_means(t, voltages[name], edges) for name in SUMMED]
+    tones = np.concatenate([tone_frequencies(name) for name in SUMMED])
+    phasors = tone_phasors(centres, [frequency] + means, TONE_START, TONE_WINDOW, tones)
+    found, swing, first = {}, {}, 0
+    for index, name in enumerate(SUMMED):
+        count = len(TONES[name])
+        own = phasors[1 + index][first:first + count]
+        if np.any(np.abs(own) < 0.5e-3):
+            raise ValueError(f"node {name} moved less than 0.5 mV at a tone: {np.abs(own)}")
+        found[name] = dict(frequency=tone_frequencies(name),
+                           hertz_per_volt=np.abs(phasors[0][first:first + count] / own))
+        swing[name] = np.abs(own)
+        first += count
+    return found, swing
 
 
 def oscillator_run(corner, band, cm, vctrl, target):
@@ -174,27 +268,28 @@ def oscillator_run(corner, band, cm, vctrl, target):
     check_inner_nodes(corner)
     period = 1 / target
     folder = corner.folder / "noise"
-    deck, starts, stop = kick_deck(corner, band, cm, vctrl, period)
-    ngspice.run(deck, folder, "kicks")
-    t, columns = measure.wrdata(folder / "kicks.txt", len(CORE_NODES) + len(SLOW_NODES))
+    impedances = node_impedances(corner, band, cm, vctrl)
+    deck, kicks = sensitivity_deck(corner, band, cm, vctrl, period, impedances)
+    ngspice.run(deck, folder, "sensitivity")
+    t, columns = measure.wrdata(folder / "sensitivity.txt", len(CORE_NODES) + len(SLOW_NODES))
     core = dict(zip(CORE_NODES, columns[:len(CORE_NODES)]))
-    slow = columns[len(CORE_NODES):]
+    slow = dict(zip(SLOW_NODES, columns[len(CORE_NODES):]))
     differential = core["tank_p"] - core["tank_n"]
 
-    phases, sensitivity, period = impulse_sensitivity(t, differential, starts)
+    phases, sensitivity, period = impulse_sensitivity(t, differential, kicks)
 
-    # bias points over the last clean cycle before the first kick
+    # bias points over the last cycle before the tones, the kicks over
     edges = measure.crossings(t, differential, 0.0)
-    edges = edges[edges < starts[0]]
-    if edges.size < 2:
-        raise ValueError("no whole cycle before the first kick")
+    edges = edges[edges < TONE_START - TONE_RAMP[0]]
+    if edges.size < 2 or edges[-1] < kicks[-1] + KICK_SPACING * period:
+        raise ValueError("no whole cycle between the kicks and the tones")
     times = edges[-2] + np.arange(BIAS_POINTS) / BIAS_POINTS * (edges[-1] - edges[-2])
     bias = {name: np.interp(times, t, wave) for name, wave in core.items()}
 
-    hz_per_volt, swing = slow_sensitivity(t, differential, slow)
+    sensitivities, swing = slow_sensitivity(t, differential, slow)
     return dict(phases=phases, sensitivity=sensitivity, carrier=1 / period, bias=bias,
                 bias_phases=2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS,
-                slow=dict(zip(SLOW_NODES, hz_per_volt)), slow_swing=dict(zip(SLOW_NODES, swing)))
+                slow=sensitivities, slow_swing=swing)
 
 
 def _spectra(folder, name, count):
@@ -254,16 +349,16 @@ def core_noise(corner, band, cm, vctrl, bias, carrier):
 
 
 def slow_node_noise(corner, band, cm, vctrl):
-    """Voltage noise of each slow node (V^2/Hz) at the oscillator's DC operating point."""
+    """Voltage noise of each summed slow node (V^2/Hz) at the oscillator's DC operating point."""
     folder = corner.folder / "noise"
     lines = ["slow bias node noise", *_oscillator(corner, band, cm, vctrl), ".control"]
-    for index, (node, _, _) in enumerate(SLOW_NODES.values()):
-        lines += [f"noise v({node}) vtune {NOISE_SWEEP}", f"setplot noise{2 * index + 1}",
+    for index, name in enumerate(SUMMED):
+        lines += [f"noise v({SLOW_NODES[name]}) vtune {NOISE_SWEEP}", f"setplot noise{2 * index + 1}",
                   f"wrdata slow_{index}.txt onoise_spectrum"]
     lines += [".endc", ".end"]
     ngspice.run("\n".join(lines) + "\n", folder, "slow_noise")
-    frequency, spectra = _spectra(folder, "slow", len(SLOW_NODES))
-    return frequency, dict(zip(SLOW_NODES, spectra))
+    frequency, spectra = _spectra(folder, "slow", len(SUMMED))
+    return frequency, dict(zip(SUMMED, spectra))
 
 
 def reset_pulse(corner, code, vcp):
@@ -317,3 +412,117 @@ def pump_noise(corner, code, vcp):
     ngspice.run("\n".join(lines) + "\n", folder, "pump_noise")
     frequency, spectra = _spectra(folder, "pump", 1)
     return frequency, spectra[0] * reset_pulse(corner, code, vcp) * FREF
+
+
+def driven_run(corner, band, cm, vctrl, name, tones):
+    """Sensitivity (Hz/V) of one slow node driven alone at the given tones, and vctl's phasor per volt."""
+    tones = np.sort(np.asarray(tones, dtype=float))
+    window = 1 / tones[0]
+    if not np.allclose(tones * window, np.round(tones * window), atol=1e-6):
+        raise ValueError("every tone must be a whole number of the lowest tone's cycles")
+    impedance = node_impedances(corner, band, cm, vctrl, (name,))[name]
+    node = SLOW_NODES[name]
+    lines = [f"{name} driven alone", *_oscillator(corner, band, cm, vctrl),
+             "ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)"]
+    # each tone starts as a cosine, 20 ns before the window, and runs to the end
+    for index, tone in enumerate(tones):
+        current = TONE_SWING / _at(impedance, tone)
+        lines.append(f"itone{index} 0 {node} sin(0 {current:.4e} {tone:.6e} {TONE_START - 20e-9:.6e} 0 90)")
+    probes = f"v(xclk.tank_p) v(xclk.tank_n) v({node}) v(xclk.vctl)"
+    lines += [".options method=trap", ".control", f"save {probes}",
+              f"tran {STEP} {TONE_START + window + 1e-9} 0 {STEP}", f"wrdata driven.txt {probes}", ".endc", ".end"]
+    folder = corner.folder / "driven"
+    ngspice.run("\n".join(lines) + "\n", folder, "driven")
+    t, (tank_p, tank_n, own, vctl) = measure.wrdata(folder / "driven.txt", 4)
+    edges = measure.crossings(t, tank_p - tank_n, 0.0)
+    centres = 0.5 * (edges[1:] + edges[:-1])
+    traces = [1 / np.diff(edges), cycle_means(t, own, edges), cycle_means(t, vctl, edges)]
+    hertz, volts, follower = tone_phasors(centres, traces, TONE_START, window, tones)
+    if np.any(np.abs(volts) < 1e-3):
+        raise ValueError(f"node {name} moved less than 1 mV at a tone: {np.abs(volts)}")
+    return tones, np.abs(hertz / volts), follower / volts
+
+
+def step_run(corner, band, cm, vctrl, name):
+    """DC sensitivity (Hz/V) of one slow node stepped alone in a settled oscillator, and its step (V)."""
+    impedance = node_impedances(corner, band, cm, vctrl, (name,))[name]
+    node = SLOW_NODES[name]
+    stop = STEP_START + STEP_HOLD
+    lines = [f"{name} stepped alone", *_oscillator(corner, band, cm, vctrl),
+             "ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
+             f"istep 0 {node} {_pwl(step_drive(impedance, STEP_START, STEP_SWING[name]))}"]
+    probes = f"v(xclk.tank_p) v(xclk.tank_n) v({node})"
+    lines += [".options method=trap", ".control", f"save {probes}",
+              f"tran {STEP} {stop} 0 {STEP}", f"wrdata step.txt {probes}", ".endc", ".end"]
+    folder = corner.folder / "step"
+    ngspice.run("\n".join(lines) + "\n", folder, "step")
+    t, (tank_p, tank_n, own) = measure.wrdata(folder / "step.txt", 3)
+    edges = measure.crossings(t, tank_p - tank_n, 0.0)
+    centres = 0.5 * (edges[1:] + edges[:-1])
+    frequency, volts = 1 / np.diff(edges), cycle_means(t, own, edges)
+    before = (centres >= STEP_START - STEP_READ) & (centres < STEP_START)
+    after = (centres >= stop - STEP_READ) & (centres < stop)
+    if np.count_nonzero(before) < 20 or np.count_nonzero(after) < 20:
+        raise ValueError("too few cycles around the step")
+    step = np.mean(volts[after]) - np.mean(volts[before])
+    if abs(step) < 2e-3:
+        raise ValueError(f"node {name} moved {step * 1e3:.2f} mV on its step")
+    return abs((np.mean(frequency[after]) - np.mean(frequency[before])) / step), step
+
+
+def foot_point(corner, band, cm, vctrl):
+    """Mean drain voltage and current of the core's foot and the replica's, and vctl, in the running oscillator."""
+    probes = ["v(xclk.xvco.xcore.foot)", "@n.xclk.xvco.xcore.xmf.nsg13_lv_nmos[ids]",
+              "v(xclk.xvco.xrep.rfoot)", "@n.xclk.xvco.xrep.xrf.nsg13_lv_nmos[ids]", "v(xclk.vctl)",
+              "v(xclk.tank_p)", "v(xclk.tank_n)"]
+    lines = ["foot operating point", *_oscillator(corner, band, cm, vctrl),
+             "ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
+             ".options method=trap", ".control", f"save {' '.join(probes)}",
+             f"tran {STEP} 100n 0 {STEP}", f"wrdata foot.txt {' '.join(probes)}", ".endc", ".end"]
+    folder = corner.folder / "foot"
+    ngspice.run("\n".join(lines) + "\n", folder, "foot")
+    t, columns = measure.wrdata(folder / "foot.txt", len(probes))
+    edges = measure.crossings(t, columns[-2] - columns[-1], 0.0)
+    edges = edges[edges > 80e-9]
+    if edges.size < 20:
+        raise ValueError("the oscillator gave too few cycles from 80 to 100 ns")
+    names = ("foot_v", "foot_ma", "replica_foot_v", "replica_foot_ma", "vctl_v")
+    return {name: measure.mean(t, wave, edges[0], edges[-1]) for name, wave in zip(names, columns)}
+
+
+def main():
+    import argparse
+
+    parser = argparse.ArgumentParser(description="one slow node driven or stepped alone, or the feet's operating point")
+    parser.add_argument("part", choices=("driven", "step", "foot"))
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--band", type=int, default=3)
+    parser.add_argument("--cm", type=int, required=True)
+    parser.add_argument("--vctrl", type=float, required=True)
+    parser.add_argument("--node", choices=tuple(SLOW_NODES), default="vctl")
+    parser.add_argument("--tones", type=float, nargs="+", default=[2e6, 20e6])
+    args = parser.parse_args()
+    corner = ngspice.corner_from_environment(f"noise-{args.part}", args.corner)
+    if args.part == "driven":
+        tones, hertz_per_volt, follower = driven_run(corner, args.band, args.cm, args.vctrl, args.node, args.tones)
+        for tone, value, ratio in zip(tones, hertz_per_volt, follower):
+            print(f"sensitivity_{args.node}_{tone / 1e3:.0f}khz_mhz_per_v = {value / 1e6:.2f}")
+            print(f"vctl_per_{args.node}_{tone / 1e3:.0f}khz = {abs(ratio):.4f}")
+    elif args.part == "step":
+        hertz_per_volt, step = step_run(corner, args.band, args.cm, args.vctrl, args.node)
+        print(f"sensitivity_{args.node}_dc_mhz_per_v = {hertz_per_volt / 1e6:.2f}")
+        print(f"step_{args.node}_mv = {step * 1e3:.2f}")
+    else:
+        for name, value in foot_point(corner, args.band, args.cm, args.vctrl).items():
+            scale = 1e3 if name.endswith("_ma") else 1.0
+            print(f"{name} = {value * scale:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as error:
+        import sys
+
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -81,6 +81,26 @@ def frequency_noise_to_timing(frequency, frequency_psd, carrier):
     return frequency_psd / (2 * np.pi * frequency * carrier) ** 2
 
 
+def sensitivity_curve(frequency, measured, hertz_per_volt):
+    """A slow node's sensitivity (Hz/V) at each frequency from its readings at driven tones.
+
+    Between tones the curve is linear in log frequency, and beyond the lowest and the highest
+    tone it stays at that tone's value.
+    """
+    measured = np.asarray(measured, dtype=float)
+    hertz_per_volt = np.asarray(hertz_per_volt, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if measured.ndim != 1 or measured.size < 1 or hertz_per_volt.shape != measured.shape:
+        raise ValueError("tone frequencies and sensitivities must be vectors of the same length")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(hertz_per_volt))):
+        raise ValueError("sensitivities hold non-finite values")
+    if measured[0] <= 0 or np.any(np.diff(measured) <= 0):
+        raise ValueError("tone frequencies must be positive and increasing")
+    if np.any(frequency <= 0) or not np.all(np.isfinite(frequency)):
+        raise ValueError("frequencies must be finite and positive")
+    return np.interp(np.log(frequency), np.log(measured), hertz_per_volt)
+
+
 def tank_timing(frequency, sensitivity, white, excess, carrier):
     """Timing noise of the tank from its impulse sensitivity and the noise current at each phase.
 

@@ -348,6 +348,30 @@ def test_pump_noise_by_charge_balance():
     assert noise.rms_jitter(frequency, noise.pump_input_timing(psd, loop)) == pytest.approx(expected, rel=0.01)
 
 
+def test_sensitivity_curve_between_readings():
+    tones = [2e6, 5e6, 20e6]
+    values = [0.65e9, 0.92e9, 1.33e9]
+    frequency = np.array([1e4, 1e6, 2e6, np.sqrt(10) * 1e6, 10e6, 20e6, 40e6])
+    found = noise.sensitivity_curve(frequency, tones, values)
+    assert found == pytest.approx([0.65e9, 0.65e9, 0.65e9, 0.785e9, 1.125e9, 1.33e9, 1.33e9], rel=1e-9)
+    # a falling curve in the same places
+    found = noise.sensitivity_curve(frequency, tones, values[::-1])
+    assert found == pytest.approx([1.33e9, 1.33e9, 1.33e9, 1.125e9, 0.785e9, 0.65e9, 0.65e9], rel=1e-9)
+
+
+@pytest.mark.parametrize("tones, values, frequency", [
+    ([5e6, 2e6], [1e9, 1e9], np.logspace(3, 8, 6)),
+    ([2e6, 5e6], [1e9, np.nan], np.logspace(3, 8, 6)),
+    ([2e6, 5e6], [1e9], np.logspace(3, 8, 6)),
+    ([], [], np.logspace(3, 8, 6)),
+    ([0, 5e6], [1e9, 1e9], np.logspace(3, 8, 6)),
+    ([2e6, 5e6], [1e9, 1e9], [0.0, 1e6]),
+])
+def test_sensitivity_curve_garbled_fails(tones, values, frequency):
+    with pytest.raises(ValueError):
+        noise.sensitivity_curve(frequency, tones, values)
+
+
 def test_tank_rejects_flicker_with_a_symmetric_sensitivity():
     theta = np.linspace(0, 2 * np.pi, 32, endpoint=False)
     frequency = np.array([1e4, 1e6])
@@ -476,20 +500,48 @@ def test_matrix_exponential():
 
 def test_slow_sensitivity_of_known_nodes():
     from bench import noise as noise_bench
-    drives = [cycles / noise_bench.SINE_WINDOW for _, _, cycles in noise_bench.SLOW_NODES.values()]
-    t = np.arange(0, noise_bench.SINE_START + noise_bench.SINE_WINDOW + 1e-9, 2e-12)
-    nodes = np.array([3e-3 * np.sin(2 * np.pi * drive * t) for drive in drives])
-    # the second node also follows half of the first, so the first's whole effect includes it
-    nodes[1] += 0.5 * nodes[0]
-    hertz_per_volt = np.array([-200e6, 1e9, 50e6, -300e6, 10e6])
-    frequency = 5e9 + 1e12 * t + hertz_per_volt @ nodes
+    kicks, stop = noise_bench.schedule(1 / 5e9)
+    t = np.arange(0, stop, 2e-12)
+    window = (t >= noise_bench.TONE_START) & (t <= noise_bench.TONE_START + noise_bench.TONE_WINDOW)
+    tones = {name: 1e6 * np.array(values) for name, values in
+             dict(vctl=[650, 800, 1100, 1330], top_gate=[-300, -320, -400, -450],
+                  varactor_bias=[500, 450, 300, 200], varactor_well=[-40, -40, -40, -40]).items()}
+    nodes = {name: np.zeros_like(t) for name in noise_bench.SUMMED}
+    frequency = 5e9 + 2e11 * t - 3e6 * np.exp(-t / 20e-9)
+    for name in noise_bench.SUMMED:
+        for hertz, tone in zip(tones[name], noise_bench.tone_frequencies(name)):
+            wave = 2e-3 * np.sin(2 * np.pi * tone * (t - noise_bench.TONE_START) + 0.3) * window
+            nodes[name] += wave
+            frequency += hertz * wave
+            if name == "vctl":
+                # vctl's tones also move the varactor bias, so its whole effect holds that path
+                nodes["varactor_bias"] += 0.3 * wave
+                frequency += 0.3 * 500e6 * wave
     phase = 2 * np.pi * np.concatenate([[0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(t))])
-    found, own = noise_bench.slow_sensitivity(t, np.sin(phase), nodes)
-    expected = np.abs(hertz_per_volt)
-    expected[0] = abs(-200e6 + 0.5 * 1e9)
-    assert found == pytest.approx(expected, rel=0.02)
+    found, swing = noise_bench.slow_sensitivity(t, np.sin(phase), nodes)
+
+    expected = dict(tones)
+    expected["vctl"] = np.abs(tones["vctl"] + 0.3 * 500e6)
+    for name in noise_bench.SUMMED:
+        assert found[name]["frequency"] == pytest.approx(noise_bench.tone_frequencies(name))
+        assert found[name]["hertz_per_volt"] == pytest.approx(np.abs(expected[name]), rel=0.02)
+        assert swing[name] == pytest.approx(2e-3, rel=0.01)
+    small = {name: trace * 0.2 for name, trace in nodes.items()}
     with pytest.raises(ValueError):
-        noise_bench.slow_sensitivity(t, np.sin(phase), nodes * 0.1)
+        noise_bench.slow_sensitivity(t, np.sin(phase), small)
+    short = t < noise_bench.TONE_START + 30e-9
+    with pytest.raises(ValueError):
+        noise_bench.slow_sensitivity(t[short], np.sin(phase[short]), {n: v[short] for n, v in nodes.items()})
+
+
+def test_tones_are_whole_cycles_and_distinct():
+    from bench import noise as noise_bench
+    cycles = [value for name in noise_bench.SUMMED for value in noise_bench.TONES[name]]
+    assert len(cycles) == len(set(cycles))
+    for name in noise_bench.SUMMED:
+        tones = noise_bench.tone_frequencies(name)
+        assert len(tones) >= 4 and np.all(np.diff(tones) > 0)
+        assert 2e6 <= tones[0] and tones[-1] <= 40e6
 
 
 class FakeOscillator:
