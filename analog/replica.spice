@@ -7,6 +7,6 @@
 XRT rmid vbr vdd vdd sg13_lv_pmos w=80u l=1u ng=8 $ top source / 16
 XRC vrep vcas rmid vdd sg13_lv_pmos w=80u l=0.5u ng=8 $ cascode, vsg 0.45 v
 XRN vrep vrep rfoot vss sg13_lv_nmos w=18u l=0.18u ng=4 $ core nmos / 8
-XRF rfoot vctl vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ core foot / 16
+XRF rfoot vctl vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ core foot / 16, 0.221 v at 72 ua at ss, band 3, code 22
 
 .ends replica

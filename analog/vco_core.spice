@@ -26,6 +26,10 @@ XMN1 tank_p tank_n foot vss sg13_lv_nmos w=144u l=0.18u ng=32 $ l 0.18 has 50 mv
 XMN2 tank_n tank_p foot vss sg13_lv_nmos w=144u l=0.18u ng=32 $ 4.2 ua/um, gm/id 16, vgs 0.43 v at ss
 
 * common-mode foot
-XMF foot vctl vss vss sg13_lv_nmos w=48u l=0.13u ng=32 $ triode, 35 mv at 1.28 ma and ss, fingers as in the replica
+* the foot is a transconductor, not a triode resistor: in the running oscillator at band 3
+* (bench.noise foot) it has 0.213 v across it at 1.14 ma at ss (cm code 22), 0.202 v at 1.26 ma
+* at tt (code 17) and 0.201 v at 1.39 ma at ff (code 14), so vctl moves the core's current as
+* well as its common mode
+XMF foot vctl vss vss sg13_lv_nmos w=48u l=0.13u ng=32 $ fingers as in the replica
 
 .ends vco_core
