@@ -194,12 +194,16 @@ Oscillator references still pushing the VCO
 
    The cmfb bench reads 98.8, 91.5 and 117.1 MHz/V at tt, ss and ff with the design as it stands, against
    the specification's budget of 24 MHz/V for the VCO. Holding paths ideally in the design of attempt 7
-   shows the shares: the top-source gate about 33 MHz/V, ``vctl`` (which moves 0.023 V/V, worth about
-   4.6 GHz per volt on ``vctl`` at 20 MHz) most of the rest, the references nothing, and with all of these
-   held 19.8 MHz/V is left to the top source's output conductance and drain capacitance. Its gds/ID is about
+   shows the shares: the top-source gate about 33 MHz/V, ``vctl`` (which moves 0.023 V/V) most of the
+   rest, the references nothing, and with all of these held 19.8 MHz/V is left to the top source's output conductance and drain capacitance. Its gds/ID is about
    30 %/V at 0.22 V across it, and its 0.5 pF drain overlap keeps its gate 2 to 3 % off ``vdd`` whatever the
    decoupling. The plan's second step, a regulated core rail, is an architecture change that needs its own
    review before it is drawn, so the row stays open.
+
+   This note first gave ``vctl`` about 4.6 GHz/V at 20 MHz, a figure that no run reproduces. Driven alone
+   at 20 MHz in the oscillator deck at band 3 (``python3 -m bench.noise driven``, working tree of branch
+   ``noise``, schematic), ``vctl`` moves the tank 1.33 GHz/V at ss (cm code 22, ``vctrl`` 0.585 V) and
+   1.49 GHz/V at tt (code 17, 0.639 V), and 0.63 and 0.68 GHz/V at 2 MHz.
 
 Oscillator settling
    The tank common mode drops about 45 mV at start-up and the varactor gates and their bias recover slowly.
@@ -476,3 +480,132 @@ Decks that read only the tank
    corner and 340 to 544 s of wall time, and the loop bench, now the longest, 700 to 754 s of CPU.
    The clean-clone CI run of commit 584a9bf, with one wrdata reader for every bench, passed in 1620 s and
    161.6 CPU-minutes with the same value for every row at every corner.
+
+Noise estimate
+--------------
+
+The notes below were met while the model's jitter estimate was mended (design review, "MR1" to "MR3"
+and "MR7"). Figures are from the schematic. Model bench figures come from ``signoff sim
+signoff/mobiq.toml model --corner C`` on commit 4f13e32, run beside other work on the machine, and the
+other runs from ``python3 -m bench.noise`` on the working tree of branch ``noise`` with the same code.
+
+Timing noise 2 pi too high
+   The estimate read 31.8 ps at ss in the clean-clone CI run of commit 6fc974a, almost all of it from the
+   slow bias nodes. ``frequency_noise_to_timing`` divided the frequency noise by (f f0)^2, while the timing
+   error is the integral of the fractional frequency error, so S_x = S_f / (2 pi f f0)^2. No test of the
+   noise path had a known answer. The conversion now has the 2 pi, and each conversion is tested against a
+   signal with a known answer: the edges of a sinusoidal FM tone (Δf / (√2 · 2 pi f_m f0) rms), the edges
+   of a PM tone through ``timing_from_dbc``, a slow current tone through the tank's mean impulse
+   sensitivity, white current noise accumulated over ten cycles (2 pi^2 c T for a c / f^2 spectrum), the
+   filter's whole noise on ``vctrl`` against kT (1 / C3 - 1 / (C1 + C2 + C3)), and a pump current tone
+   against the charge balance I / (Kd Icp fref). Each fails at a factor of 2.
+
+Sine drives that never stopped
+   The slow nodes' sine drives gave a cycle count as their seventh parameter. That parameter is
+   LTspice's, and ngspice ignores it, so the drives ran on through the charge kicks that followed them. The
+   drives are now PWL currents, ramped in and out over 10 ns, and the kicks come first, from 25 ns, where
+   the tank's amplitude is within 1 % of its final value.
+
+Slow-node sensitivities
+   The old reading fitted one 80 ns window beside a cubic drift while the oscillator still settled, and
+   gave ``vset`` 2.28 GHz/V at ss. ``vset`` was then summed beside ``vctl``, although it reaches the tank
+   only through ``vctl``, whose spectrum already holds its noise, and each node's one reading was applied at
+   every offset.
+
+   Each summed node (``vctl``, the top source's gate ``vbp``, the varactor bias ``vgb`` and the varactor
+   well) is now driven at four tones of its own, 2.5 MHz apart from 2.5 to 40 MHz, each a whole number of
+   cycles of a 400 ns window from 70 ns. Each tone's current is sized from the node's impedance (an AC run
+   at the operating point) to move it by 2 mV. With 4 mV a tone the oscillator's mean frequency moved by
+   about 13 MHz at ss, and the products of the tones fell on each other's frequencies. One least-squares
+   fit beside a linear drift gives every tone's phasor in the tank frequency and in each node. A quadratic
+   drift is nearly collinear with the one-cycle tone, and with it ``vctl`` read 48 mV at 2.5 MHz where it
+   moved 4.4 mV. The sensitivity at a tone is the frequency's phasor over the node's own, the node's whole
+   effect through whatever it moves. The model interpolates it linearly in log frequency between tones
+   and holds the lowest and the highest tone's value beyond them. ``vset`` is not summed.
+
+   The bench's readings at ss (band 4, cm code 22, ``vctrl`` 0.584 V) are given below in MHz/V, with a run
+   of ``vctl`` driven alone (``python3 -m bench.noise driven``) at the same point.
+
+   ========================  ========  ========  ========  ========  ===========
+   Node                      2.5 MHz   7.5 MHz   20 MHz    40 MHz    run
+   ========================  ========  ========  ========  ========  ===========
+   ``vctl``                  673       956       1176      1213      model bench
+   ``vctl``, driven alone    605                 1224                driven run
+   ========================  ========  ========  ========  ========  ===========
+
+   The other nodes read at their own tones in the same bench run:
+
+   ==================  =====================================================
+   Node                MHz/V at the tones
+   ==================  =====================================================
+   top source's gate   1301 (5 MHz), 885 (12.5), 648 (25), 583 (35)
+   varactor bias       73 (10 MHz), 48 (15), 60 (27.5), 58 (37.5)
+   varactor well       56 (17.5 MHz), 49 (22.5), 64 (30), 105 (32.5)
+   ==================  =====================================================
+
+   The bench reads ``vctl`` 11 % above the run of ``vctl`` alone at 2.5 MHz and 4 % below it at 20 MHz.
+   ``vset`` driven alone at the same point moves the tank 75 MHz/V at 2.5 MHz and 182 MHz/V at 20 MHz,
+   and ``vctl`` follows it by 0.123 and 0.143 V/V.
+
+   At band 3 (code 22, 0.585 V) the run of ``vctl`` alone reads 631 MHz/V at 2 MHz and 1327 MHz/V at
+   20 MHz, against the review's 0.65 and 1.33 GHz/V.
+
+   Each summed node was also stepped alone in a settled oscillator at the same point (``python3 -m
+   bench.noise step``), held 240 ns and read over its last 20 ns, since the varactor bias takes about
+   100 ns to recover after a step. A DC point in the model bench would cost about as much again as its
+   tones, so the bench does not take one, and below the lowest tone the model keeps that tone's value. For
+   ``vctl`` that value lies above the DC reading, so the estimate errs high. For the top source's gate and
+   the varactor bias it lies 20 and 23 % below, and raising both nodes' whole curves by that much would
+   take the estimate at ss to about 0.90 ps.
+
+   ==================  ===========  ====================
+   Node                DC, MHz/V    step
+   ==================  ===========  ====================
+   ``vctl``            333          12.5 mV
+   top source's gate   1631         10.3 mV
+   varactor bias       95           9.9 mV
+   varactor well       55           39.8 mV
+   ==================  ===========  ====================
+
+   The sensitivity run is 480 ns of the oscillator where the old one was 150 ns. The model bench read 122,
+   161 and 167 s more CPU at tt, ss and ff than in the clean-clone CI run of commit 6fc974a, on a machine
+   shared with other work.
+
+Foot working as a transconductor
+   The foot's comment gave 35 mV across ``XMF`` in triode at ss. In the running oscillator at band 3
+   (``python3 -m bench.noise foot``, mean over 80 to 100 ns) it reads as below, so ``vctl`` moves the
+   core's current as well as its common mode. No device was changed.
+
+   ======  =======  ==========  =====================  =========================  ========
+   Corner  cm code  ``vctrl``   foot (``XMF``)         replica's foot (``XRF``)   ``vctl``
+   ======  =======  ==========  =====================  =========================  ========
+   tt      17       0.639 V     0.202 V at 1.265 mA    0.189 V at 78.0 uA         0.661 V
+   ss      22       0.585 V     0.213 V at 1.140 mA    0.221 V at 72.3 uA         0.673 V
+   ff      14       0.707 V     0.201 V at 1.389 mA    0.174 V at 83.7 uA         0.642 V
+   ======  =======  ==========  =====================  =========================  ========
+
+Jitter estimate
+   The estimate now meets its row at ss and stays under 1.5 ps at every corner. It misses the stretch
+   row at ff only. At ss the slow nodes give 0.65 ps together, slightly over the 0.6 ps that the plan
+   gives them. Each figure is in ps at the middle target (5.00 GHz), with the bench's CPU and wall time.
+
+   ====================  =========  =========  =========
+   Source                tt         ss         ff
+   ====================  =========  =========  =========
+   ``vctl``              0.708      0.558      0.914
+   top source's gate     0.522      0.321      0.727
+   pump                  0.443      0.499      0.384
+   filter                0.189      0.215      0.159
+   varactor bias         0.174      0.074      0.333
+   tank                  0.132      0.115      0.160
+   reference             0.136      0.135      0.136
+   divider               0.066      0.065      0.066
+   varactor well         0.020      0.009      0.031
+   total                 1.038      0.867      1.303
+   band, ``vctrl`` (V)   3, 0.639   4, 0.584   1, 0.713
+   CPU, wall (s)         847, 504   956, 604   867, 515
+   ====================  =========  =========  =========
+
+   The model bench took 725, 795 and 700 s of CPU at tt, ss and ff in the clean-clone CI run of commit
+   6fc974a. These runs shared the machine with other work, so their times read high by an unknown
+   amount.
