@@ -71,9 +71,34 @@ def reference_dbc(frequency):
 
 
 def frequency_noise_to_timing(frequency, frequency_psd, carrier):
-    """Timing noise of an oscillator whose frequency carries noise of frequency_psd (Hz^2/Hz)."""
+    """Timing noise of an oscillator whose frequency carries noise of frequency_psd (Hz^2/Hz).
+
+    The timing error is the integral of the fractional frequency error, so S_x = S_f / (2 pi f f0)^2.
+    """
+    frequency, frequency_psd = _spectrum(frequency, frequency_psd)
+    if not (np.isfinite(carrier) and carrier > 0):
+        raise ValueError(f"carrier must be a positive frequency, not {carrier!r}")
+    return frequency_psd / (2 * np.pi * frequency * carrier) ** 2
+
+
+def sensitivity_curve(frequency, measured, hertz_per_volt):
+    """A slow node's sensitivity (Hz/V) at each frequency from its readings at driven tones.
+
+    Between tones the curve is linear in log frequency, and beyond the lowest and the highest
+    tone it stays at that tone's value.
+    """
+    measured = np.asarray(measured, dtype=float)
+    hertz_per_volt = np.asarray(hertz_per_volt, dtype=float)
     frequency = np.asarray(frequency, dtype=float)
-    return np.asarray(frequency_psd, dtype=float) / (frequency * carrier) ** 2
+    if measured.ndim != 1 or measured.size < 1 or hertz_per_volt.shape != measured.shape:
+        raise ValueError("tone frequencies and sensitivities must be vectors of the same length")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(hertz_per_volt))):
+        raise ValueError("sensitivities hold non-finite values")
+    if measured[0] <= 0 or np.any(np.diff(measured) <= 0):
+        raise ValueError("tone frequencies must be positive and increasing")
+    if np.any(frequency <= 0) or not np.all(np.isfinite(frequency)):
+        raise ValueError("frequencies must be finite and positive")
+    return np.interp(np.log(frequency), np.log(measured), hertz_per_volt)
 
 
 def tank_timing(frequency, sensitivity, white, excess, carrier):
