@@ -1,4 +1,4 @@
-.subckt pfd vdd vss ref fb up upb dn dnb
+.subckt pfd vdd vss ref fb up upb dn dnb late
 
 * input inverters, so the state machine fires on rising edges
 XMNIR refn ref vss vss sg13_lv_nmos w=1u l=0.13u $ sharp edge into the input nand
@@ -102,5 +102,66 @@ XMNDC dn dnc vss vss sg13_lv_nmos w=2u l=0.13u $ falls as soon as dnc rises
 XMNDD dn dnb vss vss sg13_lv_nmos w=1u l=0.13u $ keeps dn low until dnb falls
 XMPDC dn dnc ndb vdd sg13_lv_pmos w=6u l=0.13u $ 2-stack, about 40 ff of pump switch gate
 XMPDD ndb dnb vdd vdd sg13_lv_pmos w=6u l=0.13u $ 2-stack, rises only once dnb is low
+
+* phase window
+* The delayed reference samples whether up or dn is still on. An RC sets most of the delay, as in
+* the reset delay, so the window follows the locked pulses over the corners.
+XMNLR refa ref vss vss sg13_lv_nmos w=0.3u l=0.13u $ light tap, keeps ref's edge into the detector
+XMPLR refa ref vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ light tap, keeps ref's edge into the detector
+XMNLF fbdummy fb vss vss sg13_lv_nmos w=0.3u l=0.13u $ same load on fb, so the offset holds
+XMPLF fbdummy fb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ same load on fb, so the offset holds
+XMNLD refb refa vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives the rc
+XMPLD refb refa vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives the rc
+XRLW refb refc vss rppd w=0.5u l=32u $ about 16.5 kohm
+XCLW refc vss cap_cmim w=3.65u l=3.65u $ 20 ff, about 0.45 ns with the resistor's own capacitance
+XMNLS samplen refc vss vss sg13_lv_nmos w=0.5u l=0.13u $ slow input, threshold near half supply
+XMPLS samplen refc vdd vdd sg13_lv_pmos w=1u l=0.13u $ slow input, threshold near half supply
+XMNLT sample samplen vss vss sg13_lv_nmos w=1u l=0.13u $ clocks three gates and an inverter
+XMPLT sample samplen vdd vdd sg13_lv_pmos w=2u l=0.13u $ clocks three gates and an inverter
+XMNLV samplen_late sample vss vss sg13_lv_nmos w=0.3u l=0.13u $ one gate
+XMPLV samplen_late sample vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ one gate
+
+* sampled node, high while up or dn is on
+* The smallest gates hang on up and dnb, where 20 to 40 ff of pump switch gate already sit. On upn
+* and dnn, whose loads differ, one gate raised the detector's gain by about 5 %, and on the latch
+* nodes by about 1 %, through the reset timing.
+XMNLU upq up vss vss sg13_lv_nmos w=0.15u l=0.13u $ smallest load on up
+XMPLU upq up vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ smallest load on up
+XMNLP pulse upq nlp vss sg13_lv_nmos w=0.5u l=0.13u
+XMNLQ nlp dnb vss vss sg13_lv_nmos w=0.15u l=0.13u $ smallest load on dnb
+XMPLP pulse upq vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMPLQ pulse dnb vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ smallest load on dnb
+
+* master, transparent while sample is low
+* The input nmos takes samplen_late, which falls after sample rises, so the keeper holds m1 low
+* before the input lets go. On samplen, m1 floated low for an inverter delay, and the edge of
+* sample kicked it over half supply at ss.
+XMPM1 nm1 pulse vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMPM2 m1 sample nm1 vdd sg13_lv_pmos w=1u l=0.13u
+XMNM2 m1 samplen_late nm2 vss sg13_lv_nmos w=0.5u l=0.13u
+XMNM1 nm2 pulse vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMNM3 m2 m1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMPM3 m2 m1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMPM4 nm3 m2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ keeper, weaker than the input stage
+XMPM5 m1 samplen nm3 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMNM5 m1 sample nm4 vss sg13_lv_nmos w=0.3u l=0.13u
+XMNM4 nm4 m2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ keeper, weaker than the input stage
+
+* slave, transparent while sample is high
+* A full keeper would make the slave bistable at DC, and nothing else sets it there. The keeper
+* therefore holds only a low state, and an off nmos leaks a high one away once the detector idles,
+* so the operating point has late low. A high state loses under 30 mV in a reference period and
+* lasts more than 20 us.
+XMPS1 ns1 m1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMPS2 s1 samplen ns1 vdd sg13_lv_pmos w=1u l=0.13u
+XMNS2 s1 sample ns2 vss sg13_lv_nmos w=0.5u l=0.13u
+XMNS1 ns2 m1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMNS3 s2 s1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMPS3 s2 s1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMNS5 s1 samplen ns4 vss sg13_lv_nmos w=0.3u l=0.13u
+XMNS4 ns4 s2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ keeper for the low state
+XMNSL s1 vss vss vss sg13_lv_nmos w=1u l=0.13u $ off, out-leaks the two off pmos above s1
+XMNLO late s2 vss vss sg13_lv_nmos w=1u l=0.13u $ a flip-flop input and its wire
+XMPLO late s2 vdd vdd sg13_lv_pmos w=2u l=0.13u $ a flip-flop input and its wire
 
 .ends pfd

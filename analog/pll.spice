@@ -8,11 +8,11 @@
 .include clockgen.spice
 
 .subckt pll vdd vss ref pd cp_en b0 b1 b2 icp0 icp1 icp2 icp3 c0 c1 c2 c3 c4 sel_lo sel_mid sel_hi
-+ ck0 ck90 ck180 ck270 fb_clk cm_hi vctrl
++ ck0 ck90 ck180 ck270 fb_clk cm_hi late vctrl
 xbias vdd vss pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias
 
 * pump path
-xpfd vdd vss ref fb_clk up upb dn dnb pfd
+xpfd vdd vss ref fb_clk up upb dn dnb late pfd
 xcp vdd vss up upb dn dnb ib_cp cp_en icp0 icp1 icp2 icp3 vcp cp
 xlf vcp vctrl vss lf
 xpreset vdd vss ib_pre vctrl sel_lo sel_mid sel_hi preset
@@ -28,4 +28,5 @@ cw_fb fb_clk vss 6f $ wire load estimate, divider to pfd
 cw_vctrl vctrl vss 10f $ wire load estimate, filter to varactors
 cw_up up vss 2f $ wire load estimate
 cw_dn dn vss 2f $ wire load estimate
+cw_late late vss 3f $ wire load estimate, pfd to the logic's input flip-flop
 .ends pll

@@ -33,7 +33,7 @@ def deck(header, analog, leads):
                   f"Vf{index} fs{index} 0 pulse(0 {{vdd}} {fb_delay} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
                   f"Rf{index} fs{index} fb{index} 100",
                   f"Vpfd{index} vp{index} vdd 0", f"Vcp{index} vc{index} vdd 0",
-                  f"XP{index} vp{index} 0 ref{index} fb{index} up{index} upb{index} dn{index} dnb{index} pfd",
+                  f"XP{index} vp{index} 0 ref{index} fb{index} up{index} upb{index} dn{index} dnb{index} late{index} pfd",
                   f".nodeset v(xp{index}.upn)={{vdd}} v(xp{index}.dnn)={{vdd}}",
                   f"Iib{index} vdd ib{index} 10u",
                   f"XC{index} vc{index} 0 up{index} upb{index} dn{index} dnb{index} ib{index} en icp0 icp1 icp2 icp3 pump{index} cp",

@@ -60,7 +60,7 @@ def vctrl_coupling(corner, code, vlock):
              f"vsupply vdd 0 sin({vdd} {amplitude} {ripple.RIPPLE_HZ})", "vpd pd 0 0",
              "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
              "vref ref 0 0", "vfb fb 0 0", f"ven en 0 {vdd}",
-             "xpfd vdd 0 ref fb up upb dn dnb pfd",
+             "xpfd vdd 0 ref fb up upb dn dnb late pfd",
              f".nodeset v(xpfd.upn)={vdd} v(xpfd.dnn)={vdd}",
              code_sources("icp", code, 4, vdd),
              "xcp vdd 0 up upb dn dnb ib_cp en icp0 icp1 icp2 icp3 vcp cp",

@@ -276,7 +276,7 @@ def reset_pulse(corner, code, vcp):
              "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
              f"vref refsrc 0 pulse(0 {vdd} 1n {edge} {edge} {period / 2 - edge} {period})", "rref refsrc ref 100",
              f"vfb fbsrc 0 pulse(0 {vdd} 1n {edge} {edge} {period / 2 - edge} {period})", "rfb fbsrc fb 100",
-             "xpfd vdd 0 ref fb up upb dn dnb pfd", f".nodeset v(xpfd.upn)={vdd} v(xpfd.dnn)={vdd}",
+             "xpfd vdd 0 ref fb up upb dn dnb late pfd", f".nodeset v(xpfd.upn)={vdd} v(xpfd.dnn)={vdd}",
              f"ven en 0 {vdd}", code_sources("icp", code, 4, vdd),
              "xcp vdd 0 up upb dn dnb ib_cp en icp0 icp1 icp2 icp3 vcp cp", "xlf vcp vctrl 0 lf",
              f".ic v(vcp)={vcp} v(vctrl)={vcp} v(xlf.n1)={vcp}",

@@ -28,12 +28,13 @@ def deck(header, cell):
                   f"Rr{index} rs{index} ref{index} 100",
                   f"Vf{index} fs{index} 0 pulse(0 {{vdd}} {fb_delay} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
                   f"Rf{index} fs{index} fb{index} 100",
-                  f"X{index} vdd 0 ref{index} fb{index} up{index} upb{index} dn{index} dnb{index} pfd",
+                  f"X{index} vdd 0 ref{index} fb{index} up{index} upb{index} dn{index} dnb{index} late{index} pfd",
                   f".nodeset v(x{index}.upn)={{vdd}} v(x{index}.dnn)={{vdd}}",
                   f"Cu{index} up{index} 0 20f $ pump switch gate estimate",
                   f"Cub{index} upb{index} 0 20f $ pump switch gate estimate",
                   f"Cd{index} dn{index} 0 40f $ pump switch gate estimate",
-                  f"Cdb{index} dnb{index} 0 40f $ pump switch gate estimate", ""]
+                  f"Cdb{index} dnb{index} 0 40f $ pump switch gate estimate",
+                  f"Cl{index} late{index} 0 3f $ logic input flip-flop estimate", ""]
     lines += [f".tran 4p {START + (MEASURED_CYCLE + 1) * PERIOD + 1e-9}", ".control", "run"]
 
     # widths at half supply of the phases that steer current into vcp: up high and dnb low

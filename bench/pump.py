@@ -1,4 +1,4 @@
-"""Phase detector, pump and filter at lock: zero-charge phase, detector gain, enable and reference spur."""
+"""Phase detector, pump and filter at lock: zero-charge phase, detector gain, enable, reference spur and phase window."""
 
 import argparse
 import math
@@ -38,6 +38,14 @@ ENABLE_STOP = 45e-9
 # the oscillator at band 3 and the tt trim code
 BAND = 3
 CM_CODE = 15
+
+# phase errors of the window run, cycle by cycle, as reference lead over lock
+# A leading feedback edge is reset shortly after the reference, so late sees only the reference
+# leading. The slip is two divider input edges lost at 2.5 GHz.
+LATE_CYCLES = (("lock", 0.0), ("lock", 0.0), ("ref_lead", 1.2e-9), ("lock", 0.0),
+               ("fb_lead", -1.2e-9), ("lock", 0.0), ("slip", 0.8e-9), ("lock", 0.0))
+# the logic's input flip-flop and its wire
+LATE_LOAD = 3e-15
 
 
 # measurements
@@ -130,6 +138,77 @@ def tuning_slope(vctrl, frequency, at):
     return float(np.interp(at, vctrl, slopes))
 
 
+def pulses(t, v, level, polarity=1):
+    """Start and end of every whole pulse above level, or below it for polarity -1."""
+    if polarity not in (1, -1):
+        raise ValueError(f"polarity must be 1 or -1, got {polarity!r}")
+    starts = measure.crossings(t, v, level, polarity)
+    ends = measure.crossings(t, v, level, -polarity)
+    pairs = [(start, ends[ends > start][0]) for start in starts if np.any(ends > start)]
+    return np.array(pairs, dtype=float).reshape(-1, 2)
+
+
+def _one_pulse(pairs, centre, period, name):
+    inside = pairs[(pairs[:, 0] >= centre - period / 2) & (pairs[:, 0] < centre + period / 2)]
+    if inside.shape[0] != 1:
+        raise ValueError(f"{inside.shape[0]} {name} pulses in the cycle at {centre:g} s, not one")
+    return inside[0]
+
+
+def logic_level(t, v, at, vdd):
+    """0 or 1 for v at the time at; a level between 20 and 80 % of vdd is undecided and raises."""
+    t, v = measure._waveform(t, v)
+    if not t[0] <= at <= t[-1]:
+        raise ValueError(f"{at:g} s is outside the waveform")
+    fraction = float(np.interp(at, t, v)) / vdd
+    if 0.2 < fraction < 0.8:
+        raise ValueError(f"undecided level {fraction:.2f} of vdd at {at:g} s")
+    return int(fraction >= 0.8)
+
+
+def late_cycles(t, waves, cycles, vdd, period=PERIOD):
+    """Phase window of one detector against its locked pulses, and late cycle by cycle.
+
+    waves holds ref, sample, up, dnb, state (high while up or dn is) and late. cycles is the
+    sequence of (kind, error) that the run applied, one a reference edge. The first cycle carries
+    the start-up and is skipped. Each cycle's late is read at the next reference edge, where the
+    logic takes it. An error counts against the window only when it is beyond that cycle's window.
+    """
+    half = vdd / 2
+    refs = measure.crossings(t, waves["ref"], half)
+    if refs.size != len(cycles):
+        raise ValueError(f"{refs.size} reference edges against {len(cycles)} cycles")
+    samples = measure.crossings(t, waves["sample"], half)
+    ups = pulses(t, waves["up"], half)
+    downs = pulses(t, waves["dnb"], half, -1)
+    states = pulses(t, waves["state"], half)
+
+    windows, widths, clearances = [], [], []
+    counts = {kind: [0, 0] for kind in ("lock", "ref_lead", "fb_lead", "slip")}
+    for index, ((kind, error), ref) in enumerate(zip(cycles, refs)):
+        if kind not in counts:
+            raise ValueError(f"unknown cycle kind {kind!r}")
+        following = samples[(samples > ref) & (samples < ref + period / 2)]
+        if following.size != 1:
+            raise ValueError(f"{following.size} sampling edges in the half period after {ref:g} s")
+        window = following[0] - ref
+        if index == 0:
+            continue
+        if kind == "lock":
+            windows.append(window)
+            for pairs, name in ((ups, "up"), (downs, "dn")):
+                start, end = _one_pulse(pairs, ref, period, name)
+                widths.append(end - start)
+            clearances.append(following[0] - _one_pulse(states, ref, period, "state")[1])
+        counted = kind in ("lock", "slip") or abs(error) > window
+        if index + 1 < refs.size and counted:
+            counts[kind][0] += logic_level(t, waves["late"], refs[index + 1], vdd)
+            counts[kind][1] += 1
+    if not windows:
+        raise ValueError("no locked cycle after the first")
+    return dict(window=min(windows), pulse=max(widths), clearance=min(clearances), counts=counts)
+
+
 # decks
 
 def includes(corner):
@@ -170,6 +249,17 @@ def currents(corner, folder, code):
     return vcp, sink, source
 
 
+def stage_lines(index, vctrl, vdd):
+    return [f"xp{index} vdd 0 ref{index} fb{index} up{index} upb{index} dn{index} dnb{index} late{index} pfd",
+            f".nodeset v(xp{index}.upn)={vdd} v(xp{index}.dnn)={vdd}",
+            bias_line(f"b{index}", f"ib{index}"),
+            f"xc{index} vdd 0 up{index} upb{index} dn{index} dnb{index} ib{index} en icp0 icp1 icp2 icp3"
+            f" pump{index} cp",
+            f"vq{index} pump{index} vcp{index} 0",
+            f"xf{index} vcp{index} vctrl{index} 0 lf",
+            f".ic v(vcp{index})={vctrl} v(xf{index}.n1)={vctrl} v(vctrl{index})={vctrl}", ""]
+
+
 def lock_deck(corner, cases, code, cycles, name):
     """One pfd, pump, filter and bias an instance; ref leads fb by each case's lead."""
     vdd = corner.vdd
@@ -179,19 +269,11 @@ def lock_deck(corner, cases, code, cycles, name):
         lead = case["lead"]
         ref_at = START + max(-lead, 0.0)
         fb_at = START + max(lead, 0.0)
-        vctrl = case["vctrl"]
         lines += [f"vr{index} rs{index} 0 pulse(0 {vdd} {ref_at} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
                   f"rr{index} rs{index} ref{index} 100",
                   f"vf{index} fs{index} 0 pulse(0 {vdd} {fb_at} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
                   f"rf{index} fs{index} fb{index} 100",
-                  f"xp{index} vdd 0 ref{index} fb{index} up{index} upb{index} dn{index} dnb{index} pfd",
-                  f".nodeset v(xp{index}.upn)={vdd} v(xp{index}.dnn)={vdd}",
-                  bias_line(f"b{index}", f"ib{index}"),
-                  f"xc{index} vdd 0 up{index} upb{index} dn{index} dnb{index} ib{index} en icp0 icp1 icp2 icp3"
-                  f" pump{index} cp",
-                  f"vq{index} pump{index} vcp{index} 0",
-                  f"xf{index} vcp{index} vctrl{index} 0 lf",
-                  f".ic v(vcp{index})={vctrl} v(xf{index}.n1)={vctrl} v(vctrl{index})={vctrl}", ""]
+                  *stage_lines(index, case["vctrl"], vdd)]
     stop = START + (cycles - 0.5) * PERIOD
     begin = START + 1.5 * PERIOD
     probes = [f"i(vq{index}) v(vctrl{index})" for index in range(len(cases))]
@@ -228,13 +310,58 @@ def offsets(corner, folder, code, points):
     return results
 
 
+def late_deck(corner, points, code):
+    """Each vctrl point at its own zero-charge phase, the feedback edge moved cycle by cycle."""
+    vdd = corner.vdd
+    lines = ["phase window", includes(corner), f"vsupply vdd 0 {vdd}", "vpd pd 0 0", f"ven en 0 {vdd}",
+             *code_sources(code, vdd), ""]
+    earliest = min(point["offset"] + error for point in points for _, error in LATE_CYCLES)
+    ref_at = START + max(-earliest, 0.0)
+    for index, point in enumerate(points):
+        edges = []
+        for cycle, (_, error) in enumerate(LATE_CYCLES):
+            rise = ref_at + cycle * PERIOD + point["offset"] + error
+            edges += [f"{rise:.6g} 0", f"{rise + EDGE:.6g} {vdd}", f"{rise + PERIOD / 2:.6g} {vdd}",
+                      f"{rise + PERIOD / 2 + EDGE:.6g} 0"]
+        lines += [f"vr{index} rs{index} 0 pulse(0 {vdd} {ref_at} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
+                  f"rr{index} rs{index} ref{index} 100",
+                  f"vf{index} fs{index} 0 pwl(0 0 " + " ".join(edges) + ")",
+                  f"rf{index} fs{index} fb{index} 100",
+                  *stage_lines(index, point["vctrl"], vdd)[:-1],
+                  f"cl{index} late{index} 0 {LATE_LOAD}", ""]
+    stop = ref_at + (len(LATE_CYCLES) - 0.5) * PERIOD
+    probes = " ".join(f"v(ref{index}) v(xp{index}.sample) v(up{index}) v(dnb{index}) v(xp{index}.pulse)"
+                      f" v(late{index})" for index in range(len(points)))
+    lines += [".options method=trap", ".control", "save " + probes, f"tran 2p {stop} 0 {MAX_STEP}",
+              "wrdata late.txt " + probes, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def late_window(corner, folder, code, points):
+    """Window, longest locked pulse and late counts over the vctrl points."""
+    ngspice.run(late_deck(corner, points, code), folder, "late")
+    t, vectors = measure.wrdata(folder / "late.txt", 6 * len(points))
+    names = ("ref", "sample", "up", "dnb", "state", "late")
+    results = [late_cycles(t, dict(zip(names, vectors[6 * index:6 * index + 6])), LATE_CYCLES, corner.vdd)
+               for index in range(len(points))]
+    window = min(result["window"] for result in results)
+    pulse = max(result["pulse"] for result in results)
+    figures = dict(late_window_ps=window * 1e12, locked_pulse_max_ps=pulse * 1e12,
+                   late_margin_ps=(window - pulse) * 1e12,
+                   late_clearance_ps=min(result["clearance"] for result in results) * 1e12)
+    for kind, name in (("lock", "in_lock"), ("ref_lead", "on_error"), ("fb_lead", "on_fb_lead"), ("slip", "on_slip")):
+        figures[f"late_{name}"] = sum(result["counts"][kind][0] for result in results)
+        figures[f"late_{name}_cycles"] = sum(result["counts"][kind][1] for result in results)
+    return figures
+
+
 def enable_deck(corner):
     vdd = corner.vdd
     lines = ["pump enable", includes(corner), f"vsupply vdd 0 {vdd}", "vpd pd 0 0",
              *code_sources(CODE, vdd),
              f"vens ens 0 pulse(0 {vdd} {ENABLE_AT - 50e-12} 100p 100p 1 2)", "ren ens en 100",
              "vref ref 0 0", "vfb fb 0 0",
-             "xp vdd 0 ref fb up upb dn dnb pfd",
+             "xp vdd 0 ref fb up upb dn dnb late pfd",
              f".nodeset v(xp.upn)={vdd} v(xp.dnn)={vdd}",
              bias_line("b", "ib"),
              "xc vdd 0 up upb dn dnb ib en icp0 icp1 icp2 icp3 vcp cp",
@@ -332,6 +459,9 @@ def main():
 
     for key, value in enable(corner, folder).items():
         print(f"{key} = {value:.3f}")
+
+    for key, value in late_window(corner, folder, CODE, points).items():
+        print(f"{key} = {value:.1f}" if key.endswith("_ps") else f"{key} = {value}")
 
     # at lock, each point sits at its own zero-charge phase; the varactors are left off
     # vctrl, which can only raise the ripple

@@ -131,3 +131,118 @@ def test_tuning_slope_of_a_falling_curve():
 def test_tuning_slope_of_a_rising_curve_fails():
     with pytest.raises(ValueError):
         pump.tuning_slope([0.3, 0.6, 0.9], [4.9e9, 5.0e9, 5.1e9], 0.6)
+
+
+# pulses and logic levels
+
+def square(t, edges, vdd=1.2, rise=10e-12):
+    """A wave that starts low and toggles at each edge, with linear edges."""
+    v = np.zeros_like(t)
+    for index, edge in enumerate(edges):
+        step = np.clip((t - edge) / rise, 0.0, 1.0) * vdd
+        v = v + step if index % 2 == 0 else v - step
+    return v
+
+
+def test_pulses_high_and_low():
+    t = np.linspace(0, 10e-9, 10001)
+    v = square(t, [1e-9, 1.3e-9, 5e-9, 5.2e-9])
+    highs = pump.pulses(t, v, 0.6)
+    assert highs[:, 1] - highs[:, 0] == pytest.approx([0.3e-9, 0.2e-9], abs=1e-13)
+    lows = pump.pulses(t, 1.2 - v, 0.6, -1)
+    assert lows == pytest.approx(highs, abs=1e-13)
+
+
+def test_pulses_skip_an_unfinished_one():
+    t = np.linspace(0, 10e-9, 10001)
+    v = square(t, [1e-9, 1.3e-9, 9e-9])
+    assert pump.pulses(t, v, 0.6).shape == (1, 2)
+    with pytest.raises(ValueError):
+        pump.pulses(t, v, 0.6, 0)
+
+
+def test_logic_level():
+    t = np.linspace(0, 10e-9, 10001)
+    v = square(t, [2e-9, 6e-9])
+    assert pump.logic_level(t, v, 1e-9, 1.2) == 0
+    assert pump.logic_level(t, v, 4e-9, 1.2) == 1
+    with pytest.raises(ValueError):
+        pump.logic_level(t, v, 2.005e-9, 1.2)
+    with pytest.raises(ValueError):
+        pump.logic_level(t, v, 11e-9, 1.2)
+
+
+# phase window
+
+CYCLES = (("lock", 0.0), ("lock", 0.0), ("ref_lead", 1.2e-9), ("lock", 0.0),
+          ("fb_lead", -1.2e-9), ("lock", 0.0), ("slip", 0.8e-9), ("lock", 0.0))
+
+
+def detector(window=500e-12, up=150e-12, down=170e-12, state=300e-12, late_bits=None, period=pump.PERIOD):
+    """Waves of a detector whose reference rises at 1 ns each period, as late_cycles reads them."""
+    t = np.linspace(0, len(CYCLES) * period + 1e-9, 400001)
+    refs = [1e-9 + index * period for index in range(len(CYCLES))]
+    if late_bits is None:
+        late_bits = [int(kind in ("ref_lead", "slip")) for kind, _ in CYCLES]
+    late_edges, level = [], 0
+    for ref, bit in zip(refs, late_bits):
+        if bit != level:
+            late_edges.append(ref + window + 50e-12)
+            level = bit
+    up_edges, down_edges, state_edges = [], [], []
+    for ref, (kind, error) in zip(refs, CYCLES):
+        up_end = ref + max(error, 0.0) + up
+        down_end = ref + down
+        up_edges += [ref, up_end]
+        down_edges += [ref + min(error, 0.0), down_end]
+        state_edges += [ref + min(error, 0.0), max(up_end, down_end) + state - down]
+    waves = dict(ref=square(t, [edge for ref in refs for edge in (ref, ref + period / 2)]),
+                 sample=square(t, [edge for ref in refs for edge in (ref + window, ref + period / 2 + window)]),
+                 up=square(t, up_edges), dnb=1.2 - square(t, down_edges), state=square(t, state_edges),
+                 late=square(t, late_edges))
+    return t, waves
+
+
+def test_window_and_counts_of_a_known_detector():
+    t, waves = detector()
+    found = pump.late_cycles(t, waves, CYCLES, 1.2)
+    assert found["window"] == pytest.approx(500e-12, abs=1e-13)
+    assert found["pulse"] == pytest.approx(170e-12, abs=1e-13)
+    assert found["clearance"] == pytest.approx(200e-12, abs=1e-13)
+    assert found["counts"] == {"lock": [0, 3], "ref_lead": [1, 1], "fb_lead": [0, 1], "slip": [1, 1]}
+
+
+def test_longest_pulse_either_way():
+    t, waves = detector(up=190e-12, down=120e-12)
+    assert pump.late_cycles(t, waves, CYCLES, 1.2)["pulse"] == pytest.approx(190e-12, abs=1e-13)
+    t, waves = detector(up=120e-12, down=190e-12)
+    assert pump.late_cycles(t, waves, CYCLES, 1.2)["pulse"] == pytest.approx(190e-12, abs=1e-13)
+
+
+def test_late_in_lock_and_missed_errors_are_counted():
+    bits = [0, 1, 0, 0, 1, 0, 0, 0]
+    t, waves = detector(late_bits=bits)
+    counts = pump.late_cycles(t, waves, CYCLES, 1.2)["counts"]
+    assert counts == {"lock": [1, 3], "ref_lead": [0, 1], "fb_lead": [1, 1], "slip": [0, 1]}
+
+
+def test_error_inside_the_window_is_not_counted():
+    t, waves = detector(window=1.5e-9)
+    counts = pump.late_cycles(t, waves, CYCLES, 1.2)["counts"]
+    assert counts["ref_lead"] == [0, 0]
+    assert counts["fb_lead"] == [0, 0]
+
+
+def test_garbled_detector_waves_fail():
+    t, waves = detector()
+    flat = dict(waves, sample=np.zeros_like(t))
+    with pytest.raises(ValueError):
+        pump.late_cycles(t, flat, CYCLES, 1.2)
+    with pytest.raises(ValueError):
+        pump.late_cycles(t, waves, CYCLES[:-1], 1.2)
+    with pytest.raises(ValueError):
+        pump.late_cycles(t, dict(waves, late=np.full_like(t, 0.6)), CYCLES, 1.2)
+    with pytest.raises(ValueError):
+        pump.late_cycles(t, dict(waves, up=np.zeros_like(t)), CYCLES, 1.2)
+    with pytest.raises(ValueError):
+        pump.late_cycles(t, waves, (("drift", 0.0),) + CYCLES[1:], 1.2)
