@@ -112,8 +112,8 @@ XMNLF fbdummy fb vss vss sg13_lv_nmos w=0.3u l=0.13u $ same load on fb, so the o
 XMPLF fbdummy fb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ same load on fb, so the offset holds
 XMNLD refb refa vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives the rc
 XMPLD refb refa vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives the rc
-XRLW refb refc vss rppd w=0.5u l=32u $ about 16.5 kohm
-XCLW refc vss cap_cmim w=3.65u l=3.65u $ 20 ff, about 0.45 ns with the resistor's own capacitance
+XRLW refb refc vss rppd w=0.5u l=36u $ about 18.5 kohm
+XCLW refc vss cap_cmim w=3.65u l=3.65u $ 20 ff, about 0.5 ns with the resistor's own capacitance
 XMNLS samplen refc vss vss sg13_lv_nmos w=0.5u l=0.13u $ slow input, threshold near half supply
 XMPLS samplen refc vdd vdd sg13_lv_pmos w=1u l=0.13u $ slow input, threshold near half supply
 XMNLT sample samplen vss vss sg13_lv_nmos w=1u l=0.13u $ clocks three gates and an inverter
@@ -150,7 +150,7 @@ XMNM4 nm4 m2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ keeper, weaker than the input
 * slave, transparent while sample is high
 * A full keeper would make the slave bistable at DC, and nothing else sets it there. The keeper
 * therefore holds only a low state, and an off nmos leaks a high one away once the detector idles,
-* so the operating point has late low. A high state loses under 30 mV in a reference period and
+* so the operating point has late low. A high state loses about 30 mV in a reference period and
 * lasts more than 20 us.
 XMPS1 ns1 m1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMPS2 s1 samplen ns1 vdd sg13_lv_pmos w=1u l=0.13u
