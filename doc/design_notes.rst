@@ -476,3 +476,132 @@ Decks that read only the tank
    corner and 340 to 544 s of wall time, and the loop bench, now the longest, 700 to 754 s of CPU.
    The clean-clone CI run of commit 584a9bf, with one wrdata reader for every bench, passed in 1620 s and
    161.6 CPU-minutes with the same value for every row at every corner.
+
+
+Phase window
+------------
+
+The phase detector gives the lock detector one bit a reference cycle, ``late``, for the phase-window check
+of the design review ("MR5"). A light tap on ``ref`` drives an inverter into an rppd RC (18.5 kohm into
+20 fF of cap_cmim) and a second inverter, and that delayed edge (``sample``) clocks a static master-slave
+flip-flop whose input is high while ``up`` or ``dn`` is on. The flip-flop holds its decision until the next
+sampling edge, so the logic takes ``late`` on the next ``clk_ref`` rise. The pump bench runs the five
+``vctrl`` points of the offset sweep side by side, each at its own zero-charge phase, through eight
+reference cycles. The first cycle carries the start-up and is skipped, and the others are locked, or carry
+a reference lead of 1.2 ns, a feedback lead of 1.2 ns or a 0.8 ns slip (two lost edges of the 2.5 GHz
+divider input).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Window, ``ref`` to ``sample`` (``late_window_ps``)
+     - 678.4
+     - 881.2
+     - 523.2
+   * - Longest ``up`` or ``dn`` pulse in lock (``locked_pulse_max_ps``)
+     - 177.4
+     - 234.1
+     - 137.1
+   * - Window less that pulse (``late_margin_ps``)
+     - 501.0
+     - 647.1
+     - 386.1
+   * - Sampling edge after the detector's state ends in lock (``late_clearance_ps``)
+     - 206.4
+     - 236.7
+     - 165.7
+   * - ``late`` in the 15 locked cycles
+     - 0
+     - 0
+     - 0
+   * - ``late`` in the 5 cycles with the reference 1.2 ns ahead
+     - 5
+     - 5
+     - 5
+   * - ``late`` in the 5 cycles with the feedback 1.2 ns ahead
+     - 0
+     - 0
+     - 0
+   * - ``late`` in the 5 cycles with a 0.8 ns slip
+     - 5
+     - 5
+     - 5
+   * - Zero-charge phase, worst (``offset_ps``), before and after
+     - -9.39, -9.16
+     - 8.35, 8.79
+     - -13.44, -13.19
+   * - Detector gain, worst (``detector_gain_worst``), before and after
+     - 1.233, 1.236
+     - 1.347, 1.349
+     - 1.168, 1.172
+
+The figures come from ``signoff sim signoff/mobiq.toml pump --corner CORNER`` on commit d064ed9
+(schematic). The figures before are those of commit 6166a01, at tt from the same bench and at ss and ff
+as recorded for the pump rows. At tt the bench took 444 s of CPU against 233 s before, with two other
+simulations beside it, and the window run about 90 s of that.
+
+A reference-leading cycle sets ``late`` once its error exceeds the window less the time the detector stays
+set after an edge in lock, which is about the clearance above. The 0.8 ns slip is therefore caught at
+every corner, although the ss window is longer than the slip. A leading feedback edge never sets
+``late``, because the reference resets ``dn`` within a reset pulse of its own edge, long before the sample.
+Slips of that sign rest on the count.
+
+``late`` changes 0.6 to 1.1 ns after the reference edge (the detector alone with one reference edge and no
+feedback edge, ff to ss, 16.5 kohm, and about 50 ps more with the kept resistor), so the logic's
+flip-flop on ``clk_ref`` has that long for hold.
+
+Window sizing
+   The RC and the slow-input inverter behind it make about 80 % of the window, so the window spreads over
+   the corners as the reset pulse does, and the margin is smallest at ff. In a trial deck of five
+   detectors with the pump-gate loads of ``bench/pfd_dev.py`` (working tree of branch pfd), 31 kohm gave
+   windows of 0.97, 1.23 and 0.77 ns at tt, ss and ff, and 15 kohm gave 0.61, 0.81 and 0.47 ns with 342 ps
+   over the ff pulses. In the pump bench 16.5 kohm left 344 ps over the ff pulse and 124 ps of clearance
+   (commit 8b020a5), and 18.5 kohm, the value kept, leaves 386 and 166 ps, so the plan's 0.35 ns over the
+   longest locked pulse holds at every corner.
+
+Sampled node loads the detector
+   The first flip-flop input was a NAND of ``upn`` and ``dnn``. It moved the zero-charge phase to -10.18 ps
+   and the detector gain to 1.315 at tt, against -9.39 ps and 1.233, because ``upn`` is far more lightly
+   loaded than ``dnn``. The attempts, each from the pump bench's offset sweep at tt and ss (the whole bench,
+   or its current and offset runs alone on the changed cell, working tree of branch pfd), give the worst
+   offset and the worst gain:
+
+   1. NAND of ``upn`` and ``dnn``: -10.18 ps and 1.315 at tt.
+   2. NAND of ``upb`` and ``dnb``: -8.58 ps and 1.252 at tt, 9.09 ps and 1.363 at ss.
+   3. AND-OR of the latch nodes ``a1``, ``l1``, ``a2`` and ``l3``, loaded alike on both sides: -9.75 ps
+      and 1.249 at tt, -8.71 ps and 1.358 at ss, through the reset timing.
+   4. The taps on ``ref`` and ``fb`` alone, without the sampled gate: -9.45 ps and 1.233 at tt.
+   5. A minimum inverter on ``up`` and a NAND input on ``dnb``: -9.16 ps and 1.236 at tt, 8.79 ps and 1.349
+      at ss. This is the design as it stands.
+   6. As 5, with a second minimum inverter on ``dnb``: -9.28 ps and 1.237 at tt, 8.67 ps and 1.350 at ss.
+      Not kept.
+
+   Against the cell before, the worst gain rose by 0.002 to 0.004 and the worst offset at ss by 0.44 ps,
+   while tt and ff improved by 0.23 and 0.25 ps. Both rows stay as they were (offset met at tt and ss, gain
+   missed at every corner).
+
+Slave latch undecided at the operating point
+   With a full keeper the slave is bistable at DC. In the trial deck, with a ``.nodeset`` to the low state
+   inside the cell, the operating point put ``late`` high at ss and low at tt and ff, and a ``.nodeset`` to
+   the supply still came out low at tt, so the cell's ``.nodeset`` does not hold. An ``.ic`` inside the cell
+   made the transient's operating point fail. The keeper now holds only the low state, and an off NMOS on
+   the storage node out-leaks the two off PMOS above it when the detector idles, so the operating point has
+   ``late`` low. A high state then lasts more than 20 us (one reference edge and a late feedback edge, then
+   no more edges, at tt, ss and ff).
+
+Master floating at the sampling edge
+   With one reference edge and no feedback edge at ss, the master's storage node fell, rose over half
+   supply as ``sample`` rose, and fell again, so the slave passed a glitch. The master's input NMOS was
+   clocked by ``samplen``, which falls an inverter delay before ``sample`` turns the keeper's NMOS on, and
+   the node floated low between them. The input NMOS now takes ``samplen_late``, an inverted copy of
+   ``sample``, and the glitch is gone at tt, ss and ff.
+
+Detector start state
+   The ``.nodeset`` on ``upn`` and ``dnn`` does not always hold. In the trial deck at ff, one of five
+   detectors started with ``dnn`` low and two with ``a2`` and ``dnn`` at mid-rail, and with a lead longer
+   than the reset pulse a detector then pairs the wrong edges for the whole run. The window run opens with
+   two locked cycles, which clear the state, and skips the first. The cell itself is not changed for this.
