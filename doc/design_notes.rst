@@ -702,11 +702,22 @@ Slow-node sensitivities
 
    Each summed node was also stepped alone in a settled oscillator at the same point (``python3 -m
    bench.noise step``), held 240 ns and read over its last 20 ns, since the varactor bias takes about
-   100 ns to recover after a step. A DC point in the model bench would cost about as much again as its
-   tones, so the bench does not take one, and below the lowest tone the model keeps that tone's value. For
-   ``vctl`` that value lies above the DC reading, so the estimate errs high. For the top source's gate and
-   the varactor bias it lies 20 and 23 % below, and raising both nodes' whole curves by that much would
-   take the estimate at ss to about 0.90 ps.
+   100 ns to recover after a step. The model bench takes no DC reading, and below the lowest tone the
+   model keeps that tone's value. For ``vctl`` that value lies above the DC reading, so the estimate errs
+   high. For the top source's gate and the varactor bias it lies 20 and 23 % below, and raising both
+   nodes' whole curves by that much would take the estimate at ss to about 0.90 ps. The step runs start
+   at 100 ns, while the oscillator still drifts by about 0.3 MHz every 20 ns, so their readings carry
+   that drift over the hold.
+
+   DC steps in the bench's own run were tried once. After the tones, each node was stepped in turn and
+   kept (varactor bias and well held 80 ns each, then ``vctl`` 120 ns, then the top gate 80 ns, read over
+   the last 20 ns of each hold), which made the run 870 ns long. The model bench at ss
+   (``signoff sim signoff/mobiq.toml model --corner ss`` on the working tree after commit f2e17c9,
+   schematic) then read ``vctl`` 362, the top gate 1795, the varactor bias 355 and the well 47 MHz/V at
+   DC, and 0.921 ps. The varactor bias's reading is four to seven times its tones' and the step run's,
+   because its 1 MHz step is read while the tones' ramp-out still settles on that node, and the bench
+   took 1361 s of CPU against 956 s in the run without them, both on a machine shared with other work. The steps were taken out again, and the DC
+   reading stays open.
 
    ==================  ===========  ====================
    Node                DC, MHz/V    step
