@@ -422,6 +422,16 @@ def reference_sources(vdd):
             f"ven cp_en 0 pulse(0 {vdd} 1 20p 20p 1 2)"]
 
 
+def window_start(pfd, vdd):
+    """Initial state of the pfd's phase-window flip-flop, late low, for a deck's first operating point.
+
+    The slave holds its low state through leakage alone, and at ff (-40 C) the whole loop's
+    transient operating point found no solution without it.
+    """
+    return ["* the phase window's flip-flop starts with late low",
+            f".ic v({pfd}.m1)={vdd} v({pfd}.m2)=0 v({pfd}.s1)=0 v({pfd}.s2)={vdd}"]
+
+
 def loop_deck(corner, codes, tstop):
     """The whole deck with the pump off; the reference, its extra edge and the enable are moved later."""
     vdd = corner.vdd
@@ -441,6 +451,7 @@ def loop_deck(corner, codes, tstop):
              f".ic v(vctrl)={vlock} v(xpll.vcp)={vlock} v(xpll.xlf.n1)={vlock}",
              "* the pfd's reset loop has a metastable operating point",
              f".nodeset v(xpll.xpfd.upn)={vdd} v(xpll.xpfd.dnn)={vdd}",
+             *window_start("xpll.xpfd", vdd),
              ".options method=trap",
              ".control",
              "save v(ref) v(fb_clk) i(vsupply) v(vctrl) v(xpll.xclk.xosc.tank_p) v(xpll.xclk.xosc.tank_n)",
@@ -583,6 +594,7 @@ def settling_deck(corner, codes, oscillator, tstop):
              f".ic v(vctrl)={vlock} v(vcp)={vlock} v(xlf.n1)={vlock}",
              "* the pfd's reset loop has a metastable operating point",
              f".nodeset v(xpfd.upn)={vdd} v(xpfd.dnn)={vdd}",
+             *window_start("xpfd", vdd),
              ".options method=trap",
              ".control",
              "save v(ref) v(fb_clk) v(vctrl)",

@@ -56,6 +56,10 @@ The top level is ``pll`` in ``analog/pll.spice``.
    * - cm_hi
      - out
      - sensed tank common mode above ``vtarget``, decided on each ``ref`` rise
+   * - late
+     - out
+     - ``up`` or ``dn`` still high at the end of the phase window after a ``ref`` rise, held to the next
+       window's end
    * - vctrl
      - inout
      - tuning voltage, brought out for the benches
@@ -366,7 +370,8 @@ nearest the target.
 Lock detect starts when the loop closes. Two sums of the difference of ``fb_clk`` and reference counts
 give the phase slip in divider cycles: the slip counts from closing or from the last ``lol``, and the drift
 from the start of the current run of qualifying windows. ``late`` marks each reference cycle in which the
-PFD still held ``up`` or ``dn`` 0.5 ns after the reference edge. Lock is the drift staying within one
+PFD still held ``up`` or ``dn`` at the end of its phase window, 0.52 to 0.88 ns after the reference edge
+over the corners (pump bench). Lock is the drift staying within one
 count with no late cycle for 16 windows of 64 cycles. A window that fails restarts qualification and, before
 lock, re-centres the drift. Once locked, the drift leaving one count or two late cycles in one window set
 ``lol``. Before lock, the slip reaching three sets it. With auto-recalibrate the sequence then restarts at
@@ -374,8 +379,8 @@ the band search, and without it both sums are cleared and lock requalifies over 
 
 A feedback edge that lags the reference by more than the window is late. A leading feedback edge is never
 late, because the reference edge resets the PFD 80 to 130 ps after it arrives, so cycles that the loop
-regains with leading edges are seen by the count alone. The PFD changes ``late`` about 0.5 ns after the
-reference edge and holds it to the next one, so its hold time at the logic rests on the clock's insertion
+regains with leading edges are seen by the count alone. The PFD changes ``late`` 0.6 to 1.1 ns after the
+reference edge and holds it to the next window's end, so its hold time at the logic rests on the clock's insertion
 delay staying under that. No flow run has checked this yet.
 
 The logic bench (``bench/logic.py``, cocotb on Verilator around the cycle plant ``model/plant.py``) runs 34

@@ -899,3 +899,13 @@ Detector start state
    detectors started with ``dnn`` low and two with ``a2`` and ``dnn`` at mid-rail, and with a lead longer
    than the reset pulse a detector then pairs the wrong edges for the whole run. The window run opens with
    two locked cycles, which clear the state, and skips the first. The cell itself is not changed for this.
+
+Whole loop's operating point at ff
+   The clean-clone CI run of commit 28da1a9 stopped the loop bench at ff: the whole deck's transient
+   operating point failed ("timestep too small, trouble with node ref") after the calibration had
+   passed. The deck ran at tt and ss, and with the phase window's devices taken out of the cell it also
+   ran at ff. The window's slave keeps its low state through leakage alone, which at -40 C leaves its
+   node nearly floating in the operating point. A ``.nodeset`` on the flip-flop's nodes did not help,
+   and an ``.ic`` with ``late`` low (``m1`` and ``s2`` high, ``m2`` and ``s1`` low) let the first 8 ps run
+   at ff. Both loop decks now start the flip-flop so, beside the ``.nodeset`` on the reset loop. The cell
+   is not changed.

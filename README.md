@@ -14,7 +14,12 @@ ref ──► pfd ──► cp ──► lf ──vctrl──► lcvco ───
           └───────── tspc16 ◄───────────┘
   bias ──► currents to cp, preset, cmfb, cm_dac, lcvco, buffers
   cm_dac ─vset─► cmfb ─vctl─► lcvco foot        lcvco ─vsense─► cm_cmp ─cm_hi─► logic
+  pfd ─late─► logic (up or dn still high at the end of the phase window)
 ```
+
+The control logic (`rtl/mobiq_ctrl.sv`) trims the common mode, searches the band, trims the loop gain,
+closes the loop and detects lock from the divider's slip count and the PFD's `late` flag. The divide-by-2
+has its own supply port `vdd_div` on `lcvco`, tied to `vdd` in `pll.spice` until the output rail is built.
 
 ## Results
 
