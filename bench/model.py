@@ -257,7 +257,7 @@ def print_loops(points, found):
         print(f"phase_margin_deg = {loop.phase_margin_deg():.2f}")
 
 
-def trimmed_points(corner):
+def trimmed_points(corner, targets=TARGETS):
     """Preset levels, common-mode code and lock points, read in one running oscillator as the loop bench's calibration reads them."""
     levels = preset_levels(corner)
     deck = loop_bench.calibration_deck(corner, TRIM_BAND, loop_bench.TT_CM_CODE, levels["mid"])
@@ -268,7 +268,7 @@ def trimmed_points(corner):
         curves = Curves()
         curves.reader = lambda band, code, volts: [(value, reader.read(band, code, value)["frequency"])
                                                    for value in volts]
-        points = lock_points(corner, cm, levels, TARGETS, curves)
+        points = lock_points(corner, cm, levels, targets, curves)
     print(f"cm_code = {cm}")
     for name, level in levels.items():
         print(f"preset_{name}_v = {level:.4f}")
@@ -304,9 +304,10 @@ def main():
     # other once it is found. The output path is read in the pushing run, clocked by the tank.
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         feedback = pool.submit(paths.feedback_pushing, corner)
-        cm, points = trimmed_points(corner)
 
+        # noise and ripple are read at the middle target alone; the loop-gain bench takes all three
         middle = TARGETS[1]
+        cm, points = trimmed_points(corner, (middle,))
         point = points[middle]
         capacitances, pumps = submit_loop_parts(pool, corner, cm, points)
         pushing = pool.submit(paths.output_path, corner, point["band"], cm, point["vlock"])

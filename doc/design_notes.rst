@@ -909,3 +909,11 @@ Whole loop's operating point at ff
    and an ``.ic`` with ``late`` low (``m1`` and ``s2`` high, ``m2`` and ``s1`` low) let the first 8 ps run
    at ff. Both loop decks now start the flip-flop so, beside the ``.nodeset`` on the reset loop. The cell
    is not changed.
+
+Model bench's share of CI
+   In the clean-clone CI run of commit 28da1a9 the model bench took 1000, 1093 and 1028 s of CPU at tt, ss
+   and ff, while the loop-gain bench already reads all three targets. The model bench now trims and
+   measures the loop at the middle target (5.00 GHz) alone, where it reads noise and ripple. At tt it
+   then took 730 s of CPU and gave the same band, lock voltage, output pushing and ripple, and 1.0366 ps
+   against 1.0359 ps (``signoff sim signoff/mobiq.toml model --corner tt``, schematic, beside one other
+   bench run).
