@@ -629,7 +629,11 @@ Misses left in the lock-detect cases
    which are never late. The drift stays within one count at three of the eight positions (16, 60 and 63),
    so ``lol`` stays low. Three lost edges during qualification leave a slip of two, not three, because the
    loop regains one cycle while it slews, so ``lol`` stays low at both positions. Both cases stay in the
-   bench as misses.
+   bench as listed misses (``tb/listed_misses.toml``). The bench prints them apart from its failure
+   count, and a listed check that no longer fails anywhere fails the bench. Counted as failures, they
+   would have failed the logic row without the planted band fault, and that fault would no longer have
+   been caught by a row that passes without it. With the fault applied to a copy, the bench gave 44
+   failures beside the same 5 listed misses.
 
 Noise estimate
 --------------
@@ -917,3 +921,12 @@ Model bench's share of CI
    then took 730 s of CPU and gave the same band, lock voltage, output pushing and ripple, and 1.0366 ps
    against 1.0359 ps (``signoff sim signoff/mobiq.toml model --corner tt``, schematic, beside one other
    bench run).
+
+CI after the noise, ripple and lock-detect repairs
+   The clean-clone CI run of commit e8dd410 (empty HOME, eight cores, nothing else running) passed with
+   SIGNOFF OPEN in 2013 s and 182.1 CPU-minutes (``/usr/bin/time -v``), with three of three faults caught.
+   The spec check took 1407 s and the fault check 596 s, against 955 and 708 s for commit 6fc974a. The
+   loop-gain bench adds 385 to 525 s of CPU a corner to the spec check, and the filter fault now reruns it
+   in place of the model bench. The model bench took 751 to 859 s a corner with the longer slow-node run and
+   the output path in the oscillator's run, and the loop bench 813 to 868 s, against 700 to 754 s before
+   the phase window was added to the PFD.

@@ -24,52 +24,74 @@ has its own supply port `vdd_div` on `lcvco`, tied to `vdd` in `pll.spice` until
 ## Results
 
 Every figure is from the schematic (no layout is drawn yet) or from the loop model fed by schematic runs,
-as the source column says. Random jitter is always an estimate. The runs are named below the table.
+as the source column says. Random jitter is always an estimate. Every figure comes from run (H), named
+below the table.
 
-| Figure | Limit | tt | ss | ff | Source, run |
+| Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Phase error, largest over the last 16 reference cycles | at most 25 ps | 0.589 ps | 2.81 ps | 0.783 ps | schematic, loop bench, settling run (F) |
-| Phase step the loop settles from | at least 300 ps | 340.7 ps | 341.6 ps | 340.5 ps | schematic, loop bench, settling run (F) |
-| Feedback edges in the first ten cycles after enabling | exactly 10 | 10 | 10 | 10 | schematic, loop bench, whole deck (F) |
-| Share of the phase offset removed in those ten cycles | at least 20 % | 61.1 % | 52.6 % | 59.8 % | schematic, loop bench, whole deck against the settling run's locked phase (F) |
-| Model against transistors, largest difference over the step response | at most 20 % | 13.8 % | 20.9 % | 9.9 % | model and schematic, loop bench, settling run (F), not met at ss |
-| Split run, settling run against the whole deck over the first ten cycles | | 1.83 % | 1.14 % | 2.18 % | schematic, loop bench (F) |
-| Supply power, locked | at most 35 mW at tt | 10.7 mW | 8.58 mW | 12.4 mW | schematic, loop bench, whole deck (F) |
-| Lowest frequency, lowest band, vctrl 0.9 V | at most 4.90 GHz | 4.657 GHz | 4.674 GHz | 4.612 GHz | schematic, vco bench (F) |
-| Highest frequency, highest band, vctrl 0.3 V | at least 5.10 GHz | 5.334 GHz | 5.446 GHz | 5.195 GHz | schematic, vco bench (F) |
-| Least overlap of neighbouring bands | at least 20 % | 57.3 % | 50.3 % | 63.3 % | schematic, vco bench (F) |
-| Frequency drift across a reading window (own row) | at most 1 MHz | 0.34 MHz | 0.49 MHz | 0.33 MHz | schematic, vco bench (F) |
-| Divide-by-2 input common mode after trim | at most 25 mV | 12.6 mV | 10.2 mV | 19.8 mV | schematic, cmfb bench (F) |
-| Sensed common mode per volt of vset, least (own row) | at least 0.5 | 0.80 | 0.54 | 0.91 | schematic, cmfb bench (F) |
-| VCO pushing, 20 mVpp at 20 MHz (own row) | at most 24 MHz/V | 99.8 MHz/V | 91.8 MHz/V | 117.4 MHz/V | schematic, cmfb bench (F), not met |
-| Quadrature error, fixed mismatch seeds 1 to 10 | at most 2 deg | 1.38 to 7.98 deg | | | schematic, div2 bench (F), not met |
-| Output-path pushing (own row) | at most 30 ps/V | 137.4 ps/V | 123.7 ps/V | 97.7 ps/V | schematic, model bench (F), not met |
-| Retiming slack of tspc16, -40 to 105 C (own row) | at least 50 ps | 87.7 ps | 92.1 ps | 64.4 ps | schematic, tspc16 bench (F) |
-| Reference spur | at most -42 dBc at ss | | -86.4 dBc | | schematic, pump bench (F) |
-| Zero-charge phase, worst over vctrl 0.3 to 0.9 V (own row) | within 10 ps | -9.39 ps | 8.35 ps | -13.44 ps | schematic, pump bench (F), not met at ff |
-| Phase detector gain, worst over the window (own row) | 0.95 to 1.05 | 1.233 | 1.347 | 1.168 | schematic, pump bench (F), not met |
-| Dummy node from vcp 10 ns after enabling (own row) | at most 20 mV | 6.04 mV | 3.85 mV | 7.89 mV | schematic, pump bench (F) |
-| Spread of ib_cp x rppd over -40 to 105 C (own row) | at most 10 % | 0.68 % | 2.39 % | 2.71 % | schematic, bias bench (F) |
-| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 22, 0 | | | RTL, logic bench (F) |
-| Cold start to lock (stretch row) | at most 20 us | 87.1 us | | | cycle plant, logic bench (F), not met |
-| Closed-loop bandwidth at 4.90, 5.00 and 5.10 GHz | 2.5 to 6 MHz | 4.94 to 5.08 MHz | 4.99 to 5.16 MHz | 4.73 to 5.45 MHz | model, model bench (F) |
-| Phase margin at 4.90, 5.00 and 5.10 GHz | at least 50 deg | 52.1 to 55.2 deg | 52.6 to 55.0 deg | 52.3 to 53.3 deg | model, model bench (F) |
-| Integrated random jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps at ss | 11.7 ps | 31.8 ps | 24.3 ps | model, model bench (F), not met |
-| Deterministic jitter, 20 mVpp at 20 MHz on vdd | at most 2 ps pp | 4.10 ps | 3.59 ps | 4.72 ps | model, model bench (F), not met |
+| Phase error, largest over the last 16 reference cycles | at most 25 ps | 0.588 ps | 2.78 ps | 0.706 ps | schematic, loop bench, settling run |
+| Phase step the loop settles from | at least 300 ps | 340.6 ps | 341.5 ps | 340.4 ps | schematic, loop bench, settling run |
+| Feedback edges in the first ten cycles after enabling | exactly 10 | 10 | 10 | 10 | schematic, loop bench, whole deck |
+| Share of the phase offset removed in those ten cycles | at least 20 % | 61.2 % | 52.6 % | 59.8 % | schematic, loop bench, whole deck against the settling run's locked phase |
+| Model against transistors, largest difference over the step response | at most 20 % | 14.0 % | 21.1 % | 9.8 % | model and schematic, loop bench, settling run, not met at ss |
+| Split run, settling run against the whole deck over the first ten cycles | | 1.85 % | 1.19 % | 2.17 % | schematic, loop bench |
+| Supply power, locked | at most 35 mW at tt | 10.7 mW | 8.60 mW | 12.4 mW | schematic, loop bench, whole deck |
+| Lowest frequency, lowest band, vctrl 0.9 V | at most 4.90 GHz | 4.657 GHz | 4.674 GHz | 4.612 GHz | schematic, vco bench |
+| Highest frequency, highest band, vctrl 0.3 V | at least 5.10 GHz | 5.334 GHz | 5.446 GHz | 5.195 GHz | schematic, vco bench |
+| Least overlap of neighbouring bands | at least 20 % | 57.3 % | 50.3 % | 63.3 % | schematic, vco bench |
+| Frequency drift across a reading window (own row) | at most 1 MHz | 0.34 MHz | 0.49 MHz | 0.33 MHz | schematic, vco bench |
+| Divide-by-2 input common mode after trim | at most 25 mV | 12.6 mV | 10.2 mV | 19.8 mV | schematic, cmfb bench |
+| Sensed common mode per volt of vset, least (own row) | at least 0.5 | 0.80 | 0.54 | 0.91 | schematic, cmfb bench |
+| VCO pushing, 20 mVpp at 20 MHz (own row) | at most 24 MHz/V | 99.8 MHz/V | 91.8 MHz/V | 117.4 MHz/V | schematic, cmfb bench, not met |
+| Quadrature error, fixed mismatch seeds 1 to 10 | at most 2 deg | 1.38 to 7.98 deg | | | schematic, div2 bench, not met |
+| Output-path pushing, phases timed from the tank in the oscillator's run (own row) | at most 30 ps/V | 155.5 ps/V | 218.7 ps/V | 109.7 ps/V | schematic, model bench, not met |
+| Retiming slack of tspc16, -40 to 105 C (own row) | at least 50 ps | 87.7 ps | 92.1 ps | 64.4 ps | schematic, tspc16 bench |
+| Reference spur | at most -42 dBc at ss | | -86.5 dBc | | schematic, pump bench |
+| Zero-charge phase, worst over vctrl 0.3 to 0.9 V (own row) | within 10 ps | -9.16 ps | 8.79 ps | -13.19 ps | schematic, pump bench, not met at ff |
+| Phase detector gain, worst over the window (own row) | 0.95 to 1.05 | 1.236 | 1.349 | 1.172 | schematic, pump bench, not met |
+| Dummy node from vcp 10 ns after enabling (own row) | at most 20 mV | 6.04 mV | 3.85 mV | 7.89 mV | schematic, pump bench |
+| Phase window over the longest locked pulse (own row) | at least 250 ps | 501 ps | 647 ps | 386 ps | schematic, pump bench |
+| Late cycles: locked, reference 1.2 ns ahead, 0.8 ns slip (own rows) | 0 of 15, 5 of 5, 5 of 5 | 0, 5, 5 | 0, 5, 5 | 0, 5, 5 | schematic, pump bench |
+| Spread of ib_cp x rppd over -40 to 105 C (own row) | at most 10 % | 0.68 % | 2.39 % | 2.71 % | schematic, bias bench |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 34, 0 | | | RTL, logic bench, with 5 listed misses |
+| Cold start to lock (stretch row) | at most 20 us | 87.5 us | | | cycle plant, logic bench, not met |
+| Closed-loop bandwidth at 4.90, 5.00 and 5.10 GHz | 2.5 to 6 MHz | 4.95 to 5.09 MHz | 5.01 to 5.17 MHz | 4.72 to 5.45 MHz | model, loop_gain bench |
+| Phase margin at 4.90, 5.00 and 5.10 GHz | at least 50 deg | 52.1 to 55.1 deg | 52.6 to 55.0 deg | 52.4 to 53.3 deg | model, loop_gain bench |
+| Integrated random jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps at ss | 1.04 ps | 0.87 ps | 1.31 ps | model, model bench |
+| Integrated random jitter (stretch row, estimate) | at most 1.2 ps | 1.04 ps | 0.87 ps | 1.31 ps | model, model bench, not met at ff |
+| Deterministic jitter, 20 mVpp at 20 MHz on vdd | at most 2 ps pp | 4.35 ps | 4.97 ps | 4.81 ps | model, model bench, not met |
 
-The jitter estimate is almost all the slow bias nodes' noise reaching the tank (vset and vctl), and the
-estimate counts nodes of one chain partly twice, so it errs high.
+The jitter estimate at the middle target (5.00 GHz) is shared among its sources as follows (model bench,
+run H). The slow bias nodes enter through their frequency sensitivity, read at four tones each from 2.5 to
+40 MHz in one oscillator run at the corner, and only the nodes that act on the tank directly are summed.
 
-Runs: (F) the clean-clone CI run of commit 6fc974a (`.ci/run` with an empty HOME, eight cores, nothing else
+| Source, rms jitter estimate | tt | ss | ff |
+|---|---|---|---|
+| `vctl`, the common-mode amplifier's output on the foot | 0.708 ps | 0.559 ps | 0.916 ps |
+| top source's gate | 0.522 ps | 0.322 ps | 0.728 ps |
+| pump | 0.442 ps | 0.497 ps | 0.384 ps |
+| varactor gate bias | 0.173 ps | 0.074 ps | 0.334 ps |
+| loop filter | 0.189 ps | 0.214 ps | 0.159 ps |
+| reference (assumed -150 dBc/Hz floor) | 0.136 ps | 0.135 ps | 0.136 ps |
+| tank | 0.132 ps | 0.115 ps | 0.160 ps |
+| feedback divider (assumed floor) | 0.066 ps | 0.065 ps | 0.066 ps |
+| varactor well | 0.020 ps | 0.009 ps | 0.032 ps |
+| total | 1.037 ps | 0.866 ps | 1.305 ps |
+
+Deterministic jitter is shared among its paths as the VCO 46.9, 32.4 and 62.5 %, the output path 44.0, 57.5
+and 30.6 %, the feedback path 5.5, 6.9 and 3.6 % and `vctrl` 3.5, 3.2 and 3.2 % at tt, ss and ff (model
+bench, run H, shares of the sum of the paths' magnitudes).
+
+Runs: (H) the clean-clone CI run of commit e8dd410 (`.ci/run` with an empty HOME, eight cores, nothing else
 running). The loop bench makes the split run: "whole deck" figures come from the whole transistor deck's
 first ten reference cycles after enabling, "settling run" figures from the run with the oscillator and
 dividers behavioural and every other block on transistors.
 
 | Corner | Band | cm code | icp code | Lock vctrl | KVCO at lock, settled | KVCO in the running loop | Loop bench CPU time |
 |---|---|---|---|---|---|---|---|
-| tt | 3 | 17 | 5 | 0.639 V | -330 MHz/V | -384 MHz/V | 700 s |
-| ss | 4 | 22 | 5 | 0.585 V | -318 MHz/V | -352 MHz/V | 709 s |
-| ff | 1 | 14 | 5 | 0.707 V | -322 MHz/V | -393 MHz/V | 754 s |
+| tt | 3 | 17 | 5 | 0.639 V | -330 MHz/V | -384 MHz/V | 818 s |
+| ss | 4 | 22 | 5 | 0.585 V | -318 MHz/V | -352 MHz/V | 813 s |
+| ff | 1 | 14 | 5 | 0.707 V | -322 MHz/V | -393 MHz/V | 868 s |
 
 The loop bench picks the band by a 3-bit successive approximation and the bracketing pair, the
 common-mode code, the pump code by the (code + 10) rule and the lock voltage in one running oscillator,
@@ -82,10 +104,18 @@ the corner to the whole deck's pre-run frequency, its tuning gain over those ten
 and the varactors' measured capacitance on vctrl, and runs 1 us. The tank follows the running loop's vctrl
 with 11 to 22 % more gain than the calibration's settled readings give; the cause is not found.
 
+The PFD's `late` output samples `up` and `dn` at the end of a window that an rppd RC sets after each
+reference edge (0.68, 0.88 and 0.52 ns at tt, ss and ff), and the logic counts a cycle with either still
+high as late. A leading feedback edge is reset by the reference well inside the window, so slips of that
+sign rest on the divider count. The logic bench runs one, two and three lost and added divider edges,
+locked and while lock qualifies. Two of its checks fail and stay in as listed misses
+(`tb/listed_misses.toml`): one lost edge while locked raises no `lol` at 3 of 8 window positions, and three
+lost edges during qualification raise none, because the loop regains a cycle in both.
+
 Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons and best
 figures: among them VCO and output-path pushing (whose fix, a regulated rail, is the plan's second step
 and needs its own review), quadrature, the phase detector's gain and offset at ff, the model's agreement
-with the split run at ss, the jitter estimate, the logic's flow and the drawn lcvco.
+with the split run at ss, the slow nodes' DC reading, the logic's flow and the drawn lcvco.
 
 ## Running it
 
@@ -101,20 +131,17 @@ The tests and the whole sign-off on each configuration in `signoff/`, as CI runs
 
     make test
 
-A clean-clone run of `.ci/run` on commit 6fc974a (empty HOME, eight cores, nothing else running) passed with
-SIGNOFF OPEN in 1671 s (27.9 minutes) and 162.4 CPU-minutes in all (9676 s user and 67 s system time by
-`/usr/bin/time -v`), within the 40 minutes on eight cores and the 200 CPU-minutes that CI must keep. The
-spec check took 955 s and the fault check 708 s, and three of three faults were caught. In the spec check
-the loop bench took 700, 709 and 754 s of CPU at tt, ss and ff and the model bench 725, 795 and 700 s; the
-filter fault reruns the model bench at every corner (744, 829 and 700 s of CPU, 340, 458 and 366 s of wall
-time, since the bench runs its parts side by side). The lock plot is redrawn from this run.
+A clean-clone run of `.ci/run` on commit e8dd410 (run H: empty HOME, eight cores, nothing else running)
+passed with SIGNOFF OPEN in 2013 s (33.5 minutes) and 182.1 CPU-minutes in all (10852 s user and 74 s
+system time by `/usr/bin/time -v`), within the 40 minutes on eight cores and the 200 CPU-minutes that CI
+must keep. The spec check took 1407 s and the fault check 596 s, and three of three faults were caught. In
+the spec check the loop bench took 818, 813 and 868 s of CPU at tt, ss and ff, the model bench 751, 859 and
+765 s and the loop-gain bench 385, 525 and 412 s. The filter fault reruns only the loop-gain bench. The
+lock plot is redrawn from this run. The commits after it change only documents, the lock plot and the
+reasons in `signoff/pending`.
 
-The clean-clone run of commit 584a9bf, which gives every bench one reader of ngspice's wrdata files, passed
-the same way in 1620 s (27.0 minutes) and 161.6 CPU-minutes (9630 s user and 65 s system time; spec check
-946 s, fault check 664 s), and printed the same value for every row at every corner as the run of 6fc974a.
-The commit after it changes only documents.
-
-Other targets: `make model` (the model bench at `CORNER`), `make pump`, `make paths` and `make retime`
+Other targets: `make model` (the model bench at `CORNER`), `make loop-gain` (the loop-gain bench at
+`CORNER`), `make pump`, `make paths` and `make retime`
 (block benches outside signoff), `make quadrature` (the div2 bench with ten mismatch seeds), `make logic`
 (the logic bench), `make plant-cases` (the plant's inputs in `tests/cases/` from transistor runs),
 `make model-r1` and `make model-r4` (codes held across temperature), `make crossings` (each block's bench at
