@@ -29,15 +29,20 @@ async def start(harness, control=0):
     return harness.cycle
 
 
-async def manual_lock(dut, case_name):
-    """Locked at tt on the calibrated codes, for the lock-detect cases."""
-    case, cm_code = tt_codes()
+async def manual_start(dut, case, cm_code):
+    """Started at tt on the calibrated codes, set by hand."""
     harness = Harness(dut, case)
     await harness.reset()
     await harness.write(BAND, min(range(8), key=harness.band_error_hz))
     await harness.write(CMCODE, 0x40 | cm_code)
     await harness.write(ICP, 0x20 | 5)
     await harness.write(CTRL, ENABLE | START | BAND_MANUAL | CM_MANUAL | ICP_MANUAL)
+    return harness
+
+
+async def manual_lock(dut, case_name):
+    """Locked at tt on the calibrated codes, for the lock-detect cases."""
+    harness = await manual_start(dut, *tt_codes())
     locked = await harness.run(8000, until=lambda h: h.lock)
     TALLY.check(case_name, "locks on the manual codes", locked is not None)
     return harness
@@ -339,12 +344,7 @@ async def disturbed_in_qualification(dut, kind, count):
     case, cm_code = tt_codes()
     for timing in QUALIFYING_TIMINGS:
         label = f"at window cycle {timing}"
-        harness = Harness(dut, case)
-        await harness.reset()
-        await harness.write(BAND, min(range(8), key=harness.band_error_hz))
-        await harness.write(CMCODE, 0x40 | cm_code)
-        await harness.write(ICP, 0x20 | 5)
-        await harness.write(CTRL, ENABLE | START | BAND_MANUAL | CM_MANUAL | ICP_MANUAL)
+        harness = await manual_start(dut, case, cm_code)
         closed = await harness.run(8000, until=lambda h: h.controls.cp_en)
         TALLY.check(case_name, f"closes {label}", closed is not None)
         await harness.run(6 * LOCK_WINDOW)
