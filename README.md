@@ -137,8 +137,9 @@ system time by `/usr/bin/time -v`), within the 40 minutes on eight cores and the
 must keep. The spec check took 1407 s and the fault check 596 s, and three of three faults were caught. In
 the spec check the loop bench took 818, 813 and 868 s of CPU at tt, ss and ff, the model bench 751, 859 and
 765 s and the loop-gain bench 385, 525 and 412 s. The filter fault reruns only the loop-gain bench. The
-lock plot is redrawn from this run. The commits after it change only documents, the lock plot and the
-reasons in `signoff/pending`.
+lock plot is redrawn from this run. The commits after it change documents, the lock plot and the reasons
+in `signoff/pending`, and give the logic testbench one manual start where it had two copies (the logic
+bench then printed the same figures, 520 checks, 0 failures and 5 listed misses, by `signoff sim`).
 
 Other targets: `make model` (the model bench at `CORNER`), `make loop-gain` (the loop-gain bench at
 `CORNER`), `make pump`, `make paths` and `make retime`
