@@ -930,3 +930,6 @@ CI after the noise, ripple and lock-detect repairs
    in place of the model bench. The model bench took 751 to 859 s a corner with the longer slow-node run and
    the output path in the oscillator's run, and the loop bench 813 to 868 s, against 700 to 754 s before
    the phase window was added to the PFD.
+   The clean-clone CI run of commit 376da95, after changes to documents and one testbench helper, passed
+   the same way in 1835 s and 165.9 CPU-minutes with the same figures, so the CPU total moves by about
+   16 minutes between two runs of equal work on this machine.

@@ -140,6 +140,10 @@ the spec check the loop bench took 818, 813 and 868 s of CPU at tt, ss and ff, t
 lock plot is redrawn from this run. The commits after it change documents, the lock plot and the reasons
 in `signoff/pending`, and give the logic testbench one manual start where it had two copies (the logic
 bench then printed the same figures, 520 checks, 0 failures and 5 listed misses, by `signoff sim`).
+The clean-clone run of commit 376da95, the last of those, passed the same way in 1835 s (30.6 minutes)
+and 165.9 CPU-minutes (9886 s user and 66 s system time; spec check 1262 s, fault check 564 s, three of
+three faults caught) and printed the same figures as run H. The commits after it change only documents
+and add a reason to `signoff/pending`.
 
 Other targets: `make model` (the model bench at `CORNER`), `make loop-gain` (the loop-gain bench at
 `CORNER`), `make pump`, `make paths` and `make retime`
