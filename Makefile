@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: setup loop test unit signoff behavioural swap cm-sweep sizing tuning plots logic plant-cases model loop-gain model-r1 model-r4 quadrature paths retime buffer-match crossings pump clean
+.PHONY: setup loop test unit signoff layout layout-plot lvs-klayout behavioural swap cm-sweep sizing tuning plots logic plant-cases model loop-gain model-r1 model-r4 quadrature paths retime buffer-match crossings pump clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -16,7 +17,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
@@ -86,6 +87,26 @@ crossings:
 
 pump: setup
 	$(PYTHON) -m bench.pump --corner $(CORNER)
+
+LCVCO_CELLS = analog/vco_core.spice analog/varactor.spice analog/cap_bank.spice analog/replica.spice \
+	analog/cm_sense.spice analog/div2.spice analog/lcvco.spice
+KIT_LVS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+
+layout:
+	$(PYTHON) layout/lcvco.py --out build/layout/lcvco.gds
+
+layout-plot:
+	$(PYTHON) layout/lcvco.py --out build/layout/lcvco.gds --png doc/lcvco_layout.png
+
+# the kit's KLayout deck reads CDL, so the schematic's kit subcircuits become M, C and R devices
+lvs-klayout: layout
+	grep -hv '^\.include' $(LCVCO_CELLS) | sed -e '/sg13_lv_[np]mos/s/^X/M/' -e '/cap_cmim/s/^X/C/' \
+		-e '/rppd/s/^X/R/' > build/layout/lcvco.cdl
+	rm -rf build/layout/klayout_lvs
+	$(PYTHON) $(KIT_LVS) --layout=build/layout/lcvco.gds --netlist=build/layout/lcvco.cdl --topcell=lcvco \
+		--run_mode=deep --run_dir=build/layout/klayout_lvs > build/layout/klayout_lvs.log 2>&1
+	grep -E 'Status|Outcome' build/layout/klayout_lvs.log
+	grep -q 'Outcome.*PASS (netlists match)' build/layout/klayout_lvs.log
 
 clean:
 	rm -rf build

@@ -14,6 +14,11 @@
 + vsense vtarget
 xvco vdd vdd_div vss tank_p tank_n vctrl b0 b1 b2 ib_vco vctl vrep vsense ib_div ip in qp qn lcvco
 xcoil tank_p tank_n vss coil
+
+* the tank's wiring inside lcvco, for its schematic; the drawn block's extraction holds the real
+* wiring, and a deck on the extracted block carries both
+cw_p tank_p vss 10f $ wire load estimate, core to bank, varactors and divider
+cw_n tank_n vss 10f $ wire load estimate
 xcmfb vdd vss ib_amp vrep vset vctl cmfb
 xdac vdd vss ib_dac c0 c1 c2 c3 c4 vset vtarget cm_dac
 

@@ -12,8 +12,4 @@ xbank vss tank_p tank_n b0 b1 b2 cap_bank
 xrep vdd vss vbr vcas vctl vrep replica
 xsense vss tank_p tank_n vsense cm_sense
 xdiv vdd_div vss tank_p tank_n ib_div ip in qp qn div2
-
-* wire load estimates
-cw_p tank_p vss 10f $ wire load estimate, core to bank, varactors and divider
-cw_n tank_n vss 10f $ wire load estimate
 .ends lcvco

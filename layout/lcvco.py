@@ -257,8 +257,126 @@ def mim(block, kit, x, y, w, l):
 
 # ---------------------------------------------------------------- the block
 
+# tracks in the channels beside the parts, from the parts outwards: (net, width)
+LEFT_TRACKS = [("vss", 3.0), ("vdd", 3.0), ("vctl", 1.0), ("ib_vco", 1.0), ("vbr", 1.0), ("vcas", 1.0),
+               ("vrep", 1.0), ("vctrl", 1.0), ("b0", 1.0), ("b1", 1.0), ("b2", 1.0), ("vsense", 1.0)]
+RIGHT_TRACKS = [("vss", 3.0), ("vdd", 3.0), ("vdd_div", 3.0), ("ib_div", 1.0), ("ip", 1.0), ("in", 1.0),
+                ("qp", 1.0), ("qn", 1.0)]
+INNER = {"vbr", "vcas"}
+TANK_COLUMNS = {"tank_p": (-4.2, -1.8), "tank_n": (1.8, 4.2)}
+PART_GAP = 3.0
+CHANNEL_GAP = 2.0
+TRACK_SPACE = 1.0
+
+
+def assemble(parts):
+    """The top cell: parts stacked down from the coil's edge, their stubs brought to channel tracks.
+
+    parts is a list of (block, ports, names), top first; names maps a part's own net names to the block's.
+    """
+    top = Block("lcvco")
+    cursor = 0.0
+    placed = []
+    for block, ports, names in parts:
+        (x0, y0), (x1, y1) = block.cell.bounding_box()
+        dy = snap(cursor - y1)
+        top.place(block.cell, 0, dy)
+        moved = {}
+        for net, stubs in ports.items():
+            net = names.get(net, net)
+            moved.setdefault(net, []).extend(
+                (level, (a, b + dy, c, d + dy)) for level, (a, b, c, d) in stubs)
+        placed.append(((x0, y0 + dy, x1, y1 + dy), moved))
+        cursor = y0 + dy - PART_GAP
+    low = cursor + PART_GAP
+    high = 0.0
+    left = min(box[0] for box, _ in placed) - CHANNEL_GAP
+    right = max(box[2] for box, _ in placed) + CHANNEL_GAP
+
+    # channel tracks on Metal3, each stub carried out on Metal4
+    bottom = low - 9.0
+    tracks = {}
+    for side, listing, edge in (("left", LEFT_TRACKS, left), ("right", RIGHT_TRACKS, right)):
+        sign = -1 if side == "left" else 1
+        position = edge
+        for net, width in listing:
+            x0, x1 = sorted((position, position + sign * width))
+            position += sign * (width + TRACK_SPACE)
+            stubs = []
+            for box, ports in placed:
+                for level, stub in ports.get(net, []):
+                    at_edge = stub[0] <= box[0] + GRID if side == "left" else stub[2] >= box[2] - GRID
+                    if level != 4 or not at_edge:
+                        continue
+                    stubs.append(stub)
+                    if side == "left":
+                        top.metal(4, x0, stub[1], stub[0], stub[3])
+                    else:
+                        top.metal(4, stub[2], stub[1], x1, stub[3])
+                    top.vias((x0, stub[1], x1, stub[3]), 3, 4)
+            if not stubs:
+                raise RuntimeError(f"no {side} stub of {net} on any part")
+            y_top = max(stub[3] for stub in stubs)
+            y_bottom = min(stub[1] for stub in stubs) if net in INNER else bottom
+            top.metal(3, x0, y_bottom, x1, y_top)
+            tracks.setdefault(net, []).append((x0, x1))
+            if net not in INNER and not (net in ("vss", "vdd") and side == "right"):
+                top.port(3, net, (x0, bottom, x1, bottom + 1.0))
+
+    # the supplies' two channels joined under the parts
+    for net, (y0, y1) in (("vss", (low - 3.0, low - 1.0)), ("vdd", (low - 6.0, low - 4.0))):
+        (a0, a1), (b0, b1) = tracks[net]
+        top.metal(4, a0, y0, b1, y1)
+        for x0, x1 in tracks[net]:
+            top.vias((x0, y0, x1, y1), 3, 4)
+
+    # the tank's columns on TopMetal1, from the lowest pad to the coil's edge
+    for net, (x0, x1) in TANK_COLUMNS.items():
+        pads = [stub for _, ports in placed for level, stub in ports.get(net, []) if level == 6]
+        if not pads:
+            raise RuntimeError(f"no TopMetal1 pad of {net}")
+        y0 = min(pad[1] for pad in pads)
+        top.metal(6, x0, y0, x1, high + 3.0)
+        top.port(6, net, (x0, high + 1.0, x1, high + 3.0))
+    return top
+
+
+def plot(cell, path):
+    """A small picture of the layout: diffusion, poly, the metals and the MIM plates."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    layers = [(NWELL, "#d8d8d8"), (ACTIV, "#2e8b57"), (GATPOLY, "#cc3333"), (METAL[1], "#3366cc"),
+              (METAL[2], "#cc66cc"), (METAL[3], "#e0a020"), (METAL[4], "#20a0a0"), (METAL[5], "#8060c0"),
+              ((36, 0), "#404040"), (METAL[6], "#c08040")]
+    flat = cell.copy(cell.name + "_flat")
+    flat.flatten()
+    (x0, y0), (x1, y1) = flat.bounding_box()
+    height = 6.0
+    figure, axes = plt.subplots(figsize=(height * (x1 - x0) / (y1 - y0) + 0.4, height), dpi=110)
+    for layer, colour in layers:
+        polygons = [polygon.points for polygon in flat.polygons if (polygon.layer, polygon.datatype) == layer]
+        if polygons:
+            axes.add_collection(PolyCollection(polygons, facecolors=colour, edgecolors="none", alpha=0.45))
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_title(f"lcvco, {x1 - x0:.0f} x {y1 - y0:.0f} um")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def draw(kit):
-    raise NotImplementedError
+    return assemble([
+        (*draw_core(kit), {}),
+        (*draw_varactor(kit), {}),
+        (*draw_bank(kit), {}),
+        (*draw_div2(kit), {"vdd": "vdd_div", "clkp": "tank_p", "clkn": "tank_n", "ib": "ib_div"}),
+    ])
 
 
 def main():
@@ -274,6 +392,9 @@ def main():
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(out))
     print(f"wrote {out}")
+    if args.png:
+        plot(top.cell, args.png)
+        print(f"wrote {args.png}")
 
 
 if __name__ == "__main__":
