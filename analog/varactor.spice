@@ -21,7 +21,9 @@ XRG4 gate_n1 vgb vss rppd w=0.5u l=19u
 * at 8.75 kohm and 2 mhz rather than a slower, higher-impedance filter
 XMG vgb vbr vdd vdd sg13_lv_pmos w=40u l=1u ng=4 $ four top-source fingers, 40 ua of the flat vco current
 XRD vgb vss vss rppd w=1u l=33.65u $ 8.75 kohm to vss, vgb 0.35 v
-XCB vgb vss cap_cmim w=77.5u l=77.5u $ 9 pf, 2 mhz pole against supply ripple
+* the 9 pf is split in two because one mim may not exceed 5625 um2 (rule MIM.g)
+XCB1 vgb vss cap_cmim w=54.8u l=54.8u $ 9 pf together, 2 mhz pole against supply ripple
+XCB2 vgb vss cap_cmim w=54.8u l=54.8u
 
 * filtered well
 XRW vdd well vss rppd w=0.5u l=385u $ 200 kohm, well leakage only
