@@ -127,26 +127,30 @@ def draw_varactor(kit):
         block.vias((x0, strip[1], x1, strip[3]), 1, 5)
         block.metal(5, x0, bias_top - 0.5, x1, strip[3])
 
-    # XRG1 to XRG4, matched and mirrored, gate ends up at the tracks
-    rise = base + 0.78
-    track_low, track_high = rise + 18.28, rise + 19.28
+    # XRG1 to XRG4, matched and mirrored, folded once; outer ends to the gate tracks
+    row = base + 5.4
+    track_low, track_high = row + 6.76, row + 7.76
     for side in (-1, 1):
-        for x_left, bias in ((-20.5, "vss"), (-23.5, "vgb")):
-            low, high = resistor(block, kit, mirror(side, x_left, x_left + 0.5)[0], rise, 0.5, 19)
+        for x_left, bias, track_y in ((-21.0, "vss", track_low), (-24.0, "vgb", track_high)):
+            ends = resistor(block, kit, mirror(side, x_left, x_left + 1.18)[0], base + 0.78, 0.5,
+                            stripe(19, 0.5, 1), bends=1)
+            outer, inner = ends if side < 0 else ends[::-1]
+            end_y = (outer[1] + outer[3]) / 2
+            riser = mirror(side, x_left - 0.85, x_left - 0.35)
+            centre = (outer[0] + outer[2]) / 2
+            via(1, centre, end_y)
+            block.metal(2, min(riser[0], centre - 0.15), end_y - 0.15,
+                        max(riser[1], centre + 0.15), end_y + 0.15)
+            block.metal(2, riser[0], end_y - 0.15, riser[1], track_y + 0.25)
+            via(2, (riser[0] + riser[1]) / 2, track_y)
             if bias == "vgb":
-                block.vias((low[0] - 0.02, low[1] - 0.1, low[2] + 0.02, low[3]), 1, 4)
-                block.vias((high[0] - 0.02, track_high - 0.2, high[2] + 0.02, track_high + 0.2), 1, 3)
+                block.vias(end_box(inner), 1, 4)
                 continue
-            block.metal(1, *span(side, -20.48, -18.0, low[1], low[3]))
-            block.metal(1, *span(side, -18.5, -18.0, low[1], strip[1]))
-            centre = (high[0] + high[2]) / 2
-            via(1, centre, track_high)
-            via(2, centre, track_low)
-            block.metal(2, centre - 0.25, track_low - 0.25, centre + 0.25, high[3] + 0.05)
+            block.metal(1, *span(side, x_left + 0.7, -18.0, inner[1], inner[3]))
+            block.metal(1, *span(side, -18.5, -18.0, inner[1], strip[1]))
 
     # varactor row D 1 3 3 1 | 2 4 4 2 D: the tank_p halves mirror the tank_n halves, and each
     # gate bias group sits on the axis
-    row = track_low - 6.76
     order = ["dummy", "gate_p0", "gate_p1", "gate_p1", "gate_p0",
              "gate_n0", "gate_n1", "gate_n1", "gate_n0", "dummy"]
     units = []
@@ -160,7 +164,7 @@ def draw_varactor(kit):
 
     tracks = {}
     for side, (near, far) in ((-1, ("gate_p0", "gate_p1")), (1, ("gate_n0", "gate_n1"))):
-        tracks[near] = block.metal(3, *span(side, -20.5, -1.15, track_low - 0.25, track_low + 0.25))
+        tracks[near] = block.metal(3, *span(side, -21.85, -1.15, track_low - 0.25, track_low + 0.25))
         tracks[far] = block.metal(3, *span(side, -33.5, -3.95, track_high - 0.25, track_high + 0.25))
 
     for centre, net, unit in units:
