@@ -4,7 +4,7 @@ from lcvco import NWELL, VIA, Block, Mos, mim, ntap, ptap, resistor
 def draw_varactor(kit):
     block = Block("varactor")
     ports = {}
-    left_edge, right_edge = -67.0, 67.0
+    left_edge, right_edge = -66.4, 66.4
 
     def mirror(side, x0, x1):
         """x0 < x1 given for the left half (side -1); side +1 gives their mirror about x = 0."""
