@@ -21,9 +21,9 @@ def draw_bank(kit):
     dummy_x = 4.5 * pitch
     for side in (-1, 1):
         for offset in [sense_x, dummy_x, *bias_x.values()]:
-            foot, head = resistor(block, kit, side * offset - 0.25, 0, 0.5, length)
-    head_top = head[1]
-    foot = foot[1], foot[3]
+            low, high = resistor(block, kit, side * offset - 0.25, 0, 0.5, length)
+    head_top = high[1]
+    foot = (low[1], low[3])
 
     # substrate ties beside the array
     tie = (dummy_x + 0.85, dummy_x + 1.45)
