@@ -1,8 +1,6 @@
 import math
 
-import gdstk
-
-from lcvco import ACTIV, METAL, NWELL, PSD, VIA, Block, Mos, mim, ntap, ptap, resistor, shapes, snap
+from lcvco import ACTIV, NWELL, PSD, VIA, Block, Mos, mim, ntap, ptap, resistor, shapes, snap
 
 
 def activ_width(kit, kind, w, l, ng):
@@ -85,7 +83,7 @@ def draw_gate_lines(block, units, roles, lines, columns, gate_net):
 
 
 def draw_pairs(block, kit, base):
-    """Cross-coupled pairs, foot and replica nmos; returns net anchors for the rest of the part."""
+    """Cross-coupled pairs, foot and replica nmos from y = base; returns the boxes that the part wires to."""
     net = {}
 
     # rows
@@ -93,23 +91,24 @@ def draw_pairs(block, kit, base):
     y_nmos = y_foot + 3.1
     y_well = y_nmos + 7.5
     y_pmos = y_well + 1.96
-    p_pitch, n_pitch, f_pitch = 1.7, 1.8, 1.7
+    pmos_pitch, nmos_pitch, foot_pitch = 1.7, 1.8, 1.7
     pattern = "ABBA"
 
-    # foot row: dummy, 8 XMF, XRF at the centre, 8 XMF, dummy
-    foot_x = [(i - 9) * f_pitch for i in range(19)]
-    foot = unit_row(block, kit, "nmos", 3, 0.13, 2, foot_x, y_foot)
-    left_edge = min(u.left for u in foot) - 0.6
-    right_edge = max(u.right for u in foot) + 0.6
+    # the replica's units sit at the centres of the foot and nmos rows, so that they see the
+    # same neighbours and gradients as the core's own units
 
-    # nmos row: dummy, 16 XMN1/XMN2 units, two XRN units at the centre, 16 units, dummy
-    nmos_x = [(i - 17.5) * n_pitch for i in range(36)]
+    # foot row: dummy, 8 XMF, XRF, 8 XMF, dummy
+    foot_x = [(i - 9) * foot_pitch for i in range(19)]
+    foot = unit_row(block, kit, "nmos", 3, 0.13, 2, foot_x, y_foot)
+
+    # nmos row: dummy, 16 XMN1/XMN2 units, two XRN units, 16 units, dummy
+    nmos_x = [(i - 17.5) * nmos_pitch for i in range(36)]
     nmos = unit_row(block, kit, "nmos", 9, 0.18, 2, nmos_x, y_nmos)
     nmos_role = ["D"] + [pattern[j % 4] for j in range(16)] + ["R", "R"] \
         + [pattern[(15 - j) % 4] for j in range(16)] + ["D"]
 
     # pmos row in its own well on net top: dummy, 32 XMP1/XMP2 units, dummy
-    pmos_x = [(i - 16.5) * p_pitch for i in range(34)]
+    pmos_x = [(i - 16.5) * pmos_pitch for i in range(34)]
     pmos_role = ["D"] + [pattern[j % 4] for j in range(32)] + ["D"]
     well_left = min(nmos[0].left, pmos_x[0] - 1.2) - 0.5
     well_right = -well_left
@@ -121,7 +120,7 @@ def draw_pairs(block, kit, base):
     # substrate tie under the foot
     core_left, core_right = nmos[0].left - 0.6, nmos[-1].right + 0.6
     strip = ptap(block, kit, core_left, base, core_right - core_left, 1.0)
-    net["vss"] = strip
+    net["right"] = core_right
 
     # foot sources, dummies and risers to the nmos row's sources
     block.metal(1, foot[0].left, strip[3] - 0.01, foot[-1].right, foot[0].s[3])
@@ -159,19 +158,17 @@ def draw_pairs(block, kit, base):
         x0, x1 = tie_dummy(block, unit, side)
         block.metal(1, x0, strip[3] - 0.01, x1, unit.s[3])
 
-    # nmos straps on Metal4: tank_p above tank_n; XMN1 (A) drains tank_p, XMN2 (B) drains tank_n
+    # XMN1 and XMP1 are the A units, XMN2 and XMP2 the B units
     columns = {"tank_p": (-4.2, -1.8), "tank_n": (1.8, 4.2)}
     straps = {"tank_n": (y_nmos + 0.1, y_nmos + 2.1), "tank_p": (y_nmos + 2.4, y_nmos + 4.4)}
     drain_net = {"A": "tank_p", "B": "tank_n"}
     gate_net = {"A": "tank_n", "B": "tank_p"}
     draw_straps(block, nmos, nmos_role, straps, columns, drain_net)
-
-    # nmos gates on two Metal2 lines above the row
     top = nmos[0].g[3]
     lines = {"tank_n": (top + 0.32, top + 0.72), "tank_p": (top + 1.02, top + 1.42)}
     draw_gate_lines(block, nmos, nmos_role, lines, columns, gate_net)
 
-    # replica nmos: diode, its drains joined to the gate bar through the drain strips
+    # XRN as a diode, its drain strips run up into the gate bar
     for unit in replica:
         diode(block, unit)
     join_bars(block, 1, replica, "g")
@@ -189,7 +186,8 @@ def draw_pairs(block, kit, base):
     for unit, side in ((pmos[0], -1), (pmos[-1], 1)):
         tie_dummy(block, unit, side)
 
-    # pmos straps and gates, tank_n above tank_p so that each net sees both rows alike
+    # pmos straps and gate lines in the opposite order to the nmos row's, so that each tank net
+    # sees the two rows alike
     straps = {"tank_p": (y_pmos + 0.1, y_pmos + 4.9), "tank_n": (y_pmos + 5.2, y_pmos + 9.9)}
     draw_straps(block, pmos, pmos_role, straps, columns, drain_net)
     top = pmos[0].g[3]
@@ -202,27 +200,28 @@ def draw_pairs(block, kit, base):
         block.metal(5, x0, y_nmos + 0.1, x1, pad_y + 2.5)
         net[name] = block.vias((x0, pad_y, x1, pad_y + 2.5), 5, 6)
 
-    return net, foot, nmos, pmos, nmos_role, pmos_role, dict(
-        y_foot=y_foot, y_nmos=y_nmos, y_well=y_well, y_pmos=y_pmos, tie=tie,
-        core_left=core_left, core_right=core_right, foot_line=foot_line)
+    return net
 
 
 def draw_top_source(block, kit, x0, y0, bus, vbp_line):
-    """XMT, XMB3 and XCT from (x0, y0): four rows under the MIM, in one vdd well of their own."""
+    """XMT, XMB3 and XCT from (x0, y0), in a vdd well of their own; bus is the y range of the top bus.
+
+    Each row holds eight XMT units around one XMB3 unit, so the mirror keeps its ratio along the
+    row and from row to row. XCT lies over the rows.
+    """
     pitch, rows, row_pitch = 6.1, 4, 12.4
     middle = x0 + 31.3
     unit_x = [middle + (k - 4) * pitch for k in range(9)]
     dummy_x = (middle - 4 * pitch - 4.75, middle + 4 * pitch + 4.75)
-    well = (middle - 31.3, y0 - 0.4, middle + 31.3, 0.0)
-    spine = (middle + 31.6, y0, middle + 32.8, 0.0)
-    out = {"vdd": [], "columns": unit_x}
+    spine = (middle + 31.6, middle + 32.8)
+    out = {}
 
     for r in range(rows):
         y = y0 + 1.56 + r * row_pitch
         tie = ntap(block, kit, middle - 30.7, y - 1.56, 61.4, 1.0)
-        block.metal(1, tie[0], tie[1], spine[2], tie[3])
+        block.metal(1, tie[0], tie[1], spine[1], tie[3])
         block.vias((tie[0], tie[1], spine[0] - 0.3, tie[3]), 1, 2)
-        block.vias((spine[0], tie[1], spine[2], tie[3]), 1, 4)
+        block.vias((spine[0], tie[1], spine[1], tie[3]), 1, 4)
         left = unit_row(block, kit, "pmos", 20, 1, 2, dummy_x[:1], y)
         units = unit_row(block, kit, "pmos", 40, 1, 4, unit_x, y)
         right = unit_row(block, kit, "pmos", 20, 1, 2, dummy_x[1:], y)
@@ -232,15 +231,14 @@ def draw_top_source(block, kit, x0, y0, bus, vbp_line):
         tie_dummy(block, left[0], -1)
         tie_dummy(block, right[0], 1)
         join_bars(block, 1, units, "g")
-        for k, unit in enumerate(units):
-            x = unit_x[k]
+        for x in unit_x:
             block.vias((x - 2.0, y + 3.5, x + 2.0, y + 6.5), 2, 3)
         gate_y = (units[4].g[1] + units[4].g[3]) / 2
         block.vias(pad(unit_x[4], gate_y), 1, 3)
         top_row = y
 
-    well = (well[0], well[1], well[2], top_row + 10.31)
-    block.rect(NWELL, *well)
+    # drains on Metal3 columns: top from the XMT units, vbp from XMB3 down to the vbp lane
+    block.rect(NWELL, middle - 31.3, y0 - 0.4, middle + 31.3, top_row + 10.31)
     column_top = top_row + 10.6
     for k, x in enumerate(unit_x):
         if k != 4:
@@ -248,37 +246,35 @@ def draw_top_source(block, kit, x0, y0, bus, vbp_line):
             block.vias((x - 2.0, bus[0], x + 2.0, bus[1]), 3, 4)
     block.metal(4, x0 - 3.0, bus[0], unit_x[-1] + 2.0, bus[1])
     out["vbp_column"] = block.metal(3, unit_x[4] - 2.0, vbp_line[0], unit_x[4] + 2.0, column_top)
-    out["spine"] = block.metal(4, spine[0], y0, spine[2], top_row - 0.56)
-    block.metal(1, spine[0], y0, spine[2], top_row - 0.56)
-    out["well"] = well
 
-    # gate decoupling over the rows: bottom plate to the vdd spine, top plate down to vbp
+    # vdd spine on the right, joining the ties
+    out["spine"] = block.metal(4, spine[0], y0, spine[1], top_row - 0.56)
+    block.metal(1, spine[0], y0, spine[1], top_row - 0.56)
+
+    # XCT: bottom plate to the spine, top plate down to the vbp lane beside the plate
     plate, bottom = mim(block, kit, middle - 29.0, y0 - 3.4, 58, 58)
-    block.metal(5, bottom[2] - 1.0, bottom[1] + 20.0, spine[2], bottom[1] + 26.0)
-    block.vias((spine[0], bottom[1] + 20.0, spine[2], bottom[1] + 26.0), 4, 5)
+    block.metal(5, bottom[2] - 1.0, bottom[1] + 20.0, spine[1], bottom[1] + 26.0)
+    block.vias((spine[0], bottom[1] + 20.0, spine[1], bottom[1] + 26.0), 4, 5)
     island = (bottom[0] - 3.0, vbp_line[1] - 1.4, bottom[0] - 1.2, vbp_line[1] + 0.4)
     block.vias(island, 3, 6)
     block.metal(6, island[0], island[1], plate[0] + 3.0, plate[1] + 3.0)
-    out["plate"] = plate
-    out["bottom"] = bottom
     return out
 
 
 def draw_bias_rows(block, kit, middle, lanes):
-    """XMB1, XMB2, XMB4 and XMB6 in three rows; XMB2 in the outer rows around the others."""
+    """XMB1, XMB2, XMB4 and XMB6 in three rows about x = middle; returns the vcas, vbr and ib lanes.
+
+    XMB2 fills the outer rows, so the mirror's units sit about XMB1 in the middle row.
+    """
     out = {}
     y_rows = (5.8, 10.2, 14.6)
-    outer_x = [middle + x for x in (-21.56, -14.25, -4.75, 4.75, 14.25, 21.56)]
-    inner_x = [middle + x for x in (-24.12, -16.81, -7.31, 0.0, 7.31, 16.81, 24.12)]
+    outer = [(-21.56, 1), (-14.25, 2), (-4.75, 2), (4.75, 2), (14.25, 2), (21.56, 1)]
+    inner = [(-24.12, 1), (-16.81, 2), (-7.31, 2), (0.0, 1), (7.31, 2), (16.81, 2), (24.12, 1)]
     rows = []
-    for y, xs in ((y_rows[0], outer_x), (y_rows[1], inner_x), (y_rows[2], outer_x)):
-        units = unit_row(block, kit, "nmos", 2, 4, 1, xs[:1], y)
-        for x in xs[1:-1]:
-            if x == middle:
-                units += unit_row(block, kit, "nmos", 2, 4, 1, [x], y)
-            else:
-                units += unit_row(block, kit, "nmos", 4, 4, 2, [x], y)
-        units += unit_row(block, kit, "nmos", 2, 4, 1, xs[-1:], y)
+    for y, places in ((y_rows[0], outer), (y_rows[1], inner), (y_rows[2], outer)):
+        units = []
+        for x, fingers in places:
+            units += unit_row(block, kit, "nmos", 2 * fingers, 4, fingers, [middle + x], y)
         tie_dummy(block, units[0], -1)
         tie_dummy(block, units[-1], 1)
         block.metal(1, units[0].left, units[0].s[1], lanes["vss_x"][1], units[0].s[3])
@@ -326,13 +322,11 @@ def draw_bias_rows(block, kit, middle, lanes):
         gate_y = (units[-2].g[1] + units[-2].g[3]) / 2
         block.vias(pad(x, gate_y), 1, 3)
     block.metal(3, x - 0.2, (low[-2].g[1] + low[-2].g[3]) / 2, x + 0.2, gate_y + 0.2)
-    out["top"] = high[0].g[3]
     return out
 
 
 def draw_bias_pmos(block, kit, x0, y, lanes):
-    """XRT with XMB7, XRC, and XMB5 in one vdd well, a row of three groups."""
-    out = {}
+    """XRT interleaved with XMB7, then XRC, then XMB5, in one vdd well from (x0, y)."""
     first = [x0 + 1.53 + 3.5 * k for k in range(8)]
     second = [first[-1] + 1.53 + 1.0 + 1.03 + 2.5 * k for k in range(6)]
     third = [second[-1] + 1.03 + 1.0 + 2.53 + 5.5 * k for k in range(2)]
@@ -341,7 +335,7 @@ def draw_bias_pmos(block, kit, x0, y, lanes):
     bias = unit_row(block, kit, "pmos", 6, 2, 2, third, y)
     roles = ["D", "T", "M", "T", "T", "M", "T", "D"]
 
-    # well, ties and pSD
+    # well, ties and pSD; XRC has no tie under it, since its sources are rmid
     right = bias[-1].right
     block.rect(NWELL, x0 - 0.6, y - 1.96, right + 0.6, y + 10.31)
     for units in (mirror, cascode, bias):
@@ -405,8 +399,6 @@ def draw_bias_pmos(block, kit, x0, y, lanes):
         x = centre(unit)
         block.vias((x - 0.6, y + 7.9, x + 0.6, y + 9.9), 2, 4)
         block.metal(4, x - 0.5, y + 7.9, x + 0.5, lanes["vrep"][3])
-    out["right"] = right
-    return out
 
 
 def draw_core(kit):
@@ -423,10 +415,10 @@ def draw_core(kit):
 
     # core rows at the top, under the coil
     base = 31.0
-    net, foot, nmos, pmos, nmos_role, pmos_role, info = draw_pairs(block, kit, base)
-    core_right = info["core_right"]
+    net = draw_pairs(block, kit, base)
+    core_right = net["right"]
 
-    # top source group at the right
+    # top source group at the right edge, so that it can grow without moving the rest
     top = net["top"]
     group = draw_top_source(block, kit, core_right + 3.0, 5.0, (top[1], top[3]), vbp_line)
     block.vias(top, 3, 4)
@@ -434,13 +426,13 @@ def draw_core(kit):
     spine = group["spine"]
     right = spine[2] + 0.1
 
-    # bias under the core
-    bias = draw_bias_rows(block, kit, 1.5, lanes)
-    lanes.update(bias)
+    # bias under the core, between the filter capacitor and the top source group
+    lanes.update(draw_bias_rows(block, kit, 1.5, lanes))
     lanes["vrep"] = block.metal(4, left, base - 0.65, 15.5, base - 0.05)
     draw_bias_pmos(block, kit, -25.3, 19.56, lanes)
 
-    # filter resistor and its capacitor
+    # filter resistor; Magic counts the bends in its length (1.18 um each), so each of the eight
+    # stripes is drawn 22.97 um long for 192 um in all
     ends = resistor(block, kit, -32.1, 5.3, 0.5, 22.97, bends=7)
     ib_end, ibf_end = sorted(ends)
     for end in (ib_end, ibf_end):
@@ -449,16 +441,19 @@ def draw_core(kit):
     x = (ib_end[0] + ib_end[2]) / 2
     block.metal(3, x - 0.2, ib_end[1], x + 0.2, lanes["ib"][3])
     block.vias((x - 0.2, lanes["ib"][1], x + 0.2, lanes["ib"][3]), 3, 4)
+
+    # XCF on the left edge, its top plate down to the ibf lane and its bottom plate to vss
     plate, bottom = mim(block, kit, left + 0.6, 8.6, 45, 45)
     island = (-37.0, ibf_line[0], -35.2, ibf_line[0] + 1.8)
     block.vias(island, 4, 6)
     block.metal(6, island[0], island[1], island[2], plate[1] + 3.0)
     block.metal(4, island[0], ibf_line[0], lanes["ibf_x"] + 0.2, ibf_line[1])
 
-    # supplies: substrate strip along the bottom, vdd lane to the spine, the core's tie down the side
     block.metal(5, left, 0.0, left + 2.0, bottom[1] + 1.0)
+
+    # supplies: substrate strip along the bottom, vdd lane to the spine, the core's tie down the side
     vss_left = block.vias((left, 0.0, left + 2.0, 2.0), 1, 5)
-    strip = ptap(block, kit, left + 0.1, 0.0, right - left - 0.2, 1.0)
+    ptap(block, kit, left + 0.1, 0.0, right - left - 0.2, 1.0)
     vss_right = block.vias((right - 2.0, 0.0, right, 2.0), 1, 4)
     vdd = block.metal(4, left, vdd_line[0], spine[2], vdd_line[1])
     block.metal(4, spine[0], vdd_line[0], spine[2], spine[3])
@@ -471,14 +466,15 @@ def draw_core(kit):
     # vbp from XMB2 to the top source group
     block.metal(3, lanes["vbp_x"][0], vbp_line[0], group["vbp_column"][2], vbp_line[1])
 
-    # vctl and vrep out to the left edge
+    # vctl and vrep out to the left edge; both run the core's full width, so that the two tank
+    # nets see them alike
     vctl = net["vctl"]
-    block.metal(3, -34.2, vctl[1], vctl[0], vctl[3])
+    block.metal(3, -34.2, vctl[1], core_right - 0.6, vctl[3])
     y = (vctl[1] + vctl[3]) / 2
     block.vias((-34.2, y - 0.3, -33.6, y + 0.3), 3, 4)
     vctl_lane = block.metal(4, left, y - 0.3, -33.6, y + 0.3)
     vrep = net["vrep"]
-    block.metal(3, -35.2, vrep[1], vrep[2], vrep[3])
+    block.metal(3, -35.2, vrep[1], core_right - 0.6, vrep[3])
     block.metal(3, -35.2, lanes["vrep"][1], -34.6, vrep[3])
     block.vias((-35.2, lanes["vrep"][1], -34.6, lanes["vrep"][3]), 3, 4)
 
