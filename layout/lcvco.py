@@ -373,9 +373,9 @@ def plot(cell, path):
 def draw(kit):
     return assemble([
         (*draw_core(kit), {}),
-        (*draw_varactor(kit), {}),
         (*draw_bank(kit), {}),
         (*draw_div2(kit), {"vdd": "vdd_div", "clkp": "tank_p", "clkn": "tank_n", "ib": "ib_div"}),
+        (*draw_varactor(kit), {}),
     ])
 
 
