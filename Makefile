@@ -94,6 +94,8 @@ KIT_LVS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
 layout:
 	$(PYTHON) layout/lcvco.py --out build/layout/lcvco.gds
+	signoff extract signoff/lcvco.toml -D extracted= lcvco
+	$(PYTHON) layout/fingers.py build/extracted/lcvco.spice build/layout/lcvco_extracted.spice
 
 layout-plot:
 	$(PYTHON) layout/lcvco.py --out build/layout/lcvco.gds --png doc/lcvco_layout.png

@@ -257,12 +257,13 @@ def mim(block, kit, x, y, w, l):
 
 # ---------------------------------------------------------------- the block
 
-# tracks in the channels beside the parts, from the parts outwards: (net, width)
-LEFT_TRACKS = [("vss", 3.0), ("vdd", 3.0), ("vctl", 1.0), ("ib_vco", 1.0), ("vbr", 1.0), ("vcas", 1.0),
-               ("vrep", 1.0), ("vctrl", 1.0), ("b0", 1.0), ("b1", 1.0), ("b2", 1.0), ("vsense", 1.0)]
-RIGHT_TRACKS = [("vss", 3.0), ("vdd", 3.0), ("vdd_div", 3.0), ("ib_div", 1.0), ("ip", 1.0), ("in", 1.0),
-                ("qp", 1.0), ("qn", 1.0)]
-INNER = {"vbr", "vcas"}
+# tracks in the channels beside the parts, from the parts outwards: (net, width); the other nets leave
+# the block on their own Metal4 stub, so that the divider's outputs and the bias lines stay short
+LEFT_TRACKS = [("vss", 3.0), ("vdd", 3.0), ("vbr", 1.0)]
+RIGHT_TRACKS = [("vss", 3.0), ("vdd", 3.0), ("vdd_div", 3.0)]
+INNER = {"vbr"}
+# the output buffers sit beside the divider, so its phases are pinned where they leave it
+LOCAL = {"ip", "in", "qp", "qn"}
 TANK_COLUMNS = {"tank_p": (-4.2, -1.8), "tank_n": (1.8, 4.2)}
 PART_GAP = 3.0
 CHANNEL_GAP = 2.0
@@ -270,7 +271,7 @@ TRACK_SPACE = 1.0
 
 
 def assemble(parts):
-    """The top cell: parts stacked down from the coil's edge, their stubs brought to channel tracks.
+    """The top cell: parts stacked down from the coil's edge, their stubs brought out on the sides.
 
     parts is a list of (block, ports, names), top first; names maps a part's own net names to the block's.
     """
@@ -290,38 +291,62 @@ def assemble(parts):
         cursor = y0 + dy - PART_GAP
     low = cursor + PART_GAP
     high = 0.0
-    left = min(box[0] for box, _ in placed) - CHANNEL_GAP
-    right = max(box[2] for box, _ in placed) + CHANNEL_GAP
-
-    # channel tracks on Metal3, each stub carried out on Metal4
+    inner_edge = {"left": min(box[0] for box, _ in placed) - CHANNEL_GAP,
+                  "right": max(box[2] for box, _ in placed) + CHANNEL_GAP}
+    outer_edge = {"left": inner_edge["left"] - sum(width + TRACK_SPACE for _, width in LEFT_TRACKS),
+                  "right": inner_edge["right"] + sum(width + TRACK_SPACE for _, width in RIGHT_TRACKS)}
     bottom = low - 9.0
+
+    def side_stubs(side):
+        found = []
+        for box, ports in placed:
+            for net, stubs in ports.items():
+                for level, stub in stubs:
+                    if level != 4:
+                        continue
+                    if (side == "left" and stub[0] <= box[0] + GRID) or (side == "right" and stub[2] >= box[2] - GRID):
+                        found.append((net, stub))
+        return found
+
+    # supplies and shared bias on Metal3 tracks in the channels
     tracks = {}
-    for side, listing, edge in (("left", LEFT_TRACKS, left), ("right", RIGHT_TRACKS, right)):
+    for side, listing in (("left", LEFT_TRACKS), ("right", RIGHT_TRACKS)):
         sign = -1 if side == "left" else 1
-        position = edge
+        position = inner_edge[side]
+        stubs = side_stubs(side)
         for net, width in listing:
             x0, x1 = sorted((position, position + sign * width))
             position += sign * (width + TRACK_SPACE)
-            stubs = []
-            for box, ports in placed:
-                for level, stub in ports.get(net, []):
-                    at_edge = stub[0] <= box[0] + GRID if side == "left" else stub[2] >= box[2] - GRID
-                    if level != 4 or not at_edge:
-                        continue
-                    stubs.append(stub)
-                    if side == "left":
-                        top.metal(4, x0, stub[1], stub[0], stub[3])
-                    else:
-                        top.metal(4, stub[2], stub[1], x1, stub[3])
-                    top.vias((x0, stub[1], x1, stub[3]), 3, 4)
-            if not stubs:
+            mine = [stub for name, stub in stubs if name == net]
+            if not mine:
                 raise RuntimeError(f"no {side} stub of {net} on any part")
-            y_top = max(stub[3] for stub in stubs)
-            y_bottom = min(stub[1] for stub in stubs) if net in INNER else bottom
+            for stub in mine:
+                if side == "left":
+                    top.metal(4, x0, stub[1], stub[0], stub[3])
+                else:
+                    top.metal(4, stub[2], stub[1], x1, stub[3])
+                top.vias((x0, stub[1], x1, stub[3]), 3, 4)
+            y_top = max(stub[3] for stub in mine)
+            y_bottom = bottom if net in ("vss", "vdd") else min(stub[1] for stub in mine)
             top.metal(3, x0, y_bottom, x1, y_top)
             tracks.setdefault(net, []).append((x0, x1))
-            if net not in INNER and not (net in ("vss", "vdd") and side == "right"):
+            if net == "vdd_div":
+                top.port(3, net, (x0, y_bottom, x1, y_bottom + 1.0))
+            elif net in ("vss", "vdd") and side == "left":
                 top.port(3, net, (x0, bottom, x1, bottom + 1.0))
+
+        # every other net leaves on its stub, carried over the channel to the block's edge
+        for net, stub in stubs:
+            if net in dict(listing):
+                continue
+            if side == "left":
+                edge = stub[0] - 1.0 if net in LOCAL else outer_edge[side]
+                top.metal(4, edge, stub[1], stub[0], stub[3])
+                top.port(4, net, (edge, stub[1], edge + 1.0, stub[3]))
+            else:
+                edge = stub[2] + 1.0 if net in LOCAL else outer_edge[side]
+                top.metal(4, stub[2], stub[1], edge, stub[3])
+                top.port(4, net, (edge - 1.0, stub[1], edge, stub[3]))
 
     # the supplies' two channels joined under the parts
     for net, (y0, y1) in (("vss", (low - 3.0, low - 1.0)), ("vdd", (low - 6.0, low - 4.0))):
