@@ -119,7 +119,11 @@ class Block:
         return self.metal(level, x - width / 2, y0, x + width / 2, y1)
 
     def vias(self, box, bottom, top):
-        """Via arrays from metal bottom to metal top filling box, with the enclosing metal on every level."""
+        """Via arrays from metal bottom to metal top filling box, with the enclosing metal on every level.
+
+        A box that holds one via leaves landings under the minimum metal area (M1.d, Mn.d), so callers
+        give such stacks a box of at least 0.5 x 0.29 um or join them to other metal.
+        """
         x0, y0, x1, y1 = box
         for level in range(bottom, top):
             size, space, below, above = VIA_RULE[level]
@@ -163,7 +167,7 @@ class Mos:
     bar on top. Terminal boxes: self.s (Metal1), self.d (Metal2), self.g (Metal1).
     """
 
-    def __init__(self, block, kit, kind, w, l, ng, x, y, gate_below=False):
+    def __init__(self, block, kit, kind, w, l, ng, x, y):
         self.cell = kit.cell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
         finger = w / ng
         strips = shapes(self.cell, METAL[1])
@@ -203,6 +207,9 @@ class Mos:
         for gx0, _, gx1, gy1 in gates:
             block.rect(GATPOLY, gx0, gy1, gx1, top + 0.25)
         g0, g1 = gates[0][0] - 0.09, gates[-1][2] + 0.09
+        # a single short gate's bar would fall under Metal1's minimum area (M1.d)
+        if g1 - g0 < 0.35:
+            g0, g1 = (g0 + g1) / 2 - 0.175, (g0 + g1) / 2 + 0.175
         block.rect(GATPOLY, g0, top + 0.25, g1, top + 0.55)
         for gx0, _, gx1, _ in gates:
             cx = (gx0 + gx1) / 2
