@@ -1,6 +1,6 @@
 import math
 
-from lcvco import ACTIV, NWELL, PSD, VIA, Block, Mos, mim, ntap, ptap, resistor, shapes, snap
+from lcvco import ACTIV, METAL, NWELL, PSD, VIA, Block, Mos, mim, ntap, ptap, resistor, shapes, snap
 
 
 def activ_width(kit, kind, w, l, ng):
@@ -45,12 +45,6 @@ def pad(x, y, half=0.2):
     return (x - half, y - half, x + half, y + half)
 
 
-def gate_stub(block, unit, x, line):
-    """A Metal1 stub from a unit's gate bar up to a Metal2 line (y0, y1) and a via onto it."""
-    block.metal(1, x - 0.15, unit.g[1], x + 0.15, line[1])
-    block.vias((x - 0.2, line[0], x + 0.2, line[1]), 1, 2)
-
-
 def join_bars(block, level, units, which):
     """Fill between the bars of neighbouring units that share a net."""
     for first, second in zip(units, units[1:]):
@@ -58,28 +52,72 @@ def join_bars(block, level, units, which):
         block.metal(level, a[2] - 0.01, max(a[1], b[1]), b[0] + 0.01, min(a[3], b[3]))
 
 
-def draw_straps(block, units, roles, straps, columns, drain_net):
-    """Tank straps on Metal4 over a row, each unit's drain bar tied to its own strap."""
-    x0, x1 = units[0].left, units[-1].right
+def slim_drain(block, unit, y1):
+    """Replace a unit's Metal2 drain bar by a strip over each drain finger, run up to y1."""
+    bar = [polygon for polygon in block.cell.polygons if (polygon.layer, polygon.datatype) == METAL[2]
+           and all(abs(a - b) < 1e-6 for a, b in zip(polygon.bounding_box()[0] + polygon.bounding_box()[1], unit.d))]
+    if len(bar) != 1:
+        raise RuntimeError(f"drain bar of the unit at x = {unit.x} not found")
+    block.cell.remove(*bar)
+    for x0, _, x1, _ in unit.strips[1::2]:
+        x = (x0 + x1) / 2
+        block.metal(2, x - 0.15, unit.d[1], x + 0.15, y1)
+
+
+def tank_wiring(block, units, roles, straps, column_x):
+    """Tank straps on Metal4 above a cross-coupled row, with its drains and gates brought up to them.
+
+    straps maps each tank net to its strap's y range. A units drive tank_p and are gated by tank_n,
+    B units the reverse. Each drain rises on a narrow Metal2 strip of its own. The gates of two
+    neighbouring units of one role share a Metal3 riser in the gap between them, and a unit without
+    such a neighbour uses the gap towards the dummy or the replica.
+    """
+    drain_net = {"A": "tank_p", "B": "tank_n"}
+    gate_net = {"A": "tank_n", "B": "tank_p"}
+    active = [index for index, role in enumerate(roles) if role in drain_net]
+    x0, x1 = units[active[0]].left - 0.6, units[active[-1]].right + 0.6
     for name, (y0, y1) in straps.items():
         block.metal(4, x0, y0, x1, y1)
-        block.vias((columns[name][0], y0, columns[name][1], y1), 4, 5)
-    for unit, role in zip(units, roles):
-        if role in drain_net:
-            y0, y1 = straps[drain_net[role]]
-            x = centre(unit)
-            block.vias((x - 0.6, y0, x + 0.6, y1), 2, 4)
+        x = column_x[name]
+        block.vias((x - 0.35, y0, x + 0.35, y1), 4, 5)
 
+    # drains
+    for index in active:
+        unit = units[index]
+        y0, y1 = straps[drain_net[roles[index]]]
+        slim_drain(block, unit, y1)
+        for sx0, _, sx1, _ in unit.strips[1::2]:
+            x = (sx0 + sx1) / 2
+            block.vias((x - 0.15, y0, x + 0.15, y1), 2, 4)
 
-def draw_gate_lines(block, units, roles, lines, columns, gate_net):
-    """Gate lines on Metal2 above a row, each unit's gate stubbed to the other tank net."""
-    x0, x1 = units[0].left, units[-1].right
-    for name, (y0, y1) in lines.items():
-        block.metal(2, x0, y0, x1, y1)
-        block.vias((columns[name][0], y0, columns[name][1], y1), 2, 5)
-    for unit, role in zip(units, roles):
-        if role in gate_net:
-            gate_stub(block, unit, centre(unit), lines[gate_net[role]])
+    # gates, one riser a pair
+    index = 0
+    while index < len(roles):
+        role = roles[index]
+        if role not in gate_net:
+            index += 1
+            continue
+        if index + 1 < len(roles) and roles[index + 1] == role:
+            group = (units[index], units[index + 1])
+            index += 2
+        else:
+            side = -1 if roles[index - 1] not in gate_net else 1
+            group = (units[index],)
+            index += 1
+        first = group[0]
+        if len(group) == 2:
+            x = (first.right + group[1].left) / 2
+        else:
+            x = (first.left + units[units.index(first) + side].right) / 2 if side < 0 \
+                else (first.right + units[units.index(first) + side].left) / 2
+        g = first.g
+        for unit in group:
+            block.metal(1, min(x, unit.g[0]), g[1], max(x, unit.g[2]), g[3])
+        gate_y = (g[1] + g[3]) / 2
+        y0, y1 = straps[gate_net[role]]
+        block.vias(pad(x, gate_y), 1, 3)
+        block.metal(3, x - 0.2, gate_y - 0.2, x + 0.2, y1)
+        block.vias((x - 0.2, y0, x + 0.2, y1), 3, 4)
 
 
 def draw_pairs(block, kit, base):
@@ -158,26 +196,22 @@ def draw_pairs(block, kit, base):
         x0, x1 = tie_dummy(block, unit, side)
         block.metal(1, x0, strip[3] - 0.01, x1, unit.s[3])
 
-    # XMN1 and XMP1 are the A units, XMN2 and XMP2 the B units
-    columns = {"tank_p": (-4.2, -1.8), "tank_n": (1.8, 4.2)}
-    straps = {"tank_n": (y_nmos + 0.1, y_nmos + 2.1), "tank_p": (y_nmos + 2.4, y_nmos + 4.4)}
-    drain_net = {"A": "tank_p", "B": "tank_n"}
-    gate_net = {"A": "tank_n", "B": "tank_p"}
-    draw_straps(block, nmos, nmos_role, straps, columns, drain_net)
+    # XMN1 and XMP1 are the A units, XMN2 and XMP2 the B units; the tank's straps run above the
+    # gate bars, clear of the sources and the other net's drains, and 1 um apart
+    column_x = {"tank_p": -3.4, "tank_n": 3.4}
+    pads = {"tank_p": (-4.2, -1.8), "tank_n": (1.8, 4.2)}
     top = nmos[0].g[3]
-    lines = {"tank_n": (top + 0.32, top + 0.72), "tank_p": (top + 1.02, top + 1.42)}
-    draw_gate_lines(block, nmos, nmos_role, lines, columns, gate_net)
+    nmos_straps = {"tank_n": (top + 0.32, top + 0.82), "tank_p": (top + 1.82, top + 2.32)}
+    tank_wiring(block, nmos, nmos_role, nmos_straps, column_x)
 
     # XRN as a diode, its drain strips run up into the gate bar
     for unit in replica:
         diode(block, unit)
     join_bars(block, 1, replica, "g")
     join_bars(block, 2, replica, "d")
-    vrep_y = top + 1.72
-    block.metal(1, -0.15, replica[0].g[1], 0.15, vrep_y + 0.4)
-    vrep = block.metal(3, -0.2, vrep_y, 0.2, vrep_y + 0.4)
-    block.vias(vrep, 1, 3)
-    net["vrep"] = vrep
+    gate_y = (replica[0].g[1] + replica[0].g[3]) / 2
+    block.vias(pad(0.0, gate_y), 1, 4)
+    net["vrep"] = block.metal(4, -0.2, base - 0.65, 0.2, gate_y + 0.2)
 
     # top well: tie and sources on one bus, Metal1 to Metal3
     bus = (well_left + 0.5, tie[1], well_right - 0.5, pmos[0].s[3])
@@ -186,19 +220,17 @@ def draw_pairs(block, kit, base):
     for unit, side in ((pmos[0], -1), (pmos[-1], 1)):
         tie_dummy(block, unit, side)
 
-    # pmos straps and gate lines in the opposite order to the nmos row's, so that each tank net
-    # sees the two rows alike
-    straps = {"tank_p": (y_pmos + 0.1, y_pmos + 4.9), "tank_n": (y_pmos + 5.2, y_pmos + 9.9)}
-    draw_straps(block, pmos, pmos_role, straps, columns, drain_net)
+    # pmos straps in the opposite order to the nmos row's, so that each tank net sees the two rows alike
     top = pmos[0].g[3]
-    lines = {"tank_p": (top + 0.32, top + 0.72), "tank_n": (top + 1.02, top + 1.42)}
-    draw_gate_lines(block, pmos, pmos_role, lines, columns, gate_net)
+    pmos_straps = {"tank_p": (top + 0.32, top + 0.82), "tank_n": (top + 1.82, top + 2.32)}
+    tank_wiring(block, pmos, pmos_role, pmos_straps, column_x)
 
-    # tank columns on Metal5 up to the TopMetal1 pads
-    pad_y = top + 1.9
-    for name, (x0, x1) in columns.items():
-        block.metal(5, x0, y_nmos + 0.1, x1, pad_y + 2.5)
-        net[name] = block.vias((x0, pad_y, x1, pad_y + 2.5), 5, 6)
+    # tank columns on Metal5, each from its nmos strap up to a TopMetal1 pad over the pmos straps
+    pad_y = (top + 0.22, top + 2.42)
+    for name, x in column_x.items():
+        block.metal(5, x - 0.35, nmos_straps[name][0], x + 0.35, pad_y[1])
+        block.vias((x - 0.35, pad_y[0], x + 0.35, pad_y[1]), 5, 6)
+        net[name] = block.metal(6, pads[name][0], pad_y[0], pads[name][1], pad_y[1])
 
     return net
 
@@ -466,17 +498,12 @@ def draw_core(kit):
     # vbp from XMB2 to the top source group
     block.metal(3, lanes["vbp_x"][0], vbp_line[0], group["vbp_column"][2], vbp_line[1])
 
-    # vctl and vrep out to the left edge; both run the core's full width, so that the two tank
-    # nets see them alike
+    # vctl out to the left edge across the core's full width, so that the two tank nets see it alike
     vctl = net["vctl"]
     block.metal(3, -34.2, vctl[1], core_right - 0.6, vctl[3])
     y = (vctl[1] + vctl[3]) / 2
     block.vias((-34.2, y - 0.3, -33.6, y + 0.3), 3, 4)
     vctl_lane = block.metal(4, left, y - 0.3, -33.6, y + 0.3)
-    vrep = net["vrep"]
-    block.metal(3, -35.2, vrep[1], core_right - 0.6, vrep[3])
-    block.metal(3, -35.2, lanes["vrep"][1], -34.6, vrep[3])
-    block.vias((-35.2, lanes["vrep"][1], -34.6, lanes["vrep"][3]), 3, 4)
 
     # port stubs
     def stub(box):
