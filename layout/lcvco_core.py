@@ -53,15 +53,35 @@ def join_bars(block, level, units, which):
 
 
 def slim_drain(block, unit, y1):
-    """Replace a unit's Metal2 drain bar by a strip over each drain finger, run up to y1."""
+    """Replace a unit's Metal2 drain bar by a strip up to y1 from the top of each drain finger.
+
+    Only the top 1 um of each drain finger keeps its vias, so that no Metal2 lies along the source
+    fingers. The finger's own Metal1 carries the drain current the rest of the way (about 3 ohm
+    for a 10 um finger).
+    """
+    top = unit.y + unit.finger
+    drains = [((x0 + x1) / 2) for x0, _, x1, _ in unit.strips[1::2]]
+
+    def inside(polygon, layer):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        return (polygon.layer, polygon.datatype) == layer and unit.y - 0.01 < y0 and y1 < top + 0.01 \
+            and any(x0 > x - 0.11 and x1 < x + 0.11 for x in drains)
+
     bar = [polygon for polygon in block.cell.polygons if (polygon.layer, polygon.datatype) == METAL[2]
            and all(abs(a - b) < 1e-6 for a, b in zip(polygon.bounding_box()[0] + polygon.bounding_box()[1], unit.d))]
     if len(bar) != 1:
         raise RuntimeError(f"drain bar of the unit at x = {unit.x} not found")
-    block.cell.remove(*bar)
-    for x0, _, x1, _ in unit.strips[1::2]:
-        x = (x0 + x1) / 2
-        block.metal(2, x - 0.15, unit.d[1], x + 0.15, y1)
+    vias = [polygon for polygon in block.cell.polygons if inside(polygon, VIA[1])]
+    patches = [polygon for polygon in block.cell.polygons if inside(polygon, METAL[1])]
+    kept = [polygon for polygon in vias if polygon.bounding_box()[0][1] > top - 1.0]
+    if len(patches) != len(drains) or not kept:
+        raise RuntimeError(f"drain vias of the unit at x = {unit.x} not found")
+    block.cell.remove(*bar, *patches, *[polygon for polygon in vias if polygon not in kept])
+    y0 = min(polygon.bounding_box()[0][1] for polygon in kept) - 0.05
+    for x in drains:
+        block.metal(1, x - 0.105, y0, x + 0.105, top)
+        block.metal(2, x - 0.15, y0, x + 0.15, top)
+        block.metal(2, x - 0.1, y0, x + 0.1, y1)
 
 
 def tank_wiring(block, units, roles, straps, column_x):
@@ -116,7 +136,7 @@ def tank_wiring(block, units, roles, straps, column_x):
         gate_y = (g[1] + g[3]) / 2
         y0, y1 = straps[gate_net[role]]
         block.vias(pad(x, gate_y), 1, 3)
-        block.metal(3, x - 0.2, gate_y - 0.2, x + 0.2, y1)
+        block.metal(3, x - 0.1, gate_y, x + 0.1, y1)
         block.vias((x - 0.2, y0, x + 0.2, y1), 3, 4)
 
 
@@ -127,7 +147,7 @@ def draw_pairs(block, kit, base):
     # rows
     y_foot = base + 2.0
     y_nmos = y_foot + 3.1
-    y_well = y_nmos + 7.5
+    y_well = y_nmos + 9.5
     y_pmos = y_well + 1.96
     pmos_pitch, nmos_pitch, foot_pitch = 1.7, 1.8, 1.7
     pattern = "ABBA"
@@ -197,11 +217,11 @@ def draw_pairs(block, kit, base):
         block.metal(1, x0, strip[3] - 0.01, x1, unit.s[3])
 
     # XMN1 and XMP1 are the A units, XMN2 and XMP2 the B units; the tank's straps run above the
-    # gate bars, clear of the sources and the other net's drains, and 1 um apart
+    # gate bars, clear of the sources and the other net's drains, and 1.5 um apart
     column_x = {"tank_p": -3.4, "tank_n": 3.4}
     pads = {"tank_p": (-4.2, -1.8), "tank_n": (1.8, 4.2)}
     top = nmos[0].g[3]
-    nmos_straps = {"tank_n": (top + 0.32, top + 0.82), "tank_p": (top + 1.82, top + 2.32)}
+    nmos_straps = {"tank_n": (top + 0.32, top + 0.82), "tank_p": (top + 2.32, top + 2.82)}
     tank_wiring(block, nmos, nmos_role, nmos_straps, column_x)
 
     # XRN as a diode, its drain strips run up into the gate bar
@@ -222,15 +242,17 @@ def draw_pairs(block, kit, base):
 
     # pmos straps in the opposite order to the nmos row's, so that each tank net sees the two rows alike
     top = pmos[0].g[3]
-    pmos_straps = {"tank_p": (top + 0.32, top + 0.82), "tank_n": (top + 1.82, top + 2.32)}
+    pmos_straps = {"tank_p": (top + 0.62, top + 1.12), "tank_n": (top + 2.62, top + 3.12)}
     tank_wiring(block, pmos, pmos_role, pmos_straps, column_x)
 
-    # tank columns on Metal5, each from its nmos strap up to a TopMetal1 pad over the pmos straps
-    pad_y = (top + 0.22, top + 2.42)
+    # tank columns on Metal5 from strap to strap, with a TopMetal1 pad over the pmos straps
+    middle = (pmos_straps["tank_p"][1] + pmos_straps["tank_n"][0]) / 2
+    landing = (middle - 0.75, middle + 0.75)
     for name, x in column_x.items():
-        block.metal(5, x - 0.35, nmos_straps[name][0], x + 0.35, pad_y[1])
-        block.vias((x - 0.35, pad_y[0], x + 0.35, pad_y[1]), 5, 6)
-        net[name] = block.metal(6, pads[name][0], pad_y[0], pads[name][1], pad_y[1])
+        y1 = max(pmos_straps[name][1], landing[1])
+        block.metal(5, x - 0.15, nmos_straps[name][0], x + 0.15, y1)
+        block.vias((x - 0.35, landing[0], x + 0.35, landing[1]), 5, 6)
+        net[name] = block.metal(6, pads[name][0], middle - 1.25, pads[name][1], middle + 1.25)
 
     return net
 
