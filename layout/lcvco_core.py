@@ -84,10 +84,10 @@ def slim_drain(block, unit, y1):
         block.metal(2, x - 0.1, y0, x + 0.1, y1)
 
 
-def tank_wiring(block, units, roles, straps, column_x):
-    """Tank straps on Metal4 above a cross-coupled row, with its drains and gates brought up to them.
+def tank_wiring(block, units, roles, straps):
+    """Tank straps above a cross-coupled row, with its drains and gates brought up to them.
 
-    straps maps each tank net to its strap's y range. A units drive tank_p and are gated by tank_n,
+    straps maps each tank net to its strap's metal level and y range. A units drive tank_p and are gated by tank_n,
     B units the reverse. Each drain rises on a narrow Metal2 strip of its own. The gates of two
     neighbouring units of one role share a Metal3 riser in the gap between them, and a unit without
     such a neighbour uses the gap towards the dummy or the replica.
@@ -96,19 +96,17 @@ def tank_wiring(block, units, roles, straps, column_x):
     gate_net = {"A": "tank_n", "B": "tank_p"}
     active = [index for index, role in enumerate(roles) if role in drain_net]
     x0, x1 = units[active[0]].left - 0.6, units[active[-1]].right + 0.6
-    for name, (y0, y1) in straps.items():
-        block.metal(4, x0, y0, x1, y1)
-        x = column_x[name]
-        block.vias((x - 0.35, y0, x + 0.35, y1), 4, 5)
+    for level, y0, y1 in straps.values():
+        block.metal(level, x0, y0, x1, y1)
 
     # drains
     for index in active:
         unit = units[index]
-        y0, y1 = straps[drain_net[roles[index]]]
+        level, y0, y1 = straps[drain_net[roles[index]]]
         slim_drain(block, unit, y1)
         for sx0, _, sx1, _ in unit.strips[1::2]:
             x = (sx0 + sx1) / 2
-            block.vias((x - 0.15, y0, x + 0.15, y1), 2, 4)
+            block.vias((x - 0.15, y0, x + 0.15, y1), 2, level)
 
     # gates, one riser a pair
     index = 0
@@ -134,10 +132,10 @@ def tank_wiring(block, units, roles, straps, column_x):
         for unit in group:
             block.metal(1, min(x, unit.g[0]), g[1], max(x, unit.g[2]), g[3])
         gate_y = (g[1] + g[3]) / 2
-        y0, y1 = straps[gate_net[role]]
+        level, y0, y1 = straps[gate_net[role]]
         block.vias(pad(x, gate_y), 1, 3)
         block.metal(3, x - 0.1, gate_y, x + 0.1, y1)
-        block.vias((x - 0.2, y0, x + 0.2, y1), 3, 4)
+        block.vias((x - 0.2, y0, x + 0.2, y1), 3, level)
 
 
 def draw_pairs(block, kit, base):
@@ -217,12 +215,10 @@ def draw_pairs(block, kit, base):
         block.metal(1, x0, strip[3] - 0.01, x1, unit.s[3])
 
     # XMN1 and XMP1 are the A units, XMN2 and XMP2 the B units; the tank's straps run above the
-    # gate bars, clear of the sources and the other net's drains, and 1.5 um apart
-    column_x = {"tank_p": -3.4, "tank_n": 3.4}
-    pads = {"tank_p": (-4.2, -1.8), "tank_n": (1.8, 4.2)}
+    # gate bars, clear of the sources and the other net's drains, 1.5 um apart and on different metals
     top = nmos[0].g[3]
-    nmos_straps = {"tank_n": (top + 0.32, top + 0.82), "tank_p": (top + 2.32, top + 2.82)}
-    tank_wiring(block, nmos, nmos_role, nmos_straps, column_x)
+    nmos_straps = {"tank_n": (4, top + 0.32, top + 0.82), "tank_p": (5, top + 2.32, top + 2.82)}
+    tank_wiring(block, nmos, nmos_role, nmos_straps)
 
     # XRN as a diode, its drain strips run up into the gate bar
     for unit in replica:
@@ -242,16 +238,28 @@ def draw_pairs(block, kit, base):
 
     # pmos straps in the opposite order to the nmos row's, so that each tank net sees the two rows alike
     top = pmos[0].g[3]
-    pmos_straps = {"tank_p": (top + 0.62, top + 1.12), "tank_n": (top + 2.62, top + 3.12)}
-    tank_wiring(block, pmos, pmos_role, pmos_straps, column_x)
+    pmos_straps = {"tank_p": (4, top + 0.62, top + 1.12), "tank_n": (5, top + 2.62, top + 3.12)}
+    tank_wiring(block, pmos, pmos_role, pmos_straps)
 
-    # tank columns on Metal5 from strap to strap, with a TopMetal1 pad over the pmos straps
-    middle = (pmos_straps["tank_p"][1] + pmos_straps["tank_n"][0]) / 2
-    landing = (middle - 0.75, middle + 0.75)
-    for name, x in column_x.items():
-        y1 = max(pmos_straps[name][1], landing[1])
-        block.metal(5, x - 0.15, nmos_straps[name][0], x + 0.15, y1)
-        block.vias((x - 0.35, landing[0], x + 0.35, landing[1]), 5, 6)
+    # tank columns on Metal5, tank_n's on Metal4 across the nmos row's tank_p strap
+    x = 3.4
+    _, low, _ = nmos_straps["tank_n"]
+    _, _, high = nmos_straps["tank_p"]
+    block.metal(4, x - 0.15, low, x + 0.15, high + 0.5)
+    block.vias((x - 0.35, high + 0.4, x + 0.35, high + 0.9), 4, 5)
+    block.metal(5, x - 0.15, high + 0.4, x + 0.15, pmos_straps["tank_n"][2])
+    x = -3.4
+    _, low, high = pmos_straps["tank_p"]
+    block.metal(5, x - 0.15, nmos_straps["tank_p"][1], x + 0.15, high)
+    block.vias((x - 0.35, low, x + 0.35, high), 4, 5)
+
+    # TopMetal1 pads over the pmos straps, the tank_p landing kept clear of the tank_n strap
+    middle = (pmos_straps["tank_p"][2] + pmos_straps["tank_n"][1]) / 2
+    landings = {"tank_p": (-3.4, pmos_straps["tank_p"][2], pmos_straps["tank_n"][1] - 0.25),
+                "tank_n": (3.4, middle - 0.75, middle + 0.75)}
+    pads = {"tank_p": (-4.2, -1.8), "tank_n": (1.8, 4.2)}
+    for name, (x, y0, y1) in landings.items():
+        block.vias((x - 0.35, y0, x + 0.35, y1), 5, 6)
         net[name] = block.metal(6, pads[name][0], middle - 1.25, pads[name][1], middle + 1.25)
 
     return net
