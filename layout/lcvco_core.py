@@ -53,7 +53,7 @@ def join_bars(block, level, units, which):
 
 
 def slim_drain(block, unit, y1):
-    """Replace a unit's Metal2 drain bar by a strip up to y1 from the top of each drain finger.
+    """Replace a unit's Metal2 drain bar by a Metal3 riser up to y1 from the top of each drain finger.
 
     Only the top 1 um of each drain finger keeps its vias, so that no Metal2 lies along the source
     fingers. The finger's own Metal1 carries the drain current the rest of the way (about 3 ohm
@@ -80,16 +80,16 @@ def slim_drain(block, unit, y1):
     y0 = min(polygon.bounding_box()[0][1] for polygon in kept) - 0.05
     for x in drains:
         block.metal(1, x - 0.105, y0, x + 0.105, top)
-        block.metal(2, x - 0.15, y0, x + 0.15, top)
-        block.metal(2, x - 0.1, y0, x + 0.1, y1)
+        block.vias((x - 0.15, y0, x + 0.15, top), 2, 3)
+        block.metal(3, x - 0.1, y0, x + 0.1, y1)
 
 
 def tank_wiring(block, units, roles, straps):
     """Tank straps above a cross-coupled row, with its drains and gates brought up to them.
 
     straps maps each tank net to its strap's metal level and y range. A units drive tank_p and are gated by tank_n,
-    B units the reverse. Each drain rises on a narrow Metal2 strip of its own. The gates of two
-    neighbouring units of one role share a Metal3 riser in the gap between them, and a unit without
+    B units the reverse. Each drain rises on a narrow Metal3 riser of its own. The gates of two
+    neighbouring units of one role share a Metal2 riser in the gap between them, and a unit without
     such a neighbour uses the gap towards the dummy or the replica.
     """
     drain_net = {"A": "tank_p", "B": "tank_n"}
@@ -106,7 +106,7 @@ def tank_wiring(block, units, roles, straps):
         slim_drain(block, unit, y1)
         for sx0, _, sx1, _ in unit.strips[1::2]:
             x = (sx0 + sx1) / 2
-            block.vias((x - 0.15, y0, x + 0.15, y1), 2, level)
+            block.vias((x - 0.15, y0, x + 0.15, y1), 3, level)
 
     # gates, one riser a pair
     index = 0
@@ -116,26 +116,24 @@ def tank_wiring(block, units, roles, straps):
             index += 1
             continue
         if index + 1 < len(roles) and roles[index + 1] == role:
-            group = (units[index], units[index + 1])
+            group = units[index:index + 2]
+            x = (group[0].right + group[1].left) / 2
             index += 2
         else:
-            side = -1 if roles[index - 1] not in gate_net else 1
-            group = (units[index],)
+            group = units[index:index + 1]
+            if roles[index - 1] not in gate_net:
+                x = (units[index - 1].right + group[0].left) / 2
+            else:
+                x = (group[0].right + units[index + 1].left) / 2
             index += 1
-        first = group[0]
-        if len(group) == 2:
-            x = (first.right + group[1].left) / 2
-        else:
-            x = (first.left + units[units.index(first) + side].right) / 2 if side < 0 \
-                else (first.right + units[units.index(first) + side].left) / 2
-        g = first.g
+        g = group[0].g
         for unit in group:
             block.metal(1, min(x, unit.g[0]), g[1], max(x, unit.g[2]), g[3])
         gate_y = (g[1] + g[3]) / 2
         level, y0, y1 = straps[gate_net[role]]
-        block.vias(pad(x, gate_y), 1, 3)
-        block.metal(3, x - 0.1, gate_y, x + 0.1, y1)
-        block.vias((x - 0.2, y0, x + 0.2, y1), 3, level)
+        block.vias(pad(x, gate_y), 1, 2)
+        block.metal(2, x - 0.1, gate_y, x + 0.1, y1)
+        block.vias((x - 0.2, y0, x + 0.2, y1), 2, level)
 
 
 def draw_pairs(block, kit, base):
