@@ -52,32 +52,35 @@ def join_bars(block, level, units, which):
         block.metal(level, a[2] - 0.01, max(a[1], b[1]), b[0] + 0.01, min(a[3], b[3]))
 
 
-def slim_drain(block, unit, y1):
+def drain_risers(block, unit, y1):
     """Replace a unit's Metal2 drain bar by a Metal3 riser up to y1 from the top of each drain finger.
 
-    Only the top 1 um of each drain finger keeps its vias, so that no Metal2 lies along the source
-    fingers. The finger's own Metal1 carries the drain current the rest of the way (about 3 ohm
-    for a 10 um finger).
+    The bar covers the source fingers and lies 0.28 um from the next unit's bar, so it is taken out
+    of the Mos drawing. Only the top 1 um of each drain finger keeps its vias, and the finger's own
+    Metal1 carries the current the rest of the way (about 2 ohm more on a 10 um finger).
     """
     top = unit.y + unit.finger
-    drains = [((x0 + x1) / 2) for x0, _, x1, _ in unit.strips[1::2]]
+    drains = [(x0 + x1) / 2 for x0, _, x1, _ in unit.strips[1::2]]
 
-    def inside(polygon, layer):
+    def box(polygon):
         (x0, y0), (x1, y1) = polygon.bounding_box()
-        return (polygon.layer, polygon.datatype) == layer and unit.y - 0.01 < y0 and y1 < top + 0.01 \
-            and any(x0 > x - 0.11 and x1 < x + 0.11 for x in drains)
+        return x0, y0, x1, y1
 
-    bar = [polygon for polygon in block.cell.polygons if (polygon.layer, polygon.datatype) == METAL[2]
-           and all(abs(a - b) < 1e-6 for a, b in zip(polygon.bounding_box()[0] + polygon.bounding_box()[1], unit.d))]
-    if len(bar) != 1:
-        raise RuntimeError(f"drain bar of the unit at x = {unit.x} not found")
-    vias = [polygon for polygon in block.cell.polygons if inside(polygon, VIA[1])]
-    patches = [polygon for polygon in block.cell.polygons if inside(polygon, METAL[1])]
-    kept = [polygon for polygon in vias if polygon.bounding_box()[0][1] > top - 1.0]
-    if len(patches) != len(drains) or not kept:
-        raise RuntimeError(f"drain vias of the unit at x = {unit.x} not found")
+    def on_drain(polygon, layer):
+        x0, y0, x1, y1 = box(polygon)
+        return (polygon.layer, polygon.datatype) == layer and unit.y - 0.01 < y0 and y1 < top + 0.01 \
+            and any(x - 0.11 < x0 and x1 < x + 0.11 for x in drains)
+
+    polygons = block.cell.polygons
+    bar = [polygon for polygon in polygons if (polygon.layer, polygon.datatype) == METAL[2]
+           and all(abs(a - b) < 1e-6 for a, b in zip(box(polygon), unit.d))]
+    vias = [polygon for polygon in polygons if on_drain(polygon, VIA[1])]
+    patches = [polygon for polygon in polygons if on_drain(polygon, METAL[1])]
+    kept = [polygon for polygon in vias if box(polygon)[1] > top - 1.0]
+    if len(bar) != 1 or len(patches) != len(drains) or not kept:
+        raise RuntimeError(f"drain bar or vias of the unit at x = {unit.x} not found")
     block.cell.remove(*bar, *patches, *[polygon for polygon in vias if polygon not in kept])
-    y0 = min(polygon.bounding_box()[0][1] for polygon in kept) - 0.05
+    y0 = min(box(polygon)[1] for polygon in kept) - 0.05
     for x in drains:
         block.metal(1, x - 0.105, y0, x + 0.105, top)
         block.vias((x - 0.15, y0, x + 0.15, top), 2, 3)
@@ -87,10 +90,10 @@ def slim_drain(block, unit, y1):
 def tank_wiring(block, units, roles, straps):
     """Tank straps above a cross-coupled row, with its drains and gates brought up to them.
 
-    straps maps each tank net to its strap's metal level and y range. A units drive tank_p and are gated by tank_n,
-    B units the reverse. Each drain rises on a narrow Metal3 riser of its own. The gates of two
-    neighbouring units of one role share a Metal2 riser in the gap between them, and a unit without
-    such a neighbour uses the gap towards the dummy or the replica.
+    straps maps each tank net to its strap's metal level and y range. A units drive tank_p and are
+    gated by tank_n, B units the reverse. Each drain rises on a narrow Metal3 riser of its own. The
+    gates of two neighbouring units of one role share a Metal2 riser in the gap between them, and a
+    unit without such a neighbour uses the gap towards the dummy or the replica.
     """
     drain_net = {"A": "tank_p", "B": "tank_n"}
     gate_net = {"A": "tank_n", "B": "tank_p"}
@@ -103,7 +106,7 @@ def tank_wiring(block, units, roles, straps):
     for index in active:
         unit = units[index]
         level, y0, y1 = straps[drain_net[roles[index]]]
-        slim_drain(block, unit, y1)
+        drain_risers(block, unit, y1)
         for sx0, _, sx1, _ in unit.strips[1::2]:
             x = (sx0 + sx1) / 2
             block.vias((x - 0.15, y0, x + 0.15, y1), 3, level)
@@ -223,6 +226,7 @@ def draw_pairs(block, kit, base):
         diode(block, unit)
     join_bars(block, 1, replica, "g")
     join_bars(block, 2, replica, "d")
+    # vrep straight down to its lane, between the replica units and over the foot row
     gate_y = (replica[0].g[1] + replica[0].g[3]) / 2
     block.vias(pad(0.0, gate_y), 1, 4)
     net["vrep"] = block.metal(4, -0.2, base - 0.65, 0.2, gate_y + 0.2)
