@@ -215,10 +215,11 @@ def draw_pairs(block, kit, base):
         x0, x1 = tie_dummy(block, unit, side)
         block.metal(1, x0, strip[3] - 0.01, x1, unit.s[3])
 
-    # XMN1 and XMP1 are the A units, XMN2 and XMP2 the B units; the tank's straps run above the
-    # gate bars, clear of the sources and the other net's drains, 1.5 um apart and on different metals
+    # XMN1 and XMP1 are the A units, XMN2 and XMP2 the B units
+    # each row's two tank straps run 1.5 um apart above the gate bars, away from the sources and the
+    # other net's drains. The lower strap is on Metal5, so the risers that cross it stay two metals below.
     top = nmos[0].g[3]
-    nmos_straps = {"tank_n": (4, top + 0.32, top + 0.82), "tank_p": (5, top + 2.32, top + 2.82)}
+    nmos_straps = {"tank_n": (5, top + 0.32, top + 0.82), "tank_p": (4, top + 2.32, top + 2.82)}
     tank_wiring(block, nmos, nmos_role, nmos_straps)
 
     # XRN as a diode, its drain strips run up into the gate bar
@@ -240,28 +241,28 @@ def draw_pairs(block, kit, base):
 
     # pmos straps in the opposite order to the nmos row's, so that each tank net sees the two rows alike
     top = pmos[0].g[3]
-    pmos_straps = {"tank_p": (4, top + 0.62, top + 1.12), "tank_n": (5, top + 2.62, top + 3.12)}
+    pmos_straps = {"tank_p": (5, top + 0.62, top + 1.12), "tank_n": (4, top + 2.62, top + 3.12)}
     tank_wiring(block, pmos, pmos_role, pmos_straps)
 
-    # tank columns on Metal5, tank_n's on Metal4 across the nmos row's tank_p strap
-    x = 3.4
-    _, low, _ = nmos_straps["tank_n"]
-    _, _, high = nmos_straps["tank_p"]
-    block.metal(4, x - 0.15, low, x + 0.15, high + 0.5)
-    block.vias((x - 0.35, high + 0.4, x + 0.35, high + 0.9), 4, 5)
-    block.metal(5, x - 0.15, high + 0.4, x + 0.15, pmos_straps["tank_n"][2])
-    x = -3.4
+    # tank columns over the drain risers at x = -2.55 and 2.55, clear of the gate risers' via pads;
+    # tank_n's steps down to Metal4 under the pmos row's tank_p strap
+    x = 2.55
     _, low, high = pmos_straps["tank_p"]
-    block.metal(5, x - 0.15, nmos_straps["tank_p"][1], x + 0.15, high)
+    block.metal(5, x - 0.15, nmos_straps["tank_n"][1], x + 0.15, low - 0.21)
+    block.vias((x - 0.35, low - 0.5, x + 0.35, low - 0.21), 4, 5)
+    block.metal(4, x - 0.15, low - 0.5, x + 0.15, pmos_straps["tank_n"][2])
+    x = -2.55
+    _, low, high = nmos_straps["tank_p"]
     block.vias((x - 0.35, low, x + 0.35, high), 4, 5)
+    block.metal(5, x - 0.15, low, x + 0.15, pmos_straps["tank_p"][2])
 
-    # TopMetal1 pads over the pmos straps, the tank_p landing kept clear of the tank_n strap
+    # TopMetal1 pads over the pmos straps, tank_n's landing kept clear of the tank_p strap
     middle = (pmos_straps["tank_p"][2] + pmos_straps["tank_n"][1]) / 2
-    landings = {"tank_p": (-3.4, pmos_straps["tank_p"][2], pmos_straps["tank_n"][1] - 0.25),
-                "tank_n": (3.4, middle - 0.75, middle + 0.75)}
+    landings = {"tank_p": (-2.55, 5, pmos_straps["tank_p"][2], pmos_straps["tank_n"][2]),
+                "tank_n": (2.55, 4, pmos_straps["tank_p"][2] + 0.25, pmos_straps["tank_n"][2])}
     pads = {"tank_p": (-4.2, -1.8), "tank_n": (1.8, 4.2)}
-    for name, (x, y0, y1) in landings.items():
-        block.vias((x - 0.35, y0, x + 0.35, y1), 5, 6)
+    for name, (x, level, y0, y1) in landings.items():
+        block.vias((x - 0.35, y0, x + 0.35, y1), level, 6)
         net[name] = block.metal(6, pads[name][0], middle - 1.25, pads[name][1], middle + 1.25)
 
     return net
