@@ -244,10 +244,10 @@ def draw_pairs(block, kit, base):
     pmos_straps = {"tank_p": (5, top + 0.62, top + 1.12), "tank_n": (4, top + 2.62, top + 3.12)}
     tank_wiring(block, pmos, pmos_role, pmos_straps)
 
-    # tank columns over the drain risers at x = -2.55 and 2.55, clear of the gate risers' via pads;
-    # tank_n's steps down to Metal4 under the pmos row's tank_p strap
+    # tank columns over the drain risers at x = -2.55 and 2.55, clear of the gate risers' via pads
+    # tank_n's column steps down to Metal4 under the pmos row's tank_p strap
     x = 2.55
-    _, low, high = pmos_straps["tank_p"]
+    low = pmos_straps["tank_p"][1]
     block.metal(5, x - 0.15, nmos_straps["tank_n"][1], x + 0.15, low - 0.21)
     block.vias((x - 0.35, low - 0.5, x + 0.35, low - 0.21), 4, 5)
     block.metal(4, x - 0.15, low - 0.5, x + 0.15, pmos_straps["tank_n"][2])
@@ -256,14 +256,15 @@ def draw_pairs(block, kit, base):
     block.vias((x - 0.35, low, x + 0.35, high), 4, 5)
     block.metal(5, x - 0.15, low, x + 0.15, pmos_straps["tank_p"][2])
 
-    # TopMetal1 pads over the pmos straps, tank_n's landing kept clear of the tank_p strap
-    middle = (pmos_straps["tank_p"][2] + pmos_straps["tank_n"][1]) / 2
+    # TopMetal1 pads over the pmos straps, with tank_n's landing kept clear of the tank_p strap
+    # the pads reach 0.5 um past the upper strap, so that no Metal4 lies on the part's top edge
+    top_edge = pmos_straps["tank_n"][2] + 0.5
     landings = {"tank_p": (-2.55, 5, pmos_straps["tank_p"][2], pmos_straps["tank_n"][2]),
                 "tank_n": (2.55, 4, pmos_straps["tank_p"][2] + 0.25, pmos_straps["tank_n"][2])}
     pads = {"tank_p": (-4.2, -1.8), "tank_n": (1.8, 4.2)}
     for name, (x, level, y0, y1) in landings.items():
         block.vias((x - 0.35, y0, x + 0.35, y1), level, 6)
-        net[name] = block.metal(6, pads[name][0], middle - 1.25, pads[name][1], middle + 1.25)
+        net[name] = block.metal(6, pads[name][0], pmos_straps["tank_p"][1], pads[name][1], top_edge)
 
     return net
 
