@@ -1,6 +1,6 @@
 import math
 
-from lcvco import ACTIV, NWELL, PSD, VIA, Block, Mos, mim, ntap, ptap, resistor, shapes, snap
+from lcvco import ACTIV, METAL, NWELL, PSD, VIA, Block, Mos, mim, ntap, ptap, resistor, shapes, snap
 
 
 def activ_width(kit, kind, w, l, ng):
@@ -45,12 +45,6 @@ def pad(x, y, half=0.2):
     return (x - half, y - half, x + half, y + half)
 
 
-def gate_stub(block, unit, x, line):
-    """A Metal1 stub from a unit's gate bar up to a Metal2 line (y0, y1) and a via onto it."""
-    block.metal(1, x - 0.15, unit.g[1], x + 0.15, line[1])
-    block.vias((x - 0.2, line[0], x + 0.2, line[1]), 1, 2)
-
-
 def join_bars(block, level, units, which):
     """Fill between the bars of neighbouring units that share a net."""
     for first, second in zip(units, units[1:]):
@@ -58,28 +52,91 @@ def join_bars(block, level, units, which):
         block.metal(level, a[2] - 0.01, max(a[1], b[1]), b[0] + 0.01, min(a[3], b[3]))
 
 
-def draw_straps(block, units, roles, straps, columns, drain_net):
-    """Tank straps on Metal4 over a row, each unit's drain bar tied to its own strap."""
-    x0, x1 = units[0].left, units[-1].right
-    for name, (y0, y1) in straps.items():
-        block.metal(4, x0, y0, x1, y1)
-        block.vias((columns[name][0], y0, columns[name][1], y1), 4, 5)
-    for unit, role in zip(units, roles):
-        if role in drain_net:
-            y0, y1 = straps[drain_net[role]]
-            x = centre(unit)
-            block.vias((x - 0.6, y0, x + 0.6, y1), 2, 4)
+def drain_risers(block, unit, y1):
+    """Replace a unit's Metal2 drain bar by a Metal3 riser up to y1 from the top of each drain finger.
+
+    The bar covers the source fingers and lies 0.28 um from the next unit's bar, so it is taken out
+    of the Mos drawing. Only the top 1 um of each drain finger keeps its vias, and the finger's own
+    Metal1 carries the current the rest of the way (about 2 ohm more on a 10 um finger).
+    """
+    top = unit.y + unit.finger
+    drains = [(x0 + x1) / 2 for x0, _, x1, _ in unit.strips[1::2]]
+
+    def box(polygon):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        return x0, y0, x1, y1
+
+    def on_drain(polygon, layer):
+        x0, y0, x1, y1 = box(polygon)
+        return (polygon.layer, polygon.datatype) == layer and unit.y - 0.01 < y0 and y1 < top + 0.01 \
+            and any(x - 0.11 < x0 and x1 < x + 0.11 for x in drains)
+
+    polygons = block.cell.polygons
+    bar = [polygon for polygon in polygons if (polygon.layer, polygon.datatype) == METAL[2]
+           and all(abs(a - b) < 1e-6 for a, b in zip(box(polygon), unit.d))]
+    vias = [polygon for polygon in polygons if on_drain(polygon, VIA[1])]
+    patches = [polygon for polygon in polygons if on_drain(polygon, METAL[1])]
+    kept = [polygon for polygon in vias if box(polygon)[1] > top - 1.0]
+    if len(bar) != 1 or len(patches) != len(drains) or not kept:
+        raise RuntimeError(f"drain bar or vias of the unit at x = {unit.x} not found")
+    block.cell.remove(*bar, *patches, *[polygon for polygon in vias if polygon not in kept])
+    y0 = min(box(polygon)[1] for polygon in kept) - 0.05
+    for x in drains:
+        block.metal(1, x - 0.105, y0, x + 0.105, top)
+        block.vias((x - 0.15, y0, x + 0.15, top), 2, 3)
+        block.metal(3, x - 0.1, y0, x + 0.1, y1)
 
 
-def draw_gate_lines(block, units, roles, lines, columns, gate_net):
-    """Gate lines on Metal2 above a row, each unit's gate stubbed to the other tank net."""
-    x0, x1 = units[0].left, units[-1].right
-    for name, (y0, y1) in lines.items():
-        block.metal(2, x0, y0, x1, y1)
-        block.vias((columns[name][0], y0, columns[name][1], y1), 2, 5)
-    for unit, role in zip(units, roles):
-        if role in gate_net:
-            gate_stub(block, unit, centre(unit), lines[gate_net[role]])
+def tank_wiring(block, units, roles, straps):
+    """Tank straps above a cross-coupled row, with its drains and gates brought up to them.
+
+    straps maps each tank net to its strap's metal level and y range. A units drive tank_p and are
+    gated by tank_n, B units the reverse. Each drain rises on a narrow Metal3 riser of its own. The
+    gates of two neighbouring units of one role share a Metal2 riser in the gap between them, and a
+    unit without such a neighbour uses the gap towards the dummy or the replica.
+    """
+    drain_net = {"A": "tank_p", "B": "tank_n"}
+    gate_net = {"A": "tank_n", "B": "tank_p"}
+    active = [index for index, role in enumerate(roles) if role in drain_net]
+    x0, x1 = units[active[0]].left - 0.6, units[active[-1]].right + 0.6
+    for level, y0, y1 in straps.values():
+        block.metal(level, x0, y0, x1, y1)
+
+    # drains
+    for index in active:
+        unit = units[index]
+        level, y0, y1 = straps[drain_net[roles[index]]]
+        drain_risers(block, unit, y1)
+        for sx0, _, sx1, _ in unit.strips[1::2]:
+            x = (sx0 + sx1) / 2
+            block.vias((x - 0.15, y0, x + 0.15, y1), 3, level)
+
+    # gates, one riser a pair
+    index = 0
+    while index < len(roles):
+        role = roles[index]
+        if role not in gate_net:
+            index += 1
+            continue
+        if index + 1 < len(roles) and roles[index + 1] == role:
+            group = units[index:index + 2]
+            x = (group[0].right + group[1].left) / 2
+            index += 2
+        else:
+            group = units[index:index + 1]
+            if roles[index - 1] not in gate_net:
+                x = (units[index - 1].right + group[0].left) / 2
+            else:
+                x = (group[0].right + units[index + 1].left) / 2
+            index += 1
+        g = group[0].g
+        for unit in group:
+            block.metal(1, min(x, unit.g[0]), g[1], max(x, unit.g[2]), g[3])
+        gate_y = (g[1] + g[3]) / 2
+        level, y0, y1 = straps[gate_net[role]]
+        block.vias(pad(x, gate_y), 1, 2)
+        block.metal(2, x - 0.1, gate_y, x + 0.1, y1)
+        block.vias((x - 0.2, y0, x + 0.2, y1), 2, level)
 
 
 def draw_pairs(block, kit, base):
@@ -89,7 +146,7 @@ def draw_pairs(block, kit, base):
     # rows
     y_foot = base + 2.0
     y_nmos = y_foot + 3.1
-    y_well = y_nmos + 7.5
+    y_well = y_nmos + 9.5
     y_pmos = y_well + 1.96
     pmos_pitch, nmos_pitch, foot_pitch = 1.7, 1.8, 1.7
     pattern = "ABBA"
@@ -159,25 +216,21 @@ def draw_pairs(block, kit, base):
         block.metal(1, x0, strip[3] - 0.01, x1, unit.s[3])
 
     # XMN1 and XMP1 are the A units, XMN2 and XMP2 the B units
-    columns = {"tank_p": (-4.2, -1.8), "tank_n": (1.8, 4.2)}
-    straps = {"tank_n": (y_nmos + 0.1, y_nmos + 2.1), "tank_p": (y_nmos + 2.4, y_nmos + 4.4)}
-    drain_net = {"A": "tank_p", "B": "tank_n"}
-    gate_net = {"A": "tank_n", "B": "tank_p"}
-    draw_straps(block, nmos, nmos_role, straps, columns, drain_net)
+    # each row's two tank straps run 1.5 um apart above the gate bars, away from the sources and the
+    # other net's drains. The lower strap is on Metal5, so the risers that cross it stay two metals below.
     top = nmos[0].g[3]
-    lines = {"tank_n": (top + 0.32, top + 0.72), "tank_p": (top + 1.02, top + 1.42)}
-    draw_gate_lines(block, nmos, nmos_role, lines, columns, gate_net)
+    nmos_straps = {"tank_n": (5, top + 0.32, top + 0.82), "tank_p": (4, top + 2.32, top + 2.82)}
+    tank_wiring(block, nmos, nmos_role, nmos_straps)
 
     # XRN as a diode, its drain strips run up into the gate bar
     for unit in replica:
         diode(block, unit)
     join_bars(block, 1, replica, "g")
     join_bars(block, 2, replica, "d")
-    vrep_y = top + 1.72
-    block.metal(1, -0.15, replica[0].g[1], 0.15, vrep_y + 0.4)
-    vrep = block.metal(3, -0.2, vrep_y, 0.2, vrep_y + 0.4)
-    block.vias(vrep, 1, 3)
-    net["vrep"] = vrep
+    # vrep straight down to its lane, between the replica units and over the foot row
+    gate_y = (replica[0].g[1] + replica[0].g[3]) / 2
+    block.vias(pad(0.0, gate_y), 1, 4)
+    net["vrep"] = block.metal(4, -0.2, base - 0.65, 0.2, gate_y + 0.2)
 
     # top well: tie and sources on one bus, Metal1 to Metal3
     bus = (well_left + 0.5, tie[1], well_right - 0.5, pmos[0].s[3])
@@ -186,19 +239,32 @@ def draw_pairs(block, kit, base):
     for unit, side in ((pmos[0], -1), (pmos[-1], 1)):
         tie_dummy(block, unit, side)
 
-    # pmos straps and gate lines in the opposite order to the nmos row's, so that each tank net
-    # sees the two rows alike
-    straps = {"tank_p": (y_pmos + 0.1, y_pmos + 4.9), "tank_n": (y_pmos + 5.2, y_pmos + 9.9)}
-    draw_straps(block, pmos, pmos_role, straps, columns, drain_net)
+    # pmos straps in the opposite order to the nmos row's, so that each tank net sees the two rows alike
     top = pmos[0].g[3]
-    lines = {"tank_p": (top + 0.32, top + 0.72), "tank_n": (top + 1.02, top + 1.42)}
-    draw_gate_lines(block, pmos, pmos_role, lines, columns, gate_net)
+    pmos_straps = {"tank_p": (5, top + 0.62, top + 1.12), "tank_n": (4, top + 2.62, top + 3.12)}
+    tank_wiring(block, pmos, pmos_role, pmos_straps)
 
-    # tank columns on Metal5 up to the TopMetal1 pads
-    pad_y = top + 1.9
-    for name, (x0, x1) in columns.items():
-        block.metal(5, x0, y_nmos + 0.1, x1, pad_y + 2.5)
-        net[name] = block.vias((x0, pad_y, x1, pad_y + 2.5), 5, 6)
+    # tank columns over the drain risers at x = -2.55 and 2.55, clear of the gate risers' via pads
+    # tank_n's column steps down to Metal4 under the pmos row's tank_p strap
+    x = 2.55
+    low = pmos_straps["tank_p"][1]
+    block.metal(5, x - 0.15, nmos_straps["tank_n"][1], x + 0.15, low - 0.21)
+    block.vias((x - 0.35, low - 0.5, x + 0.35, low - 0.21), 4, 5)
+    block.metal(4, x - 0.15, low - 0.5, x + 0.15, pmos_straps["tank_n"][2])
+    x = -2.55
+    _, low, high = nmos_straps["tank_p"]
+    block.vias((x - 0.35, low, x + 0.35, high), 4, 5)
+    block.metal(5, x - 0.15, low, x + 0.15, pmos_straps["tank_p"][2])
+
+    # TopMetal1 pads over the pmos straps, with tank_n's landing kept clear of the tank_p strap
+    # the pads reach 0.5 um past the upper strap, so that no Metal4 lies on the part's top edge
+    top_edge = pmos_straps["tank_n"][2] + 0.5
+    landings = {"tank_p": (-2.55, 5, pmos_straps["tank_p"][2], pmos_straps["tank_n"][2]),
+                "tank_n": (2.55, 4, pmos_straps["tank_p"][2] + 0.25, pmos_straps["tank_n"][2])}
+    pads = {"tank_p": (-4.2, -1.8), "tank_n": (1.8, 4.2)}
+    for name, (x, level, y0, y1) in landings.items():
+        block.vias((x - 0.35, y0, x + 0.35, y1), level, 6)
+        net[name] = block.metal(6, pads[name][0], pmos_straps["tank_p"][1], pads[name][1], top_edge)
 
     return net
 
@@ -466,17 +532,12 @@ def draw_core(kit):
     # vbp from XMB2 to the top source group
     block.metal(3, lanes["vbp_x"][0], vbp_line[0], group["vbp_column"][2], vbp_line[1])
 
-    # vctl and vrep out to the left edge; both run the core's full width, so that the two tank
-    # nets see them alike
+    # vctl out to the left edge across the core's full width, so that the two tank nets see it alike
     vctl = net["vctl"]
     block.metal(3, -34.2, vctl[1], core_right - 0.6, vctl[3])
     y = (vctl[1] + vctl[3]) / 2
     block.vias((-34.2, y - 0.3, -33.6, y + 0.3), 3, 4)
     vctl_lane = block.metal(4, left, y - 0.3, -33.6, y + 0.3)
-    vrep = net["vrep"]
-    block.metal(3, -35.2, vrep[1], core_right - 0.6, vrep[3])
-    block.metal(3, -35.2, lanes["vrep"][1], -34.6, vrep[3])
-    block.vias((-35.2, lanes["vrep"][1], -34.6, lanes["vrep"][3]), 3, 4)
 
     # port stubs
     def stub(box):
