@@ -250,6 +250,22 @@ def resistor(block, kit, x, y, w, l, bends=0):
     return tuple(sorted(ends, key=lambda box: (box[1], box[0])))
 
 
+def resistor_chain(block, kit, x, y, w, l, count):
+    """An rppd of length l as count straight stripes side by side from (x, y), joined end to end by Metal1.
+
+    The kit's KLayout deck and Magic read a bent PCell's length differently, and both merge straight
+    stripes in series, so a long resistor is drawn this way. Returns the Metal1 boxes of its two ends.
+    """
+    pitch = w + 0.18
+    stripes = [resistor(block, kit, x + index * pitch, y, w, snap(l / count)) for index in range(count)]
+    for index in range(count - 1):
+        side = 1 if index % 2 == 0 else 0
+        first, second = stripes[index][side], stripes[index + 1][side]
+        block.metal(1, first[0], first[1], second[2], first[3])
+    last = stripes[-1][0] if count % 2 == 0 else stripes[-1][1]
+    return stripes[0][0], last
+
+
 def mim(block, kit, x, y, w, l):
     """A cap_cmim from (x, y); returns (top plate on TopMetal1, bottom plate on Metal5)."""
     cell = kit.cell("cmim", w=f"{w}u", l=f"{l}u")

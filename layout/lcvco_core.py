@@ -1,6 +1,6 @@
 import math
 
-from lcvco import ACTIV, METAL, NWELL, PSD, VIA, Block, Mos, mim, ntap, ptap, resistor, shapes, snap
+from lcvco import ACTIV, METAL, NWELL, PSD, VIA, Block, Mos, mim, ntap, ptap, resistor_chain, shapes, snap
 
 
 def activ_width(kit, kind, w, l, ng):
@@ -497,10 +497,8 @@ def draw_core(kit):
     lanes["vrep"] = block.metal(4, left, base - 0.65, 15.5, base - 0.05)
     draw_bias_pmos(block, kit, -25.3, 19.56, lanes)
 
-    # filter resistor; Magic counts the bends in its length (1.18 um each), so each of the eight
-    # stripes is drawn 22.97 um long for 192 um in all
-    ends = resistor(block, kit, -32.1, 5.3, 0.5, 22.97, bends=7)
-    ib_end, ibf_end = sorted(ends)
+    # filter resistor, eight straight stripes of 24 um in series
+    ib_end, ibf_end = resistor_chain(block, kit, -32.1, 5.3, 0.5, 192, 8)
     for end in (ib_end, ibf_end):
         block.vias((end[0], end[1] - 0.05, end[2], end[3] + 0.05), 1, 3)
     block.vias((ibf_end[0], ibf_end[1] - 0.05, ibf_end[2], ibf_end[3] + 0.05), 3, 4)
