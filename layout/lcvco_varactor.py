@@ -14,11 +14,6 @@ def draw_varactor(kit):
         a, b = mirror(side, x0, x1)
         return (a, y0, b, y1)
 
-    def stripe(total, width, bends):
-        """Stripe length of a bent rppd. Magic's extraction counts every bend as 2 w + 0.18 um of
-        length, so the stripes are shortened to keep the schematic's total length."""
-        return round((total - bends * (2 * width + 0.18)) / (bends + 1) / 0.005) * 0.005
-
     def via(level, x, y):
         block.rect(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
@@ -54,20 +49,24 @@ def draw_varactor(kit):
     block.metal(3, 17.35, vbr_route[1], 17.85, first.g[3] + 0.17)
     block.vias((17.35, vbr_route[1], 17.85, vbr_route[3]), 3, 4)
 
-    # XRD, vgb end onto the drains, vss end onto its own tie
-    vgb_end, vss_end = resistor(block, kit, 21.0, 11.0, 1, stripe(33.65, 1, 1), bends=1)
-    centre = (vgb_end[0] + vgb_end[2]) / 2
-    via(1, centre, (vgb_end[1] + vgb_end[3]) / 2)
-    block.metal(2, last.d[2] - 0.4, vgb_end[1] - 0.1, centre + 0.25, last.d[1] + 0.85)
+    # XRD, vss end onto its own tie, vgb end across to the vgb trunk
+    vss_end, vgb_end = resistor(block, kit, 21.0, 11.0, 1, 33.65)
+    vgb_box = block.vias(end_box(vgb_end), 1, 4)
+    block.metal(4, 2.5, vgb_box[1], vgb_box[2], vgb_box[3])
+    block.vias((2.5, vgb_box[1], 3.5, vgb_box[3]), 3, 4)
     tie = ptap(block, kit, 24.5, 9.0, 1.0, 4.0)
     block.metal(1, vss_end[0], vss_end[1], tie[0], vss_end[3])
     block.vias((tie[0], tie[1], tie[2], tie[1] + 0.6), 1, 3)
     block.metal(3, tie[0] + 0.25, vss_rail[1], tie[2] - 0.25, tie[1] + 0.6)
     block.vias((tie[0], 4.5, tie[2], 6.0), 3, 4)
 
-    # XRW, 385 um folded into ten stripes
-    ends = resistor(block, kit, 28.0, 13.0, 0.5, stripe(385, 0.5, 9), bends=9)
-    well_end, vdd_end = sorted(ends, key=lambda end: end[0])
+    # XRW, ten straight stripes in series joined on Metal1 at alternate ends
+    stripes = [resistor(block, kit, 28.0 + 0.68 * index, 13.0, 0.5, 38.5) for index in range(10)]
+    for index in range(9):
+        end = 1 - index % 2
+        block.metal(1, stripes[index][end][0], stripes[index][end][1],
+                    stripes[index + 1][end][2], stripes[index + 1][end][3])
+    well_end, vdd_end = stripes[0][0], stripes[-1][0]
     well_link = block.vias(end_box(well_end), 1, 4)
     block.metal(4, -3.5, well_link[1], well_link[2], well_link[3])
     block.vias((-3.5, well_link[1], -2.5, well_link[3]), 3, 4)
@@ -101,7 +100,7 @@ def draw_varactor(kit):
 
     # routes under the varactor row
     base = bias_top + 2.4
-    vgb_route = block.metal(4, -23.6, base + 0.2, 23.6, base + 0.8)
+    vgb_route = block.metal(4, -24.1, base + 0.2, 24.1, base + 0.8)
     well_route = block.metal(4, -15.6, base + 1.1, 15.6, base + 1.7)
     vctrl_route = block.metal(4, left_edge, base + 2.0, 0.25, base + 2.6)
     ports["vctrl"] = [(4, (left_edge, vctrl_route[1], left_edge + 2.0, vctrl_route[3]))]
@@ -127,27 +126,26 @@ def draw_varactor(kit):
         block.vias((x0, strip[1], x1, strip[3]), 1, 5)
         block.metal(5, x0, bias_top - 0.5, x1, strip[3])
 
-    # XRG1 to XRG4, matched and mirrored, folded once; outer ends to the gate tracks
+    # XRG1 to XRG4, matched and mirrored; bias ends below, gate ends down to the gate tracks
     row = base + 5.4
     track_low, track_high = row + 6.76, row + 7.76
     for side in (-1, 1):
         for x_left, bias, track_y in ((-21.0, "vss", track_low), (-24.0, "vgb", track_high)):
-            ends = resistor(block, kit, mirror(side, x_left, x_left + 1.18)[0], base + 0.78, 0.5,
-                            stripe(19, 0.5, 1), bends=1)
-            outer, inner = ends if side < 0 else ends[::-1]
-            end_y = (outer[1] + outer[3]) / 2
+            bias_end, gate_end = resistor(block, kit, mirror(side, x_left, x_left + 0.5)[0], base + 0.78, 0.5, 19)
+            end_y = (gate_end[1] + gate_end[3]) / 2
             riser = mirror(side, x_left - 0.85, x_left - 0.35)
-            centre = (outer[0] + outer[2]) / 2
+            centre = (gate_end[0] + gate_end[2]) / 2
             via(1, centre, end_y)
             block.metal(2, min(riser[0], centre - 0.15), end_y - 0.15,
                         max(riser[1], centre + 0.15), end_y + 0.15)
-            block.metal(2, riser[0], end_y - 0.15, riser[1], track_y + 0.25)
+            block.metal(2, riser[0], track_y - 0.25, riser[1], end_y + 0.15)
             via(2, (riser[0] + riser[1]) / 2, track_y)
             if bias == "vgb":
-                block.vias(end_box(inner), 1, 4)
+                block.vias(end_box(bias_end), 1, 4)
                 continue
-            block.metal(1, *span(side, x_left + 0.7, -18.0, inner[1], inner[3]))
-            block.metal(1, *span(side, -18.5, -18.0, inner[1], strip[1]))
+            block.metal(1, *span(side, x_left + 0.02, -18.0, bias_end[1], bias_end[3]))
+            block.metal(1, *span(side, -18.5, -18.0, bias_end[1], strip[1]))
+    resistor_top = gate_end[3]
 
     # varactor row D 1 3 3 1 | 2 4 4 2 D: the tank_p halves mirror the tank_n halves, and each
     # gate bias group sits on the axis
@@ -192,8 +190,8 @@ def draw_varactor(kit):
     block.metal(3, -0.25, vctrl_route[1], 0.25, vctrl_bar[3])
     block.vias((-0.25, vctrl_route[1], 0.25, vctrl_route[3]), 3, 4)
 
-    # coupling caps, XCC1/XCC2 next to the axis and XCC3/XCC4 outside them
-    cap_low = track_high + 1.75
+    # coupling caps, XCC1/XCC2 next to the axis and XCC3/XCC4 outside them, clear of the gate resistors
+    cap_low = resistor_top + 1.0
     for side, (near, far) in ((-1, ("gate_p0", "gate_p1")), (1, ("gate_n0", "gate_n1"))):
         plates = {}
         for net, x_left, tab in ((near, -28.6, -18.1), (far, -52.6, -33.5)):
