@@ -60,7 +60,9 @@ def draw_varactor(kit):
     block.metal(3, tie[0] + 0.25, vss_rail[1], tie[2] - 0.25, tie[1] + 0.6)
     block.vias((tie[0], 4.5, tie[2], 6.0), 3, 4)
 
-    # XRW, ten straight stripes in series joined on Metal1 at alternate ends
+    # XRW, ten straight stripes in series joined on Metal1 at alternate ends. Every rppd here is straight
+    # because the kit's KLayout LVS and Magic count a bend's length differently, while both merge
+    # straight series stripes of one width into the schematic's single resistor.
     stripes = [resistor(block, kit, 28.0 + 0.68 * index, 13.0, 0.5, 38.5) for index in range(10)]
     for index in range(9):
         end = 1 - index % 2
@@ -126,7 +128,7 @@ def draw_varactor(kit):
         block.vias((x0, strip[1], x1, strip[3]), 1, 5)
         block.metal(5, x0, bias_top - 0.5, x1, strip[3])
 
-    # XRG1 to XRG4, matched and mirrored; bias ends below, gate ends down to the gate tracks
+    # XRG1 to XRG4, matched and mirrored, gate ends dropping to the gate tracks
     row = base + 5.4
     track_low, track_high = row + 6.76, row + 7.76
     for side in (-1, 1):
