@@ -31,22 +31,23 @@ def div2_latch(kit):
     """One latch, tail side at y = 0. The master is placed as drawn, the slave reflected about y = 0."""
     latch = Block("div2_latch")
     columns = [1.8 * (index - 3.5) for index in range(8)]
-    clock_y, pair_y, load_y = 1.0, 7.8, 17.7
+    clock_y, pair_y, load_y = 1.0, 7.8, 19.7
 
     # The clock rails lie below a and b, so no clock jumper runs beside a source jumper of the pairs
-    # above. The output rails go o1 o2 x1 x2 between vss shields at the same pitch, which gives every
-    # rail two like neighbours and cancels the coupling from I to Q over master and slave together.
-    # The pitch is 1.2 um because the coupling between rails set most of the outputs' load.
+    # above. The output rails go o1 o2 x1 x2 between vss shields, which gives every rail two
+    # neighbours and cancels the coupling from I to Q over master and slave together. The two
+    # outputs of a latch sit 1.6 um apart, and the shields' spacings were set from the extraction
+    # so that the four outputs carry the same load.
     rails = {"track": 4.0, "hold": 4.7, "a": 6.1, "b": 6.8,
-             "o1": 12.0, "o2": 13.2, "x1": 14.4, "x2": 15.6}
+             "o1": 12.0, "o2": 13.6, "x1": 14.6, "x2": 16.2}
     for net in ("track", "hold", "a", "b"):
         latch.hwire(2, -7.4, 7.4, rails[net], 0.4)
     for net in ("x1", "x2"):
         latch.hwire(2, -13.6, 13.6, rails[net], 0.2)
     for net in ("o1", "o2"):
         latch.hwire(2, -13.6, 14.85, rails[net], 0.2)
-    for y, reach, width in ((5.4, 11.5, 0.4), (10.8, 13.6, 0.2), (16.8, 13.6, 0.2)):
-        latch.hwire(2, -reach, reach, y, width)
+    for y, half, width in ((5.4, 11.5, 0.4), (11.3, 13.6, 0.2), (18.8, 13.6, 0.2)):
+        latch.hwire(2, -half, half, y, width)
         latch.vias((-11.5, y - 0.2, -10.9, y + 0.2), 2, 3)
         latch.vias((10.9, y - 0.2, 11.5, y + 0.2), 2, 3)
 
@@ -68,7 +69,8 @@ def div2_latch(kit):
         jumper(gate_x, clock_y + 2.255, "track" if role == "A" else "hold")
 
     # track and hold pairs, each common centroid
-    # role: (source, drain, gate)
+    # role: (source, drain, gate); the hold units take their drain jumper inwards and their gate
+    # jumper outwards, so neither runs beside a jumper of the other output
     roles = {"T1": ("a", "o1", "x1"), "T2": ("a", "o2", "x2"), "L1": ("b", "o1", "o2"), "L2": ("b", "o2", "o1")}
     for x, role in zip(columns, ["L1", "T1", "T2", "L2", "L2", "T2", "T1", "L1"]):
         side = 1 if x > 0 else -1
@@ -77,15 +79,15 @@ def div2_latch(kit):
         div2_stack(latch, x + 0.1 * side, pair_y - 0.4, 1, 3, pad=(0.52, 0.29), levels=(2,))
         latch.vwire(3, x + 0.1 * side, rails[source], pair_y - 0.255, 0.3)
         div2_stack(latch, x + 0.1 * side, rails[source], 2, 3)
-        latch.metal(2, x + 0.3 * side, pair_y + 1.4, x + 0.75 * side, pair_y + 1.9)
-        div2_stack(latch, x + 0.6 * side, pair_y + 1.6, 2, 3)
-        jumper(x + 0.6 * side, pair_y + 1.455, drain)
-        # o1 and x1 jumpers carry open stubs up to the o2 and x2 rails, so every output's jumpers are
-        # as long as its partner's and the four outputs load alike
-        if drain == "o1":
-            latch.vwire(3, x + 0.6 * side, rails["o1"], rails["o2"], 0.2)
-        div2_stack(latch, x, pair_y + 2.4, 1, 3, pad=(0.52, 0.29), levels=(1, 2))
-        jumper(x, pair_y + 2.255, gate)
+        hold = role in ("L1", "L2")
+        facing = -side if hold else side
+        latch.metal(2, x + 0.3 * facing, pair_y + 1.4, x + 0.75 * facing, pair_y + 1.9)
+        div2_stack(latch, x + 0.6 * facing, pair_y + 1.6, 2, 3)
+        jumper(x + 0.6 * facing, pair_y + 1.455, drain)
+        gate_x = x + 0.3 * side if hold else x
+        div2_stack(latch, gate_x, pair_y + 2.4, 1, 3, pad=(0.52, 0.29), levels=(1, 2))
+        jumper(gate_x, pair_y + 2.255, gate)
+        # an open stub takes each x1 jumper up to the x2 rail, so both gate rails load alike
         if gate == "x1":
             latch.vwire(3, x, rails["x1"], rails["x2"], 0.2)
 
@@ -193,16 +195,12 @@ def draw_div2(kit):
         ports["vdd"].append((4, block.metal(4, 11.9, y0, 15.2, y1)))
 
     # cross-coupling on Metal5, the I pair on the left and the Q pair on the right, each pair 4.4 um apart
-    # Each line spans only its own rails, except qn's, which runs the full height: qn's rails sit
-    # lowest and its load came out 0.6 fF short of qp's in the extraction.
-    reach = offset + rails["x2"] + 0.3
     links = ((-9.0, master(rails["o1"]), slave(rails["x2"])),
              (-13.4, master(rails["o2"]), slave(rails["x1"])),
              (9.0, slave(rails["o1"]), master(rails["x1"])),
              (13.4, slave(rails["o2"]), master(rails["x2"])))
     for x, y_out, y_in in links:
-        y0, y1 = (-reach, reach) if x == 9.0 else (min(y_out, y_in) - 0.3, max(y_out, y_in) + 0.3)
-        block.vwire(5, x, y0, y1, 0.3)
+        block.vwire(5, x, min(y_out, y_in) - 0.3, max(y_out, y_in) + 0.3, 0.3)
         div2_stack(block, x, y_out, 2, 5, half=0.2)
         div2_stack(block, x, y_in, 2, 5, half=0.2)
 
