@@ -12,7 +12,7 @@ loop: setup
 	$(PYTHON) -m bench.loop --corner $(CORNER)
 	$(PYTHON) -m bench.plots lock build/loop/$(CORNER) --output build/loop/$(CORNER)/lock.png
 
-test: unit signoff
+test: unit lvs-klayout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -101,11 +101,12 @@ layout-plot:
 	$(PYTHON) layout/lcvco.py --out build/layout/lcvco.gds --png doc/lcvco_layout.png
 
 # the kit's KLayout deck reads CDL, so the schematic's kit subcircuits become M, C and R devices
-lvs-klayout: layout
-	grep -hv '^\.include' $(LCVCO_CELLS) | sed -e '/sg13_lv_[np]mos/s/^X/M/' -e '/cap_cmim/s/^X/C/' \
-		-e '/rppd/s/^X/R/' > build/layout/lcvco.cdl
+lvs-klayout:
+	$(PYTHON) layout/lcvco.py --out build/layout/lcvco.gds --flat build/layout/lcvco_flat.gds
+	grep -hv '^\.include' $(LCVCO_CELLS) | sed -e 's/ *\$$ .*//' -e '/sg13_lv_[np]mos/s/^X/M/' \
+		-e '/cap_cmim/s/^X/C/' -e '/rppd/s/^X/R/' > build/layout/lcvco.cdl
 	rm -rf build/layout/klayout_lvs
-	$(PYTHON) $(KIT_LVS) --layout=build/layout/lcvco.gds --netlist=build/layout/lcvco.cdl --topcell=lcvco \
+	$(PYTHON) $(KIT_LVS) --layout=build/layout/lcvco_flat.gds --netlist=build/layout/lcvco.cdl --topcell=lcvco \
 		--run_mode=deep --run_dir=build/layout/klayout_lvs > build/layout/klayout_lvs.log 2>&1
 	grep -E 'Status|Outcome' build/layout/klayout_lvs.log
 	grep -q 'Outcome.*PASS (netlists match)' build/layout/klayout_lvs.log
