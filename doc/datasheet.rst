@@ -9,8 +9,8 @@ reference is 153.1 to 159.4 MHz (156.25 MHz nominal). A replica half-circuit sca
 setpoint ``vset`` by the CMFB amplifier, whose output also drives the core's foot, and a clocked comparator
 tells the logic whether the sensed tank common mode is above ``vtarget``.
 
-Every figure below is from the schematic (no layout is drawn yet) or from the loop model fed by schematic
-runs, and names the run that made it. Random jitter is always an estimate from the model.
+Every figure below is from the schematic or from the loop model fed by schematic runs, except in the
+section on the drawn lcvco, whose figures come from its extracted layout, and names the run that made it. Random jitter is always an estimate from the model.
 
 Top-level ports
 ---------------
@@ -505,6 +505,85 @@ after the last late cycle, ``lol`` must stay low for one edge and must rise with
      - pass
      - lock 1144 to 1160 cycles after the first added edge, ``lol`` 8 cycles after the first of three
 
+Drawn lcvco
+-----------
+
+``lcvco`` (VCO core, varactors, switched bank, replica, common-mode sense and the divide-by-2) is the
+drawn block, made by ``make layout`` from ``layout/lcvco.py`` on the kit's device PCells. The coil stays a
+model outside it, and its two tank ports sit on the block's upper edge for the coil. The sign-off
+configuration ``signoff/lcvco.toml`` checks it alone: DRC in the kit's KLayout deck, LVS by Magic and
+netgen, the extraction that the benches simulate, and the div2 bench on the extracted block.
+
+.. image:: lcvco_layout.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part, from the coil's edge down
+     - Size
+     - Content
+   * - core
+     - 181.1 x 61.7 um
+     - cross-coupled pairs and foot in interdigitated rows with dummies, the replica's units in the same rows, the top source with its mirror and gate decoupling as one group at the right, bias and filter below
+   * - bank
+     - 57.3 x 51.1 um
+     - each bit's caps mirrored about the tank's axis with the switch between them, sense resistors meeting at ``vsense`` on the axis
+   * - divide-by-2
+     - 30.4 x 69.6 um
+     - master and slave latches as mirror images, clock pairs in ABBABAAB with dummies, tails common-centroid about the bias device, on its own supply ``vdd_div``
+   * - varactors
+     - 132.8 x 170.6 um
+     - the four halves in one interdigitated row in their own well, coupling caps mirrored, bias and well filters below
+   * - whole block
+     - 207.1 x 374.1 um, 77483 um2
+     - tank in two TopMetal1 columns over the parts, supplies and ``vbr`` on Metal3 tracks at the sides
+
+The ports are labelled on metal in the top cell: the tank on TopMetal1 at the upper edge, ``vss`` and
+``vdd`` on Metal3 at the lower edge of the left tracks, ``vdd_div`` on its track beside the divider, the
+phases ``ip``, ``in``, ``qp`` and ``qn`` on Metal4 where they leave the divider (the output buffers sit
+beside it), and the other ports on Metal4 at the block's left and right edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check or figure
+     - Result
+     - Run
+   * - DRC, kit's KLayout deck
+     - no violation
+     - ``signoff run signoff/lcvco.toml``
+   * - LVS, Magic and netgen
+     - 75 devices and 18 ports match
+     - ``signoff run signoff/lcvco.toml``
+   * - LVS, kit's KLayout deck on a flattened copy
+     - netlists match
+     - ``make lvs-klayout``
+   * - Wiring capacitance, whole block
+     - 2016 fF
+     - extraction (``make layout``)
+   * - ``tank_p``, ``tank_n`` wiring
+     - 166.4, 166.1 fF, of which 35.6 fF between them
+     - extraction
+   * - ``ip``, ``in``, ``qp``, ``qn`` wiring
+     - 19.9 to 20.2 fF, 4.0 fF between the outputs of a latch
+     - extraction
+   * - ``vctl``, ``vctrl`` wiring
+     - 29.8, 22.1 fF
+     - extraction
+   * - Quadrature error, seeds 1 to 10 at tt
+     - 1.06 to 10.69 deg, not met (at most 2 deg)
+     - div2 bench, extracted block, buffers from the schematic
+   * - Quadrature error without mismatch, tt / ss / ff
+     - 0.590 / 0.452 / 0.616 deg
+     - div2 bench, extracted block
+   * - Oscillator frequency against the schematic at tt, every band, vctrl 0.2 to 1.0 V
+     - 2.9 to 5.2 % lower (highest band at vctrl 0.3 V: 5.058 GHz against 5.335 GHz)
+     - ``python3 -m bench.tuning`` on both
+
+The extracted block's tank carries its wiring and the transistors' extracted diffusions, so the
+oscillator runs below the schematic one and its highest band no longer reaches 5.10 GHz at tt. The band
+plan is not yet moved to the extracted block, and the loop's benches still simulate the schematic (``signoff/pending``, ``extracted-loop``).
+
 Blocks
 ------
 
@@ -593,3 +672,5 @@ Plots
 bench in the clean-clone CI run of commit e8dd410 (schematic).
 ``doc/tuning_tt.png`` shows the tuning curves of the first oscillator at tt, from the first loop's landing;
 it has not been redrawn for the repaired oscillator. Both are drawn by ``bench/plots.py``.
+``doc/lcvco_layout.png`` shows the drawn lcvco (diffusion, poly, the metals and the MIM plates), drawn by
+``make layout-plot``.

@@ -933,3 +933,97 @@ CI after the noise, ripple and lock-detect repairs
    The clean-clone CI run of commit 376da95, after changes to documents and one testbench helper, passed
    the same way in 1835 s and 165.9 CPU-minutes with the same figures, so the CPU total moves by about
    16 minutes between two runs of equal work on this machine.
+
+Drawn lcvco
+-----------
+
+``layout/lcvco.py`` draws the block from the kit's PCells in four parts, stacked down from the edge where
+the coil sits: the core with the replica (181.1 x 61.7 um), the bank with the common-mode sense (57.3 x
+51.1 um), the divide-by-2 (30.4 x 69.6 um) and the varactors with their bias and well filters (132.8 x
+170.6 um). Each part is symmetric about the tank's axis, and the tank runs over all of them in two
+TopMetal1 columns 3.6 um apart. Supplies and ``vbr`` run on Metal3 tracks beside the parts. The block is
+207.1 x 374.1 um (77483 um2, signoff's lvs figure). The notes below are the failures met while it was
+drawn, each with its cause and fix. Figures are from the extracted layout unless a note says otherwise.
+
+Bias decoupling above the MIM limit
+   ``XCB`` (77.5 x 77.5 um, 9 pF) broke rule MIM.g, which allows 5625 um2 a MIM. It is now two caps of
+   54.8 x 54.8 um in parallel (``XCB1``, ``XCB2``) in ``analog/varactor.spice`` and in the layout, with the
+   same area.
+
+Bent resistors and the two LVS decks
+   A bent rppd PCell takes ``l`` as the length of each stripe. Magic counts every bend as 2 w + 0.18 um more
+   (``XRD`` drawn as two stripes extracted 35.83 um against 33.65 um, ``XRW`` 395.62 um against 385 um),
+   and the kit's KLayout deck reports a bent rppd as its stripe length plus w with a separate bend count.
+   No single schematic length satisfies both decks. Every rppd is now straight, and the long ones
+   (``XRF`` 192 um, ``XRW`` 385 um) are eight and ten straight stripes at the bent PCell's own pitch
+   (0.68 um), joined end to end on Metal1. Both decks merge the stripes in series and match the schematic.
+
+Small rules met once
+   Resistor pitch of 1.2 um broke EXTB.b and Sal.b (1.4 um, or 0.68 um with the markers merged, is clean).
+   Single via landings of 0.29 x 0.29 um broke Metal2 and Metal3 minimum area, and a one-finger gate's
+   Metal1 bar broke M1.d; the ``Mos`` gate bar is now at least 0.35 um long, and the parts lengthen their
+   single landings. Neighbouring pmos units at 1.7 um pitch left 0.02 um slivers between their pSD
+   (pSD.b), so pSD is drawn across each row. A Metal4 strap on a part's edge and a MIM bottom-plate stack
+   over a vss stub (vdd shorted to vss in LVS) were moved.
+
+Tank wiring in the core
+   The first core drew its drain straps as wide Metal4 bars side by side and its cross-coupled gate lines
+   on Metal2 beside the other net's drains. Its extraction had 101.2 fF between ``tank_p`` and ``tank_n``
+   and 102 to 114 fF from each to other nets, about 316 fF a side in the differential tank. Each drain
+   now has a narrow strip over its own finger, the two tank nets' straps sit on different metals and
+   their risers on different metals, and the gate lines keep clear of the other net's drains. The core
+   alone then extracted 19.4 fF between the tank nets and 82 fF from each to all other nets. The 10 um
+   pmos fingers' own Metal1 sets a floor of about 65 fF a net (one unit extracted without its drain
+   wiring). Attempts that gave less than 1 fF each (a wider strap gap, straps 2 um apart, a narrower lower
+   strap, one strap order in both rows) were not kept.
+
+Divide-by-2 outputs
+   With the first top cell the phases ran down Metal3 tracks to the block's lower edge and carried 76 fF
+   each, and the extracted divider did not divide at tt (outputs within 70 mV of each other, a nominal run
+   of the div2 bench on Magic's extraction). The phases are now pinned where they leave the divider,
+   since the output buffers sit beside it. The divider's own output rails were then 0.4 um apart and
+   carried 33 fF each (15 fF between ``ip`` and ``in``). They are now 1.6 um apart, with the hold units'
+   jumpers turned away from the other output and the cross-coupling lines 4.4 um apart, which gives 19.9
+   to 20.2 fF each, 4.0 fF between the outputs of a latch, and no net coupling from I to Q. The last 5 fF
+   would need another floorplan (master and slave side by side).
+
+Fingers in the extracted netlist
+   Magic extracts every finger as its own device: 624 transistors, 76 of them shorted dummies, against the
+   schematic's 40. A nominal div2 run at tt on that netlist took 142 s of CPU against 40 s on the
+   schematic. A first reduction summed each transistor's parallel fingers into one device of the
+   schematic's width and ng. It matched the schematic, but the kit's model gives a device of ng fingers
+   less drain capacitance than the same fingers apart (an nmos of 32 fingers of 4.5 um at 5 GHz: 67.9 fF
+   against 95.8 fF, with the same diffusion areas), and the oscillator ran 9.4 % fast (5.263 GHz against
+   4.811 GHz on Magic's netlist, band 3, vctrl 0.6 V, tt). ``layout/fingers.py`` now folds only identical
+   fingers (same model, size, gate, bulk, and the same diffusion net, area and perimeter on each side, in
+   either direction) into one instance with ``m``, which the model multiplies exactly (95.80 fF for 32
+   fingers either way), drops the shorted dummies and keeps every wiring capacitor. The folded netlist
+   has 56 instances and gave 4.8107 GHz at the same point against 4.8106 GHz on Magic's netlist, and a
+   nominal div2 run at tt took 45 s. ``make layout`` writes it, and ``signoff/lcvco.toml`` names it as the
+   block's extraction, which signoff checks against the schematic and against Magic's capacitance.
+
+The kit's KLayout LVS
+   ``make lvs-klayout`` runs the kit's ``run_lvs.py --run_mode=deep``. Its reader takes the schematic's kit
+   subcircuits only as M, C and R elements, so the target writes a CDL copy of lcvco's files. On the
+   hierarchical GDS the deck stopped with an internal error of KLayout's netlist compare (the drawn parts
+   do not follow the schematic's subcircuits), so it reads a flattened copy. It then matches (Status PASS,
+   "netlists match"), and ``make test`` runs it. The script's exit code is 0 even on a mismatch, so the
+   target reads its Outcome line.
+
+Extracted oscillator against the schematic
+   ``python3 -m bench.tuning --corner tt`` on the schematic and on the folded extraction (``SIGNOFF_NETLIST``
+   set to it), every band at vctrl 0.2 to 1.0 V, gives the extracted oscillator 2.9 to 5.2 % below the
+   schematic. Band 0 at 0.3 V falls from 5.335 to 5.058 GHz and band 7 at 0.9 V from 4.657 to 4.520 GHz,
+   so at tt the highest band no longer reaches 5.10 GHz. The oscillator level still adds its 10 fF a side
+   estimate in both runs. The extraction gives 166 fF of wiring a tank side (35.6 fF between the sides),
+   19.9 to 20.2 fF a phase and 29.8 fF on ``vctl``, against the schematic's estimates of 10, 4 and 5 fF.
+   The band plan is moved to the extracted block with the loop's benches (``signoff/pending``,
+   ``extracted-loop``).
+
+Quadrature on the extracted block
+   The div2 bench on the extracted block gives 1.06 to 10.69 deg over seeds 1 to 10 at tt (``signoff run
+   signoff/lcvco.toml`` before the clean-clone CI run), and 0.59, 0.45 and 0.62 deg at tt, ss and ff
+   without mismatch. The buffers stay schematic in this bench, and their spread, 1.38 to 7.98 deg on the
+   schematic block, is the row's known cause. A first run on a netlist whose fingers were summed with ng
+   gave 3.10 to 13.34 deg; it is not counted (see "Fingers in the extracted netlist").
+

@@ -1,10 +1,11 @@
-"""Merge the extracted lcvco's transistor fingers into one device per schematic transistor.
+"""Fold the extracted lcvco's identical transistor fingers into one instance each, with m.
 
 Magic extracts every finger as its own device, which makes a bench on the extracted block several times
-slower than on the schematic. Fingers in parallel (same model, length, gate, bulk and the same two
-diffusion nets in either order) become one device of their summed width and diffusion areas, with ng set
-to their count. Devices whose every terminal is on one net (the shorted dummies) are dropped, and so are
-rppd dummies. Every wiring capacitor is kept.
+slower than on the schematic. Fingers that are the same device (same model, width, length, gate, bulk,
+and the same diffusion net, area and perimeter on each side, in either direction) become one instance
+with m set to their count, which the kit's model multiplies exactly. Fingers are never summed into one
+wider device with ng, since the model's ng changes its drain capacitance. Devices whose every terminal
+is on one net (the shorted dummies) are dropped, and so are rppd dummies. Every wiring capacitor is kept.
 
     python3 layout/fingers.py build/extracted/lcvco.spice build/layout/lcvco_extracted.spice
 """
@@ -15,9 +16,7 @@ from pathlib import Path
 
 MOS = re.compile(r"^sg13_(lv|hv)_[np]mos$")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-SUMMED = ("w", "as", "ad", "ps", "pd")
-# a finger's drain and source areas belong to its nets, since parallel fingers may face either way
-SIDES = {"ad": "drain", "pd": "drain", "as": "source", "ps": "source"}
+SIDE = ("a", "p")
 
 
 def number(text):
@@ -39,10 +38,9 @@ def parameters(fields, line):
 
 
 def merge(text):
-    """The merged netlist text, and the counts (fingers read, devices written, dummies dropped)."""
+    """The folded netlist text, and the counts (fingers read, instances written, dummies dropped)."""
     header, body, footer = [], [], []
     groups = {}
-    order = []
     read = dropped = 0
     inside = False
     for line in text.splitlines():
@@ -67,7 +65,7 @@ def merge(text):
             raise ValueError(f"continuation lines are not expected: {line}")
         fields = stripped.split()
         kind = fields[0][0].upper()
-        if kind == "C" or kind == "R":
+        if kind in "CR":
             if len(fields) < 4:
                 raise ValueError(f"short element line: {line}")
             body.append(line)
@@ -82,26 +80,22 @@ def merge(text):
             if len(nodes) != 4:
                 raise ValueError(f"a transistor needs four nodes: {line}")
             read += 1
-            drain, gate, source, bulk = nodes
             if len(set(nodes)) == 1:
                 dropped += 1
                 continue
-            key = (model, values.get("l"), gate, bulk, frozenset((drain, source)),
-                   tuple(sorted((name, value) for name, value in values.items() if name not in SUMMED + ("ng", "l"))))
-            if key not in groups:
-                groups[key] = {"nodes": nodes, "count": 0, "w": 0.0, "areas": {}, "l": values.get("l"),
-                               "rest": key[5]}
-                order.append(key)
-            group = groups[key]
-            group["count"] += int(values.get("ng", "1"))
-            for name in SUMMED:
+            for name in ("w", "l", "ad", "as", "pd", "ps"):
                 if name not in values:
                     raise ValueError(f"transistor without {name}: {line}")
-            group["w"] += number(values["w"])
-            for name, side in SIDES.items():
-                net = drain if side == "drain" else source
-                areas = group["areas"].setdefault(net, {"a": 0.0, "p": 0.0})
-                areas[name[0]] += number(values[name])
+            if values.get("m", "1") != "1":
+                raise ValueError(f"transistor already multiplied: {line}")
+            drain, gate, source, bulk = nodes
+            # the model is symmetric, so a finger facing the other way is the same device
+            sides = sorted([(drain, number(values["ad"]), number(values["pd"])),
+                            (source, number(values["as"]), number(values["ps"]))])
+            rest = tuple(sorted((name, value) for name, value in values.items()
+                                if name not in ("ad", "as", "pd", "ps", "m")))
+            key = (model, gate, bulk, tuple(sides), rest)
+            groups[key] = groups.get(key, 0) + 1
         elif model == "rppd":
             if len(nodes) != 3:
                 raise ValueError(f"an rppd needs three nodes: {line}")
@@ -114,28 +108,22 @@ def merge(text):
     if inside or not header:
         raise ValueError("no complete .subckt in the netlist")
     devices = []
-    for index, key in enumerate(order):
-        group = groups[key]
-        drain, _, source, _ = group["nodes"]
-        ad, as_ = group["areas"][drain], group["areas"][source]
-        if drain == source:
-            # a MOS varactor: its diffusions share one net, so each side takes half
-            ad = as_ = {name: value / 2 for name, value in ad.items()}
-        rest = " ".join(f"{name}={value}" for name, value in group["rest"])
-        devices.append(f"XM{index} {' '.join(group['nodes'])} {key[0]} w={group['w'] * 1e6:.6g}u l={group['l']} "
-                       f"ng={group['count']} ad={ad['a'] * 1e12:.6g}p pd={ad['p'] * 1e6:.6g}u "
-                       f"as={as_['a'] * 1e12:.6g}p ps={as_['p'] * 1e6:.6g}u {rest}".rstrip())
+    for index, ((model, gate, bulk, sides, rest), count) in enumerate(groups.items()):
+        (drain, ad, pd), (source, as_, ps) = sides
+        named = " ".join(f"{name}={value}" for name, value in rest)
+        devices.append(f"XF{index} {drain} {gate} {source} {bulk} {model} ad={ad * 1e12:.6g}p pd={pd * 1e6:.6g}u "
+                       f"as={as_ * 1e12:.6g}p ps={ps * 1e6:.6g}u {named} m={count}")
     lines = header + devices + body + footer
     return "\n".join(lines) + "\n", (read, len(devices), dropped)
 
 
 def main():
     if len(sys.argv) != 3:
-        raise SystemExit("usage: fingers.py EXTRACTED MERGED")
+        raise SystemExit("usage: fingers.py EXTRACTED FOLDED")
     text, (read, written, dropped) = merge(Path(sys.argv[1]).read_text())
     Path(sys.argv[2]).parent.mkdir(parents=True, exist_ok=True)
     Path(sys.argv[2]).write_text(text)
-    print(f"{read} transistor fingers read, {written} transistors written, {dropped} dummies dropped")
+    print(f"{read} transistor fingers read, {written} instances written, {dropped} dummies dropped")
 
 
 if __name__ == "__main__":

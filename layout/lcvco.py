@@ -1,11 +1,9 @@
-"""Layout of lcvco, the drawn block: VCO core, varactors, switched bank, replica, common-mode sense and
-the CML divide-by-2, drawn with gdstk on the kit's own device PCells (library SG13_dev).
+"""lcvco drawn with gdstk on the kit's device PCells (library SG13_dev).
 
-Run from the project's root: python3 layout/lcvco.py [--out build/layout/lcvco.gds] [--png doc/layout_lcvco.png]
+Usage from the project's root: python3 layout/lcvco.py [--out GDS] [--flat GDS] [--png PNG]
 
-Units are um. Placement and every wire are written out below; the kit's PCells give the devices only.
-Layers: Metal1 inside devices, Metal2 drain straps and short local links, Metal3 vertical and Metal4
-horizontal runs, Metal5 and TopMetal1 for the tank, the supplies and the MIM plates.
+The parts are stacked down from the coil's edge on the tank's axis x = 0, with tank_p at x < 0, and the
+tank runs in two TopMetal1 columns over them. Units are um.
 """
 
 import argparse
@@ -16,7 +14,6 @@ from pathlib import Path
 
 import gdstk
 
-ROOT = Path(__file__).resolve().parent.parent
 KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
 
 GRID = 0.005

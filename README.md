@@ -23,8 +23,8 @@ has its own supply port `vdd_div` on `lcvco`, tied to `vdd` in `pll.spice` until
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet) or from the loop model fed by schematic runs,
-as the source column says. Random jitter is always an estimate. Every figure comes from run (H), named
+Every figure in this table is from the schematic or from the loop model fed by schematic runs, as the
+source column says; the drawn lcvco's own figures follow it. Random jitter is always an estimate. Every figure comes from run (H), named
 below the table.
 
 | Figure | Limit | tt | ss | ff | Source |
@@ -112,16 +112,41 @@ locked and while lock qualifies. Two of its checks fail and stay in as listed mi
 (`tb/listed_misses.toml`): one lost edge while locked raises no `lol` at 3 of 8 window positions, and three
 lost edges during qualification raise none, because the loop regains a cycle in both.
 
+## The drawn lcvco
+
+`lcvco` (VCO core, varactors, bank, replica, common-mode sense and divide-by-2) is drawn by
+`layout/lcvco.py` with gdstk on the kit's device PCells, 207.1 x 374.1 um (77483 um2), and signed off
+alone by `signoff/lcvco.toml`. The figures below come from its extracted layout; the loop's benches in
+`signoff/mobiq.toml` still simulate its schematic.
+
+![lcvco layout](doc/lcvco_layout.png)
+
+| Figure | Result | Source |
+|---|---|---|
+| DRC, kit's KLayout deck | no violation | extracted layout, `signoff run signoff/lcvco.toml` |
+| LVS, Magic and netgen / kit's KLayout deck | match / match | `signoff run`, `make lvs-klayout` |
+| Wiring on tank_p, tank_n | 166.4, 166.1 fF (35.6 fF between them) | extracted layout |
+| Wiring on each output phase | 19.9 to 20.2 fF | extracted layout |
+| Quadrature error, seeds 1 to 10 at tt | 1.06 to 10.69 deg, not met (at most 2 deg) | extracted layout, div2 bench |
+| Oscillator against the schematic at tt, every band | 2.9 to 5.2 % lower; highest band at vctrl 0.3 V 5.058 GHz against 5.10 GHz sought | extracted layout, `bench.tuning` |
+
 Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons and best
 figures: among them VCO and output-path pushing (whose fix, a regulated rail, is the plan's second step
 and needs its own review), quadrature, the phase detector's gain and offset at ff, the model's agreement
-with the split run at ss, the slow nodes' DC reading, the logic's flow and the drawn lcvco.
+with the split run at ss, the slow nodes' DC reading, the logic's flow and the loop on the extracted lcvco.
 
 ## Running it
 
 The sign-off command `signoff` is a tool the project needs; it is installed on the project's machines and is
 not part of this repository. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
 list of open items, `signoff/pending`, which CI prints.
+
+The drawn lcvco (GDS under `build/layout/`, Magic's extraction with its identical fingers folded by
+`layout/fingers.py`), its plot in `doc/`, and the kit's own KLayout LVS on it:
+
+    make layout
+    make layout-plot
+    make lvs-klayout
 
 The closed loop at tt, with its lock figures and the lock-transient plot (`build/loop/tt/lock.png`):
 
@@ -152,7 +177,7 @@ Other targets: `make model` (the model bench at `CORNER`), `make loop-gain` (the
 `make model-r1` and `make model-r4` (codes held across temperature), `make crossings` (each block's bench at
 the crossings of the corners), `make behavioural` and `make swap` (the loop with behavioural blocks),
 `make cm-sweep`, `make tuning`, `make plots` and `make sizing`. The tools are ngspice 45, Python 3 with
-NumPy, SciPy, Matplotlib and cocotb, Verilator and Icarus Verilog, and the PDK under `$PDK_ROOT`.
+NumPy, SciPy, Matplotlib, cocotb, gdstk and KLayout's Python module, Magic, netgen, KLayout, Verilator and Icarus Verilog, and the PDK under `$PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -160,6 +185,7 @@ NumPy, SciPy, Matplotlib and cocotb, Verilator and Icarus Verilog, and the PDK u
 |---|---|
 | analog/ | one subcircuit a file; `pll.spice` is the top level and `clockgen.spice` the oscillator with its common-mode loop (`oscillator`) and the buffers; decks that read only the tank take `oscillator` with the buffers' fronts (`buffer_inputs`) as its load |
 | bench/ | ngspice decks and the command benches' scripts; `behavioural/` holds the behavioural blocks |
+| layout/ | the lcvco layout script and the extraction's finger folding |
 | sizing/ | gm/ID and delay sweeps of `sg13_lv` devices |
 | model/ | the phase-domain loop and noise model and the logic bench's cycle plant |
 | rtl/, tb/ | the control logic and its cocotb and Icarus benches |
