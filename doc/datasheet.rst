@@ -551,16 +551,16 @@ beside it), and the other ports on Metal4 at the block's left and right edges.
      - Run
    * - DRC, kit's KLayout deck
      - no violation
-     - ``signoff run signoff/lcvco.toml``
+     - clean-clone CI run of commit fdec204
    * - LVS, Magic and netgen
      - 75 devices and 18 ports match
-     - ``signoff run signoff/lcvco.toml``
+     - clean-clone CI run of commit fdec204
    * - LVS, kit's KLayout deck on a flattened copy
      - netlists match
-     - ``make lvs-klayout``
+     - ``make lvs-klayout`` in the clean-clone CI run of commit fdec204
    * - Wiring capacitance, whole block
      - 2016 fF
-     - extraction (``make layout``)
+     - extraction of commit fdec204 (``make layout``)
    * - ``tank_p``, ``tank_n`` wiring
      - 166.4, 166.1 fF, of which 35.6 fF between them
      - extraction
@@ -572,7 +572,7 @@ beside it), and the other ports on Metal4 at the block's left and right edges.
      - extraction
    * - Quadrature error, seeds 1 to 10 at tt
      - 1.06 to 10.69 deg, not met (at most 2 deg)
-     - div2 bench, extracted block, buffers from the schematic
+     - div2 bench, extracted block, buffers from the schematic, clean-clone CI run of commit fdec204
    * - Quadrature error without mismatch, tt / ss / ff
      - 0.590 / 0.452 / 0.616 deg
      - div2 bench, extracted block

@@ -1022,8 +1022,16 @@ Extracted oscillator against the schematic
 
 Quadrature on the extracted block
    The div2 bench on the extracted block gives 1.06 to 10.69 deg over seeds 1 to 10 at tt (``signoff run
-   signoff/lcvco.toml`` before the clean-clone CI run), and 0.59, 0.45 and 0.62 deg at tt, ss and ff
+   signoff/lcvco.toml``, the same in the clean-clone CI run of commit fdec204), and 0.59, 0.45 and 0.62 deg at tt, ss and ff
    without mismatch. The buffers stay schematic in this bench, and their spread, 1.38 to 7.98 deg on the
    schematic block, is the row's known cause. A first run on a netlist whose fingers were summed with ng
    gave 3.10 to 13.34 deg; it is not counted (see "Fingers in the extracted netlist").
+
+CI with the drawn block
+   The clean-clone CI run of commit fdec204 (empty HOME, eight cores, nothing else running) passed with
+   SIGNOFF OPEN for both configurations in 1904 s and 166.8 CPU-minutes (``/usr/bin/time -v``). The lcvco
+   configuration added about 2 minutes of wall time (its ten div2 runs on the folded extraction, 92 s on
+   eight cores) and its fault was caught by LVS. The mobiq configuration printed the figures of commit
+   e8dd410 except the quadrature, 0.83 to 5.83 deg against 1.38 to 7.98 deg, since the varactor's bias cap
+   is now two MIMs and every later device draws another mismatch sample.
 

@@ -25,7 +25,7 @@ has its own supply port `vdd_div` on `lcvco`, tied to `vdd` in `pll.spice` until
 
 Every figure in this table is from the schematic or from the loop model fed by schematic runs, as the
 source column says; the drawn lcvco's own figures follow it. Random jitter is always an estimate. Every figure comes from run (H), named
-below the table.
+below the table, except the quadrature row, from run (J).
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ below the table.
 | Divide-by-2 input common mode after trim | at most 25 mV | 12.6 mV | 10.2 mV | 19.8 mV | schematic, cmfb bench |
 | Sensed common mode per volt of vset, least (own row) | at least 0.5 | 0.80 | 0.54 | 0.91 | schematic, cmfb bench |
 | VCO pushing, 20 mVpp at 20 MHz (own row) | at most 24 MHz/V | 99.8 MHz/V | 91.8 MHz/V | 117.4 MHz/V | schematic, cmfb bench, not met |
-| Quadrature error, fixed mismatch seeds 1 to 10 | at most 2 deg | 1.38 to 7.98 deg | | | schematic, div2 bench, not met |
+| Quadrature error, fixed mismatch seeds 1 to 10 | at most 2 deg | 0.83 to 5.83 deg | | | schematic, div2 bench, run (J), not met |
 | Output-path pushing, phases timed from the tank in the oscillator's run (own row) | at most 30 ps/V | 155.5 ps/V | 218.7 ps/V | 109.7 ps/V | schematic, model bench, not met |
 | Retiming slack of tspc16, -40 to 105 C (own row) | at least 50 ps | 87.7 ps | 92.1 ps | 64.4 ps | schematic, tspc16 bench |
 | Reference spur | at most -42 dBc at ss | | -86.5 dBc | | schematic, pump bench |
@@ -116,7 +116,8 @@ lost edges during qualification raise none, because the loop regains a cycle in 
 
 `lcvco` (VCO core, varactors, bank, replica, common-mode sense and divide-by-2) is drawn by
 `layout/lcvco.py` with gdstk on the kit's device PCells, 207.1 x 374.1 um (77483 um2), and signed off
-alone by `signoff/lcvco.toml`. The figures below come from its extracted layout; the loop's benches in
+alone by `signoff/lcvco.toml`. The figures below come from its extracted layout, the checks and the
+quadrature from run (J) and the rest from the runs the design notes name; the loop's benches in
 `signoff/mobiq.toml` still simulate its schematic.
 
 ![lcvco layout](doc/lcvco_layout.png)
@@ -156,7 +157,15 @@ The tests and the whole sign-off on each configuration in `signoff/`, as CI runs
 
     make test
 
-A clean-clone run of `.ci/run` on commit e8dd410 (run H: empty HOME, eight cores, nothing else running)
+A clean-clone run of `.ci/run` on commit fdec204 (run J: empty HOME, eight cores, nothing else running)
+passed with SIGNOFF OPEN for both configurations in 1904 s (31.7 minutes) and 166.8 CPU-minutes in all
+(9936 s user and 70 s system time by `/usr/bin/time -v`). `signoff/lcvco.toml` passed lock, DRC, LVS,
+extraction and its fault (1 of 1), with its quadrature row open; `signoff/mobiq.toml` took 1227 s in its
+spec check and 560 s in its fault check, caught three of three faults, and printed the figures of run H
+but the quadrature, whose mismatch draws moved when the varactor's bias cap became two MIMs. The kit's
+KLayout LVS matched in the same run. The commits after it change only documents and `signoff/pending`.
+
+An earlier clean-clone run of `.ci/run` on commit e8dd410 (run H: empty HOME, eight cores, nothing else running)
 passed with SIGNOFF OPEN in 2013 s (33.5 minutes) and 182.1 CPU-minutes in all (10852 s user and 74 s
 system time by `/usr/bin/time -v`), within the 40 minutes on eight cores and the 200 CPU-minutes that CI
 must keep. The spec check took 1407 s and the fault check 596 s, and three of three faults were caught. In
