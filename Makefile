@@ -93,7 +93,7 @@ LCVCO_CELLS = analog/vco_core.spice analog/varactor.spice analog/cap_bank.spice 
 KIT_LVS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
 layout:
-	$(PYTHON) layout/lcvco.py --out build/layout/lcvco.gds
+	$(PYTHON) layout/lcvco.py --out build/layout/lcvco.gds --flat build/layout/lcvco_flat.gds
 	signoff extract signoff/lcvco.toml -D extracted= lcvco
 	$(PYTHON) layout/fingers.py build/extracted/lcvco.spice build/layout/lcvco_extracted.spice
 
@@ -101,8 +101,7 @@ layout-plot:
 	$(PYTHON) layout/lcvco.py --out build/layout/lcvco.gds --png doc/lcvco_layout.png
 
 # the kit's KLayout deck reads CDL, so the schematic's kit subcircuits become M, C and R devices
-lvs-klayout:
-	$(PYTHON) layout/lcvco.py --out build/layout/lcvco.gds --flat build/layout/lcvco_flat.gds
+lvs-klayout: layout
 	grep -hv '^\.include' $(LCVCO_CELLS) | sed -e 's/ *\$$ .*//' -e '/sg13_lv_[np]mos/s/^X/M/' \
 		-e '/cap_cmim/s/^X/C/' -e '/rppd/s/^X/R/' > build/layout/lcvco.cdl
 	rm -rf build/layout/klayout_lvs

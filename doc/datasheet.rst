@@ -520,7 +520,7 @@ netgen, the extraction that the benches simulate, and the div2 bench on the extr
    :header-rows: 1
 
    * - Part, from the coil's edge down
-     - Size
+     - Size (drawn, from the layout script)
      - Content
    * - core
      - 181.1 x 61.7 um
@@ -575,10 +575,10 @@ beside it), and the other ports on Metal4 at the block's left and right edges.
      - div2 bench, extracted block, buffers from the schematic, clean-clone CI run of commit fdec204
    * - Quadrature error without mismatch, tt / ss / ff
      - 0.590 / 0.452 / 0.616 deg
-     - div2 bench, extracted block
+     - div2 bench, extracted block of commit fdec204's layout, one run a corner
    * - Oscillator frequency against the schematic at tt, every band, vctrl 0.2 to 1.0 V
      - 2.9 to 5.2 % lower (highest band at vctrl 0.3 V: 5.058 GHz against 5.335 GHz)
-     - ``python3 -m bench.tuning`` on both
+     - ``python3 -m bench.tuning --corner tt`` on the schematic and on the extraction of commit fdec204's layout
 
 The extracted block's tank carries its wiring and the transistors' extracted diffusions, so the
 oscillator runs below the schematic one and its highest band no longer reaches 5.10 GHz at tt. The band

@@ -972,7 +972,7 @@ Tank wiring in the core
    and 102 to 114 fF from each to other nets, about 316 fF a side in the differential tank. Each drain
    now has a narrow strip over its own finger, the two tank nets' straps sit on different metals and
    their risers on different metals, and the gate lines keep clear of the other net's drains. The core
-   alone then extracted 19.4 fF between the tank nets and 82 fF from each to all other nets. The 10 um
+   alone then extracted 19.4 fF (signoff's pex of the part in a scratch configuration, layout) between the tank nets and 82 fF from each to all other nets. The 10 um
    pmos fingers' own Metal1 sets a floor of about 65 fF a net (one unit extracted without its drain
    wiring). Attempts that gave less than 1 fF each (a wider strap gap, straps 2 um apart, a narrower lower
    strap, one strap order in both rows) were not kept.
@@ -984,7 +984,7 @@ Divide-by-2 outputs
    since the output buffers sit beside it. The divider's own output rails were then 0.4 um apart and
    carried 33 fF each (15 fF between ``ip`` and ``in``). They are now 1.6 um apart, with the hold units'
    jumpers turned away from the other output and the cross-coupling lines 4.4 um apart, which gives 19.9
-   to 20.2 fF each, 4.0 fF between the outputs of a latch, and no net coupling from I to Q. The last 5 fF
+   to 20.2 fF each (signoff's pex of the whole block), 4.0 fF between the outputs of a latch, and no net coupling from I to Q. The last 5 fF
    would need another floorplan (master and slave side by side).
 
 Fingers in the extracted netlist

@@ -16,7 +16,6 @@ from pathlib import Path
 
 MOS = re.compile(r"^sg13_(lv|hv)_[np]mos$")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-SIDE = ("a", "p")
 
 
 def number(text):

@@ -28,7 +28,6 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
 # via size, spacing, enclosure by the metal below and above (DRC rules V1, Vn, TV1, TV2)
 VIA_RULE = {1: (0.19, 0.29, 0.05, 0.05), 2: (0.19, 0.29, 0.05, 0.05), 3: (0.19, 0.29, 0.05, 0.05),
             4: (0.19, 0.29, 0.05, 0.05), 5: (0.42, 0.42, 0.1, 0.42), 6: (0.9, 1.06, 0.5, 0.5)}
-METAL_MIN = {1: 0.16, 2: 0.2, 3: 0.2, 4: 0.2, 5: 0.2, 6: 1.64, 7: 2.0}
 
 
 def snap(value):
@@ -1405,7 +1404,6 @@ def draw_varactor(kit):
 # the block on their own Metal4 stub, so that the divider's outputs and the bias lines stay short
 LEFT_TRACKS = [("vss", 3.0), ("vdd", 3.0), ("vbr", 1.0)]
 RIGHT_TRACKS = [("vss", 3.0), ("vdd", 3.0), ("vdd_div", 3.0)]
-INNER = {"vbr"}
 # the output buffers sit beside the divider, so its phases are pinned where they leave it
 LOCAL = {"ip", "in", "qp", "qn"}
 TANK_COLUMNS = {"tank_p": (-4.2, -1.8), "tank_n": (1.8, 4.2)}
