@@ -163,7 +163,10 @@ passed with SIGNOFF OPEN for both configurations in 1904 s (31.7 minutes) and 16
 extraction and its fault (1 of 1), with its quadrature row open; `signoff/mobiq.toml` took 1227 s in its
 spec check and 560 s in its fault check, caught three of three faults, and printed the figures of run H
 but the quadrature, whose mismatch draws moved when the varactor's bias cap became two MIMs. The kit's
-KLayout LVS matched in the same run. The commits after it change only documents and `signoff/pending`.
+KLayout LVS matched in the same run. The clean-clone run of commit 9b4e496 (run K, the same way), after
+dead constants were removed and `make layout` took over writing the flattened copy for the KLayout LVS,
+passed the same way in 1885 s (31.4 minutes) and 165.5 CPU-minutes (9862 s user, 66 s system) with the
+same figures. The commit after it changes only this paragraph.
 
 An earlier clean-clone run of `.ci/run` on commit e8dd410 (run H: empty HOME, eight cores, nothing else running)
 passed with SIGNOFF OPEN in 2013 s (33.5 minutes) and 182.1 CPU-minutes in all (10852 s user and 74 s
