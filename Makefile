@@ -3,14 +3,19 @@ PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: setup loop test unit signoff layout layout-plot lvs-klayout behavioural swap cm-sweep sizing tuning plots logic plant-cases model loop-gain model-r1 model-r4 quadrature paths retime buffer-match crossings pump clean
+# runs outside signoff take lcvco as its drawn block's extraction, as mobiq's sign-off does; CELLS=
+# analog/cells.spice takes the schematic
+CELLS ?= analog/cells_drawn.spice
+DRAWN = MOBIQ_CELLS=$(abspath $(CELLS))
+
+.PHONY: setup loop test unit signoff drawn layout layout-plot lvs-klayout behavioural swap cm-sweep sizing tuning plots logic plant-cases model loop-gain model-r1 model-r4 quadrature paths retime buffer-match crossings pump clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-loop: setup
-	$(PYTHON) -m bench.loop --corner $(CORNER)
-	$(PYTHON) -m bench.plots lock build/loop/$(CORNER) --output build/loop/$(CORNER)/lock.png
+loop: setup drawn
+	$(DRAWN) $(PYTHON) -m bench.loop --corner $(CORNER)
+	$(DRAWN) $(PYTHON) -m bench.plots lock build/loop/$(CORNER) --output build/loop/$(CORNER)/lock.png
 
 test: unit lvs-klayout signoff
 
@@ -39,8 +44,8 @@ cm-sweep:
 sizing:
 	$(PYTHON) sizing/gmid.py --corner $(CORNER)
 
-tuning:
-	$(PYTHON) -m bench.tuning
+tuning: drawn
+	$(DRAWN) $(PYTHON) -m bench.tuning
 
 plots: tuning
 	$(PYTHON) -m bench.plots tuning build/tuning/tuning_tt.txt
@@ -49,32 +54,32 @@ plots: tuning
 logic: setup
 	$(PYTHON) -m bench.logic
 
-plant-cases:
-	$(PYTHON) -m bench.cases
+plant-cases: drawn
+	$(DRAWN) $(PYTHON) -m bench.cases
 
-model:
-	$(PYTHON) -m bench.model --corner $(CORNER)
+model: drawn
+	$(DRAWN) $(PYTHON) -m bench.model --corner $(CORNER)
 
-loop-gain:
-	$(PYTHON) -m bench.loop_gain --corner $(CORNER)
+loop-gain: drawn
+	$(DRAWN) $(PYTHON) -m bench.loop_gain --corner $(CORNER)
 
-model-r1:
+model-r1: drawn
 	mkdir -p build/model_drift
-	-$(PYTHON) -m bench.model_drift --corner $(CORNER) --trim-temp -40 --hold-temp 105 > build/model_drift/r1_$(CORNER)_trim_cold_hold_hot.txt 2>&1
-	-$(PYTHON) -m bench.model_drift --corner $(CORNER) --trim-temp 105 --hold-temp -40 > build/model_drift/r1_$(CORNER)_trim_hot_hold_cold.txt 2>&1
+	-$(DRAWN) $(PYTHON) -m bench.model_drift --corner $(CORNER) --trim-temp -40 --hold-temp 105 > build/model_drift/r1_$(CORNER)_trim_cold_hold_hot.txt 2>&1
+	-$(DRAWN) $(PYTHON) -m bench.model_drift --corner $(CORNER) --trim-temp 105 --hold-temp -40 > build/model_drift/r1_$(CORNER)_trim_hot_hold_cold.txt 2>&1
 	cat build/model_drift/r1_$(CORNER)_*.txt
 
-model-r4:
+model-r4: drawn
 	mkdir -p build/model_drift
-	-$(PYTHON) -m bench.model_drift --corner $(CORNER) --trim-temp 27 --hold-temp -40 > build/model_drift/r4_$(CORNER)_hold_cold.txt 2>&1
-	-$(PYTHON) -m bench.model_drift --corner $(CORNER) --trim-temp 27 --hold-temp 105 > build/model_drift/r4_$(CORNER)_hold_hot.txt 2>&1
+	-$(DRAWN) $(PYTHON) -m bench.model_drift --corner $(CORNER) --trim-temp 27 --hold-temp -40 > build/model_drift/r4_$(CORNER)_hold_cold.txt 2>&1
+	-$(DRAWN) $(PYTHON) -m bench.model_drift --corner $(CORNER) --trim-temp 27 --hold-temp 105 > build/model_drift/r4_$(CORNER)_hold_hot.txt 2>&1
 	cat build/model_drift/r4_$(CORNER)_*.txt
 
 quadrature:
 	signoff sim signoff/mobiq.toml div2 --corner tt --samples 10 -j 2
 
-paths:
-	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m bench.paths
+paths: drawn
+	$(DRAWN) SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m bench.paths
 
 retime:
 	for corner in tt ss ff; do SIGNOFF_CORNER=$$corner $(PYTHON) -m bench.tspc16 || exit 1; done
@@ -85,12 +90,16 @@ buffer-match:
 crossings:
 	$(PYTHON) -m bench.crossings bias pump cmfb tspc16 vco --jobs $(JOBS)
 
-pump: setup
-	$(PYTHON) -m bench.pump --corner $(CORNER)
+pump: setup drawn
+	$(DRAWN) $(PYTHON) -m bench.pump --corner $(CORNER)
 
 LCVCO_CELLS = analog/vco_core.spice analog/varactor.spice analog/cap_bank.spice analog/replica.spice \
 	analog/cm_sense.spice analog/div2.spice analog/lcvco.spice
 KIT_LVS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+
+# the drawn block's folded extraction, made once for the runs that simulate it
+drawn:
+	test -f build/layout/lcvco_extracted.spice || $(MAKE) layout
 
 layout:
 	$(PYTHON) layout/lcvco.py --out build/layout/lcvco.gds --flat build/layout/lcvco_flat.gds

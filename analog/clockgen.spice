@@ -1,13 +1,7 @@
 * oscillator, its common-mode loop and the output and feedback buffers; the feedback divider hangs on
 * div_in outside, in pll.spice. Decks that read only the tank take the oscillator alone, loaded by the
 * buffers' fronts (buffer_inputs): the fronts are all that the divider sees of a buffer, and the rest of
-* the buffers costs about 30 % of such a run
-.include lcvco.spice
-.include coil.spice
-.include cmfb.spice
-.include cm_dac.spice
-.include cml2cmos.spice
-.include tspc16.spice
+* the buffers costs about 30 % of such a run. The leaf cells come from cells.spice or from signoff
 
 * the tank, its divide-by-2 and its common-mode loop
 .subckt oscillator vdd vdd_div vss vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div ip in qp qn
@@ -15,14 +9,10 @@
 xvco vdd vdd_div vss tank_p tank_n vctrl b0 b1 b2 ib_vco vctl vrep vsense ib_div ip in qp qn lcvco
 xcoil tank_p tank_n vss coil
 
-* the tank's wiring inside lcvco, for its schematic; the drawn block's extraction holds the real
-* wiring, and a deck on the extracted block carries both
-cw_p tank_p vss 10f $ wire load estimate, core to bank, varactors and divider
-cw_n tank_n vss 10f $ wire load estimate
 xcmfb vdd vss ib_amp vrep vset vctl cmfb
 xdac vdd vss ib_dac c0 c1 c2 c3 c4 vset vtarget cm_dac
 
-cw_ip ip vss 4f $ wire load estimate, divider to three buffers
+cw_ip ip vss 4f $ wire load estimate, lcvco's phase pins to three buffers
 cw_in in vss 4f $ wire load estimate
 cw_qp qp vss 4f $ wire load estimate
 cw_qn qn vss 4f $ wire load estimate
@@ -39,6 +29,14 @@ xfront3 vdd vss ib_buf3 qn qp g33 g43 cml2cmos_front
 xfront4 vdd vss ib_buf4 ip in g34 g44 cml2cmos_front
 xfront5 vdd vss ib_buf5 qp qn g35 g45 cml2cmos_front
 .ends buffer_inputs
+
+* the gates that in drives in tspc16, for a buffer whose output drives no divider (the dummy buffer,
+* and the feedback buffer in decks that read only the output phases); a load of this level, kept here
+* since signoff gives a deck only the leaf cells and the subcircuits that they use
+.subckt tspc16_gates vdd vss in
+XN vss in vss vss sg13_lv_nmos w=4.5u l=0.13u $ XN31 1u, XN41 1u, XN3R1 1.5u and XN4R1 1u
+XP vdd in vdd vdd sg13_lv_pmos w=4.5u l=0.13u $ XP21 1u, XP31 1u, XP2R1 1u and XP3R1 1.5u
+.ends
 
 .subckt clockgen vdd vdd_div vss vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div
 + ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 div_in vsense vtarget

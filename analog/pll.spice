@@ -1,10 +1,4 @@
-* mobiq top level
-.include bias.spice
-.include pfd.spice
-.include cp.spice
-.include preset.spice
-.include lf.spice
-.include cm_cmp.spice
+* mobiq top level; the leaf cells come from cells.spice or from signoff
 .include clockgen.spice
 
 .subckt pll vdd vss ref pd cp_en b0 b1 b2 icp0 icp1 icp2 icp3 c0 c1 c2 c3 c4 sel_lo sel_mid sel_hi

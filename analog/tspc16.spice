@@ -92,10 +92,3 @@ cw_r2 r2 vss 1f $ wire load estimate
 cw_r1 r1 vss 0.5f $ wire load estimate
 
 .ends
-
-* the gates that in drives in tspc16, for a buffer whose output drives no divider (the dummy buffer,
-* and the feedback buffer in decks that read only the output phases)
-.subckt tspc16_gates vdd vss in
-XN vss in vss vss sg13_lv_nmos w=4.5u l=0.13u $ XN31 1u, XN41 1u, XN3R1 1.5u and XN4R1 1u
-XP vdd in vdd vdd sg13_lv_pmos w=4.5u l=0.13u $ XP21 1u, XP31 1u, XP2R1 1u and XP3R1 1.5u
-.ends

@@ -40,6 +40,7 @@ def dac_levels(corner):
 
 def main():
     corner = ngspice.corner_from_environment("cmfb")
+    print(f"netlist: {ngspice.lcvco_source(corner)}")
     vset, vtarget = dac_levels(corner)
     step = np.diff(vset)
     if np.any(step <= 0):

@@ -54,7 +54,8 @@ def deck_text(bench, header):
     deck = ROOT / bench["deck"]
     lines = deck.read_text().splitlines(keepends=True)
     body = INCLUDE.sub(lambda match: match.group(1) + str((deck.parent / match.group(2)).resolve()), "".join(lines[1:]))
-    return lines[0] + f".include {header}\n" + body
+    # the deck names the levels above the leaf cells, which signoff would supply
+    return lines[0] + f".include {header}\n.include {ROOT / 'analog' / 'cells.spice'}\n" + body
 
 
 def run_one(crossing, bench):

@@ -97,6 +97,7 @@ def late_edges(t, waves, threshold):
 
 def main():
     corner = ngspice.corner_from_environment("div2")
+    print(f"netlist: {ngspice.lcvco_source(corner)}")
     ngspice.run(deck(corner), corner.folder, "div2")
     t, phases = measure.wrdata(corner.folder / "div2.txt", len(PHASES))
     spacing = quadrature(late_edges(t, phases, corner.vdd / 2))

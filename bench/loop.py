@@ -744,6 +744,7 @@ def main():
     args = parser.parse_args()
     started = time.monotonic()
     corner = ngspice.corner_from_environment("loop", args.corner)
+    print(f"netlist: {ngspice.lcvco_source(corner)}")
     vdd = corner.vdd
     period = 1 / FREF
 
@@ -764,7 +765,8 @@ def main():
     print(f"prerun_frequency_error_mhz = {(run['frequency'] - codes['calibrated_hz']) / 1e6:.3f}")
     print(f"enable_ns = {run['enable'] * 1e9:.3f}")
     whole, (ref_edges, fb_edges) = phase_error_table(corner.folder / "loop.txt", vdd, run["enable"])
-    np.savetxt(corner.folder / "phase_error_whole.txt", whole, header="t_ref error")
+    np.savetxt(corner.folder / "phase_error_whole.txt", whole,
+               header=f"t_ref error; lcvco: {ngspice.netlist_label(corner.cells)}")
     t, (ref, fb, supply, vctrl, tank_p, tank_n) = measure.wrdata(corner.folder / "loop.txt")
     # the run's last time point, not the asked stop time, which ngspice may round below
     end = t[-1]
@@ -789,7 +791,7 @@ def main():
     print(f"behavioural_edge = {behavioural['edge']:.2f}")
     plan = settling_run(corner, codes, behavioural)
     errors, _ = phase_error_table(corner.folder / "settling.txt", vdd, plan["enable"])
-    np.savetxt(corner.folder / "phase_error.txt", errors, header="t_ref error")
+    np.savetxt(corner.folder / "phase_error.txt", errors, header=f"t_ref error; lcvco: {ngspice.netlist_label(corner.cells)}")
     t, (_, _, vctrl) = measure.wrdata(corner.folder / "settling.txt")
     if not behavioural["lowest"] <= np.min(vctrl) <= np.max(vctrl) <= behavioural["highest"]:
         raise ValueError(f"vctrl left the calibrated curve: {np.min(vctrl):.3f} to {np.max(vctrl):.3f} V")

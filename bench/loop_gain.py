@@ -20,6 +20,7 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     args = parser.parse_args()
     corner = ngspice.corner_from_environment("loop_gain", args.corner)
+    print(f"netlist: {ngspice.lcvco_source(corner)}")
     began = time.monotonic()
 
     cm, points = model.trimmed_points(corner)

@@ -67,10 +67,11 @@ def vctrl_coupling(corner, code, vlock):
              "xlf vcp vctrl 0 lf",
              "xpreset vdd 0 ib_pre vctrl sel_lo sel_mid sel_hi preset",
              "vlo sel_lo 0 0", "vmid sel_mid 0 0", "vhi sel_hi 0 0",
-             # the tank sits at its common mode, referred to vss, while the varactors load vctrl
-             "xvar vdd 0 tank_p tank_n vctrl vbr varactor", "rtp tank_p tcm 1k", "rtn tank_n tcm 1k", "vtcm tcm 0 0.5",
-             # the varactor gate bias's reference, a pmos diode at 40 uA as in vco_core
-             "xmbr vbr vbr vdd vdd sg13_lv_pmos w=40u l=1u ng=4", "ibr vbr 0 40u",
+             # the whole block loads vctrl with its varactors and their bias from its own mirror; its
+             # tank is held at a common mode of 0.5 V, since with no coil the core would latch, and
+             # its foot is off
+             "xlc vdd vdd 0 tank_p tank_n vctrl 0 0 0 ib_vco vctl vrep vsense ib_div ip in qp qn lcvco",
+             "vtp tank_p 0 0.5", "vtn tank_n 0 0.5", "vfoot vctl 0 0",
              f".ic v(vctrl)={vlock} v(vcp)={vlock} v(xlf.n1)={vlock}",
              ".options method=trap", ".control", f"tran 0.1n {RIPPLE_STOP} 0 0.1n",
              "wrdata coupling.txt v(vctrl)", ".endc", ".end"]
@@ -294,6 +295,7 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     args = parser.parse_args()
     corner = ngspice.corner_from_environment("model", args.corner)
+    print(f"netlist: {ngspice.lcvco_source(corner)}")
     temp = ngspice.CORNERS[corner.name]["temp"]
     began = time.monotonic()
 

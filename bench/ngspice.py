@@ -6,6 +6,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from model.netlist import expanded, subcircuit
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
@@ -62,9 +64,67 @@ def header_file(folder, corner="tt", temp=None, vdd=None):
 
 
 def cells_file():
-    """$SIGNOFF_NETLIST when signoff runs us, else the project's top level."""
-    given = os.environ.get("SIGNOFF_NETLIST")
-    return Path(given) if given else ROOT / "analog" / "pll.spice"
+    """$SIGNOFF_NETLIST when signoff runs us, else $MOBIQ_CELLS, else the project's leaf cells as schematics.
+
+    The Makefile sets MOBIQ_CELLS to analog/cells_drawn.spice, lcvco as its drawn block's extraction,
+    for the runs that stand for the signed-off netlist.
+    """
+    given = os.environ.get("SIGNOFF_NETLIST") or os.environ.get("MOBIQ_CELLS")
+    return Path(given) if given else ROOT / "analog" / "cells.spice"
+
+
+def netlist_label(cells):
+    """Which lcvco a netlist holds: its drawn block's extraction (flat) or its schematic."""
+    text = expanded(cells)
+    children = [model for _, model in subcircuit_instances(text, "lcvco")]
+    return "schematic" if any(f".subckt {model}" in text.lower() for model in children) else "extracted layout"
+
+
+def subcircuit_instances(text, name):
+    """Each instance line's name and subcircuit (or device model) in one subcircuit of a netlist."""
+    _, body = subcircuit(text, name)
+    found = []
+    for line in body:
+        plain = [token for token in line.split() if "=" not in token]
+        if plain[0].startswith("x") and len(plain) > 1:
+            found.append((plain[0], plain[-1]))
+    return found
+
+
+def net_path(text, cell, path):
+    """The name of a net inside an instance of cell, as a deck reaches it from that instance.
+
+    path is the schematic's, such as xcore.top inside lcvco. A drawn block's extraction is flat and
+    names that net xcore_top, so the path is flattened where the netlist's cell holds no subcircuit
+    instance on the way. Raises unless the net is there.
+    """
+    head, _, rest = path.partition(".")
+    if not rest:
+        ports, body = subcircuit(text, cell)
+        present = set(ports) | {token for line in body for token in line.split()[1:] if "=" not in token}
+        if head not in present:
+            raise ValueError(f"subcircuit {cell} has no net {head}")
+        return head
+    children = dict(subcircuit_instances(text, cell))
+    if head in children:
+        return head + "." + net_path(text, children[head], rest)
+    return net_path(text, cell, path.replace(".", "_"))
+
+
+def defined(text, name):
+    return re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s", text, re.M | re.I) is not None
+
+
+def missing_leaves(cells):
+    """The project's schematic leaf files whose cell the netlist under test does not define.
+
+    A configuration that lists fewer cells (lcvco's own lists lcvco alone) gives a netlist without
+    the others, which its decks take from their schematics.
+    """
+    text = expanded(cells)
+    leaves = [line.split()[1] for line in (ROOT / "analog" / "cells.spice").read_text().splitlines()
+              if line.lower().startswith(".include")]
+    return [ROOT / "analog" / leaf for leaf in leaves if not defined(text, Path(leaf).stem)]
 
 
 class Corner:
@@ -75,11 +135,32 @@ class Corner:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header = header_file(self.folder, name)
         self.cells = cells_file()
+        self.leaves = missing_leaves(self.cells)
         self.top = ROOT / "analog" / "pll.spice"
+        self._text = None
 
     def includes(self):
-        # the netlist under test comes first, since ngspice keeps a subcircuit's first definition
-        return f".include {self.header}\n.include {self.cells}\n.include {self.top}\n"
+        # the leaf cells under test, the schematic leaves that they leave out, then the levels above
+        # them, which define no leaf cell again
+        return "".join(f".include {Path(path).resolve()}\n" for path in [self.header, self.cells, *self.leaves, self.top])
+
+    def text(self):
+        """The deck's cells and levels, includes read in place."""
+        if self._text is None:
+            self._text = "\n".join(expanded(path) for path in [self.cells, *self.leaves, self.top])
+        return self._text
+
+    def net(self, instance, cell, path):
+        """A deck's name for the net at the schematic's path inside instance, an instance of cell."""
+        return f"{instance}.{net_path(self.text(), cell, path)}"
+
+
+def lcvco_source(corner):
+    """Which lcvco a deck of this corner simulates and where it comes from; raises unless it is defined once."""
+    count = len(re.findall(r"^\s*\.subckt\s+lcvco\s", corner.text(), re.M | re.I))
+    if count != 1:
+        raise ValueError(f"the deck defines lcvco {count} times, not once")
+    return f"lcvco: {netlist_label(corner.cells)}, its one definition from {corner.cells}"
 
 
 def corner_from_environment(bench, corner=None):

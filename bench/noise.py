@@ -9,7 +9,6 @@ their frequency sensitivity, measured in the same transient, times their .noise 
 import numpy as np
 
 from bench import measure, ngspice
-from model.netlist import expanded, subcircuit
 from bench.loop import OSCILLATOR, levels as code_sources
 
 STEP = 4e-12
@@ -22,10 +21,11 @@ KICK_CHARGE = KICK_CURRENT * (KICK_WIDTH + KICK_EDGE)
 BIAS_POINTS = 12
 NOISE_SWEEP = "dec 5 1k 10g"
 
-# slow bias nodes in the oscillator deck; vset reaches the tank only through vctl, so its
-# noise is already in vctl's spectrum and it is not summed
-SLOW_NODES = {"vset": "xclk.vset", "vctl": "xclk.vctl", "top_gate": "xclk.xvco.vbp",
-              "varactor_bias": "xclk.xvco.xvar.vgb", "varactor_well": "xclk.xvco.xvar.well"}
+# slow bias nodes in the oscillator deck, by their schematic paths inside its oscillator xclk (node()
+# names them in the netlist under test); vset reaches the tank only through vctl, so its noise is
+# already in vctl's spectrum and it is not summed
+SLOW_NODES = {"vset": "vset", "vctl": "vctl", "top_gate": "xvco.vbp",
+              "varactor_bias": "xvco.xvar.vgb", "varactor_well": "xvco.xvar.well"}
 SUMMED = ("vctl", "top_gate", "varactor_bias", "varactor_well")
 
 # kicks while the oscillator settles, then tones in whole cycles of the window, 2.5 MHz apart from
@@ -50,9 +50,10 @@ STEP_READ = 20e-9
 STEP_SWING = {"varactor_well": 40e-3, "varactor_bias": 10e-3, "top_gate": 10e-3, "vctl": 10e-3, "vset": 10e-3}
 STEP_PRECHARGE = 5e-9
 
-# core nodes forced for .noise, as named in the oscillator deck and in the core deck
-CORE_NODES = {"tank_p": "xclk.tank_p", "tank_n": "xclk.tank_n", "top": "xclk.xvco.xcore.top",
-              "foot": "xclk.xvco.xcore.foot", "vbp": "xclk.xvco.vbp", "vctl": "xclk.vctl"}
+# core nodes read in the oscillator deck and forced for .noise in the core deck, by their schematic
+# paths inside xclk
+CORE_NODES = {"tank_p": "tank_p", "tank_n": "tank_n", "top": "xvco.xcore.top",
+              "foot": "xvco.xcore.foot", "vbp": "xvco.vbp", "vctl": "vctl"}
 
 FREF = 156.25e6
 
@@ -73,25 +74,19 @@ def _oscillator(corner, band, cm, vctrl):
             f"vtune vtune 0 dc {vctrl} ac 1", "rtune vtune vcp 1", "xlf vcp vctrl 0 lf"]
 
 
-# inner nodes that the decks reach by name, and the subcircuit that must hold each
-INNER_NODES = {"oscillator": ("vset", "vctl", "tank_p", "tank_n"), "lcvco": ("vbp",),
-               "vco_core": ("top", "foot"), "varactor": ("vgb", "well")}
+def node(corner, path):
+    """The oscillator deck's name for a net at its schematic path inside xclk, in the netlist under test.
+
+    It raises where the net is missing, since ngspice takes a misspelt inner node as a new,
+    unconnected one without a word.
+    """
+    return corner.net("xclk", "oscillator", path)
 
 
 def check_inner_nodes(corner):
-    """Raise unless the netlist under test still has the inner nodes these decks probe.
-
-    ngspice takes a misspelt inner node as a new, unconnected one without a word.
-    """
-    text = corner.cells.read_text()
-    if not all(f".subckt {name}" in text.lower() for name in INNER_NODES):
-        text = expanded(corner.cells) + "\n" + expanded(corner.top)
-    for name, nodes in INNER_NODES.items():
-        ports, body = subcircuit(text, name)
-        present = set(ports) | {token for line in body for token in line.split()[1:]}
-        missing = [node for node in nodes if node not in present]
-        if missing:
-            raise ValueError(f"subcircuit {name} has no node {', '.join(missing)}")
+    """Raise unless the netlist under test still has every inner node these decks reach."""
+    for path in list(SLOW_NODES.values()) + list(CORE_NODES.values()):
+        node(corner, path)
 
 
 def _pwl(points):
@@ -102,11 +97,11 @@ def node_impedances(corner, band, cm, vctrl, names=SUMMED):
     """Impedance of each named slow node to vss at the operating point: frequencies and |Z| (ohm)."""
     folder = corner.folder / "noise"
     lines = ["slow node impedance", *_oscillator(corner, band, cm, vctrl)]
-    lines += [f"iz{index} 0 {SLOW_NODES[name]} dc 0 ac 0" for index, name in enumerate(names)]
+    lines += [f"iz{index} 0 {node(corner, SLOW_NODES[name])} dc 0 ac 0" for index, name in enumerate(names)]
     lines.append(".control")
     for index, name in enumerate(names):
         lines += [f"alter @iz{index}[acmag]=1", "ac dec 10 1k 100meg",
-                  f"wrdata impedance_{index}.txt v({SLOW_NODES[name]})", f"alter @iz{index}[acmag]=0"]
+                  f"wrdata impedance_{index}.txt v({node(corner, SLOW_NODES[name])})", f"alter @iz{index}[acmag]=0"]
     lines += [".endc", ".end"]
     ngspice.run("\n".join(lines) + "\n", folder, "impedance")
     found = {}
@@ -175,9 +170,9 @@ def sensitivity_deck(corner, band, cm, vctrl, period, impedances):
              # a current from tank_n into tank_p kicks the differential charge
              f"iisf xclk.tank_n xclk.tank_p {_pwl(points)}"]
     for name in SUMMED:
-        node = SLOW_NODES[name]
-        lines.append(f"itone_{name} 0 {node} {_pwl(tone_drive(impedances[name], tone_frequencies(name)))}")
-    probes = [f"v({node})" for node in CORE_NODES.values()] + [f"v({node})" for node in SLOW_NODES.values()]
+        lines.append(f"itone_{name} 0 {node(corner, SLOW_NODES[name])} "
+                     f"{_pwl(tone_drive(impedances[name], tone_frequencies(name)))}")
+    probes = [f"v({node(corner, path)})" for path in list(CORE_NODES.values()) + list(SLOW_NODES.values())]
     lines += [".options method=trap", ".control", f"save {' '.join(probes)}",
               f"tran {STEP} {stop} 0 {STEP}", f"wrdata sensitivity.txt {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", kicks
@@ -312,13 +307,14 @@ def core_noise(corner, band, cm, vctrl, bias, carrier):
     vdd = corner.vdd
     lines = ["tank noise current at the cycle's bias points", corner.includes(),
              f"vsupply vdd 0 {vdd}", "iib vdd ib 10u",
-             "xcore vdd 0 tank_p tank_n vctl ib vbp vbr vcas vco_core",
-             "xvar vdd 0 tank_p tank_n vctrl vbr varactor",
-             "xbank 0 tank_p tank_n b0 b1 b2 cap_bank",
-             "xsense 0 tank_p tank_n vsense cm_sense",
+             # the whole block, its divider's tail off: the divider loads the tank by its gates alone
+             "xlc vdd vdd 0 tank_p tank_n vctrl b0 b1 b2 ib vctl vrep vsense ib_div ip in qp qn lcvco",
+             "vdivoff ib_div 0 0",
              code_sources("b", band, 3, vdd), f"vtune vctrl 0 {vctrl}",
              "vtp ftp 0 0 ac 1", "vmp ftp tank_p 0", "vtn ftn 0 0", "vmn ftn tank_n 0",
-             "vtop xcore.top 0 0", "vfoot xcore.foot 0 0", "vbias vbp 0 0", "vcmfb vctl 0 0",
+             f"vtop {corner.net('xlc', 'lcvco', 'xcore.top')} 0 0",
+             f"vfoot {corner.net('xlc', 'lcvco', 'xcore.foot')} 0 0",
+             f"vbias {corner.net('xlc', 'lcvco', 'vbp')} 0 0", "vcmfb vctl 0 0",
              # half the difference of the two currents: the noise that moves the differential charge
              "hp sense mid vmp 0.5", "hn mid 0 vmn -0.5",
              ".control"]
@@ -353,7 +349,7 @@ def slow_node_noise(corner, band, cm, vctrl):
     folder = corner.folder / "noise"
     lines = ["slow bias node noise", *_oscillator(corner, band, cm, vctrl), ".control"]
     for index, name in enumerate(SUMMED):
-        lines += [f"noise v({SLOW_NODES[name]}) vtune {NOISE_SWEEP}", f"setplot noise{2 * index + 1}",
+        lines += [f"noise v({node(corner, SLOW_NODES[name])}) vtune {NOISE_SWEEP}", f"setplot noise{2 * index + 1}",
                   f"wrdata slow_{index}.txt onoise_spectrum"]
     lines += [".endc", ".end"]
     ngspice.run("\n".join(lines) + "\n", folder, "slow_noise")
@@ -421,14 +417,14 @@ def driven_run(corner, band, cm, vctrl, name, tones):
     if not np.allclose(tones * window, np.round(tones * window), atol=1e-6):
         raise ValueError("every tone must be a whole number of the lowest tone's cycles")
     impedance = node_impedances(corner, band, cm, vctrl, (name,))[name]
-    node = SLOW_NODES[name]
+    driven = node(corner, SLOW_NODES[name])
     lines = [f"{name} driven alone", *_oscillator(corner, band, cm, vctrl),
              "ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)"]
     # each tone starts as a cosine, 20 ns before the window, and runs to the end
     for index, tone in enumerate(tones):
         current = TONE_SWING / _at(impedance, tone)
-        lines.append(f"itone{index} 0 {node} sin(0 {current:.4e} {tone:.6e} {TONE_START - 20e-9:.6e} 0 90)")
-    probes = f"v(xclk.tank_p) v(xclk.tank_n) v({node}) v(xclk.vctl)"
+        lines.append(f"itone{index} 0 {driven} sin(0 {current:.4e} {tone:.6e} {TONE_START - 20e-9:.6e} 0 90)")
+    probes = f"v(xclk.tank_p) v(xclk.tank_n) v({driven}) v(xclk.vctl)"
     lines += [".options method=trap", ".control", f"save {probes}",
               f"tran {STEP} {TONE_START + window + 1e-9} 0 {STEP}", f"wrdata driven.txt {probes}", ".endc", ".end"]
     folder = corner.folder / "driven"
@@ -446,12 +442,12 @@ def driven_run(corner, band, cm, vctrl, name, tones):
 def step_run(corner, band, cm, vctrl, name):
     """DC sensitivity (Hz/V) of one slow node stepped alone in a settled oscillator, and its step (V)."""
     impedance = node_impedances(corner, band, cm, vctrl, (name,))[name]
-    node = SLOW_NODES[name]
+    driven = node(corner, SLOW_NODES[name])
     stop = STEP_START + STEP_HOLD
     lines = [f"{name} stepped alone", *_oscillator(corner, band, cm, vctrl),
              "ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
-             f"istep 0 {node} {_pwl(step_drive(impedance, STEP_START, STEP_SWING[name]))}"]
-    probes = f"v(xclk.tank_p) v(xclk.tank_n) v({node})"
+             f"istep 0 {driven} {_pwl(step_drive(impedance, STEP_START, STEP_SWING[name]))}"]
+    probes = f"v(xclk.tank_p) v(xclk.tank_n) v({driven})"
     lines += [".options method=trap", ".control", f"save {probes}",
               f"tran {STEP} {stop} 0 {STEP}", f"wrdata step.txt {probes}", ".endc", ".end"]
     folder = corner.folder / "step"
@@ -471,7 +467,12 @@ def step_run(corner, band, cm, vctrl, name):
 
 
 def foot_point(corner, band, cm, vctrl):
-    """Mean drain voltage and current of the core's foot and the replica's, and vctl, in the running oscillator."""
+    """Mean drain voltage and current of the core's foot and the replica's, and vctl, in the running oscillator.
+
+    The currents are read from the schematic's devices by name, so this runs on the schematic only.
+    """
+    if node(corner, "xvco.xcore.foot") != "xclk.xvco.xcore.foot":
+        raise ValueError("the feet's currents are read from the schematic's devices; run this on the schematic")
     probes = ["v(xclk.xvco.xcore.foot)", "@n.xclk.xvco.xcore.xmf.nsg13_lv_nmos[ids]",
               "v(xclk.xvco.xrep.rfoot)", "@n.xclk.xvco.xrep.xrf.nsg13_lv_nmos[ids]", "v(xclk.vctl)",
               "v(xclk.tank_p)", "v(xclk.tank_n)"]

@@ -15,15 +15,19 @@ FIT_START = 15e-9
 # ripple periods fitted; at tt (schematic) the feedback edge read 337.83 ps/V over 2 against 337.68 over 3
 FEEDBACK_PERIODS = 2
 
-# tank-like clock for the feedback path's divider: common mode near vtarget, amplitude as the vco bench sees it
+# tank-like clock for the feedback path's divider: common mode near vtarget, amplitude as the vco bench sees it.
+# On the extracted lcvco with the 1.08 nH coil the vco bench reads 1.252 and 1.127 V differential pp at tt
+# (band 3) and ss (band 4), vctrl 0.3 V, a quarter of which is each side's amplitude; at ss 0.2 V left the
+# extracted divider's outputs at 0.15 V, too little for the feedback buffer
 CLOCK_HZ = 5e9
 CLOCK_CM = 0.55
-CLOCK_AMPLITUDE = {"tt": 0.3, "ss": 0.2, "ff": 0.3}
-CLOCK_SOURCE = 100
+CLOCK_AMPLITUDE = {"tt": 0.3, "ss": 0.28, "ff": 0.3}
+# the clock drives the whole tank's capacitance, over 1 pF a side with the core off, so its source is stiff
+CLOCK_SOURCE = 1
 
-# the model bench's lock points at 5.00 GHz (band_5.00ghz, cm_code, vlock_5.00ghz_v), schematic; newer
-# ones are passed with --band, --cm and --vctrl
-LOCK = {"tt": (3, 17, 0.6391), "ss": (4, 22, 0.5839), "ff": (1, 14, 0.7127)}
+# the model bench's lock points at 5.00 GHz (band_5.00ghz, cm_code, vlock_5.00ghz_v) on the extracted lcvco
+# (clean-clone CI run of commit 652d467); newer ones are passed with --band, --cm and --vctrl
+LOCK = {"tt": (4, 17, 0.6600), "ss": (4, 22, 0.6982), "ff": (3, 15, 0.7213)}
 
 BUFFERS = (("ib_buf0", "ip", "in", "ck0"), ("ib_buf1", "qp", "qn", "ck90"), ("ib_buf2", "in", "ip", "ck180"),
            ("ib_buf3", "qn", "qp", "ck270"), ("ib_buf4", "ip", "in", "div_in"), ("ib_buf5", "qp", "qn", "dummy_out"))
@@ -183,7 +187,10 @@ def feedback_deck(corner, stop):
     lines += _clock(corner) + _bias("vdd")
     lines += ["xbiasq quiet 0 pd qib_cp qib_pre qib_amp qib_dac qib_vco ib_div qib_buf0 qib_buf1 qib_buf2 qib_buf3 "
               "qib_buf4 qib_buf5 bias",
-              "xdiv quiet 0 clkp clkn ib_div ip in qp qn div2"]
+              # the whole block on the quiet supply, its core off (no top-source bias, foot off), its
+              # tank driven by the clock; the divide-by-2 is all of it that runs
+              "xlc quiet quiet 0 clkp clkn quiet 0 0 0 novco 0 vrep vsense ib_div ip in qp qn lcvco",
+              "vnovco novco 0 0"]
     for index, (ib, p, n, out) in enumerate(BUFFERS):
         if out == "div_in":
             lines.append(f"xbuf{index} vdd 0 {ib} {p} {n} {out} cml2cmos")
@@ -229,6 +236,7 @@ def main():
     parser.add_argument("--tspc16", action="store_true", help="tspc16 itself on div_in, not its input gates")
     args = parser.parse_args()
     corner = ngspice.corner_from_environment("paths")
+    print(f"netlist: {ngspice.lcvco_source(corner)}")
     band, cm, vctrl = LOCK[corner.name]
     band = band if args.band is None else args.band
     cm = cm if args.cm is None else args.cm

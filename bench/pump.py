@@ -212,8 +212,7 @@ def late_cycles(t, waves, cycles, vdd, period=PERIOD):
 # decks
 
 def includes(corner):
-    return (f".include {Path(corner.header).resolve()}\n.include {Path(corner.cells).resolve()}\n"
-            f".include {Path(corner.top).resolve()}\n")
+    return corner.includes()
 
 
 def bias_line(name, ib_cp):
@@ -436,6 +435,7 @@ def main():
     arguments = parser.parse_args()
     started = time.monotonic()
     corner = ngspice.corner_from_environment("pump", arguments.corner)
+    print(f"netlist: {ngspice.lcvco_source(corner)}")
     folder = corner.folder
 
     vcp, sink, source = currents(corner, folder, CODE)

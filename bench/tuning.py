@@ -29,7 +29,8 @@ def main():
         curves = list(pool.map(band_curve, [args.corner] * 8, range(8), [folder] * 8))
     rows = np.array([row for curve in curves for row in curve])
     path = folder / f"tuning_{args.corner}.txt"
-    np.savetxt(path, rows, fmt="%d %.3f %.6e", header="band vctrl_v frequency_hz")
+    label = ngspice.netlist_label(ngspice.cells_file())
+    np.savetxt(path, rows, fmt="%d %.3f %.6e", header=f"band vctrl_v frequency_hz; lcvco: {label}")
     for band, vctrl, frequency in rows:
         print(f"band {int(band)} vctrl {vctrl:.2f} V {frequency / 1e9:.4f} GHz")
 

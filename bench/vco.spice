@@ -1,5 +1,7 @@
 vco tuning range, every band at vctrl 0.3 and 0.9 v, read once settled
 .include ../analog/pll.spice
+* the buffers' fronts alone; the cells that the deck instantiates come from signoff
+.include ../analog/cml2cmos.spice
 
 * supplies and bias
 vdd vdd 0 {vdd}

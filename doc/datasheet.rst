@@ -9,8 +9,13 @@ reference is 153.1 to 159.4 MHz (156.25 MHz nominal). A replica half-circuit sca
 setpoint ``vset`` by the CMFB amplifier, whose output also drives the core's foot, and a clocked comparator
 tells the logic whether the sensed tank common mode is above ``vtarget``.
 
-Every figure below is from the schematic or from the loop model fed by schematic runs, except in the
-section on the drawn lcvco, whose figures come from its extracted layout, and names the run that made it. Random jitter is always an estimate from the model.
+The loop's benches simulate lcvco as its drawn block's extraction (``make layout``) and every other cell as
+its schematic. A figure from those benches says "extracted lcvco"; one from the model says so and was fed
+by such runs; the figures of the Blocks section come from the cells' schematics. Each figure names the
+run that made it. Random jitter is always an estimate from the model. The coil, a pi model outside the
+drawn block, is 1.08 nH with a Q of 11 at 5 GHz, not the plan's 1.2 nH, so that the band plan covers
+4.90 to 5.10 GHz at every corner with the extracted tank (design notes, "Band plan on the extracted
+lcvco").
 
 Top-level ports
 ---------------
@@ -79,8 +84,8 @@ at the whole deck's pre-run frequency, with the varactors' measured capacitance 
 clock with the whole deck's 20 to 80 % rise time. It runs 1 us after enabling at 10 ps steps and gives the
 phase error, the step, the locked phase and the model comparison. The loop model's phase-error trajectory
 for the same step, from the pump, oscillator and filter measured at the corner, is compared with the
-settling run. The figures below are from the clean-clone CI run of commit e8dd410 (schematic), and each
-names its run.
+settling run. The figures below are from the clean-clone CI run of commit 652d467 (extracted lcvco, the
+other cells schematic), and each names its run.
 
 .. list-table::
    :header-rows: 1
@@ -92,13 +97,13 @@ names its run.
      - ff
    * - Phase error, last 16 reference cycles (settling run)
      - at most 25 ps
-     - 0.588 ps
-     - 2.78 ps
-     - 0.706 ps
+     - 1.52 ps
+     - 0.993 ps
+     - 0.591 ps
    * - Reference step (settling run)
      - at least 300 ps
-     - 340.6 ps
-     - 341.5 ps
+     - 340.4 ps
+     - 339.9 ps
      - 340.4 ps
    * - Feedback edges in the first ten cycles (whole deck)
      - exactly 10
@@ -107,54 +112,54 @@ names its run.
      - 10
    * - Phase offset removed in the first ten cycles (whole deck)
      - at least 20 %
-     - 61.2 %
-     - 52.6 %
-     - 59.8 %
+     - 60.8 %
+     - 54.0 %
+     - 57.2 %
    * - Model against transistors, step response (settling run)
      - at most 20 %
-     - 14.0 %
-     - 21.1 %
-     - 9.8 %
+     - 13.5 %
+     - 14.1 %
+     - 11.3 %
    * - Settling run against the whole deck, first ten cycles
      -
-     - 1.85 %
-     - 1.19 %
-     - 2.17 %
+     - 1.65 %
+     - 2.18 %
+     - 1.98 %
    * - Locked phase offset (settling run)
      -
-     - -0.34 ps
-     - -2.40 ps
-     - -0.58 ps
+     - 1.31 ps
+     - -0.60 ps
+     - 0.48 ps
    * - Supply power, locked (whole deck)
      - at most 35 mW at tt
-     - 10.7 mW
-     - 8.60 mW
+     - 10.8 mW
+     - 8.39 mW
      - 12.4 mW
    * - Band, common-mode code, pump code
      -
-     - 3, 17, 5
-     - 4, 22, 5
-     - 1, 14, 5
+     - 4, 17, 8
+     - 4, 22, 8
+     - 3, 15, 8
    * - Lock vctrl, KVCO at lock from settled readings
      -
-     - 0.639 V, -330 MHz/V
-     - 0.585 V, -318 MHz/V
-     - 0.707 V, -322 MHz/V
+     - 0.656 V, -283 MHz/V
+     - 0.691 V, -274 MHz/V
+     - 0.719 V, -274 MHz/V
    * - KVCO in the running loop (whole deck)
      -
-     - -384 MHz/V
-     - -352 MHz/V
-     - -393 MHz/V
+     - -331 MHz/V
+     - -312 MHz/V
+     - -325 MHz/V
    * - Feedback clock rise, 20 to 80 % (whole deck)
      -
      - 21.8 ps
-     - 29.8 ps
+     - 29.6 ps
      - 16.6 ps
-   * - Loop bench CPU time
+   * - Loop bench CPU time (runs of commits 652d467 and 679bd94)
      - at most 30 minutes
-     - 818 s
-     - 813 s
-     - 868 s
+     - 1202 s, 985 s
+     - 1142 s, 995 s
+     - 1326 s, 1098 s
 
 The pump's enable now steers both currents into the dummy branch with every mirror biased, so the first
 correction after enabling has the right sign at every corner.
@@ -163,9 +168,9 @@ Oscillator
 ----------
 
 The vco bench reads every band at ``vctrl`` 0.3 and 0.9 V once the oscillator has settled, with the six
-buffers' fronts (bias, pre-amplifier and AC coupling) as the divider's load (``signoff sim signoff/mobiq.toml vco`` at each
-corner, schematic). It reads all sixteen settings in one running oscillator, from 56 ns after start-up
-and 3 to 16 ns after each change. The table is from the clean-clone CI run of commit 6fc974a.
+buffers' fronts (bias, pre-amplifier and AC coupling) as the divider's load, on the extracted lcvco with the
+1.08 nH coil. It reads all sixteen settings in one running oscillator, from 56 ns after start-up and 3 to
+16 ns after each change. The table is from the clean-clone CI run of commit 652d467 (extracted lcvco).
 
 .. list-table::
    :header-rows: 1
@@ -177,32 +182,34 @@ and 3 to 16 ns after each change. The table is from the clean-clone CI run of co
      - ff
    * - Lowest frequency, band 7 at 0.9 V
      - at most 4.90 GHz
-     - 4.657 GHz
-     - 4.674 GHz
-     - 4.612 GHz
+     - 4.778 GHz
+     - 4.763 GHz
+     - 4.768 GHz
    * - Highest frequency, band 0 at 0.3 V
      - at least 5.10 GHz
-     - 5.334 GHz
-     - 5.446 GHz
-     - 5.195 GHz
+     - 5.349 GHz
+     - 5.403 GHz
+     - 5.270 GHz
    * - Least overlap of neighbouring bands
      - at least 20 %
-     - 57.3 %
-     - 50.3 %
-     - 63.3 %
+     - 54.5 %
+     - 47.0 %
+     - 61.9 %
    * - Largest drift across a reading window
      - at most 1 MHz
-     - 0.34 MHz
-     - 0.49 MHz
-     - 0.33 MHz
+     - 0.36 MHz
+     - 0.35 MHz
+     - 0.23 MHz
 
 ``vtarget`` and ``vset`` are the bias's temperature-flat current through rppd to ``vss``, each filtered by
 two RC sections, and ``vset`` rises 5.2 mV a code. The cmfb bench senses the oscillating tank at codes 0, 8,
-16, 24 and 31, then runs the logic's trim search through the comparator. The sensed common mode rises at
-least 0.80, 0.54 and 0.91 of the ``vset`` step at tt, ss and ff, and the trim leaves 12.6, 10.2 and 19.8 mV
-from ``vtarget`` at codes 17, 19 and 15, most of it the comparator's systematic offset. With 20 mVpp at
-20 MHz on ``vdd`` the VCO pushes 99.8, 91.8 and 117.4 MHz/V, against the 24 MHz/V of the plan's budget, and
-the tank common mode moves 0.16 to 0.21 V per volt (cmfb bench in the clean-clone CI run of commit 6fc974a). The stack from foot to top source needs 1.133 V at ss
+16, 24 and 31, then runs the logic's trim search through the comparator. On the extracted lcvco the sensed
+common mode rises at least 0.82, 0.55 and 0.93 of the ``vset`` step at tt, ss and ff, and the trim leaves
+10.5, 8.3 and 17.9 mV from ``vtarget`` at codes 17, 19 and 15, most of it the comparator's systematic
+offset. With 20 mVpp at 20 MHz on ``vdd`` the VCO pushes 82.4, 57.4 and 106.4 MHz/V, against the 24 MHz/V
+of the plan's budget, and the tank common mode moves 0.11 to 0.15 V per volt (cmfb bench in the
+clean-clone CI runs of commits 652d467 and 679bd94, extracted lcvco). The stack from foot to top source
+needs 1.133 V at ss
 by ``sizing/vco_headroom.py``, 7 mV under the supply, where the plan keeps 60 mV.
 
 Output and feedback paths
@@ -212,19 +219,20 @@ tspc16 is retimed in a cascade back onto its input, so the feedback edge comes o
 ``div_in`` edge. Its least setup or hold slack from -40 to 105 C is 87.7, 92.1 and 64.4 ps at tt, ss and
 ff, and its first stage divides 3.1 GHz at every corner (tspc16 bench). The buffers have long bias and tail
 devices and an AC-coupled converter input. Under the kit's mismatch, fixed seeds 1 to 10 at tt give
-1.38 to 7.98 degrees of quadrature error at the serializer gates' threshold (div2 bench in the clean-clone
-CI run of commit 6fc974a, and the same in that of commit e8dd410), against 2 degrees. The output path
-pushes 155.5, 218.7 and 109.7 ps/V at tt, ss and ff, each phase timed from the tank's own crossing in the
-oscillator's pushing run with the whole clockgen, and the feedback edge 338, 494 and 226 ps/V (model bench
-in the clean-clone CI run of commit e8dd410, schematic). The feedback path's deck still clocks a quiet
-divider with a sine on a fixed common mode.
+1.06 to 13.72 degrees of quadrature error at the serializer gates' threshold on the extracted lcvco (div2
+bench in the clean-clone CI runs of commits 652d467 and 679bd94), against 2 degrees. The output path
+pushes 178.5, 847.6 and 132.0 ps/V at tt, ss and ff, each phase timed from the tank's own crossing in the
+oscillator's pushing run with the whole clockgen, and the feedback edge 336, 474 and 228 ps/V (model bench
+in the same runs, extracted lcvco). The rise at ss is not traced. The feedback path's deck clocks the
+whole lcvco's tank, its core off, with a sine on a fixed common mode, from a quiet supply.
 
 Pump path
 ---------
 
 The pump bench runs the PFD, pump and filter at lock over ``vctrl`` 0.3 to 0.9 V, the pump enable with the
-PFD idle, the phase window, and the spur with KVCO from a short oscillator run (clean-clone CI run of commit
-e8dd410, schematic). The lock runs are 8 reference cycles long, and the ripple is read over their last two.
+PFD idle, the phase window, and the spur with KVCO from a short oscillator run on the extracted lcvco
+(clean-clone CI run of commit 652d467; its other decks hold no lcvco and give the figures of the
+schematic runs before it). The lock runs are 8 reference cycles long, and the ripple is read over their last two.
 The window run holds the detector at five ``vctrl`` points for 15 locked cycles, 5 with the reference 1.2 ns
 ahead, 5 with the feedback 1.2 ns ahead and 5 with a 0.8 ns slip, and counts the late cycles in each.
 
@@ -258,9 +266,9 @@ ahead, 5 with the feedback 1.2 ns ahead and 5 with a 0.8 ns slip, and counts the
      - 184.7 uA
    * - Reference spur
      - at most -42 dBc at ss
-     - -85.6 dBc
      - -86.5 dBc
-     - -83.9 dBc
+     - -87.6 dBc
+     - -84.6 dBc
    * - Phase window, reference edge to sample
      -
      - 678 ps
@@ -284,8 +292,8 @@ The loop-gain bench (``bench/loop_gain.py``) applies the logic's band, common-mo
 the corner in one running oscillator, measures the pump at the chosen code and the varactors' capacitance on
 ``vctrl`` at each lock point, and gives the closed loop's bandwidth and phase margin at 4.90, 5.00 and
 5.10 GHz. The model bench (``bench/model.py``) repeats the trims at 5.00 GHz alone and adds the noise and
-supply-ripple runs there. The figures are from the model fed by schematic runs in the clean-clone CI run
-of commit e8dd410. The jitter is an estimate.
+supply-ripple runs there. The figures are from the model fed by runs on the extracted lcvco in the
+clean-clone CI run of commit 652d467. The jitter is an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -297,39 +305,39 @@ of commit e8dd410. The jitter is an estimate.
      - ff
    * - Closed-loop bandwidth, 4.90 to 5.10 GHz
      - 2.5 to 6 MHz
-     - 4.95 to 5.09 MHz
-     - 5.01 to 5.17 MHz
-     - 4.72 to 5.45 MHz
+     - 4.87 to 4.97 MHz
+     - 4.99 to 5.29 MHz
+     - 4.61 to 4.70 MHz
    * - Phase margin, 4.90 to 5.10 GHz
      - at least 50 deg
-     - 52.1 to 55.1 deg
-     - 52.6 to 55.0 deg
-     - 52.4 to 53.3 deg
+     - 53.3 to 55.3 deg
+     - 51.0 to 53.9 deg
+     - 51.9 to 52.1 deg
    * - Integrated random jitter, 10 kHz to 40 MHz (estimate)
      - at most 1.5 ps at ss
-     - 1.04 ps
-     - 0.87 ps
-     - 1.31 ps
+     - 0.71 ps
+     - 0.65 ps
+     - 0.93 ps
    * - Share of ``vctl``, top source's gate and pump in the jitter's power
      -
-     - 47, 25, 18 %
-     - 42, 14, 33 %
-     - 49, 31, 9 %
+     - 37, 16, 32 %
+     - 21, 6, 53 %
+     - 48, 23, 14 %
    * - Deterministic jitter, 20 mVpp at 20 MHz on ``vdd``
      - at most 2 ps pp
-     - 4.35 ps
-     - 4.97 ps
-     - 4.81 ps
+     - 3.85 ps
+     - 17.24 ps
+     - 3.91 ps
    * - VCO pushing at the lock point, oscillator's pushing run
      -
-     - 98.9 MHz/V
-     - 74.1 MHz/V
-     - 133.6 MHz/V
+     - 74.5 MHz/V
+     - 46.2 MHz/V
+     - 108.0 MHz/V
    * - Output-path pushing, worst phase
      - at most 30 ps/V
-     - 155.5 ps/V
-     - 218.7 ps/V
-     - 109.7 ps/V
+     - 178.5 ps/V
+     - 847.6 ps/V
+     - 132.0 ps/V
 
 The slow bias nodes (``vctl``, the top source's gate, the varactors' gate bias and their well) are each
 driven at four tones of their own from 2.5 to 40 MHz in one oscillator run once it has settled, and the
@@ -467,11 +475,15 @@ delay staying under that. No flow run has checked this yet.
 
 The logic bench (``bench/logic.py``, cocotb on Verilator around the cycle plant ``model/plant.py``) runs 34
 cases with 520 checks, and the Icarus reset test finds no unknown output (``signoff sim signoff/mobiq.toml
-logic --corner tt`` on commit 67572ca, RTL and cycle plant). Five checks in two cases fail and stay in as
-listed misses (``tb/listed_misses.toml``): the bench prints them apart from its failure count, which is 0,
-and fails if a listed check no longer fails anywhere. The clean-clone CI run of commit e8dd410 gave the same
-counts. Cold start to lock takes 87.5 us in the plant with the default windows, and
-28.1 us with the shortest, against the 20 us stretch row.
+logic --corner tt`` on commit 67572ca, RTL and cycle plant). On the plant's cases from the extracted
+lcvco (``make plant-cases``), nine checks in four cases fail and stay in as listed misses
+(``tb/listed_misses.toml``): the bench prints them apart from its failure count, which is 0, and fails if a
+listed check no longer fails anywhere (``python3 -m bench.logic`` on the work tree of commit 679bd94, and
+its clean-clone CI run). Two of those cases are new with these cases: the gain trim sets ``gain_fail`` for
+a KVCO 0.7 times the plant's with a count error of -1, and for the cold start with the shortest windows,
+since the nominal pump code at tt is now 8 and the pump's 16 codes leave less room. Cold start to lock
+takes 87.5 us in the plant with the default windows, against the 20 us stretch row; the shortest windows
+no longer lock.
 
 The plant models the PFD's window from its own edge times. In the lock-detect cases the divider loses or
 gains one, two or three edges in consecutive reference cycles, either 4 windows after lock, at eight
@@ -571,8 +583,8 @@ beside it), and the other ports on Metal4 at the block's left and right edges.
      - 29.8, 22.1 fF
      - extraction
    * - Quadrature error, seeds 1 to 10 at tt
-     - 1.06 to 10.69 deg, not met (at most 2 deg)
-     - div2 bench, extracted block, buffers from the schematic, clean-clone CI run of commit fdec204
+     - 1.06 to 10.69 deg with the 1.2 nH coil, 1.06 to 13.72 deg with the 1.08 nH coil; not met (at most 2 deg)
+     - div2 bench, extracted block, buffers from the schematic, clean-clone CI runs of commits fdec204 and 679bd94
    * - Quadrature error without mismatch, tt / ss / ff
      - 0.590 / 0.452 / 0.616 deg
      - div2 bench, extracted block of commit fdec204's layout, one run a corner
@@ -581,8 +593,8 @@ beside it), and the other ports on Metal4 at the block's left and right edges.
      - ``python3 -m bench.tuning --corner tt`` on the schematic and on the extraction of commit fdec204's layout
 
 The extracted block's tank carries its wiring and the transistors' extracted diffusions, so the
-oscillator runs below the schematic one and its highest band no longer reaches 5.10 GHz at tt. The band
-plan is not yet moved to the extracted block, and the loop's benches still simulate the schematic (``signoff/pending``, ``extracted-loop``).
+oscillator runs below the schematic one. The rows of this table come from the plan's 1.2 nH coil; the
+coil is now 1.08 nH, and the sections above give the loop's figures on the extracted block with it.
 
 Blocks
 ------
@@ -668,9 +680,10 @@ Plots
 -----
 
 ``doc/lock_tt.png`` shows the split run at tt after the pump is enabled: the settling run's phase error and
-``vctrl`` over 1 us, and the whole transistor deck's phase error over its first ten cycles, from the loop
-bench in the clean-clone CI run of commit e8dd410 (schematic).
-``doc/tuning_tt.png`` shows the tuning curves of the first oscillator at tt, from the first loop's landing;
-it has not been redrawn for the repaired oscillator. Both are drawn by ``bench/plots.py``.
+``vctrl`` over 1 us, and the whole transistor deck's phase error over its first ten cycles, from
+``signoff sim signoff/mobiq.toml loop --corner tt`` on the work tree that became commit 652d467 (extracted lcvco).
+``doc/tuning_tt.png`` shows every band's tuning curve at tt, vctrl 0.2 to 1.0 V, cm code 16, from
+``python3 -m bench.tuning`` with ``analog/cells_drawn.spice`` (``make tuning``) on the same work tree
+(extracted lcvco). Both are drawn by ``bench/plots.py``, whose titles name the lcvco that the run took.
 ``doc/lcvco_layout.png`` shows the drawn lcvco (diffusion, poly, the metals and the MIM plates), drawn by
 ``make layout-plot``.

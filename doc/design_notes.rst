@@ -1035,3 +1035,112 @@ CI with the drawn block
    e8dd410 except the quadrature, 0.83 to 5.83 deg against 1.38 to 7.98 deg, since the varactor's bias cap
    is now two MIMs and every later device draws another mismatch sample.
 
+
+Extracted lcvco in the loop
+---------------------------
+
+``signoff/mobiq.toml`` names lcvco's drawn layout and its folded extraction (``make layout``), so every
+bench there simulates the extracted block; the other cells stay schematics. The notes below are the
+failures met while the loop's benches were moved onto it, each with its cause and fix.
+
+A schematic copy in every deck
+   ``pll.spice`` and ``clockgen.spice`` included every leaf cell's file, so a deck on the extracted block
+   held the schematic lcvco as well, and only ngspice's rule of keeping a subcircuit's first definition
+   chose the extracted one. The levels now define no leaf cell: ``analog/cells.spice`` lists the leaf
+   files (the schematic), and ``analog/cells_drawn.spice`` the same with lcvco's folded extraction, for the
+   runs outside signoff that stand for the signed-off netlist (``make plant-cases``, ``make tuning``, the
+   plots). A bench includes the netlist under test, then the schematic leaves that it lacks (lcvco's own
+   configuration lists lcvco alone), then the levels. Every command bench that simulates lcvco prints a
+   ``netlist:`` line naming which lcvco it took and from which file, and stops unless its deck defines
+   lcvco exactly once. Two failures came with the split: the vco deck lost ``cml2cmos_front`` (signoff
+   supplies a deck only the cells that it instantiates, and the deck loads the divider with the buffers'
+   fronts alone), so it now includes the buffers' file itself; and signoff drops subcircuits of a cell's
+   file that the cell does not use, which took ``tspc16_gates`` out of every deck with the whole clockgen,
+   so that load now lives in ``clockgen.spice``. The oscillator level lost its 10 fF a side tank wiring
+   estimate, which the extraction replaces; the estimates on the phases, ``vset`` and ``vctl`` stay, since
+   they stand for wires outside lcvco.
+
+Inner nets of the flat block
+   The noise decks reach nets inside lcvco (the top source's drain and gate, the foot, the varactors' gate
+   bias and well) by their schematic paths, such as ``xclk.xvco.xcore.top``. The extraction is flat and
+   names that net ``xcore_top``, and ngspice takes a misspelt inner net as a new, unconnected one without a
+   word. ``Corner.net`` now resolves each schematic path in the netlist under test and raises where the net
+   is missing. The decks that took lcvco's parts apart now take the whole block: the core-noise deck forces
+   the tank, the top, the foot, ``vbp`` and ``vctl`` of the whole lcvco with its divider's tail off; the
+   supply-to-``vctrl`` deck holds the whole block's tank at 0.5 V with its foot off, so the varactors' bias
+   comes from the block's own mirror; the feedback-path deck clocks the whole block's tank with its core
+   unbiased, from a 1 ohm source, since the tank's capacitance would take most of the swing from the
+   100 ohm source that suited the divider alone. At ss that deck then gave only two feedback edges: its
+   clock's 0.2 V a side left the extracted divider's outputs at 0.15 V, too little for the feedback
+   buffer. The vco bench on the extracted block reads 1.127 V differential pp at ss (band 4, vctrl 0.3 V),
+   0.28 V a side, and the deck now takes that (0.3 V at tt and ff as before); at 0.28 V the divider's
+   outputs swing as at 0.3 V and the buffer toggles (scratch runs of the deck at ss). The feet's operating point (``python3 -m bench.noise
+   foot``) reads device currents by their schematic names and runs on the schematic only.
+
+Band plan on the extracted lcvco
+   On the plan's 1.2 nH coil the extracted block's highest band reached 5.071 GHz at vctrl 0.3 V at tt
+   (``signoff sim signoff/mobiq.toml vco --corner tt``, extracted lcvco), under the 5.10 GHz limit, and ff
+   sits about 2.6 % below tt there. An AC run at 5 GHz with the tank held at 0.55 V (tt, ``vctl`` 0.45 V,
+   ``vctrl`` 0.6 V, a scratch deck) gives each tank side, as single-ended capacitance: the schematic lcvco
+   1439 fF, the extracted one 1617 fF, and of the schematic's the core 1152 fF, the varactors 140 fF, the
+   bank with every bit off 92 fF (480 fF with every bit on), the divider's clock pairs 52 fF and the sense
+   2 fF. The 178 fF that the extraction adds is twice the bank's whole off-state and more than the
+   varactors, so neither the bank nor the varactors can take it back, and the core's pairs are sized for
+   the headroom at ss (``vco-headroom`` in ``signoff/pending``, already 7 mV short), where a narrower pair
+   needs more gate voltage. The coil, which stays a model outside the drawn block, moves instead from
+   1.2 nH to 1.08 nH, with its Q of 11 at 5 GHz kept (series loss 3.085 ohm), which raises every band by
+   about 5.4 %. Nothing moved in the layout. The vco bench on the extracted block then gives 4.778 to
+   5.349 GHz at tt, 4.763 to 5.403 GHz at ss and 4.768 to 5.270 GHz at ff, with 54.5, 47.0 and 61.9 % band
+   overlap (``signoff sim signoff/mobiq.toml vco`` at each corner). The tank's parallel resistance falls
+   from about 415 to 373 ohm with it, about 5 % less swing for the same current.
+
+Floating nets in the extraction
+   Magic's extraction of lcvco holds 43 floating nets (pieces of metal and poly joined to nothing but
+   through capacitance, each tied to ground by a 1e15 ohm ``Rfloat``), 43 of the folded netlist's 104
+   nodes, with 338 of its 687 capacitors on them. ``layout/fingers.py`` now removes each one by the
+   star-mesh transform, which is exact for a node joined only by capacitors, and sums parallel capacitors
+   (483 capacitors are left). The vco deck at ff took 150 s on the folded netlist before and 125 s after
+   (scratch runs of the signoff deck, started together), against 117 s with the schematic lcvco in an
+   earlier batch, and every band's frequency agreed to the six digits printed. Dropping the capacitors under 0.2 fF instead, as Magic's ``cthresh`` would, saved the same time
+   but moved band 0 by 4 MHz, and was not kept.
+
+The varactor fault on the drawn block
+   The fault that draws the varactors' coupling capacitors at a tenth of their side patched the schematic
+   alone. With the extracted block in the loop's benches, that copy would still simulate the unpatched
+   layout. The patch now carries the same slip into ``layout/lcvco.py`` (keeping each capacitor's inner
+   edge, its bottom-plate tab and its top-plate sheet on the smaller plates, so that the block still
+   extracts and matches), and the fault's build is ``make layout``.
+
+The loop's figures on the extracted block
+   In the clean-clone CI run of commit 652d467 every lock row holds (phase error 0.59 to 1.52 ps, ten
+   feedback edges, 54 to 61 % of the offset removed), and the model now agrees with the settling run
+   within 11.3 to 14.1 % at every corner, where the schematic lcvco gave 21.1 % at ss; the model's pending
+   row is removed. The lock points moved to band 4 at tt and ss and band 3 at ff, with KVCO at lock -274
+   to -283 MHz/V against -318 to -330 MHz/V on the schematic, so the gain trim picks pump code 8 where it
+   picked 5, and bandwidth (4.61 to 5.29 MHz) and phase margin (51.0 to 55.3 deg) stay inside their rows.
+   The jitter estimate falls to 0.65 to 0.93 ps, mostly through lower sensitivities to ``vctl`` and the top
+   source's gate. Deterministic jitter at ss rose to 17.2 ps, from an output-path pushing of 847.6 ps/V
+   there (178.5 and 132.0 ps/V at tt and ff); that rise is not traced yet. The quadrature spread under
+   mismatch is 1.06 to 13.72 deg.
+
+The logic bench on the extracted block's plant
+   ``make plant-cases`` redrew the plant's cases from the extracted lcvco. Two cases that passed on the
+   schematic's cases now fail: the gain trim with a KVCO 0.7 times the plant's and a count error of -1
+   sets ``gain_fail`` (code 15, the pump's highest, leaves the loop gain 0.888 of its target, and the
+   trim's own count misses by more than an eighth), and the cold start with the shortest count windows
+   sets ``gain_fail`` too (STATUS 0x42). With the nominal code at 8 the pump's 16 codes leave less room
+   for a weak KVCO. Both stay in as listed misses (``tb/listed_misses.toml``) and in ``logic-misses``; a
+   wider pump range or a finer gain count is the fix to weigh, and neither was tried.
+
+CI on the extracted block
+   The clean-clone CI run of commit 679bd94 (empty HOME, eight cores, nothing else running) exited 0 in
+   2443 s with both configurations SIGNOFF OPEN and three of three faults caught in mobiq's, but used 217.8
+   CPU-minutes (``/usr/bin/time -v``) against the 200 that CI must keep. Against the schematic lcvco (run of
+   commit e8dd410, 182.1 CPU-minutes) the loop bench rose from 818 to 868 s of CPU a corner to 985 to 1098 s
+   and the loop-gain bench from 385 to 525 s to 441 to 557 s, which the filter fault spends again; the model
+   bench's decks now hold the whole block where they held its parts. The run of commit 652d467, the same
+   way, took 2943 s and 258 CPU-minutes for the same figures and exited 2 on the logic bench's new misses
+   and a pending row that its figure had met. No cut was tried: a cheaper filter fault, fewer oscillator
+   runs in the loop and model benches' calibrations, or one calibration shared by the loop, loop-gain and
+   model benches at a corner are the candidates.
+

@@ -5,7 +5,12 @@ slower than on the schematic. Fingers that are the same device (same model, widt
 and the same diffusion net, area and perimeter on each side, in either direction) become one instance
 with m set to their count, which the kit's model multiplies exactly. Fingers are never summed into one
 wider device with ng, since the model's ng changes its drain capacitance. Devices whose every terminal
-is on one net (the shorted dummies) are dropped, and so are rppd dummies. Every wiring capacitor is kept.
+is on one net (the shorted dummies) are dropped, and so are rppd dummies.
+
+Every wiring capacitor is kept, parallel ones summed. A floating net (one that Magic ties to ground
+only through its 1e15 ohm Rfloat, with nothing but capacitors on it) is eliminated exactly: a node
+joined only by capacitors C_i is the same as capacitors C_i C_j / sum(C) between its neighbours (the
+star-mesh transform).
 
     python3 layout/fingers.py build/extracted/lcvco.spice build/layout/lcvco_extracted.spice
 """
@@ -36,10 +41,28 @@ def parameters(fields, line):
     return found
 
 
+def eliminate(capacitors, floating):
+    """Capacitors by node pair once each floating node is replaced by the capacitors between its neighbours."""
+    capacitors = dict(capacitors)
+    for node in sorted(floating):
+        neighbours = {}
+        for pair in [pair for pair in capacitors if node in pair]:
+            other = pair[1] if pair[0] == node else pair[0]
+            neighbours[other] = neighbours.get(other, 0.0) + capacitors.pop(pair)
+        total = sum(neighbours.values())
+        items = sorted(neighbours.items())
+        for index, (first, c_first) in enumerate(items):
+            for second, c_second in items[index + 1:]:
+                pair = (first, second)
+                capacitors[pair] = capacitors.get(pair, 0.0) + c_first * c_second / total
+    return capacitors
+
+
 def merge(text):
     """The folded netlist text, and the counts (fingers read, instances written, dummies dropped)."""
     header, body, footer = [], [], []
     groups = {}
+    capacitors, grounded, used = {}, {}, set()
     read = dropped = 0
     inside = False
     for line in text.splitlines():
@@ -67,7 +90,15 @@ def merge(text):
         if kind in "CR":
             if len(fields) < 4:
                 raise ValueError(f"short element line: {line}")
-            body.append(line)
+            if kind == "C":
+                pair = tuple(sorted(fields[1:3]))
+                if pair[0] != pair[1]:
+                    capacitors[pair] = capacitors.get(pair, 0.0) + number(fields[3])
+            elif fields[0].lower().startswith("rfloat") and fields[2] == "0":
+                grounded[fields[1]] = line
+            else:
+                used.update(fields[1:3])
+                body.append(line)
             continue
         if kind != "X":
             raise ValueError(f"unexpected element: {line}")
@@ -75,6 +106,7 @@ def merge(text):
         model = fields[model_index]
         nodes = fields[1:model_index]
         values = parameters(fields[model_index + 1:], line)
+        used.update(nodes)
         if MOS.match(model):
             if len(nodes) != 4:
                 raise ValueError(f"a transistor needs four nodes: {line}")
@@ -112,17 +144,23 @@ def merge(text):
         named = " ".join(f"{name}={value}" for name, value in rest)
         devices.append(f"XF{index} {drain} {gate} {source} {bulk} {model} ad={ad * 1e12:.6g}p pd={pd * 1e6:.6g}u "
                        f"as={as_ * 1e12:.6g}p ps={ps * 1e6:.6g}u {named} m={count}")
-    lines = header + devices + body + footer
-    return "\n".join(lines) + "\n", (read, len(devices), dropped)
+    floating = set(grounded) - used
+    capacitors = eliminate(capacitors, floating)
+    wiring = [f"Cw{index} {first} {second} {value:.6g}" for index, ((first, second), value)
+              in enumerate(sorted(capacitors.items()))]
+    kept = [line for node, line in sorted(grounded.items()) if node not in floating]
+    lines = header + devices + body + wiring + kept + footer
+    return "\n".join(lines) + "\n", (read, len(devices), dropped, len(floating))
 
 
 def main():
     if len(sys.argv) != 3:
         raise SystemExit("usage: fingers.py EXTRACTED FOLDED")
-    text, (read, written, dropped) = merge(Path(sys.argv[1]).read_text())
+    text, (read, written, dropped, floating) = merge(Path(sys.argv[1]).read_text())
     Path(sys.argv[2]).parent.mkdir(parents=True, exist_ok=True)
     Path(sys.argv[2]).write_text(text)
-    print(f"{read} transistor fingers read, {written} instances written, {dropped} dummies dropped")
+    print(f"{read} transistor fingers read, {written} instances written, {dropped} dummies dropped, "
+          f"{floating} floating nets eliminated")
 
 
 if __name__ == "__main__":

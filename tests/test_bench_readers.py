@@ -135,3 +135,33 @@ def test_waveforms_keep_a_time_that_runs_backwards(tmp_path):
     time, (value,) = measure.wrdata(path)
     with pytest.raises(ValueError):
         measure.crossings(time, value, 0.15)
+
+
+# which lcvco a run simulated, as its tables record it and the plots print it
+
+def test_plot_reads_the_netlist_from_a_table_header(tmp_path):
+    from bench import plots
+
+    path = tmp_path / "tuning_tt.txt"
+    np.savetxt(path, [[0, 0.3, 5.3e9]], fmt="%d %.3f %.6e", header="band vctrl_v frequency_hz; lcvco: extracted layout")
+    assert plots.netlist(path) == "extracted layout"
+    np.savetxt(path, [[0, 0.3, 5.3e9]], fmt="%d %.3f %.6e", header="band vctrl_v frequency_hz")
+    with pytest.raises(ValueError, match="which lcvco"):
+        plots.netlist(path)
+    path.write_text("")
+    with pytest.raises(ValueError, match="which lcvco"):
+        plots.netlist(path)
+
+
+def test_netlist_label_tells_a_flat_lcvco_from_the_schematic(tmp_path):
+    from bench import ngspice
+
+    root = Path(__file__).resolve().parent.parent
+    assert ngspice.netlist_label(root / "analog" / "cells.spice") == "schematic"
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt lcvco vdd vss tank_p tank_n\nXF0 tank_p tank_n xcore_foot vss sg13_lv_nmos w=1u l=0.13u m=2\n"
+                    ".ends lcvco\n")
+    assert ngspice.netlist_label(flat) == "extracted layout"
+    flat.write_text("* no lcvco here\n")
+    with pytest.raises(ValueError, match="no subcircuit lcvco"):
+        ngspice.netlist_label(flat)

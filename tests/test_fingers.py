@@ -36,8 +36,8 @@ def instances(text):
 
 
 def test_identical_fingers_in_either_direction_fold_into_one_instance():
-    text, (read, written, dropped) = fingers.merge(NETLIST)
-    assert (read, written, dropped) == (7, 4, 2)
+    text, (read, written, dropped, floating) = fingers.merge(NETLIST)
+    assert (read, written, dropped, floating) == (7, 4, 2, 1)
     folded = instances(text)
     # X0 and X1: a has 0.38p on both, b has 0.68p on both
     same = [values for nodes, values in folded if nodes == ("a", "g", "b", "vss", "sg13_lv_nmos")
@@ -71,10 +71,51 @@ def test_varactor_fingers_fold_whatever_their_direction():
 def test_shorted_dummies_go_and_everything_else_stays():
     text = fingers.merge(NETLIST)[0]
     assert "X7 " not in text and "vss vss vss vss" not in text
-    for kept in ("X8 a b vss rppd", "X9 a b cap_cmim", "C0 a b 1.5f", "C1 g vss 0.25f", "Rfloat0 net_1 0 1e15"):
+    for kept in ("X8 a b vss rppd", "X9 a b cap_cmim", "Cw0 a b 1.5e-15", "Cw1 g vss 2.5e-16"):
         assert kept in text
+    # net_1 has nothing on it but Magic's tie to ground
+    assert "net_1" not in text
     assert re.search(r"^\.subckt top a b g vss well$", text, re.M)
     assert text.rstrip().endswith(".ends")
+
+
+def capacitors(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("Cw"):
+            fields = line.split()
+            found[tuple(fields[1:3])] = fingers.number(fields[3])
+    return found
+
+
+def test_a_floating_net_becomes_the_capacitors_between_its_neighbours():
+    # a floating strip with 2 fF to a, 3 fF to b and 5 fF to vss, beside 1 fF drawn from a to b twice
+    netlist = NETLIST.replace("C0 a b 1.5f\n", "C0 a b 0.5f\nC2 a b 0.5f\nC3 a net_2 2f\nC4 net_2 b 3f\n"
+                              "C5 vss net_2 5f\nRfloat1 net_2 0 1e15\n")
+    text, counts = fingers.merge(netlist)
+    assert counts[3] == 2
+    found = capacitors(text)
+    assert found[("a", "b")] == pytest.approx(1e-15 + 2e-15 * 3e-15 / 10e-15)
+    assert found[("a", "vss")] == pytest.approx(2e-15 * 5e-15 / 10e-15)
+    assert found[("b", "vss")] == pytest.approx(3e-15 * 5e-15 / 10e-15)
+    assert found[("g", "vss")] == pytest.approx(0.25e-15)
+    assert "net_2" not in text
+
+
+def test_two_floating_nets_in_series_reduce_to_one_capacitor():
+    # a - 4 fF - net_2 - 2 fF - net_3 - 4 fF - b is 1 fF from a to b, eliminated in either order
+    netlist = NETLIST.replace("C0 a b 1.5f\n", "C3 a net_2 4f\nC4 net_3 net_2 2f\nC5 net_3 b 4f\n"
+                              "Rfloat1 net_3 0 1e15\nRfloat2 net_2 0 1e15\n")
+    found = capacitors(fingers.merge(netlist)[0])
+    assert found == pytest.approx({("a", "b"): 1e-15, ("g", "vss"): 0.25e-15})
+
+
+def test_a_grounded_net_that_feeds_a_device_stays():
+    netlist = NETLIST.replace("Rfloat0 net_1 0 1e15", "Rfloat0 g 0 1e15")
+    text, counts = fingers.merge(netlist)
+    assert counts[3] == 0
+    assert "Rfloat0 g 0 1e15" in text
+    assert capacitors(text)[("g", "vss")] == pytest.approx(0.25e-15)
 
 
 def test_numbers_and_their_scale():
@@ -93,6 +134,7 @@ def test_numbers_and_their_scale():
     NETLIST.replace("X0 a g b vss sg13_lv_nmos ad=0.38p", "X0 a g b vss sg13_lv_nmos ad=0.38x"),
     NETLIST.replace("l=0.5u pre_layout=0\nX4", "l=0.5u pre_layout=0 m=2\nX4"),
     NETLIST.replace("C1 g vss 0.25f", "C1 g vss"),
+    NETLIST.replace("C1 g vss 0.25f", "C1 g vss 0.25fF"),
     NETLIST.replace("X9 a b cap_cmim", "M9 a b cap_cmim"),
     NETLIST.replace(".ends\n", ""),
     NETLIST.replace("X1 b g a", "+ X1 b g a"),

@@ -609,18 +609,45 @@ def test_netlist_corner_from_the_environment(monkeypatch):
     assert fast.c1 == pytest.approx(0.9 * filter_from_netlist(ROOT / "analog" / "lf.spice", "tt").c1, rel=1e-6)
 
 
-def test_inner_nodes_of_the_noise_decks(tmp_path):
-    from bench import noise as noise_bench
+def test_inner_nodes_of_the_noise_decks(tmp_path, monkeypatch):
+    from bench import ngspice, noise as noise_bench
 
-    class Cells:
-        cells = ROOT / "analog" / "pll.spice"
-        top = ROOT / "analog" / "pll.spice"
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    corner = ngspice.Corner("tt", 1.2, tmp_path / "run")
+    noise_bench.check_inner_nodes(corner)
+    assert noise_bench.node(corner, "xvco.xcore.top") == "xclk.xvco.xcore.top"
+    assert noise_bench.node(corner, "xvco.vbp") == "xclk.xvco.vbp"
+    assert noise_bench.node(corner, "vctl") == "xclk.vctl"
 
-    noise_bench.check_inner_nodes(Cells)
     import shutil
-    shutil.copytree(ROOT / "analog", tmp_path, dirs_exist_ok=True)
-    varactor = tmp_path / "varactor.spice"
+    shutil.copytree(ROOT / "analog", tmp_path / "analog")
+    varactor = tmp_path / "analog" / "varactor.spice"
     varactor.write_text(varactor.read_text().replace(" vgb ", " vgbias "))
-    Cells.cells = Cells.top = tmp_path / "pll.spice"
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "analog" / "cells.spice"))
     with pytest.raises(ValueError, match="vgb"):
-        noise_bench.check_inner_nodes(Cells)
+        noise_bench.check_inner_nodes(ngspice.Corner("tt", 1.2, tmp_path / "run"))
+
+
+def test_inner_nodes_of_a_flat_lcvco(tmp_path, monkeypatch):
+    """A drawn block's extraction is flat: xcore.top inside lcvco is the net xcore_top there."""
+    from bench import ngspice, noise as noise_bench
+
+    ports = "vdd vdd_div vss tank_p tank_n vctrl b0 b1 b2 ib_vco vctl vrep vsense ib_div ip in qp qn"
+    flat = tmp_path / "flat.spice"
+    flat.write_text(f".subckt lcvco {ports}\n"
+                    "XF0 tank_p tank_n xcore_foot vss sg13_lv_nmos w=4.5u l=0.18u m=32\n"
+                    "XF1 tank_n tank_p xcore_top xcore_top sg13_lv_pmos w=10u l=0.13u m=32\n"
+                    "XF2 vdd vbp xcore_top vdd sg13_lv_pmos w=10u l=1u m=128\n"
+                    "XF3 xvar_vgb vbr vdd vdd sg13_lv_pmos w=10u l=1u m=4\n"
+                    "C0 xvar_well vss 5p\n"
+                    ".ends lcvco\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(flat))
+    corner = ngspice.Corner("tt", 1.2, tmp_path / "run")
+    noise_bench.check_inner_nodes(corner)
+    assert noise_bench.node(corner, "xvco.xcore.top") == "xclk.xvco.xcore_top"
+    assert noise_bench.node(corner, "xvco.xvar.well") == "xclk.xvco.xvar_well"
+    assert corner.net("xlc", "lcvco", "xcore.foot") == "xlc.xcore_foot"
+
+    flat.write_text(flat.read_text().replace("xvar_well", "xvar_wel"))
+    with pytest.raises(ValueError, match="xvar_well"):
+        noise_bench.check_inner_nodes(ngspice.Corner("tt", 1.2, tmp_path / "run"))

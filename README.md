@@ -23,75 +23,83 @@ has its own supply port `vdd_div` on `lcvco`, tied to `vdd` in `pll.spice` until
 
 ## Results
 
-Every figure in this table is from the schematic or from the loop model fed by schematic runs, as the
-source column says; the drawn lcvco's own figures follow it. Random jitter is always an estimate. Every figure comes from run (H), named
-below the table, except the quadrature row, from run (J).
+The loop's benches simulate lcvco as its drawn block's extraction (`make layout`) and every other cell as
+its schematic; "extracted lcvco" in the source column marks them, and model rows were fed by such runs.
+Signoff's own table calls these figures "on the schematic", since the other cells are schematics. The
+coil is 1.08 nH (the plan's 1.2 nH with the extracted tank left the highest band under 5.10 GHz; design
+notes, "Band plan on the extracted lcvco"). Random jitter is always an estimate. Every figure comes from
+run (L), named below the tables, and run (M) gave the same.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Phase error, largest over the last 16 reference cycles | at most 25 ps | 0.588 ps | 2.78 ps | 0.706 ps | schematic, loop bench, settling run |
-| Phase step the loop settles from | at least 300 ps | 340.6 ps | 341.5 ps | 340.4 ps | schematic, loop bench, settling run |
-| Feedback edges in the first ten cycles after enabling | exactly 10 | 10 | 10 | 10 | schematic, loop bench, whole deck |
-| Share of the phase offset removed in those ten cycles | at least 20 % | 61.2 % | 52.6 % | 59.8 % | schematic, loop bench, whole deck against the settling run's locked phase |
-| Model against transistors, largest difference over the step response | at most 20 % | 14.0 % | 21.1 % | 9.8 % | model and schematic, loop bench, settling run, not met at ss |
-| Split run, settling run against the whole deck over the first ten cycles | | 1.85 % | 1.19 % | 2.17 % | schematic, loop bench |
-| Supply power, locked | at most 35 mW at tt | 10.7 mW | 8.60 mW | 12.4 mW | schematic, loop bench, whole deck |
-| Lowest frequency, lowest band, vctrl 0.9 V | at most 4.90 GHz | 4.657 GHz | 4.674 GHz | 4.612 GHz | schematic, vco bench |
-| Highest frequency, highest band, vctrl 0.3 V | at least 5.10 GHz | 5.334 GHz | 5.446 GHz | 5.195 GHz | schematic, vco bench |
-| Least overlap of neighbouring bands | at least 20 % | 57.3 % | 50.3 % | 63.3 % | schematic, vco bench |
-| Frequency drift across a reading window (own row) | at most 1 MHz | 0.34 MHz | 0.49 MHz | 0.33 MHz | schematic, vco bench |
-| Divide-by-2 input common mode after trim | at most 25 mV | 12.6 mV | 10.2 mV | 19.8 mV | schematic, cmfb bench |
-| Sensed common mode per volt of vset, least (own row) | at least 0.5 | 0.80 | 0.54 | 0.91 | schematic, cmfb bench |
-| VCO pushing, 20 mVpp at 20 MHz (own row) | at most 24 MHz/V | 99.8 MHz/V | 91.8 MHz/V | 117.4 MHz/V | schematic, cmfb bench, not met |
-| Quadrature error, fixed mismatch seeds 1 to 10 | at most 2 deg | 0.83 to 5.83 deg | | | schematic, div2 bench, run (J), not met |
-| Output-path pushing, phases timed from the tank in the oscillator's run (own row) | at most 30 ps/V | 155.5 ps/V | 218.7 ps/V | 109.7 ps/V | schematic, model bench, not met |
+| Phase error, largest over the last 16 reference cycles | at most 25 ps | 1.52 ps | 0.99 ps | 0.59 ps | extracted lcvco, loop bench, settling run |
+| Phase step the loop settles from | at least 300 ps | 340.4 ps | 339.9 ps | 340.4 ps | extracted lcvco, loop bench, settling run |
+| Feedback edges in the first ten cycles after enabling | exactly 10 | 10 | 10 | 10 | extracted lcvco, loop bench, whole deck |
+| Share of the phase offset removed in those ten cycles | at least 20 % | 60.8 % | 54.0 % | 57.2 % | extracted lcvco, loop bench, whole deck against the settling run's locked phase |
+| Model against transistors, largest difference over the step response | at most 20 % | 13.5 % | 14.1 % | 11.3 % | model and extracted lcvco, loop bench, settling run |
+| Split run, settling run against the whole deck over the first ten cycles | | 1.65 % | 2.18 % | 1.98 % | extracted lcvco, loop bench |
+| Supply power, locked | at most 35 mW at tt | 10.8 mW | 8.39 mW | 12.4 mW | extracted lcvco, loop bench, whole deck |
+| Lowest frequency, lowest band, vctrl 0.9 V | at most 4.90 GHz | 4.778 GHz | 4.763 GHz | 4.768 GHz | extracted lcvco, vco bench |
+| Highest frequency, highest band, vctrl 0.3 V | at least 5.10 GHz | 5.349 GHz | 5.403 GHz | 5.270 GHz | extracted lcvco, vco bench |
+| Least overlap of neighbouring bands | at least 20 % | 54.5 % | 47.0 % | 61.9 % | extracted lcvco, vco bench |
+| Frequency drift across a reading window (own row) | at most 1 MHz | 0.36 MHz | 0.35 MHz | 0.23 MHz | extracted lcvco, vco bench |
+| Divide-by-2 input common mode after trim | at most 25 mV | 10.5 mV | 8.3 mV | 17.9 mV | extracted lcvco, cmfb bench |
+| Sensed common mode per volt of vset, least (own row) | at least 0.5 | 0.82 | 0.55 | 0.93 | extracted lcvco, cmfb bench |
+| VCO pushing, 20 mVpp at 20 MHz (own row) | at most 24 MHz/V | 82.4 MHz/V | 57.4 MHz/V | 106.4 MHz/V | extracted lcvco, cmfb bench, not met |
+| Quadrature error, fixed mismatch seeds 1 to 10 | at most 2 deg | 1.06 to 13.72 deg | | | extracted lcvco, div2 bench, not met |
+| Output-path pushing, phases timed from the tank in the oscillator's run (own row) | at most 30 ps/V | 178.5 ps/V | 847.6 ps/V | 132.0 ps/V | extracted lcvco, model bench, not met |
 | Retiming slack of tspc16, -40 to 105 C (own row) | at least 50 ps | 87.7 ps | 92.1 ps | 64.4 ps | schematic, tspc16 bench |
-| Reference spur | at most -42 dBc at ss | | -86.5 dBc | | schematic, pump bench |
-| Zero-charge phase, worst over vctrl 0.3 to 0.9 V (own row) | within 10 ps | -9.16 ps | 8.79 ps | -13.19 ps | schematic, pump bench, not met at ff |
-| Phase detector gain, worst over the window (own row) | 0.95 to 1.05 | 1.236 | 1.349 | 1.172 | schematic, pump bench, not met |
-| Dummy node from vcp 10 ns after enabling (own row) | at most 20 mV | 6.04 mV | 3.85 mV | 7.89 mV | schematic, pump bench |
-| Phase window over the longest locked pulse (own row) | at least 250 ps | 501 ps | 647 ps | 386 ps | schematic, pump bench |
-| Late cycles: locked, reference 1.2 ns ahead, 0.8 ns slip (own rows) | 0 of 15, 5 of 5, 5 of 5 | 0, 5, 5 | 0, 5, 5 | 0, 5, 5 | schematic, pump bench |
+| Reference spur | at most -42 dBc at ss | | -87.6 dBc | | extracted lcvco, pump bench |
+| Zero-charge phase, worst over vctrl 0.3 to 0.9 V (own row) | within 10 ps | -9.16 ps | 8.79 ps | -13.19 ps | pump bench (its lock runs hold no lcvco), not met at ff |
+| Phase detector gain, worst over the window (own row) | 0.95 to 1.05 | 1.236 | 1.349 | 1.172 | pump bench, not met |
+| Dummy node from vcp 10 ns after enabling (own row) | at most 20 mV | 6.04 mV | 3.85 mV | 7.89 mV | pump bench |
+| Phase window over the longest locked pulse (own row) | at least 250 ps | 501 ps | 647 ps | 386 ps | pump bench |
+| Late cycles: locked, reference 1.2 ns ahead, 0.8 ns slip (own rows) | 0 of 15, 5 of 5, 5 of 5 | 0, 5, 5 | 0, 5, 5 | 0, 5, 5 | pump bench |
 | Spread of ib_cp x rppd over -40 to 105 C (own row) | at most 10 % | 0.68 % | 2.39 % | 2.71 % | schematic, bias bench |
-| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 34, 0 | | | RTL, logic bench, with 5 listed misses |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 34, 0 | | | RTL and the cycle plant from the extracted lcvco's cases, logic bench, with 9 listed misses |
 | Cold start to lock (stretch row) | at most 20 us | 87.5 us | | | cycle plant, logic bench, not met |
-| Closed-loop bandwidth at 4.90, 5.00 and 5.10 GHz | 2.5 to 6 MHz | 4.95 to 5.09 MHz | 5.01 to 5.17 MHz | 4.72 to 5.45 MHz | model, loop_gain bench |
-| Phase margin at 4.90, 5.00 and 5.10 GHz | at least 50 deg | 52.1 to 55.1 deg | 52.6 to 55.0 deg | 52.4 to 53.3 deg | model, loop_gain bench |
-| Integrated random jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps at ss | 1.04 ps | 0.87 ps | 1.31 ps | model, model bench |
-| Integrated random jitter (stretch row, estimate) | at most 1.2 ps | 1.04 ps | 0.87 ps | 1.31 ps | model, model bench, not met at ff |
-| Deterministic jitter, 20 mVpp at 20 MHz on vdd | at most 2 ps pp | 4.35 ps | 4.97 ps | 4.81 ps | model, model bench, not met |
+| Closed-loop bandwidth at 4.90, 5.00 and 5.10 GHz | 2.5 to 6 MHz | 4.87 to 4.97 MHz | 4.99 to 5.29 MHz | 4.61 to 4.70 MHz | model, loop_gain bench on the extracted lcvco |
+| Phase margin at 4.90, 5.00 and 5.10 GHz | at least 50 deg | 53.3 to 55.3 deg | 51.0 to 53.9 deg | 51.9 to 52.1 deg | model, loop_gain bench on the extracted lcvco |
+| Integrated random jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps at ss | 0.71 ps | 0.65 ps | 0.93 ps | model, model bench on the extracted lcvco |
+| Integrated random jitter (stretch row, estimate) | at most 1.2 ps | 0.71 ps | 0.65 ps | 0.93 ps | model, model bench on the extracted lcvco |
+| Deterministic jitter, 20 mVpp at 20 MHz on vdd | at most 2 ps pp | 3.85 ps | 17.24 ps | 3.91 ps | model, model bench on the extracted lcvco, not met |
 
-The jitter estimate at the middle target (5.00 GHz) is shared among its sources as follows (model bench,
-run H). The slow bias nodes enter through their frequency sensitivity, read at four tones each from 2.5 to
-40 MHz in one oscillator run at the corner, and only the nodes that act on the tank directly are summed.
+The jitter estimate at the middle target (5.00 GHz) is shared among its sources as follows (model bench on
+the extracted lcvco, run L). The slow bias nodes enter through their frequency sensitivity, read at four
+tones each from 2.5 to 40 MHz in one oscillator run at the corner, and only the nodes that act on the tank
+directly are summed.
 
 | Source, rms jitter estimate | tt | ss | ff |
 |---|---|---|---|
-| `vctl`, the common-mode amplifier's output on the foot | 0.708 ps | 0.559 ps | 0.916 ps |
-| top source's gate | 0.522 ps | 0.322 ps | 0.728 ps |
-| pump | 0.442 ps | 0.497 ps | 0.384 ps |
-| varactor gate bias | 0.173 ps | 0.074 ps | 0.334 ps |
-| loop filter | 0.189 ps | 0.214 ps | 0.159 ps |
-| reference (assumed -150 dBc/Hz floor) | 0.136 ps | 0.135 ps | 0.136 ps |
-| tank | 0.132 ps | 0.115 ps | 0.160 ps |
-| feedback divider (assumed floor) | 0.066 ps | 0.065 ps | 0.066 ps |
-| varactor well | 0.020 ps | 0.009 ps | 0.032 ps |
-| total | 1.037 ps | 0.866 ps | 1.305 ps |
+| `vctl`, the common-mode amplifier's output on the foot | 0.437 ps | 0.296 ps | 0.644 ps |
+| top source's gate | 0.285 ps | 0.151 ps | 0.451 ps |
+| pump | 0.405 ps | 0.472 ps | 0.350 ps |
+| varactor gate bias | 0.121 ps | 0.128 ps | 0.268 ps |
+| loop filter | 0.163 ps | 0.191 ps | 0.136 ps |
+| reference (assumed -150 dBc/Hz floor) | 0.136 ps | 0.139 ps | 0.135 ps |
+| tank | 0.099 ps | 0.096 ps | 0.117 ps |
+| feedback divider (assumed floor) | 0.066 ps | 0.068 ps | 0.066 ps |
+| varactor well | 0.012 ps | 0.006 ps | 0.021 ps |
+| total | 0.714 ps | 0.648 ps | 0.932 ps |
 
-Deterministic jitter is shared among its paths as the VCO 46.9, 32.4 and 62.5 %, the output path 44.0, 57.5
-and 30.6 %, the feedback path 5.5, 6.9 and 3.6 % and `vctrl` 3.5, 3.2 and 3.2 % at tt, ss and ff (model
-bench, run H, shares of the sum of the paths' magnitudes).
+Deterministic jitter is shared among its paths as the VCO 37.4, 8.0 and 53.8 %, the output path 53.7, 88.4
+and 39.3 %, the feedback path 5.6, 2.4 and 3.7 % and `vctrl` 3.3, 1.2 and 3.1 % at tt, ss and ff (model
+bench on the extracted lcvco, run L, shares of the sum of the paths' magnitudes). The output path's
+847.6 ps/V at ss, four times the schematic's, is not traced yet.
 
-Runs: (H) the clean-clone CI run of commit e8dd410 (`.ci/run` with an empty HOME, eight cores, nothing else
-running). The loop bench makes the split run: "whole deck" figures come from the whole transistor deck's
-first ten reference cycles after enabling, "settling run" figures from the run with the oscillator and
-dividers behavioural and every other block on transistors.
+Runs: (L) the clean-clone CI run of commit 652d467 (`.ci/run` with an empty HOME, eight cores, nothing
+else running), whose sign-off failed only on the logic bench's new misses and on a pending row that its
+figure had met; the next commit listed those misses and removed that row, changing no circuit, bench
+or model, and its own clean-clone run (M) is recorded below. The loop bench makes the split run: "whole
+deck" figures come from the whole transistor deck's first ten reference cycles after enabling, "settling
+run" figures from the run with the oscillator and dividers behavioural and every other block on
+transistors.
 
 | Corner | Band | cm code | icp code | Lock vctrl | KVCO at lock, settled | KVCO in the running loop | Loop bench CPU time |
 |---|---|---|---|---|---|---|---|
-| tt | 3 | 17 | 5 | 0.639 V | -330 MHz/V | -384 MHz/V | 818 s |
-| ss | 4 | 22 | 5 | 0.585 V | -318 MHz/V | -352 MHz/V | 813 s |
-| ff | 1 | 14 | 5 | 0.707 V | -322 MHz/V | -393 MHz/V | 868 s |
+| tt | 4 | 17 | 8 | 0.656 V | -283 MHz/V | -331 MHz/V | 1202 s (L), 985 s (M) |
+| ss | 4 | 22 | 8 | 0.691 V | -274 MHz/V | -312 MHz/V | 1142 s (L), 995 s (M) |
+| ff | 3 | 15 | 8 | 0.719 V | -274 MHz/V | -325 MHz/V | 1326 s (L), 1098 s (M) |
 
 The loop bench picks the band by a 3-bit successive approximation and the bracketing pair, the
 common-mode code, the pump code by the (code + 10) rule and the lock voltage in one running oscillator,
@@ -102,23 +110,25 @@ lead the feedback edge by 350 ps once the oscillator has settled, enables the pu
 reference cycles. The settling run repeats the step with the oscillator and dividers behavioural, fitted at
 the corner to the whole deck's pre-run frequency, its tuning gain over those ten cycles, its feedback edge
 and the varactors' measured capacitance on vctrl, and runs 1 us. The tank follows the running loop's vctrl
-with 11 to 22 % more gain than the calibration's settled readings give; the cause is not found.
+with 14 to 19 % more gain than the calibration's settled readings give (run L); the cause is not found.
 
 The PFD's `late` output samples `up` and `dn` at the end of a window that an rppd RC sets after each
 reference edge (0.68, 0.88 and 0.52 ns at tt, ss and ff), and the logic counts a cycle with either still
 high as late. A leading feedback edge is reset by the reference well inside the window, so slips of that
 sign rest on the divider count. The logic bench runs one, two and three lost and added divider edges,
-locked and while lock qualifies. Two of its checks fail and stay in as listed misses
-(`tb/listed_misses.toml`): one lost edge while locked raises no `lol` at 3 of 8 window positions, and three
-lost edges during qualification raise none, because the loop regains a cycle in both.
+locked and while lock qualifies. Its failing checks stay in as listed misses (`tb/listed_misses.toml`):
+one lost edge while locked raises no `lol` at 3 of 8 window positions, and three lost edges during
+qualification raise none, because the loop regains a cycle in both. On the plant's cases from the
+extracted lcvco the gain trim also sets `gain_fail` for a KVCO 0.7 times the plant's with a count error
+of -1, and with the shortest count windows, since the nominal pump code at tt moved from 5 to 8.
 
 ## The drawn lcvco
 
 `lcvco` (VCO core, varactors, bank, replica, common-mode sense and divide-by-2) is drawn by
 `layout/lcvco.py` with gdstk on the kit's device PCells, 207.1 x 374.1 um (77483 um2), and signed off
-alone by `signoff/lcvco.toml`. The figures below come from its extracted layout, the checks and the
-quadrature from run (J) and the rest from the runs the design notes name; the loop's benches in
-`signoff/mobiq.toml` still simulate its schematic.
+alone by `signoff/lcvco.toml`; `signoff/mobiq.toml` names the same layout and extraction, so the loop's
+benches simulate it. The figures below come from its extracted layout, the checks and the quadrature from
+run (J), with the plan's 1.2 nH coil, and the rest from the runs the design notes name.
 
 ![lcvco layout](doc/lcvco_layout.png)
 
@@ -128,13 +138,13 @@ quadrature from run (J) and the rest from the runs the design notes name; the lo
 | LVS, Magic and netgen / kit's KLayout deck | match / match | `signoff run`, `make lvs-klayout` |
 | Wiring on tank_p, tank_n | 166.4, 166.1 fF (35.6 fF between them) | extracted layout |
 | Wiring on each output phase | 19.9 to 20.2 fF | extracted layout |
-| Quadrature error, seeds 1 to 10 at tt | 1.06 to 10.69 deg, not met (at most 2 deg) | extracted layout, div2 bench |
-| Oscillator against the schematic at tt, every band | 2.9 to 5.2 % lower; highest band at vctrl 0.3 V 5.058 GHz against 5.10 GHz sought | extracted layout, `bench.tuning` |
+| Quadrature error, seeds 1 to 10 at tt | 1.06 to 10.69 deg with the 1.2 nH coil (run J), 1.06 to 13.72 deg with the 1.08 nH coil (run M); not met (at most 2 deg) | extracted layout, div2 bench |
+| Oscillator against the schematic at tt, every band, 1.2 nH coil | 2.9 to 5.2 % lower; highest band at vctrl 0.3 V 5.058 GHz against 5.10 GHz sought, hence the 1.08 nH coil | extracted layout, `bench.tuning` |
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons and best
 figures: among them VCO and output-path pushing (whose fix, a regulated rail, is the plan's second step
-and needs its own review), quadrature, the phase detector's gain and offset at ff, the model's agreement
-with the split run at ss, the slow nodes' DC reading, the logic's flow and the loop on the extracted lcvco.
+and needs its own review), quadrature, the phase detector's gain and offset at ff, the output path's pushing at ss on the
+extracted block, the slow nodes' DC reading and the logic's flow.
 
 ## Running it
 
@@ -156,6 +166,20 @@ The closed loop at tt, with its lock figures and the lock-transient plot (`build
 The tests and the whole sign-off on each configuration in `signoff/`, as CI runs them:
 
     make test
+
+A clean-clone run of `.ci/run` on commit 679bd94 (run M: empty HOME, eight cores, nothing else running),
+the first with the loop's benches on the extracted lcvco, exited 0 in 2443 s (40.7 minutes), within the 45
+minutes that CI may take on eight cores, but used 217.8 CPU-minutes in all (12965 s user and 103 s system
+time by `/usr/bin/time -v`), over the 200 CPU-minutes that it must keep; that budget is open. Both
+configurations gave SIGNOFF OPEN: `signoff/lcvco.toml` passed lock, DRC, LVS, extraction and its fault with
+its quadrature row open, and `signoff/mobiq.toml` took 1515 s in its spec check (30 of 39 items, the rest
+pending) and 786 s in its fault check, which caught three of three faults. The kit's KLayout LVS matched in
+the same run. In the spec check the loop bench took 985, 995 and 1098 s of CPU at tt, ss and ff (818 to 868
+s on the schematic lcvco in run H), the model bench 868, 920 and 883 s and the loop-gain bench 441, 487 and
+557 s, and the filter fault runs the loop-gain bench again at each corner. Its figures equal those of run L
+(commit 652d467, the same way), which exited 2 on the logic bench's four new misses and a pending row that
+its figure had met, and took 2943 s and 258 CPU-minutes. The commit after run M changes only documents and
+the reasons in `signoff/pending`.
 
 A clean-clone run of `.ci/run` on commit fdec204 (run J: empty HOME, eight cores, nothing else running)
 passed with SIGNOFF OPEN for both configurations in 1904 s (31.7 minutes) and 166.8 CPU-minutes in all
