@@ -10,6 +10,7 @@ calibration, pre-run and feedback edges, and runs on until the loop has settled.
 """
 
 import argparse
+import contextlib
 import os
 import resource
 import subprocess
@@ -19,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import measure, ngspice
+from bench import measure, ngspice, shared
 
 FREF = 156.25e6
 DIVIDE = 32
@@ -32,6 +33,11 @@ LOCK_CYCLES = 16
 FIRST_CYCLES = 10
 # supply current is averaged over the whole deck's last cycles
 POWER_CYCLES = 8
+
+# the whole deck's operating point must hold vctrl within OP_HOLD of the lock voltage
+OP_TRIES = 4
+OP_NUDGE = 10e-6
+OP_HOLD = 0.1e-3
 
 # the settling run: every block but the oscillator and dividers on transistors
 BEHAVIOURAL = Path(__file__).resolve().parent / "behavioural" / "blocks.spice"
@@ -66,6 +72,9 @@ GAIN_TARGET = 15 * 118.7e6
 
 # 4 to 10 ns reads of a free-running oscillator, kept for the tuning sweep
 FREQUENCY_TIME = 10e-9
+
+# the loop-gain and model benches' other lock points, whose bands the calibration reads as well
+OTHER_TARGETS = (4.90e9, 5.10e9)
 COMMON_MODE_TIME = 20e-9
 
 def bits(value, width):
@@ -377,8 +386,9 @@ def trim_common_mode(oscillator, corner, mid):
     return cm
 
 
-def calibrate(corner):
-    """Codes and lock voltage for 32 x fref, as the start-up sequence leaves them."""
+def calibrate(corner, others=OTHER_TARGETS):
+    """Codes and lock voltage for 32 x fref, as the start-up sequence leaves them, and the curves of
+    the bands that the band search picks for the other targets, read in the same running oscillator."""
     target = DIVIDE * FREF
     preset = preset_levels(corner)
     mid = preset["mid"]
@@ -390,11 +400,26 @@ def calibrate(corner):
 
         cm = trim_common_mode(oscillator, corner, mid)
 
-        band, found = band_search(lambda code: oscillator.read(code, cm, mid)["frequency"], target)
-        middle = next(item for item in reversed(oscillator.readings)
-                      if (item["band"], item["cm"], item["vtune"]) == (band, cm, mid))
-        low = oscillator.read(band, cm, preset["lo"])
-        high = oscillator.read(band, cm, preset["hi"])
+        middles = {}
+
+        def frequency_at(code):
+            if code not in middles:
+                middles[code] = oscillator.read(code, cm, mid)
+            return middles[code]["frequency"]
+
+        targets = [target, *others]
+        bands = [band_search(frequency_at, item)[0] for item in targets]
+        band = bands[0]
+
+        # every band's lo from the highest band down, then every hi back up, since a running
+        # oscillator settles faster after a band change than after a swing of vctrl
+        order = sorted(set(bands))
+        ends = {}
+        for code in order:
+            ends[code, "lo"] = oscillator.read(code, cm, preset["lo"])
+        for code in reversed(order):
+            ends[code, "hi"] = oscillator.read(code, cm, preset["hi"])
+        low, middle, high = ends[band, "lo"], middles[band], ends[band, "hi"]
 
         # the quadratic through lo, mid and hi misses the curve by a few MHz, so the lock point is
         # read once and found again with that reading in place of mid
@@ -406,9 +431,14 @@ def calibrate(corner):
     spread = low["frequency"] - high["frequency"]
     return dict(band=band, cm=cm, icp=pump_code(spread), vlock=vlock, kvco=(high["frequency"] - low["frequency"]) /
                 (high["vctrl"] - low["vctrl"]), kvco_lock=kvco_lock, spread=spread, calibrated_hz=frequency,
-                points=points,
+                points=points, levels=preset, targets=targets, bands=bands,
                 readings=oscillator.readings,
                 calibration_ns=sum(item["settled_ns"] for item in oscillator.readings))
+
+
+def shared_calibration(corner):
+    """calibrate() at this corner, made by the first of the loop, loop-gain and model benches to ask."""
+    return shared.once(corner, "calibration", lambda: calibrate(corner))
 
 
 # closed loop
@@ -497,11 +527,41 @@ def apply_step(session, tran, vdd, expected, period_fb, fb="v(fb_clk)"):
     return plan
 
 
+@contextlib.contextmanager
+def held_session(corner, codes, tstop, name, tries=OP_TRIES):
+    """The whole deck's session, started from an operating point with vctrl at the lock voltage.
+
+    At some lock voltages the operating point fails to converge with vctrl held, and ngspice then
+    falls back on a transient operating point that drops the hold. Each later try holds vctrl
+    OP_NUDGE higher, a few kHz of tank frequency, and the bench fails once the tries are spent.
+    """
+    for attempt in range(tries):
+        vlock = codes["vlock"] + attempt * OP_NUDGE
+        deck, tran = loop_deck(corner, dict(codes, vlock=vlock), tstop)
+        session = Session(deck, corner.folder, name)
+        try:
+            session.run_to(2 * MAX_STEP, tran)
+            t, (vctrl,) = session.table(["v(vctrl)"])
+        except BaseException:
+            session.process.kill()
+            session.process.wait()
+            raise
+        if abs(vctrl[0] - vlock) <= OP_HOLD:
+            break
+        print(f"{name}: operating point left vctrl at {vctrl[0]:.5f} V, not {vlock:.5f} V; trying again")
+        session.process.kill()
+        session.process.wait()
+    else:
+        raise ngspice.SimulationError(f"{name}: no operating point held vctrl in {tries} tries from {codes['vlock']:.5f} V")
+    print(f"{name}_op_tries = {attempt + 1}")
+    with session:
+        yield session, tran
+
+
 def closed_loop(corner, codes, name="loop", after=SETTLE):
     """The whole deck: pump-off start-up to settling, the phase step, then after with the pump on."""
     vdd = corner.vdd
     period = 1 / FREF
-    deck, tran = loop_deck(corner, codes, LONGEST + 4 * period + after)
     checks = ["v(xpll.xclk.xosc.tank_p)", "v(xpll.xclk.xosc.tank_n)", "v(fb_clk)"]
     started = time.monotonic()
 
@@ -509,7 +569,7 @@ def closed_loop(corner, codes, name="loop", after=SETTLE):
         frequency, drift = reading(t, columns[0], columns[1], stop)
         return dict(frequency=frequency, drift=drift, fb_edges=measure.crossings(t, columns[2], vdd / 2))
 
-    with Session(deck, corner.folder, name) as session:
+    with held_session(corner, codes, LONGEST + 4 * period + after, name) as (session, tran):
         settled, prerun = settle(session, 0.0, tran, checks, read)
         period_fb = DIVIDE / prerun["frequency"]
         plan = apply_step(session, tran, vdd, next_edge(prerun["fb_edges"], settled, period_fb), period_fb)
@@ -728,7 +788,7 @@ def model_response(corner, codes, capacitance=None):
     from model.loop import Filter, Loop
     from model.netlist import filter_from_netlist
 
-    charge = pump.characterise(corner, codes["icp"])
+    charge = shared.once(corner, "pump", lambda: pump.characterise(corner, codes["icp"]), [codes["icp"]])
     if capacitance is None:
         capacitance = oscillator.vctrl_capacitance(corner, codes["band"], codes["cm"], codes["vlock"])
     lf = filter_from_netlist(corner.cells, corner.name)
@@ -748,7 +808,7 @@ def main():
     vdd = corner.vdd
     period = 1 / FREF
 
-    codes = calibrate(corner)
+    codes = shared_calibration(corner)
     for index, item in enumerate(codes["readings"]):
         print(f"reading{index}: band {item['band']} cm {item['cm']} vtune {item['vtune']:.4f} V, "
               f"vctrl {item['vctrl']:.4f} V, {item['frequency'] / 1e6:.2f} MHz, "

@@ -15,7 +15,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from bench import measure, ngspice  # noqa: E402
+from bench import measure, ngspice, shared  # noqa: E402
 from bench import noise as noise_bench  # noqa: E402
 from bench import loop as loop_bench  # noqa: E402
 from bench.loop import levels as code_sources, pump_code  # noqa: E402
@@ -159,14 +159,17 @@ def choose_band(corner, cm, levels, target, curves):
             return band
 
 
-def lock_points(corner, cm, levels, targets, curves, held=None):
+def lock_points(corner, cm, levels, targets, curves, held=None, bands=None):
     """Band, pump code, lock voltage and tuning slope at each target.
 
     The band and the pump code come from the logic's rules at this corner, or from held
-    (target to dict of band and code) when they were trimmed elsewhere.
+    (target to dict of band and code) when they were trimmed elsewhere; bands (target to band)
+    gives the bands alone, as a band search made elsewhere left them.
     """
-    bands = {target: held[target]["band"] if held else choose_band(corner, cm, levels, target, curves)
-             for target in targets}
+    if held:
+        bands = {target: held[target]["band"] for target in targets}
+    elif bands is None:
+        bands = {target: choose_band(corner, cm, levels, target, curves) for target in targets}
 
     # every band's lo, then every band's hi in the reverse order, since a running oscillator
     # settles faster after a band change than after a swing of vctrl
@@ -204,7 +207,8 @@ def pump_characterisations(corner, points):
     """The pump measured at each code that the lock points use, one after another in the pump folder."""
     from bench import pump
 
-    return {code: pump.characterise(corner, code) for code in sorted({item["code"] for item in points.values()})}
+    return {code: shared.once(corner, "pump", lambda code=code: pump.characterise(corner, code), [code])
+            for code in sorted({item["code"] for item in points.values()})}
 
 
 def lock_places(points):
@@ -259,29 +263,39 @@ def print_loops(points, found):
 
 
 def trimmed_points(corner, targets=TARGETS):
-    """Preset levels, common-mode code and lock points, read in one running oscillator as the loop bench's calibration reads them."""
-    levels = preset_levels(corner)
-    deck = loop_bench.calibration_deck(corner, TRIM_BAND, loop_bench.TT_CM_CODE, levels["mid"])
-    deck = deck.replace(".control\n", ".control\nsave " + " ".join(loop_bench.Oscillator.VECTORS) + "\n", 1)
-    with loop_bench.Session(deck, corner.folder / "tuning", "tuning") as session:
-        reader = loop_bench.Oscillator(session, corner, TRIM_BAND, loop_bench.TT_CM_CODE, levels["mid"])
-        cm = loop_bench.trim_common_mode(reader, corner, levels["mid"])
-        curves = Curves()
-        curves.reader = lambda band, code, volts: [(value, reader.read(band, code, value)["frequency"])
-                                                   for value in volts]
-        points = lock_points(corner, cm, levels, targets, curves)
+    """Common-mode code and lock points from the loop bench's calibration at this corner, each target
+    in the band that the band search picks for it."""
+    calibration = loop_bench.shared_calibration(corner)
+    cm, levels = calibration["cm"], calibration["levels"]
+    bands = dict(zip(calibration["targets"], calibration["bands"]))
+    curves = Curves()
+    for item in calibration["readings"]:
+        if item["cm"] == cm:
+            curves.setdefault(item["band"], {})[item["vtune"]] = item["frequency"]
+
+    def unread(band, code, volts):
+        raise ValueError(f"the calibration read band {band} at none of {volts}")
+
+    curves.reader = unread
+    missing = [target for target in targets if target not in bands]
+    if missing:
+        raise ValueError(f"the calibration picked no band for {missing}")
+    points = lock_points(corner, cm, levels, targets, curves, bands={target: bands[target] for target in targets})
     print(f"cm_code = {cm}")
     for name, level in levels.items():
         print(f"preset_{name}_v = {level:.4f}")
-    print(f"tuning_ns = {sum(item['settled_ns'] for item in reader.readings):.1f}")
+    print(f"tuning_ns = {calibration['calibration_ns']:.1f}")
     return cm, points
 
 
 def submit_loop_parts(pool, corner, cm, points):
-    """The vctrl capacitance at each lock point and the pump at each code, as futures."""
+    """The vctrl capacitance at each lock point and the pump at each code, as futures, each made by
+    the first bench at this corner to ask."""
     from bench import oscillator
 
-    return (pool.submit(oscillator.vctrl_capacitances, corner, cm, lock_places(points)),
+    places = lock_places(points)
+    return (pool.submit(shared.once, corner, "vctrl_capacitances",
+                        lambda: oscillator.vctrl_capacitances(corner, cm, places), [cm, places]),
             pool.submit(pump_characterisations, corner, points))
 
 
@@ -307,9 +321,10 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         feedback = pool.submit(paths.feedback_pushing, corner)
 
-        # noise and ripple are read at the middle target alone; the loop-gain bench takes all three
+        # noise and ripple are read at the middle target alone; the loop-gain bench prints all three,
+        # whose vctrl capacitances and pumps the two benches share
         middle = TARGETS[1]
-        cm, points = trimmed_points(corner, (middle,))
+        cm, points = trimmed_points(corner)
         point = points[middle]
         capacitances, pumps = submit_loop_parts(pool, corner, cm, points)
         pushing = pool.submit(paths.output_path, corner, point["band"], cm, point["vlock"])
@@ -317,7 +332,7 @@ def main():
         spectra = pool.submit(noise_sources, corner, point["band"], cm, point["vlock"], point["code"], middle)
 
         found = loops(corner, points, capacitances.result(), pumps.result())
-        print_loops(points, found)
+        print_loops({middle: point}, {middle: found[middle]})
         loop = found[middle]
         pushing, coupling = pushing.result(), coupling.result()
         output, pushing = paths.output_pushing(pushing), pushing["pushing"]

@@ -433,6 +433,61 @@ def test_session_fails_on_an_ngspice_error(tmp_path):
             session("nonsense 3")
 
 
+# the whole deck's operating point
+
+class HeldSession:
+    """Stands in for ngspice: the operating point holds vctrl only at the held levels."""
+
+    made = []
+
+    def __init__(self, deck, folder, name):
+        self.vlock = float(deck.split("=")[1].split()[0])
+        self.made.append(self)
+        self.closed = False
+        self.process = self
+
+    def run_to(self, stop, tran):
+        self.time = stop
+
+    def table(self, vectors):
+        start = self.vlock if any(abs(self.vlock - level) < 1e-9 for level in self.holds) else 0.5926
+        return np.array([0.0, self.time]), [np.array([start, start])]
+
+    def kill(self):
+        self.closed = True
+
+    def wait(self):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.closed = True
+
+
+def held_decks(monkeypatch, holds):
+    HeldSession.made, HeldSession.holds = [], holds
+    monkeypatch.setattr(loop, "Session", HeldSession)
+    monkeypatch.setattr(loop, "loop_deck", lambda corner, codes, tstop: (f".ic v(vctrl)={codes['vlock']!r}\n", "tran"))
+
+
+def test_held_session_tries_again_until_vctrl_is_held(monkeypatch, capsys, tmp_path):
+    held_decks(monkeypatch, [0.65 + 2 * loop.OP_NUDGE])
+    with loop.held_session(ngspice.Corner("tt", 1.2, tmp_path), dict(vlock=0.65), 1e-6, "loop") as (session, tran):
+        assert session.vlock == pytest.approx(0.65 + 2 * loop.OP_NUDGE)
+    assert [item.closed for item in HeldSession.made] == [True, True, True]
+    assert "loop_op_tries = 3" in capsys.readouterr().out
+
+
+def test_held_session_fails_once_the_tries_are_spent(monkeypatch, tmp_path):
+    held_decks(monkeypatch, [0.65 + loop.OP_TRIES * loop.OP_NUDGE])
+    with pytest.raises(ngspice.SimulationError, match="no operating point"):
+        with loop.held_session(ngspice.Corner("tt", 1.2, tmp_path), dict(vlock=0.65), 1e-6, "loop"):
+            pass
+    assert len(HeldSession.made) == loop.OP_TRIES and all(item.closed for item in HeldSession.made)
+
+
 # model wiring
 
 def test_model_response_passes_the_measured_blocks(monkeypatch, tmp_path):
@@ -479,6 +534,7 @@ def test_model_response_passes_the_measured_blocks(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "pump", pump, raising=False)
     monkeypatch.setattr(bench, "oscillator", oscillator, raising=False)
 
+    monkeypatch.setattr(loop.shared, "FOLDER", tmp_path / "shared")
     corner = ngspice.Corner("tt", 1.2, tmp_path)
     codes = dict(band=3, cm=15, icp=5, vlock=0.68, kvco_lock=-332e6)
     phase_error = loop.model_response(corner, codes)

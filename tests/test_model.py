@@ -651,3 +651,46 @@ def test_inner_nodes_of_a_flat_lcvco(tmp_path, monkeypatch):
     flat.write_text(flat.read_text().replace("xvar_well", "xvar_wel"))
     with pytest.raises(ValueError, match="xvar_well"):
         noise_bench.check_inner_nodes(ngspice.Corner("tt", 1.2, tmp_path / "run"))
+
+
+def calibration_readings(bands, cm=15, levels=(0.42, 0.6, 0.78)):
+    """Readings as the loop bench's calibration stores them, on the fake oscillator's curves."""
+    fake = FakeOscillator()
+    readings = []
+    for band in bands:
+        for volts, frequency in fake.tuning(None, band, cm, levels):
+            readings.append(dict(band=band, cm=cm, vtune=volts, frequency=frequency))
+    # a common-mode trim reading at another code, after the rest
+    return readings + [dict(band=3, cm=cm + 2, vtune=0.6, frequency=1.0)]
+
+
+def test_trimmed_points_take_the_calibration_bands(monkeypatch):
+    from bench import loop, model
+    levels = dict(lo=0.42, mid=0.6, hi=0.78)
+    calibration = dict(cm=15, levels=levels, targets=[5.0e9, 4.9e9, 5.1e9], bands=[3, 4, 1],
+                       readings=calibration_readings([1, 3, 4]), calibration_ns=123.0)
+    monkeypatch.setattr(loop, "shared_calibration", lambda corner: calibration)
+    cm, points = model.trimmed_points(None)
+    assert cm == 15
+    assert [points[target]["band"] for target in (4.9e9, 5.0e9, 5.1e9)] == [4, 3, 1]
+    spread = 300e6 * 0.36
+    assert points[5.0e9]["spread"] == pytest.approx(spread)
+    assert points[5.0e9]["code"] == loop.pump_code(spread)
+    # band 3 gives 4.99 GHz at 0.6 V, so 5.0 GHz lies about 33 mV lower on its falling curve
+    assert points[5.0e9]["vlock"] == pytest.approx(0.6 - 10e6 / 300e6, abs=1e-3)
+    # the reading at the other common-mode code is left out
+    assert points[5.0e9]["kvco"] == pytest.approx(300e6 + 100e6 * (points[5.0e9]["vlock"] - 0.6), rel=1e-6)
+
+
+def test_trimmed_points_fail_on_a_band_the_calibration_did_not_read(monkeypatch):
+    from bench import loop, model
+    levels = dict(lo=0.42, mid=0.6, hi=0.78)
+    calibration = dict(cm=15, levels=levels, targets=[5.0e9, 4.9e9, 5.1e9], bands=[3, 4, 1],
+                       readings=calibration_readings([1, 3]), calibration_ns=123.0)
+    monkeypatch.setattr(loop, "shared_calibration", lambda corner: calibration)
+    with pytest.raises(ValueError, match="band 4"):
+        model.trimmed_points(None)
+    calibration["targets"] = [5.0e9]
+    calibration["bands"] = [3]
+    with pytest.raises(ValueError, match="no band"):
+        model.trimmed_points(None)
