@@ -1140,7 +1140,59 @@ CI on the extracted block
    and the loop-gain bench from 385 to 525 s to 441 to 557 s, which the filter fault spends again; the model
    bench's decks now hold the whole block where they held its parts. The run of commit 652d467, the same
    way, took 2943 s and 258 CPU-minutes for the same figures and exited 2 on the logic bench's new misses
-   and a pending row that its figure had met. No cut was tried: a cheaper filter fault, fewer oscillator
-   runs in the loop and model benches' calibrations, or one calibration shared by the loop, loop-gain and
-   model benches at a corner are the candidates.
+   and a pending row that its figure had met. A later clean-clone run of the same tree (commit a0c0c2d,
+   whose content is now part of commit da6c598) took 2696 s and 243.7 CPU-minutes, so the CPU time of
+   like runs varies by about a tenth. The cuts below were made against that figure.
+
+Shared calibration, vctrl capacitance and pump runs
+   The loop, loop-gain and model benches each calibrated the oscillator at their corner in their own
+   running deck (240, 337 and 191 s of CPU at tt, ``signoff sim`` of commit da6c598 with other runs on
+   the machine), and the loop-gain and model benches each read the vctrl capacitance and characterised
+   the pump at the same lock points. ``bench/shared.py`` now makes each such run once a corner. The
+   first bench to ask makes it in its own folder under a file lock, and the others wait and read its
+   result, each printing a ``shared run`` line that names the folder. A result is keyed by the run's
+   name and arguments, the corner's header, the netlist that the corner's decks include (comment lines
+   dropped, since signoff writes the bench's name there) and the source of every bench and model
+   module, so it is read back only where the same run would give it again, and a fault's patched
+   netlist runs its own. The calibration is now one procedure for the three benches: the common-mode
+   trim, the logic's band search for 4.90, 5.00 and 5.10 GHz at the preset's middle level, every
+   chosen band's low level from the highest band down and every high level back up, then the loop's
+   second reading near its lock point. The loop-gain and model benches take each target's band as the
+   band search leaves it, where they took the band nearest at the middle level from a walk of their
+   own; at tt the band search gives bands 6, 4 and 3. At tt the three benches then took 774 (loop), 290
+   (loop-gain, which made the calibration) and 928 s (model, which made the capacitance and pump runs)
+   against 1002, 509 and 1061 s before, with bandwidth 4.835 to 4.955 MHz and phase margin 53.3 to
+   55.3 deg against 4.872 to 4.967 MHz and 53.25 to 55.27 deg (``signoff sim`` at tt, three benches
+   started together).
+
+The whole deck's operating point
+   With the shared calibration the lock voltage at tt moved from 0.65583 to 0.65628 V, and the loop
+   bench's model agreement fell to 64.8 % with 126 % of the offset removed in ten cycles. The whole
+   deck had run 20.0 MHz above the calibration: its operating point with vctrl held by ``.ic`` did not
+   converge (gmin and source stepping failed), and ngspice's fallback, a transient operating point,
+   drops the hold and left vctrl at 0.5926 V. At 0.65583 V and at 0.65628 V rounded to five digits the
+   same deck converged (scratch runs at tt). The bench now reads vctrl at the first time point and
+   starts again with vctrl held 10 uV higher when the hold was dropped, four times at most, then fails,
+   and prints the tries. At tt the second try held, and the run gave phase error 1.535 ps, 60.3 % of the
+   offset removed, model agreement 14.15 % and a pre-run 0.889 MHz below the calibration
+   (``signoff sim`` at tt, commit a412e5f).
+
+The cmfb bench's runs
+   The runs that read no frequency (the five sweep codes, the search steps other than the last and the
+   half step) now take steps of up to 10 ps, against 4 ps, which moved the sensed common mode by
+   0.13 mV at most over 110 ns. The sweep's codes share one deck, and a search step is simulated only
+   where the decisions read so far leave it open, since the decisions rise with the code as the
+   successive approximation itself assumes. The bench prints the steps that it took from that rule. The
+   bench took 226 s against 421 s at tt with every figure within 0.2 mV and the same trim path and code
+   (``signoff sim`` at tt, commit 702f989 against da6c598).
+
+Tried and not kept
+   A settling run on steps of up to 25 ps, against 10 ps, took 116 s against 248 s at tt but moved the
+   locked phase error from 1.535 to 0.473 ps and the locked offset from 1.328 to -0.297 ps (scratch runs
+   of the settling deck from the same calibration and whole-deck figures), so the settling step stays
+   at 10 ps. A quadrature bench that stops at 20 ns and projects the 30 to 40 ns window from an
+   exponential fit of each phase's settling matched the simulated window within 1.3 % for seeds 1 to 10
+   at 46 % of the CPU time, but the row's figure would then be a projection rather than a simulation,
+   and it was not kept. Those runs showed the phases still settling at 40 ns (``mobiq:spec:quadrature``
+   in ``signoff/pending``). The KLU solver saved about 4 % on the oscillator decks and was not taken up.
 
