@@ -14,7 +14,7 @@ from bench.loop import oscillator_runs
 FREF = 156.25e6
 PERIOD = 1 / FREF
 EDGE = 20e-12
-START = 1e-9
+START = 0.2e-9
 # 50 ps moved the zero-charge phase by 2 ps and the ripple by 2x against 5 ps; 10 ps is within 0.3 ps
 MAX_STEP = 10e-12
 
@@ -31,9 +31,9 @@ CHARGE_CYCLES = 4
 LOCK_CYCLES = 8
 RIPPLE_CYCLES = 2
 
-ENABLE_AT = 20e-9
+ENABLE_AT = 5e-9
 ENABLE_SETTLE = 10e-9
-ENABLE_STOP = 45e-9
+ENABLE_STOP = 30e-9
 
 # the oscillator at band 3 and the tt trim code
 BAND = 3
@@ -44,6 +44,9 @@ CM_CODE = 15
 # leading. The slip is two divider input edges lost at 2.5 GHz.
 LATE_CYCLES = (("lock", 0.0), ("lock", 0.0), ("ref_lead", 1.2e-9), ("lock", 0.0),
                ("fb_lead", -1.2e-9), ("lock", 0.0), ("slip", 0.8e-9), ("lock", 0.0))
+# The window run goes on from the lock run's transient, so its two opening locked cycles are the
+# two that the ripple is read over.
+WINDOW_FROM = LOCK_CYCLES - RIPPLE_CYCLES
 # the logic's input flip-flop and its wire
 LATE_LOAD = 3e-15
 
@@ -275,74 +278,88 @@ def lock_deck(corner, cases, code, cycles, name):
                   *stage_lines(index, case["vctrl"], vdd)]
     stop = START + (cycles - 0.5) * PERIOD
     begin = START + 1.5 * PERIOD
-    probes = [f"i(vq{index}) v(vctrl{index})" for index in range(len(cases))]
+    probes = [f"i(vq{index})" for index in range(len(cases))]
     lines += [".options method=trap", ".control", "save " + " ".join(probes), f"tran 2p {stop} 0 {MAX_STEP}"]
     for index in range(len(cases)):
         lines += [f"meas tran q{index} integ i(vq{index}) from={begin} to={stop}",
                   f"echo \"case{index}_fc = $&q{index}\""]
-    lines += [f"wrdata {name}.txt " + " ".join(f"v(vctrl{index})" for index in range(len(cases))),
-              ".endc", ".end"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", (stop - begin) / PERIOD
 
 
 def lock_runs(corner, folder, cases, code, cycles, name):
-    """Net charge into the filter a reference cycle for each case, and the vctrl waveforms."""
+    """Net charge into the filter a reference cycle for each case."""
     text, counted = lock_deck(corner, cases, code, cycles, name)
     log = ngspice.run(text, folder, name)
     names = [f"case{index}_fc" for index in range(len(cases))]
     # guard each measure: a failed one keeps its old value, or prints nothing
     found = measure.read_values(log, names)
-    charges = [found[key] / counted for key in names]
-    t, vectors = measure.wrdata(folder / f"{name}.txt")
-    return charges, t, vectors
+    return [found[key] / counted for key in names]
 
 
 def offsets(corner, folder, code, points):
     """Zero-charge phase and charge slope at each vctrl point."""
-    cases = [dict(vctrl=vctrl, lead=lead) for vctrl in points for lead in LEADS]
-    charges, _, _ = lock_runs(corner, folder, cases, code, CHARGE_CYCLES, "offset")
     results = []
-    for index, vctrl in enumerate(points):
-        part = charges[index * len(LEADS):(index + 1) * len(LEADS)]
-        results.append(dict(vctrl=vctrl, charges=part, offset=zero_charge_phase(LEADS, part),
-                            slope=charge_slope(LEADS, part)))
+    for vctrl in points:
+        # The leads of a point share a run, because the time steps follow all their edges. One
+        # run a lead moved the zero-charge phase at 0.3 V by about 1 ps.
+        cases = [dict(vctrl=vctrl, lead=lead) for lead in LEADS]
+        charges = lock_runs(corner, folder, cases, code, CHARGE_CYCLES, f"offset_{vctrl * 1e3:.0f}mv")
+        results.append(dict(vctrl=vctrl, charges=charges, offset=zero_charge_phase(LEADS, charges),
+                            slope=charge_slope(LEADS, charges)))
     return results
 
 
-def late_deck(corner, points, code):
-    """Each vctrl point at its own zero-charge phase, the feedback edge moved cycle by cycle."""
+def window_deck(corner, point, code, name):
+    """One detector at its zero-charge phase: the lock cycles, then the window's."""
     vdd = corner.vdd
-    lines = ["phase window", includes(corner), f"vsupply vdd 0 {vdd}", "vpd pd 0 0", f"ven en 0 {vdd}",
-             *code_sources(code, vdd), ""]
-    earliest = min(point["offset"] + error for point in points for _, error in LATE_CYCLES)
-    ref_at = START + max(-earliest, 0.0)
-    for index, point in enumerate(points):
-        edges = []
-        for cycle, (_, error) in enumerate(LATE_CYCLES):
-            rise = ref_at + cycle * PERIOD + point["offset"] + error
-            edges += [f"{rise:.6g} 0", f"{rise + EDGE:.6g} {vdd}", f"{rise + PERIOD / 2:.6g} {vdd}",
-                      f"{rise + PERIOD / 2 + EDGE:.6g} 0"]
-        lines += [f"vr{index} rs{index} 0 pulse(0 {vdd} {ref_at} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
-                  f"rr{index} rs{index} ref{index} 100",
-                  f"vf{index} fs{index} 0 pwl(0 0 " + " ".join(edges) + ")",
-                  f"rf{index} fs{index} fb{index} 100",
-                  *stage_lines(index, point["vctrl"], vdd)[:-1],
-                  f"cl{index} late{index} 0 {LATE_LOAD}", ""]
-    stop = ref_at + (len(LATE_CYCLES) - 0.5) * PERIOD
-    probes = " ".join(f"v(ref{index}) v(xp{index}.sample) v(up{index}) v(dnb{index}) v(xp{index}.pulse)"
-                      f" v(late{index})" for index in range(len(points)))
+    errors = [0.0] * WINDOW_FROM + [error for _, error in LATE_CYCLES]
+    ref_at = START + max(-point["offset"], 0.0)
+    edges = []
+    for cycle, error in enumerate(errors):
+        rise = ref_at + cycle * PERIOD + point["offset"] + error
+        edges += [f"{rise:.6g} 0", f"{rise + EDGE:.6g} {vdd}", f"{rise + PERIOD / 2:.6g} {vdd}",
+                  f"{rise + PERIOD / 2 + EDGE:.6g} 0"]
+    lines = [f"pump at lock and phase window {name}", includes(corner), f"vsupply vdd 0 {vdd}", "vpd pd 0 0",
+             f"ven en 0 {vdd}", *code_sources(code, vdd), "",
+             f"vr0 rs0 0 pulse(0 {vdd} {ref_at} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
+             "rr0 rs0 ref0 100",
+             "vf0 fs0 0 pwl(0 0 " + " ".join(edges) + ")",
+             "rf0 fs0 fb0 100",
+             *stage_lines(0, point["vctrl"], vdd)[:-1],
+             f"cl0 late0 0 {LATE_LOAD}", ""]
+    stop = ref_at + (len(errors) - 0.5) * PERIOD
+    probes = "v(vctrl0) v(ref0) v(xp0.sample) v(up0) v(dnb0) v(xp0.pulse) v(late0)"
     lines += [".options method=trap", ".control", "save " + probes, f"tran 2p {stop} 0 {MAX_STEP}",
-              "wrdata late.txt " + probes, ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+              f"wrdata {name}.txt " + probes, ".endc", ".end"]
+    return "\n".join(lines) + "\n", ref_at
 
 
-def late_window(corner, folder, code, points):
-    """Window, longest locked pulse and late counts over the vctrl points."""
-    ngspice.run(late_deck(corner, points, code), folder, "late")
-    t, vectors = measure.wrdata(folder / "late.txt", 6 * len(points))
+def window_run(corner, folder, code, point):
+    """Ripple on vctrl at lock and the phase window's cycles, from one run."""
+    name = f"window_{point['vctrl'] * 1e3:.0f}mv"
+    text, ref_at = window_deck(corner, point, code, name)
+    ngspice.run(text, folder, name)
+    t, (vctrl, *waves) = measure.wrdata(folder / f"{name}.txt", 7)
     names = ("ref", "sample", "up", "dnb", "state", "late")
-    results = [late_cycles(t, dict(zip(names, vectors[6 * index:6 * index + 6])), LATE_CYCLES, corner.vdd)
-               for index in range(len(points))]
+    return lock_and_window(t, vctrl, dict(zip(names, waves)), ref_at, corner.vdd)
+
+
+def lock_and_window(t, vctrl, waves, ref_at, vdd):
+    """Ripple over the last cycles of the lock run, then late_cycles over the window's cycles.
+
+    waves holds what late_cycles reads, over the whole run; ref_at is the first reference edge.
+    """
+    stop = START + (LOCK_CYCLES - 0.5) * PERIOD
+    ripple = tone_amplitude(t, vctrl, FREF, stop - RIPPLE_CYCLES * PERIOD, stop)
+    # the window's cycles are read from a quarter period after the reference edge before them
+    after = t >= ref_at + (WINDOW_FROM - 0.75) * PERIOD
+    late = late_cycles(t[after], {key: wave[after] for key, wave in waves.items()}, LATE_CYCLES, vdd)
+    return ripple, late
+
+
+def window_figures(results):
+    """Window, longest locked pulse and late counts over the vctrl points."""
     window = min(result["window"] for result in results)
     pulse = max(result["pulse"] for result in results)
     figures = dict(late_window_ps=window * 1e12, locked_pulse_max_ps=pulse * 1e12,
@@ -460,21 +477,17 @@ def main():
     for key, value in enable(corner, folder).items():
         print(f"{key} = {value:.3f}")
 
-    for key, value in late_window(corner, folder, CODE, points).items():
-        print(f"{key} = {value:.1f}" if key.endswith("_ps") else f"{key} = {value}")
-
     # at lock, each point sits at its own zero-charge phase; the varactors are left off
     # vctrl, which can only raise the ripple
-    cases = [dict(vctrl=point["vctrl"], lead=point["offset"]) for point in points]
-    _, t, vectors = lock_runs(corner, folder, cases, CODE, LOCK_CYCLES, "lock")
-    stop = START + (LOCK_CYCLES - 0.5) * PERIOD
-    begin = stop - RIPPLE_CYCLES * PERIOD
+    runs = [window_run(corner, folder, CODE, point) for point in points]
+    for key, value in window_figures([late for _, late in runs]).items():
+        print(f"{key} = {value:.1f}" if key.endswith("_ps") else f"{key} = {value}")
+
     frequencies = kvco_curve(corner, WINDOW)
     spurs = []
-    for point, vctrl, frequency in zip(points, vectors, frequencies):
+    for point, (ripple, _), frequency in zip(points, runs, frequencies):
         label = f"{point['vctrl'] * 1e3:.0f}mv"
         kvco = tuning_slope(WINDOW, frequencies, point["vctrl"])
-        ripple = tone_amplitude(t, vctrl, FREF, begin, stop)
         spurs.append(spur_dbc(kvco, ripple))
         print(f"f_{label}_ghz = {frequency / 1e9:.5f}")
         print(f"kvco_{label}_mhz_per_v = {kvco / 1e6:.1f}")

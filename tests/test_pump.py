@@ -178,19 +178,20 @@ CYCLES = (("lock", 0.0), ("lock", 0.0), ("ref_lead", 1.2e-9), ("lock", 0.0),
           ("fb_lead", -1.2e-9), ("lock", 0.0), ("slip", 0.8e-9), ("lock", 0.0))
 
 
-def detector(window=500e-12, up=150e-12, down=170e-12, state=300e-12, late_bits=None, period=pump.PERIOD):
+def detector(window=500e-12, up=150e-12, down=170e-12, state=300e-12, late_bits=None, period=pump.PERIOD,
+             cycles=CYCLES):
     """Waves of a detector whose reference rises at 1 ns each period, as late_cycles reads them."""
-    t = np.linspace(0, len(CYCLES) * period + 1e-9, 400001)
-    refs = [1e-9 + index * period for index in range(len(CYCLES))]
+    t = np.linspace(0, len(cycles) * period + 1e-9, 400001)
+    refs = [1e-9 + index * period for index in range(len(cycles))]
     if late_bits is None:
-        late_bits = [int(kind in ("ref_lead", "slip")) for kind, _ in CYCLES]
+        late_bits = [int(kind in ("ref_lead", "slip")) for kind, _ in cycles]
     late_edges, level = [], 0
     for ref, bit in zip(refs, late_bits):
         if bit != level:
             late_edges.append(ref + window + 50e-12)
             level = bit
     up_edges, down_edges, state_edges = [], [], []
-    for ref, (kind, error) in zip(refs, CYCLES):
+    for ref, (kind, error) in zip(refs, cycles):
         up_end = ref + max(error, 0.0) + up
         down_end = ref + down
         up_edges += [ref, up_end]
@@ -246,3 +247,59 @@ def test_garbled_detector_waves_fail():
         pump.late_cycles(t, dict(waves, up=np.zeros_like(t)), CYCLES, 1.2)
     with pytest.raises(ValueError):
         pump.late_cycles(t, waves, (("drift", 0.0),) + CYCLES[1:], 1.2)
+
+
+# lock run and window in one transient
+
+LOCKED = (("lock", 0.0),) * pump.WINDOW_FROM + CYCLES
+
+
+def test_ripple_and_window_of_one_run():
+    t, waves = detector(window=600e-12, cycles=LOCKED)
+    vctrl = 0.6 + 30e-6 * np.sin(2 * np.pi * pump.FREF * t + 0.3) + 2e3 * t
+    ripple, late = pump.lock_and_window(t, vctrl, waves, 1e-9, 1.2)
+    assert ripple == pytest.approx(30e-6, rel=1e-2)
+    assert late["window"] == pytest.approx(600e-12, abs=1e-13)
+    assert late["pulse"] == pytest.approx(170e-12, abs=1e-13)
+    assert late["counts"] == {"lock": [0, 3], "ref_lead": [1, 1], "fb_lead": [0, 1], "slip": [1, 1]}
+
+
+def test_run_cut_short_fails():
+    t, waves = detector(cycles=LOCKED)
+    vctrl = 0.6 + 1e-5 * np.sin(2 * np.pi * pump.FREF * t)
+    for stop in (1e-9 + (len(LOCKED) - 1.5) * pump.PERIOD, 1e-9 + 5 * pump.PERIOD):
+        short = t < stop
+        with pytest.raises(ValueError):
+            pump.lock_and_window(t[short], vctrl[short], {key: wave[short] for key, wave in waves.items()},
+                                 1e-9, 1.2)
+
+
+def test_window_before_the_lock_cycles_fails():
+    # the eight window cycles alone leave two reference edges for the window
+    t, waves = detector()
+    vctrl = 0.6 + 1e-5 * np.sin(2 * np.pi * pump.FREF * t)
+    with pytest.raises(ValueError):
+        pump.lock_and_window(t, vctrl, waves, 1e-9, 1.2)
+
+
+def point(window, pulse, clearance, late_in_lock=0):
+    return dict(window=window, pulse=pulse, clearance=clearance,
+                counts={"lock": [late_in_lock, 3], "ref_lead": [1, 1], "fb_lead": [0, 1], "slip": [1, 1]})
+
+
+def test_window_figures_take_the_worst_point_in_both_orders():
+    first = point(680e-12, 170e-12, 220e-12)
+    second = point(650e-12, 190e-12, 200e-12, late_in_lock=1)
+    for results in ([first, second], [second, first]):
+        figures = pump.window_figures(results)
+        assert figures["late_window_ps"] == pytest.approx(650.0)
+        assert figures["locked_pulse_max_ps"] == pytest.approx(190.0)
+        assert figures["late_margin_ps"] == pytest.approx(460.0)
+        assert figures["late_clearance_ps"] == pytest.approx(200.0)
+        assert figures["late_in_lock"] == 1 and figures["late_in_lock_cycles"] == 6
+        assert figures["late_on_error"] == 2 and figures["late_on_slip_cycles"] == 2
+
+
+def test_window_figures_of_nothing_fail():
+    with pytest.raises(ValueError):
+        pump.window_figures([])
