@@ -15,7 +15,8 @@ FREF = 156.25e6
 PERIOD = 1 / FREF
 EDGE = 20e-12
 START = 0.2e-9
-# 50 ps moved the zero-charge phase by 2 ps and the ripple by 2x against 5 ps; 10 ps is within 0.3 ps
+# 50 ps moved the zero-charge phase by 2 ps and the ripple by 2x against 5 ps; at 10 ps the phase
+# at vctrl 0.3 V still reads -9.16 ps against -7.61 ps at 5 and 2 ps (tt, schematic)
 MAX_STEP = 10e-12
 
 CODE = 5

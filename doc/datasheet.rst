@@ -232,9 +232,11 @@ Pump path
 The pump bench runs the PFD, pump and filter at lock over ``vctrl`` 0.3 to 0.9 V, the pump enable with the
 PFD idle, the phase window, and the spur with KVCO from a short oscillator run on the extracted lcvco
 (clean-clone CI run of commit 652d467; its other decks hold no lcvco and give the figures of the
-schematic runs before it). The lock runs are 8 reference cycles long, and the ripple is read over their last two.
-The window run holds the detector at five ``vctrl`` points for 15 locked cycles, 5 with the reference 1.2 ns
-ahead, 5 with the feedback 1.2 ns ahead and 5 with a 0.8 ns slip, and counts the late cycles in each.
+schematic runs before it). At each of five ``vctrl`` points one run holds the detector at its
+zero-charge phase for 6 locked reference cycles and then the phase window's 8 cycles, whose first two
+are locked, and the ripple is read over those two. Over the five points the window's cycles hold 15
+locked cycles, 5 with the reference 1.2 ns ahead, 5 with the feedback 1.2 ns ahead and 5 with a 0.8 ns
+slip, and the late cycles are counted in each.
 
 .. list-table::
    :header-rows: 1

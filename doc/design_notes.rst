@@ -1186,6 +1186,20 @@ The cmfb bench's runs
    bench took 226 s against 421 s at tt with every figure within 0.2 mV and the same trim path and code
    (``signoff sim`` at tt, commit 702f989 against da6c598).
 
+The pump bench's runs
+   The offset run held the twenty (vctrl, lead) cases in one deck; it is now one run a vctrl point with
+   its four leads, which must share a run, since the time steps follow all four leads' edges (a run a
+   lead moved the 0.3 V offset from -9.16 to -8.22 ps and the gains by 1.2 to 2 %). The lock run and the
+   phase window's run at each point are one transient, the window's cycles following the lock run's
+   first six, so that its two opening locked cycles are the ones that the ripple is read over, and the
+   idle time before the first edges and before the enable rises is shorter. The bench took 279 to 295 s
+   against 459 to 461 s at tt with the old and new code run side by side, with the offsets, detector
+   gains, enable figures and late counts the same to the printed digit but for 0.01 ps at 0.45 V, the
+   window figures within 0.5 ps and the ripple within -1.5 to +2.1 % (``signoff sim`` at tt, commit
+   b8b060b against da6c598). The same runs found the bench's 10 ps step unconverged at 0.3 V: the
+   zero-charge phase there reads -9.16 ps at 10 ps and -7.61 ps at 5 and 2 ps (``mobiq:spec:pump_offset``
+   in ``signoff/pending``). The step was not changed.
+
 Tried and not kept
    A settling run on steps of up to 25 ps, against 10 ps, took 116 s against 248 s at tt but moved the
    locked phase error from 1.535 to 0.473 ps and the locked offset from 1.328 to -0.297 ps (scratch runs
