@@ -34,7 +34,9 @@ SUMMED = ("vctl", "top_gate", "varactor_bias", "varactor_well")
 KICK_START = 25e-9
 TONE_START = 70e-9
 TONE_WINDOW = 400e-9
-TONE_RAMP = (10e-9, 10e-9)
+TONE_RISE = 10e-9
+# the run ends a few cycles after the window, for the edge that closes its last cycle
+TONE_TAIL = 1e-9
 TONES = {"vctl": (1, 3, 8, 16), "top_gate": (2, 5, 10, 14), "varactor_bias": (4, 6, 11, 15),
          "varactor_well": (7, 9, 12, 13)}
 # sixteen tones of 4 mV moved the oscillator's mean frequency by about 13 MHz at ss, so each is
@@ -137,25 +139,23 @@ def step_drive(impedance, on, swing):
 
 
 def tone_drive(impedance, tones):
-    """PWL points of a node's tones, each sized to move it by TONE_SWING, ramped in and out.
+    """Current of a node's tones for a B source, each tone sized to move the node by TONE_SWING, ramped in.
 
-    Each tone starts as a cosine, which leaves no charge behind on a capacitive node.
+    Each tone starts as a cosine, which leaves no charge behind on a capacitive node. A B source
+    takes the place of a PWL source, whose breakpoint every 0.25 ns cost an extra, first-order step.
     """
-    rise, fall = TONE_RAMP
-    times = np.arange(TONE_START - rise, TONE_START + TONE_WINDOW + fall + 1e-13, 0.25e-9)
-    envelope = np.clip(np.minimum((times - TONE_START + rise) / rise,
-                                  (TONE_START + TONE_WINDOW + fall - times) / fall), 0, 1)
-    current = sum(TONE_SWING / _at(impedance, tone) * np.cos(2 * np.pi * tone * (times - TONE_START))
-                  for tone in tones)
-    return [(0.0, 0.0)] + list(zip(times, envelope * current))
+    ramp = f"min(max((time - {TONE_START - TONE_RISE:.6e}) / {TONE_RISE:.6e}, 0), 1)"
+    terms = [f"{TONE_SWING / _at(impedance, tone):.6e} * cos({2 * np.pi * tone:.9e} * (time - {TONE_START:.6e}))"
+             for tone in tones]
+    return f"{ramp} * ({' + '.join(terms)})"
 
 
 def schedule(period):
     """Start of each kick and the run's end."""
     kicks = KICK_START + np.arange(KICKS) * KICK_SPACING * period + np.arange(KICKS) / KICKS * period
-    if kicks[-1] + KICK_SPACING * period > TONE_START - TONE_RAMP[0]:
+    if kicks[-1] + KICK_SPACING * period > TONE_START - TONE_RISE:
         raise ValueError("the kicks run into the tones")
-    return kicks, TONE_START + TONE_WINDOW + TONE_RAMP[1]
+    return kicks, TONE_START + TONE_WINDOW + TONE_TAIL
 
 
 def sensitivity_deck(corner, band, cm, vctrl, period, impedances):
@@ -170,8 +170,8 @@ def sensitivity_deck(corner, band, cm, vctrl, period, impedances):
              # a current from tank_n into tank_p kicks the differential charge
              f"iisf xclk.tank_n xclk.tank_p {_pwl(points)}"]
     for name in SUMMED:
-        lines.append(f"itone_{name} 0 {node(corner, SLOW_NODES[name])} "
-                     f"{_pwl(tone_drive(impedances[name], tone_frequencies(name)))}")
+        lines.append(f"btone_{name} 0 {node(corner, SLOW_NODES[name])} "
+                     f"i = {tone_drive(impedances[name], tone_frequencies(name))}")
     probes = [f"v({node(corner, path)})" for path in list(CORE_NODES.values()) + list(SLOW_NODES.values())]
     lines += [".options method=trap", ".control", f"save {' '.join(probes)}",
               f"tran {STEP} {stop} 0 {STEP}", f"wrdata sensitivity.txt {' '.join(probes)}", ".endc", ".end"]
@@ -275,7 +275,7 @@ def oscillator_run(corner, band, cm, vctrl, target):
 
     # bias points over the last cycle before the tones, the kicks over
     edges = measure.crossings(t, differential, 0.0)
-    edges = edges[edges < TONE_START - TONE_RAMP[0]]
+    edges = edges[edges < TONE_START - TONE_RISE]
     if edges.size < 2 or edges[-1] < kicks[-1] + KICK_SPACING * period:
         raise ValueError("no whole cycle between the kicks and the tones")
     times = edges[-2] + np.arange(BIAS_POINTS) / BIAS_POINTS * (edges[-1] - edges[-2])

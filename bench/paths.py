@@ -14,6 +14,9 @@ FIT_START = 15e-9
 
 # ripple periods fitted; at tt (schematic) the feedback edge read 337.83 ps/V over 2 against 337.68 over 3
 FEEDBACK_PERIODS = 2
+# the feedback run holds no oscillator, so it takes 8 ps steps. Its edges are placed on a cubic through
+# the samples, since a straight line between them moved the reading by 1 %
+FEEDBACK_STEP = 8e-12
 
 # tank-like clock for the feedback path's divider: common mode near vtarget, amplitude as the vco bench sees it.
 # On the extracted lcvco with the 1.08 nH coil the vco bench reads 1.252 and 1.127 V differential pp at tt
@@ -60,6 +63,41 @@ def ripple_phasor(edges, period, start, frequency=RIPPLE_HZ, amplitude=RIPPLE_V,
     basis = np.column_stack([np.ones_like(span), span, span ** 2, np.cos(phase), np.sin(phase)])
     fit, *_ = np.linalg.lstsq(basis, deviation, rcond=None)
     return complex(fit[4], fit[3]) / amplitude
+
+
+def cubic_crossings(t, v, level):
+    """Rising crossings of level, each on the cubic through the two samples either side of it.
+
+    A crossing in the first or last step of the trace keeps the straight line.
+    """
+    t, v = measure._waveform(t, v)
+    level = measure._number(level, "level")
+    below, above = v[:-1] - level, v[1:] - level
+    index = np.nonzero((below < 0) & (above >= 0))[0]
+    found = t[index] - below[index] / (above[index] - below[index]) * (t[index + 1] - t[index])
+    inner = (index >= 1) & (index + 2 < t.size)
+    first = index[inner] - 1
+    times = t[first[:, None] + np.arange(4)]
+    values = v[first[:, None] + np.arange(4)] - level
+
+    def cubic(x):
+        total = np.zeros_like(x)
+        for j in range(4):
+            term = values[:, j].copy()
+            for m in range(4):
+                if m != j:
+                    term *= (x - times[:, m]) / (times[:, j] - times[:, m])
+            total += term
+        return total
+
+    # bisection inside the step, where the cubic passes from below level to above it
+    low, high = times[:, 1].copy(), times[:, 2].copy()
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        under = cubic(middle) < 0
+        low, high = np.where(under, middle, low), np.where(under, high, middle)
+    found[inner] = 0.5 * (low + high)
+    return found
 
 
 def tank_delays(tank_edges, edges, ratio=2):
@@ -191,17 +229,18 @@ def feedback_deck(corner, stop):
               # tank driven by the clock; the divide-by-2 is all of it that runs
               "xlc quiet quiet 0 clkp clkn quiet 0 0 0 novco 0 vrep vsense ib_div ip in qp qn lcvco",
               "vnovco novco 0 0"]
+    # the quiet buffers only load the divider, which sees no more of them than their fronts
     for index, (ib, p, n, out) in enumerate(BUFFERS):
         if out == "div_in":
             lines.append(f"xbuf{index} vdd 0 {ib} {p} {n} {out} cml2cmos")
         else:
-            lines += [f"xbuf{index} quiet 0 q{ib} {p} {n} {out} cml2cmos", f"cl{out} {out} 0 50f"]
+            lines.append(f"xfront{index} quiet 0 q{ib} {p} {n} g3_{index} g4_{index} cml2cmos_front")
     lines += ["xtspc vdd 0 div_in fb_clk tspc16", "cw_fb fb_clk 0 6f", "cw_div div_in 0 3f",
               "xpfdn 0 fb_clk 0 0 sg13_lv_nmos w=0.5u l=0.13u",
               "xpfdp vdd fb_clk vdd vdd sg13_lv_pmos w=1u l=0.13u"]
     for node in ("ip", "in", "qp", "qn"):
         lines.append(f"cw_{node} {node} 0 4f")
-    step = 1 / CLOCK_HZ / 50
+    step = FEEDBACK_STEP
     lines += [".options method=trap", ".control", "save v(clkp) v(clkn) v(fb_clk)", f"tran {step} {stop} 0 {step}",
               "wrdata feedback.txt v(clkp) v(clkn) v(fb_clk)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -225,7 +264,7 @@ def feedback_pushing(corner):
     stop = FIT_START + FEEDBACK_PERIODS / RIPPLE_HZ
     ngspice.run(feedback_deck(corner, stop), folder, "feedback")
     t, (clkp, clkn, fb) = measure.wrdata(folder / "feedback.txt")
-    return ripple_phasor(measure.crossings(t, fb, corner.vdd / 2, 1), 32 / CLOCK_HZ, FIT_START)
+    return ripple_phasor(cubic_crossings(t, fb, corner.vdd / 2), 32 / CLOCK_HZ, FIT_START)
 
 
 def main():

@@ -534,6 +534,30 @@ def test_slow_sensitivity_of_known_nodes():
         noise_bench.slow_sensitivity(t[short], np.sin(phase[short]), {n: v[short] for n, v in nodes.items()})
 
 
+def test_tone_drive_sizes_each_tone_by_its_impedance():
+    from bench import noise as noise_bench
+    tones = noise_bench.tone_frequencies("top_gate")
+    # |Z| falls as 1/f through 1 kohm at 10 MHz, so each tone's current rises with its frequency
+    impedance = (np.array([1e3, 1e9]), 1e3 * 10e6 / np.array([1e3, 1e9]))
+    expression = noise_bench.tone_drive(impedance, tones)
+    t = np.arange(0, noise_bench.TONE_START + noise_bench.TONE_WINDOW, 0.1e-9)
+    current = eval(expression, {"__builtins__": {}, "min": np.minimum, "max": np.maximum, "cos": np.cos, "time": t})
+    expected = noise_bench.TONE_SWING / 1e3 * tones / 10e6
+
+    assert np.all(current[t < noise_bench.TONE_START - noise_bench.TONE_RISE] == 0)
+    assert np.interp(noise_bench.TONE_START, t, current) == pytest.approx(np.sum(expected), rel=1e-4)
+    half = noise_bench.TONE_START - noise_bench.TONE_RISE / 2
+    assert np.interp(half, t, current) == pytest.approx(
+        0.5 * np.sum(expected * np.cos(2 * np.pi * tones * (half - noise_bench.TONE_START))), rel=1e-3)
+
+    window = t >= noise_bench.TONE_START
+    x = t[window] - noise_bench.TONE_START
+    columns = [np.cos(2 * np.pi * tone * x) for tone in tones] + [np.sin(2 * np.pi * tone * x) for tone in tones]
+    fit = np.linalg.lstsq(np.column_stack(columns), current[window], rcond=None)[0]
+    assert fit[:tones.size] == pytest.approx(expected, rel=1e-4)
+    assert fit[tones.size:] == pytest.approx(0, abs=1e-4 * expected.min())
+
+
 def test_tones_are_whole_cycles_and_distinct():
     from bench import noise as noise_bench
     cycles = [value for name in noise_bench.SUMMED for value in noise_bench.TONES[name]]

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import div2, paths, tspc16  # noqa: E402
+from bench import div2, measure, paths, tspc16  # noqa: E402
 
 RIPPLE = 20e6
 AMPLITUDE = 0.01
@@ -53,6 +53,55 @@ def test_ripple_phasor_rejects_short_or_garbled_input():
         paths.ripple_phasor([], period, 0.0)
     with pytest.raises(ValueError):
         paths.ripple_phasor(edge_train(50e-12)[0], -period, 0.0)
+
+
+# edges on a cubic through the samples
+
+def sampled_edges(step, offset, rise=25e-12, period=640e-12, count=12):
+    """Pulses whose edges bend at mid-rail, sampled every step, and the exact times of their rises through it."""
+    starts = 100e-12 + np.arange(count) * period + offset * np.arange(count) / count
+    t = np.arange(0, starts[-1] + period, step)
+    shape = np.zeros_like(t)
+    for start in starts:
+        shape += 0.5 * (np.tanh((t - start) / rise) - np.tanh((t - start - period / 2) / rise))
+    return t, 1.2 * shape ** 2, starts + rise * np.arctanh(np.sqrt(2) - 1)
+
+
+@pytest.mark.parametrize("offset", [2e-12, 3e-12, 5.5e-12])
+def test_cubic_crossings_of_coarse_edges(offset):
+    t, v, rises = sampled_edges(8e-12, offset)
+    found = paths.cubic_crossings(t, v, 0.6)
+    straight = measure.crossings(t, v, 0.6, 1)
+    assert found.size == rises.size
+    assert found == pytest.approx(rises, abs=0.025e-12)
+    # the straight line is off by far more, which is why the cubic is there
+    assert np.max(np.abs(found - rises)) < 0.4 * np.max(np.abs(straight - rises))
+
+
+def test_cubic_crossings_of_a_ramp_rise_only():
+    t = np.arange(0, 1e-9, 10e-12)
+    v = np.where(t < 0.5e-9, t / 1e-9, 1.0 - t / 1e-9)
+    assert paths.cubic_crossings(t, v, 0.2) == pytest.approx([0.2e-9], abs=1e-18)
+    assert paths.cubic_crossings(t, -v, -0.2) == pytest.approx([0.8e-9], abs=1e-18)
+    assert paths.cubic_crossings(t, v, 0.6).size == 0
+
+
+def test_cubic_crossings_at_the_ends_keep_the_line():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    assert paths.cubic_crossings(t, np.array([0.0, 1.0, 1.0, 1.0]), 0.25) == pytest.approx([0.25])
+    assert paths.cubic_crossings(t, np.array([0.0, 0.0, 0.0, 1.0]), 0.75) == pytest.approx([2.75])
+
+
+def test_cubic_crossings_reject_garbled_input():
+    t, v, _ = sampled_edges(8e-12, 0.0)
+    with pytest.raises(ValueError):
+        paths.cubic_crossings(t, np.where(t > 1e-9, np.nan, v), 0.6)
+    with pytest.raises(ValueError):
+        paths.cubic_crossings(t[::-1], v, 0.6)
+    with pytest.raises(ValueError):
+        paths.cubic_crossings(t, v[:-1], 0.6)
+    with pytest.raises(ValueError):
+        paths.cubic_crossings(t, v, "mid")
 
 
 # delay from the tank's own edges
