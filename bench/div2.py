@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from bench import measure, ngspice
+from bench import measure, ngspice, shared
 from bench.paths import PHASES, receiver
 
 BAND = 3
@@ -95,12 +95,18 @@ def late_edges(t, waves, threshold):
     return [measure.crossings(t[late], np.asarray(wave)[late], threshold, 1) for wave in waves]
 
 
+def spacings(corner, text):
+    ngspice.run(text, corner.folder, "div2")
+    t, phases = measure.wrdata(corner.folder / "div2.txt", len(PHASES))
+    return quadrature(late_edges(t, phases, corner.vdd / 2))
+
+
 def main():
     corner = ngspice.corner_from_environment("div2")
     print(f"netlist: {ngspice.lcvco_source(corner)}")
-    ngspice.run(deck(corner), corner.folder, "div2")
-    t, phases = measure.wrdata(corner.folder / "div2.txt", len(PHASES))
-    spacing = quadrature(late_edges(t, phases, corner.vdd / 2))
+    # mobiq's and lcvco's configurations run this deck on the same cells at the same seeds
+    text = deck(corner)
+    spacing = shared.once(corner, "div2", lambda: spacings(corner, text), deck=text)
     for name, error in zip(("ck0_ck90", "ck90_ck180", "ck180_ck270", "ck270_ck0"), spacing):
         print(f"{name}_deg = {error:.3f}")
     print(f"quad_error_deg = {max(abs(error) for error in spacing):.3f}")

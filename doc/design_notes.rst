@@ -1200,6 +1200,29 @@ The pump bench's runs
    zero-charge phase there reads -9.16 ps at 10 ps and -7.61 ps at 5 and 2 ps (``mobiq:spec:pump_offset``
    in ``signoff/pending``). The step was not changed.
 
+The model bench's runs
+   The feedback path's deck, which clocks the divider with an ideal sine and holds no oscillator, now
+   takes steps of up to 8 ps against 4 ps, and reads the feedback edges on a cubic through the four
+   samples about each crossing, since a straight line at 8 ps moved the reading by 1.2 %. Its buffers on
+   the quiet supply are their front stages, all that the divider sees of them. The sensitivity run
+   drives its slow-node tones from B sources in place of sources stepped every 0.25 ns, whose points
+   cost about 4000 time points, and ends 1 ns after its tone window. The three runs of the model bench
+   that these touch took 489 s against 573 s at tt, with the jitter estimate 0.7170 ps against 0.7141 ps,
+   feedback pushing 336.26 against 336.45 ps/V and the slow nodes' sensitivities within 2.65 %
+   (``signoff sim`` at tt, commit 53fdfe9 on da6c598, other runs on the machine). The tone window stays
+   400 ns, since 16 tones 2.5 MHz apart cannot be told apart in less (380 ns moved the sensitivities by
+   -28 to +132 %), and the 70 ns before the tones stays, since the oscillator still settles before it.
+   The same reading of the deck found both bias blocks' ``ib_div`` outputs tied to the divider
+   (``feedback-pushing`` in ``signoff/pending``).
+
+The quadrature runs of both configurations
+   mobiq's and lcvco's configurations both run the div2 bench at ten seeds at tt, on the same extracted
+   block and the same schematic cells around it, and gave the same figures to the printed digit. The
+   bench now passes its deck to ``bench/shared.py``, whose key for a run of one deck holds the deck and
+   the definition of every subcircuit that the deck reaches, with comments and the order of the
+   definitions dropped, so the configuration that runs second reads the first one's result for each
+   seed. Both configurations' netlists gave the same key at each seed (seeds 1 and 2 compared).
+
 Tried and not kept
    A settling run on steps of up to 25 ps, against 10 ps, took 116 s against 248 s at tt but moved the
    locked phase error from 1.535 to 0.473 ps and the locked offset from 1.328 to -0.297 ps (scratch runs

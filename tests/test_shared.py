@@ -80,3 +80,43 @@ def test_a_result_that_is_not_plain_data_fails(store):
     corner = Corner(store, ".subckt lf a b\n.ends\n")
     with pytest.raises(TypeError):
         shared.once(corner, "calibration", lambda: dict(run=object()))
+
+
+CELLS = """.subckt inv a y vdd vss
+xn y a vss vss sg13_lv_nmos w=1u l=0.13u $ pull-down
+xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u
+.ends inv
+.subckt chain a y vdd vss
+x1 a m vdd vss inv
+x2 m y vdd vss
++ inv
+.ends
+.subckt spare a y
+r1 a y 1k
+.ends spare
+"""
+
+
+def test_used_takes_the_deck_and_what_it_instantiates():
+    deck = "chain test\n.include /somewhere/cells.spice\nxc in out vdd 0 chain\n.end\n"
+    text = shared.used(CELLS, deck)
+    assert ".include" not in text and "spare" not in text and "pull-down" not in text
+    assert text.count(".subckt") == 2 and "x2 m y vdd vss inv" in text
+
+
+def test_used_ignores_order_comments_and_unused_cells():
+    deck = "chain test\nxc in out vdd 0 chain\n.end\n"
+    blocks = CELLS.split(".subckt")[1:]
+    reordered = "* another bench\n" + "".join(".subckt" + block for block in reversed(blocks))
+    reordered = reordered.replace(".ends inv", ".ends").replace("spare a y\nr1 a y 1k", "spare a y\nr1 a y 2k")
+    assert shared.used(reordered, deck) == shared.used(CELLS, deck)
+
+
+def test_used_sees_a_changed_cell_that_the_deck_reaches(store):
+    deck = "chain test\nxc in out vdd 0 chain\n.end\n"
+    base = Corner(store, CELLS)
+    wider = Corner(store, CELLS.replace("w=2u", "w=3u"))
+    spare = Corner(store, CELLS.replace("1k", "2k"))
+    assert shared.key(base, "div2", (), deck) != shared.key(wider, "div2", (), deck)
+    assert shared.key(base, "div2", (), deck) == shared.key(spare, "div2", (), deck)
+    assert shared.key(base, "div2", (), deck) != shared.key(base, "div2", (), deck.replace("out", "q"))
