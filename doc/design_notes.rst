@@ -1140,9 +1140,9 @@ CI on the extracted block
    and the loop-gain bench from 385 to 525 s to 441 to 557 s, which the filter fault spends again; the model
    bench's decks now hold the whole block where they held its parts. The run of commit 652d467, the same
    way, took 2943 s and 258 CPU-minutes for the same figures and exited 2 on the logic bench's new misses
-   and a pending row that its figure had met. A later clean-clone run of the same tree (commit a0c0c2d,
-   whose content is now part of commit da6c598) took 2696 s and 243.7 CPU-minutes, so the CPU time of
-   like runs varies by about a tenth. The cuts below were made against that figure.
+   and a pending row that its figure had met. A later clean-clone run of the same tree (commit a0c0c2d)
+   took 2696 s and 243.7 CPU-minutes, so the CPU time of like runs varies by about a tenth. Commits
+   652d467, 679bd94 and a0c0c2d are not in the history; their content is part of commit da6c598. The cuts below were made against that figure.
 
 Shared calibration, vctrl capacitance and pump runs
    The loop, loop-gain and model benches each calibrated the oscillator at their corner in their own
@@ -1184,7 +1184,7 @@ The cmfb bench's runs
    where the decisions read so far leave it open, since the decisions rise with the code as the
    successive approximation itself assumes. The bench prints the steps that it took from that rule. The
    bench took 226 s against 421 s at tt with every figure within 0.2 mV and the same trim path and code
-   (``signoff sim`` at tt, commit 702f989 against da6c598).
+   (``signoff sim`` at tt on da6c598, with and without the change of commit 702f989).
 
 The pump bench's runs
    The offset run held the twenty (vctrl, lead) cases in one deck; it is now one run a vctrl point with
@@ -1195,8 +1195,8 @@ The pump bench's runs
    idle time before the first edges and before the enable rises is shorter. The bench took 279 to 295 s
    against 459 to 461 s at tt with the old and new code run side by side, with the offsets, detector
    gains, enable figures and late counts the same to the printed digit but for 0.01 ps at 0.45 V, the
-   window figures within 0.5 ps and the ripple within -1.5 to +2.1 % (``signoff sim`` at tt, commit
-   b8b060b against da6c598). The same runs found the bench's 10 ps step unconverged at 0.3 V: the
+   window figures within 0.5 ps and the ripple within -1.5 to +2.1 % (``signoff sim`` at tt on
+   da6c598, with and without the change of commit b8b060b). The same runs found the bench's 10 ps step unconverged at 0.3 V: the
    zero-charge phase there reads -9.16 ps at 10 ps and -7.61 ps at 5 and 2 ps (``mobiq:spec:pump_offset``
    in ``signoff/pending``). The step was not changed.
 
@@ -1209,7 +1209,8 @@ The model bench's runs
    cost about 4000 time points, and ends 1 ns after its tone window. The three runs of the model bench
    that these touch took 489 s against 573 s at tt, with the jitter estimate 0.7170 ps against 0.7141 ps,
    feedback pushing 336.26 against 336.45 ps/V and the slow nodes' sensitivities within 2.65 %
-   (``signoff sim`` at tt, commit 53fdfe9 on da6c598, other runs on the machine). The tone window stays
+   (``signoff sim`` at tt on da6c598, with and without the change of commit 1b7e73c, other runs on the
+   machine). The tone window stays
    400 ns, since 16 tones 2.5 MHz apart cannot be told apart in less (380 ns moved the sensitivities by
    -28 to +132 %), and the 70 ns before the tones stays, since the oscillator still settles before it.
    The same reading of the deck found both bias blocks' ``ib_div`` outputs tied to the divider
