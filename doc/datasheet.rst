@@ -84,8 +84,8 @@ at the whole deck's pre-run frequency, with the varactors' measured capacitance 
 clock with the whole deck's 20 to 80 % rise time. It runs 1 us after enabling at 10 ps steps and gives the
 phase error, the step, the locked phase and the model comparison. The loop model's phase-error trajectory
 for the same step, from the pump, oscillator and filter measured at the corner, is compared with the
-settling run. The figures below are from the clean-clone CI run of commit 652d467 (extracted lcvco, the
-other cells schematic), and each names its run.
+settling run. The figures below are from the clean-clone CI run of commit 60be416 (extracted lcvco, the
+other cells schematic).
 
 .. list-table::
    :header-rows: 1
@@ -97,14 +97,14 @@ other cells schematic), and each names its run.
      - ff
    * - Phase error, last 16 reference cycles (settling run)
      - at most 25 ps
-     - 1.52 ps
-     - 0.993 ps
-     - 0.591 ps
+     - 1.54 ps
+     - 0.966 ps
+     - 0.606 ps
    * - Reference step (settling run)
      - at least 300 ps
-     - 340.4 ps
-     - 339.9 ps
-     - 340.4 ps
+     - 340.6 ps
+     - 340.1 ps
+     - 340.6 ps
    * - Feedback edges in the first ten cycles (whole deck)
      - exactly 10
      - 10
@@ -112,24 +112,24 @@ other cells schematic), and each names its run.
      - 10
    * - Phase offset removed in the first ten cycles (whole deck)
      - at least 20 %
-     - 60.8 %
-     - 54.0 %
-     - 57.2 %
+     - 60.3 %
+     - 53.6 %
+     - 56.9 %
    * - Model against transistors, step response (settling run)
      - at most 20 %
-     - 13.5 %
-     - 14.1 %
-     - 11.3 %
+     - 14.2 %
+     - 15.4 %
+     - 11.8 %
    * - Settling run against the whole deck, first ten cycles
      -
-     - 1.65 %
-     - 2.18 %
-     - 1.98 %
+     - 1.60 %
+     - 2.13 %
+     - 2.00 %
    * - Locked phase offset (settling run)
      -
-     - 1.31 ps
-     - -0.60 ps
-     - 0.48 ps
+     - 1.33 ps
+     - -0.58 ps
+     - 0.50 ps
    * - Supply power, locked (whole deck)
      - at most 35 mW at tt
      - 10.8 mW
@@ -142,24 +142,24 @@ other cells schematic), and each names its run.
      - 3, 15, 8
    * - Lock vctrl, KVCO at lock from settled readings
      -
-     - 0.656 V, -283 MHz/V
-     - 0.691 V, -274 MHz/V
+     - 0.656 V, -284 MHz/V
+     - 0.692 V, -278 MHz/V
      - 0.719 V, -274 MHz/V
    * - KVCO in the running loop (whole deck)
      -
      - -331 MHz/V
      - -312 MHz/V
-     - -325 MHz/V
+     - -324 MHz/V
    * - Feedback clock rise, 20 to 80 % (whole deck)
      -
      - 21.8 ps
      - 29.6 ps
      - 16.6 ps
-   * - Loop bench CPU time (runs of commits 652d467 and 679bd94)
+   * - Loop bench CPU time, with the corner's shared calibration
      - at most 30 minutes
-     - 1202 s, 985 s
-     - 1142 s, 995 s
-     - 1326 s, 1098 s
+     - 926 s
+     - 880 s
+     - 1044 s
 
 The pump's enable now steers both currents into the dummy branch with every mirror biased, so the first
 correction after enabling has the right sign at every corner.
@@ -170,7 +170,7 @@ Oscillator
 The vco bench reads every band at ``vctrl`` 0.3 and 0.9 V once the oscillator has settled, with the six
 buffers' fronts (bias, pre-amplifier and AC coupling) as the divider's load, on the extracted lcvco with the
 1.08 nH coil. It reads all sixteen settings in one running oscillator, from 56 ns after start-up and 3 to
-16 ns after each change. The table is from the clean-clone CI run of commit 652d467 (extracted lcvco).
+16 ns after each change. The table is from the clean-clone CI run of commit 60be416 (extracted lcvco).
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +208,7 @@ common mode rises at least 0.82, 0.55 and 0.93 of the ``vset`` step at tt, ss an
 10.5, 8.3 and 17.9 mV from ``vtarget`` at codes 17, 19 and 15, most of it the comparator's systematic
 offset. With 20 mVpp at 20 MHz on ``vdd`` the VCO pushes 82.4, 57.4 and 106.4 MHz/V, against the 24 MHz/V
 of the plan's budget, and the tank common mode moves 0.11 to 0.15 V per volt (cmfb bench in the
-clean-clone CI runs of commits 652d467 and 679bd94, extracted lcvco). The stack from foot to top source
+clean-clone CI run of commit 60be416, extracted lcvco). The stack from foot to top source
 needs 1.133 V at ss
 by ``sizing/vco_headroom.py``, 7 mV under the supply, where the plan keeps 60 mV.
 
@@ -220,10 +220,10 @@ tspc16 is retimed in a cascade back onto its input, so the feedback edge comes o
 ff, and its first stage divides 3.1 GHz at every corner (tspc16 bench). The buffers have long bias and tail
 devices and an AC-coupled converter input. Under the kit's mismatch, fixed seeds 1 to 10 at tt give
 1.06 to 13.72 degrees of quadrature error at the serializer gates' threshold on the extracted lcvco (div2
-bench in the clean-clone CI runs of commits 652d467 and 679bd94), against 2 degrees. The output path
-pushes 178.5, 847.6 and 132.0 ps/V at tt, ss and ff, each phase timed from the tank's own crossing in the
-oscillator's pushing run with the whole clockgen, and the feedback edge 336, 474 and 228 ps/V (model bench
-in the same runs, extracted lcvco). The rise at ss is not traced. The feedback path's deck clocks the
+bench in the clean-clone CI run of commit 60be416), against 2 degrees. The output path
+pushes 178.5, 848.0 and 132.0 ps/V at tt, ss and ff, each phase timed from the tank's own crossing in the
+oscillator's pushing run with the whole clockgen, and the feedback edge 336, 472 and 229 ps/V (model bench
+in the same run, extracted lcvco; the feedback deck's doubled divider bias is an open item). The rise at ss is not traced. The feedback path's deck clocks the
 whole lcvco's tank, its core off, with a sine on a fixed common mode, from a quiet supply.
 
 Pump path
@@ -231,8 +231,7 @@ Pump path
 
 The pump bench runs the PFD, pump and filter at lock over ``vctrl`` 0.3 to 0.9 V, the pump enable with the
 PFD idle, the phase window, and the spur with KVCO from a short oscillator run on the extracted lcvco
-(clean-clone CI run of commit 652d467; its other decks hold no lcvco and give the figures of the
-schematic runs before it). At each of five ``vctrl`` points one run holds the detector at its
+(clean-clone CI run of commit 60be416; its other decks hold no lcvco). At each of five ``vctrl`` points one run holds the detector at its
 zero-charge phase for 6 locked reference cycles and then the phase window's 8 cycles, whose first two
 are locked, and the ripple is read over those two. Over the five points the window's cycles hold 15
 locked cycles, 5 with the reference 1.2 ns ahead, 5 with the feedback 1.2 ns ahead and 5 with a 0.8 ns
@@ -270,7 +269,7 @@ slip, and the late cycles are counted in each.
      - at most -42 dBc at ss
      - -86.5 dBc
      - -87.6 dBc
-     - -84.6 dBc
+     - -85.5 dBc
    * - Phase window, reference edge to sample
      -
      - 678 ps
@@ -278,7 +277,7 @@ slip, and the late cycles are counted in each.
      - 523 ps
    * - Window over the longest locked pulse
      - at least 250 ps
-     - 501 ps
+     - 500 ps
      - 647 ps
      - 386 ps
    * - Late cycles: locked, reference ahead, feedback ahead, slip
@@ -293,9 +292,10 @@ Loop model
 The loop-gain bench (``bench/loop_gain.py``) applies the logic's band, common-mode and pump-gain rules at
 the corner in one running oscillator, measures the pump at the chosen code and the varactors' capacitance on
 ``vctrl`` at each lock point, and gives the closed loop's bandwidth and phase margin at 4.90, 5.00 and
-5.10 GHz. The model bench (``bench/model.py``) repeats the trims at 5.00 GHz alone and adds the noise and
-supply-ripple runs there. The figures are from the model fed by runs on the extracted lcvco in the
-clean-clone CI run of commit 652d467. The jitter is an estimate.
+5.10 GHz. The model bench (``bench/model.py``) takes the same calibration, capacitances and pumps, which
+the loop, loop-gain and model benches share at a corner, and adds the noise and supply-ripple runs at
+5.00 GHz. The figures are from the model fed by runs on the extracted lcvco in the clean-clone CI run of
+commit 60be416. The jitter is an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -307,14 +307,14 @@ clean-clone CI run of commit 652d467. The jitter is an estimate.
      - ff
    * - Closed-loop bandwidth, 4.90 to 5.10 GHz
      - 2.5 to 6 MHz
-     - 4.87 to 4.97 MHz
+     - 4.84 to 4.96 MHz
      - 4.99 to 5.29 MHz
-     - 4.61 to 4.70 MHz
+     - 4.63 to 4.71 MHz
    * - Phase margin, 4.90 to 5.10 GHz
      - at least 50 deg
      - 53.3 to 55.3 deg
      - 51.0 to 53.9 deg
-     - 51.9 to 52.1 deg
+     - 51.9 to 52.0 deg
    * - Integrated random jitter, 10 kHz to 40 MHz (estimate)
      - at most 1.5 ps at ss
      - 0.71 ps
@@ -327,18 +327,18 @@ clean-clone CI run of commit 652d467. The jitter is an estimate.
      - 48, 23, 14 %
    * - Deterministic jitter, 20 mVpp at 20 MHz on ``vdd``
      - at most 2 ps pp
-     - 3.85 ps
+     - 3.86 ps
      - 17.24 ps
-     - 3.91 ps
+     - 3.92 ps
    * - VCO pushing at the lock point, oscillator's pushing run
      -
-     - 74.5 MHz/V
+     - 74.3 MHz/V
      - 46.2 MHz/V
-     - 108.0 MHz/V
+     - 108.3 MHz/V
    * - Output-path pushing, worst phase
      - at most 30 ps/V
      - 178.5 ps/V
-     - 847.6 ps/V
+     - 848.0 ps/V
      - 132.0 ps/V
 
 The slow bias nodes (``vctl``, the top source's gate, the varactors' gate bias and their well) are each
@@ -480,8 +480,7 @@ cases with 520 checks, and the Icarus reset test finds no unknown output (``sign
 logic --corner tt`` on commit 67572ca, RTL and cycle plant). On the plant's cases from the extracted
 lcvco (``make plant-cases``), nine checks in four cases fail and stay in as listed misses
 (``tb/listed_misses.toml``): the bench prints them apart from its failure count, which is 0, and fails if a
-listed check no longer fails anywhere (``python3 -m bench.logic`` on the work tree of commit 679bd94, and
-its clean-clone CI run). Two of those cases are new with these cases: the gain trim sets ``gain_fail`` for
+listed check no longer fails anywhere (logic bench in the clean-clone CI run of commit 60be416). Two of those cases are new with these cases: the gain trim sets ``gain_fail`` for
 a KVCO 0.7 times the plant's with a count error of -1, and for the cold start with the shortest windows,
 since the nominal pump code at tt is now 8 and the pump's 16 codes leave less room. Cold start to lock
 takes 87.5 us in the plant with the default windows, against the 20 us stretch row; the shortest windows
@@ -586,7 +585,7 @@ beside it), and the other ports on Metal4 at the block's left and right edges.
      - extraction
    * - Quadrature error, seeds 1 to 10 at tt
      - 1.06 to 10.69 deg with the 1.2 nH coil, 1.06 to 13.72 deg with the 1.08 nH coil; not met (at most 2 deg)
-     - div2 bench, extracted block, buffers from the schematic, clean-clone CI runs of commits fdec204 and 679bd94
+     - div2 bench, extracted block, buffers from the schematic, clean-clone CI runs of commits fdec204 and 60be416
    * - Quadrature error without mismatch, tt / ss / ff
      - 0.590 / 0.452 / 0.616 deg
      - div2 bench, extracted block of commit fdec204's layout, one run a corner
@@ -683,7 +682,9 @@ Plots
 
 ``doc/lock_tt.png`` shows the split run at tt after the pump is enabled: the settling run's phase error and
 ``vctrl`` over 1 us, and the whole transistor deck's phase error over its first ten cycles, from
-``signoff sim signoff/mobiq.toml loop --corner tt`` on the work tree that became commit 652d467 (extracted lcvco).
+``signoff sim signoff/mobiq.toml loop --corner tt`` on the work tree that became commit 652d467 (extracted lcvco; that commit is not in the history, and its
+content is part of commit da6c598, on which the loop bench at tt gives the same figures by ``signoff sim``;
+the clean-clone CI run of commit 60be416 gives 1.54 ps where the plot's run gave 1.52 ps).
 ``doc/tuning_tt.png`` shows every band's tuning curve at tt, vctrl 0.2 to 1.0 V, cm code 16, from
 ``python3 -m bench.tuning`` with ``analog/cells_drawn.spice`` (``make tuning``) on the same work tree
 (extracted lcvco). Both are drawn by ``bench/plots.py``, whose titles name the lcvco that the run took.

@@ -1224,6 +1224,16 @@ The quadrature runs of both configurations
    definitions dropped, so the configuration that runs second reads the first one's result for each
    seed. Both configurations' netlists gave the same key at each seed (seeds 1 and 2 compared).
 
+CI after the cuts
+   The clean-clone CI run of commit 60be416 (empty HOME, eight cores, nothing else running) exited 0 in
+   2102 s and used 165.4 CPU-minutes (``/usr/bin/time -v``), against 2696 s and 243.7 CPU-minutes before,
+   with both configurations SIGNOFF OPEN and three of three faults caught in mobiq's. Its figures are those
+   of the runs before within the changes noted above: lock phase error 1.54, 0.97 and 0.61 ps, model
+   agreement 14.2, 15.4 and 11.8 %, bandwidth 4.63 to 5.29 MHz and phase margin 50.95 to 55.3 deg at tt, ss
+   and ff. The loop bench made each corner's calibration and read the pump runs, the model and loop-gain
+   benches shared the capacitance and pump runs, the whole deck took a second operating point at tt, and
+   mobiq's div2 runs were read from lcvco's.
+
 Tried and not kept
    A settling run on steps of up to 25 ps, against 10 ps, took 116 s against 248 s at tt but moved the
    locked phase error from 1.535 to 0.473 ps and the locked offset from 1.328 to -0.297 ps (scratch runs

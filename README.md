@@ -28,16 +28,16 @@ its schematic; "extracted lcvco" in the source column marks them, and model rows
 Signoff's own table calls these figures "on the schematic", since the other cells are schematics. The
 coil is 1.08 nH (the plan's 1.2 nH with the extracted tank left the highest band under 5.10 GHz; design
 notes, "Band plan on the extracted lcvco"). Random jitter is always an estimate. Every figure comes from
-run (L), named below the tables, and run (M) gave the same.
+run (O), named below the tables.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Phase error, largest over the last 16 reference cycles | at most 25 ps | 1.52 ps | 0.99 ps | 0.59 ps | extracted lcvco, loop bench, settling run |
-| Phase step the loop settles from | at least 300 ps | 340.4 ps | 339.9 ps | 340.4 ps | extracted lcvco, loop bench, settling run |
+| Phase error, largest over the last 16 reference cycles | at most 25 ps | 1.54 ps | 0.97 ps | 0.61 ps | extracted lcvco, loop bench, settling run |
+| Phase step the loop settles from | at least 300 ps | 340.6 ps | 340.1 ps | 340.6 ps | extracted lcvco, loop bench, settling run |
 | Feedback edges in the first ten cycles after enabling | exactly 10 | 10 | 10 | 10 | extracted lcvco, loop bench, whole deck |
-| Share of the phase offset removed in those ten cycles | at least 20 % | 60.8 % | 54.0 % | 57.2 % | extracted lcvco, loop bench, whole deck against the settling run's locked phase |
-| Model against transistors, largest difference over the step response | at most 20 % | 13.5 % | 14.1 % | 11.3 % | model and extracted lcvco, loop bench, settling run |
-| Split run, settling run against the whole deck over the first ten cycles | | 1.65 % | 2.18 % | 1.98 % | extracted lcvco, loop bench |
+| Share of the phase offset removed in those ten cycles | at least 20 % | 60.3 % | 53.6 % | 56.9 % | extracted lcvco, loop bench, whole deck against the settling run's locked phase |
+| Model against transistors, largest difference over the step response | at most 20 % | 14.2 % | 15.4 % | 11.8 % | model and extracted lcvco, loop bench, settling run |
+| Split run, settling run against the whole deck over the first ten cycles | | 1.60 % | 2.13 % | 2.00 % | extracted lcvco, loop bench |
 | Supply power, locked | at most 35 mW at tt | 10.8 mW | 8.39 mW | 12.4 mW | extracted lcvco, loop bench, whole deck |
 | Lowest frequency, lowest band, vctrl 0.9 V | at most 4.90 GHz | 4.778 GHz | 4.763 GHz | 4.768 GHz | extracted lcvco, vco bench |
 | Highest frequency, highest band, vctrl 0.3 V | at least 5.10 GHz | 5.349 GHz | 5.403 GHz | 5.270 GHz | extracted lcvco, vco bench |
@@ -47,59 +47,57 @@ run (L), named below the tables, and run (M) gave the same.
 | Sensed common mode per volt of vset, least (own row) | at least 0.5 | 0.82 | 0.55 | 0.93 | extracted lcvco, cmfb bench |
 | VCO pushing, 20 mVpp at 20 MHz (own row) | at most 24 MHz/V | 82.4 MHz/V | 57.4 MHz/V | 106.4 MHz/V | extracted lcvco, cmfb bench, not met |
 | Quadrature error, fixed mismatch seeds 1 to 10 | at most 2 deg | 1.06 to 13.72 deg | | | extracted lcvco, div2 bench, not met |
-| Output-path pushing, phases timed from the tank in the oscillator's run (own row) | at most 30 ps/V | 178.5 ps/V | 847.6 ps/V | 132.0 ps/V | extracted lcvco, model bench, not met |
+| Output-path pushing, phases timed from the tank in the oscillator's run (own row) | at most 30 ps/V | 178.5 ps/V | 848.0 ps/V | 132.0 ps/V | extracted lcvco, model bench, not met |
 | Retiming slack of tspc16, -40 to 105 C (own row) | at least 50 ps | 87.7 ps | 92.1 ps | 64.4 ps | schematic, tspc16 bench |
 | Reference spur | at most -42 dBc at ss | | -87.6 dBc | | extracted lcvco, pump bench |
 | Zero-charge phase, worst over vctrl 0.3 to 0.9 V (own row) | within 10 ps | -9.16 ps | 8.79 ps | -13.19 ps | pump bench (its lock runs hold no lcvco), not met at ff |
 | Phase detector gain, worst over the window (own row) | 0.95 to 1.05 | 1.236 | 1.349 | 1.172 | pump bench, not met |
 | Dummy node from vcp 10 ns after enabling (own row) | at most 20 mV | 6.04 mV | 3.85 mV | 7.89 mV | pump bench |
-| Phase window over the longest locked pulse (own row) | at least 250 ps | 501 ps | 647 ps | 386 ps | pump bench |
+| Phase window over the longest locked pulse (own row) | at least 250 ps | 500 ps | 647 ps | 386 ps | pump bench |
 | Late cycles: locked, reference 1.2 ns ahead, 0.8 ns slip (own rows) | 0 of 15, 5 of 5, 5 of 5 | 0, 5, 5 | 0, 5, 5 | 0, 5, 5 | pump bench |
 | Spread of ib_cp x rppd over -40 to 105 C (own row) | at most 10 % | 0.68 % | 2.39 % | 2.71 % | schematic, bias bench |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 34, 0 | | | RTL and the cycle plant from the extracted lcvco's cases, logic bench, with 9 listed misses |
 | Cold start to lock (stretch row) | at most 20 us | 87.5 us | | | cycle plant, logic bench, not met |
-| Closed-loop bandwidth at 4.90, 5.00 and 5.10 GHz | 2.5 to 6 MHz | 4.87 to 4.97 MHz | 4.99 to 5.29 MHz | 4.61 to 4.70 MHz | model, loop_gain bench on the extracted lcvco |
-| Phase margin at 4.90, 5.00 and 5.10 GHz | at least 50 deg | 53.3 to 55.3 deg | 51.0 to 53.9 deg | 51.9 to 52.1 deg | model, loop_gain bench on the extracted lcvco |
+| Closed-loop bandwidth at 4.90, 5.00 and 5.10 GHz | 2.5 to 6 MHz | 4.84 to 4.96 MHz | 4.99 to 5.29 MHz | 4.63 to 4.71 MHz | model, loop_gain bench on the extracted lcvco |
+| Phase margin at 4.90, 5.00 and 5.10 GHz | at least 50 deg | 53.3 to 55.3 deg | 51.0 to 53.9 deg | 51.9 to 52.0 deg | model, loop_gain bench on the extracted lcvco |
 | Integrated random jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps at ss | 0.71 ps | 0.65 ps | 0.93 ps | model, model bench on the extracted lcvco |
 | Integrated random jitter (stretch row, estimate) | at most 1.2 ps | 0.71 ps | 0.65 ps | 0.93 ps | model, model bench on the extracted lcvco |
-| Deterministic jitter, 20 mVpp at 20 MHz on vdd | at most 2 ps pp | 3.85 ps | 17.24 ps | 3.91 ps | model, model bench on the extracted lcvco, not met |
+| Deterministic jitter, 20 mVpp at 20 MHz on vdd | at most 2 ps pp | 3.86 ps | 17.24 ps | 3.92 ps | model, model bench on the extracted lcvco, not met |
 
 The jitter estimate at the middle target (5.00 GHz) is shared among its sources as follows (model bench on
-the extracted lcvco, run L). The slow bias nodes enter through their frequency sensitivity, read at four
+the extracted lcvco, run O). The slow bias nodes enter through their frequency sensitivity, read at four
 tones each from 2.5 to 40 MHz in one oscillator run at the corner, and only the nodes that act on the tank
 directly are summed.
 
 | Source, rms jitter estimate | tt | ss | ff |
 |---|---|---|---|
-| `vctl`, the common-mode amplifier's output on the foot | 0.437 ps | 0.296 ps | 0.644 ps |
-| top source's gate | 0.285 ps | 0.151 ps | 0.451 ps |
+| `vctl`, the common-mode amplifier's output on the foot | 0.439 ps | 0.294 ps | 0.639 ps |
+| top source's gate | 0.284 ps | 0.152 ps | 0.449 ps |
 | pump | 0.405 ps | 0.472 ps | 0.350 ps |
-| varactor gate bias | 0.121 ps | 0.128 ps | 0.268 ps |
-| loop filter | 0.163 ps | 0.191 ps | 0.136 ps |
+| varactor gate bias | 0.120 ps | 0.123 ps | 0.265 ps |
+| loop filter | 0.162 ps | 0.192 ps | 0.136 ps |
 | reference (assumed -150 dBc/Hz floor) | 0.136 ps | 0.139 ps | 0.135 ps |
-| tank | 0.099 ps | 0.096 ps | 0.117 ps |
+| tank | 0.098 ps | 0.095 ps | 0.117 ps |
 | feedback divider (assumed floor) | 0.066 ps | 0.068 ps | 0.066 ps |
 | varactor well | 0.012 ps | 0.006 ps | 0.021 ps |
-| total | 0.714 ps | 0.648 ps | 0.932 ps |
+| total | 0.715 ps | 0.646 ps | 0.927 ps |
 
-Deterministic jitter is shared among its paths as the VCO 37.4, 8.0 and 53.8 %, the output path 53.7, 88.4
-and 39.3 %, the feedback path 5.6, 2.4 and 3.7 % and `vctrl` 3.3, 1.2 and 3.1 % at tt, ss and ff (model
-bench on the extracted lcvco, run L, shares of the sum of the paths' magnitudes). The output path's
-847.6 ps/V at ss, four times the schematic's, is not traced yet.
+Deterministic jitter is shared among its paths as the VCO 37.4, 8.0 and 53.9 %, the output path 53.7, 88.4
+and 39.3 %, the feedback path 5.7, 2.5 and 3.8 % and `vctrl` 3.3, 1.2 and 3.1 % at tt, ss and ff (model
+bench on the extracted lcvco, run O, shares of the sum of the paths' magnitudes). The output path's
+848.0 ps/V at ss, four times the schematic's, is not traced yet.
 
-Runs: (L) the clean-clone CI run of commit 652d467 (`.ci/run` with an empty HOME, eight cores, nothing
-else running), whose sign-off failed only on the logic bench's new misses and on a pending row that its
-figure had met; the next commit listed those misses and removed that row, changing no circuit, bench
-or model, and its own clean-clone run (M) is recorded below. The loop bench makes the split run: "whole
+Runs: (O) the clean-clone CI run of commit 60be416 (`.ci/run` with an empty HOME, eight cores, nothing
+else running), recorded below. The loop bench makes the split run: "whole
 deck" figures come from the whole transistor deck's first ten reference cycles after enabling, "settling
 run" figures from the run with the oscillator and dividers behavioural and every other block on
 transistors.
 
 | Corner | Band | cm code | icp code | Lock vctrl | KVCO at lock, settled | KVCO in the running loop | Loop bench CPU time |
 |---|---|---|---|---|---|---|---|
-| tt | 4 | 17 | 8 | 0.656 V | -283 MHz/V | -331 MHz/V | 1202 s (L), 985 s (M) |
-| ss | 4 | 22 | 8 | 0.691 V | -274 MHz/V | -312 MHz/V | 1142 s (L), 995 s (M) |
-| ff | 3 | 15 | 8 | 0.719 V | -274 MHz/V | -325 MHz/V | 1326 s (L), 1098 s (M) |
+| tt | 4 | 17 | 8 | 0.656 V | -284 MHz/V | -331 MHz/V | 926 s |
+| ss | 4 | 22 | 8 | 0.692 V | -278 MHz/V | -312 MHz/V | 880 s |
+| ff | 3 | 15 | 8 | 0.719 V | -274 MHz/V | -324 MHz/V | 1044 s |
 
 The loop bench picks the band by a 3-bit successive approximation and the bracketing pair, the
 common-mode code, the pump code by the (code + 10) rule and the lock voltage in one running oscillator,
@@ -110,7 +108,13 @@ lead the feedback edge by 350 ps once the oscillator has settled, enables the pu
 reference cycles. The settling run repeats the step with the oscillator and dividers behavioural, fitted at
 the corner to the whole deck's pre-run frequency, its tuning gain over those ten cycles, its feedback edge
 and the varactors' measured capacitance on vctrl, and runs 1 us. The tank follows the running loop's vctrl
-with 14 to 19 % more gain than the calibration's settled readings give (run L); the cause is not found.
+with 12 to 18 % more gain than the calibration's settled readings give (run O); the cause is not found.
+The loop, loop-gain and model benches share one calibration, one vctrl-capacitance run and one pump run
+for each code at a corner, made by the first bench that asks (`bench/shared.py`; design notes, "Shared
+calibration, vctrl capacitance and pump runs"); in run O the loop bench made each corner's calibration,
+and its CPU time above includes it. The whole deck starts from an operating point that must hold vctrl
+at the lock voltage, and is started again 10 uV higher when ngspice's fallback drops that hold (once at
+tt in run O).
 
 The PFD's `late` output samples `up` and `dn` at the end of a window that an rppd RC sets after each
 reference edge (0.68, 0.88 and 0.52 ns at tt, ss and ff), and the logic counts a cycle with either still
@@ -138,7 +142,7 @@ run (J), with the plan's 1.2 nH coil, and the rest from the runs the design note
 | LVS, Magic and netgen / kit's KLayout deck | match / match | `signoff run`, `make lvs-klayout` |
 | Wiring on tank_p, tank_n | 166.4, 166.1 fF (35.6 fF between them) | extracted layout |
 | Wiring on each output phase | 19.9 to 20.2 fF | extracted layout |
-| Quadrature error, seeds 1 to 10 at tt | 1.06 to 10.69 deg with the 1.2 nH coil (run J), 1.06 to 13.72 deg with the 1.08 nH coil (run M); not met (at most 2 deg) | extracted layout, div2 bench |
+| Quadrature error, seeds 1 to 10 at tt | 1.06 to 10.69 deg with the 1.2 nH coil (run J), 1.06 to 13.72 deg with the 1.08 nH coil (run O); not met (at most 2 deg) | extracted layout, div2 bench |
 | Oscillator against the schematic at tt, every band, 1.2 nH coil | 2.9 to 5.2 % lower; highest band at vctrl 0.3 V 5.058 GHz against 5.10 GHz sought, hence the 1.08 nH coil | extracted layout, `bench.tuning` |
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons and best
@@ -167,44 +171,23 @@ The tests and the whole sign-off on each configuration in `signoff/`, as CI runs
 
     make test
 
-A clean-clone run of `.ci/run` on commit 679bd94 (run M: empty HOME, eight cores, nothing else running),
-the first with the loop's benches on the extracted lcvco, exited 0 in 2443 s (40.7 minutes), within the 45
-minutes that CI may take on eight cores, but used 217.8 CPU-minutes in all (12965 s user and 103 s system
-time by `/usr/bin/time -v`), over the 200 CPU-minutes that it must keep; that budget is open. Both
-configurations gave SIGNOFF OPEN: `signoff/lcvco.toml` passed lock, DRC, LVS, extraction and its fault with
-its quadrature row open, and `signoff/mobiq.toml` took 1515 s in its spec check (30 of 39 items, the rest
-pending) and 786 s in its fault check, which caught three of three faults. The kit's KLayout LVS matched in
-the same run. In the spec check the loop bench took 985, 995 and 1098 s of CPU at tt, ss and ff (818 to 868
-s on the schematic lcvco in run H), the model bench 868, 920 and 883 s and the loop-gain bench 441, 487 and
-557 s, and the filter fault runs the loop-gain bench again at each corner. Its figures equal those of run L
-(commit 652d467, the same way), which exited 2 on the logic bench's four new misses and a pending row that
-its figure had met, and took 2943 s and 258 CPU-minutes. The commit after run M changes only documents and
-the reasons in `signoff/pending`.
+A clean-clone run of `.ci/run` on commit 60be416 (run O: empty HOME, eight cores, nothing else running)
+exited 0 in 2102 s (35.0 minutes) and used 165.4 CPU-minutes in all (9847 s user and 75 s system time by
+`/usr/bin/time -v`), within the 45 minutes on eight cores and the 200 CPU-minutes that CI must keep. Both
+configurations gave SIGNOFF OPEN: `signoff/lcvco.toml` passed lock, DRC, LVS, extraction and its fault
+with its quadrature row open, and `signoff/mobiq.toml` took 1128 s in its spec check (30 of 39 items, the
+rest pending) and 845 s in its fault check, which caught three of three faults. The kit's KLayout LVS
+matched in the same run. In the spec check the loop bench took 926, 880 and 1044 s of CPU at tt, ss and
+ff, making each corner's calibration, the model bench 560, 733 and 731 s and the loop-gain bench 177, 1 and
+32 s, and the div2 bench read each seed's run from lcvco's configuration, which ran first. The filter fault
+runs the loop-gain bench again at each corner on its own patched netlist.
 
-A clean-clone run of `.ci/run` on commit fdec204 (run J: empty HOME, eight cores, nothing else running)
-passed with SIGNOFF OPEN for both configurations in 1904 s (31.7 minutes) and 166.8 CPU-minutes in all
-(9936 s user and 70 s system time by `/usr/bin/time -v`). `signoff/lcvco.toml` passed lock, DRC, LVS,
-extraction and its fault (1 of 1), with its quadrature row open; `signoff/mobiq.toml` took 1227 s in its
-spec check and 560 s in its fault check, caught three of three faults, and printed the figures of run H
-but the quadrature, whose mismatch draws moved when the varactor's bias cap became two MIMs. The kit's
-KLayout LVS matched in the same run. The clean-clone run of commit 9b4e496 (run K, the same way), after
-dead constants were removed and `make layout` took over writing the flattened copy for the KLayout LVS,
-passed the same way in 1885 s (31.4 minutes) and 165.5 CPU-minutes (9862 s user, 66 s system) with the
-same figures. The commit after it changes only this paragraph.
-
-An earlier clean-clone run of `.ci/run` on commit e8dd410 (run H: empty HOME, eight cores, nothing else running)
-passed with SIGNOFF OPEN in 2013 s (33.5 minutes) and 182.1 CPU-minutes in all (10852 s user and 74 s
-system time by `/usr/bin/time -v`), within the 40 minutes on eight cores and the 200 CPU-minutes that CI
-must keep. The spec check took 1407 s and the fault check 596 s, and three of three faults were caught. In
-the spec check the loop bench took 818, 813 and 868 s of CPU at tt, ss and ff, the model bench 751, 859 and
-765 s and the loop-gain bench 385, 525 and 412 s. The filter fault reruns only the loop-gain bench. The
-lock plot is redrawn from this run. The commits after it change documents, the lock plot and the reasons
-in `signoff/pending`, and give the logic testbench one manual start where it had two copies (the logic
-bench then printed the same figures, 520 checks, 0 failures and 5 listed misses, by `signoff sim`).
-The clean-clone run of commit 376da95, the last of those, passed the same way in 1835 s (30.6 minutes)
-and 165.9 CPU-minutes (9886 s user and 66 s system time; spec check 1262 s, fault check 564 s, three of
-three faults caught) and printed the same figures as run H. The commits after it change only documents
-and add a reason to `signoff/pending`.
+Before the benches shared their runs, the clean-clone runs of the same design took 2443 s and 217.8
+CPU-minutes (commit 679bd94, run M) and 2696 s and 243.7 CPU-minutes (commit a0c0c2d), over the budget;
+those commits are not in the history, and their content is part of commit da6c598. The cuts are in the
+design notes ("Shared calibration, vctrl capacitance and pump runs" and the notes after it). With the
+schematic lcvco, runs H (commit e8dd410), J (commit fdec204) and K (commit 9b4e496) took 182.1, 166.8 and
+165.5 CPU-minutes.
 
 Other targets: `make model` (the model bench at `CORNER`), `make loop-gain` (the loop-gain bench at
 `CORNER`), `make pump`, `make paths` and `make retime`
