@@ -617,22 +617,22 @@ present figures, and the bias, preset, comparator and divide-by-2 rows still sta
      - 90.3 / 89.8 / 90.3 mV
      - 95.6 / 94.5 / 93.7 mV
      - 85.0 / 85.4 / 87.6 mV
-     - ``bench/bias_dev.spice``
+     - ``sizing/bias_dev.spice``
    * - Pump current at code 5, up / down, vcp 0.6 V
      - 161.6 / 161.1 uA
      - 151.6 / 152.1 uA
      - 176.3 / 174.5 uA
-     - ``bench/cp_dev.py``
+     - ``sizing/cp_dev.py``
    * - Up/down mismatch at code 5, vcp 0.3 to 0.9 V
      - 3.6 %
      - 3.4 %
      - 4.8 %
-     - ``bench/cp_dev.py``
+     - ``sizing/cp_dev.py``
    * - Shortest up / down pulse, aligned inputs
      - 143 / 172 ps
      - 186 / 226 ps
      - 111 / 130 ps
-     - ``bench/pfd_dev.py``
+     - ``sizing/pfd_dev.py``
    * - Net pump charge a cycle at zero phase error
      - -1.44 fC
      - -1.03 fC
@@ -642,17 +642,17 @@ present figures, and the bias, preset, comparator and divide-by-2 rows still sta
      - 0.456 / 0.631 / 0.809 V
      - 0.418 / 0.598 / 0.779 V
      - 0.497 / 0.665 / 0.839 V
-     - ``bench/preset_dev.spice``
+     - ``sizing/preset_dev.spice``
    * - cm_dac step (first design, 6 mV a code)
      - 5.97 mV
      - 6.10 mV
      - 5.82 mV
-     - ``bench/cm_dac_dev.spice``
+     - ``sizing/cm_dac_dev.spice``
    * - Comparator delay at 1 mV overdrive
      - 327 / 477 ps
      - 497 / 691 ps
      - 223 / 336 ps
-     - ``bench/cm_cmp_dev.spice``
+     - ``sizing/cm_cmp_dev.spice``
    * - Divide-by-2 supply current
      - 1.15 mA
      - 0.74 mA

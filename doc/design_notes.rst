@@ -279,7 +279,7 @@ Dummy node off vcp at the window's ends
 
 Static offset and the detector's gain
    The attempts at pulses of 80 to 130 ps and a gain of 1 within 5 %, in the pump bench and
-   ``bench/pfd_dev.py`` at ss unless named:
+   ``sizing/pfd_dev.py`` at ss unless named:
 
    1. Reset request split into two stacks in opposite order, stronger output NANDs, faster reset delay: ff
       pulses 93 to 96 ps, ss still 160 to 180 ps, and the offset at ss -29, -45 and -68 ps. Reverted.
@@ -855,7 +855,7 @@ flip-flop on ``clk_ref`` has that long for hold.
 Window sizing
    The RC and the slow-input inverter behind it make about 80 % of the window, so the window spreads over
    the corners as the reset pulse does, and the margin is smallest at ff. In a trial deck of five
-   detectors with the pump-gate loads of ``bench/pfd_dev.py`` (working tree of branch pfd), 31 kohm gave
+   detectors with the pump-gate loads of ``sizing/pfd_dev.py`` (working tree of branch pfd), 31 kohm gave
    windows of 0.97, 1.23 and 0.77 ns at tt, ss and ff, and 15 kohm gave 0.61, 0.81 and 0.47 ns with 342 ps
    over the ff pulses. In the pump bench 16.5 kohm left 344 ps over the ff pulse and 124 ps of clearance
    (commit 8b020a5), and 18.5 kohm, the value kept, leaves 386 and 166 ps, so the plan's 0.35 ns over the

@@ -20,7 +20,7 @@ RANGE = (3.6e9, 4.0e9, 4.4e9, 5.0e9, 5.6e9, 6.2e9, 6.8e9)
 
 
 def run(deck, corner, params, extra="", vdd=None):
-    text = (ROOT / "bench" / f"{deck}.spice").read_text()
+    text = (ROOT / "sizing" / f"{deck}.spice").read_text()
     for name, value in params.items():
         text, count = re.subn(rf"(\.param .*\b{name}=)\S+", rf"\g<1>{value}", text)
         if count != 1:
