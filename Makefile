@@ -39,7 +39,7 @@ swap:
 	$(PYTHON) -m bench.behavioural.swap --corner $(CORNER) --edge 150 --stop 0.8e-6
 
 cm-sweep:
-	$(PYTHON) bench/cm_sweep.py --corner $(CORNER)
+	$(PYTHON) sizing/cm_sweep.py --corner $(CORNER)
 
 sizing:
 	$(PYTHON) sizing/gmid.py --corner $(CORNER)

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import cmfb, loop, measure, ngspice, oscillator
+from bench import calibration, cmfb, measure, ngspice, oscillator
 
 VCTRL = (0.3, 0.6, 0.9)
 BANDS = 8
@@ -76,9 +76,9 @@ def source_commit():
 def band_curve(corner_name, band, cm, folder):
     """Settled frequencies of one band at each VCTRL, read in one running oscillator."""
     corner = ngspice.Corner(corner_name, ngspice.CORNERS[corner_name]["vdd"], Path(folder) / f"band{band}")
-    deck = loop.calibration_deck(corner, band, cm, VCTRL[0])
-    with loop.Session(deck, corner.folder, "tune") as session:
-        oscillator = loop.Oscillator(session, corner, band, cm, VCTRL[0])
+    deck = calibration.calibration_deck(corner, band, cm, VCTRL[0])
+    with calibration.Session(deck, corner.folder, "tune") as session:
+        oscillator = calibration.Oscillator(session, corner, band, cm, VCTRL[0])
         return [oscillator.read(band, cm, level)["frequency"] for level in VCTRL]
 
 

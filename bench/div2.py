@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from bench import measure, ngspice, shared
-from bench.paths import PHASES, receiver
+from bench.outputs import PHASES, receiver
 
 BAND = 3
 CM_CODE = 15

@@ -15,10 +15,9 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from bench import measure, ngspice, shared  # noqa: E402
+from bench import calibration, measure, ngspice, oscillator, paths, pump, shared  # noqa: E402
 from bench import noise as noise_bench  # noqa: E402
-from bench import loop as loop_bench  # noqa: E402
-from bench.loop import levels as code_sources, pump_code  # noqa: E402
+from bench.calibration import levels as code_sources, pump_code  # noqa: E402
 from model import noise, ripple  # noqa: E402
 from model.loop import Filter, Loop  # noqa: E402
 from model.netlist import filter_from_netlist  # noqa: E402
@@ -123,8 +122,6 @@ def measure_band(corner, cm, band, volts, curves):
     curves may carry a reader (curves.reader, a callable of band, cm and volts) that reads them in a
     running oscillator; otherwise each point is a run of its own.
     """
-    from bench import oscillator
-
     known = curves.setdefault(band, {})
     missing = [value for value in volts if value not in known]
     if not missing:
@@ -205,8 +202,6 @@ def loops(corner, points, capacitances, pumps, temp=None):
 
 def pump_characterisations(corner, points):
     """The pump measured at each code that the lock points use, one after another in the pump folder."""
-    from bench import pump
-
     return {code: shared.once(corner, "pump", lambda code=code: pump.characterise(corner, code), [code])
             for code in sorted({item["code"] for item in points.values()})}
 
@@ -265,11 +260,11 @@ def print_loops(points, found):
 def trimmed_points(corner, targets=TARGETS):
     """Common-mode code and lock points from the loop bench's calibration at this corner, each target
     in the band that the band search picks for it."""
-    calibration = loop_bench.shared_calibration(corner)
-    cm, levels = calibration["cm"], calibration["levels"]
-    bands = dict(zip(calibration["targets"], calibration["bands"]))
+    found = calibration.shared_calibration(corner)
+    cm, levels = found["cm"], found["levels"]
+    bands = dict(zip(found["targets"], found["bands"]))
     curves = Curves()
-    for item in calibration["readings"]:
+    for item in found["readings"]:
         if item["cm"] == cm:
             curves.setdefault(item["band"], {})[item["vtune"]] = item["frequency"]
 
@@ -284,15 +279,13 @@ def trimmed_points(corner, targets=TARGETS):
     print(f"cm_code = {cm}")
     for name, level in levels.items():
         print(f"preset_{name}_v = {level:.4f}")
-    print(f"tuning_ns = {calibration['calibration_ns']:.1f}")
+    print(f"tuning_ns = {found['calibration_ns']:.1f}")
     return cm, points
 
 
 def submit_loop_parts(pool, corner, cm, points):
     """The vctrl capacitance at each lock point and the pump at each code, as futures, each made by
     the first bench at this corner to ask."""
-    from bench import oscillator
-
     places = lock_places(points)
     return (pool.submit(shared.once, corner, "vctrl_capacitances",
                         lambda: oscillator.vctrl_capacitances(corner, cm, places), [cm, places]),
@@ -312,8 +305,6 @@ def main():
     print(f"netlist: {ngspice.lcvco_source(corner)}")
     temp = ngspice.CORNERS[corner.name]["temp"]
     began = time.monotonic()
-
-    from bench import oscillator, paths
 
     # each part runs in its own folder, one ngspice run a worker; the feedback path needs nothing
     # of the trims, so it runs beside the tuning, and the parts at the lock point run beside each

@@ -12,7 +12,7 @@ import sys
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-from bench import model, ngspice  # noqa: E402
+from bench import model, ngspice, oscillator  # noqa: E402
 
 
 def corner_at(name, temp, folder):
@@ -27,7 +27,6 @@ def main():
     parser.add_argument("--trim-temp", type=float, required=True)
     parser.add_argument("--hold-temp", type=float, required=True)
     args = parser.parse_args()
-    from bench import oscillator
 
     base = ngspice.ROOT / "build" / "model_drift" / f"{args.corner}_{args.trim_temp:g}_to_{args.hold_temp:g}"
     trim = corner_at(args.corner, args.trim_temp, base / "trim")

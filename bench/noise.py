@@ -9,7 +9,7 @@ their frequency sensitivity, measured in the same transient, times their .noise 
 import numpy as np
 
 from bench import measure, ngspice
-from bench.loop import OSCILLATOR, levels as code_sources
+from bench.calibration import OSCILLATOR, levels as code_sources
 
 STEP = 4e-12
 KICKS = 16

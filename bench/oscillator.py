@@ -1,6 +1,6 @@
 """The oscillator at one corner: tuning, common-mode trim, vctrl capacitance and supply pushing.
 
-Its decks take the oscillator alone with the buffers' fronts on its divider (loop.OSCILLATOR), except
+Its decks take the oscillator alone with the buffers' fronts on its divider (calibration.OSCILLATOR), except
 a pushing run that reads the output phases, which takes the whole clockgen.
 """
 
@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import loop, measure, ngspice, paths
+from bench import calibration, measure, ngspice, outputs
 
 STEP = 4e-12
 FREF = 156.25e6
@@ -46,7 +46,7 @@ def vectors(clockgen=None):
     """Saved vectors, with the four output phases when the deck holds clockgen."""
     if clockgen is None:
         return VECTORS
-    return VECTORS.replace("xclk.", "xclk.xosc.") + " " + " ".join(f"v({phase})" for phase in paths.PHASES)
+    return VECTORS.replace("xclk.", "xclk.xosc.") + " " + " ".join(f"v({phase})" for phase in outputs.PHASES)
 
 
 def bits(value, width):
@@ -64,13 +64,13 @@ def netlist(corner, name, ripple_start=None, direct=False, clocked=True, clockge
     if ripple_start is not None:
         supply = f"vsupply vdd 0 dc {vdd} sin({vdd} {RIPPLE_VPP / 2} {RIPPLE_HZ} {ripple_start})"
     if clockgen is None:
-        core, tank = loop.OSCILLATOR, "xclk.tank_p"
+        core, tank = calibration.OSCILLATOR, "xclk.tank_p"
     else:
         core = ["xclk vdd vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div ib_buf0 ib_buf1 ib_buf2 "
                 "ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 div_in vsense vtarget clockgen",
                 *FEEDBACK_LOADS[clockgen], f"vrx vrx 0 {vdd}"]
-        for phase in paths.PHASES:
-            core += paths.receiver(phase)
+        for phase in outputs.PHASES:
+            core += outputs.receiver(phase)
         tank = "xclk.xosc.tank_p"
     lines = [f"clockgen {name}", corner.includes(), supply,
              "vpd pd 0 0",
@@ -265,7 +265,7 @@ def controls(corner, run):
 
 
 def wave_of(t, columns):
-    names = NAMES + paths.PHASES
+    names = NAMES + outputs.PHASES
     if len(columns) not in (len(NAMES), len(names)):
         raise ValueError(f"{len(columns)} columns, need {len(NAMES)} or {len(names)}")
     return dict(t=t, **dict(zip(names, columns)))
@@ -411,8 +411,8 @@ def pushing_run(corner, band, cm, vctrl, runs=None, clockgen=None):
                  swing=tank_swing(t, wave["tank_p"], wave["tank_n"], start))
     if clockgen is not None:
         found["phases"] = {}
-        for name in paths.PHASES:
-            times, delays = paths.tank_delays(edges, measure.crossings(t, wave[name], corner.vdd / 2, 1))
+        for name in outputs.PHASES:
+            times, delays = outputs.tank_delays(edges, measure.crossings(t, wave[name], corner.vdd / 2, 1))
             found["phases"][name] = ripple_phasor(times, delays, start, amplitude, start)
     return found
 
@@ -441,10 +441,10 @@ def vco_pushing(corner, band, cm, vctrl):
 # one running oscillator, stopped, read and altered from Python
 
 # a reading is judged settled as in the loop bench's calibration
-WINDOW, CHECK, DRIFT_LIMIT, LONGEST = loop.WINDOW, loop.CHECK, loop.DRIFT_LIMIT, loop.LONGEST
+WINDOW, CHECK, DRIFT_LIMIT, LONGEST = calibration.WINDOW, calibration.CHECK, calibration.DRIFT_LIMIT, calibration.LONGEST
 
 
-class Session(loop.Session):
+class Session(calibration.Session):
     """The loop bench's pipe session, run on to given times with its own transient."""
 
     def __init__(self, deck, folder, name, step=STEP, longest=5e-6):
@@ -457,7 +457,7 @@ class Session(loop.Session):
         super().run_to(stop, tran or self.tran)
 
 
-window_reading = loop.reading
+window_reading = calibration.reading
 
 
 def settle(session, vectors, read, settled=lambda result: abs(result["drift"]) <= DRIFT_LIMIT):
@@ -466,6 +466,6 @@ def settle(session, vectors, read, settled=lambda result: abs(result["drift"]) <
     Returns read's result there, with the time it took as settled_ns.
     """
     start = session.time
-    stop, result = loop.settle(session, start, session.tran, vectors, read, settled)
+    stop, result = calibration.settle(session, start, session.tran, vectors, read, settled)
     result["settled_ns"] = (stop - start) * 1e9
     return result

@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from bench import measure, ngspice
+from bench import measure, ngspice, oscillator
+from bench.outputs import PHASES, receiver, tank_delays  # noqa: F401
 
 RIPPLE_HZ = 20e6
 RIPPLE_V = 0.01
@@ -34,7 +35,6 @@ LOCK = {"tt": (4, 17, 0.6600), "ss": (4, 22, 0.6982), "ff": (3, 15, 0.7213)}
 
 BUFFERS = (("ib_buf0", "ip", "in", "ck0"), ("ib_buf1", "qp", "qn", "ck90"), ("ib_buf2", "in", "ip", "ck180"),
            ("ib_buf3", "qn", "qp", "ck270"), ("ib_buf4", "ip", "in", "div_in"), ("ib_buf5", "qp", "qn", "dummy_out"))
-PHASES = ("ck0", "ck90", "ck180", "ck270")
 
 
 def ripple_phasor(edges, period, start, frequency=RIPPLE_HZ, amplitude=RIPPLE_V, origin=RIPPLE_START):
@@ -98,36 +98,6 @@ def cubic_crossings(t, v, level):
         low, high = np.where(under, middle, low), np.where(under, high, middle)
     found[inner] = 0.5 * (low + high)
     return found
-
-
-def tank_delays(tank_edges, edges, ratio=2):
-    """Delay in s of each output edge from the tank edge that clocks it, with the output edges' times.
-
-    Every edge is paired with the tank edge nearest to it less the train's mean lag, so that a delay
-    near a whole tank period never wraps. The delay is known modulo the tank period. Successive
-    output edges must take tank edges exactly ratio apart.
-    """
-    tank_edges = np.asarray(measure._vector(tank_edges, "tank edges", minimum=3))
-    edges = np.asarray(measure._vector(edges, "edges", minimum=2))
-    measure._increasing(tank_edges, "tank edges")
-    measure._increasing(edges, "edges")
-    period = float(np.median(np.diff(tank_edges)))
-    edges = edges[(edges > tank_edges[0] + period) & (edges < tank_edges[-1])]
-    if edges.size < 2:
-        raise ValueError(f"{edges.size} output edges inside the tank's edges, need at least 2")
-
-    latest = tank_edges[np.searchsorted(tank_edges, edges) - 1]
-    turn = np.mean(np.exp(2j * np.pi * (edges - latest) / period))
-    if abs(turn) < 0.5:
-        raise ValueError("the output edges hold no steady lag behind the tank")
-    lag = (np.angle(turn) % (2 * np.pi)) / (2 * np.pi) * period
-
-    index = np.clip(np.searchsorted(tank_edges, edges - lag), 1, tank_edges.size - 1)
-    nearer = np.abs(tank_edges[index - 1] - (edges - lag)) < np.abs(tank_edges[index] - (edges - lag))
-    index = index - nearer
-    if np.any(np.diff(index) != ratio):
-        raise ValueError(f"output edges are missing or doubled against {ratio} tank periods")
-    return edges, edges - tank_edges[index]
 
 
 def retime_slack(t, clock, data, first, second, level, settle=0.2):
@@ -210,14 +180,6 @@ def _bias(supply):
             "ib_buf5 bias"]
 
 
-def receiver(node, supply="vrx"):
-    """The serializer's input: a gate on its own supply, with the rest of the 50 fF as wire."""
-    return [f"xrxn{node} rx{node} {node} 0 0 sg13_lv_nmos w=1u l=0.13u",
-            f"xrxp{node} rx{node} {node} {supply} {supply} sg13_lv_pmos w=2u l=0.13u",
-            f"crx{node} rx{node} 0 5f",
-            f"cw{node} {node} 0 45f"]
-
-
 def feedback_deck(corner, stop):
     """The divider and its bias on a quiet supply drive the feedback buffer, whose bias, buffer and tspc16 ripple."""
     vdd = corner.vdd
@@ -248,8 +210,6 @@ def feedback_deck(corner, stop):
 
 def output_path(corner, band, cm, vctrl, clockgen="gates"):
     """The oscillator's pushing run with the whole clockgen, its phases' delay phasors (s/V) from the tank among its figures."""
-    from bench import oscillator
-
     return oscillator.pushing_run(corner, band, cm, vctrl, clockgen=clockgen)
 
 

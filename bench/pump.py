@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from bench import measure, ngspice
-from bench.loop import oscillator_runs
+from bench.calibration import oscillator_runs
 
 FREF = 156.25e6
 PERIOD = 1 / FREF

@@ -637,7 +637,7 @@ present figures, and the bias, preset, comparator and divide-by-2 rows still sta
      - -1.44 fC
      - -1.03 fC
      - -2.37 fC
-     - ``bench/cp_lock.py``
+     - ``sizing/cp_lock.py``
    * - Preset lo / mid / hi
      - 0.456 / 0.631 / 0.809 V
      - 0.418 / 0.598 / 0.779 V

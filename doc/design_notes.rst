@@ -13,7 +13,7 @@ Replica and tank common mode apart by 40 mV
    of the replica now match the core's.
 
 Tank common mode moves about twice as far as vset
-   ``bench/cm_sweep.py`` at tt showed the sensed tank common mode rising 1.8 to 2.5 times the ``vset`` step,
+   ``sizing/cm_sweep.py`` at tt showed the sensed tank common mode rising 1.8 to 2.5 times the ``vset`` step,
    because the core foot's average voltage under a large swing moves more than the replica foot's for the
    same ``vctl``. A filter capacitor on the foot and a lower current changed nothing. With the first
    ``cm_dac`` (6 mV a code, centred 60 mV above ``vtarget``) the trim point fell at code 8 and the tank ran out
@@ -65,7 +65,7 @@ Charge stolen from vcp in lock
    At the start of a pulse the complement switched before the true output, so both switches of a pair were
    off and the source node shared about 12 fC with ``vcp`` every cycle. The dummy-side signals are now gated
    by a lighter-loaded copy of the same phase, and the up and down widths are balanced against the switch
-   thresholds. The net charge at zero phase error is now -1.4 fC at tt (``bench/cp_lock.py``), about 7 ps of
+   thresholds. The net charge at zero phase error is now -1.4 fC at tt (``sizing/cp_lock.py``), about 7 ps of
    static offset.
 
 NMOS sink output conductance

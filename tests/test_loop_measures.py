@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import loop, ngspice  # noqa: E402
+from bench import calibration, loop, ngspice  # noqa: E402
 
 PERIOD = 1 / 156.25e6
 ENABLE = 100e-9
@@ -22,19 +22,19 @@ def tank(first, second, stop=20e-9, split=15e-9, step=2e-12):
 
 def test_reading_gives_frequency_and_rising_drift():
     t, p, n = tank(5.000e9, 5.002e9)
-    frequency, drift = loop.reading(t, p, n, 20e-9, window=10e-9)
+    frequency, drift = calibration.reading(t, p, n, 20e-9, window=10e-9)
     assert frequency == pytest.approx(5.001e9, abs=0.1e6)
     assert drift == pytest.approx(2e6, abs=0.1e6)
 
 
 def test_reading_gives_falling_drift():
     t, p, n = tank(5.002e9, 5.000e9)
-    assert loop.reading(t, p, n, 20e-9, window=10e-9)[1] == pytest.approx(-2e6, abs=0.1e6)
+    assert calibration.reading(t, p, n, 20e-9, window=10e-9)[1] == pytest.approx(-2e6, abs=0.1e6)
 
 
 def test_settled_tank_has_no_drift():
     t, p, n = tank(4.97e9, 4.97e9)
-    frequency, drift = loop.reading(t, p, n, 20e-9, window=10e-9)
+    frequency, drift = calibration.reading(t, p, n, 20e-9, window=10e-9)
     assert frequency == pytest.approx(4.97e9, rel=1e-5)
     assert abs(drift) < 0.05e6
 
@@ -42,9 +42,9 @@ def test_settled_tank_has_no_drift():
 def test_reading_outside_the_waveform_fails():
     t, p, n = tank(5e9, 5e9)
     with pytest.raises(ValueError):
-        loop.reading(t, p, n, 25e-9, window=10e-9)
+        calibration.reading(t, p, n, 25e-9, window=10e-9)
     with pytest.raises(ValueError):
-        loop.reading(t[:10], p[:10], n[:10], 20e-9, window=10e-9)
+        calibration.reading(t[:10], p[:10], n[:10], 20e-9, window=10e-9)
 
 
 # band search
@@ -60,7 +60,7 @@ def bands(top=5.3e9, step=0.07e9):
 
 def test_band_search_picks_the_nearer_bracketing_band():
     frequency_at, calls = bands()
-    band, found = loop.band_search(frequency_at, 5.00e9)
+    band, found = calibration.band_search(frequency_at, 5.00e9)
     assert band == 4
     assert calls == [4, 6, 5]
     assert found[5] == pytest.approx(4.95e9)
@@ -68,28 +68,28 @@ def test_band_search_picks_the_nearer_bracketing_band():
 
 def test_band_search_nearer_from_the_other_side():
     frequency_at, calls = bands()
-    band, _ = loop.band_search(frequency_at, 4.97e9)
+    band, _ = calibration.band_search(frequency_at, 4.97e9)
     assert band == 5
     assert len(calls) == 3
 
 
 def test_band_search_reads_band_zero_when_it_is_not_a_trial():
     frequency_at, calls = bands()
-    band, _ = loop.band_search(frequency_at, 5.28e9)
+    band, _ = calibration.band_search(frequency_at, 5.28e9)
     assert band == 0
     assert calls == [4, 2, 1, 0]
 
 
 def test_band_search_stops_at_the_lowest_band():
     frequency_at, calls = bands()
-    band, _ = loop.band_search(frequency_at, 4.0e9)
+    band, _ = calibration.band_search(frequency_at, 4.0e9)
     assert band == 7
     assert calls == [4, 6, 7]
 
 
 def test_band_search_rejects_a_garbled_reading():
     with pytest.raises(ValueError):
-        loop.band_search(lambda band: float("nan"), 5e9)
+        calibration.band_search(lambda band: float("nan"), 5e9)
 
 
 # lock point
@@ -100,7 +100,7 @@ def curve(v):
 
 def test_lock_point_on_a_quadratic():
     points = [(v, curve(v)) for v in (0.81, 0.45, 0.63)]
-    vlock, slope, frequency = loop.lock_point(points, 5.1e9)
+    vlock, slope, frequency = calibration.lock_point(points, 5.1e9)
     expected = 0.4 + (-3.3e8 + np.sqrt(3.3e8 ** 2 + 4 * 1e8 * 1e8)) / (2 * 1e8)
     assert vlock == pytest.approx(expected, abs=1e-6)
     assert slope == pytest.approx(-3.3e8 - 2e8 * (expected - 0.4), rel=1e-4)
@@ -108,29 +108,29 @@ def test_lock_point_on_a_quadratic():
 
 
 def test_lock_point_on_a_line_and_beyond_it():
-    vlock, slope, frequency = loop.lock_point([(0.4, 5.1e9), (0.8, 4.98e9)], 5.0e9)
+    vlock, slope, frequency = calibration.lock_point([(0.4, 5.1e9), (0.8, 4.98e9)], 5.0e9)
     assert slope == pytest.approx(-3e8)
     assert vlock == pytest.approx(0.4 + 0.1 / 0.3)
-    vlock, _, frequency = loop.lock_point([(0.4, 5.1e9), (0.6, 5.04e9)], 5.0e9)
+    vlock, _, frequency = calibration.lock_point([(0.4, 5.1e9), (0.6, 5.04e9)], 5.0e9)
     assert vlock == pytest.approx(0.6 + 0.04 / 0.3)
     assert frequency == pytest.approx(5.0e9)
 
 
 def test_lock_point_clips_to_the_window():
-    vlock, _, frequency = loop.lock_point([(0.4, 5.1e9), (0.8, 4.98e9)], 4.7e9)
+    vlock, _, frequency = calibration.lock_point([(0.4, 5.1e9), (0.8, 4.98e9)], 4.7e9)
     assert vlock == 0.95
     assert frequency == pytest.approx(4.98e9 - 3e8 * 0.15)
 
 
 def test_lock_point_rejects_a_rising_curve_and_garbled_readings():
     with pytest.raises(ValueError):
-        loop.lock_point([(0.4, 4.9e9), (0.8, 5.1e9)], 5e9)
+        calibration.lock_point([(0.4, 4.9e9), (0.8, 5.1e9)], 5e9)
     with pytest.raises(ValueError):
-        loop.lock_point([(0.4, 5.1e9), (0.4, 4.9e9)], 5e9)
+        calibration.lock_point([(0.4, 5.1e9), (0.4, 4.9e9)], 5e9)
     with pytest.raises(ValueError):
-        loop.lock_point([(0.4, float("nan")), (0.8, 4.9e9)], 5e9)
+        calibration.lock_point([(0.4, float("nan")), (0.8, 4.9e9)], 5e9)
     with pytest.raises(ValueError):
-        loop.lock_point([(0.4, 5.1e9)], 5e9)
+        calibration.lock_point([(0.4, 5.1e9)], 5e9)
 
 
 # phase step placement
@@ -416,7 +416,7 @@ c1 b 0 10f
 
 
 def test_session_moves_an_edge_between_stops(tmp_path):
-    with loop.Session(DECK, tmp_path, "rc") as session:
+    with calibration.Session(DECK, tmp_path, "rc") as session:
         session.run_to(10e-9, "tran 1p 30n 0 1p")
         t, (a,) = session.table(["v(a)"])
         assert t[-1] == pytest.approx(10e-9)
@@ -429,7 +429,7 @@ def test_session_moves_an_edge_between_stops(tmp_path):
 
 def test_session_fails_on_an_ngspice_error(tmp_path):
     with pytest.raises(ngspice.SimulationError):
-        with loop.Session(DECK, tmp_path, "rc") as session:
+        with calibration.Session(DECK, tmp_path, "rc") as session:
             session("nonsense 3")
 
 
@@ -518,21 +518,13 @@ def test_model_response_passes_the_measured_blocks(monkeypatch, tmp_path):
         seen["corner"] = corner
         return Filter(9e3, 28e-12, 0.6e-12, 20e3, 0.2e-12)
 
-    model = types.ModuleType("model")
-    model.loop = types.ModuleType("model.loop")
-    model.loop.Filter, model.loop.Loop = Filter, Loop
-    model.netlist = types.ModuleType("model.netlist")
-    model.netlist.filter_from_netlist = filter_from_netlist
     pump = types.ModuleType("bench.pump")
     pump.characterise = characterise
     oscillator = types.ModuleType("bench.oscillator")
     oscillator.vctrl_capacitance = vctrl_capacitance
-    for name, module in (("model", model), ("model.loop", model.loop), ("model.netlist", model.netlist), ("bench.pump", pump),
-                         ("bench.oscillator", oscillator)):
-        monkeypatch.setitem(sys.modules, name, module)
-    import bench
-    monkeypatch.setattr(bench, "pump", pump, raising=False)
-    monkeypatch.setattr(bench, "oscillator", oscillator, raising=False)
+    for name, stand_in in (("Filter", Filter), ("Loop", Loop), ("filter_from_netlist", filter_from_netlist),
+                           ("pump", pump), ("oscillator", oscillator)):
+        monkeypatch.setattr(loop, name, stand_in)
 
     monkeypatch.setattr(loop.shared, "FOLDER", tmp_path / "shared")
     corner = ngspice.Corner("tt", 1.2, tmp_path)
@@ -553,29 +545,29 @@ def test_model_response_passes_the_measured_blocks(monkeypatch, tmp_path):
 
 def test_common_mode_code_from_one_reading():
     # 36 mV high at code 15 is five codes at 7.2 mV a code
-    assert loop.common_mode_code([dict(cm=15, cm_error=36e-3)], slope=7.2e-3) == 10
-    assert loop.common_mode_code([dict(cm=15, cm_error=-36e-3)], slope=7.2e-3) == 20
+    assert calibration.common_mode_code([dict(cm=15, cm_error=36e-3)], slope=7.2e-3) == 10
+    assert calibration.common_mode_code([dict(cm=15, cm_error=-36e-3)], slope=7.2e-3) == 20
 
 
 def test_common_mode_code_from_two_readings_in_either_order():
     low, high = dict(cm=10, cm_error=-20e-3), dict(cm=15, cm_error=30e-3)
-    assert loop.common_mode_code([high, low]) == 12
-    assert loop.common_mode_code([low, high]) == 12
+    assert calibration.common_mode_code([high, low]) == 12
+    assert calibration.common_mode_code([low, high]) == 12
 
 
 def test_common_mode_code_rejects_a_falling_or_garbled_sense():
     with pytest.raises(ValueError):
-        loop.common_mode_code([dict(cm=10, cm_error=20e-3), dict(cm=15, cm_error=-30e-3)])
+        calibration.common_mode_code([dict(cm=10, cm_error=20e-3), dict(cm=15, cm_error=-30e-3)])
     with pytest.raises(ValueError):
-        loop.common_mode_code([dict(cm=15, cm_error=float("nan"))])
+        calibration.common_mode_code([dict(cm=15, cm_error=float("nan"))])
     with pytest.raises(ValueError):
-        loop.common_mode_code([dict(cm=15, cm_error=1e-3), dict(cm=15, cm_error=2e-3)])
+        calibration.common_mode_code([dict(cm=15, cm_error=1e-3), dict(cm=15, cm_error=2e-3)])
     with pytest.raises(ValueError):
-        loop.common_mode_code([])
+        calibration.common_mode_code([])
 
 
 def test_session_restart_starts_a_new_transient(tmp_path):
-    with loop.Session(DECK, tmp_path, "rc") as session:
+    with calibration.Session(DECK, tmp_path, "rc") as session:
         session.run_to(10e-9, "tran 1p 30n 0 1p")
         session.restart()
         session("alter @vref[pulse] = [ 0 1 0.5n 20p 20p 2n 5n ]")

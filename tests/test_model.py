@@ -443,7 +443,7 @@ def test_sine_phasor_against_the_ripple():
 
 
 def test_pump_code_rule():
-    from bench.loop import GAIN_TARGET, pump_code
+    from bench.calibration import GAIN_TARGET, pump_code
     assert pump_code(GAIN_TARGET / 15) == 5
     assert pump_code(GAIN_TARGET / 10) == 0
     assert pump_code(GAIN_TARGET / 25) == 15
@@ -588,6 +588,8 @@ def fake_oscillator(monkeypatch):
     module.tuning = fake.tuning
     monkeypatch.setitem(sys.modules, "bench.oscillator", module)
     monkeypatch.setattr(bench, "oscillator", module, raising=False)
+    from bench import model
+    monkeypatch.setattr(model, "oscillator", module)
     return fake
 
 
@@ -599,7 +601,7 @@ def test_band_choice_is_the_nearest_at_mid(fake_oscillator, target, band):
 
 
 def test_lock_points_apply_the_trim_and_reuse_runs(fake_oscillator):
-    from bench.loop import GAIN_TARGET
+    from bench.calibration import GAIN_TARGET
     from bench.model import lock_points
     levels = dict(lo=0.42, mid=0.6, hi=0.78)
     curves = {}
@@ -689,17 +691,17 @@ def calibration_readings(bands, cm=15, levels=(0.42, 0.6, 0.78)):
 
 
 def test_trimmed_points_take_the_calibration_bands(monkeypatch):
-    from bench import loop, model
+    from bench import calibration, model
     levels = dict(lo=0.42, mid=0.6, hi=0.78)
-    calibration = dict(cm=15, levels=levels, targets=[5.0e9, 4.9e9, 5.1e9], bands=[3, 4, 1],
+    found = dict(cm=15, levels=levels, targets=[5.0e9, 4.9e9, 5.1e9], bands=[3, 4, 1],
                        readings=calibration_readings([1, 3, 4]), calibration_ns=123.0)
-    monkeypatch.setattr(loop, "shared_calibration", lambda corner: calibration)
+    monkeypatch.setattr(calibration, "shared_calibration", lambda corner: found)
     cm, points = model.trimmed_points(None)
     assert cm == 15
     assert [points[target]["band"] for target in (4.9e9, 5.0e9, 5.1e9)] == [4, 3, 1]
     spread = 300e6 * 0.36
     assert points[5.0e9]["spread"] == pytest.approx(spread)
-    assert points[5.0e9]["code"] == loop.pump_code(spread)
+    assert points[5.0e9]["code"] == calibration.pump_code(spread)
     # band 3 gives 4.99 GHz at 0.6 V, so 5.0 GHz lies about 33 mV lower on its falling curve
     assert points[5.0e9]["vlock"] == pytest.approx(0.6 - 10e6 / 300e6, abs=1e-3)
     # the reading at the other common-mode code is left out
@@ -707,14 +709,14 @@ def test_trimmed_points_take_the_calibration_bands(monkeypatch):
 
 
 def test_trimmed_points_fail_on_a_band_the_calibration_did_not_read(monkeypatch):
-    from bench import loop, model
+    from bench import calibration, model
     levels = dict(lo=0.42, mid=0.6, hi=0.78)
-    calibration = dict(cm=15, levels=levels, targets=[5.0e9, 4.9e9, 5.1e9], bands=[3, 4, 1],
+    found = dict(cm=15, levels=levels, targets=[5.0e9, 4.9e9, 5.1e9], bands=[3, 4, 1],
                        readings=calibration_readings([1, 3]), calibration_ns=123.0)
-    monkeypatch.setattr(loop, "shared_calibration", lambda corner: calibration)
+    monkeypatch.setattr(calibration, "shared_calibration", lambda corner: found)
     with pytest.raises(ValueError, match="band 4"):
         model.trimmed_points(None)
-    calibration["targets"] = [5.0e9]
-    calibration["bands"] = [3]
+    found["targets"] = [5.0e9]
+    found["bands"] = [3]
     with pytest.raises(ValueError, match="no band"):
         model.trimmed_points(None)
