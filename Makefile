@@ -15,7 +15,7 @@ setup:
 
 loop: setup drawn
 	$(DRAWN) $(PYTHON) -m bench.loop --corner $(CORNER)
-	$(DRAWN) $(PYTHON) -m bench.plots lock build/loop/$(CORNER) --output build/loop/$(CORNER)/lock.png
+	$(DRAWN) $(PYTHON) -m bench.plots lock build/loop/$(CORNER) --output build/loop/$(CORNER)/lock.png --run "make loop at $(CORNER)"
 
 test: unit lvs-klayout signoff
 
@@ -45,11 +45,12 @@ sizing:
 	$(PYTHON) sizing/gmid.py --corner $(CORNER)
 
 tuning: drawn
-	$(DRAWN) $(PYTHON) -m bench.tuning
+	for corner in tt ss ff; do $(DRAWN) $(PYTHON) -m bench.tuning --corner $$corner || exit 1; done
 
+# the lock and phase-noise plots are drawn from a sign-off run's folders (README, "Plots")
 plots: tuning
-	$(PYTHON) -m bench.plots tuning build/tuning/tuning_tt.txt
-	$(PYTHON) -m bench.plots lock build/loop/tt
+	$(PYTHON) -m bench.plots tuning build/tuning/tuning_tt.txt build/tuning/tuning_ss.txt build/tuning/tuning_ff.txt \
+		--output doc/tuning.png --run "make tuning"
 
 logic: setup
 	$(PYTHON) -m bench.logic

@@ -345,6 +345,11 @@ def main():
     # random jitter estimate at the middle target
     sources, jitter, total = noise.budget(loop, NOISE_FREQUENCIES, spectra["carrier"], spectra["frequency_noise"],
                                           spectra["tank"], spectra["pump"], temp)
+    names = sorted(sources)
+    np.savetxt(corner.folder / "phase_noise.txt",
+               np.column_stack([NOISE_FREQUENCIES] + [sources[name] for name in names]),
+               header=f"frequency_hz {' '.join(names)}; carrier_hz {spectra['carrier']:.6e}; output timing noise "
+                      f"(s^2/Hz) by source, model estimate; lcvco: {ngspice.netlist_label(corner.cells)}")
     print_sensitivities(spectra["slow"], spectra["swing"])
     for name, value in jitter.items():
         print(f"jitter_{name}_ps = {value * 1e12:.4f}")

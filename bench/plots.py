@@ -1,4 +1,4 @@
-"""The datasheet's plots: lock transient and tuning curves."""
+"""The datasheet's plots: lock transient, tuning curves at each corner and phase noise by source."""
 
 import argparse
 from pathlib import Path
@@ -10,6 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from bench import measure  # noqa: E402
+from model.noise import dbc_from_timing  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -27,7 +28,7 @@ def netlist(path):
     return first.split("; lcvco: ", 1)[1].strip()
 
 
-def lock(folder, output):
+def lock(folder, output, run):
     folder = Path(folder)
     table = measure.read_table(folder / "settling.txt")
     errors = np.loadtxt(folder / "phase_error.txt")
@@ -48,37 +49,79 @@ def lock(folder, output):
     bottom.set_xlabel("time after the first reference edge with the pump on (ns)")
     top.set_title(f"split run at tt, 350 ps reference step (lcvco: {netlist(folder / 'phase_error.txt')})",
                   fontsize=10)
-    footer(figure, "loop bench at tt")
+    footer(figure, run)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(output, dpi=90)
 
 
-def tuning(table_path, output):
-    rows = np.loadtxt(table_path, ndmin=2)
+def tuning(tables, output, run):
+    """Every band's curve at each corner, one panel a corner, from bench.tuning's tables."""
+    figure, axes = plt.subplots(1, len(tables), figsize=(4 * len(tables), 4), sharey=True, squeeze=False)
+    for axis, path in zip(axes[0], tables):
+        corner = Path(path).stem.split("_")[-1]
+        rows = np.loadtxt(path, ndmin=2)
+        if rows.shape[1] != 3:
+            raise ValueError(f"{path} holds {rows.shape[1]} columns, not band, vctrl and frequency")
+        for band in sorted(set(rows[:, 0].astype(int))):
+            chosen = rows[rows[:, 0] == band]
+            axis.plot(chosen[:, 1], chosen[:, 2] / 1e9, "o-", markersize=3, label=f"band {band}")
+        axis.axhspan(4.9, 5.1, color="0.9")
+        axis.axvspan(0.3, 0.9, color="0.95")
+        axis.set_xlabel("vctrl (V)")
+        axis.set_title(f"{corner} (lcvco: {netlist(path)})", fontsize=9)
+    axes[0][0].set_ylabel("frequency (GHz)")
+    axes[0][-1].legend(fontsize=7, ncol=2)
+    footer(figure, run)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(output, dpi=80)
+
+
+def phase_noise_table(path):
+    """Offset frequencies, the carrier and each source's output timing noise (s^2/Hz) from the model bench's table."""
+    lines = Path(path).read_text().splitlines()
+    first = lines[0] if lines else ""
+    if not first.startswith("# frequency_hz ") or "; carrier_hz " not in first:
+        raise ValueError(f"{path} is not the model bench's phase-noise table")
+    names = first[2:].split(";")[0].split()[1:]
+    carrier = measure._number(float(first.split("; carrier_hz ")[1].split(";")[0]), "carrier")
+    rows = np.loadtxt(path, ndmin=2)
+    if rows.shape[1] != len(names) + 1 or not np.all(np.isfinite(rows)) or np.any(rows[:, 1:] < 0):
+        raise ValueError(f"{path} holds {rows.shape[1]} columns for {len(names)} sources, or bad values")
+    return rows[:, 0], carrier, dict(zip(names, rows[:, 1:].T))
+
+
+def phase_noise(path, output, run):
+    """Single-sideband phase noise at the oscillator's carrier, by source and in all, from the model."""
+    frequency, carrier, sources = phase_noise_table(path)
     figure, axis = plt.subplots(figsize=(6, 4))
-    for band in sorted(set(rows[:, 0].astype(int))):
-        chosen = rows[rows[:, 0] == band]
-        axis.plot(chosen[:, 1], chosen[:, 2] / 1e9, "o-", markersize=3, label=f"band {band}")
-    axis.axhspan(4.9, 5.1, color="0.9")
-    axis.axvspan(0.3, 0.9, color="0.95")
-    axis.set_xlabel("vctrl (V)")
-    axis.set_ylabel("frequency (GHz)")
-    axis.set_title(f"tuning curves, tt (lcvco: {netlist(table_path)})")
-    axis.legend(fontsize=7, ncol=2)
-    footer(figure, "make tuning at tt")
+    for name, psd in sorted(sources.items(), key=lambda item: -np.max(item[1])):
+        axis.semilogx(frequency, dbc_from_timing(psd, carrier), linewidth=1, label=name)
+    axis.semilogx(frequency, dbc_from_timing(sum(sources.values()), carrier), "k", linewidth=1.8, label="total")
+    axis.axvspan(1e4, 4e7, color="0.95")
+    axis.set_ylim(-170, -60)
+    axis.set_xlabel("offset from the carrier (Hz)")
+    axis.set_ylabel(f"L(f) at {carrier / 1e9:.2f} GHz (dBc/Hz)")
+    axis.set_title(f"phase noise by source at ss, estimate from the loop model (lcvco: {netlist(path)})", fontsize=8)
+    axis.legend(fontsize=6, ncol=2)
+    footer(figure, run)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(output, dpi=90)
+    figure.savefig(output, dpi=80)
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=["lock", "tuning"])
-    parser.add_argument("source")
-    parser.add_argument("--output")
+    parser.add_argument("kind", choices=["lock", "tuning", "noise"])
+    parser.add_argument("sources", nargs="+")
+    parser.add_argument("--output", required=True)
+    parser.add_argument("--run", required=True, help="the run that made the sources, for the plot's footer")
     args = parser.parse_args()
-    output = args.output or ROOT / "doc" / f"{args.kind}_tt.png"
-    (lock if args.kind == "lock" else tuning)(args.source, output)
-    print(f"wrote {output}")
+    if args.kind == "lock":
+        lock(args.sources[0], args.output, args.run)
+    elif args.kind == "tuning":
+        tuning(args.sources, args.output, args.run)
+    else:
+        phase_noise(args.sources[0], args.output, args.run)
+    print(f"wrote {args.output}")
 
 
 if __name__ == "__main__":

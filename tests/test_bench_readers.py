@@ -165,3 +165,46 @@ def test_netlist_label_tells_a_flat_lcvco_from_the_schematic(tmp_path):
     flat.write_text("* no lcvco here\n")
     with pytest.raises(ValueError, match="no subcircuit lcvco"):
         ngspice.netlist_label(flat)
+
+
+# the model bench's phase-noise table, as the plot reads it
+
+def noise_table(path, header=None, rows=None):
+    from model.noise import timing_from_dbc
+    frequency = np.array([1e4, 1e5, 1e6])
+    # -100 dBc/Hz of the tank and -120 dBc/Hz of the pump at 5 GHz
+    tank, pump = timing_from_dbc(np.full(3, -100.0), 5e9), timing_from_dbc(np.full(3, -120.0), 5e9)
+    header = header or "frequency_hz pump tank; carrier_hz 5.000000e+09; output timing noise; lcvco: extracted layout"
+    np.savetxt(path, rows if rows is not None else np.column_stack([frequency, pump, tank]), header=header)
+    return path
+
+
+def test_phase_noise_table_gives_each_source_back(tmp_path):
+    from bench import plots
+    from model.noise import dbc_from_timing
+    frequency, carrier, sources = plots.phase_noise_table(noise_table(tmp_path / "noise.txt"))
+    assert carrier == 5e9 and list(frequency) == [1e4, 1e5, 1e6]
+    assert dbc_from_timing(sources["tank"], carrier) == pytest.approx([-100.0] * 3, abs=1e-9)
+    assert dbc_from_timing(sources["pump"], carrier) == pytest.approx([-120.0] * 3, abs=1e-9)
+    # at 2.5 GHz the same timing noise reads 6.02 dB lower
+    assert dbc_from_timing(sources["tank"], carrier / 2) == pytest.approx([-106.0206] * 3, abs=1e-3)
+
+
+def test_phase_noise_table_refuses_a_garbled_table(tmp_path):
+    from bench import plots
+    with pytest.raises(ValueError, match="not the model bench"):
+        plots.phase_noise_table(noise_table(tmp_path / "a.txt", header="frequency pump tank"))
+    with pytest.raises(ValueError, match="columns"):
+        plots.phase_noise_table(noise_table(tmp_path / "b.txt", rows=np.ones((3, 2))))
+    with pytest.raises(ValueError, match="columns"):
+        plots.phase_noise_table(noise_table(tmp_path / "c.txt", rows=-np.ones((3, 3))))
+    with pytest.raises(FileNotFoundError):
+        plots.phase_noise_table(tmp_path / "missing.txt")
+
+
+def test_tuning_plot_needs_three_columns(tmp_path):
+    from bench import plots
+    path = tmp_path / "tuning_ss.txt"
+    np.savetxt(path, np.ones((4, 2)), header="band vctrl_v; lcvco: extracted layout")
+    with pytest.raises(ValueError, match="columns"):
+        plots.tuning([path], tmp_path / "out.png", "test")
