@@ -8,7 +8,7 @@ JOBS ?= 8
 CELLS ?= analog/cells_drawn.spice
 DRAWN = MOBIQ_CELLS=$(abspath $(CELLS))
 
-.PHONY: setup loop test unit signoff drawn layout layout-plot lvs-klayout behavioural swap cm-sweep sizing tuning plots logic plant-cases model loop-gain model-r1 model-r4 quadrature paths retime buffer-match crossings pump clean
+.PHONY: setup loop test unit signoff drawn layout layout-plot lvs-klayout behavioural swap cm-sweep sizing tuning plots logic flow flow-plot plant-cases model loop-gain model-r1 model-r4 quadrature paths retime buffer-match crossings pump clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -54,6 +54,13 @@ plots: tuning
 
 logic: setup
 	$(PYTHON) -m bench.logic
+
+# the stock OpenROAD flow on mobiq_ctrl, run under build/flow
+flow:
+	$(PYTHON) -m flow.bench
+
+flow-plot: flow
+	$(PYTHON_EXE) flow/plot.py build/flow/results/ihp-sg13g2/mobiq_ctrl/base/6_final.gds doc/flow_routed.png
 
 plant-cases: drawn
 	$(DRAWN) $(PYTHON) -m bench.cases
