@@ -518,6 +518,40 @@ after the last late cycle, ``lol`` must stay low for one edge and must rise with
      - pass
      - lock 1144 to 1160 cycles after the first added edge, ``lol`` 8 cycles after the first of three
 
+The logic is placed and routed by the kit's stock OpenROAD flow for ihp-sg13g2 (``flow/``, ``python3 -m
+flow.bench``), timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with a 5 % derate.
+``clk_ref`` and ``fb_clk`` are constrained at 159.4 MHz, the top of the reference range. The only crossing
+from ``fb_clk`` is the Gray count into the synchroniser's first stage, held to one period with no hold
+check, ``cm_hi`` is asynchronous and read by its sampling register alone, and ``late`` is a ``clk_ref``
+input, since the PFD holds it to the next reference edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Slow
+     - Fast
+   * - Setup slack after routing
+     - at least 0 ns
+     - 0.366 ns
+     - 1.698 ns
+   * - Hold slack after routing
+     - at least 0 ns
+     - 0.098 ns
+     - 0.052 ns
+   * - Violations left by the router
+     - 0
+     - 0
+     -
+   * - Core area, standard cells without fill
+     -
+     - 94940 um2, 3062 cells
+     -
+
+The figures are from ``signoff sim signoff/mobiq.toml flow`` on the tree that became commit d24991e (the
+flow gives the same routed block on every run). ``doc/flow_routed.png`` shows the routed block.
+
 Drawn lcvco
 -----------
 

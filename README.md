@@ -58,6 +58,7 @@ run (O), named below the tables.
 | Spread of ib_cp x rppd over -40 to 105 C (own row) | at most 10 % | 0.68 % | 2.39 % | 2.71 % | schematic, bias bench |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 34, 0 | | | RTL and the cycle plant from the extracted lcvco's cases, logic bench, with 9 listed misses |
 | Cold start to lock (stretch row) | at most 20 us | 87.5 us | | | cycle plant, logic bench, not met |
+| Control logic after routing: setup slack, hold slack, router violations | at least 0 ns, 0 ns, exactly 0 | 0.366 ns, 0.052 ns, 0 (slow and fast Liberty) | | | OpenROAD flow, flow bench |
 | Closed-loop bandwidth at 4.90, 5.00 and 5.10 GHz | 2.5 to 6 MHz | 4.84 to 4.96 MHz | 4.99 to 5.29 MHz | 4.63 to 4.71 MHz | model, loop_gain bench on the extracted lcvco |
 | Phase margin at 4.90, 5.00 and 5.10 GHz | at least 50 deg | 53.3 to 55.3 deg | 51.0 to 53.9 deg | 51.9 to 52.0 deg | model, loop_gain bench on the extracted lcvco |
 | Integrated random jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps at ss | 0.71 ps | 0.65 ps | 0.93 ps | model, model bench on the extracted lcvco |
@@ -195,7 +196,8 @@ Other targets: `make model` (the model bench at `CORNER`), `make loop-gain` (the
 (the logic bench), `make plant-cases` (the plant's inputs in `tests/cases/` from transistor runs),
 `make model-r1` and `make model-r4` (codes held across temperature), `make crossings` (each block's bench at
 the crossings of the corners), `make behavioural` and `make swap` (the loop with behavioural blocks),
-`make cm-sweep`, `make tuning`, `make plots` and `make sizing`. The tools are ngspice 45, Python 3 with
+`make cm-sweep`, `make tuning` (every band's curve at tt, ss and ff), `make plots` (the tuning figure),
+`make flow` and `make flow-plot` (the control logic's routed block and its picture) and `make sizing`. The tools are ngspice 45, Python 3 with
 NumPy, SciPy, Matplotlib, cocotb, gdstk and KLayout's Python module, Magic, netgen, KLayout, Verilator and Icarus Verilog, and the PDK under `$PDK_ROOT`.
 
 ## Layout of the repository
@@ -203,9 +205,10 @@ NumPy, SciPy, Matplotlib, cocotb, gdstk and KLayout's Python module, Magic, netg
 | Folder | Content |
 |---|---|
 | analog/ | one subcircuit a file; `pll.spice` is the top level and `clockgen.spice` the oscillator with its common-mode loop (`oscillator`) and the buffers; decks that read only the tank take `oscillator` with the buffers' fronts (`buffer_inputs`) as its load |
-| bench/ | ngspice decks and the command benches' scripts; `behavioural/` holds the behavioural blocks |
+| bench/ | the sign-off benches' decks and scripts; `calibration.py` holds the oscillator's running calibration that the loop, loop-gain, model, pump and tuning runs share, `outputs.py` the output phases and their receivers, `shared.py` the runs made once a corner; `behavioural/` holds the behavioural blocks |
+| flow/ | the control logic through the stock OpenROAD flow for ihp-sg13g2 (`python3 -m flow.bench`, `make flow`) |
 | layout/ | the lcvco layout script and the extraction's finger folding |
-| sizing/ | gm/ID and delay sweeps of `sg13_lv` devices |
+| sizing/ | gm/ID and delay sweeps of `sg13_lv` devices, and the blocks' sizing decks and scripts (`*_dev`, `cp_lock.py`, `cm_sweep.py`) |
 | model/ | the phase-domain loop and noise model and the logic bench's cycle plant |
 | rtl/, tb/ | the control logic and its cocotb and Icarus benches |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
