@@ -17,6 +17,17 @@ drawn block, is 1.08 nH with a Q of 11 at 5 GHz, not the plan's 1.2 nH, so that 
 4.90 to 5.10 GHz at every corner with the extracted tank (design notes, "Band plan on the extracted
 lcvco").
 
+Specification
+-------------
+
+Every row of mobiq's sign-off (``signoff/mobiq.toml`` and the locked limits it includes) with its figure at
+each corner, where it comes from and whether it is met. Where a corner holds several values (the three
+lock points of the loop model, the ten mismatch seeds), the table gives their range. The table is
+written by ``doc/spec_table.py`` from a sign-off run's ``values.csv`` and names that run; rows that the run
+did not print read "not run". The sections below give each block's figures and the runs that made them.
+
+.. include:: spec_table.rst
+
 Top-level ports
 ---------------
 
@@ -714,13 +725,30 @@ mismatch samples at tt (``sizing/bias_cmp_offset.py``).
 Plots
 -----
 
-``doc/lock_tt.png`` shows the split run at tt after the pump is enabled: the settling run's phase error and
-``vctrl`` over 1 us, and the whole transistor deck's phase error over its first ten cycles, from
-``signoff sim signoff/mobiq.toml loop --corner tt`` on the work tree that became commit 652d467 (extracted lcvco; that commit is not in the history, and its
-content is part of commit da6c598, on which the loop bench at tt gives the same figures by ``signoff sim``;
-the clean-clone CI run of commit 60be416 gives 1.54 ps where the plot's run gave 1.52 ps).
-``doc/tuning_tt.png`` shows every band's tuning curve at tt, vctrl 0.2 to 1.0 V, cm code 16, from
-``python3 -m bench.tuning`` with ``analog/cells_drawn.spice`` (``make tuning``) on the same work tree
-(extracted lcvco). Both are drawn by ``bench/plots.py``, whose titles name the lcvco that the run took.
-``doc/lcvco_layout.png`` shows the drawn lcvco (diffusion, poly, the metals and the MIM plates), drawn by
-``make layout-plot``.
+Each plot is drawn by a committed script from the run that its footer names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plot
+     - Shows
+     - Script and run
+   * - ``doc/tuning.png``
+     - every band's tuning curve at tt, ss and ff, vctrl 0.2 to 1.0 V, cm code 16, extracted lcvco
+     - ``bench/plots.py tuning`` from ``make tuning`` (``python3 -m bench.tuning`` at each corner with
+       ``analog/cells_drawn.spice``), run on the trees of commits 5532aa3 (tt), a943531 (ss) and 1937426 (ff),
+       which hold the same tuning code, cells and extraction
+   * - ``doc/lock_tt.png``
+     - the split run at tt after the pump is enabled: the settling run's phase error and ``vctrl`` over 1 us,
+       and the whole transistor deck's phase error over its first ten cycles, extracted lcvco
+     - ``bench/plots.py lock`` from the loop bench's folder at tt in CI_RUN
+   * - ``doc/phase_noise_ss.png``
+     - single-sideband phase noise at the oscillator's carrier at ss, by source and in all, an estimate from
+       the loop model fed by extracted-lcvco runs
+     - ``bench/plots.py noise`` from the model bench's ``phase_noise.txt`` at ss in CI_RUN
+   * - ``doc/lcvco_layout.png``
+     - the drawn lcvco (diffusion, poly, the metals and the MIM plates)
+     - ``make layout-plot``
+   * - ``doc/flow_routed.png``
+     - the control logic's routed block
+     - ``make flow-plot`` (``flow/plot.py``) from the flow bench's GDS
