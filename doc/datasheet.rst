@@ -17,6 +17,59 @@ drawn block, is 1.08 nH with a Q of 11 at 5 GHz, not the plan's 1.2 nH, so that 
 4.90 to 5.10 GHz at every corner with the extracted tank (design notes, "Band plan on the extracted
 lcvco").
 
+Block diagram
+-------------
+
+::
+
+   ref ──► pfd ──► cp ──► lf ──vctrl──► lcvco ─────────────────────────► 4 × cml2cmos ──► ck0 ck90 ck180 ck270
+             ▲                 ▲           │ tank ─ coil
+             │               preset        │ i±, q± ─► cml2cmos (feedback) + cml2cmos (dummy on q±)
+             └───────── tspc16 ◄───────────┘
+     bias ──► currents to cp, preset, cmfb, cm_dac, lcvco, buffers
+     cm_dac ─vset─► cmfb ─vctl─► lcvco foot        lcvco ─vsense─► cm_cmp ─cm_hi─► logic
+     pfd ─late─► logic (up or dn still high at the end of the phase window)
+
+Start-up sequence
+-----------------
+
+After ``rst_n`` rises and CTRL's enable and start bits are written together, the logic runs these steps on
+``clk_ref``, each with its own watchdog; a manual band, cm code or pump code skips its trim. A failed step sets its flag in STATUS and stops with the preset at ``sel_mid`` and the
+pump off. The cycle counts are the register defaults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step (state)
+     - Action
+     - Reference cycles
+   * - start (S_START)
+     - bias and oscillator start, pump off; a time-out unless 32 ``fb_clk`` edges arrive in its last 64 cycles
+     - 160 (1 us)
+   * - common-mode trim (S_CM, S_CM_HALF)
+     - 5-step successive approximation of the cm code on ``cm_hi`` at band 3, then the half-LSB step
+     - 128 a step
+   * - preset (S_PRESET)
+     - ``vctrl`` preset to ``sel_mid`` settles onto the filter
+     - 1024
+   * - band search (S_BAND_SA, S_BAND_PAIR)
+     - 3-bit successive approximation on the ``fb_clk`` count, then the two bracketing bands counted and the
+       nearer kept
+     - 256 a step, 2048 a band
+   * - common-mode trim in the band (S_FINE)
+     - the cm trim again in the chosen band
+     - 128 a step
+   * - loop-gain trim (S_GAIN, S_GAIN_COUNT, S_GAIN_PICK)
+     - counts at ``sel_lo`` and ``sel_hi``, each after the preset's settling, and the ``icp`` code by the
+       (code + 10) rule
+     - 1024 a level
+   * - close (S_RETURN)
+     - back to ``sel_mid``, then the preset off and ``cp_en`` high
+     - preset settling
+   * - lock (S_LOCK)
+     - lock qualifies over 16 windows of 64 cycles and is then watched; ``lol`` as below
+     - 1024 to qualify
+
 Specification
 -------------
 
@@ -484,7 +537,8 @@ over 0.5 ns. A leading feedback edge is never
 late, because the reference edge resets the PFD 80 to 130 ps after it arrives, so cycles that the loop
 regains with leading edges are seen by the count alone. The PFD changes ``late`` 0.6 to 1.1 ns after the
 reference edge and holds it to the next window's end, so its hold time at the logic rests on the clock's insertion
-delay staying under that. No flow run has checked this yet.
+delay staying under that. The flow times ``late`` with a minimum input delay of 0.2 ns, under the PFD's
+0.6 ns, and meets hold at both Liberty corners (flow bench).
 
 The logic bench (``bench/logic.py``, cocotb on Verilator around the cycle plant ``model/plant.py``) runs 34
 cases with 520 checks, and the Icarus reset test finds no unknown output (``signoff sim signoff/mobiq.toml
@@ -560,8 +614,8 @@ input, since the PFD holds it to the next reference edge.
      - 94940 um2, 3062 cells
      -
 
-The figures are from ``signoff sim signoff/mobiq.toml flow`` on the tree that became commit d24991e (the
-flow gives the same routed block on every run). ``doc/flow_routed.png`` shows the routed block.
+The figures are from the flow bench in the clean-clone CI run of commit 648ef26, and ``signoff sim
+signoff/mobiq.toml flow`` on the tree that became commit d24991e gave the same. ``doc/flow_routed.png`` shows the routed block.
 
 Drawn lcvco
 -----------
@@ -741,11 +795,11 @@ Each plot is drawn by a committed script from the run that its footer names.
    * - ``doc/lock_tt.png``
      - the split run at tt after the pump is enabled: the settling run's phase error and ``vctrl`` over 1 us,
        and the whole transistor deck's phase error over its first ten cycles, extracted lcvco
-     - ``bench/plots.py lock`` from the loop bench's folder at tt in CI_RUN
+     - ``bench/plots.py lock`` from the loop bench's folder at tt in the clean-clone CI run of commit 648ef26
    * - ``doc/phase_noise_ss.png``
      - single-sideband phase noise at the oscillator's carrier at ss, by source and in all, an estimate from
        the loop model fed by extracted-lcvco runs
-     - ``bench/plots.py noise`` from the model bench's ``phase_noise.txt`` at ss in CI_RUN
+     - ``bench/plots.py noise`` from the model bench's ``phase_noise.txt`` at ss in the clean-clone CI run of commit 648ef26
    * - ``doc/lcvco_layout.png``
      - the drawn lcvco (diffusion, poly, the metals and the MIM plates)
      - ``make layout-plot``

@@ -28,7 +28,7 @@ its schematic; "extracted lcvco" in the source column marks them, and model rows
 Signoff's own table calls these figures "on the schematic", since the other cells are schematics. The
 coil is 1.08 nH (the plan's 1.2 nH with the extracted tank left the highest band under 5.10 GHz; design
 notes, "Band plan on the extracted lcvco"). Random jitter is always an estimate. Every figure comes from
-run (O), named below the tables.
+run (P), named below the tables; run (O) gave the same analog figures.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -88,8 +88,8 @@ and 39.3 %, the feedback path 5.7, 2.5 and 3.8 % and `vctrl` 3.3, 1.2 and 3.1 % 
 bench on the extracted lcvco, run O, shares of the sum of the paths' magnitudes). The output path's
 848.0 ps/V at ss, four times the schematic's, is not traced yet.
 
-Runs: (O) the clean-clone CI run of commit 60be416 (`.ci/run` with an empty HOME, eight cores, nothing
-else running), recorded below. The loop bench makes the split run: "whole
+Runs: (P) the clean-clone CI run of commit 648ef26 and (O) that of commit 60be416 (`.ci/run` with an empty
+HOME, eight cores, nothing else running), recorded below. The loop bench makes the split run: "whole
 deck" figures come from the whole transistor deck's first ten reference cycles after enabling, "settling
 run" figures from the run with the oscillator and dividers behavioural and every other block on
 transistors.
@@ -172,16 +172,14 @@ The tests and the whole sign-off on each configuration in `signoff/`, as CI runs
 
     make test
 
-A clean-clone run of `.ci/run` on commit 60be416 (run O: empty HOME, eight cores, nothing else running)
-exited 0 in 2102 s (35.0 minutes) and used 165.4 CPU-minutes in all (9847 s user and 75 s system time by
+A clean-clone run of `.ci/run` on commit 648ef26 (run P: empty HOME, eight cores, nothing else running)
+exited 0 in 2265 s (37.8 minutes) and used 180.7 CPU-minutes in all (10752 s user and 91 s system time by
 `/usr/bin/time -v`), within the 45 minutes on eight cores and the 200 CPU-minutes that CI must keep. Both
 configurations gave SIGNOFF OPEN: `signoff/lcvco.toml` passed lock, DRC, LVS, extraction and its fault
-with its quadrature row open, and `signoff/mobiq.toml` took 1128 s in its spec check (30 of 39 items, the
-rest pending) and 845 s in its fault check, which caught three of three faults. The kit's KLayout LVS
-matched in the same run. In the spec check the loop bench took 926, 880 and 1044 s of CPU at tt, ss and
-ff, making each corner's calibration, the model bench 560, 733 and 731 s and the loop-gain bench 177, 1 and
-32 s, and the div2 bench read each seed's run from lcvco's configuration, which ran first. The filter fault
-runs the loop-gain bench again at each corner on its own patched netlist.
+with its quadrature row open, and `signoff/mobiq.toml` took 1350 s in its spec check (33 of 39 items, the
+rest pending, the flow bench's three rows met) and 775 s in its fault check, which caught three of three
+faults. Every analog figure equals run O's (commit 60be416, 2102 s and 165.4 CPU-minutes without the flow
+bench). The commit after run P adds only the plots drawn from it, the specification table and documents.
 
 Before the benches shared their runs, the clean-clone runs of the same design took 2443 s and 217.8
 CPU-minutes (commit 679bd94, run M) and 2696 s and 243.7 CPU-minutes (commit a0c0c2d), over the budget;
