@@ -8,7 +8,7 @@ JOBS ?= 8
 CELLS ?= analog/cells_drawn.spice
 DRAWN = MOBIQ_CELLS=$(abspath $(CELLS))
 
-.PHONY: setup loop test unit signoff drawn layout layout-plot lvs-klayout behavioural swap cm-sweep sizing tuning plots logic flow flow-plot plant-cases model loop-gain model-r1 model-r4 quadrature paths retime buffer-match crossings pump clean
+.PHONY: setup loop test unit signoff drawn layout layout-plot lvs-klayout behavioural swap cm-sweep sizing tuning plots logic flow flow-plot plant-cases model loop-gain model-r1 model-r4 quadrature quadrature-spread paths retime buffer-match crossings pump clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -18,6 +18,7 @@ loop: setup drawn
 	$(DRAWN) $(PYTHON) -m bench.plots lock build/loop/$(CORNER) --output build/loop/$(CORNER)/lock.png --run "make loop at $(CORNER)"
 
 test: unit lvs-klayout signoff
+	$(MAKE) quadrature-spread
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -85,6 +86,11 @@ model-r4: drawn
 
 quadrature:
 	signoff sim signoff/mobiq.toml div2 --corner tt --samples 10 -j 2
+
+# the spread of each configuration's quadrature spacings over its mismatch samples, read from the
+# folders of the last sign-off
+quadrature-spread:
+	for config in mobiq lcvco; do $(PYTHON) -m bench.quadrature_spread build/signoff/$$config/report.json || exit 1; done
 
 paths: drawn
 	$(DRAWN) SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m bench.paths

@@ -2,6 +2,7 @@
 
 import os
 import sys
+import time
 from pathlib import Path
 
 from bench import measure, ngspice
@@ -31,6 +32,7 @@ def deck(header, cells, vdd):
 
 
 def main():
+    started = time.monotonic()
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     folder = Path(os.environ.get("SIGNOFF_DIR") or ngspice.ROOT / "build" / "bias_temperature" / corner)
     folder.mkdir(parents=True, exist_ok=True)
@@ -48,6 +50,7 @@ def main():
         for label, level in zip(LABELS, levels):
             print(f"{output}_ir_mv_{label} = {level * 1e3:.3f}")
     print(f"ir_drift_pct = {worst:.3f}")
+    ngspice.print_usage(started)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import measure, ngspice, shared
+from bench import measure, ngspice
 
 FREF = 156.25e6
 DIVIDE = 32
@@ -27,6 +27,11 @@ CHECK = 1 / FREF
 # drift from one period to the next; the 30 ns tail seen at tt then has under 1 MHz to go
 DRIFT_LIMIT = 0.15e6
 LONGEST = 300e-9
+# the calibration deck holds no reference, so its readings take one reference period, checked every half
+# period, with the drift limit halved to keep the same rate of drift
+READ_WINDOW = WINDOW / 2
+READ_CHECK = CHECK / 2
+READ_DRIFT_LIMIT = DRIFT_LIMIT / 2
 
 # tt trim code that the cmfb bench's search leaves, and the 4.2 mV a code that
 # the sweep found, for the first step of the two-reading trim at the other corners
@@ -38,8 +43,8 @@ CM_DRIFT_LIMIT = 0.3e-3
 # preset's lo and hi levels is nearest this product, which is code 5 with the 118.7 MHz seen at tt
 GAIN_TARGET = 15 * 118.7e6
 
-# the loop-gain and model benches' other lock points, whose bands the calibration reads as well
-OTHER_TARGETS = (4.90e9, 5.10e9)
+# the loop's own lock point
+TARGET = DIVIDE * FREF
 
 # 4 to 10 ns reads of a free-running oscillator, kept for the tuning sweep
 FREQUENCY_TIME = 10e-9
@@ -162,12 +167,13 @@ def reading(t, tank_p, tank_n, stop, window=WINDOW):
     return measure.frequency(t[inside], difference[inside], 0.0), halves[1] - halves[0]
 
 
-def settle(session, start, tran, vectors, read, settled=lambda result: abs(result["drift"]) <= DRIFT_LIMIT):
+def settle(session, start, tran, vectors, read, settled=lambda result: abs(result["drift"]) <= DRIFT_LIMIT,
+           window=WINDOW, check=CHECK):
     """Run on from start until the tank has settled; return the stop time and read's result there.
 
     read(t, columns, stop) returns a dict holding frequency and drift, which settled judges.
     """
-    stop = start + WINDOW
+    stop = start + window
     while True:
         session.run_to(stop, tran)
         t, columns = session.table(vectors)
@@ -176,9 +182,9 @@ def settle(session, start, tran, vectors, read, settled=lambda result: abs(resul
             return stop, result
         if stop - start >= LONGEST:
             raise ngspice.SimulationError(
-                f"{session.name}: tank still drifting {result['drift'] / 1e6:.2f} MHz over {WINDOW * 1e9:g} ns "
+                f"{session.name}: tank still drifting {result['drift'] / 1e6:.2f} MHz over {window * 1e9:g} ns "
                 f"at {stop * 1e9:.0f} ns")
-        stop += CHECK
+        stop += check
 
 
 def band_search(frequency_at, target):
@@ -293,7 +299,10 @@ def preset_levels(corner):
                      f"print level_{select}", f"alter v{select} dc=0"]
     text = ngspice.run(calibration_deck(corner, 3, TT_CM_CODE, 0.6, "lo", analysis), corner.folder, "preset")
     found = measure.read_values(text, [f"level_{select}" for select in ("lo", "mid", "hi")])
-    return {select: found[f"level_{select}"] for select in ("lo", "mid", "hi")}
+    found = {select: found[f"level_{select}"] for select in ("lo", "mid", "hi")}
+    if not 0.2 < found["lo"] < found["mid"] < found["hi"] < corner.vdd - 0.2:
+        raise ValueError(f"preset levels out of order at {corner.name}: {found}")
+    return found
 
 
 class Oscillator:
@@ -324,19 +333,21 @@ class Oscillator:
 
         def read(t, columns, stop):
             tank_p, tank_n, vctrl, vsense, vtarget = columns
-            frequency, drift = reading(t, tank_p, tank_n, stop)
-            middle = stop - WINDOW / 2
-            halves = [measure.mean(t, vsense - vtarget, stop - WINDOW, middle),
+            frequency, drift = reading(t, tank_p, tank_n, stop, READ_WINDOW)
+            middle = stop - READ_WINDOW / 2
+            halves = [measure.mean(t, vsense - vtarget, stop - READ_WINDOW, middle),
                       measure.mean(t, vsense - vtarget, middle, stop)]
             return dict(frequency=frequency, drift=drift, cm_drift=halves[1] - halves[0],
-                        vctrl=measure.mean(t, vctrl, stop - WINDOW, stop),
-                        cm_error=measure.mean(t, vsense - vtarget, stop - WINDOW, stop))
+                        vctrl=measure.mean(t, vctrl, stop - READ_WINDOW, stop),
+                        common_mode=measure.mean(t, vsense, stop - READ_WINDOW, stop),
+                        cm_error=measure.mean(t, vsense - vtarget, stop - READ_WINDOW, stop))
 
         def settled(result):
-            return abs(result["drift"]) <= DRIFT_LIMIT and (not common_mode or abs(result["cm_drift"]) <= CM_DRIFT_LIMIT)
+            return abs(result["drift"]) <= READ_DRIFT_LIMIT and (
+                not common_mode or abs(result["cm_drift"]) <= READ_DRIFT_LIMIT / DRIFT_LIMIT * CM_DRIFT_LIMIT)
 
         start = self.session.time
-        stop, result = settle(self.session, start, self.tran, self.VECTORS, read, settled)
+        stop, result = settle(self.session, start, self.tran, self.VECTORS, read, settled, READ_WINDOW, READ_CHECK)
         result.update(band=band, cm=cm, vtune=vtune, settled_ns=(stop - start) * 1e9)
         self.readings.append(result)
         return result
@@ -357,19 +368,25 @@ def trim_common_mode(oscillator, corner, mid):
     return cm
 
 
-def calibrate(corner, others=OTHER_TARGETS):
-    """Codes and lock voltage for 32 x fref, as the start-up sequence leaves them, and the curves of
-    the bands that the band search picks for the other targets, read in the same running oscillator."""
-    target = DIVIDE * FREF
+def calibrate(corner, targets=(TARGET,), near=False, held=None):
+    """Codes and lock points for each target as the start-up sequence leaves them, read in one running oscillator.
+
+    The common-mode trim comes first, then the band search at the preset's middle level for each
+    target, then each chosen band's low level from the highest band down and every high level back
+    up, since a running oscillator settles faster after a band change than after a swing of vctrl.
+    The lock voltage is interpolated on the quadratic through a band's three readings; with near,
+    the first target's band is read once more there, and the point found again with that reading
+    in place of the middle one, since the quadratic misses the curve by a few MHz. held gives the
+    common-mode code and each target's band and pump code, trimmed elsewhere, in place of the trims.
+    """
     preset = preset_levels(corner)
     mid = preset["mid"]
-    first = 4 if corner.name == "tt" else 3
-    deck = calibration_deck(corner, first, TT_CM_CODE, mid)
+    first = held["bands"][targets[0]] if held else 4 if corner.name == "tt" else 3
+    deck = calibration_deck(corner, first, held["cm"] if held else TT_CM_CODE, mid)
 
     with Session(deck, corner.folder, "calibrate") as session:
-        oscillator = Oscillator(session, corner, first, TT_CM_CODE, mid)
-
-        cm = trim_common_mode(oscillator, corner, mid)
+        oscillator = Oscillator(session, corner, first, held["cm"] if held else TT_CM_CODE, mid)
+        cm = held["cm"] if held else trim_common_mode(oscillator, corner, mid)
 
         middles = {}
 
@@ -378,38 +395,38 @@ def calibrate(corner, others=OTHER_TARGETS):
                 middles[code] = oscillator.read(code, cm, mid)
             return middles[code]["frequency"]
 
-        targets = [target, *others]
-        bands = [band_search(frequency_at, item)[0] for item in targets]
-        band = bands[0]
+        if held:
+            bands = {target: held["bands"][target] for target in targets}
+            for band in bands.values():
+                frequency_at(band)
+        else:
+            bands = {target: band_search(frequency_at, target)[0] for target in targets}
 
-        # every band's lo from the highest band down, then every hi back up, since a running
-        # oscillator settles faster after a band change than after a swing of vctrl
-        order = sorted(set(bands))
+        order = sorted(set(bands.values()))
         ends = {}
         for code in order:
             ends[code, "lo"] = oscillator.read(code, cm, preset["lo"])
         for code in reversed(order):
             ends[code, "hi"] = oscillator.read(code, cm, preset["hi"])
-        low, middle, high = ends[band, "lo"], middles[band], ends[band, "hi"]
 
-        # the quadratic through lo, mid and hi misses the curve by a few MHz, so the lock point is
-        # read once and found again with that reading in place of mid
-        guess = lock_point([(item["vctrl"], item["frequency"]) for item in (low, middle, high)], target)[0]
-        near = oscillator.read(band, cm, round(guess, 5))
+        curves = {target: [ends[bands[target], "lo"], middles[bands[target]], ends[bands[target], "hi"]]
+                  for target in targets}
+        if near:
+            target = targets[0]
+            guess = lock_point([(item["vctrl"], item["frequency"]) for item in curves[target]], target)[0]
+            curves[target][1] = oscillator.read(bands[target], cm, round(guess, 5))
 
-    points = [(item["vctrl"], item["frequency"]) for item in (low, near, high)]
-    vlock, kvco_lock, frequency = lock_point(points, target)
-    spread = low["frequency"] - high["frequency"]
-    return dict(band=band, cm=cm, icp=pump_code(spread), vlock=vlock, kvco=(high["frequency"] - low["frequency"]) /
-                (high["vctrl"] - low["vctrl"]), kvco_lock=kvco_lock, spread=spread, calibrated_hz=frequency,
-                points=points, levels=preset, targets=targets, bands=bands,
-                readings=oscillator.readings,
+    points = {}
+    for target in targets:
+        low, middle, high = curves[target]
+        curve = [(item["vctrl"], item["frequency"]) for item in (low, middle, high)]
+        vlock, slope, frequency = lock_point(curve, target)
+        spread = low["frequency"] - high["frequency"]
+        points[target] = dict(band=bands[target], code=held["codes"][target] if held else pump_code(spread),
+                              spread=spread, vlock=vlock, kvco_lock=slope, kvco=abs(slope), calibrated_hz=frequency,
+                              points=curve, common_mode=middle["common_mode"])
+    return dict(cm=cm, levels=preset, points=points, readings=oscillator.readings,
                 calibration_ns=sum(item["settled_ns"] for item in oscillator.readings))
-
-
-def shared_calibration(corner):
-    """calibrate() at this corner, made by the first of the loop, loop-gain and model benches to ask."""
-    return shared.once(corner, "calibration", lambda: calibrate(corner))
 
 
 # the tuning sweep's oscillator runs

@@ -14,6 +14,7 @@ open, and the last step's code that the sweep predicts is read first.
 """
 
 import sys
+import time
 
 import numpy as np
 
@@ -153,6 +154,7 @@ def search(decide):
 
 
 def main():
+    started = time.monotonic()
     corner = ngspice.corner_from_environment("cmfb")
     print(f"netlist: {ngspice.lcvco_source(corner)}")
     vset, vtarget = dac_levels(corner)
@@ -163,7 +165,9 @@ def main():
     print(f"vset_step_min_mv = {np.min(step) * 1e3:.3f}")
 
     with oscillator.Runs() as runs:
-        return trim(corner, vset, runs)
+        code = trim(corner, vset, runs)
+    ngspice.print_usage(started)
+    return code
 
 
 def trim(corner, vset, runs):

@@ -1,18 +1,27 @@
 """Quadrature of the four output phases, from the oscillator through clockgen into the serializer's gates."""
 
 import sys
+import time
 
 import numpy as np
 
-from bench import measure, ngspice, shared
+from bench import measure, ngspice
 from bench.outputs import PHASES, receiver
 
 BAND = 3
 CM_CODE = 15
 VCTRL = 0.6
 STEP = 4e-12
-STOP = 40e-9
+# the tank's common mode drops once the oscillator runs and settles with a time constant near 12 ns,
+# and every node of the output path follows it, so the run goes past five of them. The varactors' vgb
+# returns with 79 ns but moved the spacings by 0.003 deg from 100 to 150 ns (seed 10)
+STOP = 70e-9
 WINDOW = 10e-9
+# the spacings of the last window may differ from those of the window before it by this share of the
+# figure, and by SETTLED_FLOOR_DEG at least
+SETTLED_SHARE = 0.05
+SETTLED_FLOOR_DEG = 0.01
+SPACINGS = ("ck0_ck90", "ck90_ck180", "ck180_ck270", "ck270_ck0")
 
 # one state of tspc16, its nodes named in the cell
 TSPC_HIGH = ("n12", "n14", "n1a1", "n1a2", "n1a3", "n1a4", "n21", "n22", "n23", "n24", "n2a2", "q3",
@@ -86,30 +95,66 @@ def quadrature(edges):
     return [mean[index + 1] - mean[index] - 90 for index in range(4)]
 
 
-def late_edges(t, waves, threshold):
-    """Rising edges of each phase in the last WINDOW before STOP; a run that ends early fails."""
+def window_edges(t, waves, threshold, start, stop):
+    """Rising edges of each phase with start < t <= stop; a run that ends before stop fails."""
     t = np.asarray(measure._vector(t, "time", minimum=2))
-    if t[-1] < STOP:
-        raise ValueError(f"the run ended at {t[-1]:g} s, before {STOP:g} s")
-    late = (t > STOP - WINDOW) & (t <= STOP)
-    return [measure.crossings(t[late], np.asarray(wave)[late], threshold, 1) for wave in waves]
+    if t[-1] < stop:
+        raise ValueError(f"the run ended at {t[-1]:g} s, before {stop:g} s")
+    inside = (t > start) & (t <= stop)
+    waves = [measure._vector(wave, f"phase {index}", length=t.size) for index, wave in enumerate(waves)]
+    return [measure.crossings(t[inside], wave[inside], threshold, 1) for wave in waves]
+
+
+def late_edges(t, waves, threshold):
+    """Rising edges of each phase in the last WINDOW before STOP."""
+    return window_edges(t, waves, threshold, STOP - WINDOW, STOP)
+
+
+def early_edges(t, waves, threshold):
+    """Rising edges of each phase in the WINDOW before the last one."""
+    return window_edges(t, waves, threshold, STOP - 2 * WINDOW, STOP - WINDOW)
+
+
+def settling(early, late):
+    """Largest change in degrees of any of the four spacings from the earlier window to the later one."""
+    early = measure._vector(early, "earlier spacings", length=4)
+    late = measure._vector(late, "later spacings", length=4)
+    return float(np.max(np.abs(late - early)))
+
+
+def unsettled(figure, change):
+    """Why a reading is not settled, or None when change is small against figure."""
+    figure, change = measure._number(figure, "figure"), measure._number(change, "change")
+    if figure < 0 or change < 0:
+        raise ValueError(f"figure {figure:g} and change {change:g} must not be negative")
+    allowed = max(SETTLED_SHARE * figure, SETTLED_FLOOR_DEG)
+    if change > allowed:
+        return (f"quadrature not settled: the spacings moved by up to {change:.3f} deg over the last "
+                f"{WINDOW * 1e9:g} ns, against {allowed:.3f} deg allowed")
+    return None
 
 
 def spacings(corner, text):
+    """Spacing errors of the window before the last one and of the last one."""
     ngspice.run(text, corner.folder, "div2")
     t, phases = measure.wrdata(corner.folder / "div2.txt", len(PHASES))
-    return quadrature(late_edges(t, phases, corner.vdd / 2))
+    threshold = corner.vdd / 2
+    return quadrature(early_edges(t, phases, threshold)), quadrature(late_edges(t, phases, threshold))
 
 
 def main():
+    started = time.monotonic()
     corner = ngspice.corner_from_environment("div2")
     print(f"netlist: {ngspice.lcvco_source(corner)}")
-    # mobiq's and lcvco's configurations run this deck on the same cells at the same seeds
-    text = deck(corner)
-    spacing = shared.once(corner, "div2", lambda: spacings(corner, text), deck=text)
-    for name, error in zip(("ck0_ck90", "ck90_ck180", "ck180_ck270", "ck270_ck0"), spacing):
+    early, late = spacings(corner, deck(corner))
+    for name, error in zip(SPACINGS, late):
         print(f"{name}_deg = {error:.3f}")
-    print(f"quad_error_deg = {max(abs(error) for error in spacing):.3f}")
+    figure = max(abs(error) for error in late)
+    change = settling(early, late)
+    print(f"quad_error_deg = {figure:.3f}")
+    print(f"quad_settling_deg = {change:.3f}")
+    ngspice.print_usage(started)
+    return unsettled(figure, change)
 
 
 if __name__ == "__main__":

@@ -6,8 +6,11 @@ import os
 import re
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
+
+from bench import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "mobiq_ctrl.sv"
@@ -104,6 +107,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--only", nargs="*", help="run these cocotb tests alone, while working on them")
     args = parser.parse_args()
+    started = time.monotonic()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
@@ -138,6 +142,7 @@ def main():
     print(f"cases = {len(cases)}")
     print(f"cold_start_us = {cold_start:.2f}")
     print(f"unknown_outputs = {unknown}")
+    ngspice.print_usage(started)
     return 0
 
 

@@ -12,15 +12,15 @@ calibration, pre-run and feedback edges, and runs on until the loop has settled.
 import argparse
 import contextlib
 import os
-import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from bench import measure, ngspice, oscillator, pump, shared
-from bench.calibration import DIVIDE, FREF, LONGEST, MAX_STEP, Session, levels, reading, settle, shared_calibration
+from bench import measure, ngspice, oscillator, pump
+from bench.calibration import DIVIDE, FREF, LONGEST, MAX_STEP, TARGET, Session, calibrate, levels, reading, settle
 from model.loop import Filter, Loop
 from model.netlist import filter_from_netlist
 
@@ -32,6 +32,8 @@ LOCK_CYCLES = 16
 FIRST_CYCLES = 10
 # supply current is averaged over the whole deck's last cycles
 POWER_CYCLES = 8
+
+TANK = "xpll.xclk.xosc.tank"
 
 # the whole deck's operating point must hold vctrl within OP_HOLD of the lock voltage
 OP_TRIES = 4
@@ -84,14 +86,18 @@ def loop_deck(corner, codes, tstop):
              "xpll vdd 0 ref pd cp_en b0 b1 b2 icp0 icp1 icp2 icp3 c0 c1 c2 c3 c4 sel_lo sel_mid sel_hi",
              "+ ck0 ck90 ck180 ck270 fb_clk cm_hi late vctrl pll",
              "cload0 ck0 0 50f", "cload1 ck90 0 50f", "cload2 ck180 0 50f", "cload3 ck270 0 50f",
-             "ikick 0 xpll.xclk.xosc.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
+             f"ikick 0 {TANK}_p pulse(0 200u 0.1n 10p 10p 50p 1)",
              f".ic v(vctrl)={vlock} v(xpll.vcp)={vlock} v(xpll.xlf.n1)={vlock}",
+             "* the tank starts at the common mode that it oscillates about, as the calibration read it, since",
+             "* the step from its idle common mode reaches the varactors' gates through their coupling and",
+             "* lengthens the pre-run by its slow recovery",
+             f".ic v({TANK}_p)={codes['common_mode']:.5f} v({TANK}_n)={codes['common_mode']:.5f}",
              "* the pfd's reset loop has a metastable operating point",
              f".nodeset v(xpll.xpfd.upn)={vdd} v(xpll.xpfd.dnn)={vdd}",
              *window_start("xpll.xpfd", vdd),
              ".options method=trap",
              ".control",
-             "save v(ref) v(fb_clk) i(vsupply) v(vctrl) v(xpll.xclk.xosc.tank_p) v(xpll.xclk.xosc.tank_n)",
+             f"save v(ref) v(fb_clk) i(vsupply) v(vctrl) v({TANK}_p) v({TANK}_n)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n", f"tran {MAX_STEP} {tstop} 0 {MAX_STEP}"
 
@@ -169,7 +175,7 @@ def closed_loop(corner, codes, name="loop", after=SETTLE):
     """The whole deck: pump-off start-up to settling, the phase step, then after with the pump on."""
     vdd = corner.vdd
     period = 1 / FREF
-    checks = ["v(xpll.xclk.xosc.tank_p)", "v(xpll.xclk.xosc.tank_n)", "v(fb_clk)"]
+    checks = [f"v({TANK}_p)", f"v({TANK}_n)", "v(fb_clk)"]
     started = time.monotonic()
 
     def read(t, columns, stop):
@@ -389,11 +395,9 @@ def model_error_pct(errors, enable, phase_error, last=LOCK_CYCLES):
     return float(np.max(np.abs(measured - model)) / abs(step) * 100)
 
 
-def model_response(corner, codes, capacitance=None):
-    """The loop model's phase_error(times, step) from the blocks measured at this corner."""
-    charge = shared.once(corner, "pump", lambda: pump.characterise(corner, codes["icp"]), [codes["icp"]])
-    if capacitance is None:
-        capacitance = oscillator.vctrl_capacitance(corner, codes["band"], codes["cm"], codes["vlock"])
+def model_response(corner, codes, capacitance, charge):
+    """The loop model's phase_error(times, step) from the blocks measured at this corner: the vctrl
+    capacitance at the lock point and the pump's characterisation at the trimmed code."""
     lf = filter_from_netlist(corner.cells, corner.name)
     # the pump's own output capacitance sits on vcp beside C2
     lf = Filter(lf.r1, lf.c1, lf.c2 + charge["c_vcp"], lf.r3, lf.c3, c_vctrl=capacitance)
@@ -411,15 +415,29 @@ def main():
     vdd = corner.vdd
     period = 1 / FREF
 
-    codes = shared_calibration(corner)
-    for index, item in enumerate(codes["readings"]):
+    found = calibrate(corner, near=True)
+    point = found["points"][TARGET]
+    (v_low, f_low), _, (v_high, f_high) = point["points"]
+    codes = dict(band=point["band"], cm=found["cm"], icp=point["code"], vlock=point["vlock"],
+                 kvco=(f_high - f_low) / (v_high - v_low), kvco_lock=point["kvco_lock"], spread=point["spread"],
+                 calibrated_hz=point["calibrated_hz"], calibration_ns=found["calibration_ns"], points=point["points"],
+                 common_mode=point["common_mode"])
+    for index, item in enumerate(found["readings"]):
         print(f"reading{index}: band {item['band']} cm {item['cm']} vtune {item['vtune']:.4f} V, "
               f"vctrl {item['vctrl']:.4f} V, {item['frequency'] / 1e6:.2f} MHz, "
               f"drift {item['drift'] / 1e6:+.3f} MHz, settled after {item['settled_ns']:.0f} ns")
-    for key in ("band", "cm", "icp", "vlock", "kvco", "kvco_lock", "spread", "calibrated_hz", "calibration_ns"):
+    for key in ("band", "cm", "icp", "vlock", "kvco", "kvco_lock", "spread", "calibrated_hz", "calibration_ns",
+                "common_mode"):
         print(f"{key} = {codes[key]:.6g}")
-    print(f"calibration_drift_mhz = {max(abs(item['drift']) for item in codes['readings']) / 1e6:.3f}")
+    print(f"calibration_readings = {len(found['readings'])}")
+    print(f"calibration_drift_mhz = {max(abs(item['drift']) for item in found['readings']) / 1e6:.3f}")
     print(f"calibration_s = {time.monotonic() - started:.0f}")
+
+    # the vctrl capacitance and the pump at the lock point, for the settling run and the model, run
+    # beside the whole deck, each in its own folder
+    pool = ThreadPoolExecutor(max_workers=2)
+    capacitance_run = pool.submit(oscillator.vctrl_capacitance, corner, codes["band"], codes["cm"], codes["vlock"])
+    pump_run = pool.submit(pump.characterise, corner, codes["icp"])
 
     # the whole deck, for the first ten cycles after enabling
     run = closed_loop(corner, codes, after=(FIRST_CYCLES + 1) * period)
@@ -443,7 +461,7 @@ def main():
     print(f"whole_s = {time.monotonic() - started:.0f}")
 
     # the settling run, its oscillator and dividers fitted to this corner's runs
-    capacitance = oscillator.vctrl_capacitance(corner, codes["band"], codes["cm"], codes["vlock"])
+    capacitance = capacitance_run.result()
     # the tank follows a moving vctrl faster than the calibration's settled readings give, so the
     # behavioural gain is the one read in the whole deck's ten cycles, and the calibration's curve
     # gives only its bend
@@ -466,13 +484,12 @@ def main():
           "phase_error_ps, locked_offset_ps and model_error_pct from the settling run")
     print(f"loop_s = {time.monotonic() - started:.0f}")
 
+    charge = pump_run.result()
+    pool.shutdown()
     if not args.no_model:
-        phase_error = model_response(corner, codes, capacitance)
+        phase_error = model_response(corner, codes, capacitance, charge)
         print(f"model_error_pct = {model_error_pct(errors, plan['enable'], phase_error):.2f}")
-    print(f"wall_s = {time.monotonic() - started:.0f}")
-    # ngspice's own time as well, since the wall time stretches when other runs share the machine
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_s = {sum(item.ru_utime + item.ru_stime for item in usage):.0f}")
+    ngspice.print_usage(started)
 
 
 if __name__ == "__main__":

@@ -29,8 +29,7 @@ def main():
         found = model.loops(corner, points, capacitances.result(), pumps.result())
     model.print_loops(points, found)
 
-    print(f"cpu_s = {model.cpu_seconds():.0f}")
-    print(f"wall_s = {time.monotonic() - began:.0f}")
+    ngspice.print_usage(began)
 
 
 if __name__ == "__main__":

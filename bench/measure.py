@@ -177,17 +177,24 @@ def read_table(path):
     except OSError as error:
         raise ValueError(f"cannot read {path}: {error}") from error
 
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        tokens = line.split()
-        if not tokens:
-            continue
-        if rows and len(tokens) != len(rows[0]):
-            raise ValueError(f"{path}:{number} has {len(tokens)} columns against {len(rows[0])}")
-        rows.append([_number(token, f"{path}:{number}") for token in tokens])
+    rows = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     if not rows:
         raise ValueError(f"{path} holds no data")
-    return np.array(rows)
+    width = len(rows[0][1])
+    for number, tokens in rows:
+        if len(tokens) != width:
+            raise ValueError(f"{path}:{number} has {len(tokens)} columns against {width}")
+    # numpy converts the whole table at once; a bad token is then looked for line by line
+    try:
+        table = np.array([token for _, tokens in rows for token in tokens], dtype=float).reshape(len(rows), width)
+    except ValueError:
+        table = None
+    if table is None or not np.all(np.isfinite(table)):
+        for number, tokens in rows:
+            for token in tokens:
+                _number(token, f"{path}:{number}")
+        raise ValueError(f"{path} holds a value that is not a finite number")
+    return table
 
 
 def wrdata(path, vectors=None):

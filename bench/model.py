@@ -15,9 +15,9 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
-from bench import calibration, measure, ngspice, oscillator, paths, pump, shared  # noqa: E402
+from bench import calibration, measure, ngspice, oscillator, paths, pump  # noqa: E402
 from bench import noise as noise_bench  # noqa: E402
-from bench.calibration import levels as code_sources, pump_code  # noqa: E402
+from bench.calibration import levels as code_sources  # noqa: E402
 from model import noise, ripple  # noqa: E402
 from model.loop import Filter, Loop  # noqa: E402
 from model.netlist import filter_from_netlist  # noqa: E402
@@ -25,30 +25,10 @@ from model.netlist import filter_from_netlist  # noqa: E402
 FREF = 156.25e6
 DIVIDE = 32
 TARGETS = (4.90e9, 5.00e9, 5.10e9)
-TRIM_BAND = 3
 NOISE_FREQUENCIES = np.logspace(3, 9, 121)
 RIPPLE_STOP = 200e-9
 # parts run side by side: the feedback path beside the tuning, then five parts at the lock point
 WORKERS = 4
-
-
-def preset_levels(corner):
-    """vctrl that the preset drives at each select, unloaded but for the filter (DC)."""
-    vdd = corner.vdd
-    lines = ["preset levels", corner.includes(), f"vsupply vdd 0 {vdd}", "vpd pd 0 0",
-             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
-             "xpreset vdd 0 ib_pre vctrl sel_lo sel_mid sel_hi preset", "xlf vcp vctrl 0 lf",
-             "vlo sel_lo 0 0", "vmid sel_mid 0 0", "vhi sel_hi 0 0", ".control"]
-    for name in ("lo", "mid", "hi"):
-        lines += [f"alter v{name} dc={vdd}", "op", f"let level_{name} = v(vctrl)", f"echo \"level_{name} = $&level_{name}\"",
-                  f"alter v{name} dc=0"]
-    lines += [".endc", ".end"]
-    found = measure.read_values(ngspice.run("\n".join(lines) + "\n", corner.folder / "preset", "preset"),
-                                ["level_lo", "level_mid", "level_hi"])
-    levels = {name: found[f"level_{name}"] for name in ("lo", "mid", "hi")}
-    if not 0.2 < levels["lo"] < levels["mid"] < levels["hi"] < vdd - 0.2:
-        raise ValueError(f"preset levels out of order at {corner.name}: {levels}")
-    return levels
 
 
 def vctrl_coupling(corner, code, vlock):
@@ -95,98 +75,6 @@ def sine_phasor(t, v, frequency):
     return complex(sine, cosine)
 
 
-class Curves(dict):
-    """Band curves by band, each a dict of vctrl to frequency."""
-
-
-def lock_point(curve, target):
-    """vctrl for target on a band curve of (vctrl, frequency) points, and the slope there (Hz/V)."""
-    points = sorted(curve)
-    if len(points) < 3:
-        raise ValueError("a band curve needs three points")
-    volts = np.array([p[0] for p in points])
-    hertz = np.array([p[1] for p in points])
-    fit = np.polyfit(volts, hertz, 2)
-    roots = np.roots(fit - np.array([0, 0, target]))
-    roots = roots[np.isreal(roots)].real
-    # the pump holds vctrl between 0.3 and 0.9 V
-    inside = roots[(roots >= 0.3) & (roots <= 0.9)]
-    if inside.size != 1:
-        raise ValueError(f"target {target:g} Hz is not on the band curve {points}")
-    return float(inside[0]), float(np.polyval(np.polyder(fit), inside[0]))
-
-
-def measure_band(corner, cm, band, volts, curves):
-    """Add the settled frequencies of band at volts to curves[band], keyed by the asked vctrl.
-
-    curves may carry a reader (curves.reader, a callable of band, cm and volts) that reads them in a
-    running oscillator; otherwise each point is a run of its own.
-    """
-    known = curves.setdefault(band, {})
-    missing = [value for value in volts if value not in known]
-    if not missing:
-        return
-    reader = getattr(curves, "reader", None) or (lambda band, cm, volts: oscillator.tuning(corner, band, cm, volts))
-    found = reader(band, cm, missing)
-    if len(found) != len(missing):
-        raise ValueError(f"tuning gave {len(found)} points for {len(missing)} asked")
-    for value, (_, frequency) in zip(missing, found):
-        if not np.isfinite(frequency) or frequency <= 0:
-            raise ValueError(f"band {band} at {value:.3f} V gave frequency {frequency!r}")
-        known[value] = float(frequency)
-
-
-def choose_band(corner, cm, levels, target, curves):
-    """Nearest band at sel_mid, as the band search leaves it; curves holds every band measured so far."""
-
-    def mid(band):
-        measure_band(corner, cm, band, [levels["mid"]], curves)
-        return curves[band][levels["mid"]]
-
-    band = TRIM_BAND
-    while True:
-        here = mid(band)
-        # bank code 0 is the highest band
-        neighbour = band - 1 if target > here else band + 1
-        if not 0 <= neighbour <= 7:
-            return band
-        if abs(mid(neighbour) - target) < abs(here - target):
-            band = neighbour
-        else:
-            return band
-
-
-def lock_points(corner, cm, levels, targets, curves, held=None, bands=None):
-    """Band, pump code, lock voltage and tuning slope at each target.
-
-    The band and the pump code come from the logic's rules at this corner, or from held
-    (target to dict of band and code) when they were trimmed elsewhere; bands (target to band)
-    gives the bands alone, as a band search made elsewhere left them.
-    """
-    if held:
-        bands = {target: held[target]["band"] for target in targets}
-    elif bands is None:
-        bands = {target: choose_band(corner, cm, levels, target, curves) for target in targets}
-
-    # every band's lo, then every band's hi in the reverse order, since a running oscillator
-    # settles faster after a band change than after a swing of vctrl
-    order = list(dict.fromkeys(bands[target] for target in reversed(list(targets))))
-    for band in order:
-        measure_band(corner, cm, band, [levels["mid"], levels["lo"]], curves)
-    for band in reversed(order):
-        measure_band(corner, cm, band, [levels["hi"]], curves)
-
-    points = {}
-    for target in targets:
-        band = bands[target]
-        curve = [(volts, curves[band][volts]) for volts in (levels["lo"], levels["mid"], levels["hi"])]
-        spread = curve[0][1] - curve[2][1]
-        code = held[target]["code"] if held else pump_code(spread)
-        vlock, slope = lock_point(curve, target)
-        points[target] = dict(band=band, code=code, spread=spread, vlock=vlock, kvco=abs(slope))
-    return points
-
-
 def loops(corner, points, capacitances, pumps, temp=None):
     """The loop model at each lock point, with its measured vctrl capacitance and the pump measured at its code."""
     found = {}
@@ -202,8 +90,7 @@ def loops(corner, points, capacitances, pumps, temp=None):
 
 def pump_characterisations(corner, points):
     """The pump measured at each code that the lock points use, one after another in the pump folder."""
-    return {code: shared.once(corner, "pump", lambda code=code: pump.characterise(corner, code), [code])
-            for code in sorted({item["code"] for item in points.values()})}
+    return {code: pump.characterise(corner, code) for code in sorted({item["code"] for item in points.values()})}
 
 
 def lock_places(points):
@@ -258,43 +145,20 @@ def print_loops(points, found):
 
 
 def trimmed_points(corner, targets=TARGETS):
-    """Common-mode code and lock points from the loop bench's calibration at this corner, each target
-    in the band that the band search picks for it."""
-    found = calibration.shared_calibration(corner)
-    cm, levels = found["cm"], found["levels"]
-    bands = dict(zip(found["targets"], found["bands"]))
-    curves = Curves()
-    for item in found["readings"]:
-        if item["cm"] == cm:
-            curves.setdefault(item["band"], {})[item["vtune"]] = item["frequency"]
-
-    def unread(band, code, volts):
-        raise ValueError(f"the calibration read band {band} at none of {volts}")
-
-    curves.reader = unread
-    missing = [target for target in targets if target not in bands]
-    if missing:
-        raise ValueError(f"the calibration picked no band for {missing}")
-    points = lock_points(corner, cm, levels, targets, curves, bands={target: bands[target] for target in targets})
-    print(f"cm_code = {cm}")
-    for name, level in levels.items():
+    """Common-mode code and each target's lock point, from this bench's own calibration at the corner."""
+    found = calibration.calibrate(corner, targets)
+    for name, level in found["levels"].items():
         print(f"preset_{name}_v = {level:.4f}")
+    print(f"cm_code = {found['cm']}")
+    print(f"calibration_readings = {len(found['readings'])}")
     print(f"tuning_ns = {found['calibration_ns']:.1f}")
-    return cm, points
+    return found["cm"], found["points"]
 
 
 def submit_loop_parts(pool, corner, cm, points):
-    """The vctrl capacitance at each lock point and the pump at each code, as futures, each made by
-    the first bench at this corner to ask."""
-    places = lock_places(points)
-    return (pool.submit(shared.once, corner, "vctrl_capacitances",
-                        lambda: oscillator.vctrl_capacitances(corner, cm, places), [cm, places]),
+    """The vctrl capacitance at each lock point and the pump at each code, as futures."""
+    return (pool.submit(oscillator.vctrl_capacitances, corner, cm, lock_places(points)),
             pool.submit(pump_characterisations, corner, points))
-
-
-def cpu_seconds():
-    used = os.times()
-    return used.user + used.system + used.children_user + used.children_system
 
 
 def main():
@@ -312,10 +176,9 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         feedback = pool.submit(paths.feedback_pushing, corner)
 
-        # noise and ripple are read at the middle target alone; the loop-gain bench prints all three,
-        # whose vctrl capacitances and pumps the two benches share
+        # noise and ripple are read at the middle target alone; the loop-gain bench reads all three
         middle = TARGETS[1]
-        cm, points = trimmed_points(corner)
+        cm, points = trimmed_points(corner, [middle])
         point = points[middle]
         capacitances, pumps = submit_loop_parts(pool, corner, cm, points)
         pushing = pool.submit(paths.output_path, corner, point["band"], cm, point["vlock"])
@@ -323,16 +186,18 @@ def main():
         spectra = pool.submit(noise_sources, corner, point["band"], cm, point["vlock"], point["code"], middle)
 
         found = loops(corner, points, capacitances.result(), pumps.result())
-        print_loops({middle: point}, {middle: found[middle]})
+        print_loops(points, found)
         loop = found[middle]
         pushing, coupling = pushing.result(), coupling.result()
+        figures = paths.output_figures(pushing)
         output, pushing = paths.output_pushing(pushing), pushing["pushing"]
         feedback = feedback.result()
         spectra = spectra.result()
 
     # supply ripple at the middle target
     print(f"vco_pushing_mhz_v = {abs(pushing) / 1e6:.2f}")
-    print(f"output_pushing_ps_per_v = {abs(output) * 1e12:.3f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
     print(f"feedback_pushing_ps_per_v = {abs(feedback) * 1e12:.3f}")
     displacements = ripple.paths(loop, middle, pushing, output, feedback, coupling, -point["kvco"])
     total, alone = ripple.peak_to_peak(displacements)
@@ -355,8 +220,7 @@ def main():
         print(f"jitter_{name}_ps = {value * 1e12:.4f}")
         print(f"jitter_{name}_share_pct = {100 * (value / total) ** 2:.1f}")
     print(f"jitter_rms_ps = {total * 1e12:.4f}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
-    print(f"wall_s = {time.monotonic() - began:.0f}")
+    ngspice.print_usage(began)
 
 
 if __name__ == "__main__":

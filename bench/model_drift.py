@@ -12,7 +12,10 @@ import sys
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-from bench import model, ngspice, oscillator  # noqa: E402
+from bench import calibration, model, ngspice, oscillator  # noqa: E402
+
+# the pump holds vctrl inside this window
+WINDOW = (0.3, 0.9)
 
 
 def corner_at(name, temp, folder):
@@ -30,12 +33,10 @@ def main():
 
     base = ngspice.ROOT / "build" / "model_drift" / f"{args.corner}_{args.trim_temp:g}_to_{args.hold_temp:g}"
     trim = corner_at(args.corner, args.trim_temp, base / "trim")
-    cm = oscillator.trim_code(trim)
-    levels = model.preset_levels(trim)
-    held = model.lock_points(trim, cm, levels, model.TARGETS, {})
+    trimmed = calibration.calibrate(trim, model.TARGETS)
     print(f"trim_temp_c = {args.trim_temp:g}")
-    print(f"cm_code = {cm}")
-    for target, point in held.items():
+    print(f"cm_code = {trimmed['cm']}")
+    for target, point in trimmed["points"].items():
         label = f"{target / 1e9:.2f}ghz"
         print(f"trim_band_{label} = {point['band']}")
         print(f"trim_icp_code_{label} = {point['code']}")
@@ -43,19 +44,19 @@ def main():
 
     hold = corner_at(args.corner, args.hold_temp, base / "hold")
     print(f"hold_temp_c = {args.hold_temp:g}")
-    levels = model.preset_levels(hold)
-    curves, points, lost = {}, {}, 0
+    held = dict(cm=trimmed["cm"], bands={target: point["band"] for target, point in trimmed["points"].items()},
+                codes={target: point["code"] for target, point in trimmed["points"].items()})
+    points = calibration.calibrate(hold, model.TARGETS, held=held)["points"]
+    lost = 0
     for target in model.TARGETS:
         label = f"{target / 1e9:.2f}ghz"
-        try:
-            points.update(model.lock_points(hold, cm, levels, [target], curves, held))
-            print(f"band_lost_{label} = 0")
-        except ValueError as error:
-            # the band kept from the trim no longer reaches this target inside the pump's window
-            print(f"band_lost_{label} = 1")
-            print(f"  {error}")
+        # the band kept from the trim must still reach this target inside the pump's window
+        inside = WINDOW[0] <= points[target]["vlock"] <= WINDOW[1]
+        print(f"band_lost_{label} = {0 if inside else 1}")
+        if not inside:
             lost += 1
-    found = model.loops(hold, points, oscillator.vctrl_capacitances(hold, cm, model.lock_places(points)),
+            del points[target]
+    found = model.loops(hold, points, oscillator.vctrl_capacitances(hold, held["cm"], model.lock_places(points)),
                         model.pump_characterisations(hold, points), args.hold_temp)
     model.print_loops(points, found)
     return 1 if lost else 0

@@ -2,20 +2,17 @@
 
 import os
 import re
+import resource
 import subprocess
 import tempfile
+import time
 from pathlib import Path
 
+from model.corners import CORNERS
 from model.netlist import expanded, subcircuit
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-
-CORNERS = {
-    "tt": dict(process="tt", vdd=1.2, temp=27, res="typ", cap="typ", hbt="typ"),
-    "ss": dict(process="ss", vdd=1.14, temp=105, res="wcs", cap="wcs", hbt="wcs"),
-    "ff": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
-}
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\b", re.M)
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
@@ -209,3 +206,10 @@ def values(text):
     for name, number in VALUE.findall(text):
         found[name.lower()] = float(number)
     return found
+
+
+def print_usage(started):
+    """The bench's wall time since started (time.monotonic()) and the CPU time of it and its simulators."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"wall_s = {time.monotonic() - started:.0f}")
+    print(f"cpu_s = {sum(item.ru_utime + item.ru_stime for item in usage):.0f}")

@@ -129,11 +129,12 @@ def settled_frequency(t, differential, start, stop):
     return mean, drift
 
 
-def ripple_phasor(times, values, start, amplitude, delay, frequency=RIPPLE_HZ, periods=RIPPLE_PERIODS):
-    """Response of values to amplitude sin(2 pi frequency (t - delay)), as a complex phasor.
+def ripple_fit(times, values, start, amplitude, delay, frequency=RIPPLE_HZ, periods=RIPPLE_PERIODS, harmonics=1):
+    """Response of values to amplitude sin(2 pi frequency (t - delay)) and its harmonics, with the fit's residual.
 
-    Fitted over whole ripple periods from start beside a quadratic trend; the phasor P
-    means a response of |P| amplitude sin(2 pi frequency (t - delay) + arg P).
+    One least-squares fit over whole ripple periods from start, beside a quadratic trend. The phasor
+    P_k of harmonic k means a response of |P_k| amplitude sin(2 pi k frequency (t - delay) + arg P_k).
+    Returns the phasors from the fundamental up and the rms of values less the fit.
     """
     times = np.asarray(times, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -142,18 +143,34 @@ def ripple_phasor(times, values, start, amplitude, delay, frequency=RIPPLE_HZ, p
     amplitude = float(amplitude)
     if not amplitude > 0:
         raise ValueError(f"ripple amplitude must be positive, got {amplitude!r}")
+    harmonics = measure._count(harmonics, "harmonics", 1)
     stop = start + periods / frequency
     inside = (times >= start) & (times <= stop)
-    if np.count_nonzero(inside) < 20 or times[inside][-1] < stop - 0.05 / frequency:
+    if np.count_nonzero(inside) < max(20, 4 * harmonics + 6) or times[inside][-1] < stop - 0.05 / frequency:
         raise ValueError(f"too few points between {start:g} and {stop:g} s for the ripple fit")
     t, v = times[inside], values[inside]
     if not np.all(np.isfinite(v)):
         raise ValueError("values hold non-finite points")
     x = (t - 0.5 * (start + stop)) * frequency
-    angle = 2 * np.pi * frequency * (t - delay)
-    basis = np.column_stack([np.ones_like(x), x, x * x, np.sin(angle), np.cos(angle)])
+    columns = [np.ones_like(x), x, x * x]
+    for order in range(1, harmonics + 1):
+        angle = 2 * np.pi * order * frequency * (t - delay)
+        columns += [np.sin(angle), np.cos(angle)]
+    basis = np.column_stack(columns)
     coefficients = np.linalg.lstsq(basis, v, rcond=None)[0]
-    return complex(coefficients[3], coefficients[4]) / amplitude
+    phasors = [complex(coefficients[1 + 2 * order], coefficients[2 + 2 * order]) / amplitude
+               for order in range(1, harmonics + 1)]
+    residual = v - basis @ coefficients
+    return dict(phasors=phasors, residual=float(np.sqrt(np.mean(residual ** 2))))
+
+
+def ripple_phasor(times, values, start, amplitude, delay, frequency=RIPPLE_HZ, periods=RIPPLE_PERIODS):
+    """Response of values to amplitude sin(2 pi frequency (t - delay)), as a complex phasor.
+
+    Fitted over whole ripple periods from start beside a quadratic trend; the phasor P
+    means a response of |P| amplitude sin(2 pi frequency (t - delay) + arg P).
+    """
+    return ripple_fit(times, values, start, amplitude, delay, frequency, periods)["phasors"][0]
 
 
 def cycle_frequency(t, differential):
@@ -387,7 +404,8 @@ def pushing_run(corner, band, cm, vctrl, runs=None, clockgen=None):
 
     When runs (a Runs) still holds this code's oscillator at band 3 and 0.526 vdd, it goes on
     from there, which is the same transient as a run of its own. With clockgen (see netlist) each
-    output phase's delay from the tank is read as well.
+    output phase's delay from the tank is read as well, fitted with the ripple's second harmonic
+    (delay_fits), and the phases' levels over the cycles after the ripple starts.
     """
     start = RIPPLE_START
     stop = start + (RIPPLE_PERIODS + 0.1) / RIPPLE_HZ
@@ -410,11 +428,20 @@ def pushing_run(corner, band, cm, vctrl, runs=None, clockgen=None):
                  mean_common_mode=float(np.mean(common[centres > start])),
                  swing=tank_swing(t, wave["tank_p"], wave["tank_n"], start))
     if clockgen is not None:
-        found["phases"] = {}
+        found["phases"], found["delay_fits"] = {}, {}
         for name in outputs.PHASES:
             times, delays = outputs.tank_delays(edges, measure.crossings(t, wave[name], corner.vdd / 2, 1))
-            found["phases"][name] = ripple_phasor(times, delays, start, amplitude, start)
+            fit = ripple_fit(times, delays, start, amplitude, start, harmonics=2)
+            found["phases"][name], found["delay_fits"][name] = fit["phasors"][0], fit
+        found["levels"] = outputs.phase_levels(t, wave, ripple_supply(corner, t, start), start)
     return found
+
+
+def ripple_supply(corner, t, start):
+    """vdd in a deck of netlist() whose ripple starts at start, at the times t."""
+    t = np.asarray(t, dtype=float)
+    ripple = RIPPLE_VPP / 2 * np.sin(2 * np.pi * RIPPLE_HZ * (t - start))
+    return corner.vdd + np.where(t > start, ripple, 0.0)
 
 
 def tank_swing(t, tank_p, tank_n, start):

@@ -213,9 +213,41 @@ def output_path(corner, band, cm, vctrl, clockgen="gates"):
     return oscillator.pushing_run(corner, band, cm, vctrl, clockgen=clockgen)
 
 
+def worst_phase(found):
+    """The output phase whose delay phasor is the largest in a pushing run with clockgen."""
+    phases = found.get("phases")
+    if not phases:
+        raise ValueError("the pushing run holds no output phases")
+    return max(phases, key=lambda name: abs(phases[name]))
+
+
 def output_pushing(found):
     """The largest of the output phases' delay phasors in a pushing run with clockgen, s/V."""
-    return max(found["phases"].values(), key=abs)
+    return found["phases"][worst_phase(found)]
+
+
+def output_figures(found):
+    """The output path's figures from a pushing run with clockgen, by name.
+
+    The residual and the second harmonic are those of the phase that output_pushing takes, from the
+    fit that gives its phasor.
+    """
+    name = worst_phase(found)
+    for key in ("delay_fits", "levels"):
+        if key not in found:
+            raise ValueError(f"the pushing run holds no {key}")
+    fit = found["delay_fits"][name]
+    fundamental, harmonic = fit["phasors"][:2]
+    if fundamental == 0:
+        raise ValueError(f"{name} shows no delay response to the ripple")
+    levels = found["levels"]
+    return {"output_pushing_ps_per_v": abs(found["phases"][name]) * 1e12,
+            "output_pushing_residual_ps": fit["residual"] * 1e12,
+            "output_pushing_h2_pct": 100 * abs(harmonic) / abs(fundamental),
+            "phase_low_pct": levels["low_pct"],
+            "phase_high_pct": levels["high_pct"],
+            "phase_low_v": levels["low_v"],
+            "phase_high_v": levels["high_v"]}
 
 
 def feedback_pushing(corner):
@@ -248,9 +280,17 @@ def main():
     print(f"tank_cm_response_deg = {np.degrees(np.angle(found['common_mode'])):.1f}")
     print(f"vco_pushing_mhz_v = {abs(found['pushing']) / 1e6:.2f}")
     for name, phasor in found["phases"].items():
+        fit = found["delay_fits"][name]
+        levels = found["levels"]["phases"][name]
         print(f"{name}_pushing_ps_per_v = {abs(phasor) * 1e12:.3f}")
         print(f"{name}_pushing_deg = {np.degrees(np.angle(phasor)):.1f}")
-    print(f"output_pushing_ps_per_v = {abs(output_pushing(found)) * 1e12:.3f}")
+        print(f"{name}_pushing_h2_pct = {100 * abs(fit['phasors'][1]) / abs(fit['phasors'][0]):.2f}")
+        print(f"{name}_pushing_residual_ps = {fit['residual'] * 1e12:.3f}")
+        print(f"{name}_low_v = {levels['low_v']:.4f}")
+        print(f"{name}_high_v = {levels['high_v']:.4f}")
+    print(f"worst phase: {worst_phase(found)}")
+    for name, value in output_figures(found).items():
+        print(f"{name} = {value:.3f}")
     feedback = feedback_pushing(corner)
     print(f"feedback_pushing_ps_per_v = {abs(feedback) * 1e12:.3f}")
     print(f"feedback_pushing_deg = {np.degrees(np.angle(feedback)):.1f}")

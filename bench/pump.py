@@ -495,7 +495,7 @@ def main():
         print(f"ripple_{label}_uv = {ripple * 1e6:.3f}")
         print(f"spur_{label}_dbc = {spurs[-1]:.2f}")
     print(f"ref_spur_dbc = {max(spurs):.2f}")
-    print(f"wall_s = {time.monotonic() - started:.0f}")
+    ngspice.print_usage(started)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import os
 import sys
+import time
 
 import numpy as np
 
@@ -67,6 +68,7 @@ def rise_time(t, v, vdd, start):
 
 
 def main():
+    started = time.monotonic()
     corner = ngspice.corner_from_environment("tspc16")
     vdd = corner.vdd
     nominal = float(os.environ.get("SIGNOFF_TEMP") or ngspice.CORNERS[corner.name]["temp"])
@@ -100,6 +102,7 @@ def main():
             worst = min(setup, hold) if worst is None else min(worst, setup, hold)
         print(f"fb_rise_ps_{tag} = {rise_time(t, wave['fb'], vdd, start) * 1e12:.2f}")
     print(f"retime_slack_ps = {worst * 1e12:.2f}")
+    ngspice.print_usage(started)
 
 
 if __name__ == "__main__":

@@ -1244,3 +1244,100 @@ Tried and not kept
    and it was not kept. Those runs showed the phases still settling at 40 ns (``mobiq:spec:quadrature``
    in ``signoff/pending``). The KLU solver saved about 4 % on the oscillator decks and was not taken up.
 
+
+Benches that share nothing
+--------------------------
+
+Each bench now makes every run that it reads, in its own run folder, and ``bench/shared.py`` is gone with
+its store under ``build/shared``. A bench's figure then no longer depends on which bench ran first, and a
+fault planted in a block reaches every bench that simulates that block. The notes below are the changes
+that made this affordable, with their runs.
+
+One calibration for the three benches
+   ``bench/calibration.py`` holds the one calibration that the loop, loop-gain and model benches run,
+   each for itself: the common-mode trim at ss and ff in one or two readings (tt keeps code 17, which the
+   cmfb bench's search leaves there), the band's three
+   successive-approximation steps at the preset's middle level for each target, the bracketing pair
+   (each chosen band's low level from the highest band down, then every high level back up), and the
+   lock voltage interpolated on the quadratic through a band's three readings. The loop bench alone adds
+   one reading near its lock point, since the quadratic misses the curve by a few MHz. The deck holds no
+   reference, so a reading now takes one reference period, checked every half period, with the drift
+   limits halved to keep the same rate of drift. The model bench reads only its middle target, and the
+   loop-gain bench all three. At tt the loop bench's calibration took 6 readings (172.8 ns simulated,
+   132 s) where it took 12 (339 ns, 712 s) for the shared one, with band 4, code 17, pump code 8 and a
+   lock voltage of 0.65576 against 0.65628 V; the loop-gain bench's took 11 readings (243.2 ns) and the
+   model bench's 5 (144.0 ns) (``signoff sim`` of each bench at tt, other runs on the machine). The
+   corner table moved to ``model/corners.py``, so that ``model/netlist.py`` no longer imports from
+   ``bench/``.
+
+The whole deck's pre-run
+   The whole deck started its tank at the idle common mode, about 0.05 V above the one it oscillates
+   about, and the step reached the varactors' gates through their coupling, so the pre-run waited
+   70.4 ns for the oscillator to settle at tt. The deck now holds both tank nodes by ``.ic`` at the common
+   mode that the calibration read at its lock point (0.5479 V at tt), and the pre-run settles in 32.0 ns
+   with 0.28 MHz of error against the calibration (-0.89 MHz before). The vctrl capacitance and the
+   pump's characterisation run beside the whole deck. At tt the whole deck took 376 s against 1425 s and
+   the loop bench 614 s of wall time and 688 s of CPU (``signoff sim`` at tt, other runs on the
+   machine), with phase error 1.521 ps, 61.7 % of the offset removed, ten feedback edges, 10.78 mW and
+   model agreement 10.1 % (1.535 ps, 60.3 %, 10, 10.78 mW and 14.2 % before). The loop-gain bench gave
+   4.843 to 4.957 MHz and 53.31 to 55.29 deg at tt in 372 s of CPU, the same as before to the printed
+   digit but for 0.01 deg.
+
+Phase levels and the pushing fit
+   No bench read the phases' levels at the serializer's gates, so a 0.32 V low at ss went unseen (design
+   review, ER2). The model bench's pushing run now reads each cycle's low and high at the four gates
+   against their own supply and prints the level farthest from ``vss`` and from the rail as signed shares
+   of the rail (own rows ``phase_low`` and ``phase_high``, within 10 % either way), and the pushing fit
+   now holds the ripple's second harmonic beside its fundamental and a quadratic trend, printing its
+   residual and the harmonic's share. ``make paths`` on the extracted lcvco read 178.66 ps/V with a
+   0.115 ps residual and 1.91 % second harmonic at tt, a low of -1.12 % and a high of -1.82 %; at ss
+   849.72 ps/V, 0.505 ps and 12.01 %, a low of 38.66 % (0.437 V, not met) and a high of -1.31 %. The
+   joint fit reads 0.09 % (tt) and 0.25 % (ss) above a fit of the fundamental alone. The model bench at
+   tt gave 178.58 ps/V, 0.115 ps, 1.89 %, -1.17 % and -1.87 % (``signoff sim`` at tt).
+
+Settled quadrature reading
+   The div2 bench read quadrature over 30 to 40 ns of its run while the tank's common mode was still
+   falling after start-up, from 0.561 V at the operating point to 0.486 V at seed 10, with a time
+   constant near 12 ns that every level of the output path followed. Seeds 6 and 10 read 11.32 and
+   13.72 deg in that window against 11.69 and 14.31 deg once settled (scratch runs of the signoff deck to
+   120 and 150 ns, extracted lcvco). The bench now runs to 70 ns, past five of those time constants, and
+   reads the spacings over its last 10 ns. It also prints ``quad_settling_deg``, the largest change of a
+   spacing from the 10 ns before, and stops with an error when that change exceeds 5 % of the figure and
+   0.01 deg. The varactors' ``vgb`` still returns with 79 ns, but it moved the spacings by 0.003 deg from
+   100 to 150 ns. A start with the tank's common mode, top and foot held at their settled values was
+   tried and not kept, because start-up kicks the buffers' bias nodes, which left the reading 0.1 deg
+   high at 30 ns. Over seeds 1 to 10 at tt the bench read 1.02 to 14.26 deg, with settling figures of
+   0.006 to 0.061 deg and a standard deviation of the 40 spacings of 6.14 deg (``signoff run`` of
+   ``signoff/lcvco.toml --only spec``, extracted layout), at 82 to 97 s of CPU a seed against about 49 s
+   before. Seed 10 at a 2 ps step read 14.339 against 14.262 deg at 4 ps, so the 4 ps figure is about
+   0.7 % low; the step was not changed. ``python3 -m bench.quadrature_spread`` prints the spread of a
+   sign-off run's spacings, and ``make test`` runs it for both configurations. With the divider's spacings
+   no longer passed between the two configurations, each runs its ten seeds.
+
+Confirmed common-mode code
+   A comparator stuck low from the fine trim's second decision left code 16 with no ``cm_fail``, 32 mV
+   from the setpoint (design review, ER5). After the half-LSB step the trim now reads the comparator at
+   the code below the kept one and then at the code above, each eight times once it has settled, and
+   keeps the code only when at least five reads are low below and at least five are high above;
+   otherwise it sets ``cm_fail``. A kept code at either end of the range, which has no neighbour on one
+   side, sets ``cm_fail`` too. The logic bench holds the comparator stuck high and stuck low from each of
+   the coarse and fine trims' steps and from the half step (22 cases, every one setting ``cm_fail`` with
+   the pump off), and runs the ss trim with 2 mV of 20 MHz ripple on the sensed common mode at eight
+   ripple phases, with the threshold at its own place and half-way between its two nearest codes. No
+   ripple case sets ``cm_fail``. The half-LSB step still reads once, so at three ripple phases it keeps
+   code 17 (2.8 mV from the threshold) over 18 (0.8 mV); those three checks stay in as listed misses.
+   The confirmation adds about 1.8 us to the cold start (89.27 us against 87.5 us, logic bench).
+
+Looser placement for the control logic
+   The flow placed mobiq_ctrl at a density of 0.6 with abutting cells, whose pins' Via1 pads then sat
+   on neighbouring Metal2 tracks. The detail route began with 1202 violations and took 512 s of CPU on
+   one thread, with 62 s in the global route (flow bench on this machine, scratch run of the committed
+   configuration). The cells are now padded by four sites in global placement and two in detail
+   placement, with no density add-on, so the placer spreads them over the same core, and the global
+   route keeps 80 % of Metal2 free for pin access. The detail route then began with 487 violations and
+   ended with none after six iterations in 164 s, the global route took 33 s and the whole flow 249 s
+   of CPU (``signoff sim signoff/mobiq.toml flow``), with setup slack 0.240 ns at the slow Liberty and
+   hold slack 0.053 ns at the fast one, 3357 cells and the same die of 129586 um2 (core 104255 um2,
+   44.3 % utilised). Among the configurations tried in scratch runs, a lower density alone (27.9 %
+   utilised, a die of 198978 um2) still began with 1138 violations, and Metal2 kept for pin access
+   alone with 848; padding with Metal2 held back gave 487 to 650.

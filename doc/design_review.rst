@@ -297,3 +297,111 @@ benches' decks) with short single-block runs at tt and ss (schematic, band 3 unl
      - low
      - The note corrected, naming its deck, band and code.
      - None beyond the note.
+
+Review of the drawn block in the loop
+-------------------------------------
+
+The landing of the drawn and extracted ``lcvco`` in the loop was read again: the netlists of ``div2``,
+``cml2cmos`` and ``lcvco``, the layout script and its extracted capacitances, the benches' sources and the
+open items, with the logic run under cases that the project did not hold. A reading of the plan's next
+steps followed (SR1 to SR5). The state column says what stands after the benches were made to share
+nothing; run Q is the README's clean-clone CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 24 21 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - ER1
+     - The loop, loop-gain and model benches read one calibration, one vctrl-capacitance run and one pump
+       run a corner that the first of them stored under ``build/shared``, and the two configurations
+       passed the divider's spacings the same way, so a figure depended on which bench ran first and a
+       planted fault reached some rows through the store and not others.
+     - high
+     - The store goes; each bench makes the runs that it reads in its own folder.
+     - Run Q green with no store under ``build/``; each fault caught at every corner in it.
+     - Closed by run Q.
+   * - ER2
+     - At ss the drawn phases never fall below about 0.32 V, the output path's pushing reads 848 ps/V
+       with a second harmonic of 12 %, and no bench read the phases' levels.
+     - high
+     - Own rows ``phase_low`` and ``phase_high`` at every corner; the pushing fit prints its residual and
+       second harmonic. The floorplan (ER4) and the divider's tails out of deep triode are later steps.
+     - Model bench at every corner, rows ``phase_low``, ``phase_high`` and ``output_pushing``.
+     - Measured; the low level at ss and the pushing stay open in ``signoff/pending``.
+   * - ER3
+     - Quadrature on the extracted block spreads 2.4 times the schematic's, and was read while the output
+       path still settled (time constants of 10 to 22 ns).
+     - high
+     - The figure read once settled, with a settling figure beside it and the spacings' standard
+       deviation over the ten seeds. Short matched phase wires and a re-sized converter are later steps.
+     - Row ``quadrature`` (div2 bench, seeds 1 to 10) and ``make quadrature-spread`` in both
+       configurations.
+     - Measured; the row stays open in ``signoff/pending``.
+   * - ER4
+     - The tank runs the block's full height, 166 fF a side against the plan's 10 fF, the coil dropped to
+       1.08 nH, and the phases carry 20 fF.
+     - medium
+     - A floorplan with the core at the coil's ports, a short tank stub and mirror-matched phases.
+     - Extracted capacitances from the layout target; range rows at every corner.
+     - Open, a later step (``review-er4-floorplan`` in ``signoff/pending``).
+   * - ER5
+     - A comparator stuck low after the fine trim's second step left a code 32 mV off with no ``cm_fail``.
+     - low
+     - The kept code is confirmed at both neighbours, eight reads each by majority, or ``cm_fail`` is set.
+     - Logic bench: the comparator stuck high and low from every trim step, and 2 mV of 20 MHz ripple at
+       ss.
+     - Closed; three nearest-code checks under ripple are listed misses.
+   * - ER6
+     - CI failed on a slower machine: the loop bench passed its 45-minute time-out at ff, and the flow's
+       detail route took 14.7 CPU-minutes.
+     - high
+     - A calibration of few readings, a whole deck that starts at the calibrated common mode, a looser
+       placement for the flow, and every bench's time recorded.
+     - Run Q's wall and CPU time, and each bench's, in the README.
+     - See the README's record of run Q.
+   * - ER7
+     - The pump bench reads pump code 5 where the trim picks code 8 at every corner.
+     - low
+     - The pump's rows read at the codes that the trim can pick.
+     - Pump rows at every corner with the code named.
+     - Open (``review-er7-pump-code`` in ``signoff/pending``).
+   * - SR1
+     - The tank's common mode reaches the divider's clock, so an output path closed before the
+       oscillator's step would be closed against values that step sets.
+     - high
+     - The oscillator's step comes first and fixes ``vtarget``, swing, common mode and its response as the
+       output path's interface.
+     - Tank common-mode response at every corner; ``output_pushing``.
+     - Open, a later step (``review-sr1-order``).
+   * - SR2
+     - The quadrature budget gave the divider no share, while its outputs alone spread about 0.52 deg.
+     - high
+     - The budget split, divider 0.25 deg and converter 0.40 deg, each from its own mismatch run; larger
+       latch pairs.
+     - The two mismatch runs' standard deviations; row ``quadrature``.
+     - Open, a later step (``review-sr2-divider-share``).
+   * - SR3
+     - ``ldo`` was sized for 8 mA, and the quadrature work adds about 10 mA on ``vddb``.
+     - medium
+     - A budget row for the output path's ``vddb`` current, set by the re-size before ``ldo`` is designed.
+     - The ``ldo`` bench's rejection and margin at the stated load.
+     - Open, a later step (``review-sr3-ldo-load``).
+   * - SR4
+     - A 1.2 nH coil does not fit the 60 fF wiring budget at the top of the range.
+     - medium
+     - The budget counts the line-to-line capacitance twice; the coil is chosen from the whole fixed
+       capacitance at ss.
+     - Range rows at every corner; extracted capacitances.
+     - Open, a later step (``review-sr4-coil-budget``).
+   * - SR5
+     - A single confirming read is wrong up to 28 % of the time under the 20 MHz ripple at ss.
+     - low
+     - Eight reads at each neighbour, by majority.
+     - Logic bench's ripple case at ss, beside the stuck cases.
+     - Closed with ER5.

@@ -17,8 +17,15 @@ export SETUP_SLACK_MARGIN = 0.05
 
 # floorplan
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.6
 export CORE_MARGIN      = 17.5
+
+# placement
+# Cells stand at least four sites apart. Abutting cells put the Via1 pads of their pins
+# on neighbouring Metal2 tracks, which left the detail route about 1200 violations to
+# clear. The padded cells fill 85 % of the core, so the placer spreads them uniformly.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 4
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
+export PLACE_DENSITY_LB_ADDON = 0
 
 # the Liberty fanout limit of 8 holds for the clock tree as well
 export CTS_CLUSTER_SIZE = 8

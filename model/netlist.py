@@ -4,6 +4,7 @@ import os
 import re
 from pathlib import Path
 
+from model.corners import CORNERS
 from model.loop import Filter
 
 # kit values for rppd (r3_cmc card) and cap_cmim, with the corner's sheet and area scaling
@@ -101,8 +102,6 @@ def filter_from_netlist(path, corner=None, c_vctrl=0.0, temp=None):
     The sheet resistance and capacitance are the named corner's, by default the corner
     that signoff runs, else typical; temp in C overrides the corner's temperature.
     """
-    from bench.ngspice import CORNERS
-
     if corner is None:
         corner = os.environ.get("SIGNOFF_CORNER", "tt")
     if corner not in CORNERS:

@@ -169,6 +169,7 @@ class Plant:
         self.vset_decay = math.exp(-2 * math.pi * VSET_POLE_HZ * self.period)
 
         self.nodes = (0.0, 0.0, 0.0)
+        self.cycles = 0
         self.phase = 0.0
         self.pfd_state = 0
         self.vsense_table = [float(value) for value in case.vsense]
@@ -176,6 +177,7 @@ class Plant:
 
         # faults and disturbances for test cases
         self.comparator_stuck = None
+        self.ripple = None
         self.railed = None
         self.preset_error_hz = {name: 0.0 for name in SELECTS}
         self.extra_edges = 0
@@ -197,6 +199,20 @@ class Plant:
             if getattr(controls, f"sel_{name}"):
                 frequency += self.preset_error_hz[name]
         return frequency
+
+    def set_ripple(self, amplitude, frequency, phase=0.0):
+        """A sinusoid on the sensed common mode, as the comparator samples it at its reference-edge decisions."""
+        if not (math.isfinite(amplitude) and amplitude >= 0 and math.isfinite(frequency) and frequency > 0
+                and math.isfinite(phase)):
+            raise ValueError(f"ripple of {amplitude} V at {frequency} Hz, phase {phase}")
+        self.ripple = (amplitude, frequency, phase)
+
+    def sensed(self, time):
+        """Sensed common mode at time after the first step, with the ripple."""
+        if self.ripple is None:
+            return self.vsense
+        amplitude, frequency, phase = self.ripple
+        return self.vsense + amplitude * math.sin(2 * math.pi * frequency * time + phase)
 
     def add_edges(self, count):
         """The divider gives count extra edges, one a period in mid-period, as after an upset."""
@@ -295,13 +311,14 @@ class Plant:
         level = self.case.preset[select] if select else 0.0
         self.nodes = self.filter.step(self.nodes, select, level, runs)
 
-        # sensed tank common mode behind the vset filter
+        # sensed tank common mode behind the vset filter, decided at the period's closing edge
         target = self.vsense_table[controls.cm_code]
         self.vsense = target + (self.vsense - target) * self.vset_decay
+        self.cycles += 1
         if self.comparator_stuck is not None:
             cm_hi = self.comparator_stuck
         else:
-            cm_hi = int(self.vsense > self.case.vtarget + self.comparator_offset)
+            cm_hi = int(self.sensed(self.cycles * self.period) > self.case.vtarget + self.comparator_offset)
 
         shown = [edge + self.random.gauss(0.0, self.jitter) for edge in edges] if self.jitter else edges
         return shown, cm_hi, late

@@ -46,8 +46,8 @@ module mobiq_ctrl (
   localparam int STEP_TIMEOUT   = 16383;
 
   typedef enum logic [3:0] {
-    S_IDLE, S_START, S_CM, S_CM_HALF, S_PRESET, S_BAND_SA, S_BAND_PAIR, S_FINE,
-    S_GAIN, S_GAIN_COUNT, S_GAIN_PICK, S_RETURN, S_LOCK, S_STOP
+    S_IDLE, S_START, S_CM, S_CM_HALF, S_CM_CONFIRM, S_PRESET, S_BAND_SA, S_BAND_PAIR,
+    S_FINE, S_GAIN, S_GAIN_COUNT, S_GAIN_PICK, S_RETURN, S_LOCK, S_STOP
   } state_t;
 
   // divider count, fb_clk domain
@@ -150,7 +150,7 @@ module mobiq_ctrl (
   // field decoding
   logic [13:0] band_window, pair_window, gain_window, preset_wait;
   logic [8:0]  lock_window;
-  logic [7:0]  cm_wait;
+  logic [8:0]  cm_wait;
   logic [6:0]  qualify_windows;
   logic [13:0] gain_target;
 
@@ -159,7 +159,7 @@ module mobiq_ctrl (
   assign gain_window     = 14'd256 << windows_reg[5:4];
   assign lock_window     = 9'd16   << windows_reg[7:6];
   assign qualify_windows = 7'd4    << lockcfg_reg[7:6];
-  assign cm_wait         = 8'd32   << cmcode_reg[6:5];
+  assign cm_wait         = 9'd32   << cmcode_reg[6:5];
   assign preset_wait     = 14'd256 << icp_reg[5:4];
   // the target is set for the default 1024-cycle gain window and scales with it
   assign gain_target     = {8'd0, lockcfg_reg[5:0]} << ({1'b0, windows_reg[5:4]} + 3'd1);
@@ -171,6 +171,9 @@ module mobiq_ctrl (
   logic [2:0]  bit_index;
   logic        cm_fine;
   logic [4:0]  cm_result;
+  logic [4:0]  cm_final;
+  logic        confirm_upper;
+  logic [3:0]  confirm_highs;
   logic        pair_second;
   logic [13:0] first_count;
   logic        gain_second;
@@ -190,7 +193,9 @@ module mobiq_ctrl (
   logic [13:0] step_cycles;
 
   logic [13:0] pair_error, first_error, band_step, nearer_error, gain_error;
-  logic [4:0]  cm_decided;
+  logic [4:0]  cm_decided, cm_kept;
+  logic [13:0] settled, confirm_end;
+  logic        confirm_fails;
   logic [2:0]  band_decided;
   logic [13:0] half_wait;
   logic signed [7:0] slip_next, drift_next;
@@ -203,7 +208,11 @@ module mobiq_ctrl (
   assign gain_error   = (product >= gain_target) ? product - gain_target : gain_target - product;
   assign cm_decided   = cm_hi_q ? cm_code & ~(5'd1 << bit_index) : cm_code;
   assign band_decided = (count >= band_window) ? band : band & ~(3'd1 << bit_index);
-  assign half_wait    = {6'd0, (cm_wait >> 3) + (cm_wait >> 6)};
+  assign half_wait    = {5'd0, (cm_wait >> 3) + (cm_wait >> 6)};
+  assign cm_kept      = cm_hi_q ? cm_result : cm_result + 5'd1;
+  assign settled      = {5'd0, cm_wait};
+  assign confirm_end  = settled + 14'd8;
+  assign confirm_fails = confirm_upper ? confirm_highs < 4'd5 : confirm_highs > 4'd3;
   assign slip_next    = slip + $signed({6'd0, fb_delta}) - 8'sd1;
   assign drift_next   = drift + $signed({6'd0, fb_delta}) - 8'sd1;
   assign drift_wide   = drift_next > 8'sd1 || drift_next < -8'sd1;
@@ -218,6 +227,9 @@ module mobiq_ctrl (
       bit_index    <= '0;
       cm_fine      <= 1'b0;
       cm_result    <= '0;
+      cm_final     <= '0;
+      confirm_upper <= 1'b0;
+      confirm_highs <= '0;
       pair_second  <= 1'b0;
       first_count  <= '0;
       gain_second  <= 1'b0;
@@ -288,7 +300,7 @@ module mobiq_ctrl (
         // step watchdog, which the step's own flag and the time-out flag report
         timeout <= 1'b1;
         case (state)
-          S_CM, S_CM_HALF:                  cm_fail   <= 1'b1;
+          S_CM, S_CM_HALF, S_CM_CONFIRM:    cm_fail   <= 1'b1;
           S_BAND_SA, S_BAND_PAIR:           band_fail <= 1'b1;
           S_GAIN, S_GAIN_COUNT, S_GAIN_PICK: gain_fail <= 1'b1;
           default: ;
@@ -320,7 +332,7 @@ module mobiq_ctrl (
 
           // common-mode successive approximation, a high decision clears the trial bit
           S_CM: begin
-            if (timer == {6'd0, cm_wait}) begin
+            if (timer == settled) begin
               timer <= '0;
               if (bit_index != 3'd0) begin
                 bit_index <= bit_index - 3'd1;
@@ -348,8 +360,41 @@ module mobiq_ctrl (
           // and the nearer code is kept
           S_CM_HALF: begin
             if (timer == half_wait) begin
-              cm_code <= cm_hi_q ? cm_result : cm_result + 5'd1;
-              state   <= S_GAIN;
+              timer         <= '0;
+              cm_final      <= cm_kept;
+              confirm_upper <= 1'b0;
+              confirm_highs <= '0;
+              if (cm_kept == 5'd31 || cm_kept == 5'd0) begin
+                // an end code has no neighbour on one side to confirm it
+                cm_code <= cm_kept;
+                cm_fail <= 1'b1;
+                state   <= S_STOP;
+              end else begin
+                cm_code <= cm_kept - 5'd1;
+                state   <= S_CM_CONFIRM;
+              end
+            end
+          end
+
+          // the code below the kept one must read low and the one above high, each by at least
+          // five of eight reads once it has settled, so that ripple on the sense can't fail a good code
+          S_CM_CONFIRM: begin
+            if (timer >= settled && timer < confirm_end)
+              confirm_highs <= confirm_highs + {3'd0, cm_hi_q};
+            if (timer == confirm_end) begin
+              timer         <= '0;
+              confirm_highs <= '0;
+              if (confirm_fails) begin
+                cm_code <= cm_final;
+                cm_fail <= 1'b1;
+                state   <= S_STOP;
+              end else if (!confirm_upper) begin
+                confirm_upper <= 1'b1;
+                cm_code       <= cm_final + 5'd1;
+              end else begin
+                cm_code <= cm_final;
+                state   <= S_GAIN;
+              end
             end
           end
 

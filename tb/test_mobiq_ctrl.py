@@ -63,12 +63,13 @@ def check_calibration(harness, case_name):
     TALLY.check(case_name, "loop gain within 25 % of target", 0.75 <= ratio <= 1.25, f"ratio {ratio:.3f}")
 
 
-def check_cm_code(harness, case_name, code, offset=0.0):
+def check_cm_code(harness, case_name, code, offset=0.0, label=""):
     """The code nearest the comparator's threshold, unless the two nearest are within 0.15 LSB of a tie."""
     case = harness.case
     step = float(np.mean(np.diff(case.vsense)))
     errors = np.abs(case.vsense - case.vtarget - offset)
-    TALLY.check(case_name, f"cm code is the nearest for {offset * 1e3:+.0f} mV", errors[code] <= errors.min() + 0.15 * step,
+    TALLY.check(case_name, f"cm code is the nearest for {offset * 1e3:+.0f} mV{label}",
+                errors[code] <= errors.min() + 0.15 * step,
                 f"code {code} leaves {errors[code] * 1e3:.1f} mV, best {errors.min() * 1e3:.1f} mV")
 
 
@@ -466,6 +467,87 @@ async def comparator_stuck_high(dut):
 @cocotb.test()
 async def oscillator_stopped(dut):
     await cannot_calibrate(dut, "oscillator_stopped", TIMEOUT, stopped=True)
+
+
+# sequencer states of the common-mode trim in the RTL's state_t
+TRIM_STEP, TRIM_HALF = 2, 3
+TRIM_STEPS = {"coarse": (1, 2, 3, 4, 5), "fine": (1, 2, 3, 4, 5, "half")}
+
+
+def in_trim_step(dut, stage, step):
+    state = int(dut.dut.state.value)
+    if step == "half":
+        return state == TRIM_HALF
+    return (state == TRIM_STEP and int(dut.dut.cm_fine.value) == (stage == "fine")
+            and int(dut.dut.bit_index.value) == 5 - step)
+
+
+async def stuck_in_trim(dut, level, stage):
+    """The comparator sticks as the given step of the trim begins, and stays stuck."""
+    case, _ = tt_codes()
+    for step in TRIM_STEPS[stage]:
+        case_name = f"comparator_stuck_{'high' if level else 'low'}_from_{stage}_{step}"
+        harness = Harness(dut, case)
+
+        def stick(h, step=step):
+            if h.plant.comparator_stuck is None and in_trim_step(h.dut, stage, step):
+                h.plant.comparator_stuck = level
+
+        harness.watchers.append(stick)
+        await start(harness)
+        closed = await harness.run(FAIL_CYCLES, until=lambda h: h.controls.cp_en)
+        status = await harness.read(STATUS)
+        TALLY.check(case_name, "comparator stuck during the trim", harness.plant.comparator_stuck == level)
+        TALLY.check(case_name, "cm_fail set", status & CM_FAIL, f"STATUS {status:#04x}, cm code {harness.controls.cm_code}")
+        TALLY.check(case_name, "done without lock", status & DONE and not status & LOCK, f"STATUS {status:#04x}")
+        TALLY.check(case_name, "pump stays off", closed is None and not harness.controls.cp_en)
+        finish(case_name)
+
+
+@cocotb.test()
+async def comparator_stuck_low_coarse(dut):
+    await stuck_in_trim(dut, 0, "coarse")
+
+
+@cocotb.test()
+async def comparator_stuck_high_coarse(dut):
+    await stuck_in_trim(dut, 1, "coarse")
+
+
+@cocotb.test()
+async def comparator_stuck_low_fine(dut):
+    await stuck_in_trim(dut, 0, "fine")
+
+
+@cocotb.test()
+async def comparator_stuck_high_fine(dut):
+    await stuck_in_trim(dut, 1, "fine")
+
+
+@cocotb.test()
+async def cm_trim_ripple(dut):
+    """2 mV of 20 MHz on the sensed common mode at ss, with the threshold at its own place and half-way
+    between its two nearest codes, where a neighbour of the kept code reads wrong on some reference edges."""
+    case_name = "cm_trim_ripple_ss"
+    case = load_case("ss")
+    nearest = np.argsort(np.abs(case.vsense - case.vtarget))[:2]
+    half_way = float(np.mean(case.vsense[nearest])) - case.vtarget
+    for offset in (0.0, half_way):
+        for degrees in range(0, 360, 45):
+            harness = Harness(dut, case, comparator_offset=offset)
+            harness.plant.set_ripple(2e-3, 20e6, np.radians(degrees))
+            await harness.reset()
+            await harness.write(BAND, min(range(8), key=harness.band_error_hz))
+            await harness.write(ICP, 0x20 | 5)
+            await harness.write(CTRL, ENABLE | START | BAND_MANUAL | ICP_MANUAL)
+            closed = await harness.run(6000, until=lambda h: h.controls.cp_en)
+            status = await harness.read(STATUS)
+            label = f" at {offset * 1e3:+.2f} mV, ripple phase {degrees} deg"
+            TALLY.check(case_name, f"trim ends{label}", closed is not None)
+            TALLY.check(case_name, f"no cm_fail{label}", not status & CM_FAIL, f"STATUS {status:#04x}")
+            check_cm_code(harness, case_name, harness.controls.cm_code, offset, f", ripple phase {degrees} deg")
+            dut._log.info(f"{case_name}{label}: cm code {harness.controls.cm_code}")
+    finish(case_name)
 
 
 async def gain_trim(dut, kvco_scale, error_counts):

@@ -491,7 +491,6 @@ def test_held_session_fails_once_the_tries_are_spent(monkeypatch, tmp_path):
 # model wiring
 
 def test_model_response_passes_the_measured_blocks(monkeypatch, tmp_path):
-    import types
     seen = {}
 
     class Filter:
@@ -505,34 +504,19 @@ def test_model_response_passes_the_measured_blocks(monkeypatch, tmp_path):
         def phase_error(self, times, step):
             return np.zeros_like(times)
 
-    def characterise(corner, code):
-        seen["code"] = code
-        return dict(icp=120e-6, detector_gain=1.3, offset_s=-5e-12, c_vcp=0.15e-12)
-
-    def vctrl_capacitance(corner, band, cm, vctrl):
-        seen["point"] = (band, cm, vctrl)
-        return 0.9e-12
-
     def filter_from_netlist(path, corner=None):
         seen["netlist"] = path
         seen["corner"] = corner
         return Filter(9e3, 28e-12, 0.6e-12, 20e3, 0.2e-12)
 
-    pump = types.ModuleType("bench.pump")
-    pump.characterise = characterise
-    oscillator = types.ModuleType("bench.oscillator")
-    oscillator.vctrl_capacitance = vctrl_capacitance
-    for name, stand_in in (("Filter", Filter), ("Loop", Loop), ("filter_from_netlist", filter_from_netlist),
-                           ("pump", pump), ("oscillator", oscillator)):
+    for name, stand_in in (("Filter", Filter), ("Loop", Loop), ("filter_from_netlist", filter_from_netlist)):
         monkeypatch.setattr(loop, name, stand_in)
 
-    monkeypatch.setattr(loop.shared, "FOLDER", tmp_path / "shared")
     corner = ngspice.Corner("tt", 1.2, tmp_path)
     codes = dict(band=3, cm=15, icp=5, vlock=0.68, kvco_lock=-332e6)
-    phase_error = loop.model_response(corner, codes)
+    charge = dict(icp=120e-6, detector_gain=1.3, offset_s=-5e-12, c_vcp=0.15e-12)
+    phase_error = loop.model_response(corner, codes, 0.9e-12, charge)
     assert phase_error(np.ones(3), 350e-12) == pytest.approx(np.zeros(3))
-    assert seen["code"] == 5
-    assert seen["point"] == (3, 15, 0.68)
     assert seen["netlist"] == corner.cells
     assert seen["icp"] == 120e-6 and seen["detector_gain"] == 1.3
     assert seen["kvco"] == pytest.approx(332e6)

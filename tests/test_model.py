@@ -453,20 +453,6 @@ def test_pump_code_rule():
         pump_code(-1e8)
 
 
-def test_lock_point_on_a_falling_curve():
-    from bench.model import lock_point
-    curve = [(0.78, 5.0e9 - 0.18 * 300e6 - 0.18 ** 2 * 1e8), (0.42, 5.0e9 + 0.18 * 300e6 - 0.18 ** 2 * 1e8),
-             (0.6, 5.0e9)]
-    # 1e8 x^2 + 3e8 x - 1e6 = 0 for x = vlock - 0.6
-    vlock, slope = lock_point(curve, 5.0e9 - 1e6)
-    assert vlock == pytest.approx(0.6 + (-3e8 + np.sqrt(9e16 + 4e14)) / 2e8, rel=1e-9)
-    assert slope == pytest.approx(-300e6 - 2 * 1e8 * (vlock - 0.6), rel=1e-6)
-    with pytest.raises(ValueError):
-        lock_point(curve, 6e9)
-    with pytest.raises(ValueError):
-        lock_point(curve[:2], 5e9)
-
-
 def test_impulse_sensitivity_of_known_phase_steps():
     from bench import noise as noise_bench
     frequency = 5e9
@@ -569,64 +555,100 @@ def test_tones_are_whole_cycles_and_distinct():
 
 
 class FakeOscillator:
-    """Band curves falling 300 MHz/V, bands 70 MHz apart, band 0 highest."""
+    """Band curves falling 300 MHz/V with a bend, bands 70 MHz apart, band 0 highest; the calibration's
+    running oscillator as the bench drives it, each reading recorded."""
 
-    def __init__(self):
-        self.asked = []
+    def __init__(self, session, corner, band, cm, vtune):
+        self.readings = []
 
-    def tuning(self, corner, band, cm, points):
-        self.asked.append((band, tuple(points)))
-        return [(volts, 5.2e9 - 70e6 * band - 300e6 * (volts - 0.6) - 50e6 * (volts - 0.6) ** 2) for volts in points]
+    @staticmethod
+    def frequency(band, volts):
+        return 5.2e9 - 70e6 * band - 300e6 * (volts - 0.6) - 50e6 * (volts - 0.6) ** 2
+
+    def read(self, band, cm, vtune, common_mode=False):
+        self.readings.append(dict(band=band, cm=cm, vtune=vtune, vctrl=vtune, frequency=self.frequency(band, vtune),
+                                  common_mode=0.55,
+                                  drift=0.0, settled_ns=10.0))
+        return self.readings[-1]
+
+
+class FakeSession:
+    def __init__(self, deck, folder, name):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        pass
+
+
+LEVELS = dict(lo=0.42, mid=0.6, hi=0.78)
 
 
 @pytest.fixture
-def fake_oscillator(monkeypatch):
-    import types
-    import bench
-    fake = FakeOscillator()
-    module = types.ModuleType("bench.oscillator")
-    module.tuning = fake.tuning
-    monkeypatch.setitem(sys.modules, "bench.oscillator", module)
-    monkeypatch.setattr(bench, "oscillator", module, raising=False)
-    from bench import model
-    monkeypatch.setattr(model, "oscillator", module)
-    return fake
+def fake_calibration(monkeypatch):
+    from bench import calibration
+    made = []
+
+    def oscillator(*arguments):
+        made.append(FakeOscillator(*arguments))
+        return made[-1]
+
+    monkeypatch.setattr(calibration, "preset_levels", lambda corner: dict(LEVELS))
+    monkeypatch.setattr(calibration, "calibration_deck", lambda *arguments: "deck")
+    monkeypatch.setattr(calibration, "Session", FakeSession)
+    monkeypatch.setattr(calibration, "Oscillator", oscillator)
+    monkeypatch.setattr(calibration, "trim_common_mode", lambda oscillator, corner, mid: 15)
+    return made
 
 
-@pytest.mark.parametrize("target, band", [(4.98e9, 3), (5.10e9, 1), (5.09e9, 2), (4.60e9, 7), (5.40e9, 0)])
-def test_band_choice_is_the_nearest_at_mid(fake_oscillator, target, band):
-    from bench.model import choose_band
-    levels = dict(lo=0.42, mid=0.6, hi=0.78)
-    assert choose_band(None, 15, levels, target, {}) == band
+class Corner:
+    name = "tt"
+    folder = Path("unused")
 
 
-def test_lock_points_apply_the_trim_and_reuse_runs(fake_oscillator):
-    from bench.calibration import GAIN_TARGET
-    from bench.model import lock_points
-    levels = dict(lo=0.42, mid=0.6, hi=0.78)
-    curves = {}
-    points = lock_points(None, 15, levels, [4.98e9, 5.0e9], curves)
-    spread = 300e6 * 0.36
-    assert points[4.98e9]["band"] == 3 and points[5.0e9]["band"] == 3
-    assert points[4.98e9]["spread"] == pytest.approx(spread)
-    assert points[4.98e9]["code"] == min(range(16), key=lambda code: abs((code + 10) * spread - GAIN_TARGET))
-    assert points[5.0e9]["kvco"] == pytest.approx(300e6 + 100e6 * (points[5.0e9]["vlock"] - 0.6), rel=1e-6)
-    # each band's level is run once, whatever the number of targets in it
-    asked = [(band, volts) for band, values in fake_oscillator.asked for volts in values]
-    assert len(asked) == len(set(asked))
-    held = {5.0e9: dict(band=2, code=9)}
-    moved = lock_points(None, 15, levels, [5.0e9], curves, held)
-    assert moved[5.0e9]["band"] == 2 and moved[5.0e9]["code"] == 9
-    assert moved[5.0e9]["vlock"] > 0.6
-
-
-def test_lock_points_read_every_lo_then_every_hi(fake_oscillator):
-    from bench.model import lock_points
-    levels = dict(lo=0.42, mid=0.6, hi=0.78)
-    points = lock_points(None, 15, levels, [4.99e9, 5.06e9], {})
+def test_calibration_searches_each_band_then_reads_every_lo_then_every_hi(fake_calibration):
+    from bench import calibration
+    found = calibration.calibrate(Corner(), [4.99e9, 5.06e9])
+    assert found["cm"] == 15
+    points = found["points"]
     assert points[4.99e9]["band"] == 3 and points[5.06e9]["band"] == 2
-    asked = [(band, volts) for band, values in fake_oscillator.asked for volts in values]
-    assert asked == [(3, 0.6), (4, 0.6), (2, 0.6), (2, 0.42), (3, 0.42), (3, 0.78), (2, 0.78)]
+    asked = [(item["band"], item["vtune"]) for item in found["readings"]]
+    # the 3-bit search and its bracketing pair at mid for each target, then the ends
+    assert asked == [(4, 0.6), (2, 0.6), (3, 0.6), (1, 0.6), (2, 0.42), (3, 0.42), (3, 0.78), (2, 0.78)]
+    assert len(asked) == len(set(asked))
+    spread = FakeOscillator.frequency(3, 0.42) - FakeOscillator.frequency(3, 0.78)
+    assert points[4.99e9]["spread"] == pytest.approx(spread)
+    assert points[4.99e9]["code"] == calibration.pump_code(spread)
+    # band 3 gives 4.99 GHz at 0.6 V, and the quadratic through three points of the curve is the curve
+    assert points[4.99e9]["vlock"] == pytest.approx(0.6, abs=1e-6)
+    assert points[4.99e9]["kvco_lock"] == pytest.approx(-300e6, rel=1e-6)
+    assert points[4.99e9]["kvco"] == pytest.approx(300e6, rel=1e-6)
+    assert found["calibration_ns"] == pytest.approx(80.0)
+
+
+def test_calibration_reads_near_the_lock_point_for_the_first_target(fake_calibration):
+    from bench import calibration
+    found = calibration.calibrate(Corner(), [5.0e9], near=True)
+    point = found["points"][5.0e9]
+    last = found["readings"][-1]
+    assert last["band"] == point["band"] == 3
+    assert last["vtune"] == pytest.approx(round(point["vlock"], 5))
+    assert [volts for volts, _ in point["points"]] == [0.42, last["vtune"], 0.78]
+    assert FakeOscillator.frequency(3, point["vlock"]) == pytest.approx(5.0e9, abs=1e3)
+    # 5.0 GHz lies about 33 mV below mid on band 3's falling curve
+    assert point["vlock"] == pytest.approx(0.6 - 10e6 / 300e6, abs=2e-3)
+
+
+def test_calibration_keeps_held_codes(fake_calibration):
+    from bench import calibration
+    held = dict(cm=12, bands={5.0e9: 2}, codes={5.0e9: 9})
+    found = calibration.calibrate(Corner(), [5.0e9], held=held)
+    point = found["points"][5.0e9]
+    assert found["cm"] == 12 and point["band"] == 2 and point["code"] == 9
+    assert [(item["band"], item["vtune"]) for item in found["readings"]] == [(2, 0.6), (2, 0.42), (2, 0.78)]
+    assert point["vlock"] > 0.6
 
 
 def test_netlist_corner_from_the_environment(monkeypatch):
@@ -679,44 +701,3 @@ def test_inner_nodes_of_a_flat_lcvco(tmp_path, monkeypatch):
         noise_bench.check_inner_nodes(ngspice.Corner("tt", 1.2, tmp_path / "run"))
 
 
-def calibration_readings(bands, cm=15, levels=(0.42, 0.6, 0.78)):
-    """Readings as the loop bench's calibration stores them, on the fake oscillator's curves."""
-    fake = FakeOscillator()
-    readings = []
-    for band in bands:
-        for volts, frequency in fake.tuning(None, band, cm, levels):
-            readings.append(dict(band=band, cm=cm, vtune=volts, frequency=frequency))
-    # a common-mode trim reading at another code, after the rest
-    return readings + [dict(band=3, cm=cm + 2, vtune=0.6, frequency=1.0)]
-
-
-def test_trimmed_points_take_the_calibration_bands(monkeypatch):
-    from bench import calibration, model
-    levels = dict(lo=0.42, mid=0.6, hi=0.78)
-    found = dict(cm=15, levels=levels, targets=[5.0e9, 4.9e9, 5.1e9], bands=[3, 4, 1],
-                       readings=calibration_readings([1, 3, 4]), calibration_ns=123.0)
-    monkeypatch.setattr(calibration, "shared_calibration", lambda corner: found)
-    cm, points = model.trimmed_points(None)
-    assert cm == 15
-    assert [points[target]["band"] for target in (4.9e9, 5.0e9, 5.1e9)] == [4, 3, 1]
-    spread = 300e6 * 0.36
-    assert points[5.0e9]["spread"] == pytest.approx(spread)
-    assert points[5.0e9]["code"] == calibration.pump_code(spread)
-    # band 3 gives 4.99 GHz at 0.6 V, so 5.0 GHz lies about 33 mV lower on its falling curve
-    assert points[5.0e9]["vlock"] == pytest.approx(0.6 - 10e6 / 300e6, abs=1e-3)
-    # the reading at the other common-mode code is left out
-    assert points[5.0e9]["kvco"] == pytest.approx(300e6 + 100e6 * (points[5.0e9]["vlock"] - 0.6), rel=1e-6)
-
-
-def test_trimmed_points_fail_on_a_band_the_calibration_did_not_read(monkeypatch):
-    from bench import calibration, model
-    levels = dict(lo=0.42, mid=0.6, hi=0.78)
-    found = dict(cm=15, levels=levels, targets=[5.0e9, 4.9e9, 5.1e9], bands=[3, 4, 1],
-                       readings=calibration_readings([1, 3]), calibration_ns=123.0)
-    monkeypatch.setattr(calibration, "shared_calibration", lambda corner: found)
-    with pytest.raises(ValueError, match="band 4"):
-        model.trimmed_points(None)
-    found["targets"] = [5.0e9]
-    found["bands"] = [3]
-    with pytest.raises(ValueError, match="no band"):
-        model.trimmed_points(None)

@@ -74,6 +74,55 @@ def test_ripple_phasor_rejects_short_or_bad_input():
         oscillator.ripple_phasor(t, np.sin(t)[:-1], 0.0, 0.01, 0.0)
 
 
+def delay_train(fundamental, harmonic, jitter, amplitude=0.01, start=40e-9):
+    """Output edges every 400 ps with a delay of trend, ripple, its second harmonic and an alternating wobble."""
+    t = start + 0.13e-9 + np.arange(270) * 400e-12
+    omega = 2 * np.pi * 20e6
+    trend = 180e-12 + 3e-3 * (t - start) - 2e4 * (t - start) ** 2
+    ripple = np.imag(amplitude * (fundamental * np.exp(1j * omega * (t - start))
+                                  + harmonic * np.exp(2j * omega * (t - start))))
+    return t, trend + ripple + jitter * (-1.0) ** np.arange(t.size)
+
+
+@pytest.mark.parametrize("fundamental, harmonic", [(848e-12 * np.exp(2.2j), 102e-12 * np.exp(-0.4j)),
+                                                   (-178e-12, 9e-12j), (60e-12 * np.exp(-1j), -30e-12)])
+def test_ripple_fit_returns_fundamental_harmonic_and_residual(fundamental, harmonic):
+    t, delay = delay_train(fundamental, harmonic, 0.3e-12)
+    fit = oscillator.ripple_fit(t, delay, 40e-9, 0.01, 40e-9, harmonics=2)
+    first, second = fit["phasors"]
+    # within 0.3 ps/V, most of it the wobble's leak into the fit
+    assert abs(first - fundamental) < 0.3e-12
+    assert abs(second - harmonic) < 0.3e-12
+    assert 100 * abs(second) / abs(first) == pytest.approx(100 * abs(harmonic) / abs(fundamental), abs=0.2)
+    assert fit["residual"] * 1e12 == pytest.approx(0.3, rel=0.02)
+
+
+def test_ripple_fit_of_the_fundamental_alone_leaves_the_harmonic_in_the_residual():
+    t, delay = delay_train(200e-12, 50e-12, 0.0)
+    fit = oscillator.ripple_fit(t, delay, 40e-9, 0.01, 40e-9)
+    assert len(fit["phasors"]) == 1
+    # 0.5 ps of second harmonic, sine-shaped, less what the quadratic trend takes of it
+    assert 0.3e-12 < fit["residual"] < 0.5e-12
+    assert oscillator.ripple_phasor(t, delay, 40e-9, 0.01, 40e-9) == fit["phasors"][0]
+    assert oscillator.ripple_fit(t, delay, 40e-9, 0.01, 40e-9, harmonics=2)["residual"] < 1e-16
+
+
+def test_ripple_fit_rejects_a_bad_order():
+    t, delay = delay_train(200e-12, 50e-12, 0.0)
+    for harmonics in (0, 1.5, True):
+        with pytest.raises(ValueError):
+            oscillator.ripple_fit(t, delay, 40e-9, 0.01, 40e-9, harmonics=harmonics)
+
+
+def test_ripple_supply_follows_the_deck():
+    t = np.array([0.0, 39e-9, 40e-9, 52.5e-9, 65e-9])
+    supply = oscillator.ripple_supply(Corner(), t, 40e-9)
+    assert supply == pytest.approx([1.2, 1.2, 1.2, 1.21, 1.2], abs=1e-12)
+    source = next(line for line in oscillator.netlist(Corner(), "pushing", 40e-9) if line.startswith("vsupply "))
+    offset, amplitude, frequency, delay = (float(word) for word in source.split("sin(")[1].rstrip(")").split())
+    assert (offset, amplitude, frequency, delay) == pytest.approx((1.2, 0.01, 20e6, 40e-9), rel=1e-12)
+
+
 # cycle means and the charge of a step
 
 def test_cycle_mean_removes_the_oscillation():
@@ -264,6 +313,8 @@ def ramp_train(t, rises, width, vdd):
 # read at the output edge's own time
 PHASE_CASES = {"ck0": (210e-12 * np.exp(3.1j), 187e-12, 0), "ck90": (150e-12 * np.exp(0.5j), 87e-12, 1),
                "ck180": (-80e-12, 120e-12, 1), "ck270": (60e-12 * np.exp(-1.2j), 30e-12, 0)}
+# each phase's low and high level in V
+LEVELS = {"ck0": (0.05, 1.2), "ck90": (0.32, 1.19), "ck180": (0.0, 1.08), "ck270": (0.12, 1.2)}
 
 
 def test_pushing_run_reads_each_phase_apart_from_the_tank(monkeypatch):
@@ -284,7 +335,8 @@ def test_pushing_run_reads_each_phase_apart_from_the_tank(monkeypatch):
     for name, (phasor, lag, which) in PHASE_CASES.items():
         clocked = tank_edges[which::2]
         rises = clocked + lag + ripple(phasor, clocked + lag)
-        wave[name] = ramp_train(t, rises[rises < stop - 0.5e-9], 200e-12, 1.2)
+        low, high = LEVELS[name]
+        wave[name] = low + (high - low) * ramp_train(t, rises[rises < stop - 0.5e-9], 200e-12, 1.0)
 
     asked = {}
 
@@ -301,3 +353,13 @@ def test_pushing_run_reads_each_phase_apart_from_the_tank(monkeypatch):
     assert found["mean_common_mode"] == pytest.approx(0.57, abs=1e-4)
     for name, (phasor, lag, which) in PHASE_CASES.items():
         assert abs(found["phases"][name] / phasor - 1) < 1e-3, name
+        assert found["delay_fits"][name]["phasors"][0] == found["phases"][name]
+        assert abs(found["delay_fits"][name]["phasors"][1]) < 1e-3 * abs(phasor), name
+        assert found["levels"]["phases"][name]["low_v"] == pytest.approx(LEVELS[name][0], abs=1e-9)
+        assert found["levels"]["phases"][name]["high_v"] == pytest.approx(LEVELS[name][1], abs=1e-9)
+
+    # the rail carries the ripple, 1.19 to 1.21 V
+    levels = found["levels"]
+    assert levels["low_v"] == pytest.approx(0.32, abs=1e-9) and levels["high_v"] == pytest.approx(1.08, abs=1e-9)
+    assert 100 * 0.32 / 1.21 < levels["low_pct"] < 100 * 0.32 / 1.19
+    assert 100 * (1 - 1.08 / 1.19) < levels["high_pct"] < 100 * (1 - 1.08 / 1.21)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import div2, measure, paths, tspc16  # noqa: E402
+from bench import div2, measure, outputs, paths, tspc16  # noqa: E402
 
 RIPPLE = 20e6
 AMPLITUDE = 0.01
@@ -163,6 +163,145 @@ def test_output_pushing_takes_the_largest_phase_in_either_order():
     for order in ((small, large), (large, small)):
         found = {"phases": dict(zip(("ck0", "ck90"), order))}
         assert paths.output_pushing(found) == large
+
+
+def pushing_result(order):
+    """A pushing run's result whose phases ck0 and ck90 take the given phasors, with their fits and levels."""
+    phases = dict(zip(("ck0", "ck90"), order))
+    fits = {name: dict(phasors=[phasor, 0.12 * phasor * 1j], residual=0.8e-12 * abs(phasor) / 210e-12)
+            for name, phasor in phases.items()}
+    levels = dict(low_v=0.3203, high_v=1.101, low_pct=28.1, high_pct=3.4, phases={})
+    return dict(phases=phases, delay_fits=fits, levels=levels)
+
+
+def test_output_figures_take_the_largest_phase_in_either_order():
+    for order in ((150e-12 * np.exp(0.3j), -210e-12), (-210e-12, 150e-12 * np.exp(0.3j))):
+        figures = paths.output_figures(pushing_result(order))
+        assert figures == pytest.approx({"output_pushing_ps_per_v": 210.0, "output_pushing_residual_ps": 0.8,
+                                         "output_pushing_h2_pct": 12.0, "phase_low_pct": 28.1,
+                                         "phase_high_pct": 3.4, "phase_low_v": 0.3203, "phase_high_v": 1.101},
+                                        rel=1e-9)
+
+
+def test_output_figures_fail_on_a_partial_result():
+    found = pushing_result((150e-12, -210e-12))
+    for key in ("phases", "delay_fits", "levels"):
+        partial = dict(found)
+        del partial[key]
+        with pytest.raises(ValueError):
+            paths.output_figures(partial)
+    found["delay_fits"]["ck90"]["phasors"][0] = 0j
+    with pytest.raises(ValueError):
+        paths.output_figures(found)
+
+
+# the phases' levels
+
+LEVEL_T = np.arange(0, 20e-9, 2e-12)
+
+
+def phase_wave(low, high, period=400e-12, delay=0.0, t=LEVEL_T):
+    """A square wave from low to high with 20 ps ramps, rising through the middle at delay + k period."""
+    where = ((t - delay + period / 4) % period) / period - 0.25
+    shape = np.clip(np.minimum(where, 0.5 - where) * period / 20e-12 + 0.5, 0.0, 1.0)
+    return low + (high - low) * shape
+
+
+def test_cycle_levels_of_a_clipped_sine():
+    wave = np.clip(0.6 + 0.9 * np.sin(2 * np.pi * 2.5e9 * LEVEL_T), 0.05, 1.17)
+    found = outputs.cycle_levels(LEVEL_T, wave, 1.2, 1e-9)
+    assert found["low"].size >= 45 and found["high"].size >= 45
+    assert found["low"] == pytest.approx(0.05, abs=1e-12)
+    assert found["high"] == pytest.approx(1.17, abs=1e-12)
+    assert found["low_share"] == pytest.approx(0.05 / 1.2, abs=1e-12)
+    assert found["high_share"] == pytest.approx(0.03 / 1.2, abs=1e-12)
+
+
+def test_cycle_levels_of_an_unclipped_sine_reach_its_peaks():
+    wave = 0.6 + 0.5 * np.sin(2 * np.pi * 2.5e9 * LEVEL_T)
+    found = outputs.cycle_levels(LEVEL_T, wave, 1.2)
+    assert found["low"] == pytest.approx(0.1, abs=1e-6)
+    assert found["high"] == pytest.approx(1.1, abs=1e-6)
+
+
+def test_cycle_levels_keep_each_cycle_after_start():
+    wave = phase_wave(0.0, 1.2)
+    # the fourth low after 4 ns sits at 0.32 V, and one before 4 ns at 0.5 V
+    for centre, level in ((1.5e-9, 0.5), (5.5e-9, 0.32)):
+        inside = np.abs(LEVEL_T - centre) < 150e-12
+        wave[inside] = np.maximum(wave[inside], level)
+    found = outputs.cycle_levels(LEVEL_T, wave, 1.2, 4e-9)
+    assert found["low"].max() == pytest.approx(0.32, abs=1e-12)
+    assert np.count_nonzero(found["low"] > 1e-9) == 1
+
+
+def test_cycle_levels_against_a_moving_rail():
+    rail = 1.2 + 0.01 * np.sin(2 * np.pi * 200e6 * LEVEL_T)
+    wave = np.minimum(phase_wave(0.1, 1.3), rail - 0.06)
+    found = outputs.cycle_levels(LEVEL_T, wave, rail)
+    # each high is taken against the rail at its own instant
+    assert found["high_share"] == pytest.approx(0.06 / (found["high"] + 0.06), rel=1e-12)
+    assert found["high_share"].max() == pytest.approx(0.06 / 1.19, rel=2e-3)
+    assert found["low_share"].max() == pytest.approx(0.1 / 1.19, rel=2e-3)
+
+
+@pytest.mark.parametrize("worse", ["ck0", "ck270"])
+def test_phase_levels_take_the_worst_phase(worse):
+    waves = {name: phase_wave(0.02, 1.19, delay=index * 100e-12) for index, name in enumerate(outputs.PHASES)}
+    # one cycle of the worse phase stays at 0.32 V, and one high of the other reaches only 1.05 V
+    other = "ck90" if worse == "ck0" else "ck180"
+    waves[worse] = phase_wave(0.02, 1.19, delay=30e-12)
+    waves[other] = phase_wave(0.02, 1.19, delay=30e-12)
+    low_cycle, high_cycle = np.abs(LEVEL_T - 4.33e-9) < 150e-12, np.abs(LEVEL_T - 8.13e-9) < 150e-12
+    waves[worse][low_cycle] = np.maximum(waves[worse][low_cycle], 0.32)
+    waves[other][high_cycle] = np.minimum(waves[other][high_cycle], 1.05)
+    found = outputs.phase_levels(LEVEL_T, waves, 1.2, 1e-9)
+    assert found["low_v"] == pytest.approx(0.32, abs=1e-12)
+    assert found["high_v"] == pytest.approx(1.05, abs=1e-12)
+    assert found["low_pct"] == pytest.approx(100 * 0.32 / 1.2, abs=1e-9)
+    assert found["high_pct"] == pytest.approx(100 * 0.15 / 1.2, abs=1e-9)
+    assert found["phases"][worse]["low_v"] == pytest.approx(0.32, abs=1e-12)
+    assert found["phases"][other]["high_v"] == pytest.approx(1.05, abs=1e-12)
+
+
+@pytest.mark.parametrize("worse", ["ck0", "ck270"])
+def test_phase_levels_keep_the_sign_of_the_farthest_level(worse):
+    # one phase undershoots vss by 0.15 V and overshoots the rail by 0.06 V, the others sit 0.02 V inside
+    waves = {name: phase_wave(0.02, 1.18) for name in outputs.PHASES}
+    other = "ck90" if worse == "ck0" else "ck180"
+    waves[worse] = phase_wave(-0.15, 1.26)
+    waves[other] = phase_wave(0.1, 1.18)
+    found = outputs.phase_levels(LEVEL_T, waves, 1.2, 1e-9)
+    assert found["low_v"] == pytest.approx(-0.15, abs=1e-12)
+    assert found["low_pct"] == pytest.approx(-100 * 0.15 / 1.2, abs=1e-9)
+    assert found["high_v"] == pytest.approx(1.26, abs=1e-12)
+    assert found["high_pct"] == pytest.approx(-100 * 0.06 / 1.2, abs=1e-9)
+    assert found["phases"][other]["low_pct"] == pytest.approx(100 * 0.1 / 1.2, abs=1e-9)
+
+
+def test_phase_levels_fail_on_a_missing_phase_or_a_flat_trace():
+    waves = {name: phase_wave(0.02, 1.19) for name in outputs.PHASES}
+    missing = dict(waves)
+    del missing["ck180"]
+    with pytest.raises(ValueError):
+        outputs.phase_levels(LEVEL_T, missing, 1.2)
+    for flat in (np.full_like(LEVEL_T, 0.32), np.full_like(LEVEL_T, 1.2), phase_wave(0.32, 0.55)):
+        with pytest.raises(ValueError):
+            outputs.phase_levels(LEVEL_T, dict(waves, ck90=flat), 1.2)
+
+
+def test_cycle_levels_reject_garbled_input():
+    wave = phase_wave(0.02, 1.19)
+    with pytest.raises(ValueError):
+        outputs.cycle_levels(LEVEL_T, wave[:-1], 1.2)
+    with pytest.raises(ValueError):
+        outputs.cycle_levels(LEVEL_T, np.where(LEVEL_T > 5e-9, np.nan, wave), 1.2)
+    with pytest.raises(ValueError):
+        outputs.cycle_levels(LEVEL_T, wave, 0.0)
+    with pytest.raises(ValueError):
+        outputs.cycle_levels(LEVEL_T, wave, np.full(3, 1.2))
+    with pytest.raises(ValueError):
+        outputs.cycle_levels(LEVEL_T, wave, 1.2, start=19.5e-9)
 
 
 # retiming window of a tspc flip-flop

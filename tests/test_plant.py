@@ -241,3 +241,44 @@ def test_swallowed_edges_leave_the_count_and_are_late(case):
     assert sum(counts[-1000:]) == 1000
     low, high = plant.COMPLIANCE
     assert low <= model.vctrl <= high
+
+
+def ripple_reads(case, amplitude, phase, cycles=250):
+    """Comparator reads at code 15 with the threshold 1 mV above its settled sense."""
+    offset = case.vsense[15] + 1e-3 - case.vtarget
+    model = plant.Plant(case, FREF, jitter=0, comparator_offset=offset)
+    model.vsense = model.vsense_table[15]
+    model.set_ripple(amplitude, 20e6, phase)
+    controls = plant.Controls(pd=0, cm_code=15)
+    return [model.step(controls)[1] for _ in range(cycles)]
+
+
+@pytest.mark.parametrize("phase", [0.0, math.pi / 2, math.pi])
+def test_ripple_is_sampled_at_each_closing_edge(case, phase):
+    reads = ripple_reads(case, 2e-3, phase)
+    # 2 mV against 1 mV reads high while the ripple's phase lies between 30 and 150 degrees;
+    # 20 MHz advances 0.128 of a cycle a period, so the reads repeat every 125 periods
+    turns = [(0.128 * cycle + phase / (2 * math.pi)) % 1 for cycle in range(1, 251)]
+    assert reads == [int(1 / 12 < turn < 5 / 12) for turn in turns]
+    assert reads[:125] == reads[125:]
+
+
+def test_ripple_share_of_high_reads_follows_the_amplitude(case):
+    assert sum(ripple_reads(case, 2e-3, 0.0, 125)) == 42
+    assert sum(ripple_reads(case, 4e-3, 0.0, 125)) == 52
+    assert sum(ripple_reads(case, 0.9e-3, 0.0, 125)) == 0
+
+
+def test_stuck_comparator_ignores_the_ripple(case):
+    model = plant.Plant(case, FREF, jitter=0)
+    model.set_ripple(50e-3, 20e6)
+    model.comparator_stuck = 0
+    assert not any(model.step(plant.Controls(pd=0, cm_code=31))[1] for _ in range(20))
+
+
+@pytest.mark.parametrize("amplitude, frequency, phase", [(-2e-3, 20e6, 0.0), (2e-3, 0.0, 0.0),
+                                                         (float("nan"), 20e6, 0.0), (2e-3, 20e6, float("inf"))])
+def test_garbled_ripple_fails(case, amplitude, frequency, phase):
+    model = plant.Plant(case, FREF, jitter=0)
+    with pytest.raises(ValueError):
+        model.set_ripple(amplitude, frequency, phase)
