@@ -46,8 +46,8 @@ pump off. The cycle counts are the register defaults.
    * - start (S_START)
      - bias and oscillator start, pump off; a time-out unless 32 ``fb_clk`` edges arrive in its last 64 cycles
      - 160 (1 us)
-   * - common-mode trim (S_CM, S_CM_HALF)
-     - 5-step successive approximation of the cm code on ``cm_hi`` at band 3, then the half-LSB step
+   * - common-mode trim (S_CM)
+     - 5-step successive approximation of the cm code on ``cm_hi`` at band 3
      - 128 a step
    * - preset (S_PRESET)
      - ``vctrl`` preset to ``sel_mid`` settles onto the filter
@@ -56,9 +56,10 @@ pump off. The cycle counts are the register defaults.
      - 3-bit successive approximation on the ``fb_clk`` count, then the two bracketing bands counted and the
        nearer kept
      - 256 a step, 2048 a band
-   * - common-mode trim in the band (S_FINE)
-     - the cm trim again in the chosen band
-     - 128 a step
+   * - common-mode trim in the band (S_FINE, S_CM, S_CM_HALF, S_CM_CONFIRM)
+     - the cm trim again in the chosen band, then the half-LSB step, then the kept code confirmed at the
+       code below (at least five of eight reads low) and the code above (at least five of eight high)
+     - 128 a step, 18 for the half step, 136 a neighbour
    * - loop-gain trim (S_GAIN, S_GAIN_COUNT, S_GAIN_PICK)
      - counts at ``sel_lo`` and ``sel_hi``, each after the preset's settling, and the ``icp`` code by the
        (code + 10) rule
@@ -137,8 +138,10 @@ Closed loop
 -----------
 
 The loop bench (``bench/loop.py``) picks the band, the common-mode code, the pump code and the lock voltage
-at each corner in one running oscillator, then makes the split run, since the whole transistor loop takes
-over 30 minutes a corner. The whole deck starts with the pump off at the lock voltage, and once its
+at each corner in one running oscillator of its own (three band steps, the bracketing pair and one reading
+near the lock point, after the common-mode trim at ss and ff), then makes the split run, since the whole transistor loop takes
+over 30 minutes a corner. The whole deck starts with the pump off at the lock voltage and its tank at the common mode that the
+calibration read, and once its
 oscillator has settled the reference is moved to lead the feedback edge by the step and the pump is
 enabled. It runs on at 4 ps steps (50 a VCO cycle) for the first ten reference cycles, which give the
 feedback count, the correction and the power. The settling run repeats the step with the bias, detector,
@@ -148,7 +151,7 @@ at the whole deck's pre-run frequency, with the varactors' measured capacitance 
 clock with the whole deck's 20 to 80 % rise time. It runs 1 us after enabling at 10 ps steps and gives the
 phase error, the step, the locked phase and the model comparison. The loop model's phase-error trajectory
 for the same step, from the pump, oscillator and filter measured at the corner, is compared with the
-settling run. The figures below are from the clean-clone CI run of commit 60be416 (extracted lcvco, the
+settling run. The figures below are from the clean-clone CI run of commit e29095d (extracted lcvco, the
 other cells schematic).
 
 .. list-table::
@@ -161,14 +164,14 @@ other cells schematic).
      - ff
    * - Phase error, last 16 reference cycles (settling run)
      - at most 25 ps
-     - 1.54 ps
-     - 0.966 ps
-     - 0.606 ps
+     - 1.52 ps
+     - 0.995 ps
+     - 0.718 ps
    * - Reference step (settling run)
      - at least 300 ps
-     - 340.6 ps
-     - 340.1 ps
-     - 340.6 ps
+     - 339.2 ps
+     - 339.9 ps
+     - 338.1 ps
    * - Feedback edges in the first ten cycles (whole deck)
      - exactly 10
      - 10
@@ -176,24 +179,24 @@ other cells schematic).
      - 10
    * - Phase offset removed in the first ten cycles (whole deck)
      - at least 20 %
-     - 60.3 %
-     - 53.6 %
-     - 56.9 %
+     - 61.7 %
+     - 54.1 %
+     - 58.9 %
    * - Model against transistors, step response (settling run)
      - at most 20 %
-     - 14.2 %
-     - 15.4 %
-     - 11.8 %
+     - 10.1 %
+     - 13.8 %
+     - 5.3 %
    * - Settling run against the whole deck, first ten cycles
      -
-     - 1.60 %
-     - 2.13 %
-     - 2.00 %
+     - 0.69 %
+     - 2.22 %
+     - 6.29 %
    * - Locked phase offset (settling run)
      -
-     - 1.33 ps
-     - -0.58 ps
-     - 0.50 ps
+     - 1.29 ps
+     - -0.60 ps
+     - 0.60 ps
    * - Supply power, locked (whole deck)
      - at most 35 mW at tt
      - 10.8 mW
@@ -206,24 +209,24 @@ other cells schematic).
      - 3, 15, 8
    * - Lock vctrl, KVCO at lock from settled readings
      -
-     - 0.656 V, -284 MHz/V
-     - 0.692 V, -278 MHz/V
+     - 0.656 V, -283 MHz/V
+     - 0.691 V, -273 MHz/V
      - 0.719 V, -274 MHz/V
    * - KVCO in the running loop (whole deck)
      -
-     - -331 MHz/V
+     - -332 MHz/V
      - -312 MHz/V
-     - -324 MHz/V
+     - -327 MHz/V
    * - Feedback clock rise, 20 to 80 % (whole deck)
      -
      - 21.8 ps
      - 29.6 ps
      - 16.6 ps
-   * - Loop bench CPU time, with the corner's shared calibration
-     - at most 30 minutes
-     - 926 s
-     - 880 s
-     - 1044 s
+   * - Loop bench wall time in CI's parallel run, and CPU time
+     - 15 minutes sought
+     - 707 s, 682 s
+     - 796 s, 738 s
+     - 853 s, 778 s
 
 The pump's enable now steers both currents into the dummy branch with every mirror biased, so the first
 correction after enabling has the right sign at every corner.
@@ -283,11 +286,18 @@ tspc16 is retimed in a cascade back onto its input, so the feedback edge comes o
 ``div_in`` edge. Its least setup or hold slack from -40 to 105 C is 87.7, 92.1 and 64.4 ps at tt, ss and
 ff, and its first stage divides 3.1 GHz at every corner (tspc16 bench). The buffers have long bias and tail
 devices and an AC-coupled converter input. Under the kit's mismatch, fixed seeds 1 to 10 at tt give
-1.06 to 13.72 degrees of quadrature error at the serializer gates' threshold on the extracted lcvco (div2
-bench in the clean-clone CI run of commit 60be416), against 2 degrees. The output path
-pushes 178.5, 848.0 and 132.0 ps/V at tt, ss and ff, each phase timed from the tank's own crossing in the
+1.02 to 14.26 degrees of quadrature error at the serializer gates' threshold on the extracted lcvco, read
+over 60 to 70 ns once the output path has settled, with a standard deviation of 6.14 degrees over the 40
+spacings (div2 bench and ``make quadrature-spread`` in the clean-clone CI run of commit e29095d), against
+2 degrees. The output path
+pushes 178.6, 849.6 and 132.1 ps/V at tt, ss and ff (fit residual 0.115, 0.510 and 0.085 ps, second
+harmonic 1.9, 12.0 and 1.1 % of the fundamental), each phase timed from the tank's own crossing in the
 oscillator's pushing run with the whole clockgen, and the feedback edge 336, 472 and 229 ps/V (model bench
-in the same run, extracted lcvco; the feedback deck's doubled divider bias is an open item). The rise at ss is not traced. The feedback path's deck clocks the
+in the same run, extracted lcvco; the feedback deck's doubled divider bias is an open item). In the same
+pushing run the phases' lowest level at the serializer's gates is -1.2, 38.6 and -1.0 % of their rail
+above ``vss`` and their highest -1.9, -1.4 and -1.4 % below it, so at ss the phases stop 0.437 V above
+``vss`` (own row ``phase_low``, not met), with the drawn phases' wiring and the divider's tails in deep
+triode as causes (design review, ER2). The feedback path's deck clocks the
 whole lcvco's tank, its core off, with a sine on a fixed common mode, from a quiet supply.
 
 Pump path
@@ -356,10 +366,10 @@ Loop model
 The loop-gain bench (``bench/loop_gain.py``) applies the logic's band, common-mode and pump-gain rules at
 the corner in one running oscillator, measures the pump at the chosen code and the varactors' capacitance on
 ``vctrl`` at each lock point, and gives the closed loop's bandwidth and phase margin at 4.90, 5.00 and
-5.10 GHz. The model bench (``bench/model.py``) takes the same calibration, capacitances and pumps, which
-the loop, loop-gain and model benches share at a corner, and adds the noise and supply-ripple runs at
-5.00 GHz. The figures are from the model fed by runs on the extracted lcvco in the clean-clone CI run of
-commit 60be416. The jitter is an estimate.
+5.10 GHz. The model bench (``bench/model.py``) runs the same calibration, capacitance and pump runs for
+5.00 GHz alone in its own folder, and adds the noise and supply-ripple runs there; no bench reads another's
+runs. The figures are from the model fed by runs on the extracted lcvco in the clean-clone CI run of
+commit e29095d. The jitter is an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -372,38 +382,38 @@ commit 60be416. The jitter is an estimate.
    * - Closed-loop bandwidth, 4.90 to 5.10 GHz
      - 2.5 to 6 MHz
      - 4.84 to 4.96 MHz
-     - 4.99 to 5.29 MHz
-     - 4.63 to 4.71 MHz
+     - 4.99 to 5.30 MHz
+     - 4.63 to 4.70 MHz
    * - Phase margin, 4.90 to 5.10 GHz
      - at least 50 deg
      - 53.3 to 55.3 deg
-     - 51.0 to 53.9 deg
+     - 50.9 to 53.9 deg
      - 51.9 to 52.0 deg
    * - Integrated random jitter, 10 kHz to 40 MHz (estimate)
      - at most 1.5 ps at ss
-     - 0.71 ps
+     - 0.72 ps
      - 0.65 ps
      - 0.93 ps
    * - Share of ``vctl``, top source's gate and pump in the jitter's power
      -
-     - 37, 16, 32 %
+     - 38, 16, 32 %
      - 21, 6, 53 %
-     - 48, 23, 14 %
+     - 48, 24, 14 %
    * - Deterministic jitter, 20 mVpp at 20 MHz on ``vdd``
      - at most 2 ps pp
-     - 3.86 ps
-     - 17.24 ps
+     - 3.84 ps
+     - 17.28 ps
      - 3.92 ps
    * - VCO pushing at the lock point, oscillator's pushing run
      -
-     - 74.3 MHz/V
+     - 73.9 MHz/V
      - 46.2 MHz/V
-     - 108.3 MHz/V
+     - 108.4 MHz/V
    * - Output-path pushing, worst phase
      - at most 30 ps/V
-     - 178.5 ps/V
-     - 848.0 ps/V
-     - 132.0 ps/V
+     - 178.6 ps/V
+     - 849.6 ps/V
+     - 132.1 ps/V
 
 The slow bias nodes (``vctl``, the top source's gate, the varactors' gate bias and their well) are each
 driven at four tones of their own from 2.5 to 40 MHz in one oscillator run once it has settled, and the
@@ -512,8 +522,14 @@ watchdog and a fail flag.
      - ID
      - 0x51
 
-The common-mode trim is a 5-step successive approximation on ``cm_hi`` with a final half-LSB step, each
-step waiting 128 reference cycles, five time constants of the ``vset`` filter. The band search is a 3-bit
+The common-mode trim is a 5-step successive approximation on ``cm_hi``, each step waiting 128 reference
+cycles, five time constants of the ``vset`` filter. In the chosen band it runs again and ends with a
+half-LSB step, read 18 cycles after moving between the two nearest codes. The kept code is then confirmed:
+the comparator is read on eight reference edges at the code below, once that code has settled, and at
+least five reads must be low, then likewise at the code above, where at least five must be high. A
+failed confirmation, or a kept code at either end of the range, sets cm_fail and stops the sequence
+with the pump off, so a comparator stuck from any step of the trim is flagged, while 2 mV of 20 MHz
+ripple on the sensed common mode is not. The band search is a 3-bit
 successive approximation over 256 cycles, and the two bands that bracket the target are then counted over
 2048 cycles each and the nearer is kept. band_fail is set when the kept band's count misses the target by
 more than half the step that the two counts measure, plus one count. The loop-gain trim counts at
@@ -540,15 +556,18 @@ reference edge and holds it to the next window's end, so its hold time at the lo
 delay staying under that. The flow times ``late`` with a minimum input delay of 0.2 ns, under the PFD's
 0.6 ns, and meets hold at both Liberty corners (flow bench).
 
-The logic bench (``bench/logic.py``, cocotb on Verilator around the cycle plant ``model/plant.py``) runs 34
-cases with 520 checks, and the Icarus reset test finds no unknown output (``signoff sim signoff/mobiq.toml
-logic --corner tt`` on commit 67572ca, RTL and cycle plant). On the plant's cases from the extracted
-lcvco (``make plant-cases``), nine checks in four cases fail and stay in as listed misses
-(``tb/listed_misses.toml``): the bench prints them apart from its failure count, which is 0, and fails if a
-listed check no longer fails anywhere (logic bench in the clean-clone CI run of commit 60be416). Two of those cases are new with these cases: the gain trim sets ``gain_fail`` for
+The logic bench (``bench/logic.py``, cocotb on Verilator around the cycle plant ``model/plant.py``) runs 57
+cases with 656 checks, and the Icarus reset test finds no unknown output (clean-clone CI run of commit
+e29095d, RTL and cycle plant). On the plant's cases from the extracted lcvco (``make plant-cases``),
+twelve checks fail and stay in as listed misses (``tb/listed_misses.toml``): the bench prints them apart
+from its failure count, which is 0, and fails if a listed check no longer fails anywhere. Three of them
+are the nearest-code checks of the common-mode trim at ss with 2 mV of 20 MHz ripple on the sensed
+common mode, where the half-LSB step, which reads once, keeps code 17 (2.8 mV from the threshold) over
+18 (0.8 mV) at three of eight ripple phases; no ripple case sets ``cm_fail``, and the comparator stuck
+high or low from any step of the trim sets it in every case. Two of those cases are new with these cases: the gain trim sets ``gain_fail`` for
 a KVCO 0.7 times the plant's with a count error of -1, and for the cold start with the shortest windows,
 since the nominal pump code at tt is now 8 and the pump's 16 codes leave less room. Cold start to lock
-takes 87.5 us in the plant with the default windows, against the 20 us stretch row; the shortest windows
+takes 89.27 us in the plant with the default windows, against the 20 us stretch row; the shortest windows
 no longer lock.
 
 The plant models the PFD's window from its own edge times. In the lock-detect cases the divider loses or
@@ -599,23 +618,29 @@ input, since the PFD holds it to the next reference edge.
      - Fast
    * - Setup slack after routing
      - at least 0 ns
-     - 0.366 ns
-     - 1.698 ns
+     - 0.240 ns
+     - 1.533 ns
    * - Hold slack after routing
      - at least 0 ns
-     - 0.098 ns
-     - 0.052 ns
+     - 0.115 ns
+     - 0.053 ns
    * - Violations left by the router
      - 0
      - 0
      -
-   * - Core area, standard cells without fill
+   * - Die, core and standard-cell utilisation
      -
-     - 94940 um2, 3062 cells
+     - 129586 um2, 104255 um2, 44.3 %, 3357 cells
+     -
+   * - Detail route, first and last iteration
+     -
+     - 487 violations after the first, none after the sixth
      -
 
-The figures are from the flow bench in the clean-clone CI run of commit 648ef26, and ``signoff sim
-signoff/mobiq.toml flow`` on the tree that became commit d24991e gave the same. ``doc/flow_routed.png`` shows the routed block.
+The cells are padded by four sites in global placement and two in detail placement, and the global route
+keeps 80 % of Metal2 for pin access, so the detail route converges in a few iterations (design notes,
+"Looser placement for the control logic"). The figures are from the flow bench in the clean-clone CI run
+of commit e29095d, where the flow took 289 s of CPU on one thread. ``doc/flow_routed.png`` shows the routed block.
 
 Drawn lcvco
 -----------
@@ -683,8 +708,9 @@ beside it), and the other ports on Metal4 at the block's left and right edges.
      - 29.8, 22.1 fF
      - extraction
    * - Quadrature error, seeds 1 to 10 at tt
-     - 1.06 to 10.69 deg with the 1.2 nH coil, 1.06 to 13.72 deg with the 1.08 nH coil; not met (at most 2 deg)
-     - div2 bench, extracted block, buffers from the schematic, clean-clone CI runs of commits fdec204 and 60be416
+     - 1.06 to 10.69 deg with the 1.2 nH coil (read at 30 to 40 ns), 1.02 to 14.26 deg with the 1.08 nH coil
+       read once settled, standard deviation 6.14 deg; not met (at most 2 deg)
+     - div2 bench, extracted block, buffers from the schematic, clean-clone CI runs of commits fdec204 and e29095d
    * - Quadrature error without mismatch, tt / ss / ff
      - 0.590 / 0.452 / 0.616 deg
      - div2 bench, extracted block of commit fdec204's layout, one run a corner

@@ -1341,3 +1341,22 @@ Looser placement for the control logic
    44.3 % utilised). Among the configurations tried in scratch runs, a lower density alone (27.9 %
    utilised, a die of 198978 um2) still began with 1138 violations, and Metal2 kept for pin access
    alone with 848; padding with Metal2 held back gave 487 to 650.
+
+CI with benches that share nothing
+   The clean-clone CI run of commit e29095d (empty HOME, eight cores, nothing else running) exited 0 in
+   2087 s with both configurations SIGNOFF OPEN and three of three faults caught in mobiq's, and used
+   190.7 CPU-minutes (``/usr/bin/time -v``), against 180.7 for run P, in which the benches shared their
+   runs. The loop bench took 707, 796 and 853 s of wall time at tt, ss and ff inside the parallel run,
+   within the 15 minutes a corner sought, where the slower machine that the review names took 2684 and
+   2644 s at tt and ss and passed the 45-minute time-out at ff. The CPU time stays over the 150 CPU-minutes sought: each of the three benches now pays for its
+   own calibration at every corner (6 to 8 readings in the loop bench, 5 to 7 in the model bench and 11
+   to 14 in the loop-gain bench), the filter fault's three loop-gain reruns took 1115 s, and the divider's
+   settled reading doubled its seeds' cost while both configurations now run them. Its figures are those
+   of run P within the changes above, but for the split run at ff, whose whole deck's pre-run settled at
+   its first check, 19.2 ns after start-up and 0.995 MHz from the calibration, so the two halves now
+   differ by 6.29 % where they differed by 2.00 % (``split-match-ff`` in ``signoff/pending``). The run's
+   largest process was the calibration of the filter fault's loop-gain run at ff, at 7.6 GB. A scratch
+   calibration at tt with only the readings' vectors saved reached the same 0.4 GB and took the same
+   130.5 s of CPU as without, so the growth is not the deck's stored nodes, and its cause is not found
+   (``ngspice-memory``).
+

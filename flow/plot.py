@@ -1,7 +1,7 @@
 """Picture of the routed mobiq_ctrl from the flow's GDS.
 
-doc/flow_routed.png was drawn from 6_final.gds of the flow bench's run under
-signoff sim signoff/mobiq.toml flow on the flow and RTL sources of commit 731b1b6.
+doc/flow_routed.png was drawn by make flow-plot from 6_final.gds of the flow bench's run in build/flow,
+on the flow and RTL sources of commit e29095d.
 """
 
 import argparse

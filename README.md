@@ -28,16 +28,16 @@ its schematic; "extracted lcvco" in the source column marks them, and model rows
 Signoff's own table calls these figures "on the schematic", since the other cells are schematics. The
 coil is 1.08 nH (the plan's 1.2 nH with the extracted tank left the highest band under 5.10 GHz; design
 notes, "Band plan on the extracted lcvco"). Random jitter is always an estimate. Every figure comes from
-run (P), named below the tables; run (O) gave the same analog figures.
+run (Q), named below the tables.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Phase error, largest over the last 16 reference cycles | at most 25 ps | 1.54 ps | 0.97 ps | 0.61 ps | extracted lcvco, loop bench, settling run |
-| Phase step the loop settles from | at least 300 ps | 340.6 ps | 340.1 ps | 340.6 ps | extracted lcvco, loop bench, settling run |
+| Phase error, largest over the last 16 reference cycles | at most 25 ps | 1.52 ps | 1.00 ps | 0.72 ps | extracted lcvco, loop bench, settling run |
+| Phase step the loop settles from | at least 300 ps | 339.2 ps | 339.9 ps | 338.1 ps | extracted lcvco, loop bench, settling run |
 | Feedback edges in the first ten cycles after enabling | exactly 10 | 10 | 10 | 10 | extracted lcvco, loop bench, whole deck |
-| Share of the phase offset removed in those ten cycles | at least 20 % | 60.3 % | 53.6 % | 56.9 % | extracted lcvco, loop bench, whole deck against the settling run's locked phase |
-| Model against transistors, largest difference over the step response | at most 20 % | 14.2 % | 15.4 % | 11.8 % | model and extracted lcvco, loop bench, settling run |
-| Split run, settling run against the whole deck over the first ten cycles | | 1.60 % | 2.13 % | 2.00 % | extracted lcvco, loop bench |
+| Share of the phase offset removed in those ten cycles | at least 20 % | 61.7 % | 54.1 % | 58.9 % | extracted lcvco, loop bench, whole deck against the settling run's locked phase |
+| Model against transistors, largest difference over the step response | at most 20 % | 10.1 % | 13.8 % | 5.3 % | model and extracted lcvco, loop bench, settling run |
+| Split run, settling run against the whole deck over the first ten cycles | | 0.69 % | 2.22 % | 6.29 % | extracted lcvco, loop bench |
 | Supply power, locked | at most 35 mW at tt | 10.8 mW | 8.39 mW | 12.4 mW | extracted lcvco, loop bench, whole deck |
 | Lowest frequency, lowest band, vctrl 0.9 V | at most 4.90 GHz | 4.778 GHz | 4.763 GHz | 4.768 GHz | extracted lcvco, vco bench |
 | Highest frequency, highest band, vctrl 0.3 V | at least 5.10 GHz | 5.349 GHz | 5.403 GHz | 5.270 GHz | extracted lcvco, vco bench |
@@ -46,8 +46,12 @@ run (P), named below the tables; run (O) gave the same analog figures.
 | Divide-by-2 input common mode after trim | at most 25 mV | 10.5 mV | 8.3 mV | 17.9 mV | extracted lcvco, cmfb bench |
 | Sensed common mode per volt of vset, least (own row) | at least 0.5 | 0.82 | 0.55 | 0.93 | extracted lcvco, cmfb bench |
 | VCO pushing, 20 mVpp at 20 MHz (own row) | at most 24 MHz/V | 82.4 MHz/V | 57.4 MHz/V | 106.4 MHz/V | extracted lcvco, cmfb bench, not met |
-| Quadrature error, fixed mismatch seeds 1 to 10 | at most 2 deg | 1.06 to 13.72 deg | | | extracted lcvco, div2 bench, not met |
-| Output-path pushing, phases timed from the tank in the oscillator's run (own row) | at most 30 ps/V | 178.5 ps/V | 848.0 ps/V | 132.0 ps/V | extracted lcvco, model bench, not met |
+| Quadrature error, fixed mismatch seeds 1 to 10, read once settled | at most 2 deg | 1.02 to 14.26 deg | | | extracted lcvco, div2 bench, not met |
+| Standard deviation of the 40 spacings of those seeds, largest change of a spacing over the last 20 ns | | 6.14 deg, 0.061 deg | | | extracted lcvco, div2 bench, `make quadrature-spread` |
+| Output-path pushing, phases timed from the tank in the oscillator's run (own row) | at most 30 ps/V | 178.6 ps/V | 849.6 ps/V | 132.1 ps/V | extracted lcvco, model bench, not met |
+| Fit of that pushing: residual, second harmonic against the fundamental | | 0.115 ps, 1.89 % | 0.510 ps, 12.04 % | 0.085 ps, 1.07 % | extracted lcvco, model bench |
+| Phases' low level at the serializer's gates above vss, share of their rail (own row) | within 10 % | -1.17 % (-0.014 V) | 38.64 % (0.437 V) | -0.98 % (-0.012 V) | extracted lcvco, model bench, not met at ss |
+| Phases' high level below their rail, share of the rail (own row) | within 10 % | -1.87 % (1.213 V) | -1.37 % (1.157 V) | -1.40 % (1.268 V) | extracted lcvco, model bench |
 | Retiming slack of tspc16, -40 to 105 C (own row) | at least 50 ps | 87.7 ps | 92.1 ps | 64.4 ps | schematic, tspc16 bench |
 | Reference spur | at most -42 dBc at ss | | -87.6 dBc | | extracted lcvco, pump bench |
 | Zero-charge phase, worst over vctrl 0.3 to 0.9 V (own row) | within 10 ps | -9.16 ps | 8.79 ps | -13.19 ps | pump bench (its lock runs hold no lcvco), not met at ff |
@@ -56,66 +60,69 @@ run (P), named below the tables; run (O) gave the same analog figures.
 | Phase window over the longest locked pulse (own row) | at least 250 ps | 500 ps | 647 ps | 386 ps | pump bench |
 | Late cycles: locked, reference 1.2 ns ahead, 0.8 ns slip (own rows) | 0 of 15, 5 of 5, 5 of 5 | 0, 5, 5 | 0, 5, 5 | 0, 5, 5 | pump bench |
 | Spread of ib_cp x rppd over -40 to 105 C (own row) | at most 10 % | 0.68 % | 2.39 % | 2.71 % | schematic, bias bench |
-| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 34, 0 | | | RTL and the cycle plant from the extracted lcvco's cases, logic bench, with 9 listed misses |
-| Cold start to lock (stretch row) | at most 20 us | 87.5 us | | | cycle plant, logic bench, not met |
-| Control logic after routing: setup slack, hold slack, router violations | at least 0 ns, 0 ns, exactly 0 | 0.366 ns, 0.052 ns, 0 (slow and fast Liberty) | | | OpenROAD flow, flow bench |
-| Closed-loop bandwidth at 4.90, 5.00 and 5.10 GHz | 2.5 to 6 MHz | 4.84 to 4.96 MHz | 4.99 to 5.29 MHz | 4.63 to 4.71 MHz | model, loop_gain bench on the extracted lcvco |
-| Phase margin at 4.90, 5.00 and 5.10 GHz | at least 50 deg | 53.3 to 55.3 deg | 51.0 to 53.9 deg | 51.9 to 52.0 deg | model, loop_gain bench on the extracted lcvco |
-| Integrated random jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps at ss | 0.71 ps | 0.65 ps | 0.93 ps | model, model bench on the extracted lcvco |
-| Integrated random jitter (stretch row, estimate) | at most 1.2 ps | 0.71 ps | 0.65 ps | 0.93 ps | model, model bench on the extracted lcvco |
-| Deterministic jitter, 20 mVpp at 20 MHz on vdd | at most 2 ps pp | 3.86 ps | 17.24 ps | 3.92 ps | model, model bench on the extracted lcvco, not met |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 57, 0 | | | RTL and the cycle plant from the extracted lcvco's cases, logic bench, with 12 listed misses |
+| Cold start to lock (stretch row) | at most 20 us | 89.27 us | | | cycle plant, logic bench, not met |
+| Control logic after routing: setup slack, hold slack, router violations | at least 0 ns, 0 ns, exactly 0 | 0.240 ns, 0.053 ns, 0 (slow and fast Liberty, 129586 um2 die) | | | OpenROAD flow, flow bench |
+| Closed-loop bandwidth at 4.90, 5.00 and 5.10 GHz | 2.5 to 6 MHz | 4.84 to 4.96 MHz | 4.99 to 5.30 MHz | 4.63 to 4.70 MHz | model, loop_gain bench on the extracted lcvco |
+| Phase margin at 4.90, 5.00 and 5.10 GHz | at least 50 deg | 53.3 to 55.3 deg | 50.9 to 53.9 deg | 51.9 to 52.0 deg | model, loop_gain bench on the extracted lcvco |
+| Integrated random jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps at ss | 0.72 ps | 0.65 ps | 0.93 ps | model, model bench on the extracted lcvco |
+| Integrated random jitter (stretch row, estimate) | at most 1.2 ps | 0.72 ps | 0.65 ps | 0.93 ps | model, model bench on the extracted lcvco |
+| Deterministic jitter, 20 mVpp at 20 MHz on vdd | at most 2 ps pp | 3.84 ps | 17.28 ps | 3.92 ps | model, model bench on the extracted lcvco, not met |
 
 The jitter estimate at the middle target (5.00 GHz) is shared among its sources as follows (model bench on
-the extracted lcvco, run O). The slow bias nodes enter through their frequency sensitivity, read at four
+the extracted lcvco, run Q). The slow bias nodes enter through their frequency sensitivity, read at four
 tones each from 2.5 to 40 MHz in one oscillator run at the corner, and only the nodes that act on the tank
 directly are summed.
 
 | Source, rms jitter estimate | tt | ss | ff |
 |---|---|---|---|
-| `vctl`, the common-mode amplifier's output on the foot | 0.439 ps | 0.294 ps | 0.639 ps |
-| top source's gate | 0.284 ps | 0.152 ps | 0.449 ps |
-| pump | 0.405 ps | 0.472 ps | 0.350 ps |
-| varactor gate bias | 0.120 ps | 0.123 ps | 0.265 ps |
-| loop filter | 0.162 ps | 0.192 ps | 0.136 ps |
+| `vctl`, the common-mode amplifier's output on the foot | 0.440 ps | 0.295 ps | 0.639 ps |
+| top source's gate | 0.285 ps | 0.152 ps | 0.450 ps |
+| pump | 0.405 ps | 0.472 ps | 0.351 ps |
+| varactor gate bias | 0.121 ps | 0.125 ps | 0.266 ps |
+| loop filter | 0.162 ps | 0.191 ps | 0.136 ps |
 | reference (assumed -150 dBc/Hz floor) | 0.136 ps | 0.139 ps | 0.135 ps |
-| tank | 0.098 ps | 0.095 ps | 0.117 ps |
+| tank | 0.098 ps | 0.096 ps | 0.116 ps |
 | feedback divider (assumed floor) | 0.066 ps | 0.068 ps | 0.066 ps |
-| varactor well | 0.012 ps | 0.006 ps | 0.021 ps |
-| total | 0.715 ps | 0.646 ps | 0.927 ps |
+| varactor well | 0.011 ps | 0.006 ps | 0.021 ps |
+| total | 0.716 ps | 0.647 ps | 0.927 ps |
 
-Deterministic jitter is shared among its paths as the VCO 37.4, 8.0 and 53.9 %, the output path 53.7, 88.4
-and 39.3 %, the feedback path 5.7, 2.5 and 3.8 % and `vctrl` 3.3, 1.2 and 3.1 % at tt, ss and ff (model
-bench on the extracted lcvco, run O, shares of the sum of the paths' magnitudes). The output path's
-848.0 ps/V at ss, four times the schematic's, is not traced yet.
+Deterministic jitter is shared among its paths as the VCO 37.2, 8.0 and 53.9 %, the output path 53.9, 88.5
+and 39.3 %, the feedback path 5.6, 2.4 and 3.7 % and `vctrl` 3.3, 1.1 and 3.1 % at tt, ss and ff (model
+bench on the extracted lcvco, run Q, shares of the sum of the paths' magnitudes). The output path's
+849.6 ps/V at ss, four times the schematic's, comes with the phases' low level at 0.437 V there and a
+second harmonic of 12 % (design review, ER2).
 
-Runs: (P) the clean-clone CI run of commit 648ef26 and (O) that of commit 60be416 (`.ci/run` with an empty
-HOME, eight cores, nothing else running), recorded below. The loop bench makes the split run: "whole
-deck" figures come from the whole transistor deck's first ten reference cycles after enabling, "settling
-run" figures from the run with the oscillator and dividers behavioural and every other block on
-transistors.
+Run (Q) is the clean-clone CI run of commit e29095d (`.ci/run` with an empty HOME, eight cores, nothing
+else running), recorded below. The loop bench makes the split run: "whole deck" figures come from the
+whole transistor deck's first ten reference cycles after enabling, "settling run" figures from the run
+with the oscillator and dividers behavioural and every other block on transistors.
 
-| Corner | Band | cm code | icp code | Lock vctrl | KVCO at lock, settled | KVCO in the running loop | Loop bench CPU time |
-|---|---|---|---|---|---|---|---|
-| tt | 4 | 17 | 8 | 0.656 V | -284 MHz/V | -331 MHz/V | 926 s |
-| ss | 4 | 22 | 8 | 0.692 V | -278 MHz/V | -312 MHz/V | 880 s |
-| ff | 3 | 15 | 8 | 0.719 V | -274 MHz/V | -324 MHz/V | 1044 s |
+| Corner | Band | cm code | icp code | Lock vctrl | KVCO at lock, settled | KVCO in the running loop | Calibration readings | Loop bench wall, CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 17 | 8 | 0.656 V | -283 MHz/V | -332 MHz/V | 6 | 707 s, 682 s |
+| ss | 4 | 22 | 8 | 0.691 V | -273 MHz/V | -312 MHz/V | 8 | 796 s, 738 s |
+| ff | 3 | 15 | 8 | 0.719 V | -274 MHz/V | -327 MHz/V | 8 | 853 s, 778 s |
 
-The loop bench picks the band by a 3-bit successive approximation and the bracketing pair, the
-common-mode code, the pump code by the (code + 10) rule and the lock voltage in one running oscillator,
-reading a frequency only once it moves less than 0.15 MHz a reference period. The whole transistor loop
-took 2490 to 2571 s a corner (clean-clone CI of commit bff3ecb), over the 30 minutes a corner that it may
-take, so the bench makes the split run. The whole deck starts with the pump off, moves the reference to
-lead the feedback edge by 350 ps once the oscillator has settled, enables the pump and runs the first ten
-reference cycles. The settling run repeats the step with the oscillator and dividers behavioural, fitted at
-the corner to the whole deck's pre-run frequency, its tuning gain over those ten cycles, its feedback edge
-and the varactors' measured capacitance on vctrl, and runs 1 us. The tank follows the running loop's vctrl
-with 12 to 18 % more gain than the calibration's settled readings give (run O); the cause is not found.
-The loop, loop-gain and model benches share one calibration, one vctrl-capacitance run and one pump run
-for each code at a corner, made by the first bench that asks (`bench/shared.py`; design notes, "Shared
-calibration, vctrl capacitance and pump runs"); in run O the loop bench made each corner's calibration,
-and its CPU time above includes it. The whole deck starts from an operating point that must hold vctrl
-at the lock voltage, and is started again 10 uV higher when ngspice's fallback drops that hold (once at
-tt in run O).
+At ff the whole deck's pre-run settled at its first check, 19.2 ns after start-up, 0.995 MHz from the
+calibration (0.28 and -0.29 MHz at tt and ss after 32 ns), and the split run's two halves then differ by
+6.29 % over the first ten cycles against 2.00 % in run P (commit 648ef26); the lock rows hold at every corner.
+
+Each of the loop, loop-gain and model benches calibrates the oscillator for itself, in one running deck
+(`bench/calibration.py`): the common-mode trim at ss and ff, the band's three successive-approximation
+steps at the preset's middle level, the bracketing pair, and the lock voltage interpolated on the band's
+three readings, each read once the tank moves less than 0.15 MHz a reference period. The loop bench
+adds one reading near its lock point. No bench reads a run that another bench made. The whole transistor
+loop took 2490 to 2571 s a corner (clean-clone CI of commit bff3ecb), over the 30 minutes a corner that it
+may take, so the bench makes the split run. The whole deck starts with the pump off and the tank at the
+common mode that the calibration read, moves the reference to lead the feedback edge by 350 ps once the
+oscillator has settled, enables the pump and runs the first ten reference cycles. The settling run repeats
+the step with the oscillator and dividers behavioural, fitted at the corner to the whole deck's pre-run
+frequency, its tuning gain over those ten cycles, its feedback edge and the varactors' measured capacitance
+on vctrl, and runs 1 us. The tank follows the running loop's vctrl with 12 to 18 % more gain than the
+calibration's settled readings give; the cause is not found. The whole deck starts from an operating point
+that must hold vctrl at the lock voltage, and is started again 10 uV higher when ngspice's fallback drops
+that hold.
 
 The PFD's `late` output samples `up` and `dn` at the end of a window that an rppd RC sets after each
 reference edge (0.68, 0.88 and 0.52 ns at tt, ss and ff), and the logic counts a cycle with either still
@@ -143,13 +150,15 @@ run (J), with the plan's 1.2 nH coil, and the rest from the runs the design note
 | LVS, Magic and netgen / kit's KLayout deck | match / match | `signoff run`, `make lvs-klayout` |
 | Wiring on tank_p, tank_n | 166.4, 166.1 fF (35.6 fF between them) | extracted layout |
 | Wiring on each output phase | 19.9 to 20.2 fF | extracted layout |
-| Quadrature error, seeds 1 to 10 at tt | 1.06 to 10.69 deg with the 1.2 nH coil (run J), 1.06 to 13.72 deg with the 1.08 nH coil (run O); not met (at most 2 deg) | extracted layout, div2 bench |
+| Quadrature error, seeds 1 to 10 at tt | 1.06 to 10.69 deg with the 1.2 nH coil (run J, read at 30 to 40 ns), 1.02 to 14.26 deg with the 1.08 nH coil once settled, standard deviation 6.14 deg (run Q); not met (at most 2 deg) | extracted layout, div2 bench |
 | Oscillator against the schematic at tt, every band, 1.2 nH coil | 2.9 to 5.2 % lower; highest band at vctrl 0.3 V 5.058 GHz against 5.10 GHz sought, hence the 1.08 nH coil | extracted layout, `bench.tuning` |
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons and best
 figures: among them VCO and output-path pushing (whose fix, a regulated rail, is the plan's second step
-and needs its own review), quadrature, the phase detector's gain and offset at ff, the output path's pushing at ss on the
-extracted block, the slow nodes' DC reading and the logic's flow.
+and needs its own review), quadrature, the phases' low level at ss, the phase detector's gain and offset
+at ff, the slow nodes' DC reading, and the review's later steps (the floorplan, the pump's trimmed code,
+the order of the oscillator's and output path's steps, the quadrature budget's split, the output rail's
+load and the coil's budget).
 
 ## Running it
 
@@ -172,25 +181,44 @@ The tests and the whole sign-off on each configuration in `signoff/`, as CI runs
 
     make test
 
-A clean-clone run of `.ci/run` on commit 648ef26 (run P: empty HOME, eight cores, nothing else running)
-exited 0 in 2265 s (37.8 minutes) and used 180.7 CPU-minutes in all (10752 s user and 91 s system time by
-`/usr/bin/time -v`), within the 45 minutes on eight cores and the 200 CPU-minutes that CI must keep. Both
-configurations gave SIGNOFF OPEN: `signoff/lcvco.toml` passed lock, DRC, LVS, extraction and its fault
-with its quadrature row open, and `signoff/mobiq.toml` took 1350 s in its spec check (33 of 39 items, the
-rest pending, the flow bench's three rows met) and 775 s in its fault check, which caught three of three
-faults. Every analog figure equals run O's (commit 60be416, 2102 s and 165.4 CPU-minutes without the flow
-bench). The commit after run P adds only the plots drawn from it, the specification table and documents.
+A clean-clone run of `.ci/run` on commit e29095d (run Q: empty HOME, eight cores, nothing else running)
+exited 0 in 2087 s (34.8 minutes) and used 190.7 CPU-minutes in all (11291 s user and 148 s system time by
+`/usr/bin/time -v`), under the 200 CPU-minutes that CI must keep but over the 150 CPU-minutes sought on this
+machine (design review, ER6), which the run does not meet. Its largest process, the calibration of the
+filter fault's loop-gain run at ff, reached 7.6 GB. Both configurations gave SIGNOFF OPEN:
+`signoff/lcvco.toml` (run first) passed lock, DRC, LVS, extraction and its fault with its quadrature row
+open, its spec check taking 172 s, and `signoff/mobiq.toml` took 1284 s in its spec check (34 of 41 items,
+the rest pending, the flow bench's three rows met) and 601 s in its fault check, which caught three of
+three faults. `make quadrature-spread` then printed a standard deviation of 6.144 deg over each
+configuration's 40 spacings. No bench read a run that another made. Run P (commit 648ef26, the benches
+sharing their runs) took 2265 s and 180.7 CPU-minutes.
 
-Before the benches shared their runs, the clean-clone runs of the same design took 2443 s and 217.8
-CPU-minutes (commit 679bd94, run M) and 2696 s and 243.7 CPU-minutes (commit a0c0c2d), over the budget;
-those commits are not in the history, and their content is part of commit da6c598. The cuts are in the
-design notes ("Shared calibration, vctrl capacitance and pump runs" and the notes after it). With the
-schematic lcvco, runs H (commit e8dd410), J (commit fdec204) and K (commit 9b4e496) took 182.1, 166.8 and
-165.5 CPU-minutes.
+Each bench's wall and CPU time in run Q's spec check, as it printed them (`python3 doc/bench_times.py
+build/signoff/mobiq build/signoff/lcvco`; the vco bench is a plain deck, whose wall time is read from its
+run folder):
+
+| Bench | tt wall, CPU | ss wall, CPU | ff wall, CPU |
+|---|---|---|---|
+| loop | 707 s, 682 s | 796 s, 738 s | 853 s, 778 s |
+| model | 551 s, 719 s | 587 s, 747 s | 572 s, 822 s |
+| loop_gain | 348 s, 349 s | 416 s, 404 s | 494 s, 475 s |
+| pump | 283 s, 280 s | 317 s, 284 s | 294 s, 291 s |
+| cmfb | 207 s, 193 s | 210 s, 199 s | 262 s, 238 s |
+| vco | 128 s, CPU not printed | 128 s, CPU not printed | 142 s, CPU not printed |
+| tspc16 | 30 s, 27 s | 25 s, 26 s | 26 s, 26 s |
+| bias | 0 s, 1 s | 0 s, 1 s | 0 s, 1 s |
+| div2, each of ten seeds, in each configuration | 78 to 94 s, 76 to 89 s (787 s of CPU in mobiq's, 856 s in lcvco's) | | |
+| flow (no corner) | 304 s, 289 s | | |
+| logic (no corner) | 145 s, 145 s | | |
+
+The fault check reran the logic bench (132 s of CPU), the loop-gain bench at every corner for the filter
+fault (306, 370 and 439 s of CPU) and the vco bench at every corner after rebuilding the layout (117, 115
+and 120 s of wall time). The loop bench's longest corner took 853 s of wall time inside the parallel run,
+within the 15 minutes a corner sought.
 
 Other targets: `make model` (the model bench at `CORNER`), `make loop-gain` (the loop-gain bench at
 `CORNER`), `make pump`, `make paths` and `make retime`
-(block benches outside signoff), `make quadrature` (the div2 bench with ten mismatch seeds), `make logic`
+(block benches outside signoff), `make quadrature` (the div2 bench with ten mismatch seeds), `make quadrature-spread` (the spacings' spread of the last sign-off in each configuration), `make logic`
 (the logic bench), `make plant-cases` (the plant's inputs in `tests/cases/` from transistor runs),
 `make model-r1` and `make model-r4` (codes held across temperature), `make crossings` (each block's bench at
 the crossings of the corners), `make behavioural` and `make swap` (the loop with behavioural blocks),
@@ -203,7 +231,7 @@ NumPy, SciPy, Matplotlib, cocotb, gdstk and KLayout's Python module, Magic, netg
 | Folder | Content |
 |---|---|
 | analog/ | one subcircuit a file; `pll.spice` is the top level and `clockgen.spice` the oscillator with its common-mode loop (`oscillator`) and the buffers; decks that read only the tank take `oscillator` with the buffers' fronts (`buffer_inputs`) as its load |
-| bench/ | the sign-off benches' decks and scripts; `calibration.py` holds the oscillator's running calibration that the loop, loop-gain, model, pump and tuning runs share, `outputs.py` the output phases and their receivers, `shared.py` the runs made once a corner; `behavioural/` holds the behavioural blocks |
+| bench/ | the sign-off benches' decks and scripts; `calibration.py` holds the oscillator's running calibration, which the loop, loop-gain and model benches each run for themselves, `outputs.py` the output phases and their receivers; `behavioural/` holds the behavioural blocks |
 | flow/ | the control logic through the stock OpenROAD flow for ihp-sg13g2 (`python3 -m flow.bench`, `make flow`) |
 | layout/ | the lcvco layout script and the extraction's finger folding |
 | sizing/ | gm/ID and delay sweeps of `sg13_lv` devices, and the blocks' sizing decks and scripts (`*_dev`, `cp_lock.py`, `cm_sweep.py`) |
