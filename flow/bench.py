@@ -3,12 +3,13 @@
 import json
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
+
+from bench.ngspice import print_usage
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
@@ -111,12 +112,6 @@ def read_step_cpu(logs):
         raise FlowError(f"no log of step {', '.join(sorted(listed - found))}")
     return {step: sum(read_cpu((logs / f"{name}.log").read_text()) for name in names)
             for step, names in STEPS.items()}
-
-
-def print_usage(started):
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"wall_s = {time.monotonic() - started:.0f}")
-    print(f"cpu_s = {sum(item.ru_utime + item.ru_stime for item in usage):.0f}")
 
 
 def run_flow(flow_home):

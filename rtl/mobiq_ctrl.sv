@@ -364,8 +364,8 @@ module mobiq_ctrl (
               cm_final      <= cm_kept;
               confirm_upper <= 1'b0;
               confirm_highs <= '0;
-              if (cm_kept == 5'd31 || cm_kept == 5'd0) begin
-                // an end code has no neighbour on one side to confirm it
+              if (cm_kept == 5'd31) begin
+                // the top code has no neighbour above to confirm it; the steps have already failed code 0
                 cm_code <= cm_kept;
                 cm_fail <= 1'b1;
                 state   <= S_STOP;
