@@ -130,8 +130,12 @@ class Session:
         self.time = stop
 
     def restart(self):
-        """Drop the transient so far; the next run_to starts a new one from its operating point."""
-        self("destroy all")
+        """End the transient so far; the next run_to starts a new one from its operating point.
+
+        The new transient is a new plot, which the session reads from then on. The old plot is kept:
+        a tran after 'destroy all' had ngspice allocate about 2 GB a microsecond of the transient's
+        stop time, 7.6 GB at 3.6 us, and fill it at about 5 s of system time a restart.
+        """
         self.running = False
         self.time = 0.0
 
@@ -168,17 +172,23 @@ def reading(t, tank_p, tank_n, stop, window=WINDOW):
 
 
 def settle(session, start, tran, vectors, read, settled=lambda result: abs(result["drift"]) <= DRIFT_LIMIT,
-           window=WINDOW, check=CHECK):
+           window=WINDOW, check=CHECK, confirm=1):
     """Run on from start until the tank has settled; return the stop time and read's result there.
 
-    read(t, columns, stop) returns a dict holding frequency and drift, which settled judges.
+    read(t, columns, stop) returns a dict holding frequency and drift, which settled judges. With
+    confirm above 1, that many checks in a row must be settled, since a frequency that turns on its
+    way to its final value shows no drift at the check where it turns.
     """
+    if confirm < 1:
+        raise ValueError(f"confirm must be at least 1, got {confirm!r}")
     stop = start + window
+    run = 0
     while True:
         session.run_to(stop, tran)
         t, columns = session.table(vectors)
         result = read(t, columns, t[-1])
-        if settled(result):
+        run = run + 1 if settled(result) else 0
+        if run >= confirm:
             return stop, result
         if stop - start >= LONGEST:
             raise ngspice.SimulationError(

@@ -23,13 +23,6 @@ SETTLED_SHARE = 0.05
 SETTLED_FLOOR_DEG = 0.01
 SPACINGS = ("ck0_ck90", "ck90_ck180", "ck180_ck270", "ck270_ck0")
 
-# one state of tspc16, its nodes named in the cell
-TSPC_HIGH = ("n12", "n14", "n1a1", "n1a2", "n1a3", "n1a4", "n21", "n22", "n23", "n24", "n2a2", "q3",
-             "m11", "m13", "m1a1", "m1a2", "m1a3", "m22", "m23", "m2a3", "m3a1", "r1", "r3")
-TSPC_LOW = ("n11", "n13", "n2a1", "n2a3", "n2a4", "n3a1", "n3a2", "n3a3", "n3a4", "q1", "q2", "q4",
-            "m12", "m21", "m2a1", "m2a2", "m3a2", "m3a3", "mid", "r2")
-
-
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
@@ -44,20 +37,14 @@ def deck(corner):
              "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
              "xclk vdd vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div",
              "+ ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 div_in vsense vtarget clockgen",
-             "xdiv vdd 0 div_in fb_clk tspc16",
+             # the feedback buffer drives tspc16's input gates, as in the other decks that read only
+             # the output phases; the divider behind them reaches the phases through nothing else
+             "xfbload vdd 0 div_in tspc16_gates",
              f"vtune vtune 0 {VCTRL}", "rtune vtune vctrl 1k",
-             "cw_fb fb_clk 0 6f",
-             "xpfdn 0 fb_clk 0 0 sg13_lv_nmos w=0.5u l=0.13u",
-             "xpfdp vdd fb_clk vdd vdd sg13_lv_pmos w=1u l=0.13u",
              "ikick 0 xclk.xosc.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
-             # a balanced tank leaves the divider's latches, the buffers and tspc16's dynamic nodes at
-             # mid-rail, where some mismatch samples found no operating point, so the latches start decided
-             f".nodeset v(xclk.ip)={vdd - 0.15} v(xclk.in)={vdd - 0.6} v(xclk.qp)={vdd - 0.15} v(xclk.qn)={vdd - 0.6}",
-             # tspc16's dynamic nodes float at DC, and mismatch sample 7 found no operating point
-             # through any stepping, so the operating point holds them in one state of the divider;
-             # they are released at the first time step
-             ".ic " + " ".join(f"v(xdiv.{node})={vdd}" for node in TSPC_HIGH),
-             ".ic " + " ".join(f"v(xdiv.{node})=0" for node in TSPC_LOW)]
+             # a balanced tank leaves the divider's latches and the buffers at mid-rail, where some
+             # mismatch samples found no operating point, so the latches start decided
+             f".nodeset v(xclk.ip)={vdd - 0.15} v(xclk.in)={vdd - 0.6} v(xclk.qp)={vdd - 0.15} v(xclk.qn)={vdd - 0.6}"]
     lines += [f"vb{index} b{index} 0 {vdd * bit}" for index, bit in enumerate(bits(BAND, 3))]
     lines += [f"vc{index} c{index} 0 {vdd * bit}" for index, bit in enumerate(bits(CM_CODE, 5))]
     for phase in PHASES:

@@ -35,6 +35,10 @@ POWER_CYCLES = 8
 
 TANK = "xpll.xclk.xosc.tank"
 
+# the pre-run ends at the second settled check in a row: at ff the tank's frequency turned 19.2 ns
+# after start-up, so the first check read no drift while still 0.995 MHz from the calibration
+PRERUN_CONFIRM = 2
+
 # the whole deck's operating point must hold vctrl within OP_HOLD of the lock voltage
 OP_TRIES = 4
 OP_NUDGE = 10e-6
@@ -183,7 +187,7 @@ def closed_loop(corner, codes, name="loop", after=SETTLE):
         return dict(frequency=frequency, drift=drift, fb_edges=measure.crossings(t, columns[2], vdd / 2))
 
     with held_session(corner, codes, LONGEST + 4 * period + after, name) as (session, tran):
-        settled, prerun = settle(session, 0.0, tran, checks, read)
+        settled, prerun = settle(session, 0.0, tran, checks, read, confirm=PRERUN_CONFIRM)
         period_fb = DIVIDE / prerun["frequency"]
         plan = apply_step(session, tran, vdd, next_edge(prerun["fb_edges"], settled, period_fb), period_fb)
         prerun_s = time.monotonic() - started

@@ -1360,3 +1360,64 @@ CI with benches that share nothing
    130.5 s of CPU as without, so the growth is not the deck's stored nodes, and its cause is not found
    (``ngspice-memory``).
 
+
+
+Room in CI's CPU time
+---------------------
+
+Run Q stayed over the 150 CPU-minutes sought (design review, ER6). The notes below say where the time
+goes, what was tried to cut it, and what was kept.
+
+Where the CPU goes
+   By run Q's per-bench figures (README), the three benches' calibrations and the filter fault's reruns
+   of the loop-gain bench's took about a fifth of CI's CPU time, the div2 bench's twenty seeds a seventh,
+   the loop bench's whole deck and settling run a sixth, and the model bench's sensitivity run (471 ns
+   of the oscillator) a twelfth. In ngspice's own account of 20 ns of the calibration deck at tt
+   (``rusage all``, scratch run, extracted lcvco) the devices' model evaluation took 11.5 of the 13.3 s,
+   at 3.3 Newton iterations for each 4 ps step, and the matrix's factor and solve 1.0 s; the settling
+   deck spent 1.0 ms on each iteration, at 10 ps steps, against 0.69 ms for the oscillator deck. The
+   KLU solver saved 2 % of that run, ``.options bypass=1`` nothing. Each cold start of a calibration
+   takes 64 to 74 ns of simulated time (one at tt, two at ss, three at ff, since the common-mode trim
+   starts the oscillator again at each new code), about half of a calibration's run at ss and ff.
+
+Calibration started at the comparator's target (tried, not kept)
+   The calibration deck held both tank nodes by ``.ic`` at ``vtarget``'s operating point (0.5566 V at tt,
+   against 0.5977 V idle and 0.5479 V while oscillating), as the whole deck's start at the calibrated
+   common mode had cut its pre-run. The sensed common mode still rose to 0.5724 V in the first 10 ns,
+   and the tank's frequency turned near 13 ns, where the first reading's two halves read no drift, so
+   that reading was taken 12.7 MHz under the 5007.76 MHz that the tank reaches from the idle start,
+   and band 4's lock voltage at tt moved from 0.6583 to 0.6493 V. The three-target calibration saved
+   25.6 of 243.2 ns at tt and 28.8 of 387.2 ns at ff (scratch runs of ``bench/calibration.py``,
+   extracted lcvco). Not kept.
+
+Restarts that keep the old plot
+   The calibration's ngspice grew to 7.6 GB at ff (``ngspice-memory``). A session that runs a transient,
+   destroys its plots and starts a new one reached 7.6 GB with a stop time of 3.6 us and 1.3 GB with
+   0.6 us, with or without a ``save`` of five vectors, and spent 11.5 s of system time on it; the same
+   session without ``destroy all`` reached 69 MB (scratch runs of the calibration deck at tt, three 5 ns
+   transients). The calibration's restart at a new common-mode code now leaves the old plot in place
+   and starts a new transient, whose plot the session reads. The three-target calibration at ff gave
+   the same codes, lock voltages and 387.2 ns as before and reached 0.84 GB against 7.45 GB (scratch
+   runs).
+
+The divider bench's feedback load
+   The div2 deck hung the whole of tspc16 on the feedback buffer, 67 transistors behind gates that are
+   all the phases see of it, where the model bench's pushing run already hangs ``tspc16_gates``. The deck
+   now hangs ``tspc16_gates``, so tspc16's dynamic nodes need no ``.ic`` either. Over seeds 1 to 10 at tt
+   the worst spacing moved by -0.072 to +0.056 deg (14.222 against 14.262 deg at seed 10, 0.980 against
+   1.024 at seed 3), within the 4 ps step's 0.7 %, and a seed took 58 to 69 s of CPU against 76 to 89 s
+   in run Q (``signoff sim signoff/mobiq.toml div2 --corner tt``, extracted lcvco, other runs on the
+   machine); a 20 ns stretch of the deck took 16.5 against 21.6 s alone. tspc16 left the bench's cell
+   list with it.
+
+The pre-run judged on two checks
+   At ff the whole deck's pre-run settled at its first check, 19.2 ns after start-up, while 0.995 MHz
+   from the calibration, because a frequency that turns on its way shows no drift at the check where it
+   turns (``split-match-ff``). The pre-run now ends at the second settled check in a row. At ff it then
+   settled at 25.6 ns, 0.870 MHz from the calibration, and the split run's halves differed by 5.47 %
+   against 6.29 %, with a lock phase error of 0.712 ps, 58.76 % of the offset removed and model
+   agreement 6.31 % (``signoff sim signoff/mobiq.toml loop --corner ff``, extracted lcvco, other runs on
+   the machine); the row stays open, since the tank is still drifting when the pump starts. At tt the
+   pre-run went from 32.0 to 38.4 ns, 0.207 MHz from the calibration against 0.280 MHz, the halves
+   differed by 0.30 % against 0.69 %, and the lock phase error read 1.515 ps with model agreement
+   10.82 % (1.521 ps and 10.14 % in run Q; the same command at tt).

@@ -258,6 +258,37 @@ def test_settle_stops_at_the_first_settled_check():
     assert result["settled_ns"] == pytest.approx(session.stops[-1] * 1e9)
 
 
+class TurningSession(FakeSession):
+    """A tank whose frequency rises and falls back, f0 + step (exp(-t / tau) - exp(-t / rise)),
+    turning at about 12 ns for a 6 ns rise and a 30 ns fall."""
+
+    def __init__(self, step, rise, tau):
+        super().__init__(step, tau)
+        self.rise = rise
+
+    def table(self, vectors):
+        t = np.arange(0, self.time + 1e-12, 2e-12)
+        excess = self.step * (self.tau * (1 - np.exp(-t / self.tau)) - self.rise * (1 - np.exp(-t / self.rise)))
+        return t, [np.sin(2 * np.pi * (5e9 * t + excess)), np.zeros_like(t)]
+
+
+def test_settle_confirmed_passes_a_turning_frequency():
+    from bench import calibration
+    # the check at 19.2 ns straddles the turn and reads no drift; the next one reads the fall
+    once = TurningSession(4e6, 6e-9, 30e-9)
+    stop, _ = calibration.settle(once, 0.0, "tran", ["a", "b"], read_tank)
+    assert stop == pytest.approx(19.2e-9)
+    twice = TurningSession(4e6, 6e-9, 30e-9)
+    stop, result = calibration.settle(twice, 0.0, "tran", ["a", "b"], read_tank, confirm=2)
+    assert stop > 25e-9
+    assert abs(result["drift"]) <= calibration.DRIFT_LIMIT
+    # the check before the last one was settled too
+    t, columns = twice.table(["a", "b"])
+    assert abs(read_tank(t, columns, stop - calibration.CHECK)["drift"]) <= calibration.DRIFT_LIMIT
+    with pytest.raises(ValueError):
+        calibration.settle(TurningSession(4e6, 6e-9, 30e-9), 0.0, "tran", ["a", "b"], read_tank, confirm=0)
+
+
 def test_settle_fails_when_the_tank_never_settles():
     # 0.3 MHz between halves, for ever
     session = FakeSession(0.0, 1e-9, 0.3e6 / (oscillator.WINDOW / 2))

@@ -438,19 +438,12 @@ def test_late_edges_of_a_short_run_fail():
         div2.late_edges([], [], 0.6)
 
 
-def test_quadrature_deck_holds_every_tspc16_node():
-    cell = (Path(div2.__file__).resolve().parent.parent / "analog" / "tspc16.spice").read_text()
-    nodes = set()
-    for line in cell.splitlines():
-        if line.startswith("X"):
-            nodes.update(line.split()[1:5])
-    inner = nodes - {"vdd", "vss", "in", "out"}
-    high, low = set(div2.TSPC_HIGH), set(div2.TSPC_LOW)
-    assert not high & low
-    assert high | low == inner
+def test_quadrature_deck_loads_the_feedback_buffer_with_tspc16s_gates():
     deck = div2.deck(type("Corner", (), {"vdd": 1.2, "includes": lambda self: ""})())
-    held = [line for line in deck.splitlines() if line.startswith(".ic ")]
-    assert sum(line.count("v(xdiv.") for line in held) == len(inner)
+    instances = [line.split() for line in deck.splitlines() if line.lower().startswith("x")]
+    loads = [words for words in instances if "div_in" in words[1:-1]]
+    assert [words[-1] for words in loads if words[0] != "xclk"] == ["tspc16_gates"]
+    assert not any(words[-1] == "tspc16" for words in instances)
 
 
 # feedback edge
