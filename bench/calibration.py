@@ -37,6 +37,11 @@ READ_DRIFT_LIMIT = DRIFT_LIMIT / 2
 # the sweep found, for the first step of the two-reading trim at the other corners
 TT_CM_CODE = 17
 CM_SLOPE = 4.2e-3
+# the code that the two-reading trim first reads at each corner: the one that it left at ss and ff in
+# the clean-clone CI run of commit abb9172, from a first reading at code 17, since each code read costs
+# the oscillator a cold start of 64 to 74 ns. The trim still reads a second code whenever the first
+# reading lies more than half a code from the target, so a start code that has moved costs time only
+START_CM_CODES = {"tt": TT_CM_CODE, "ss": 22, "ff": 15}
 # the sensed common mode settles more slowly than the frequency after a code change
 CM_DRIFT_LIMIT = 0.3e-3
 # the loop-gain trim keeps the pump code whose (code + 10) x frequency difference between the
@@ -366,13 +371,15 @@ class Oscillator:
 def trim_common_mode(oscillator, corner, mid):
     """Common-mode code at band 3, tt keeping its swept code.
 
-    The second reading is taken at the code that the sweep's slope predicts, because every code step
-    costs a slow settling.
+    The first reading is at the corner's start code (START_CM_CODES). The second reading, when the
+    first predicts another code, is taken at the code that the sweep's slope predicts, because every
+    code step costs a slow settling.
     """
     if corner.name == "tt":
         return TT_CM_CODE
-    cm = common_mode_code([oscillator.read(3, TT_CM_CODE, mid, common_mode=True)])
-    if cm != TT_CM_CODE:
+    start = START_CM_CODES[corner.name]
+    cm = common_mode_code([oscillator.read(3, start, mid, common_mode=True)])
+    if cm != start:
         readings = [oscillator.readings[-1], oscillator.read(3, cm, mid, common_mode=True)]
         cm = common_mode_code(readings)
     return cm
@@ -392,10 +399,11 @@ def calibrate(corner, targets=(TARGET,), near=False, held=None):
     preset = preset_levels(corner)
     mid = preset["mid"]
     first = held["bands"][targets[0]] if held else 4 if corner.name == "tt" else 3
-    deck = calibration_deck(corner, first, held["cm"] if held else TT_CM_CODE, mid)
+    start = held["cm"] if held else START_CM_CODES[corner.name]
+    deck = calibration_deck(corner, first, start, mid)
 
     with Session(deck, corner.folder, "calibrate") as session:
-        oscillator = Oscillator(session, corner, first, held["cm"] if held else TT_CM_CODE, mid)
+        oscillator = Oscillator(session, corner, first, start, mid)
         cm = held["cm"] if held else trim_common_mode(oscillator, corner, mid)
 
         middles = {}

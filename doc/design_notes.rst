@@ -1421,3 +1421,16 @@ The pre-run judged on two checks
    pre-run went from 32.0 to 38.4 ns, 0.207 MHz from the calibration against 0.280 MHz, the halves
    differed by 0.30 % against 0.69 %, and the lock phase error read 1.515 ps with model agreement
    10.82 % (1.521 ps and 10.14 % in run Q; the same command at tt).
+
+The common-mode trim's first code at each corner
+   The trim at ss and ff first read code 17 and then the code that reading predicted, and each code
+   read cost a cold start: at ff it read 17, 14 and then started again at 15 for the band search. It now
+   reads first at the code that it left at each corner in the clean-clone CI run of commit abb9172 (22 at
+   ss, 15 at ff; tt keeps 17 unread, as before), and reads a second code only when the first reading lies
+   over half a code from the target, so a start code that moves with the design costs time, not the
+   code. The loop-gain bench at ss gave the same codes and figures to the printed digit in 265.6 ns of
+   calibration against 339.2 ns, 421 s of CPU against 463 s; at ff the same codes in 268.8 ns against
+   387.2 ns, 430 s against 533 s, bandwidth 4.637 to 4.701 MHz and margin 51.91 to 52.03 deg against
+   4.633 to 4.702 MHz and 51.93 to 52.02 deg, since its band-4 reading now follows a band change rather
+   than a cold start (``signoff sim signoff/mobiq.toml loop_gain`` at ss and ff, extracted lcvco, the two
+   runs side by side).

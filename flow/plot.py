@@ -1,7 +1,7 @@
 """Picture of the routed mobiq_ctrl from the flow's GDS.
 
-doc/flow_routed.png was drawn by make flow-plot from 6_final.gds of the flow bench's run in build/flow,
-on the flow and RTL sources of commit e29095d.
+doc/flow_routed.png was drawn by this script from 6_final.gds of the flow bench's run in the
+clean-clone CI run of commit abb9172 (run S), whose flow and RTL sources are those of commit 06e46da.
 """
 
 import argparse

@@ -559,3 +559,41 @@ def test_session_restart_starts_a_new_transient(tmp_path):
         t, (a,) = session.table(["v(a)"])
     assert t[0] == 0 and t[-1] == pytest.approx(3e-9, abs=2e-12)
     assert loop.measure.crossings(t, a, 0.5) == pytest.approx([0.51e-9], abs=2e-12)
+
+
+class TrimOscillator:
+    """A sensed common mode that rises 4.5 mV a code and meets its target at code 19.6."""
+
+    def __init__(self):
+        self.readings = []
+
+    def read(self, band, cm, vtune, common_mode=False):
+        self.readings.append(dict(band=band, cm=cm, vtune=vtune, cm_error=4.5e-3 * (cm - 19.6)))
+        return self.readings[-1]
+
+
+class TrimCorner:
+    def __init__(self, name):
+        self.name = name
+
+
+def test_common_mode_trim_reads_once_when_the_start_code_is_nearest(monkeypatch):
+    monkeypatch.setitem(calibration.START_CM_CODES, "ss", 20)
+    oscillator = TrimOscillator()
+    assert calibration.trim_common_mode(oscillator, TrimCorner("ss"), 0.6) == 20
+    assert [(item["band"], item["cm"]) for item in oscillator.readings] == [(3, 20)]
+
+
+def test_common_mode_trim_reads_a_second_code_from_a_far_start(monkeypatch):
+    for start in (12, 27):
+        monkeypatch.setitem(calibration.START_CM_CODES, "ff", start)
+        oscillator = TrimOscillator()
+        assert calibration.trim_common_mode(oscillator, TrimCorner("ff"), 0.6) == 20
+        assert oscillator.readings[0]["cm"] == start
+        assert len(oscillator.readings) == 2
+
+
+def test_common_mode_trim_keeps_the_tt_code_unread():
+    oscillator = TrimOscillator()
+    assert calibration.trim_common_mode(oscillator, TrimCorner("tt"), 0.6) == calibration.TT_CM_CODE
+    assert oscillator.readings == []
