@@ -151,7 +151,7 @@ at the whole deck's pre-run frequency, with the varactors' measured capacitance 
 clock with the whole deck's 20 to 80 % rise time. It runs 1 us after enabling at 10 ps steps and gives the
 phase error, the step, the locked phase and the model comparison. The loop model's phase-error trajectory
 for the same step, from the pump, oscillator and filter measured at the corner, is compared with the
-settling run. The figures below are from the clean-clone CI run of commit e29095d (extracted lcvco, the
+settling run. The figures below are from the clean-clone CI run of commit e45b9dd (extracted lcvco, the
 other cells schematic).
 
 .. list-table::
@@ -165,13 +165,13 @@ other cells schematic).
    * - Phase error, last 16 reference cycles (settling run)
      - at most 25 ps
      - 1.52 ps
-     - 0.995 ps
-     - 0.718 ps
+     - 1.01 ps
+     - 0.716 ps
    * - Reference step (settling run)
      - at least 300 ps
-     - 339.2 ps
-     - 339.9 ps
-     - 338.1 ps
+     - 339.3 ps
+     - 340.0 ps
+     - 338.2 ps
    * - Feedback edges in the first ten cycles (whole deck)
      - exactly 10
      - 10
@@ -180,22 +180,22 @@ other cells schematic).
    * - Phase offset removed in the first ten cycles (whole deck)
      - at least 20 %
      - 61.7 %
-     - 54.1 %
-     - 58.9 %
+     - 54.0 %
+     - 58.7 %
    * - Model against transistors, step response (settling run)
      - at most 20 %
-     - 10.1 %
-     - 13.8 %
-     - 5.3 %
+     - 10.8 %
+     - 14.8 %
+     - 6.4 %
    * - Settling run against the whole deck, first ten cycles
      -
-     - 0.69 %
-     - 2.22 %
-     - 6.29 %
+     - 0.30 %
+     - 1.49 %
+     - 5.48 %
    * - Locked phase offset (settling run)
      -
-     - 1.29 ps
-     - -0.60 ps
+     - 1.28 ps
+     - -0.61 ps
      - 0.60 ps
    * - Supply power, locked (whole deck)
      - at most 35 mW at tt
@@ -214,9 +214,9 @@ other cells schematic).
      - 0.719 V, -274 MHz/V
    * - KVCO in the running loop (whole deck)
      -
-     - -332 MHz/V
-     - -312 MHz/V
-     - -327 MHz/V
+     - -329 MHz/V
+     - -308 MHz/V
+     - -323 MHz/V
    * - Feedback clock rise, 20 to 80 % (whole deck)
      -
      - 21.8 ps
@@ -224,9 +224,9 @@ other cells schematic).
      - 16.6 ps
    * - Loop bench wall time in CI's parallel run, and CPU time
      - 15 minutes sought
-     - 707 s, 682 s
-     - 796 s, 738 s
-     - 853 s, 778 s
+     - 902 s, 817 s
+     - 912 s, 820 s
+     - 910 s, 810 s
 
 The pump's enable now steers both currents into the dummy branch with every mirror biased, so the first
 correction after enabling has the right sign at every corner.
@@ -286,9 +286,9 @@ tspc16 is retimed in a cascade back onto its input, so the feedback edge comes o
 ``div_in`` edge. Its least setup or hold slack from -40 to 105 C is 87.7, 92.1 and 64.4 ps at tt, ss and
 ff, and its first stage divides 3.1 GHz at every corner (tspc16 bench). The buffers have long bias and tail
 devices and an AC-coupled converter input. Under the kit's mismatch, fixed seeds 1 to 10 at tt give
-1.02 to 14.26 degrees of quadrature error at the serializer gates' threshold on the extracted lcvco, read
-over 60 to 70 ns once the output path has settled, with a standard deviation of 6.14 degrees over the 40
-spacings (div2 bench and ``make quadrature-spread`` in the clean-clone CI run of commit e29095d), against
+0.98 to 14.22 degrees of quadrature error at the serializer gates' threshold on the extracted lcvco, read
+over 60 to 70 ns once the output path has settled, with a standard deviation of 6.13 degrees over the 40
+spacings (div2 bench and ``make quadrature-spread`` in the clean-clone CI run of commit e45b9dd), against
 2 degrees. The output path
 pushes 178.6, 849.6 and 132.1 ps/V at tt, ss and ff (fit residual 0.115, 0.510 and 0.085 ps, second
 harmonic 1.9, 12.0 and 1.1 % of the fundamental), each phase timed from the tank's own crossing in the
@@ -369,7 +369,7 @@ the corner in one running oscillator, measures the pump at the chosen code and t
 5.10 GHz. The model bench (``bench/model.py``) runs the same calibration, capacitance and pump runs for
 5.00 GHz alone in its own folder, and adds the noise and supply-ripple runs there; no bench reads another's
 runs. The figures are from the model fed by runs on the extracted lcvco in the clean-clone CI run of
-commit e29095d. The jitter is an estimate.
+commit e45b9dd. The jitter is an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -383,7 +383,7 @@ commit e29095d. The jitter is an estimate.
      - 2.5 to 6 MHz
      - 4.84 to 4.96 MHz
      - 4.99 to 5.30 MHz
-     - 4.63 to 4.70 MHz
+     - 4.64 to 4.70 MHz
    * - Phase margin, 4.90 to 5.10 GHz
      - at least 50 deg
      - 53.3 to 55.3 deg
@@ -408,7 +408,7 @@ commit e29095d. The jitter is an estimate.
      -
      - 73.9 MHz/V
      - 46.2 MHz/V
-     - 108.4 MHz/V
+     - 108.3 MHz/V
    * - Output-path pushing, worst phase
      - at most 30 ps/V
      - 178.6 ps/V
@@ -558,7 +558,7 @@ delay staying under that. The flow times ``late`` with a minimum input delay of 
 
 The logic bench (``bench/logic.py``, cocotb on Verilator around the cycle plant ``model/plant.py``) runs 57
 cases with 656 checks, and the Icarus reset test finds no unknown output (clean-clone CI run of commit
-e29095d, RTL and cycle plant). On the plant's cases from the extracted lcvco (``make plant-cases``),
+e45b9dd, RTL and cycle plant). On the plant's cases from the extracted lcvco (``make plant-cases``),
 twelve checks fail and stay in as listed misses (``tb/listed_misses.toml``): the bench prints them apart
 from its failure count, which is 0, and fails if a listed check no longer fails anywhere. Three of them
 are the nearest-code checks of the common-mode trim at ss with 2 mV of 20 MHz ripple on the sensed
@@ -618,29 +618,29 @@ input, since the PFD holds it to the next reference edge.
      - Fast
    * - Setup slack after routing
      - at least 0 ns
-     - 0.240 ns
-     - 1.533 ns
+     - 0.470 ns
+     - 1.633 ns
    * - Hold slack after routing
      - at least 0 ns
-     - 0.115 ns
-     - 0.053 ns
+     - 0.140 ns
+     - 0.071 ns
    * - Violations left by the router
      - 0
      - 0
      -
    * - Die, core and standard-cell utilisation
      -
-     - 129586 um2, 104255 um2, 44.3 %, 3357 cells
+     - 132350 um2, 106730 um2, 44.5 %, 3461 cells
      -
    * - Detail route, first and last iteration
      -
-     - 487 violations after the first, none after the sixth
+     - 546 violations after the first, none after the fourth
      -
 
 The cells are padded by four sites in global placement and two in detail placement, and the global route
 keeps 80 % of Metal2 for pin access, so the detail route converges in a few iterations (design notes,
 "Looser placement for the control logic"). The figures are from the flow bench in the clean-clone CI run
-of commit e29095d, where the flow took 289 s of CPU on one thread. ``doc/flow_routed.png`` shows the routed block.
+of commit e45b9dd, on the RTL of commit 06e46da, where the flow bench took 313 s of CPU on one thread. ``doc/flow_routed.png`` shows the routed block.
 
 Drawn lcvco
 -----------
@@ -708,9 +708,9 @@ beside it), and the other ports on Metal4 at the block's left and right edges.
      - 29.8, 22.1 fF
      - extraction
    * - Quadrature error, seeds 1 to 10 at tt
-     - 1.06 to 10.69 deg with the 1.2 nH coil (read at 30 to 40 ns), 1.02 to 14.26 deg with the 1.08 nH coil
-       read once settled, standard deviation 6.14 deg; not met (at most 2 deg)
-     - div2 bench, extracted block, buffers from the schematic, clean-clone CI runs of commits fdec204 and e29095d
+     - 1.06 to 10.69 deg with the 1.2 nH coil (read at 30 to 40 ns), 0.98 to 14.22 deg with the 1.08 nH coil
+       read once settled, standard deviation 6.13 deg; not met (at most 2 deg)
+     - div2 bench, extracted block, buffers from the schematic, clean-clone CI runs of commits fdec204 and e45b9dd
    * - Quadrature error without mismatch, tt / ss / ff
      - 0.590 / 0.452 / 0.616 deg
      - div2 bench, extracted block of commit fdec204's layout, one run a corner

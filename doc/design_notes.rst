@@ -1434,3 +1434,20 @@ The common-mode trim's first code at each corner
    4.633 to 4.702 MHz and 51.93 to 52.02 deg, since its band-4 reading now follows a band change rather
    than a cold start (``signoff sim signoff/mobiq.toml loop_gain`` at ss and ff, extracted lcvco, the two
    runs side by side).
+
+CI after these changes
+   The clean-clone CI run of commit abb9172 (run S: empty HOME, eight cores, nothing else running) exited 0
+   in 2352 s with both configurations SIGNOFF OPEN and three of three faults caught, and used 212.4
+   CPU-minutes; its largest process reached 0.86 GB against 7.6 GB in run Q. The clean-clone run of commit
+   e45b9dd (run T, the same conditions), with the trim's start codes, exited 0 in 2229 s and used 204.6
+   CPU-minutes, with a largest process of 0.69 GB. Both stay over the 200 CPU-minutes that CI must keep.
+   The benches whose runs did not change took 9 to 24 % more CPU than in run Q (190.7 CPU-minutes): the
+   loop-gain bench at tt 349 s in run Q, 400 s in run S and 431 s in run T, the cmfb bench at tt 193 and
+   228 s, the pump bench at tt 280 and 305 s (runs Q and T). A run of commit 06e46da, whose benches made
+   the same runs as run Q, took 215.5 CPU-minutes; whether other work ran then is not recorded. The cuts
+   above were smaller than what the slower runs added: the div2 seeds took 1362 s against 1643 s in run
+   Q, and the loop-gain bench at ss and ff 917 s against 996 s in run S but 879 s in run Q.
+   The flow's figures changed with the RTL of commit 06e46da (setup slack 0.470 ns at the slow Liberty,
+   hold slack 0.071 ns at the fast one, 546 violations after the first detail-route iteration and none
+   after the fourth, a die of 132350 um2 with 3461 cells), and ``doc/flow_routed.png`` was redrawn from run
+   S's flow. The rows and figures of run T are in the README and the datasheet.

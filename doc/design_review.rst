@@ -305,7 +305,7 @@ The landing of the drawn and extracted ``lcvco`` in the loop was read again: the
 ``cml2cmos`` and ``lcvco``, the layout script and its extracted capacitances, the benches' sources and the
 open items, with the logic run under cases that the project did not hold. A reading of the plan's next
 steps followed (SR1 to SR5). The state column says what stands after the benches were made to share
-nothing; run Q is the README's clean-clone CI run of commit e29095d.
+nothing; run Q is the clean-clone CI run of commit e29095d, and run T the README's, of commit e45b9dd.
 
 .. list-table::
    :header-rows: 1
@@ -363,9 +363,10 @@ nothing; run Q is the README's clean-clone CI run of commit e29095d.
      - high
      - A calibration of few readings, a whole deck that starts at the calibrated common mode, a looser
        placement for the flow, and every bench's time recorded.
-     - Run Q's wall and CPU time, and each bench's, in the README.
-     - Partly closed: in run Q the loop bench took 707 to 853 s a corner and the detail route converged
-       in six iterations, but CI took 190.7 CPU-minutes against the 150 sought (``ci-cpu-time``).
+     - Run T's wall and CPU time, and each bench's, in the README.
+     - Partly closed: the detail route converges in four to six iterations, but in run T the loop bench
+       took 902 to 912 s a corner, up to 12 s over the 15 minutes sought, and CI took 204.6 CPU-minutes,
+       over the 200 that CI must keep and the 150 sought (190.7 in run Q; ``ci-cpu-time``).
    * - ER7
      - The pump bench reads pump code 5 where the trim picks code 8 at every corner.
      - low

@@ -28,16 +28,16 @@ its schematic; "extracted lcvco" in the source column marks them, and model rows
 Signoff's own table calls these figures "on the schematic", since the other cells are schematics. The
 coil is 1.08 nH (the plan's 1.2 nH with the extracted tank left the highest band under 5.10 GHz; design
 notes, "Band plan on the extracted lcvco"). Random jitter is always an estimate. Every figure comes from
-run (Q), named below the tables.
+run (T), named below the tables.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Phase error, largest over the last 16 reference cycles | at most 25 ps | 1.52 ps | 1.00 ps | 0.72 ps | extracted lcvco, loop bench, settling run |
-| Phase step the loop settles from | at least 300 ps | 339.2 ps | 339.9 ps | 338.1 ps | extracted lcvco, loop bench, settling run |
+| Phase error, largest over the last 16 reference cycles | at most 25 ps | 1.52 ps | 1.01 ps | 0.72 ps | extracted lcvco, loop bench, settling run |
+| Phase step the loop settles from | at least 300 ps | 339.3 ps | 340.0 ps | 338.2 ps | extracted lcvco, loop bench, settling run |
 | Feedback edges in the first ten cycles after enabling | exactly 10 | 10 | 10 | 10 | extracted lcvco, loop bench, whole deck |
-| Share of the phase offset removed in those ten cycles | at least 20 % | 61.7 % | 54.1 % | 58.9 % | extracted lcvco, loop bench, whole deck against the settling run's locked phase |
-| Model against transistors, largest difference over the step response | at most 20 % | 10.1 % | 13.8 % | 5.3 % | model and extracted lcvco, loop bench, settling run |
-| Split run, settling run against the whole deck over the first ten cycles | | 0.69 % | 2.22 % | 6.29 % | extracted lcvco, loop bench |
+| Share of the phase offset removed in those ten cycles | at least 20 % | 61.7 % | 54.0 % | 58.7 % | extracted lcvco, loop bench, whole deck against the settling run's locked phase |
+| Model against transistors, largest difference over the step response | at most 20 % | 10.8 % | 14.8 % | 6.4 % | model and extracted lcvco, loop bench, settling run |
+| Split run, settling run against the whole deck over the first ten cycles | | 0.30 % | 1.49 % | 5.48 % | extracted lcvco, loop bench |
 | Supply power, locked | at most 35 mW at tt | 10.8 mW | 8.39 mW | 12.4 mW | extracted lcvco, loop bench, whole deck |
 | Lowest frequency, lowest band, vctrl 0.9 V | at most 4.90 GHz | 4.778 GHz | 4.763 GHz | 4.768 GHz | extracted lcvco, vco bench |
 | Highest frequency, highest band, vctrl 0.3 V | at least 5.10 GHz | 5.349 GHz | 5.403 GHz | 5.270 GHz | extracted lcvco, vco bench |
@@ -46,10 +46,10 @@ run (Q), named below the tables.
 | Divide-by-2 input common mode after trim | at most 25 mV | 10.5 mV | 8.3 mV | 17.9 mV | extracted lcvco, cmfb bench |
 | Sensed common mode per volt of vset, least (own row) | at least 0.5 | 0.82 | 0.55 | 0.93 | extracted lcvco, cmfb bench |
 | VCO pushing, 20 mVpp at 20 MHz (own row) | at most 24 MHz/V | 82.4 MHz/V | 57.4 MHz/V | 106.4 MHz/V | extracted lcvco, cmfb bench, not met |
-| Quadrature error, fixed mismatch seeds 1 to 10, read once settled | at most 2 deg | 1.02 to 14.26 deg | | | extracted lcvco, div2 bench, not met |
-| Standard deviation of the 40 spacings of those seeds, largest change of a spacing over the last 20 ns | | 6.14 deg, 0.061 deg | | | extracted lcvco, div2 bench, `make quadrature-spread` |
+| Quadrature error, fixed mismatch seeds 1 to 10, read once settled | at most 2 deg | 0.98 to 14.22 deg | | | extracted lcvco, div2 bench, not met |
+| Standard deviation of the 40 spacings of those seeds, largest change of a spacing over the last 20 ns | | 6.13 deg, 0.062 deg | | | extracted lcvco, div2 bench, `make quadrature-spread` |
 | Output-path pushing, phases timed from the tank in the oscillator's run (own row) | at most 30 ps/V | 178.6 ps/V | 849.6 ps/V | 132.1 ps/V | extracted lcvco, model bench, not met |
-| Fit of that pushing: residual, second harmonic against the fundamental | | 0.115 ps, 1.89 % | 0.510 ps, 12.04 % | 0.085 ps, 1.07 % | extracted lcvco, model bench |
+| Fit of that pushing: residual, second harmonic against the fundamental | | 0.115 ps, 1.89 % | 0.510 ps, 12.04 % | 0.085 ps, 1.04 % | extracted lcvco, model bench |
 | Phases' low level at the serializer's gates above vss, share of their rail (own row) | within 10 % | -1.17 % (-0.014 V) | 38.64 % (0.437 V) | -0.98 % (-0.012 V) | extracted lcvco, model bench, not met at ss |
 | Phases' high level below their rail, share of the rail (own row) | within 10 % | -1.87 % (1.213 V) | -1.37 % (1.157 V) | -1.40 % (1.268 V) | extracted lcvco, model bench |
 | Retiming slack of tspc16, -40 to 105 C (own row) | at least 50 ps | 87.7 ps | 92.1 ps | 64.4 ps | schematic, tspc16 bench |
@@ -62,56 +62,59 @@ run (Q), named below the tables.
 | Spread of ib_cp x rppd over -40 to 105 C (own row) | at most 10 % | 0.68 % | 2.39 % | 2.71 % | schematic, bias bench |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 57, 0 | | | RTL and the cycle plant from the extracted lcvco's cases, logic bench, with 12 listed misses |
 | Cold start to lock (stretch row) | at most 20 us | 89.27 us | | | cycle plant, logic bench, not met |
-| Control logic after routing: setup slack, hold slack, router violations | at least 0 ns, 0 ns, exactly 0 | 0.240 ns, 0.053 ns, 0 (slow and fast Liberty, 129586 um2 die) | | | OpenROAD flow, flow bench |
-| Closed-loop bandwidth at 4.90, 5.00 and 5.10 GHz | 2.5 to 6 MHz | 4.84 to 4.96 MHz | 4.99 to 5.30 MHz | 4.63 to 4.70 MHz | model, loop_gain bench on the extracted lcvco |
+| Control logic after routing: setup slack, hold slack, router violations | at least 0 ns, 0 ns, exactly 0 | 0.470 ns, 0.071 ns, 0 (slow and fast Liberty, 132350 um2 die) | | | OpenROAD flow, flow bench |
+| Closed-loop bandwidth at 4.90, 5.00 and 5.10 GHz | 2.5 to 6 MHz | 4.84 to 4.96 MHz | 4.99 to 5.30 MHz | 4.64 to 4.70 MHz | model, loop_gain bench on the extracted lcvco |
 | Phase margin at 4.90, 5.00 and 5.10 GHz | at least 50 deg | 53.3 to 55.3 deg | 50.9 to 53.9 deg | 51.9 to 52.0 deg | model, loop_gain bench on the extracted lcvco |
 | Integrated random jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps at ss | 0.72 ps | 0.65 ps | 0.93 ps | model, model bench on the extracted lcvco |
 | Integrated random jitter (stretch row, estimate) | at most 1.2 ps | 0.72 ps | 0.65 ps | 0.93 ps | model, model bench on the extracted lcvco |
 | Deterministic jitter, 20 mVpp at 20 MHz on vdd | at most 2 ps pp | 3.84 ps | 17.28 ps | 3.92 ps | model, model bench on the extracted lcvco, not met |
 
 The jitter estimate at the middle target (5.00 GHz) is shared among its sources as follows (model bench on
-the extracted lcvco, run Q). The slow bias nodes enter through their frequency sensitivity, read at four
+the extracted lcvco, run T). The slow bias nodes enter through their frequency sensitivity, read at four
 tones each from 2.5 to 40 MHz in one oscillator run at the corner, and only the nodes that act on the tank
 directly are summed.
 
 | Source, rms jitter estimate | tt | ss | ff |
 |---|---|---|---|
 | `vctl`, the common-mode amplifier's output on the foot | 0.440 ps | 0.295 ps | 0.639 ps |
-| top source's gate | 0.285 ps | 0.152 ps | 0.450 ps |
+| top source's gate | 0.285 ps | 0.152 ps | 0.449 ps |
 | pump | 0.405 ps | 0.472 ps | 0.351 ps |
-| varactor gate bias | 0.121 ps | 0.125 ps | 0.266 ps |
+| varactor gate bias | 0.121 ps | 0.125 ps | 0.265 ps |
 | loop filter | 0.162 ps | 0.191 ps | 0.136 ps |
 | reference (assumed -150 dBc/Hz floor) | 0.136 ps | 0.139 ps | 0.135 ps |
-| tank | 0.098 ps | 0.096 ps | 0.116 ps |
+| tank | 0.098 ps | 0.096 ps | 0.117 ps |
 | feedback divider (assumed floor) | 0.066 ps | 0.068 ps | 0.066 ps |
 | varactor well | 0.011 ps | 0.006 ps | 0.021 ps |
 | total | 0.716 ps | 0.647 ps | 0.927 ps |
 
 Deterministic jitter is shared among its paths as the VCO 37.2, 8.0 and 53.9 %, the output path 53.9, 88.5
 and 39.3 %, the feedback path 5.6, 2.4 and 3.7 % and `vctrl` 3.3, 1.1 and 3.1 % at tt, ss and ff (model
-bench on the extracted lcvco, run Q, shares of the sum of the paths' magnitudes). The output path's
+bench on the extracted lcvco, run T, shares of the sum of the paths' magnitudes). The output path's
 849.6 ps/V at ss, four times the schematic's, comes with the phases' low level at 0.437 V there and a
 second harmonic of 12 % (design review, ER2).
 
-Run (Q) is the clean-clone CI run of commit e29095d (`.ci/run` with an empty HOME, eight cores, nothing
+Run (T) is the clean-clone CI run of commit e45b9dd (`.ci/run` with an empty HOME, eight cores, nothing
 else running), recorded below. The loop bench makes the split run: "whole deck" figures come from the
 whole transistor deck's first ten reference cycles after enabling, "settling run" figures from the run
 with the oscillator and dividers behavioural and every other block on transistors.
 
 | Corner | Band | cm code | icp code | Lock vctrl | KVCO at lock, settled | KVCO in the running loop | Calibration readings | Loop bench wall, CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4 | 17 | 8 | 0.656 V | -283 MHz/V | -332 MHz/V | 6 | 707 s, 682 s |
-| ss | 4 | 22 | 8 | 0.691 V | -273 MHz/V | -312 MHz/V | 8 | 796 s, 738 s |
-| ff | 3 | 15 | 8 | 0.719 V | -274 MHz/V | -327 MHz/V | 8 | 853 s, 778 s |
+| tt | 4 | 17 | 8 | 0.656 V | -283 MHz/V | -329 MHz/V | 6 | 902 s, 817 s |
+| ss | 4 | 22 | 8 | 0.691 V | -273 MHz/V | -308 MHz/V | 7 | 912 s, 820 s |
+| ff | 3 | 15 | 8 | 0.719 V | -274 MHz/V | -323 MHz/V | 7 | 910 s, 810 s |
 
-At ff the whole deck's pre-run settled at its first check, 19.2 ns after start-up, 0.995 MHz from the
-calibration (0.28 and -0.29 MHz at tt and ss after 32 ns), and the split run's two halves then differ by
-6.29 % over the first ten cycles against 2.00 % in run P (commit 648ef26); the lock rows hold at every corner.
+The whole deck's pre-run ends at the second settled check in a row. At ff it settled 25.6 ns after
+start-up, 0.843 MHz from the calibration (0.207 and -0.336 MHz at tt and ss after 38.4 ns), and the split
+run's two halves differ by 5.48 % over the first ten cycles against 2.00 % in run P (commit 648ef26),
+whose pre-run ran until the tank's idle common mode had recovered; the lock rows hold at every corner.
 
 Each of the loop, loop-gain and model benches calibrates the oscillator for itself, in one running deck
 (`bench/calibration.py`): the common-mode trim at ss and ff, the band's three successive-approximation
 steps at the preset's middle level, the bracketing pair, and the lock voltage interpolated on the band's
-three readings, each read once the tank moves less than 0.15 MHz a reference period. The loop bench
+three readings, each read once the tank moves less than 0.15 MHz a reference period. The common-mode trim
+reads first at the code it left at that corner in an earlier run and reads a second code only when the
+first is over half a code off. The loop bench
 adds one reading near its lock point. No bench reads a run that another bench made. The whole transistor
 loop took 2490 to 2571 s a corner (clean-clone CI of commit bff3ecb), over the 30 minutes a corner that it
 may take, so the bench makes the split run. The whole deck starts with the pump off and the tank at the
@@ -150,7 +153,7 @@ run (J), with the plan's 1.2 nH coil, and the rest from the runs the design note
 | LVS, Magic and netgen / kit's KLayout deck | match / match | `signoff run`, `make lvs-klayout` |
 | Wiring on tank_p, tank_n | 166.4, 166.1 fF (35.6 fF between them) | extracted layout |
 | Wiring on each output phase | 19.9 to 20.2 fF | extracted layout |
-| Quadrature error, seeds 1 to 10 at tt | 1.06 to 10.69 deg with the 1.2 nH coil (run J, read at 30 to 40 ns), 1.02 to 14.26 deg with the 1.08 nH coil once settled, standard deviation 6.14 deg (run Q); not met (at most 2 deg) | extracted layout, div2 bench |
+| Quadrature error, seeds 1 to 10 at tt | 1.06 to 10.69 deg with the 1.2 nH coil (run J, read at 30 to 40 ns), 0.98 to 14.22 deg with the 1.08 nH coil once settled, standard deviation 6.13 deg (run T); not met (at most 2 deg) | extracted layout, div2 bench |
 | Oscillator against the schematic at tt, every band, 1.2 nH coil | 2.9 to 5.2 % lower; highest band at vctrl 0.3 V 5.058 GHz against 5.10 GHz sought, hence the 1.08 nH coil | extracted layout, `bench.tuning` |
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons and best
@@ -181,40 +184,47 @@ The tests and the whole sign-off on each configuration in `signoff/`, as CI runs
 
     make test
 
-A clean-clone run of `.ci/run` on commit e29095d (run Q: empty HOME, eight cores, nothing else running)
-exited 0 in 2087 s (34.8 minutes) and used 190.7 CPU-minutes in all (11291 s user and 148 s system time by
-`/usr/bin/time -v`), under the 200 CPU-minutes that CI must keep but over the 150 CPU-minutes sought on this
-machine (design review, ER6), which the run does not meet. Its largest process, the calibration of the
-filter fault's loop-gain run at ff, reached 7.6 GB. Both configurations gave SIGNOFF OPEN:
-`signoff/lcvco.toml` (run first) passed lock, DRC, LVS, extraction and its fault with its quadrature row
-open, its spec check taking 172 s, and `signoff/mobiq.toml` took 1284 s in its spec check (34 of 41 items,
-the rest pending, the flow bench's three rows met) and 601 s in its fault check, which caught three of
-three faults. `make quadrature-spread` then printed a standard deviation of 6.144 deg over each
-configuration's 40 spacings. No bench read a run that another made. Run P (commit 648ef26, the benches
-sharing their runs) took 2265 s and 180.7 CPU-minutes.
+A clean-clone run of `.ci/run` on commit e45b9dd (run T: empty HOME, eight cores, nothing else running)
+exited 0 in 2229 s (37.2 minutes) and used 204.6 CPU-minutes in all (12161 s user and 115 s system time by
+`/usr/bin/time -v`). That is over the 200 CPU-minutes that CI must keep and over the 150 sought on this
+machine (design review, ER6): neither is met (`ci-cpu-time` in `signoff/pending`). Its largest process
+reached 0.69 GB. Both configurations gave SIGNOFF OPEN: `signoff/lcvco.toml` (run first) passed lock, DRC,
+LVS, extraction and its fault with its quadrature row open, its spec check taking 138 s, and
+`signoff/mobiq.toml` took 1373 s in its spec check (34 of 41 items, the rest pending, the flow bench's
+three rows met) and 684 s in its fault check, which caught three of three faults. `make quadrature-spread`
+then printed a standard deviation of 6.129 deg over each configuration's 40 spacings. No bench read a run
+that another made.
 
-Each bench's wall and CPU time in run Q's spec check, as it printed them (`python3 doc/bench_times.py
+The same benches ran slower per unit of work in each later run on this machine: run Q (commit e29095d)
+took 190.7 CPU-minutes, a run of commit 06e46da, whose benches made the same runs, 215.5, and run S
+(commit abb9172, the divider bench's lighter load and restarts that keep their plot) 212.4, where the
+loop-gain bench at tt, whose runs did not change, took 349, 387 and 400 s of CPU in those three runs.
+Run T adds the common-mode trim's start code at each corner, and its loop-gain bench at tt, again the
+same runs, took 431 s. Whether other work ran on the machine during the run of
+06e46da is not recorded; runs Q, S and T had nothing else running.
+
+Each bench's wall and CPU time in run T's spec check, as it printed them (`python3 doc/bench_times.py
 build/signoff/mobiq build/signoff/lcvco`; the vco bench is a plain deck, whose wall time is read from its
 run folder):
 
 | Bench | tt wall, CPU | ss wall, CPU | ff wall, CPU |
 |---|---|---|---|
-| loop | 707 s, 682 s | 796 s, 738 s | 853 s, 778 s |
-| model | 551 s, 719 s | 587 s, 747 s | 572 s, 822 s |
-| loop_gain | 348 s, 349 s | 416 s, 404 s | 494 s, 475 s |
-| pump | 283 s, 280 s | 317 s, 284 s | 294 s, 291 s |
-| cmfb | 207 s, 193 s | 210 s, 199 s | 262 s, 238 s |
-| vco | 128 s, CPU not printed | 128 s, CPU not printed | 142 s, CPU not printed |
-| tspc16 | 30 s, 27 s | 25 s, 26 s | 26 s, 26 s |
+| loop | 902 s, 817 s | 912 s, 820 s | 910 s, 810 s |
+| model | 647 s, 840 s | 657 s, 815 s | 550 s, 830 s |
+| loop_gain | 438 s, 431 s | 442 s, 433 s | 477 s, 484 s |
+| pump | 324 s, 305 s | 362 s, 327 s | 331 s, 312 s |
+| cmfb | 260 s, 228 s | 261 s, 231 s | 300 s, 268 s |
+| vco | 150 s, CPU not printed | 139 s, CPU not printed | 156 s, CPU not printed |
+| tspc16 | 34 s, 33 s | 29 s, 28 s | 30 s, 30 s |
 | bias | 0 s, 1 s | 0 s, 1 s | 0 s, 1 s |
-| div2, each of ten seeds, in each configuration | 78 to 94 s, 76 to 89 s (787 s of CPU in mobiq's, 856 s in lcvco's) | | |
-| flow (no corner) | 304 s, 289 s | | |
-| logic (no corner) | 145 s, 145 s | | |
+| div2, each of ten seeds, in each configuration | 59 to 92 s, 59 to 77 s (669 s of CPU in mobiq's, 693 s in lcvco's) | | |
+| flow (no corner) | 333 s, 313 s | | |
+| logic (no corner) | 184 s, 172 s | | |
 
-The fault check reran the logic bench (132 s of CPU), the loop-gain bench at every corner for the filter
-fault (306, 370 and 439 s of CPU) and the vco bench at every corner after rebuilding the layout (117, 115
-and 120 s of wall time). The loop bench's longest corner took 853 s of wall time inside the parallel run,
-within the 15 minutes a corner sought.
+The fault check reran the logic bench (158 s of CPU), the loop-gain bench at every corner for the filter
+fault (377, 400 and 478 s of CPU) and the vco bench at every corner after rebuilding the layout (145, 140
+and 135 s of wall time). The loop bench's longest corner took 912 s of wall time inside the parallel run,
+12 s over the 15 minutes a corner sought.
 
 Other targets: `make model` (the model bench at `CORNER`), `make loop-gain` (the loop-gain bench at
 `CORNER`), `make pump`, `make paths` and `make retime`
