@@ -6,6 +6,7 @@ import time
 import numpy as np
 
 from bench import measure, ngspice
+from bench.oscillator import FEEDBACK_LOADS
 from bench.outputs import PHASES, receiver
 
 BAND = 3
@@ -39,7 +40,7 @@ def deck(corner):
              "+ ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 div_in vsense vtarget clockgen",
              # the feedback buffer drives tspc16's input gates, as in the other decks that read only
              # the output phases; the divider behind them reaches the phases through nothing else
-             "xfbload vdd 0 div_in tspc16_gates",
+             *FEEDBACK_LOADS["gates"],
              f"vtune vtune 0 {VCTRL}", "rtune vtune vctrl 1k",
              "ikick 0 xclk.xosc.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
              # a balanced tank leaves the divider's latches and the buffers at mid-rail, where some
