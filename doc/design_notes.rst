@@ -1450,4 +1450,7 @@ CI after these changes
    The flow's figures changed with the RTL of commit 06e46da (setup slack 0.470 ns at the slow Liberty,
    hold slack 0.071 ns at the fast one, 546 violations after the first detail-route iteration and none
    after the fourth, a die of 132350 um2 with 3461 cells), and ``doc/flow_routed.png`` was redrawn from run
-   S's flow. The rows and figures of run T are in the README and the datasheet.
+   S's flow. The rows and figures of run T are in the README and the datasheet. A clean-clone run of commit
+   f1c0db3 (run U), whose div2 deck only takes its feedback load line from ``bench/oscillator.py``, gave
+   run T's figures to the printed digit and took 246.8 CPU-minutes in 2582 s, the pump bench at tt 420 s
+   of CPU against 305 s, so the same work costs this machine up to 38 % more CPU from one run to the next.

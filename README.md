@@ -200,7 +200,9 @@ took 190.7 CPU-minutes, a run of commit 06e46da, whose benches made the same run
 (commit abb9172, the divider bench's lighter load and restarts that keep their plot) 212.4, where the
 loop-gain bench at tt, whose runs did not change, took 349, 387 and 400 s of CPU in those three runs.
 Run T adds the common-mode trim's start code at each corner, and its loop-gain bench at tt, again the
-same runs, took 431 s. Whether other work ran on the machine during the run of
+same runs, took 431 s. A last clean-clone run on commit f1c0db3 (run U, nothing else running), whose
+deck text and figures are run T's to the printed digit, exited 0 in 2582 s and took 246.8 CPU-minutes,
+with the loop-gain bench at tt at 479 s and the pump bench at tt at 420 s against 305 s in run T. Whether other work ran on the machine during the run of
 06e46da is not recorded; runs Q, S and T had nothing else running.
 
 Each bench's wall and CPU time in run T's spec check, as it printed them (`python3 doc/bench_times.py
