@@ -546,10 +546,10 @@ lock, re-centres the drift. Once locked, the drift leaving one count or two late
 ``lol``. Before lock, the slip reaching three sets it. With auto-recalibrate the sequence then restarts at
 the band search, and without it both sums are cleared and lock requalifies over 16 windows.
 
-In the circuit a feedback edge that lags the reference by more than about the window's clearance over
-the locked pulse (166 to 237 ps over the corners, pump bench in the clean-clone CI run of commit
-e8dd410, schematic) is late, while the cycle plant flags lags
-over 0.5 ns. A leading feedback edge is never
+In the circuit a lagging feedback edge is late from lags well under the window's clearance over the
+locked pulse (166 to 237 ps over the corners, pump bench in the clean-clone CI run of commit e8dd410,
+schematic), because the sampling latch's setup time comes off that clearance, while the cycle plant flags
+lags over 0.5 ns. A leading feedback edge is never
 late, because the reference edge resets the PFD 80 to 130 ps after it arrives, so cycles that the loop
 regains with leading edges are seen by the count alone. The PFD changes ``late`` 0.6 to 1.1 ns after the
 reference edge and holds it to the next window's end, so its hold time at the logic rests on the clock's insertion

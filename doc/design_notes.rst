@@ -842,8 +842,8 @@ The figures come from ``signoff sim signoff/mobiq.toml pump --corner CORNER`` on
 as recorded for the pump rows. At tt the bench took 444 s of CPU against 233 s before, with two other
 simulations beside it, and the window run about 90 s of that.
 
-A reference-leading cycle sets ``late`` once its error exceeds the window less the time the detector stays
-set after an edge in lock, which is about the clearance above. The 0.8 ns slip is therefore caught at
+A reference-leading cycle sets ``late`` from errors well under the clearance above, because the sampling
+latch's setup time comes off it. The 0.8 ns slip is therefore caught at
 every corner, although the ss window is longer than the slip. A leading feedback edge never sets
 ``late``, because the reference resets ``dn`` within a reset pulse of its own edge, long before the sample.
 Slips of that sign rest on the count.
