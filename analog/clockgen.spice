@@ -5,12 +5,12 @@
 
 * the tank, its divide-by-2 and its common-mode loop
 .subckt oscillator vdd vdd_div vss vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div ip in qp qn
-+ vsense vtarget
-xvco vdd vdd_div vss tank_p tank_n vctrl b0 b1 b2 ib_vco vctl vrep vsense ib_div ip in qp qn lcvco
++ vsense vtarget settle precharge ib_pc
+xvco vdd vdd_div vss tank_p tank_n vctrl b0 b1 b2 ib_vco vctl vrep vsense ib_div ip in qp qn settle lcvco
 xcoil tank_p tank_n vss coil
 
-xcmfb vdd vss ib_amp vrep vset vctl cmfb
-xdac vdd vss ib_dac c0 c1 c2 c3 c4 vset vtarget cm_dac
+xcmfb vdd vss ib_amp vrep vset vctl settle cmfb
+xdac vdd vss ib_dac c0 c1 c2 c3 c4 vset vtarget settle precharge ib_pc cm_dac
 
 cw_ip ip vss 4f $ wire load estimate, lcvco's phase pins to three buffers
 cw_in in vss 4f $ wire load estimate
@@ -39,9 +39,9 @@ XP vdd in vdd vdd sg13_lv_pmos w=4.5u l=0.13u $ XP21 1u, XP31 1u, XP2R1 1u and X
 .ends
 
 .subckt clockgen vdd vdd_div vss vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div
-+ ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 div_in vsense vtarget
++ ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 div_in vsense vtarget settle precharge ib_pc
 
-xosc vdd vdd_div vss vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div ip in qp qn vsense vtarget oscillator
+xosc vdd vdd_div vss vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div ip in qp qn vsense vtarget settle precharge ib_pc oscillator
 
 * output phases, feedback and dummy buffers
 xbuf0 vdd vss ib_buf0 ip in ck0 cml2cmos

@@ -1,9 +1,10 @@
-.subckt cm_dac vdd vss ib c0 c1 c2 c3 c4 vset vtarget
+.subckt cm_dac vdd vss ib c0 c1 c2 c3 c4 vset vtarget settle precharge ib_pc
 
 * unit sinks of ib / 80, l = 8u for a monotonic carry under mismatch
 XMN0 ib ib vss vss sg13_lv_nmos w=40u l=8u ng=80 $ 80 units, 10 ua, temperature flat
 XRF ib ibf vss rppd w=0.5u l=192u $ 100 kohm
 XCF ibf vss cap_cmim w=45u l=45u $ 3 pf, 530 khz against the bias output's supply ripple
+XSF ib settle ibf vss sg13_lv_nmos w=0.15u l=0.13u $ bypasses xrf while settle is high; least charge into ibf
 XMR pref ibf vss vss sg13_lv_nmos w=40u l=8u ng=80 $ 80 units into the reference diode
 
 * reference current into rppd to vss, so the levels follow vss and not vdd
@@ -25,6 +26,16 @@ XRS sraw vss vss rppd w=1u l=200u $ 52 kohm
 XCS1 sraw vss cap_cmim w=26u l=26u $ 1 pf, matches the target filter
 XRS2 sraw vset vss rppd w=1u l=200u $ 52 kohm, no dc current
 XCS2 vset vss cap_cmim w=26u l=26u $ 1 pf
+
+* start-up precharge: while precharge is high ib_pc, ten times the reference, runs into a tenth of
+* the sections' loads, so both sections sit near their code-16 levels whatever the mirrors' own
+* current; the 80-unit mirrors and the sections alone took about 800 ns to rise from zero at ss
+XRP1 ib_pc pt vss rppd w=1u l=2.2u $ 640 ohm, vset above vtarget at code 16
+XRP2 pt vss vss rppd w=1u l=21.4u $ 5.6 kohm, with xrt the level that the reference gives
+XPT1 traw precharge pt vss sg13_lv_nmos w=4u l=0.13u ng=2 $ precharge, 0.7 kohm against the 52 kohm loads
+XPT2 vtarget precharge pt vss sg13_lv_nmos w=4u l=0.13u ng=2 $ precharge, 0.7 kohm against the 52 kohm loads
+XPS1 sraw precharge ib_pc vss sg13_lv_nmos w=4u l=0.13u ng=2 $ precharge, 0.7 kohm against the 52 kohm loads
+XPS2 vset precharge ib_pc vss sg13_lv_nmos w=4u l=0.13u ng=2 $ precharge, 0.7 kohm against the 52 kohm loads
 
 * binary-weighted code sinks
 XMB0 s0 ibf vss vss sg13_lv_nmos w=0.5u l=8u $ 1 unit

@@ -1,9 +1,10 @@
-.subckt vco_core vdd vss tank_p tank_n vctl ib vbp vbr vcas
+.subckt vco_core vdd vss tank_p tank_n vctl ib vbp vbr vcas settle
 
 * bias reference
 XMB1 ib ib vss vss sg13_lv_nmos w=2u l=4u $ takes ib_vco, 10 ua, long for output resistance
 XRF ib ibf vss rppd w=0.5u l=192u $ 100 kohm
 XCF ibf vss cap_cmim w=45u l=45u $ 3 pf, 530 khz; the bias output carries about 70 %/v of supply ripple at 20 mhz
+XSF ib settle ibf vss sg13_lv_nmos w=2u l=0.13u $ bypasses xrf while settle is high; ib sits near 0.6 v
 XMB2 vbp ibf vss vss sg13_lv_nmos w=32u l=4u ng=16 $ 160 ua, so that vbp settles in 10 ns against its decoupling
 XMB3 vbp vbp vdd vdd sg13_lv_pmos w=160u l=1u ng=16 $ 16 top-source fingers
 

@@ -15,7 +15,7 @@ OUTPUTS = ("ib_cp", "ib_pre")
 def deck(header, cells, vdd):
     lines = ["bias currents into rppd over temperature", f".include {header}", f".include {cells}",
              f"vsupply vdd 0 {vdd}", "vpd pd 0 0",
-             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
+             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 settle precharge ib_pc bias",
              # the loop filter's r1, so the voltage is icp x r1 up to the mirror ratio
              "xrcp ib_cp 0 0 rppd w=1u l=34.76u",
              "xrpre ib_pre 0 0 rppd w=1u l=34.76u"]

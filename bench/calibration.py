@@ -17,7 +17,7 @@ MAX_STEP = 4e-12
 
 # the oscillator alone, for decks that read only the tank: with the buffers' fronts on the divider the tank
 # runs within 0.12 MHz of the whole clockgen's at tt, ss and ff, in about half the run time
-OSCILLATOR = ["xclk vdd vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div ip in qp qn vsense vtarget oscillator",
+OSCILLATOR = ["xclk vdd vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div ip in qp qn vsense vtarget settle precharge ib_pc oscillator",
               "xfronts vdd 0 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ip in qp qn buffer_inputs"]
 
 # settling is judged on the tank frequency over the last two reference periods, checked every
@@ -285,7 +285,7 @@ def calibration_deck(corner, band, cm, vtune, select=None, analysis=()):
     lines = [f"oscillator calibration at {corner.name}", corner.includes(),
              f"vsupply vdd 0 {vdd}",
              "vpd pd 0 0",
-             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
+             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 settle precharge ib_pc bias",
              *OSCILLATOR,
              "xpreset vdd 0 ib_pre vctrl sel_lo sel_mid sel_hi preset",
              "ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",
@@ -455,7 +455,7 @@ def oscillator_deck(corner, runs, name):
     lines = [f"oscillator calibration {name}", corner.includes(),
              f"vsupply vdd 0 {vdd}",
              "vpd pd 0 0",
-             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
+             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 settle precharge ib_pc bias",
              *OSCILLATOR,
              "xpreset vdd 0 ib_pre vctrl sel_lo sel_mid sel_hi preset",
              "ikick 0 xclk.tank_p pulse(0 200u 0.1n 10p 10p 50p 1)",

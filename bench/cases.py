@@ -25,7 +25,7 @@ PRESET_DECK = """preset levels
 {includes}
 vsupply vdd 0 {vdd}
 vpd pd 0 0
-xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias
+xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 settle precharge ib_pc bias
 rcp ib_cp 0 40k
 ramp ib_amp 0 40k
 rdac ib_dac 0 40k

@@ -36,9 +36,9 @@ def dac_levels(corner):
     """vset and vtarget at every code, from operating points of the bias and cm_dac."""
     vdd = corner.vdd
     lines = ["cm_dac codes", corner.includes(), f"vsupply vdd 0 {vdd}", "vpd pd 0 0",
-             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
+             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 settle precharge ib_pc bias",
              "rcp ib_cp 0 10k", "rpre ib_pre 0 10k",
-             "xdac vdd 0 ib_dac c0 c1 c2 c3 c4 vset vtarget cm_dac"]
+             "xdac vdd 0 ib_dac c0 c1 c2 c3 c4 vset vtarget settle precharge ib_pc cm_dac"]
     lines += [f"vc{bit} c{bit} 0 0" for bit in range(5)]
     lines.append(".control")
     for code in range(32):

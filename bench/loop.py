@@ -255,7 +255,7 @@ def settling_deck(corner, codes, oscillator, tstop):
              *reference_sources(vdd),
              levels("icp", codes["icp"], 4, vdd),
              "vlo sel_lo 0 0", "vmid sel_mid 0 0", "vhi sel_hi 0 0",
-             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
+             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 settle precharge ib_pc bias",
              *(f"r{name} {name} 0 10k" for name in UNUSED_BIAS),
              "xpfd vdd 0 ref fb_clk up upb dn dnb late pfd",
              "xcp vdd 0 up upb dn dnb ib_cp cp_en icp0 icp1 icp2 icp3 vcp cp",

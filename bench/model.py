@@ -37,7 +37,7 @@ def vctrl_coupling(corner, code, vlock):
     amplitude = ripple.RIPPLE_VPP / 2
     lines = ["supply ripple onto vctrl", corner.includes(),
              f"vsupply vdd 0 sin({vdd} {amplitude} {ripple.RIPPLE_HZ})", "vpd pd 0 0",
-             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
+             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 settle precharge ib_pc bias",
              "vref ref 0 0", "vfb fb 0 0", f"ven en 0 {vdd}",
              "xpfd vdd 0 ref fb up upb dn dnb late pfd",
              f".nodeset v(xpfd.upn)={vdd} v(xpfd.dnn)={vdd}",
@@ -49,7 +49,7 @@ def vctrl_coupling(corner, code, vlock):
              # the whole block loads vctrl with its varactors and their bias from its own mirror; its
              # tank is held at a common mode of 0.5 V, since with no coil the core would latch, and
              # its foot is off
-             "xlc vdd vdd 0 tank_p tank_n vctrl 0 0 0 ib_vco vctl vrep vsense ib_div ip in qp qn lcvco",
+             "xlc vdd vdd 0 tank_p tank_n vctrl 0 0 0 ib_vco vctl vrep vsense ib_div ip in qp qn settle lcvco",
              "vtp tank_p 0 0.5", "vtn tank_n 0 0.5", "vfoot vctl 0 0",
              f".ic v(vctrl)={vlock} v(vcp)={vlock} v(xlf.n1)={vlock}",
              ".options method=trap", ".control", f"tran 0.1n {RIPPLE_STOP} 0 0.1n",

@@ -68,7 +68,7 @@ def _oscillator(corner, band, cm, vctrl):
     vdd = corner.vdd
     return [corner.includes(),
             f"vsupply vdd 0 {vdd}", "vpd pd 0 0",
-            "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
+            "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 settle precharge ib_pc bias",
             *OSCILLATOR,
             "xpreset vdd 0 ib_pre vctrl sel_lo sel_mid sel_hi preset",
             "vlo sel_lo 0 0", "vmid sel_mid 0 0", "vhi sel_hi 0 0",
@@ -308,7 +308,7 @@ def core_noise(corner, band, cm, vctrl, bias, carrier):
     lines = ["tank noise current at the cycle's bias points", corner.includes(),
              f"vsupply vdd 0 {vdd}", "iib vdd ib 10u",
              # the whole block, its divider's tail off: the divider loads the tank by its gates alone
-             "xlc vdd vdd 0 tank_p tank_n vctrl b0 b1 b2 ib vctl vrep vsense ib_div ip in qp qn lcvco",
+             "xlc vdd vdd 0 tank_p tank_n vctrl b0 b1 b2 ib vctl vrep vsense ib_div ip in qp qn 0 lcvco",
              "vdivoff ib_div 0 0",
              code_sources("b", band, 3, vdd), f"vtune vctrl 0 {vctrl}",
              "vtp ftp 0 0 ac 1", "vmp ftp tank_p 0", "vtn ftn 0 0", "vmn ftn tank_n 0",
@@ -364,7 +364,7 @@ def reset_pulse(corner, code, vcp):
     edge = 20e-12
     lines = ["detector reset pulse in lock", corner.includes(),
              f"vsupply vdd 0 {vdd}", "vpd pd 0 0",
-             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
+             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 settle precharge ib_pc bias",
              f"vref refsrc 0 pulse(0 {vdd} 1n {edge} {edge} {period / 2 - edge} {period})", "rref refsrc ref 100",
              f"vfb fbsrc 0 pulse(0 {vdd} 1n {edge} {edge} {period / 2 - edge} {period})", "rfb fbsrc fb 100",
              "xpfd vdd 0 ref fb up upb dn dnb late pfd", f".nodeset v(xpfd.upn)={vdd} v(xpfd.dnn)={vdd}",
@@ -398,7 +398,7 @@ def pump_noise(corner, code, vcp):
     vdd = corner.vdd
     lines = ["pump output current noise", corner.includes(),
              f"vsupply vdd 0 {vdd}", "vpd pd 0 0",
-             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
+             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 settle precharge ib_pc bias",
              f"vup up 0 {vdd}", "vupb upb 0 0", f"vdn dn 0 {vdd}", "vdnb dnb 0 0", f"ven en 0 {vdd}",
              code_sources("icp", code, 4, vdd),
              "xcp vdd 0 up upb dn dnb ib_cp en icp0 icp1 icp2 icp3 vcp cp",

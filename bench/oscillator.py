@@ -67,14 +67,14 @@ def netlist(corner, name, ripple_start=None, direct=False, clocked=True, clockge
         core, tank = calibration.OSCILLATOR, "xclk.tank_p"
     else:
         core = ["xclk vdd vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div ib_buf0 ib_buf1 ib_buf2 "
-                "ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 div_in vsense vtarget clockgen",
+                "ib_buf3 ib_buf4 ib_buf5 ck0 ck90 ck180 ck270 div_in vsense vtarget settle precharge ib_pc clockgen",
                 *FEEDBACK_LOADS[clockgen], f"vrx vrx 0 {vdd}"]
         for phase in outputs.PHASES:
             core += outputs.receiver(phase)
         tank = "xclk.xosc.tank_p"
     lines = [f"clockgen {name}", corner.includes(), supply,
              "vpd pd 0 0",
-             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
+             "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 settle precharge ib_pc bias",
              "rcp ib_cp 0 10k", "rpre ib_pre 0 10k",
              *core,
              "xcmp vdd 0 ref vsense vtarget cm_hi cm_cmp",

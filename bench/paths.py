@@ -177,7 +177,7 @@ def _clock(corner):
 def _bias(supply):
     return [f"vpd pd 0 0",
             f"xbias {supply} 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 "
-            "ib_buf5 bias"]
+            "ib_buf5 settle precharge ib_pc bias"]
 
 
 def feedback_deck(corner, stop):
@@ -186,10 +186,10 @@ def feedback_deck(corner, stop):
     lines = ["feedback path pushing", corner.includes(), *_supply(vdd), f"vquiet quiet 0 {vdd}"]
     lines += _clock(corner) + _bias("vdd")
     lines += ["xbiasq quiet 0 pd qib_cp qib_pre qib_amp qib_dac qib_vco ib_div qib_buf0 qib_buf1 qib_buf2 qib_buf3 "
-              "qib_buf4 qib_buf5 bias",
+              "qib_buf4 qib_buf5 qsettle qprecharge qib_pc bias",
               # the whole block on the quiet supply, its core off (no top-source bias, foot off), its
               # tank driven by the clock; the divide-by-2 is all of it that runs
-              "xlc quiet quiet 0 clkp clkn quiet 0 0 0 novco 0 vrep vsense ib_div ip in qp qn lcvco",
+              "xlc quiet quiet 0 clkp clkn quiet 0 0 0 novco 0 vrep vsense ib_div ip in qp qn 0 lcvco",
               "vnovco novco 0 0"]
     # the quiet buffers only load the divider, which sees no more of them than their fronts
     for index, (ib, p, n, out) in enumerate(BUFFERS):

@@ -221,7 +221,7 @@ def includes(corner):
 
 def bias_line(name, ib_cp):
     # the unused outputs run into ground
-    return (f"x{name} vdd 0 pd {ib_cp} 0 0 0 0 0 0 0 0 0 0 0 bias")
+    return (f"x{name} vdd 0 pd {ib_cp} 0 0 0 0 0 0 0 0 0 0 0 {name}_settle {name}_precharge {name}_ib_pc bias")
 
 
 def code_sources(code, vdd):

@@ -23,7 +23,7 @@ FREF = 156.25e6
 STEP = 20e-12
 
 # the logic's start step (rtl/mobiq_ctrl.sv): 160 cycles, edges counted over the last 64
-START_CYCLES = 160
+START_CYCLES = 256
 COUNT_CYCLES = 64
 MIN_EDGES = 32
 # the first common-mode decision is read 128 cycles (the settled default) after the step ends
@@ -89,7 +89,7 @@ def common(corner, header, name, clocked=True):
     return [f"start from power-down {name}", includes,
             f"vsupply vdd 0 pwl(0 0 {RAMP} {vdd})",
             f"vpd pd 0 pwl(0 0 {RAMP} {vdd} {RELEASE} {vdd} {RELEASE + EDGE} 0)",
-            "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias",
+            "xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 settle precharge ib_pc bias",
             "rcp ib_cp 0 10k", "rpre ib_pre 0 10k",
             f"vref refsrc 0 pulse(0 {high} {RELEASE + 0.5 / FREF} 20p 20p {0.5 / FREF - 20e-12} {1 / FREF})",
             "rref refsrc ref 100",
@@ -102,7 +102,7 @@ def start_deck(corner, header, name):
     stop = RELEASE + START_CYCLES / FREF
     lines = common(corner, header, name)
     lines += ["xosc vdd vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div ip in qp qn vsense vtarget "
-              "oscillator",
+              "settle precharge ib_pc oscillator",
               # the output and dummy buffers load the divider by their fronts alone
               "xfront0 vdd 0 ib_buf0 ip in g30 g40 cml2cmos_front",
               "xfront1 vdd 0 ib_buf1 qp qn g31 g41 cml2cmos_front",
@@ -133,8 +133,8 @@ def reference_deck(corner, header, name):
     only at a step of a few picoseconds, which a run this long can't afford.
     """
     lines = common(corner, header, name, clocked=False)
-    lines += ["xdac vdd 0 ib_dac c0 c1 c2 c3 c4 vset vtarget cm_dac",
-              "xcmfb vdd 0 ib_amp vset vset vctl cmfb",
+    lines += ["xdac vdd 0 ib_dac c0 c1 c2 c3 c4 vset vtarget settle precharge ib_pc cm_dac",
+              "xcmfb vdd 0 ib_amp vset vset vctl settle cmfb",
               "xcmp vdd 0 ref vtarget vtarget cm_hi cm_cmp",
               ".control",
               "save v(vtarget) v(vset)",

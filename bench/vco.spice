@@ -6,13 +6,13 @@ vco tuning range, every band at vctrl 0.3 and 0.9 v, read once settled
 * supplies and bias
 vdd vdd 0 {vdd}
 vpd pd 0 0
-xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias
+xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 settle precharge ib_pc bias
 rcp ib_cp 0 10k
 rpre ib_pre 0 10k
 
 * oscillator and common-mode loop at code 16, the tt trim within a code, with the buffers' fronts
 * as the divider's load (all that it sees of the buffers)
-xclk vdd vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div ip in qp qn vsense vtarget oscillator
+xclk vdd vdd 0 vctrl b0 b1 b2 c0 c1 c2 c3 c4 ib_vco ib_amp ib_dac ib_div ip in qp qn vsense vtarget settle precharge ib_pc oscillator
 xfronts vdd 0 ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ip in qp qn buffer_inputs
 vc0 c0 0 0
 vc1 c1 0 0

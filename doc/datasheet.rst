@@ -44,8 +44,9 @@ pump off. The cycle counts are the register defaults.
      - Action
      - Reference cycles
    * - start (S_START)
-     - bias and oscillator start, pump off; a time-out unless 32 ``fb_clk`` edges arrive in its last 64 cycles
-     - 160 (1 us)
+     - ``pd`` released, bias and oscillator start with the bias filters bypassed, pump off; a time-out unless
+       32 ``fb_clk`` edges arrive in its last 64 cycles
+     - 256 (1.64 us)
    * - common-mode trim (S_CM)
      - 5-step successive approximation of the cm code on ``cm_hi`` at band 3
      - 128 a step
@@ -70,6 +71,59 @@ pump off. The cycle counts are the register defaults.
    * - lock (S_LOCK)
      - lock qualifies over 16 windows of 64 cycles and is then watched; ``lol`` as below
      - 1024 to qualify
+
+Start from power-down
+~~~~~~~~~~~~~~~~~~~~~
+
+While ``pd`` is high every bias output is off. When the logic releases it, a kick in ``bias`` pulls the
+mirror gates down until a sense mirror sees about a fifth of the core's current, and the core, at 15 uA a
+branch against the 4.6 pF of mirror gates, settles the rest in about 0.3 us. Two timers in ``bias``, each a flat 0.5 uA
+charging a capacitor from power-down, drive ``settle`` (about 1.1 us at tt) and ``precharge`` (about 0.5 us).
+While ``settle`` is high a switch bypasses the 100 kohm resistor of each bias filter in ``vco_core``,
+``cmfb`` and ``cm_dac``, so the filters follow the bias at once and keep their full filtering once running.
+While ``precharge`` is high ``ib_pc`` carries ten times ``cm_dac``'s reference into a tenth of its sections'
+loads, so ``vtarget`` and ``vset`` sit near their code-16 levels before the 80-unit mirrors have charged.
+Both signals are low in every running deck, where none of these devices conducts.
+
+The startup bench (``bench/startup.py``) ramps the supply with ``pd`` high, releases ``pd`` with band 3, cm
+code 16 and ``vctrl`` at the preset's middle level, starts the tank from a seeded white noise current of
+1 uA rms, counts ``fb_clk`` edges in the start step's last 64 cycles and, in a run of the bias and
+``cm_dac`` alone, reads ``vtarget`` and ``vset`` at the common-mode trim's first reading against their
+settled values. At ss and ff it also runs the crossing with the other temperature. The figures below come
+from ``signoff sim signoff/mobiq.toml startup`` at each corner on the extracted lcvco; the start step is
+the logic's 256 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - ``fb_clk`` edges in the last 64 cycles
+     - Tank at 0.4 V of swing after ``pd`` falls
+     - ``vtarget``, ``vset`` from settled at the first trim reading
+   * - tt, 1.2 V, 27 C
+     - 63
+     - 275 ns
+     - +0.024, +0.021 mV
+   * - ss, 1.14 V, 105 C
+     - 62
+     - 384 ns
+     - +0.012, +0.019 mV
+   * - ss, 1.14 V, -40 C (crossing)
+     - 0 (not met)
+     - 352 ns
+     - -0.122, -0.121 mV
+   * - ff, 1.26 V, -40 C
+     - 62
+     - 198 ns
+     - -0.021, -0.028 mV
+   * - ff, 1.26 V, 105 C (crossing)
+     - 62
+     - 259 ns
+     - -0.018, -0.019 mV
+
+At the slow-cold crossing the tank runs but the divide-by-2 does not divide, even when started from its
+operating point with ``pd`` low, so that case waits on the divider's re-size and stays open in
+``signoff/pending``.
 
 Specification
 -------------
@@ -425,8 +479,8 @@ Control logic
 -------------
 
 ``rtl/mobiq_ctrl.sv`` runs on ``clk_ref`` with an asynchronous active-low reset. A Gray-coded count of
-``fb_clk`` crosses into that domain through a two-stage synchroniser. After reset and a 1 us bias and VCO
-start it trims the common mode at band 3, searches the band with ``vctrl`` at ``sel_mid``, trims the common
+``fb_clk`` crosses into that domain through a two-stage synchroniser. After reset and a 256-cycle (1.64 us)
+bias and VCO start it trims the common mode at band 3, searches the band with ``vctrl`` at ``sel_mid``, trims the common
 mode again in the chosen band, trims the loop gain, closes the loop and watches lock. Each step has a
 watchdog and a fail flag.
 

@@ -1454,3 +1454,81 @@ CI after these changes
    f1c0db3 (run U), whose div2 deck only takes its feedback load line from ``bench/oscillator.py``, gave
    run T's figures to the printed digit and took 246.8 CPU-minutes in 2582 s, the pump bench at tt 420 s
    of CPU against 305 s, so the same work costs this machine up to 38 % more CPU from one run to the next.
+
+First start after power-down
+----------------------------
+
+The start step times out after power-down
+   The startup bench (``bench/startup.py``) releases ``pd`` from the settled power-down state with the codes
+   and ``vctrl`` that the logic sets at the start request and no kick, and counts ``fb_clk`` edges in the
+   start step's last 64 cycles. On the circuits of commit ff98ec7 it counted 6, 0 and 2 edges at tt, ss and
+   ff and none at the slow-cold and fast-hot crossings, against the 32 that the logic needs, and the tank
+   reached 0.4 V of swing 914 ns after ``pd`` fell at tt and never inside the step at ss (``signoff sim``
+   at each corner, extracted lcvco). ``vtarget`` and ``vset`` were still moving 0.6 to 4.8 mV over the last
+   microsecond of a 6 us run.
+
+Cause
+   The kick injected current into ``ngate``, whose rise shut the kick off at a few percent of the core's
+   current, and the core's 5 uA then slewed about 4.6 pF of mirror gates on ``pgate`` for 300 ns. Behind the
+   bias, each 100 kohm filter (``vco_core``, ``cmfb``, ``cm_dac``) started from zero with time constants of
+   0.3 to 0.6 us, and ``cm_dac``'s 80-unit mirrors, about 8 pF, charged from its 10 uA reference before its
+   two sections could rise. The tank's common mode follows ``vset`` through the amplifier, and the
+   DC-coupled divide-by-2 divides only near its settled common mode and swing.
+
+Kick (kept)
+   The kick now pulls ``pgate`` to ``vss`` until a sense mirror of half the core (2.5 uA) beats a
+   0.15/40 um sink, about a fifth of the core's current at every corner. With the bias alone on 10 kohm
+   loads (scratch runs), ``ib_cp`` came within 1 % 376 to 549 ns after ``pd`` fell against 735 to 1098 ns
+   with the old kick. A 0.15/20 um sink held the kick on at ff (``ib_cp`` 44 % high for good) and a
+   0.15/30 um one 6 % high, so the longer sink is kept.
+
+Filters bypassed while starting (kept)
+   A switch across each filter resistor, closed while ``settle`` is high, lets the filters follow the bias
+   at once. With a 0.6 pF timer fed from ``pgate`` alone the tank ran 222 ns after ``pd`` fell at tt and
+   ``vtarget`` was 0.71 mV low at the trim's first reading (schematic lcvco, 160-cycle step). With a
+   1 pF timer, on the extracted lcvco: 63, 1 and 63 edges at tt, ss and ff, 0 at slow-cold and 62 at
+   fast-hot, and the references up to 3.3 mV off at the hot cases, where the timer's current was
+   highest. The timer now runs on a flat current (the PTAT and CTAT shares, as the outputs), 1.3 pF.
+
+Precharge of cm_dac's sections (third attempt kept)
+   At ss the tank ran from 345 ns but ``fb_clk`` stayed still until 1.05 us, with the tank's common mode at
+   0.37 V at 600 ns while ``vset`` was still 0.38 V. A divider of ``vdd`` switched onto the sections while a
+   second, shorter timer ``precharge`` was high left ``vset`` up to 127 mV low at 400 ns at ss and slow-cold, since the 52 kohm
+   loads and 6 kohm switches divided it, and gave 10 edges at ss (extracted lcvco). Four times the reference
+   from short mirrors of ``pgate`` and ``xctat`` into a quarter of the loads left ``vset`` 70 to 140 mV low
+   at 400 ns (reference runs alone, scratch), because the mirrors' own current, still rising, set half of
+   the level. Ten times the reference into a tenth of the loads, with 4/0.13 um switches, leaves ``vset``
+   within 64 mV of its level at 400 ns over the corners and crossings and the references within 0.4 mV at the first
+   reading; on the extracted lcvco it gave 63, 47 and 62 edges at tt, ss and ff with the 160-cycle step.
+
+Bias core at 15 uA a branch (kept)
+   The core's 5 uA settled ``pgate`` with a time constant near 150 ns at ss, so its widths went up three
+   times and ``XR1`` down to about a third (3 by 42.86 um, trimmed until the outputs matched the old
+   operating point within 0.02 mV of ``vtarget`` at every corner and crossing). With the bias alone,
+   ``ib_cp`` came within 1 % 115 to 339 ns after ``pd`` fell against 401 to 618 ns. The core draws 20 uA
+   more.
+
+Start step of 256 cycles (kept)
+   At ss the tank reaches full swing about 0.7 us after ``pd`` falls, so with 160 cycles the count began
+   inside the window (47 edges). The logic's step is now 256 cycles (1.64 us) and counts over cycles 192
+   to 256, and the trim's first reading moves to 384 cycles (2.46 us). ``signoff sim`` of the startup
+   bench at each corner, extracted lcvco: 63, 62 and 62 edges at tt, ss and ff, 62 at fast-hot, the tank
+   at 0.4 V of swing 198 to 384 ns after ``pd`` falls, and the references within 0.122 mV. The logic bench
+   then found its two listed misses of ``cold_start_short_windows`` passing, so they are no longer listed,
+   and the ripple phases at which the half-LSB step keeps the farther code moved to 225, 270 and 315 deg.
+   The cold start grows by 0.6 us.
+
+Slow-cold crossing (not met)
+   At ss transistors, 1.14 V and -40 C the tank runs 352 ns after ``pd`` falls at 1.3 V of swing and 0.51 V
+   of common mode, but the divide-by-2 gives no edge in the window. Started from its operating point with
+   ``pd`` low and a current kick (scratch run of the bench's deck), it gave two ``fb_clk`` edges in 400 ns
+   and then none, so the divider fails at that crossing whatever the start. It stays open in
+   ``signoff/pending`` for the divider's re-size.
+
+Bench choices
+   The references' run holds the comparator's clock low: clocked at a 1 ns step, its kickback shifted
+   ``vtarget``'s settled value by 16 mV at tt (556.6 mV from the operating point, 541.98 mV clocked at 1 ns,
+   556.62 mV mean at 10 ps), a numerical effect. The start deck takes the output and dummy buffers by
+   their fronts and runs at ``reltol=3e-3``, which moved the tank's frequency from 5.21 to 5.09 GHz at tt
+   (schematic lcvco) and left the count at 65 against 66 and the start at 222 ns, and halved the run. In
+   the clean-clone CI run the bench's CPU time is recorded in the README.

@@ -373,6 +373,12 @@ nothing; run Q is the clean-clone CI run of commit e29095d, and run T the README
      - The pump's rows read at the codes that the trim can pick.
      - Pump rows at every corner with the code named.
      - Open (``review-er7-pump-code`` in ``signoff/pending``).
+   * - ER8
+     - The first start after power-down timed out at every corner.
+     - high
+     - Kick, bypassed bias filters, cm_dac precharge, a 256-cycle start step.
+     - Startup bench: start_edges, start_running, start_reference.
+     - Open only at the slow-cold crossing, where the divider fails.
    * - SR1
      - The tank's common mode reaches the divider's clock, so an output path closed before the
        oscillator's step would be closed against values that step sets.

@@ -14,6 +14,7 @@ SOURCES = {
     "vco": "extracted lcvco, transistors",
     "cmfb": "extracted lcvco, transistors",
     "div2": "extracted lcvco, transistors",
+    "startup": "extracted lcvco, transistors",
     "pump": "transistors (extracted lcvco in the spur's KVCO)",
     "loop_gain": "model fed by extracted-lcvco runs",
     "model": "model fed by extracted-lcvco runs",

@@ -786,6 +786,18 @@ def draw_core(kit):
 
     block.metal(5, left, 0.0, left + 2.0, bottom[1] + 1.0)
 
+    # XSF between XCF and XRF, source down onto the ibf lane and drain across to the ib riser
+    bypass = Mos(block, kit, "nmos", 2, 0.13, 1, -34.4, ibf_line[1] + 0.5)
+    block.vias((bypass.s[0], ibf_line[0], bypass.s[2], bypass.s[3]), 1, 4)
+    riser = (ib_end[0] + ib_end[2]) / 2
+    block.metal(2, bypass.d[2], 6.5, riser + 0.2, 7.1)
+    block.vias((riser - 0.2, 6.5, riser + 0.2, 7.1), 2, 3)
+
+    # settle runs out under XCF's bottom plate, which screens it from the ibf top plate
+    gate_x = (bypass.g[0] + bypass.g[2]) / 2
+    gate = block.vias((gate_x - 0.3, bypass.g[1], gate_x + 0.3, bypass.g[1] + 0.6), 1, 4)
+    settle_lane = block.metal(4, left, gate[1], gate[2], gate[3])
+
     # supplies: substrate strip along the bottom, vdd lane to the spine, the core's tie down the side
     vss_left = block.vias((left, 0.0, left + 2.0, 2.0), 1, 5)
     ptap(block, kit, left + 0.1, 0.0, right - left - 0.2, 1.0)
@@ -819,6 +831,7 @@ def draw_core(kit):
     ports["vbr"] = [stub(lanes["vbr"])]
     ports["vcas"] = [stub(lanes["vcas"])]
     ports["vrep"] = [stub(lanes["vrep"])]
+    ports["settle"] = [stub(settle_lane)]
     ports["tank_p"] = [(6, net["tank_p"])]
     ports["tank_n"] = [(6, net["tank_n"])]
     return block, ports

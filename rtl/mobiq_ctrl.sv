@@ -37,7 +37,7 @@ module mobiq_ctrl (
   localparam logic [7:0] WINDOWS_DEFAULT  = 8'hAA;  // 256, 2048, 1024, 64
 
   // fixed timing, in reference cycles
-  localparam int START_CYCLES   = 160;   // bias and oscillator start, 1 us at 156 MHz
+  localparam int START_CYCLES   = 256;   // bias and oscillator start, 1.64 us at 156 MHz
   localparam int START_MIN_EDGES = 32;   // divider edges seen in the last 64 start cycles
   localparam int GUARD_CYCLES   = 16;    // band or preset change to first count
   localparam int BAND_START     = 3;

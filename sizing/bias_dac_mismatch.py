@@ -35,7 +35,7 @@ V1 c1 0 0
 V2 c2 0 0
 V3 c3 0 0
 V4 c4 0 0
-Xdac vdd 0 ib c0 c1 c2 c3 c4 vset vtarget cm_dac
+Xdac vdd 0 ib c0 c1 c2 c3 c4 vset vtarget 0 0 0 cm_dac
 .control
 op
 let supply = v(vdd)

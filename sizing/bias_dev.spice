@@ -4,7 +4,7 @@
 
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
-Xbias vdd 0 pd cp pre amp dac vco div b0 b1 b2 b3 b4 b5 bias
+Xbias vdd 0 pd cp pre amp dac vco div b0 b1 b2 b3 b4 b5 settle precharge ib_pc bias
 
 Vcp cp 0 0.45
 Vpre pre 0 0.45
@@ -30,7 +30,7 @@ XMN in in vss vss sg13_lv_nmos w=2u l=1u
 
 Vdd1 vdd1 0 pwl(0 0 1u {vdd})
 Vpd1 pd1 0 pwl(0 0 20u 0 20.1u {vdd} 30u {vdd} 30.1u 0)
-Xb1 vdd1 0 pd1 cp1 pre1 amp1 dac1 vco1 div1 b10 b11 b12 b13 b14 b15 bias
+Xb1 vdd1 0 pd1 cp1 pre1 amp1 dac1 vco1 div1 b10 b11 b12 b13 b14 b15 settle1 precharge1 ib_pc1 bias
 Vmcp1 cp1 cpl1 0
 Vmamp1 amp1 ampl1 0
 Xl1 cpl1 0 load
@@ -47,7 +47,7 @@ Xl11 b14 0 load
 Xl12 b15 0 load
 
 Vdd2 vdd2 0 pwl(0 0 50u {vdd})
-Xb2 vdd2 0 0 cp2 pre2 amp2 dac2 vco2 div2 b20 b21 b22 b23 b24 b25 bias
+Xb2 vdd2 0 0 cp2 pre2 amp2 dac2 vco2 div2 b20 b21 b22 b23 b24 b25 settle2 precharge2 ib_pc2 bias
 Vmcp2 cp2 cpl2 0
 Vmamp2 amp2 ampl2 0
 Xm1 cpl2 0 load

@@ -29,7 +29,7 @@ def deck(header):
 .include {header}
 .include {ROOT}/analog/bias.spice
 Vdd vdd 0 {{vdd}}
-Xbias vdd 0 0 cp pre amp dac vco div b0 b1 b2 b3 b4 b5 bias
+Xbias vdd 0 0 cp pre amp dac vco div b0 b1 b2 b3 b4 b5 settle precharge ib_pc bias
 {loads}
 XPP pp xbias.pgate vdd vdd sg13_lv_pmos w={PTAT_WIDTH} l=2u
 Vpp pp 0 0.45

@@ -4,7 +4,7 @@
 .include ../../../analog/cm_dac.spice
 
 Vdd vdd 0 {vdd}
-Xbias vdd 0 0 ib_cp ib_pre ib_amp ib_dac ib_vco ib_div b0 b1 b2 b3 b4 b5 bias
+Xbias vdd 0 0 ib_cp ib_pre ib_amp ib_dac ib_vco ib_div b0 b1 b2 b3 b4 b5 settle precharge ib_pc bias
 Rcp ib_cp 0 40k
 Rpre ib_pre 0 40k
 Ramp ib_amp 0 40k
@@ -23,7 +23,7 @@ V1 c1 0 pulse(0 {vdd} 2u 50p 50p 1.99995u 4u)
 V2 c2 0 pulse(0 {vdd} 4u 50p 50p 3.99995u 8u)
 V3 c3 0 pulse(0 {vdd} 8u 50p 50p 7.99995u 16u)
 V4 c4 0 pulse(0 {vdd} 16u 50p 50p 15.99995u 32u)
-Xdac vdd 0 ib_dac c0 c1 c2 c3 c4 vset vtarget cm_dac
+Xdac vdd 0 ib_dac c0 c1 c2 c3 c4 vset vtarget settle precharge ib_pc cm_dac
 
 .options method=trap
 .control

@@ -4,7 +4,7 @@
 .include ../../../analog/preset.spice
 
 Vdd vdd 0 {vdd}
-Xbias vdd 0 0 ib_cp ib_pre ib_amp ib_dac ib_vco ib_div b0 b1 b2 b3 b4 b5 bias
+Xbias vdd 0 0 ib_cp ib_pre ib_amp ib_dac ib_vco ib_div b0 b1 b2 b3 b4 b5 settle precharge ib_pc bias
 Rcp ib_cp 0 40k
 Ramp ib_amp 0 40k
 Rdac ib_dac 0 40k

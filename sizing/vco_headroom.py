@@ -20,9 +20,9 @@ vdd vdd 0 {{vdd}}
 iv vdd ib 10u
 ia vdd iba 10u
 vset vset 0 {vset}
-xcore vdd 0 tank tank vctl ib vbp vbr vcas vco_core
+xcore vdd 0 tank tank vctl ib vbp vbr vcas 0 vco_core
 xrep vdd 0 vbr vcas vctl vrep replica
-xamp vdd 0 iba vrep vset vctl cmfb
+xamp vdd 0 iba vrep vset vctl 0 cmfb
 
 * foot copy at the amplifier's highest output, 1.2 ma forced
 vgf gf 0 {{vdd-0.15}}

@@ -29,7 +29,7 @@ ven cp_en 0 {vdd}
 vref refsrc 0 pulse(0 {vdd} {first - step} 20p 20p {period / 2 - 20e-12} {period})
 rref refsrc ref 100
 {chr(10).join(f'vicp{bit} icp{bit} 0 {vdd * level}' for bit, level in enumerate(codes))}
-xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 bias
+xbias vdd 0 pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 settle precharge ib_pc bias
 xpfd vdd 0 ref fb up upb dn dnb late pfd
 xcp vdd 0 up upb dn dnb ib_cp cp_en icp0 icp1 icp2 icp3 vcp cp
 xlf vcp vctrl 0 lf
