@@ -1,17 +1,16 @@
 .subckt bias vdd vss pd ib_cp ib_pre ib_amp ib_dac ib_vco ib_div ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 settle precharge ib_pc
 
-* beta multiplier core, 15 ua a branch, so that its own gm settles the 4.6 pf of mirror gates on
-* pgate within about 0.3 us of the kick
-XMN1 ngate ngate vss vss sg13_lv_nmos w=120u l=2u ng=12 $ weak inversion, 0.25 ua/sq
-XMN2 pgate ngate nr vss sg13_lv_nmos w=480u l=2u ng=48 $ k = 4
-XR1 nr vss vss rppd w=3u l=42.86u $ n vt ln4 / 15 ua, length trimmed so the outputs keep their 10 ua
-XMP1 ngate pgate vdd vdd sg13_lv_pmos w=30u l=2u ng=3 $ long l for output resistance
-XMP2 pgate pgate vdd vdd sg13_lv_pmos w=30u l=2u ng=3 $ matches mp1
+* beta multiplier core, 5 ua a branch
+XMN1 ngate ngate vss vss sg13_lv_nmos w=40u l=2u ng=4 $ weak inversion, 0.25 ua/sq
+XMN2 pgate ngate nr vss sg13_lv_nmos w=160u l=2u ng=16 $ k = 4
+XR1 nr vss vss rppd w=1u l=43.2u $ n vt ln4 / 5 ua
+XMP1 ngate pgate vdd vdd sg13_lv_pmos w=10u l=2u $ long l for output resistance
+XMP2 pgate pgate vdd vdd sg13_lv_pmos w=10u l=2u $ matches mp1
 
 * start-up
 * the kick pulls pgate down until the core carries about a fifth of its current; a kick into
 * ngate shuts itself off at a few percent, long before the mirror gates have slewed
-XMS1 kickb pgate vdd vdd sg13_lv_pmos w=5u l=2u $ a sixth of mp2, 2.5 ua running
+XMS1 kickb pgate vdd vdd sg13_lv_pmos w=5u l=2u $ half of mp2, 2.5 ua running
 XMS2 kickb pdb vss vss sg13_lv_nmos w=0.15u l=40u $ 0.3 to 0.8 ua over the corners; 20 um held the kick on at ff
 XMK1 kick kickb vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ minimum inverter
 XMK2 kick kickb vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter

@@ -76,8 +76,8 @@ Start from power-down
 ~~~~~~~~~~~~~~~~~~~~~
 
 While ``pd`` is high every bias output is off. When the logic releases it, a kick in ``bias`` pulls the
-mirror gates down until a sense mirror sees about a fifth of the core's current, and the core, at 15 uA a
-branch against the 4.6 pF of mirror gates, settles the rest in about 0.3 us. Two timers in ``bias``, each a flat 0.5 uA
+mirror gates down until a sense mirror sees about a fifth of the core's current, and the core settles the
+rest, within 1 % about 0.4 to 0.6 us after ``pd`` falls. Two timers in ``bias``, each a flat 0.5 uA
 charging a capacitor from power-down, drive ``settle`` (about 1.1 us at tt) and ``precharge`` (about 0.5 us).
 While ``settle`` is high a switch bypasses the 100 kohm resistor of each bias filter in ``vco_core``,
 ``cmfb`` and ``cm_dac``, so the filters follow the bias at once and keep their full filtering once running.
@@ -102,24 +102,24 @@ the logic's 256 cycles.
      - ``vtarget``, ``vset`` from settled at the first trim reading
    * - tt, 1.2 V, 27 C
      - 63
-     - 275 ns
-     - +0.024, +0.021 mV
+     - 238 ns
+     - +0.230, +0.245 mV
    * - ss, 1.14 V, 105 C
-     - 62
-     - 384 ns
-     - +0.012, +0.019 mV
+     - 63
+     - 366 ns
+     - +0.236, +0.261 mV
    * - ss, 1.14 V, -40 C (crossing)
      - 0 (not met)
-     - 352 ns
-     - -0.122, -0.121 mV
+     - 277 ns
+     - +0.196, +0.222 mV
    * - ff, 1.26 V, -40 C
      - 62
-     - 198 ns
-     - -0.021, -0.028 mV
+     - 159 ns
+     - +0.212, +0.227 mV
    * - ff, 1.26 V, 105 C (crossing)
      - 62
-     - 259 ns
-     - -0.018, -0.019 mV
+     - 248 ns
+     - +0.020, +0.022 mV
 
 At the slow-cold crossing the tank runs but the divide-by-2 does not divide, even when started from its
 operating point with ``pd`` low, so that case waits on the divider's re-size and stays open in

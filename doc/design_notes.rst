@@ -1499,27 +1499,33 @@ Precharge of cm_dac's sections (third attempt kept)
    at 400 ns (reference runs alone, scratch), because the mirrors' own current, still rising, set half of
    the level. Ten times the reference into a tenth of the loads, with 4/0.13 um switches, leaves ``vset``
    within 64 mV of its level at 400 ns over the corners and crossings and the references within 0.4 mV at the first
-   reading; on the extracted lcvco it gave 63, 47 and 62 edges at tt, ss and ff with the 160-cycle step.
+   reading; on the extracted lcvco, with the 15 uA core below, it gave 63, 47 and 62 edges at tt, ss and ff
+   with the 160-cycle step.
 
-Bias core at 15 uA a branch (kept)
-   The core's 5 uA settled ``pgate`` with a time constant near 150 ns at ss, so its widths went up three
+Bias core at 15 uA a branch (tried, not kept)
+   The core's 5 uA settles ``pgate`` with a time constant near 150 ns at ss, so its widths went up three
    times and ``XR1`` down to about a third (3 by 42.86 um, trimmed until the outputs matched the old
    operating point within 0.02 mV of ``vtarget`` at every corner and crossing). With the bias alone,
-   ``ib_cp`` came within 1 % 115 to 339 ns after ``pd`` fell against 401 to 618 ns. The core draws 20 uA
-   more.
+   ``ib_cp`` came within 1 % 115 to 339 ns after ``pd`` fell against 401 to 618 ns. In the clean-clone CI
+   run of commit f7c2402 (run V) the output path's pushing rose from 178.6, 849.6 and 132.1 ps/V to 186.4,
+   873.6 and 143.8 ps/V at tt, ss and ff and ``supply_dj`` from 3.84, 17.28 and 3.92 to 3.95, 17.76 and
+   3.93 ps, because the larger core hangs more of its drains' capacitance to ``vss`` on ``pgate``, which
+   then follows ``vdd`` less at 20 MHz. The core went back to 5 uA a branch.
 
 Start step of 256 cycles (kept)
-   At ss the tank reaches full swing about 0.7 us after ``pd`` falls, so with 160 cycles the count began
-   inside the window (47 edges). The logic's step is now 256 cycles (1.64 us) and counts over cycles 192
+   At ss the tank reaches full swing about 0.7 us after ``pd`` falls (with the 15 uA core), so with 160
+   cycles the count began inside the window (47 edges). The logic's step is now 256 cycles (1.64 us) and counts over cycles 192
    to 256, and the trim's first reading moves to 384 cycles (2.46 us). ``signoff sim`` of the startup
-   bench at each corner, extracted lcvco: 63, 62 and 62 edges at tt, ss and ff, 62 at fast-hot, the tank
-   at 0.4 V of swing 198 to 384 ns after ``pd`` falls, and the references within 0.122 mV. The logic bench
+   bench at each corner, extracted lcvco, with the 15 uA core: 63, 62 and 62 edges at tt, ss and ff, 62 at
+   fast-hot, the tank at 0.4 V of swing 198 to 384 ns after ``pd`` falls, and the references within
+   0.122 mV; with the core back at 5 uA a branch, 63, 63 and 62 at tt, ss and ff, 62 at fast-hot, the tank
+   at 0.4 V of swing 159 to 366 ns after ``pd`` falls, and the references within 0.261 mV. The logic bench
    then found its two listed misses of ``cold_start_short_windows`` passing, so they are no longer listed,
    and the ripple phases at which the half-LSB step keeps the farther code moved to 225, 270 and 315 deg.
    The cold start grows by 0.6 us.
 
 Slow-cold crossing (not met)
-   At ss transistors, 1.14 V and -40 C the tank runs 352 ns after ``pd`` falls at 1.3 V of swing and 0.51 V
+   At ss transistors, 1.14 V and -40 C the tank runs 277 ns after ``pd`` falls at 1.3 V of swing and 0.51 V
    of common mode, but the divide-by-2 gives no edge in the window. Started from its operating point with
    ``pd`` low and a current kick (scratch run of the bench's deck), it gave two ``fb_clk`` edges in 400 ns
    and then none, so the divider fails at that crossing whatever the start. It stays open in
