@@ -90,8 +90,8 @@ code 16 and ``vctrl`` at the preset's middle level, starts the tank from a seede
 1 uA rms, counts ``fb_clk`` edges in the start step's last 64 cycles and, in a run of the bias and
 ``cm_dac`` alone, reads ``vtarget`` and ``vset`` at the common-mode trim's first reading against their
 settled values. At ss and ff it also runs the crossing with the other temperature. The figures below come
-from ``signoff sim signoff/mobiq.toml startup`` at each corner on the extracted lcvco; the start step is
-the logic's 256 cycles.
+from the clean-clone CI run of commit 4d2f06d (run W, extracted lcvco); the start step is the logic's 256
+cycles.
 
 .. list-table::
    :header-rows: 1
@@ -744,8 +744,8 @@ beside it), and the other ports on Metal4 at the block's left and right edges.
      - no violation
      - clean-clone CI run of commit fdec204
    * - LVS, Magic and netgen
-     - 75 devices and 18 ports match
-     - clean-clone CI run of commit fdec204
+     - 76 devices and 19 ports match
+     - clean-clone CI run of commit 4d2f06d
    * - LVS, kit's KLayout deck on a flattened copy
      - netlists match
      - ``make lvs-klayout`` in the clean-clone CI run of commit fdec204

@@ -1538,3 +1538,12 @@ Bench choices
    their fronts and runs at ``reltol=3e-3``, which moved the tank's frequency from 5.21 to 5.09 GHz at tt
    (schematic lcvco) and left the count at 65 against 66 and the start at 222 ns, and halved the run. In
    the clean-clone CI run the bench's CPU time is recorded in the README.
+
+CI after this change
+   The clean-clone CI run of commit 4d2f06d (run W: empty HOME, eight cores, nothing else running) exited 0
+   in 2469 s with both configurations SIGNOFF OPEN and three of three faults caught, and used 248.7
+   CPU-minutes, of which the startup bench took 2781 s over the corners. It gave 63, 0 and 62 as
+   ``start_edges`` at tt, ss and ff (63 at ss itself, 0 at the slow-cold crossing), 238.4, 365.7 and
+   247.8 ns as ``start_running`` and 0.245, 0.261 and 0.227 mV as ``start_reference``, the figures of the
+   ``signoff sim`` runs above. The rows that ran before kept run T's figures to within their printed last
+   places but for those the README lists, among them the quadrature seeds' new draws.

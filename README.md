@@ -18,8 +18,12 @@ ref ──► pfd ──► cp ──► lf ──vctrl──► lcvco ───
 ```
 
 The control logic (`rtl/mobiq_ctrl.sv`) trims the common mode, searches the band, trims the loop gain,
-closes the loop and detects lock from the divider's slip count and the PFD's `late` flag. The divide-by-2
-has its own supply port `vdd_div` on `lcvco`, tied to `vdd` in `pll.spice` until the output rail is built.
+closes the loop and detects lock from the divider's slip count and the PFD's `late` flag. When it releases
+`pd`, the bias kicks its core, bypasses the bias filters of `vco_core`, `cmfb` and `cm_dac` for about 1 us
+(`settle`) and precharges `cm_dac`'s sections for about 0.5 us (`precharge`, `ib_pc`), so that the
+oscillator runs and the divider counts inside the 256-cycle start step (datasheet, "Start from
+power-down"). The divide-by-2 has its own supply port `vdd_div` on `lcvco`, tied to `vdd` in `pll.spice`
+until the output rail is built.
 
 ## Results
 
@@ -52,6 +56,9 @@ run (T), named below the tables.
 | Fit of that pushing: residual, second harmonic against the fundamental | | 0.115 ps, 1.89 % | 0.510 ps, 12.04 % | 0.085 ps, 1.04 % | extracted lcvco, model bench |
 | Phases' low level at the serializer's gates above vss, share of their rail (own row) | within 10 % | -1.17 % (-0.014 V) | 38.64 % (0.437 V) | -0.98 % (-0.012 V) | extracted lcvco, model bench, not met at ss |
 | Phases' high level below their rail, share of the rail (own row) | within 10 % | -1.87 % (1.213 V) | -1.37 % (1.157 V) | -1.40 % (1.268 V) | extracted lcvco, model bench |
+| fb_clk edges in the start step's last 64 cycles after power-down, fewest over the corner and its crossing (own row) | at least 56 | 63 | 0 (63 at ss, 0 at the slow-cold crossing) | 62 (62 at the fast-hot crossing) | extracted lcvco, startup bench (run W), not met at the slow-cold crossing |
+| Tank at 0.4 V of swing after pd falls, latest over the corner and its crossing (own row) | at most 400 ns | 238.4 ns | 365.7 ns | 247.8 ns | extracted lcvco, startup bench (run W) |
+| vtarget and vset at the trim's first reading from settled, largest over the corner and its crossing (own row) | at most 1 mV | 0.245 mV | 0.261 mV | 0.227 mV | schematic bias and cm_dac, startup bench (run W) |
 | Retiming slack of tspc16, -40 to 105 C (own row) | at least 50 ps | 87.7 ps | 92.1 ps | 64.4 ps | schematic, tspc16 bench |
 | Reference spur | at most -42 dBc at ss | | -87.6 dBc | | extracted lcvco, pump bench |
 | Zero-charge phase, worst over vctrl 0.3 to 0.9 V (own row) | within 10 ps | -9.16 ps | 8.79 ps | -13.19 ps | pump bench (its lock runs hold no lcvco), not met at ff |
@@ -159,7 +166,8 @@ run (J), with the plan's 1.2 nH coil, and the rest from the runs the design note
 Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons and best
 figures: among them VCO and output-path pushing (whose fix, a regulated rail, is the plan's second step
 and needs its own review), quadrature, the phases' low level at ss, the phase detector's gain and offset
-at ff, the slow nodes' DC reading, and the review's later steps (the floorplan, the pump's trimmed code,
+at ff, the slow nodes' DC reading, the start at the slow-cold crossing (ss transistors at -40 C), where
+the divide-by-2 does not divide even from its operating point, and the review's later steps (the floorplan, the pump's trimmed code,
 the order of the oscillator's and output path's steps, the quadrature budget's split, the output rail's
 load and the coil's budget).
 
@@ -204,6 +212,20 @@ same runs, took 431 s. A last clean-clone run on commit f1c0db3 (run U, nothing 
 deck text and figures are run T's to the printed digit, exited 0 in 2582 s and took 246.8 CPU-minutes,
 with the loop-gain bench at tt at 479 s and the pump bench at tt at 420 s against 305 s in run T. Whether other work ran on the machine during the run of
 06e46da is not recorded; runs Q, S and T had nothing else running.
+
+Run W is the clean-clone run of commit 4d2f06d (empty HOME, eight cores, nothing else running), after
+the start from power-down was mended. It exited 0 in 2469 s (41.2 minutes) and used 248.7 CPU-minutes
+(14815 s user and 105 s system time), with a largest process of 0.76 GB, both configurations SIGNOFF OPEN
+and three of three faults caught. The startup bench, new in it, took 646, 597 and 662 s of wall time and
+568, 1041 and 1172 s of CPU at tt, ss and ff (five start runs). Its rows are in the table above; the
+other rows kept run T's figures within the printed digits' last places, except these (run T, then run W):
+quadrature 0.98 to 14.22 deg, then 5.57 to 11.21 deg with a spacings' standard deviation of 5.55 deg,
+since the added devices changed the seeds' mismatch draws; the bias's drift at ff 2.71, then 3.06 %; the
+model's agreement at ff 6.39, then 6.21 %; the cold start 89.27, then 89.88 us with the longer start step;
+the flow's setup and hold slack 0.470 and 0.071 ns, then 0.484 and 0.068 ns; and the logic bench's listed
+misses 12, then 10. `doc/spec_table.rst` holds run W's figures for every row. A run of commit f7c2402
+(run V), whose bias core ran at 15 uA a branch, took 280.8 CPU-minutes in 2791 s; its output-path pushing
+rose 4 to 9 % (design notes, "First start after power-down").
 
 Each bench's wall and CPU time in run T's spec check, as it printed them (`python3 doc/bench_times.py
 build/signoff/mobiq build/signoff/lcvco`; the vco bench is a plain deck, whose wall time is read from its
