@@ -32,7 +32,7 @@ its schematic; "extracted lcvco" in the source column marks them, and model rows
 Signoff's own table calls these figures "on the schematic", since the other cells are schematics. The
 coil is 1.08 nH (the plan's 1.2 nH with the extracted tank left the highest band under 5.10 GHz; design
 notes, "Band plan on the extracted lcvco"). Random jitter is always an estimate. Every figure comes from
-run (T), named below the tables.
+run (T), named below the tables, except the start rows, which name run W.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
