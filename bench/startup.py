@@ -8,7 +8,6 @@ temperature (slow and cold, fast and hot) and prints the worse of the two.
 """
 
 import argparse
-import os
 import re
 import sys
 import time
@@ -22,10 +21,9 @@ from bench import measure, ngspice
 FREF = 156.25e6
 STEP = 20e-12
 
-# the logic's start step (rtl/mobiq_ctrl.sv): 160 cycles, edges counted over the last 64
+# the logic's start step (rtl/mobiq_ctrl.sv), edges counted over its last 64 cycles
 START_CYCLES = 256
 COUNT_CYCLES = 64
-MIN_EDGES = 32
 # the first common-mode decision is read 128 cycles (the settled default) after the step ends
 FIRST_READ_CYCLES = START_CYCLES + 128
 
@@ -97,7 +95,7 @@ def common(corner, header, name, clocked=True):
 
 
 def start_deck(corner, header, name):
-    """The clockgen with tspc16 on div_in and the serializer's gates on the phases."""
+    """The oscillator, the feedback buffer with tspc16 on div_in, and the other buffers' fronts on the divider."""
     vdd = corner.vdd
     stop = RELEASE + START_CYCLES / FREF
     lines = common(corner, header, name)
