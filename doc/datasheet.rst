@@ -90,8 +90,8 @@ code 16 and ``vctrl`` at the preset's middle level, starts the tank from a seede
 1 uA rms, counts ``fb_clk`` edges in the start step's last 64 cycles and, in a run of the bias and
 ``cm_dac`` alone, reads ``vtarget`` and ``vset`` at the common-mode trim's first reading against their
 settled values. At ss and ff it also runs the crossing with the other temperature. The figures below come
-from the clean-clone CI run of commit 4d2f06d (run W, extracted lcvco); the start step is the logic's 256
-cycles.
+from the clean-clone CI run of commit 4d2f06d (run W), the edges and the start on the extracted lcvco and
+the references from the bias and cm_dac schematics alone; the start step is the logic's 256 cycles.
 
 .. list-table::
    :header-rows: 1

@@ -1477,8 +1477,8 @@ Cause
 
 Kick (kept)
    The kick now pulls ``pgate`` to ``vss`` until a sense mirror of half the core (2.5 uA) beats a
-   0.15/40 um sink, about a fifth of the core's current at every corner. With the bias alone on 10 kohm
-   loads (scratch runs), ``ib_cp`` came within 1 % 376 to 549 ns after ``pd`` fell against 735 to 1098 ns
+   0.15/40 um sink, about a fifth of the core's current at every corner. With the bias schematic alone on
+   10 kohm loads (scratch runs), ``ib_cp`` came within 1 % 376 to 549 ns after ``pd`` fell against 735 to 1098 ns
    with the old kick. A 0.15/20 um sink held the kick on at ff (``ib_cp`` 44 % high for good) and a
    0.15/30 um one 6 % high, so the longer sink is kept.
 
@@ -1496,7 +1496,7 @@ Precharge of cm_dac's sections (third attempt kept)
    second, shorter timer ``precharge`` was high left ``vset`` up to 127 mV low at 400 ns at ss and slow-cold, since the 52 kohm
    loads and 6 kohm switches divided it, and gave 10 edges at ss (extracted lcvco). Four times the reference
    from short mirrors of ``pgate`` and ``xctat`` into a quarter of the loads left ``vset`` 70 to 140 mV low
-   at 400 ns (reference runs alone, scratch), because the mirrors' own current, still rising, set half of
+   at 400 ns (the bench's reference run alone, schematic, scratch), because the mirrors' own current, still rising, set half of
    the level. Ten times the reference into a tenth of the loads, with 4/0.13 um switches, leaves ``vset``
    within 64 mV of its level at 400 ns over the corners and crossings and the references within 0.4 mV at the first
    reading; on the extracted lcvco, with the 15 uA core below, it gave 63, 47 and 62 edges at tt, ss and ff
@@ -1505,7 +1505,7 @@ Precharge of cm_dac's sections (third attempt kept)
 Bias core at 15 uA a branch (tried, not kept)
    The core's 5 uA settles ``pgate`` with a time constant near 150 ns at ss, so its widths went up three
    times and ``XR1`` down to about a third (3 by 42.86 um, trimmed until the outputs matched the old
-   operating point within 0.02 mV of ``vtarget`` at every corner and crossing). With the bias alone,
+   operating point within 0.02 mV of ``vtarget`` at every corner and crossing). With the bias schematic alone,
    ``ib_cp`` came within 1 % 115 to 339 ns after ``pd`` fell against 401 to 618 ns. In the clean-clone CI
    run of commit f7c2402 (run V) the output path's pushing rose from 178.6, 849.6 and 132.1 ps/V to 186.4,
    873.6 and 143.8 ps/V at tt, ss and ff and ``supply_dj`` from 3.84, 17.28 and 3.92 to 3.95, 17.76 and
@@ -1537,7 +1537,12 @@ Bench choices
    556.62 mV mean at 10 ps), a numerical effect. The start deck takes the output and dummy buffers by
    their fronts and runs at ``reltol=3e-3``, which moved the tank's frequency from 5.21 to 5.09 GHz at tt
    (schematic lcvco) and left the count at 65 against 66 and the start at 222 ns, and halved the run. In
-   the clean-clone CI run the bench's CPU time is recorded in the README.
+   the clean-clone CI run the bench's CPU time is recorded in the README. Two faults of the bench's first
+   drafts: an operating point with ``pd`` high failed (timestep too small on ``ib_buf4`` and
+   ``xbias.ngate``, every bias output floating), so the deck ramps the supply with ``pd`` high from an
+   all-zero start; and the noise source's times, written to four digits, repeated from 1 us on (ngspice
+   warned of non-increasing PWL points), so they are written as whole picoseconds and a unit test checks
+   their order.
 
 CI after this change
    The clean-clone CI run of commit 4d2f06d (run W: empty HOME, eight cores, nothing else running) exited 0
