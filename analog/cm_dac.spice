@@ -49,6 +49,25 @@ XSW2 sum c2 s2 vss sg13_lv_nmos w=0.5u l=0.13u $ drop under 10 mv
 XSW3 sum c3 s3 vss sg13_lv_nmos w=1u l=0.13u $ drop under 10 mv
 XSW4 sum c4 s4 vss sg13_lv_nmos w=2u l=0.13u $ drop under 10 mv
 
+* steering: an unselected unit's current goes to vdd through a switch like its own, so its sink stays
+* saturated; sinks switched off into triode and back moved ibf, which every reference mirror shares,
+* and a trim step left vtarget 2.5 to 9.7 mv off at its reading 128 cycles later at ss
+XID0 cb0 c0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ least inverter, drives one switch gate
+XIP0 cb0 c0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ least inverter, drives one switch gate
+XID1 cb1 c1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ least inverter, drives one switch gate
+XIP1 cb1 c1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ least inverter, drives one switch gate
+XID2 cb2 c2 vss vss sg13_lv_nmos w=0.5u l=0.13u $ least inverter, drives one switch gate
+XIP2 cb2 c2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ least inverter, drives one switch gate
+XID3 cb3 c3 vss vss sg13_lv_nmos w=0.5u l=0.13u $ least inverter, drives one switch gate
+XIP3 cb3 c3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ least inverter, drives one switch gate
+XID4 cb4 c4 vss vss sg13_lv_nmos w=0.5u l=0.13u $ least inverter, drives one switch gate
+XIP4 cb4 c4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ least inverter, drives one switch gate
+XSD0 vdd cb0 s0 vss sg13_lv_nmos w=0.5u l=0.13u $ as xsw0, steers the unit to vdd when unselected
+XSD1 vdd cb1 s1 vss sg13_lv_nmos w=0.5u l=0.13u $ as xsw1, steers the unit to vdd when unselected
+XSD2 vdd cb2 s2 vss sg13_lv_nmos w=0.5u l=0.13u $ as xsw2, steers the unit to vdd when unselected
+XSD3 vdd cb3 s3 vss sg13_lv_nmos w=1u l=0.13u $ as xsw3, steers the unit to vdd when unselected
+XSD4 vdd cb4 s4 vss sg13_lv_nmos w=2u l=0.13u $ as xsw4, steers the unit to vdd when unselected
+
 * offset units move the code range; the cmfb bench gives the offset to centre
 XMOFF sum ibf vss vss sg13_lv_nmos w=6u l=8u ng=12 $ 12 units, trim near code 17 at tt and ss
 

@@ -24,12 +24,13 @@ STEP = 20e-12
 # the logic's start step (rtl/mobiq_ctrl.sv), edges counted over its last 64 cycles
 START_CYCLES = 256
 COUNT_CYCLES = 64
-# the first common-mode decision is read 128 cycles (the settled default) after the step ends
-FIRST_READ_CYCLES = START_CYCLES + 128
+# the trim then sets code 16 and reads the comparator two step waits (2 x 128 cycles, the default) later
+TRIM_CODE = 16
+FIRST_READ_CYCLES = START_CYCLES + 2 * 128
 
-# codes at the start request: band 3, cm code 16, preset at sel_mid
+# codes at the start request: band 3, the top cm code (the logic's CM_START), preset at sel_mid
 BAND = 3
-CM_CODE = 16
+CM_CODE = 31
 PRESET_MID = 0.526
 
 # the supply ramps with pd high, which is released once the power-down state has settled
@@ -67,8 +68,16 @@ def header_text(corner, temp=None):
     return pattern.sub(f".temp {temp}", text)
 
 
-def levels(prefix, value, width, vdd):
-    return [f"v{prefix}{bit} {prefix}{bit} 0 pwl(0 0 {RAMP} {vdd if (value >> bit) & 1 else 0})" for bit in range(width)]
+def levels(prefix, value, width, vdd, then=None, when=None):
+    """Code bits as sources that rise with the supply to value and, if then is given, step to then at when."""
+    lines = []
+    for bit in range(width):
+        level = vdd if (value >> bit) & 1 else 0
+        points = f"0 0 {RAMP} {level}"
+        if then is not None:
+            points += f" {when} {level} {when + EDGE} {vdd if (then >> bit) & 1 else 0}"
+        lines.append(f"v{prefix}{bit} {prefix}{bit} 0 pwl({points})")
+    return lines
 
 
 def noise_source(stop, seed=SEED):
@@ -80,8 +89,12 @@ def noise_source(stop, seed=SEED):
     return f"inoise xosc.tank_p xosc.tank_n pwl({points})"
 
 
-def common(corner, header, name, clocked=True):
+def common(corner, header, name, clocked=True, trim=False):
+    """The supply, pd, bias, reference clock and cm code; with trim the code steps to the trim's first
+    trial as the start step ends."""
     vdd = corner.vdd
+    codes = (levels("c", CM_CODE, 5, vdd, TRIM_CODE, RELEASE + START_CYCLES / FREF) if trim
+             else levels("c", CM_CODE, 5, vdd))
     high = vdd if clocked else 0
     includes = corner.includes().replace(str(Path(corner.header).resolve()), str(header))
     return [f"start from power-down {name}", includes,
@@ -91,7 +104,7 @@ def common(corner, header, name, clocked=True):
             "rcp ib_cp 0 10k", "rpre ib_pre 0 10k",
             f"vref refsrc 0 pulse(0 {high} {RELEASE + 0.5 / FREF} 20p 20p {0.5 / FREF - 20e-12} {1 / FREF})",
             "rref refsrc ref 100",
-            *levels("c", CM_CODE, 5, vdd)]
+            *codes]
 
 
 def start_deck(corner, header, name):
@@ -125,12 +138,13 @@ def start_deck(corner, header, name):
 
 
 def reference_deck(corner, header, name):
-    """The bias and the common-mode DAC with the amplifier's and comparator's inputs on their outputs.
+    """The bias and the common-mode DAC with the amplifier's and comparator's inputs on their outputs, the
+    code stepping from the start code to the trim's first trial as the start step ends.
 
     The comparator is not clocked: its kickback ripples vtarget by about 15 mV at tt and averages out
     only at a step of a few picoseconds, which a run this long can't afford.
     """
-    lines = common(corner, header, name, clocked=False)
+    lines = common(corner, header, name, clocked=False, trim=True)
     lines += ["xdac vdd 0 ib_dac c0 c1 c2 c3 c4 vset vtarget settle precharge ib_pc cm_dac",
               "xcmfb vdd 0 ib_amp vset vset vctl settle cmfb",
               "xcmp vdd 0 ref vtarget vtarget cm_hi cm_cmp",

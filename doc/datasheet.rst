@@ -44,12 +44,12 @@ pump off. The cycle counts are the register defaults.
      - Action
      - Reference cycles
    * - start (S_START)
-     - ``pd`` released, bias and oscillator start with the bias filters bypassed, pump off; a time-out unless
-       32 ``fb_clk`` edges arrive in its last 64 cycles
+     - ``pd`` released at the top cm code (31), bias and oscillator start with the bias filters bypassed,
+       pump off; a time-out unless 32 ``fb_clk`` edges arrive in its last 64 cycles
      - 256 (1.64 us)
    * - common-mode trim (S_CM)
-     - 5-step successive approximation of the cm code on ``cm_hi`` at band 3
-     - 128 a step
+     - 5-step successive approximation of the cm code on ``cm_hi`` at band 3, from code 16
+     - 256 for the first step, 128 a step after
    * - preset (S_PRESET)
      - ``vctrl`` preset to ``sel_mid`` settles onto the filter
      - 1024
@@ -60,7 +60,7 @@ pump off. The cycle counts are the register defaults.
    * - common-mode trim in the band (S_FINE, S_CM, S_CM_HALF, S_CM_CONFIRM)
      - the cm trim again in the chosen band, then the half-LSB step, then the kept code confirmed at the
        code below (at least five of eight reads low) and the code above (at least five of eight high)
-     - 128 a step, 18 for the half step, 136 a neighbour
+     - 256 for the first step, 128 a step after, 18 for the half step, 136 a neighbour
    * - loop-gain trim (S_GAIN, S_GAIN_COUNT, S_GAIN_PICK)
      - counts at ``sel_lo`` and ``sel_hi``, each after the preset's settling, and the ``icp`` code by the
        (code + 10) rule
@@ -82,16 +82,26 @@ charging a capacitor from power-down, drive ``settle`` (about 1.1 us at tt) and 
 While ``settle`` is high a switch bypasses the 100 kohm resistor of each bias filter in ``vco_core``,
 ``cmfb`` and ``cm_dac``, so the filters follow the bias at once and keep their full filtering once running.
 While ``precharge`` is high ``ib_pc`` carries ten times ``cm_dac``'s reference into a tenth of its sections'
-loads, so ``vtarget`` and ``vset`` sit near their code-16 levels before the 80-unit mirrors have charged.
-Both signals are low in every running deck, where none of these devices conducts.
+loads, so ``vtarget`` and ``vset`` sit near their code-16 levels before the 80-unit mirrors have charged;
+``vset`` then rises to the start code's level inside the step. Both signals are low in every running deck,
+where none of these devices conducts.
+
+The start runs at the top cm code because the DC-coupled divide-by-2 takes the tank's common mode as its
+clock pairs' gate level: at code 16 that level sits 60 mV under ``vtarget`` at ss and -40 C, and the
+divider does not divide there, while at code 31 it sits above ``vtarget``, or 2 mV under it at that
+crossing, until the trim moves it. The trim then starts from code 16, and its first reading waits two step
+waits, since that move can be twice a trial's largest. ``cm_dac`` steers each unselected unit to ``vdd``,
+so that a code step leaves ``vtarget`` within 0.33 mV at the next reading, where switching the units off
+left it 2.5 to 9.7 mV off at ss (scratch runs of the bench's reference deck, schematic).
 
 The startup bench (``bench/startup.py``) ramps the supply with ``pd`` high, releases ``pd`` with band 3, cm
-code 16 and ``vctrl`` at the preset's middle level, starts the tank from a seeded white noise current of
+code 31 and ``vctrl`` at the preset's middle level, starts the tank from a seeded white noise current of
 1 uA rms, counts ``fb_clk`` edges in the start step's last 64 cycles and, in a run of the bias and
-``cm_dac`` alone, reads ``vtarget`` and ``vset`` at the common-mode trim's first reading against their
-settled values. At ss and ff it also runs the crossing with the other temperature. The figures below come
-from the clean-clone CI run of commit 4d2f06d (run W), the edges and the start on the extracted lcvco and
-the references from the bias and cm_dac schematics alone; the start step is the logic's 256 cycles.
+``cm_dac`` alone with the code stepping to 16 as the start step ends, reads ``vtarget`` and ``vset`` at the
+common-mode trim's first reading, 512 cycles after ``pd`` falls, against their settled values. At ss and ff it also runs the crossing with the other temperature. The
+figures below come from ``signoff sim`` of the startup bench at each corner on this design, the edges and
+the start on the extracted lcvco and the references from the bias and cm_dac schematics alone; the start
+step is the logic's 256 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -103,27 +113,27 @@ the references from the bias and cm_dac schematics alone; the start step is the 
    * - tt, 1.2 V, 27 C
      - 63
      - 238 ns
-     - +0.230, +0.245 mV
+     - +0.033, +0.035 mV
    * - ss, 1.14 V, 105 C
-     - 63
+     - 64
      - 366 ns
-     - +0.236, +0.261 mV
+     - +0.079, +0.103 mV
    * - ss, 1.14 V, -40 C (crossing)
-     - 0 (not met)
-     - 277 ns
-     - +0.196, +0.222 mV
+     - 64
+     - 278 ns
+     - +0.029, +0.058 mV
    * - ff, 1.26 V, -40 C
      - 62
      - 159 ns
-     - +0.212, +0.227 mV
+     - +0.057, +0.060 mV
    * - ff, 1.26 V, 105 C (crossing)
-     - 62
+     - 61
      - 248 ns
-     - +0.020, +0.022 mV
+     - -0.006, -0.006 mV
 
-At the slow-cold crossing the tank runs but the divide-by-2 does not divide, even when started from its
-operating point with ``pd`` low, so that case waits on the divider's re-size and stays open in
-``signoff/pending``.
+At the slow-cold crossing the sensed common mode at code 31 stays 2 mV under ``vtarget`` (scratch run of the
+bench's deck), so the trim's search there may end at the top code and set ``cm_fail``; that is open in
+``signoff/pending`` (``cm-range-slow-cold``).
 
 Specification
 -------------
@@ -323,7 +333,7 @@ buffers' fronts (bias, pre-amplifier and AC coupling) as the divider's load, on 
      - 0.23 MHz
 
 ``vtarget`` and ``vset`` are the bias's temperature-flat current through rppd to ``vss``, each filtered by
-two RC sections, and ``vset`` rises 5.2 mV a code. The cmfb bench senses the oscillating tank at codes 0, 8,
+two RC sections, and ``vset`` rises 5.2 mV a code; an unselected code unit is steered to ``vdd``. The cmfb bench senses the oscillating tank at codes 0, 8,
 16, 24 and 31, then runs the logic's trim search through the comparator. On the extracted lcvco the sensed
 common mode rises at least 0.82, 0.55 and 0.93 of the ``vset`` step at tt, ss and ff, and the trim leaves
 10.5, 8.3 and 17.9 mV from ``vtarget`` at codes 17, 19 and 15, most of it the comparator's systematic
@@ -480,7 +490,7 @@ Control logic
 
 ``rtl/mobiq_ctrl.sv`` runs on ``clk_ref`` with an asynchronous active-low reset. A Gray-coded count of
 ``fb_clk`` crosses into that domain through a two-stage synchroniser. After reset and a 256-cycle (1.64 us)
-bias and VCO start it trims the common mode at band 3, searches the band with ``vctrl`` at ``sel_mid``, trims the common
+bias and VCO start at the top cm code it trims the common mode at band 3, searches the band with ``vctrl`` at ``sel_mid``, trims the common
 mode again in the chosen band, trims the loop gain, closes the loop and watches lock. Each step has a
 watchdog and a fail flag.
 
@@ -576,8 +586,9 @@ watchdog and a fail flag.
      - ID
      - 0x51
 
-The common-mode trim is a 5-step successive approximation on ``cm_hi``, each step waiting 128 reference
-cycles, five time constants of the ``vset`` filter. In the chosen band it runs again and ends with a
+The common-mode trim is a 5-step successive approximation on ``cm_hi`` from code 16, each step waiting 128
+reference cycles, five time constants of the ``vset`` filter, and the first step 256, since the move to code
+16 from the start code or from the last trim can be twice a trial's largest. In the chosen band it runs again and ends with a
 half-LSB step, read 18 cycles after moving between the two nearest codes. The kept code is then confirmed:
 the comparator is read on eight reference edges at the code below, once that code has settled, and at
 least five reads must be low, then likewise at the code above, where at least five must be high. A

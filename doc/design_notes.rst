@@ -1524,15 +1524,61 @@ Start step of 256 cycles (kept)
    and the ripple phases at which the half-LSB step keeps the farther code moved to 225, 270 and 315 deg.
    The cold start grows by 0.6 us.
 
-Slow-cold crossing (not met)
-   At ss transistors, 1.14 V and -40 C the tank runs 277 ns after ``pd`` falls at 1.3 V of swing and 0.51 V
-   of common mode, but the divide-by-2 gives no edge in the window. Started from its operating point with
-   ``pd`` low and a current kick (scratch run of the bench's deck), it gave two ``fb_clk`` edges in 400 ns
-   and then none, so the divider fails at that crossing whatever the start. It stays open in
-   ``signoff/pending`` for the divider's re-size.
+Slow-cold crossing: the divider at code 16
+   At ss transistors, 1.14 V and -40 C the tank ran 277 ns after ``pd`` fell at 1.3 V of swing, but the
+   divide-by-2 gave no edge in the window; started from its operating point with ``pd`` low and a current
+   kick (scratch run of the bench's deck), it gave two ``fb_clk`` edges in 400 ns and then none. Over the
+   window the tank's common mode at code 16 sat 60 mV under ``vtarget`` there (0.508 against 0.568 V),
+   14 and 24 mV under it at tt and ss, and 6 and 35 mV over it at ff and fast-hot (the startup bench's start
+   runs before this change, ``signoff sim`` at each corner, extracted lcvco). The divider's clock pairs take
+   the tank's common mode as their gate level and their tails sit in deep triode, so with cold slow
+   transistors they conduct too little: its outputs swung 80 mV against 0.28 V at ss (scratch runs of the
+   bench's deck to 0.75 us). The trim moves the common mode to ``vtarget`` only after the start step, so the
+   code set at the start request decides the count.
+
+Start code (three attempts, the third kept)
+   The crossing's start deck with the code held from the start request (scratch runs, extracted lcvco):
+   code 24 left the common mode at 0.497 V from 0.6 to 0.75 us with no ``fb_clk`` edge; code 28 brought it to
+   0.556 V from 1.1 us and gave 50 edges in the window (12 to 13 per 100 ns against 15.6); code 31 brought it
+   to 0.564 to 0.566 V and gave 63. With code 31 the decks of tt, ss, ff and fast-hot gave 63, 64, 62 and 61
+   edges with the tank at 0.4 V of swing at the same times as at code 16 (scratch runs of the bench's decks).
+   The logic now sets the top code (``CM_START``) at the start request, and the trim starts its search from
+   16 as before. ``cm_dac``'s precharge still brings ``vset`` near its code-16 level; a precharge to code
+   31's (``XRP1`` 5 um, 1.35 kohm) left ``vset`` at the precharge's end only 10 mV nearer at the crossing
+   (0.622 against 0.612 V, 0.703 V settled; reference runs, schematic, scratch) and was not kept.
+
+The code's step at the trim's start (kept)
+   The move from code 31 to 16 as the start step ends left ``vtarget`` 8.8 to 10.5 mV low at the trim's
+   first reading 128 cycles later over the corners and crossings, and still moving 0.12 to 0.36 mV over the
+   run's last microsecond (the bench's reference run with the code step, schematic, scratch). ``ibf``, which
+   every reference mirror in ``cm_dac`` shares, dipped 3.4 mV at ss as four sinks were switched off. The
+   trim's own steps did the same at ss: 16 to 24 left ``vtarget`` 5.6 mV high at the reading, 24 to 20
+   2.5 mV low. Each unit is now steered to ``vdd`` through a switch like its own when unselected, so its sink
+   stays saturated: the same steps then left ``vtarget`` within 0.33 mV, and the settled levels of
+   ``vtarget`` and ``vset`` at ss and at the crossing moved under 0.1 mV. ``vset`` itself, moving 78 mV through its two sections, was
+   still 0.18 to 1.26 mV off after 128 cycles, so the first reading after the code moves to 16, which can be
+   twice a trial's largest move, now waits two step waits (256 cycles), at the start and in the band alike;
+   both then read within 0.11 mV (scratch). In the logic bench (``signoff sim``, RTL and cycle plant) the
+   cold start grows by 1.64 us to 91.52 us, and the half-LSB step under 2 mV of ripple at ss keeps the
+   farther code at 0 and 315 deg of ripple phase, where it did at 225, 270 and 315 deg (9 listed misses
+   against 10).
+
+Trim range at the crossing (open)
+   At code 31 the crossing's sensed common mode stayed 2 mV under ``vtarget`` (0.566 against 0.568 V, start
+   deck, scratch), before the comparator's own offset, so the trim's search there may end at the top code
+   and set ``cm_fail``; no run of the trim at the crossing was made. The code range was set for the corners,
+   where the loop bench's trim picks codes 15 to 22. It stays open in ``signoff/pending``.
+
+Start after these changes
+   ``signoff sim`` of the startup bench at each corner, extracted lcvco, with the start code, the steering
+   and the longer first reading: 63, 64 and 61 edges at tt, ss and ff (64 at the slow-cold crossing, 62 at
+   ff itself and 61 at the fast-hot crossing), the tank at 0.4 V of swing 159 to 366 ns after ``pd`` falls
+   as before, and ``vtarget`` and ``vset`` within 0.103 mV of settled at the trim's first reading, now 512
+   cycles after ``pd`` falls (schematic bias and cm_dac).
 
 Bench choices
-   The references' run holds the comparator's clock low: clocked at a 1 ns step, its kickback shifted
+   The references' run steps the code from 31 to 16 as the start step ends, as the logic does, and holds
+   the comparator's clock low: clocked at a 1 ns step, its kickback shifted
    ``vtarget``'s settled value by 16 mV at tt (556.6 mV from the operating point, 541.98 mV clocked at 1 ns,
    556.62 mV mean at 10 ps), a numerical effect. The start deck takes the output and dummy buffers by
    their fronts and runs at ``reltol=3e-3``, which moved the tank's frequency from 5.21 to 5.09 GHz at tt

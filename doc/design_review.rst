@@ -376,9 +376,11 @@ nothing; run Q is the clean-clone CI run of commit e29095d, and run T the README
    * - ER8
      - The first start after power-down timed out at every corner.
      - high
-     - Kick, bypassed bias filters, cm_dac precharge, a 256-cycle start step.
+     - Kick, bypassed bias filters, cm_dac precharge, a 256-cycle start step at the top cm code, steered
+       cm_dac units.
      - Startup bench: start_edges, start_running, start_reference.
-     - Open only at the slow-cold crossing, where the divider fails.
+     - Closed at every corner and crossing; the trim's range at the slow-cold crossing is open
+       (``cm-range-slow-cold``).
    * - SR1
      - The tank's common mode reaches the divider's clock, so an output path closed before the
        oscillator's step would be closed against values that step sets.

@@ -41,6 +41,10 @@ module mobiq_ctrl (
   localparam int START_MIN_EDGES = 32;   // divider edges seen in the last 64 start cycles
   localparam int GUARD_CYCLES   = 16;    // band or preset change to first count
   localparam int BAND_START     = 3;
+  // the start step runs at the top cm code: the tank's common mode then sits above the trim's target,
+  // or 2 mV under it at ss and -40 C, where the DC-coupled divide-by-2 conducts; at code 16 it sits
+  // 60 mV under it there, and the divider does not divide
+  localparam int CM_START       = 31;
   localparam int LOCK_TIMEOUT   = 256;   // windows without lock before the time-out flag
   // twice the longest step that the largest window fields allow
   localparam int STEP_TIMEOUT   = 16383;
@@ -286,7 +290,7 @@ module mobiq_ctrl (
         gain_fail <= 1'b0;
         timeout   <= 1'b0;
         band      <= band_manual ? band_reg : 3'(BAND_START);
-        cm_code   <= cm_manual ? cmcode_reg[4:0] : 5'd16;
+        cm_code   <= cm_manual ? cmcode_reg[4:0] : 5'(CM_START);
         icp       <= icp_reg[3:0];
         {sel_lo, sel_mid, sel_hi} <= 3'b010;
       end else if (!enable) begin
@@ -322,6 +326,8 @@ module mobiq_ctrl (
               end else if (cm_manual) begin
                 state <= S_PRESET;
               end else begin
+                // the move to code 16 can be twice a trial's largest, so its first reading waits twice
+                timer     <= 14'd0 - settled;
                 cm_fine   <= 1'b0;
                 bit_index <= 3'd4;
                 cm_code   <= 5'd16;
@@ -459,6 +465,7 @@ module mobiq_ctrl (
             if (cm_manual) begin
               state <= S_GAIN;
             end else begin
+              timer     <= 14'd0 - settled;  // first reading after two step waits, as after the start
               cm_fine   <= 1'b1;
               bit_index <= 3'd4;
               cm_code   <= 5'd16;

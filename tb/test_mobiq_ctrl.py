@@ -127,6 +127,40 @@ async def cold_start_ff(dut):
     await cold_start(dut, "ff")
 
 
+def runs(values):
+    """(value, length) of each run of equal values, in order."""
+    found = []
+    for value in values:
+        if found and found[-1][0] == value:
+            found[-1][1] += 1
+        else:
+            found.append([value, 1])
+    return [tuple(run) for run in found]
+
+
+@cocotb.test()
+async def start_step_codes(dut):
+    """The start step at the top cm code, then the trim from 16 with its first reading after two waits."""
+    case_name = "start_step_codes"
+    harness = Harness(dut, load_case("tt"))
+    await harness.reset()
+    trace = []
+    harness.watchers.append(lambda h: trace.append((h.controls.pd, h.controls.cm_code)))
+    await harness.write(CTRL, ENABLE | START)
+    await harness.run(800)
+    codes = runs([code for pd, code in trace if pd == 0])
+    TALLY.check(case_name, "pd falls", len(codes) >= 3, f"code runs {codes[:4]}")
+    if len(codes) >= 3:
+        (first, first_cycles), (trial, trial_cycles), (_, second_cycles) = codes[:3]
+        TALLY.check(case_name, "start step at code 31 for 256 cycles", first == 31 and abs(first_cycles - 256) <= 1,
+                    f"code {first} for {first_cycles} cycles")
+        TALLY.check(case_name, "first trial at code 16 for two step waits", trial == 16 and abs(trial_cycles - 256) <= 1,
+                    f"code {trial} for {trial_cycles} cycles")
+        TALLY.check(case_name, "next trial for one step wait", abs(second_cycles - 128) <= 1,
+                    f"{second_cycles} cycles")
+    finish(case_name)
+
+
 @cocotb.test()
 async def cm_trim_offsets(dut):
     """Comparator thresholds moved in fractions of a code, so the half-LSB step rounds both ways."""

@@ -191,3 +191,19 @@ def test_noise_source_is_seeded_white_and_in_time_order():
     assert times[-1] >= 1.2e-6
     assert np.sqrt(np.mean(values ** 2)) == pytest.approx(startup.NOISE_RMS, rel=0.05)
     assert abs(np.mean(values)) < 0.05 * startup.NOISE_RMS
+
+
+def test_code_bits_step_from_the_start_code_to_the_trial():
+    lines = startup.levels("c", 31, 5, VDD, 16, 1e-6)
+    assert [line.split()[0] for line in lines] == ["vc0", "vc1", "vc2", "vc3", "vc4"]
+    for bit, line in enumerate(lines):
+        points = [float(token) for token in line[line.index("pwl(") + 4:-1].split()]
+        times, values = points[0::2], points[1::2]
+        assert times == [0, startup.RAMP, 1e-6, 1e-6 + startup.EDGE]
+        assert values == ([0, VDD, VDD, VDD] if bit == 4 else [0, VDD, VDD, 0])
+
+
+def test_code_bits_without_a_step_hold_the_code():
+    lines = startup.levels("c", 5, 3, VDD)
+    assert lines == [f"vc0 c0 0 pwl(0 0 {startup.RAMP} {VDD})", f"vc1 c1 0 pwl(0 0 {startup.RAMP} 0)",
+                     f"vc2 c2 0 pwl(0 0 {startup.RAMP} {VDD})"]

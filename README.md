@@ -21,8 +21,9 @@ The control logic (`rtl/mobiq_ctrl.sv`) trims the common mode, searches the band
 closes the loop and detects lock from the divider's slip count and the PFD's `late` flag. When it releases
 `pd`, the bias kicks its core, bypasses the bias filters of `vco_core`, `cmfb` and `cm_dac` for about 1 us
 (`settle`) and precharges `cm_dac`'s sections for about 0.5 us (`precharge`, `ib_pc`), so that the
-oscillator runs and the divider counts inside the 256-cycle start step (datasheet, "Start from
-power-down"). The divide-by-2 has its own supply port `vdd_div` on `lcvco`, tied to `vdd` in `pll.spice`
+oscillator runs and the divider counts inside the 256-cycle start step, which runs at the top cm code so
+that the DC-coupled divide-by-2 has its clock's common mode at every corner and crossing (datasheet, "Start
+from power-down"). The divide-by-2 has its own supply port `vdd_div` on `lcvco`, tied to `vdd` in `pll.spice`
 until the output rail is built.
 
 ## Results
@@ -166,8 +167,8 @@ run (J), with the plan's 1.2 nH coil, and the rest from the runs the design note
 Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons and best
 figures: among them VCO and output-path pushing (whose fix, a regulated rail, is the plan's second step
 and needs its own review), quadrature, the phases' low level at ss, the phase detector's gain and offset
-at ff, the slow nodes' DC reading, the start at the slow-cold crossing (ss transistors at -40 C), where
-the divide-by-2 does not divide even from its operating point, and the review's later steps (the floorplan, the pump's trimmed code,
+at ff, the slow nodes' DC reading, the common-mode trim's range at the slow-cold crossing (ss transistors
+at -40 C), and the review's later steps (the floorplan, the pump's trimmed code,
 the order of the oscillator's and output path's steps, the quadrature budget's split, the output rail's
 load and the coil's budget).
 
