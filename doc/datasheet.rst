@@ -99,9 +99,9 @@ code 31 and ``vctrl`` at the preset's middle level, starts the tank from a seede
 1 uA rms, counts ``fb_clk`` edges in the start step's last 64 cycles and, in a run of the bias and
 ``cm_dac`` alone with the code stepping to 16 as the start step ends, reads ``vtarget`` and ``vset`` at the
 common-mode trim's first reading, 512 cycles after ``pd`` falls, against their settled values. At ss and ff it also runs the crossing with the other temperature. The
-figures below come from ``signoff sim`` of the startup bench at each corner on this design, the edges and
-the start on the extracted lcvco and the references from the bias and cm_dac schematics alone; the start
-step is the logic's 256 cycles.
+figures below come from the clean-clone CI run of commit cba1166 (run X), the edges and the start on the
+extracted lcvco and the references from the bias and cm_dac schematics alone; the start step is the
+logic's 256 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -621,19 +621,20 @@ reference edge and holds it to the next window's end, so its hold time at the lo
 delay staying under that. The flow times ``late`` with a minimum input delay of 0.2 ns, under the PFD's
 0.6 ns, and meets hold at both Liberty corners (flow bench).
 
-The logic bench (``bench/logic.py``, cocotb on Verilator around the cycle plant ``model/plant.py``) runs 57
-cases with 656 checks, and the Icarus reset test finds no unknown output (clean-clone CI run of commit
-e45b9dd, RTL and cycle plant). On the plant's cases from the extracted lcvco (``make plant-cases``),
-twelve checks fail and stay in as listed misses (``tb/listed_misses.toml``): the bench prints them apart
-from its failure count, which is 0, and fails if a listed check no longer fails anywhere. Three of them
-are the nearest-code checks of the common-mode trim at ss with 2 mV of 20 MHz ripple on the sensed
-common mode, where the half-LSB step, which reads once, keeps code 17 (2.8 mV from the threshold) over
-18 (0.8 mV) at three of eight ripple phases; no ripple case sets ``cm_fail``, and the comparator stuck
-high or low from any step of the trim sets it in every case. Two of those cases are new with these cases: the gain trim sets ``gain_fail`` for
-a KVCO 0.7 times the plant's with a count error of -1, and for the cold start with the shortest windows,
-since the nominal pump code at tt is now 8 and the pump's 16 codes leave less room. Cold start to lock
-takes 89.27 us in the plant with the default windows, against the 20 us stretch row; the shortest windows
-no longer lock.
+The logic bench (``bench/logic.py``, cocotb on Verilator around the cycle plant ``model/plant.py``) runs 58
+cases with 660 checks, and the Icarus reset test finds no unknown output (clean-clone CI run of commit
+cba1166, run X, RTL and cycle plant). One case follows the start step's codes: code 31 for its 256
+cycles, then code 16 for two step waits, then one step wait for the next trial. On the plant's cases from
+the extracted lcvco (``make plant-cases``), nine checks fail and stay in as listed misses
+(``tb/listed_misses.toml``): the bench prints them apart from its failure count, which is 0, and fails if
+a listed check no longer fails anywhere. Two of them are the nearest-code checks of the common-mode trim at
+ss with 2 mV of 20 MHz ripple on the sensed common mode, where the half-LSB step, which reads once, keeps
+code 17 (2.8 mV from the threshold) over 18 (0.8 mV) at two of eight ripple phases (0 and 315 deg); no
+ripple case sets ``cm_fail``, and the comparator stuck high or low from any step of the trim sets it in
+every case. Two are the gain trim's, which sets ``gain_fail`` for a KVCO 0.7 times the plant's with a
+count error of -1, since the nominal pump code at tt is now 8 and the pump's 16 codes leave less room, and
+five are lock-detect checks below. Cold start to lock takes 91.52 us in the plant with the default
+windows and 32.55 us with the shortest, against the 20 us stretch row.
 
 The plant models the PFD's window from its own edge times. In the lock-detect cases the divider loses or
 gains one, two or three edges in consecutive reference cycles, either 4 windows after lock, at eight
@@ -683,29 +684,30 @@ input, since the PFD holds it to the next reference edge.
      - Fast
    * - Setup slack after routing
      - at least 0 ns
-     - 0.470 ns
-     - 1.633 ns
+     - 0.332 ns
+     - 1.566 ns
    * - Hold slack after routing
      - at least 0 ns
-     - 0.140 ns
-     - 0.071 ns
+     - 0.219 ns
+     - 0.048 ns
    * - Violations left by the router
      - 0
      - 0
      -
    * - Die, core and standard-cell utilisation
      -
-     - 132350 um2, 106730 um2, 44.5 %, 3461 cells
+     - 127767 um2, 102267 um2, 44.6 %, 3277 cells
      -
    * - Detail route, first and last iteration
      -
-     - 546 violations after the first, none after the fourth
+     - 547 violations after the first, none after the fourth
      -
 
 The cells are padded by four sites in global placement and two in detail placement, and the global route
 keeps 80 % of Metal2 for pin access, so the detail route converges in a few iterations (design notes,
 "Looser placement for the control logic"). The figures are from the flow bench in the clean-clone CI run
-of commit e45b9dd, on the RTL of commit 06e46da, where the flow bench took 313 s of CPU on one thread. ``doc/flow_routed.png`` shows the routed block.
+of commit cba1166 (run X), where the flow bench took 331 s of CPU. ``doc/flow_routed.png`` shows the block
+routed in that run.
 
 Drawn lcvco
 -----------
@@ -896,4 +898,4 @@ Each plot is drawn by a committed script from the run that its footer names.
      - ``make layout-plot``
    * - ``doc/flow_routed.png``
      - the control logic's routed block
-     - ``make flow-plot`` (``flow/plot.py``) from the flow bench's GDS
+     - ``flow/plot.py`` (as ``make flow-plot`` calls it) from the flow bench's GDS in the clean-clone CI run of commit cba1166

@@ -1590,7 +1590,7 @@ Bench choices
    warned of non-increasing PWL points), so they are written as whole picoseconds and a unit test checks
    their order.
 
-CI after this change
+CI after the first mend
    The clean-clone CI run of commit 4d2f06d (run W: empty HOME, eight cores, nothing else running) exited 0
    in 2469 s with both configurations SIGNOFF OPEN and three of three faults caught, and used 248.7
    CPU-minutes, of which the startup bench took 2781 s over the corners. It gave 63, 0 and 62 as
@@ -1598,3 +1598,15 @@ CI after this change
    247.8 ns as ``start_running`` and 0.245, 0.261 and 0.227 mV as ``start_reference``, the figures of the
    ``signoff sim`` runs above. The rows that ran before kept run T's figures to within their printed last
    places but for those the README lists, among them the quadrature seeds' new draws.
+
+CI after the start code and the steered units
+   The clean-clone CI run of commit cba1166 (run X: empty HOME, eight cores, nothing else running) exited 0
+   in 3294 s with both configurations SIGNOFF OPEN (mobiq 37 of 44 spec items) and three of three faults
+   caught, and used 323.7 CPU-minutes. It gave the startup bench's figures of the ``signoff sim`` runs
+   above to the printed digit: 63, 64 and 61 as ``start_edges``, 238.4, 365.7 and 248.1 ns as
+   ``start_running`` and 0.035, 0.103 and 0.060 mV as ``start_reference`` at tt, ss and ff. The logic
+   bench gave 58 cases, 660 checks, 0 failures and 9 listed misses, the cold start 91.52 us, and the
+   flow 0.332 and 0.048 ns of setup and hold slack on a 127767 um2 die. The quadrature seeds drew again
+   with ``cm_dac``'s added devices (0.70 to 21.32 deg, standard deviation 5.86 deg). Runs that did not
+   change took more CPU than in earlier runs (the pump bench at tt 439 s against 305 s in run T), and the
+   startup bench 4147 s over the corners against 2781 s in run W.

@@ -23,6 +23,10 @@ SOURCES = {
     "logic": "RTL and cycle plant",
     "flow": "OpenROAD flow, slow and fast Liberty",
 }
+# rows whose bench runs another set of cells for them
+ROW_SOURCES = {
+    "start_reference": "schematic bias and cm_dac",
+}
 
 
 def rows(configuration):
@@ -80,7 +84,7 @@ def table(configuration, values_path, run):
             cells[0] = "not run"
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         lines += [f"   * - {name}", f"     - {limit(row)}", *[f"     - {text}".rstrip() for text in cells],
-                  f"     - {SOURCES.get(bench, bench)}, {bench} bench"]
+                  f"     - {ROW_SOURCES.get(row['name'], SOURCES.get(bench, bench))}, {bench} bench"]
     return "\n".join(lines) + "\n"
 
 

@@ -33,7 +33,8 @@ its schematic; "extracted lcvco" in the source column marks them, and model rows
 Signoff's own table calls these figures "on the schematic", since the other cells are schematics. The
 coil is 1.08 nH (the plan's 1.2 nH with the extracted tank left the highest band under 5.10 GHz; design
 notes, "Band plan on the extracted lcvco"). Random jitter is always an estimate. Every figure comes from
-run (T), named below the tables, except the start rows, which name run W.
+run (T), named below the tables, except the rows that name run X (start, quadrature, logic and flow);
+`doc/spec_table.rst` holds run X's figures for every row.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -51,15 +52,15 @@ run (T), named below the tables, except the start rows, which name run W.
 | Divide-by-2 input common mode after trim | at most 25 mV | 10.5 mV | 8.3 mV | 17.9 mV | extracted lcvco, cmfb bench |
 | Sensed common mode per volt of vset, least (own row) | at least 0.5 | 0.82 | 0.55 | 0.93 | extracted lcvco, cmfb bench |
 | VCO pushing, 20 mVpp at 20 MHz (own row) | at most 24 MHz/V | 82.4 MHz/V | 57.4 MHz/V | 106.4 MHz/V | extracted lcvco, cmfb bench, not met |
-| Quadrature error, fixed mismatch seeds 1 to 10, read once settled | at most 2 deg | 0.98 to 14.22 deg | | | extracted lcvco, div2 bench, not met |
-| Standard deviation of the 40 spacings of those seeds, largest change of a spacing over the last 20 ns | | 6.13 deg, 0.062 deg | | | extracted lcvco, div2 bench, `make quadrature-spread` |
+| Quadrature error, fixed mismatch seeds 1 to 10, read once settled | at most 2 deg | 0.70 to 21.32 deg | | | extracted lcvco, div2 bench (run X), not met |
+| Standard deviation of the 40 spacings of those seeds, largest change of a spacing over the last 20 ns | | 5.86 deg, 0.105 deg | | | extracted lcvco, div2 bench, `make quadrature-spread` (run X) |
 | Output-path pushing, phases timed from the tank in the oscillator's run (own row) | at most 30 ps/V | 178.6 ps/V | 849.6 ps/V | 132.1 ps/V | extracted lcvco, model bench, not met |
 | Fit of that pushing: residual, second harmonic against the fundamental | | 0.115 ps, 1.89 % | 0.510 ps, 12.04 % | 0.085 ps, 1.04 % | extracted lcvco, model bench |
 | Phases' low level at the serializer's gates above vss, share of their rail (own row) | within 10 % | -1.17 % (-0.014 V) | 38.64 % (0.437 V) | -0.98 % (-0.012 V) | extracted lcvco, model bench, not met at ss |
 | Phases' high level below their rail, share of the rail (own row) | within 10 % | -1.87 % (1.213 V) | -1.37 % (1.157 V) | -1.40 % (1.268 V) | extracted lcvco, model bench |
-| fb_clk edges in the start step's last 64 cycles after power-down, fewest over the corner and its crossing (own row) | at least 56 | 63 | 0 (63 at ss, 0 at the slow-cold crossing) | 62 (62 at the fast-hot crossing) | extracted lcvco, startup bench (run W), not met at the slow-cold crossing |
-| Tank at 0.4 V of swing after pd falls, latest over the corner and its crossing (own row) | at most 400 ns | 238.4 ns | 365.7 ns | 247.8 ns | extracted lcvco, startup bench (run W) |
-| vtarget and vset at the trim's first reading from settled, largest over the corner and its crossing (own row) | at most 1 mV | 0.245 mV | 0.261 mV | 0.227 mV | schematic bias and cm_dac, startup bench (run W) |
+| fb_clk edges in the start step's last 64 cycles after power-down, fewest over the corner and its crossing (own row) | at least 56 | 63 | 64 (64 at the slow-cold crossing) | 61 (62 at ff, 61 at the fast-hot crossing) | extracted lcvco, startup bench (run X) |
+| Tank at 0.4 V of swing after pd falls, latest over the corner and its crossing (own row) | at most 400 ns | 238.4 ns | 365.7 ns | 248.1 ns | extracted lcvco, startup bench (run X) |
+| vtarget and vset at the trim's first reading from settled, largest over the corner and its crossing (own row) | at most 1 mV | 0.035 mV | 0.103 mV | 0.060 mV | schematic bias and cm_dac, startup bench (run X) |
 | Retiming slack of tspc16, -40 to 105 C (own row) | at least 50 ps | 87.7 ps | 92.1 ps | 64.4 ps | schematic, tspc16 bench |
 | Reference spur | at most -42 dBc at ss | | -87.6 dBc | | extracted lcvco, pump bench |
 | Zero-charge phase, worst over vctrl 0.3 to 0.9 V (own row) | within 10 ps | -9.16 ps | 8.79 ps | -13.19 ps | pump bench (its lock runs hold no lcvco), not met at ff |
@@ -68,9 +69,9 @@ run (T), named below the tables, except the start rows, which name run W.
 | Phase window over the longest locked pulse (own row) | at least 250 ps | 500 ps | 647 ps | 386 ps | pump bench |
 | Late cycles: locked, reference 1.2 ns ahead, 0.8 ns slip (own rows) | 0 of 15, 5 of 5, 5 of 5 | 0, 5, 5 | 0, 5, 5 | 0, 5, 5 | pump bench |
 | Spread of ib_cp x rppd over -40 to 105 C (own row) | at most 10 % | 0.68 % | 2.39 % | 2.71 % | schematic, bias bench |
-| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 57, 0 | | | RTL and the cycle plant from the extracted lcvco's cases, logic bench, with 12 listed misses |
-| Cold start to lock (stretch row) | at most 20 us | 89.27 us | | | cycle plant, logic bench, not met |
-| Control logic after routing: setup slack, hold slack, router violations | at least 0 ns, 0 ns, exactly 0 | 0.470 ns, 0.071 ns, 0 (slow and fast Liberty, 132350 um2 die) | | | OpenROAD flow, flow bench |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 58, 0 | | | RTL and the cycle plant from the extracted lcvco's cases, logic bench (run X), with 9 listed misses |
+| Cold start to lock (stretch row) | at most 20 us | 91.52 us | | | cycle plant, logic bench (run X), not met |
+| Control logic after routing: setup slack, hold slack, router violations | at least 0 ns, 0 ns, exactly 0 | 0.332 ns, 0.048 ns, 0 (slow and fast Liberty, 127767 um2 die) | | | OpenROAD flow, flow bench (run X) |
 | Closed-loop bandwidth at 4.90, 5.00 and 5.10 GHz | 2.5 to 6 MHz | 4.84 to 4.96 MHz | 4.99 to 5.30 MHz | 4.64 to 4.70 MHz | model, loop_gain bench on the extracted lcvco |
 | Phase margin at 4.90, 5.00 and 5.10 GHz | at least 50 deg | 53.3 to 55.3 deg | 50.9 to 53.9 deg | 51.9 to 52.0 deg | model, loop_gain bench on the extracted lcvco |
 | Integrated random jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps at ss | 0.72 ps | 0.65 ps | 0.93 ps | model, model bench on the extracted lcvco |
@@ -143,7 +144,8 @@ locked and while lock qualifies. Its failing checks stay in as listed misses (`t
 one lost edge while locked raises no `lol` at 3 of 8 window positions, and three lost edges during
 qualification raise none, because the loop regains a cycle in both. On the plant's cases from the
 extracted lcvco the gain trim also sets `gain_fail` for a KVCO 0.7 times the plant's with a count error
-of -1, and with the shortest count windows, since the nominal pump code at tt moved from 5 to 8.
+of -1, since the nominal pump code at tt moved from 5 to 8, and the half-LSB common-mode step under 2 mV
+of ripple at ss keeps the farther code at 2 of 8 ripple phases (run X).
 
 ## The drawn lcvco
 
@@ -224,9 +226,22 @@ quadrature 0.98 to 14.22 deg, then 5.57 to 11.21 deg with a spacings' standard d
 since the added devices changed the seeds' mismatch draws; the bias's drift at ff 2.71, then 3.06 %; the
 model's agreement at ff 6.39, then 6.21 %; the cold start 89.27, then 89.88 us with the longer start step;
 the flow's setup and hold slack 0.470 and 0.071 ns, then 0.484 and 0.068 ns; and the logic bench's listed
-misses 12, then 10. `doc/spec_table.rst` holds run W's figures for every row. A run of commit f7c2402
+misses 12, then 10. A run of commit f7c2402
 (run V), whose bias core ran at 15 uA a branch, took 280.8 CPU-minutes in 2791 s; its output-path pushing
 rose 4 to 9 % (design notes, "First start after power-down").
+
+Run X is the clean-clone run of commit cba1166 (empty HOME, eight cores, nothing else running), after the
+start step moved to the top cm code and `cm_dac`'s units were steered. It exited 0 in 3294 s (54.9
+minutes) and used 323.7 CPU-minutes (19290 s user and 129 s system time), with a largest process of
+0.76 GB, both configurations SIGNOFF OPEN (mobiq 37 of 44 spec items, the rest pending) and three of three
+faults caught. Runs that did not change took more CPU than before: the pump bench at tt, whose runs but
+its KVCO run hold no `cm_dac`, 439 s against 305 s in run T, and tspc16 at tt, which instantiates no
+`cm_dac`, 37 s against 33 s; the loop bench at tt, whose decks gained only `cm_dac`'s 15 devices, took
+949 s against 817 s, and the startup bench 820, 1561 and 1766 s of CPU at tt, ss and ff against 568, 1041
+and 1172 s in run W. The rows that the table names with run X changed; the rest keep run T's figures
+within 1 % of the printed value, except output pushing (179.4, 848.2 and 133.1 ps/V), the bias's drift at
+ff (3.06 %) and the model's agreement at ff (6.21 %), as in run W. The quadrature seeds' draws moved again
+with `cm_dac`'s added devices.
 
 Each bench's wall and CPU time in run T's spec check, as it printed them (`python3 doc/bench_times.py
 build/signoff/mobiq build/signoff/lcvco`; the vco bench is a plain deck, whose wall time is read from its
