@@ -50,8 +50,8 @@ XSW3 sum c3 s3 vss sg13_lv_nmos w=1u l=0.13u $ drop under 10 mv
 XSW4 sum c4 s4 vss sg13_lv_nmos w=2u l=0.13u $ drop under 10 mv
 
 * steering: an unselected unit's current goes to vdd through a switch like its own, so its sink stays
-* saturated; sinks switched off into triode and back moved ibf, which every reference mirror shares,
-* and a trim step left vtarget 2.5 to 9.7 mv off at its reading 128 cycles later at ss
+* saturated; with the units switched off, ibf, which every reference mirror shares, dipped 3.4 mv as four
+* went off at ss, and a trim step left vtarget 2.5 to 9.7 mv off at its reading 128 cycles later
 XID0 cb0 c0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ least inverter, drives one switch gate
 XIP0 cb0 c0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ least inverter, drives one switch gate
 XID1 cb1 c1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ least inverter, drives one switch gate

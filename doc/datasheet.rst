@@ -92,7 +92,7 @@ divider does not divide there, while at code 31 it sits above ``vtarget``, or 2 
 crossing, until the trim moves it. The trim then starts from code 16, and its first reading waits two step
 waits, since that move can be twice a trial's largest. ``cm_dac`` steers each unselected unit to ``vdd``,
 so that a code step leaves ``vtarget`` within 0.33 mV at the next reading, where switching the units off
-left it 2.5 to 9.7 mV off at ss (scratch runs of the bench's reference deck, schematic).
+and on left it 2.5 to 9.7 mV off at ss (scratch runs of the bench's reference deck, schematic).
 
 The startup bench (``bench/startup.py``) ramps the supply with ``pd`` high, releases ``pd`` with band 3, cm
 code 31 and ``vctrl`` at the preset's middle level, starts the tank from a seeded white noise current of

@@ -21,9 +21,9 @@ The control logic (`rtl/mobiq_ctrl.sv`) trims the common mode, searches the band
 closes the loop and detects lock from the divider's slip count and the PFD's `late` flag. When it releases
 `pd`, the bias kicks its core, bypasses the bias filters of `vco_core`, `cmfb` and `cm_dac` for about 1 us
 (`settle`) and precharges `cm_dac`'s sections for about 0.5 us (`precharge`, `ib_pc`), so that the
-oscillator runs and the divider counts inside the 256-cycle start step, which runs at the top cm code so
-that the DC-coupled divide-by-2 has its clock's common mode at every corner and crossing (datasheet, "Start
-from power-down"). The divide-by-2 has its own supply port `vdd_div` on `lcvco`, tied to `vdd` in `pll.spice`
+oscillator runs and the divider counts inside the 256-cycle start step. The step runs at the top cm code,
+since the DC-coupled divide-by-2 takes the tank's common mode as its clock level and at code 16 does not
+divide at ss and -40 C (datasheet, "Start from power-down"). The divide-by-2 has its own supply port `vdd_div` on `lcvco`, tied to `vdd` in `pll.spice`
 until the output rail is built.
 
 ## Results
