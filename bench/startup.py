@@ -20,17 +20,28 @@ from bench import measure, ngspice
 
 FREF = 156.25e6
 STEP = 20e-12
+RTL = Path(__file__).resolve().parent.parent / "rtl" / "mobiq_ctrl.sv"
 
-# the logic's start step (rtl/mobiq_ctrl.sv), edges counted over its last 64 cycles
-START_CYCLES = 256
+
+def rtl_constant(name, text=None):
+    """An integer localparam of the logic, so that the bench starts as the logic does."""
+    text = RTL.read_text() if text is None else text
+    found = re.findall(rf"^\s*localparam\s+int\s+{name}\s*=\s*(\S+?)\s*;", text, re.M)
+    if len(found) != 1 or not found[0].isdigit():
+        raise ValueError(f"the logic holds no single integer localparam {name}: {found}")
+    return int(found[0])
+
+
+# the logic's start step, edges counted over its last 64 cycles
+START_CYCLES = rtl_constant("START_CYCLES")
 COUNT_CYCLES = 64
 # the trim then sets code 16 and reads the comparator two step waits (2 x 128 cycles, the default) later
 TRIM_CODE = 16
 FIRST_READ_CYCLES = START_CYCLES + 2 * 128
 
-# codes at the start request: band 3, the top cm code (the logic's CM_START), preset at sel_mid
-BAND = 3
-CM_CODE = 31
+# codes at the start request, as the logic sets them, and the preset at sel_mid
+BAND = rtl_constant("BAND_START")
+CM_CODE = rtl_constant("CM_START")
 PRESET_MID = 0.526
 
 # the supply ramps with pd high, which is released once the power-down state has settled

@@ -89,10 +89,9 @@ where none of these devices conducts.
 The start runs at the top cm code because the DC-coupled divide-by-2 takes the tank's common mode as its
 clock pairs' gate level: at code 16 that level sits 60 mV under ``vtarget`` at ss and -40 C, and the
 divider does not divide there, while at code 31 it sits above ``vtarget``, or 2 mV under it at that
-crossing, until the trim moves it. The trim then starts from code 16, and its first reading waits two step
-waits, since that move can be twice a trial's largest. ``cm_dac`` steers each unselected unit to ``vdd``,
-so that a code step leaves ``vtarget`` within 0.33 mV at the next reading, where switching the units off
-and on left it 2.5 to 9.7 mV off at ss (scratch runs of the bench's reference deck, schematic).
+crossing, until the trim moves it (the startup bench's start runs at each corner before the change, and
+scratch runs of its deck at code 31, extracted lcvco). The trim then starts from code 16 ("Control
+logic").
 
 The startup bench (``bench/startup.py``) ramps the supply with ``pd`` high, releases ``pd`` with band 3, cm
 code 31 and ``vctrl`` at the preset's middle level, starts the tank from a seeded white noise current of
@@ -132,7 +131,7 @@ logic's 256 cycles.
      - -0.006, -0.006 mV
 
 At the slow-cold crossing the sensed common mode at code 31 stays 2 mV under ``vtarget`` (scratch run of the
-bench's deck), so the trim's search there may end at the top code and set ``cm_fail``; that is open in
+bench's deck, extracted lcvco), so the trim's search there may end at the top code and set ``cm_fail``; that is open in
 ``signoff/pending`` (``cm-range-slow-cold``).
 
 Specification
@@ -333,7 +332,9 @@ buffers' fronts (bias, pre-amplifier and AC coupling) as the divider's load, on 
      - 0.23 MHz
 
 ``vtarget`` and ``vset`` are the bias's temperature-flat current through rppd to ``vss``, each filtered by
-two RC sections, and ``vset`` rises 5.2 mV a code; an unselected code unit is steered to ``vdd``. The cmfb bench senses the oscillating tank at codes 0, 8,
+two RC sections, and ``vset`` rises 5.2 mV a code. An unselected code unit is steered to ``vdd``, so that
+a code step leaves ``vtarget`` within 0.33 mV at the trim's next reading, where switching the units off
+and on left it 2.5 to 9.7 mV off at ss (scratch runs of the startup bench's reference deck, schematic). The cmfb bench senses the oscillating tank at codes 0, 8,
 16, 24 and 31, then runs the logic's trim search through the comparator. On the extracted lcvco the sensed
 common mode rises at least 0.82, 0.55 and 0.93 of the ``vset`` step at tt, ss and ff, and the trim leaves
 10.5, 8.3 and 17.9 mV from ``vtarget`` at codes 17, 19 and 15, most of it the comparator's systematic

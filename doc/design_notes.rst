@@ -1565,7 +1565,7 @@ The code's step at the trim's start (kept)
 
 Trim range at the crossing (open)
    At code 31 the crossing's sensed common mode stayed 2 mV under ``vtarget`` (0.566 against 0.568 V, start
-   deck, scratch), before the comparator's own offset, so the trim's search there may end at the top code
+   deck, extracted lcvco, scratch), before the comparator's own offset, so the trim's search there may end at the top code
    and set ``cm_fail``; no run of the trim at the crossing was made. The code range was set for the corners,
    where the loop bench's trim picks codes 15 to 22. It stays open in ``signoff/pending``.
 
@@ -1607,6 +1607,6 @@ CI after the start code and the steered units
    ``start_running`` and 0.035, 0.103 and 0.060 mV as ``start_reference`` at tt, ss and ff. The logic
    bench gave 58 cases, 660 checks, 0 failures and 9 listed misses, the cold start 91.52 us, and the
    flow 0.332 and 0.048 ns of setup and hold slack on a 127767 um2 die. The quadrature seeds drew again
-   with ``cm_dac``'s added devices (0.70 to 21.32 deg, standard deviation 5.86 deg). Runs that did not
+   with ``cm_dac``'s added devices (0.70 to 21.32 deg, standard deviation 5.86 deg, extracted lcvco). Runs that did not
    change took more CPU than in earlier runs (the pump bench at tt 439 s against 305 s in run T), and the
    startup bench 4147 s over the corners against 2781 s in run W.

@@ -198,7 +198,7 @@ module mobiq_ctrl (
 
   logic [13:0] pair_error, first_error, band_step, nearer_error, gain_error;
   logic [4:0]  cm_decided, cm_kept;
-  logic [13:0] settled, confirm_end;
+  logic [13:0] settled, confirm_end, trim_entry;
   logic        confirm_fails;
   logic [2:0]  band_decided;
   logic [13:0] half_wait;
@@ -215,6 +215,9 @@ module mobiq_ctrl (
   assign half_wait    = {5'd0, (cm_wait >> 3) + (cm_wait >> 6)};
   assign cm_kept      = cm_hi_q ? cm_result : cm_result + 5'd1;
   assign settled      = {5'd0, cm_wait};
+  // timer on entering the trim: the move to code 16 can be twice a trial's largest, so the first
+  // reading comes two step waits later
+  assign trim_entry   = 14'd0 - settled;
   assign confirm_end  = settled + 14'd8;
   assign confirm_fails = confirm_upper ? confirm_highs < 4'd5 : confirm_highs > 4'd3;
   assign slip_next    = slip + $signed({6'd0, fb_delta}) - 8'sd1;
@@ -326,8 +329,7 @@ module mobiq_ctrl (
               end else if (cm_manual) begin
                 state <= S_PRESET;
               end else begin
-                // the move to code 16 can be twice a trial's largest, so its first reading waits twice
-                timer     <= 14'd0 - settled;
+                timer     <= trim_entry;
                 cm_fine   <= 1'b0;
                 bit_index <= 3'd4;
                 cm_code   <= 5'd16;
@@ -465,7 +467,7 @@ module mobiq_ctrl (
             if (cm_manual) begin
               state <= S_GAIN;
             end else begin
-              timer     <= 14'd0 - settled;  // first reading after two step waits, as after the start
+              timer     <= trim_entry;
               cm_fine   <= 1'b1;
               bit_index <= 3'd4;
               cm_code   <= 5'd16;

@@ -207,3 +207,21 @@ def test_code_bits_without_a_step_hold_the_code():
     lines = startup.levels("c", 5, 3, VDD)
     assert lines == [f"vc0 c0 0 pwl(0 0 {startup.RAMP} {VDD})", f"vc1 c1 0 pwl(0 0 {startup.RAMP} 0)",
                      f"vc2 c2 0 pwl(0 0 {startup.RAMP} {VDD})"]
+
+
+def test_rtl_constant_reads_one_integer_localparam():
+    text = "  localparam int START_CYCLES   = 256;   // start\n  localparam int CM_START = 31;\n"
+    assert startup.rtl_constant("START_CYCLES", text) == 256
+    assert startup.rtl_constant("CM_START", text) == 31
+    assert startup.rtl_constant("CM_START") == startup.CM_CODE
+
+
+def test_rtl_constant_missing_repeated_or_garbled_fails():
+    with pytest.raises(ValueError):
+        startup.rtl_constant("CM_START", "  localparam int START_CYCLES = 256;\n")
+    with pytest.raises(ValueError):
+        startup.rtl_constant("CM_START", "  localparam int CM_START = 31;\n  localparam int CM_START = 30;\n")
+    with pytest.raises(ValueError):
+        startup.rtl_constant("CM_START", "  localparam int CM_START = 5'd31;\n")
+    with pytest.raises(ValueError):
+        startup.rtl_constant("CM_START", "  // localparam int CM_START = 31;\n")
