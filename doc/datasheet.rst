@@ -685,29 +685,29 @@ input, since the PFD holds it to the next reference edge.
      - Fast
    * - Setup slack after routing
      - at least 0 ns
-     - 0.332 ns
-     - 1.566 ns
+     - 0.215 ns
+     - 1.531 ns
    * - Hold slack after routing
      - at least 0 ns
-     - 0.219 ns
-     - 0.048 ns
+     - 0.158 ns
+     - 0.078 ns
    * - Violations left by the router
      - 0
      - 0
      -
    * - Die, core and standard-cell utilisation
      -
-     - 127767 um2, 102267 um2, 44.6 %, 3277 cells
+     - 125699 um2, 101352 um2, 45.1 %, 3278 cells
      -
    * - Detail route, first and last iteration
      -
-     - 547 violations after the first, none after the fourth
+     - 514 violations after the first, none after the fourth
      -
 
 The cells are padded by four sites in global placement and two in detail placement, and the global route
 keeps 80 % of Metal2 for pin access, so the detail route converges in a few iterations (design notes,
 "Looser placement for the control logic"). The figures are from the flow bench in the clean-clone CI run
-of commit cba1166 (run X), where the flow bench took 331 s of CPU. ``doc/flow_routed.png`` shows the block
+of commit 1ea19fa (run Y), where the flow bench took 300 s of CPU. ``doc/flow_routed.png`` shows the block
 routed in that run.
 
 Drawn lcvco
@@ -899,4 +899,4 @@ Each plot is drawn by a committed script from the run that its footer names.
      - ``make layout-plot``
    * - ``doc/flow_routed.png``
      - the control logic's routed block
-     - ``flow/plot.py`` (as ``make flow-plot`` calls it) from the flow bench's GDS in the clean-clone CI run of commit cba1166
+     - ``flow/plot.py`` (as ``make flow-plot`` calls it) from the flow bench's GDS in the clean-clone CI run of commit 1ea19fa

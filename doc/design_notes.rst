@@ -1610,3 +1610,8 @@ CI after the start code and the steered units
    with ``cm_dac``'s added devices (0.70 to 21.32 deg, standard deviation 5.86 deg, extracted lcvco). Runs that did not
    change took more CPU than in earlier runs (the pump bench at tt 439 s against 305 s in run T), and the
    startup bench 4147 s over the corners against 2781 s in run W.
+
+   The clean-clone CI run of commit 1ea19fa (run Y), after the review's mends to the startup bench's
+   constants and the RTL's trim-entry timer, exited 0 in 3243 s with 316.1 CPU-minutes and gave run X's
+   figures to the printed digit but the flow's: setup and hold slack 0.215 and 0.078 ns on a 125699 um2
+   die, since the rewritten RTL synthesised to another netlist (3278 cells against 3277).

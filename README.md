@@ -33,8 +33,8 @@ its schematic; "extracted lcvco" in the source column marks them, and model rows
 Signoff's own table calls these figures "on the schematic", since the other cells are schematics. The
 coil is 1.08 nH (the plan's 1.2 nH with the extracted tank left the highest band under 5.10 GHz; design
 notes, "Band plan on the extracted lcvco"). Random jitter is always an estimate. Every figure comes from
-run (T), named below the tables, except the rows that name run X (start, quadrature, logic and flow);
-`doc/spec_table.rst` holds run X's figures for every row.
+run (T), named below the tables, except the rows that name run X (start, quadrature and logic) or run Y
+(flow); `doc/spec_table.rst` holds run Y's figures for every row.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -71,7 +71,7 @@ run (T), named below the tables, except the rows that name run X (start, quadrat
 | Spread of ib_cp x rppd over -40 to 105 C (own row) | at most 10 % | 0.68 % | 2.39 % | 2.71 % | schematic, bias bench |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 58, 0 | | | RTL and the cycle plant from the extracted lcvco's cases, logic bench (run X), with 9 listed misses |
 | Cold start to lock (stretch row) | at most 20 us | 91.52 us | | | cycle plant, logic bench (run X), not met |
-| Control logic after routing: setup slack, hold slack, router violations | at least 0 ns, 0 ns, exactly 0 | 0.332 ns, 0.048 ns, 0 (slow and fast Liberty, 127767 um2 die) | | | OpenROAD flow, flow bench (run X) |
+| Control logic after routing: setup slack, hold slack, router violations | at least 0 ns, 0 ns, exactly 0 | 0.215 ns, 0.078 ns, 0 (slow and fast Liberty, 125699 um2 die) | | | OpenROAD flow, flow bench (run Y) |
 | Closed-loop bandwidth at 4.90, 5.00 and 5.10 GHz | 2.5 to 6 MHz | 4.84 to 4.96 MHz | 4.99 to 5.30 MHz | 4.64 to 4.70 MHz | model, loop_gain bench on the extracted lcvco |
 | Phase margin at 4.90, 5.00 and 5.10 GHz | at least 50 deg | 53.3 to 55.3 deg | 50.9 to 53.9 deg | 51.9 to 52.0 deg | model, loop_gain bench on the extracted lcvco |
 | Integrated random jitter, 10 kHz to 40 MHz (estimate) | at most 1.5 ps at ss | 0.72 ps | 0.65 ps | 0.93 ps | model, model bench on the extracted lcvco |
@@ -242,6 +242,13 @@ and 1172 s in run W. The rows that the table names with run X changed; the rest 
 within 1 % of the printed value, except output pushing (179.4, 848.2 and 133.1 ps/V), the bias's drift at
 ff (3.06 %) and the model's agreement at ff (6.21 %), as in run W. The quadrature seeds' draws moved again
 with `cm_dac`'s added devices.
+
+Run Y is the clean-clone run of commit 1ea19fa (empty HOME, eight cores, nothing else running), after the
+review's mends (the startup bench reads the start step's constants from the RTL, and the RTL's trim-entry
+timer became one signal). It exited 0 in 3243 s and used 316.1 CPU-minutes (18840 s user and 127 s system
+time), largest process 0.76 GB, both configurations SIGNOFF OPEN and three of three faults caught. Every
+row gave run X's figure to the printed digit except the flow's, whose netlist the RTL's rewrite moved:
+setup and hold slack 0.215 and 0.078 ns against 0.332 and 0.048 ns.
 
 Each bench's wall and CPU time in run T's spec check, as it printed them (`python3 doc/bench_times.py
 build/signoff/mobiq build/signoff/lcvco`; the vco bench is a plain deck, whose wall time is read from its
