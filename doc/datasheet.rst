@@ -89,9 +89,9 @@ where none of these devices conducts.
 The start runs at the top cm code because the DC-coupled divide-by-2 takes the tank's common mode as its
 clock pairs' gate level: at code 16 that level sits 60 mV under ``vtarget`` at ss and -40 C, and the
 divider does not divide there, while at code 31 it sits above ``vtarget``, or 2 mV under it at that
-crossing, until the trim moves it (the startup bench's start runs at each corner before the change, and
-scratch runs of its deck at code 31, extracted lcvco). The trim then starts from code 16 ("Control
-logic").
+crossing (the startup bench's start runs at each corner before the change, and scratch runs of its deck
+at code 31, extracted lcvco), until the trim moves it; at that crossing tspc16 still misses cycles
+(below). The trim then starts from code 16 ("Control logic").
 
 The startup bench (``bench/startup.py``) ramps the supply with ``pd`` high, releases ``pd`` with band 3, cm
 code 31 and ``vctrl`` at the preset's middle level, starts the tank from a seeded white noise current of
@@ -118,7 +118,7 @@ logic's 256 cycles.
      - 366 ns
      - +0.079, +0.103 mV
    * - ss, 1.14 V, -40 C (crossing)
-     - 64
+     - fails: tspc16 misses cycles, which the deck's 20 ps step does not show
      - 278 ns
      - +0.029, +0.058 mV
    * - ff, 1.26 V, -40 C
@@ -130,9 +130,10 @@ logic's 256 cycles.
      - 248 ns
      - -0.006, -0.006 mV
 
-At the slow-cold crossing the sensed common mode at code 31 stays 2 mV under ``vtarget`` (scratch run of the
-bench's deck, extracted lcvco), so the trim's search there may end at the top code and set ``cm_fail``; that is open in
-``signoff/pending`` (``cm-range-slow-cold``).
+At the slow-cold crossing the PLL does not lock. The sensed common mode at code 31 stays under the
+comparator's trip point, so the trim ends at the top code and sets ``cm_fail``, and tspc16 misses cycles
+even with the common mode at ``vtarget``, because the feedback buffer's output stops short of vss. That is
+open in ``signoff/pending`` (``cm-range-slow-cold``).
 
 Specification
 -------------

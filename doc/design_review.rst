@@ -379,8 +379,8 @@ nothing; run Q is the clean-clone CI run of commit e29095d, and run T the README
      - Kick, bypassed bias filters, cm_dac precharge, a 256-cycle start step at the top cm code, steered
        cm_dac units.
      - Startup bench: start_edges, start_running, start_reference.
-     - Closed at every corner and crossing; the trim's range at the slow-cold crossing is open
-       (``cm-range-slow-cold``).
+     - Closed at every corner and at the fast-hot crossing. At the slow-cold crossing the PLL does not
+       lock (``cm-range-slow-cold``).
    * - SR1
      - The tank's common mode reaches the divider's clock, so an output path closed before the
        oscillator's step would be closed against values that step sets.

@@ -58,7 +58,7 @@ run (T), named below the tables, except the rows that name run X (start, quadrat
 | Fit of that pushing: residual, second harmonic against the fundamental | | 0.115 ps, 1.89 % | 0.510 ps, 12.04 % | 0.085 ps, 1.04 % | extracted lcvco, model bench |
 | Phases' low level at the serializer's gates above vss, share of their rail (own row) | within 10 % | -1.17 % (-0.014 V) | 38.64 % (0.437 V) | -0.98 % (-0.012 V) | extracted lcvco, model bench, not met at ss |
 | Phases' high level below their rail, share of the rail (own row) | within 10 % | -1.87 % (1.213 V) | -1.37 % (1.157 V) | -1.40 % (1.268 V) | extracted lcvco, model bench |
-| fb_clk edges in the start step's last 64 cycles after power-down, fewest over the corner and its crossing (own row) | at least 56 | 63 | 64 (64 at the slow-cold crossing) | 61 (62 at ff, 61 at the fast-hot crossing) | extracted lcvco, startup bench (run X) |
+| fb_clk edges in the start step's last 64 cycles after power-down, fewest over the corner and its crossing (own row) | at least 56 | 63 | 64; fails at the slow-cold crossing | 61 (62 at ff, 61 at the fast-hot crossing) | extracted lcvco, startup bench (run X) |
 | Tank at 0.4 V of swing after pd falls, latest over the corner and its crossing (own row) | at most 400 ns | 238.4 ns | 365.7 ns | 248.1 ns | extracted lcvco, startup bench (run X) |
 | vtarget and vset at the trim's first reading from settled, largest over the corner and its crossing (own row) | at most 1 mV | 0.035 mV | 0.103 mV | 0.060 mV | schematic bias and cm_dac, startup bench (run X) |
 | Retiming slack of tspc16, -40 to 105 C (own row) | at least 50 ps | 87.7 ps | 92.1 ps | 64.4 ps | schematic, tspc16 bench |
@@ -169,10 +169,10 @@ run (J), with the plan's 1.2 nH coil, and the rest from the runs the design note
 Rows not met yet, and parts not built yet, are listed in `signoff/pending` with their reasons and best
 figures: among them VCO and output-path pushing (whose fix, a regulated rail, is the plan's second step
 and needs its own review), quadrature, the phases' low level at ss, the phase detector's gain and offset
-at ff, the slow nodes' DC reading, the common-mode trim's range at the slow-cold crossing (ss transistors
-at -40 C), and the review's later steps (the floorplan, the pump's trimmed code,
-the order of the oscillator's and output path's steps, the quadrature budget's split, the output rail's
-load and the coil's budget).
+at ff, the slow nodes' DC reading, lock at the slow-cold crossing (ss transistors at 1.14 V and -40 C),
+where the trim sets `cm_fail` and tspc16 misses cycles, and the review's later steps (the floorplan, the
+pump's trimmed code, the order of the oscillator's and output path's steps, the quadrature budget's split,
+the output rail's load and the coil's budget).
 
 ## Running it
 
