@@ -132,8 +132,9 @@ logic's 256 cycles.
 
 At the slow-cold crossing the PLL does not lock. The sensed common mode at code 31 stays under the
 comparator's trip point, so the trim ends at the top code and sets ``cm_fail``, and tspc16 misses cycles
-even with the common mode at ``vtarget``, because the feedback buffer's output stops short of vss. That is
-open in ``signoff/pending`` (``cm-range-slow-cold``).
+even with the common mode at ``vtarget``, because the feedback buffer's output stops short of vss
+(scratch runs on the extracted lcvco with the other cells' schematics; design notes, "Lock at the
+slow-cold crossing"). That is open in ``signoff/pending`` (``cm-range-slow-cold``).
 
 Specification
 -------------

@@ -1569,6 +1569,22 @@ Trim range at the crossing (open)
    and set ``cm_fail``; no run of the trim at the crossing was made. The code range was set for the corners,
    where the loop bench's trim picks codes 15 to 22. It stays open in ``signoff/pending``.
 
+Lock at the slow-cold crossing (open)
+   Symptom: at ss, 1.14 V and -40 C the PLL does not lock. Held at code 31 to 2.4 us, the tank's common
+   mode settles 0.6 mV under ``vtarget`` while the comparator without mismatch trips 2.8 mV over it, so
+   ``cm_hi`` reads low at every reference edge from 1.6 us on, and at every lower code: the trim ends at
+   code 31 and sets ``cm_fail``, which the note above left as a risk. From code 31's operating point the
+   divide-by-2 divides (2.572 GHz, 0.47 V differential) and the feedback buffer passes every edge, but
+   ``div_in`` swings only 0.21 to 1.19 V (-0.02 to 1.23 V at tt), and tspc16 gives 8 and 9 ``fb_clk``
+   edges of the 16 due in 100 ns at 4 and 2 ps steps; from power-down the start step counts 42 edges in
+   its last 64 cycles, under ``start_edges``' 56. Scratch runs: extracted lcvco, the other cells
+   schematic, the whole clockgen with each phase into 50 fF, tspc16 on ``div_in``, the comparator as the
+   top level wires it. Cause: the cm code's range ends under the comparator's trip point at this crossing,
+   and the feedback buffer's output stops short of vss. At the startup deck's 20 ps step and reltol 3e-3
+   the same deck gives 16 of 16 with ``div_in`` down to 0.06 V, which is why the startup bench counts 64
+   edges there. Fix: none yet; open in ``signoff/pending`` (``cm-range-slow-cold``). No run of the trim at
+   the crossing was made.
+
 Start after these changes
    ``signoff sim`` of the startup bench at each corner, extracted lcvco, with the start code, the steering
    and the longer first reading: 63, 64 and 61 edges at tt, ss and ff (64 at the slow-cold crossing, 62 at

@@ -58,7 +58,7 @@ run (T), named below the tables, except the rows that name run X (start, quadrat
 | Fit of that pushing: residual, second harmonic against the fundamental | | 0.115 ps, 1.89 % | 0.510 ps, 12.04 % | 0.085 ps, 1.04 % | extracted lcvco, model bench |
 | Phases' low level at the serializer's gates above vss, share of their rail (own row) | within 10 % | -1.17 % (-0.014 V) | 38.64 % (0.437 V) | -0.98 % (-0.012 V) | extracted lcvco, model bench, not met at ss |
 | Phases' high level below their rail, share of the rail (own row) | within 10 % | -1.87 % (1.213 V) | -1.37 % (1.157 V) | -1.40 % (1.268 V) | extracted lcvco, model bench |
-| fb_clk edges in the start step's last 64 cycles after power-down, fewest over the corner and its crossing (own row) | at least 56 | 63 | 64; fails at the slow-cold crossing | 61 (62 at ff, 61 at the fast-hot crossing) | extracted lcvco, startup bench (run X) |
+| fb_clk edges in the start step's last 64 cycles after power-down, fewest over the corner and its crossing (own row) | at least 56 | 63 | 64; fails at the slow-cold crossing | 61 (62 at ff, 61 at the fast-hot crossing) | extracted lcvco, startup bench (run X); the slow-cold failure from scratch runs at 2 and 4 ps steps (design notes, "Lock at the slow-cold crossing") |
 | Tank at 0.4 V of swing after pd falls, latest over the corner and its crossing (own row) | at most 400 ns | 238.4 ns | 365.7 ns | 248.1 ns | extracted lcvco, startup bench (run X) |
 | vtarget and vset at the trim's first reading from settled, largest over the corner and its crossing (own row) | at most 1 mV | 0.035 mV | 0.103 mV | 0.060 mV | schematic bias and cm_dac, startup bench (run X) |
 | Retiming slack of tspc16, -40 to 105 C (own row) | at least 50 ps | 87.7 ps | 92.1 ps | 64.4 ps | schematic, tspc16 bench |
@@ -249,6 +249,12 @@ timer became one signal). It exited 0 in 3243 s and used 316.1 CPU-minutes (1884
 time), largest process 0.76 GB, both configurations SIGNOFF OPEN and three of three faults caught. Every
 row gave run X's figure to the printed digit except the flow's, whose netlist the RTL's rewrite moved:
 setup and hold slack 0.215 and 0.078 ns against 0.332 and 0.048 ns.
+
+Run Z is the clean-clone run of commit abbf8d8 (empty HOME, eight cores, nothing else running), a change
+of documents alone. It exited 0 in 5279 s and used 524.4 CPU-minutes (31279 s user and 187 s system time),
+largest process 0.76 GB, both configurations SIGNOFF OPEN and three of three faults caught, with run Y's
+figures. Every bench took more CPU with no run changed: the pump bench at tt 577 s, the startup bench
+1237, 2312 and 2534 s at tt, ss and ff.
 
 Each bench's wall and CPU time in run T's spec check, as it printed them (`python3 doc/bench_times.py
 build/signoff/mobiq build/signoff/lcvco`; the vco bench is a plain deck, whose wall time is read from its
